@@ -1,0 +1,60 @@
+# OxSyncSheet job control
+
+VENV ?= $(CURDIR)/.venv
+PYTHON ?= $(VENV)/bin/python
+export VENV PYTHON
+export OMP_NUM_THREADS = 1
+export OPENBLAS_NUM_THREADS = 1
+
+RUN = PYTHONPATH=src $(PYTHON) -m oxsyncsheet
+CELL ?= sky130_fd_sc_hd__dfxtp_1
+CORNER ?= tt_025C_1v80
+RESULTS ?= results
+LIBRARY = build/lib/$(CORNER)/oxsyncsheet__$(CORNER).lib
+SAMPLE = build/sample
+
+.PHONY: all characterize liberty sample replay unit signoff flow test committed pending
+
+# characterise the default cell and write its Liberty
+all: $(PYTHON)
+	$(RUN) characterize --cell $(CELL) --corner $(CORNER) --out build/results
+	$(RUN) liberty --corner $(CORNER) --results build/results --cells $(CELL) --out $(LIBRARY)
+
+# dependencies only: the project itself always runs from src
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $(PYTHON)
+
+characterize: $(PYTHON)
+	$(RUN) characterize --cell $(CELL) --corner $(CORNER) --out build/results
+
+# write the library of a corner from the committed records
+liberty: $(PYTHON)
+	$(RUN) liberty --corner $(CORNER) --results $(RESULTS) --out $(LIBRARY)
+
+# rewrite the committed sample after new records are committed
+committed:
+	$(RUN) liberty --corner $(CORNER) --results results --out lib/oxsyncsheet__$(CORNER).lib
+
+# characterise the fixed CI sample afresh and write its library beside the others
+sample: $(PYTHON)
+	$(RUN) sample --list ci/sample.toml --out $(SAMPLE)
+
+replay:
+	@$(RUN) replay --cell $(CELL)
+
+unit: $(PYTHON)
+	PYTHONPATH=src $(PYTHON) -m pytest -q tests -m "not flow"
+
+signoff: liberty
+	signoff run signoff/oxsyncsheet.toml
+
+flow:
+	PYTHONPATH=src $(PYTHON) -m pytest -q tests -m flow
+
+pending:
+	@echo "open items in signoff/pending:"
+	@cat signoff/pending
+
+test: pending unit sample liberty signoff flow

@@ -1,0 +1,164 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second review of the plan and
+the specification added four cases (S1 to S4). Each row below states the fault
+in the project's words, its severity, the fix, and the test or run that covers
+it. A row whose part is not built yet says so, and its part stands in
+``signoff/pending``.
+
+Tests are named as ``file::test``. "CI" means the run of ``make test`` by
+``.ci/run``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - fault
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A fault patch planted in signoff's copy of the project would run the
+       original tree when the tool is installed in the virtual environment, so
+       every planted fault would pass unnoticed.
+     - high
+     - The virtual environment holds the dependencies only. Every command,
+       the replay bench and every fault build run ``python -m oxsyncsheet``
+       with ``PYTHONPATH=src`` from the tree they stand in, and the replay
+       prints the folder of the module it loaded.
+     - signoff's faults check catching ``fit_log10`` in CI;
+       ``tests/test_project.py::test_replay_runs_the_tree_it_stands_in``
+   * - R2
+     - Re-characterising six cells in CI and starting every setup and hold
+       bisection from a 1 ns bracket would take most of the 60 minute limit.
+     - high
+     - CI re-characterises the fixed sample of ``ci/sample.toml``
+       (dfxtp_1 at tt_025C_1v80). Each setup and hold point after the first
+       starts from its neighbour's value with a 20 ps bracket, widened only
+       where it does not hold. The sample states its run counts, and the
+       sample command fails when a fresh run takes another count.
+     - ``tests/test_project.py::test_sample_fits_the_budget``,
+       ``tests/test_measure.py::test_seeded_bracket_widens_when_it_does_not_hold``,
+       the run counts and wall time in the CI log
+   * - R3
+     - dlclkp_1 gives no GCLK edge when it captures GATE = 0, so the table
+       run, the falling-GATE sweep and its setup have nothing to time.
+     - high
+     - The cell table gives each arc its own events. Not built yet: dlclkp_1
+       is not characterised, and its Timeline raises until it is.
+     - not built yet (pending row for dlclkp_1)
+   * - R4
+     - A bisection whose runs raise on a missing output crossing stops at its
+       first step, because half of its runs have no crossing by design.
+     - high
+     - A measurement declares the crossings it may lack, and their absence is
+       an outcome. Any other missing crossing raises.
+     - ``tests/test_measure.py::test_declared_missing_crossing_is_an_outcome``,
+       ``tests/test_measure.py::test_undeclared_missing_crossing_raises``
+   * - R5
+     - The V/T replay has no grid in a fresh clone.
+     - high
+     - CI is to build a 2 by 2 V/T patch of dfxtp_1. Not built yet.
+     - not built yet (pending row ``scaling:vt_grid``)
+   * - R6
+     - ``alterparam`` works only after ``reset``, which reloads the deck and
+       drops every alter and the temperature.
+     - medium
+     - The session refuses ``reset`` and ``alterparam``, changes stimuli,
+       supply and load only by ``alter`` and temperature by ``option temp``,
+       and reads back temperature, supply and load after every analysis.
+     - ``tests/test_session.py::test_refuses_reset_and_alterparam``,
+       ``tests/test_session.py::test_temperature_check_names_both_values``,
+       ``tests/test_session.py::test_supply_check``; the ``readback`` of
+       every record
+   * - R7
+     - MTBF overflows for ordinary slow clocks.
+     - medium
+     - Log-domain arithmetic. Not built yet.
+     - not built yet (pending rows ``mtbf:*``)
+   * - R8
+     - dlxtp_1 timed from its data edge would fold the data lead into Textra
+       and overstate Tw.
+     - medium
+     - Every output time is taken from the sampling event, one nominal
+       clock-to-Q at the setup arrival serves Textra and is stored, and the
+       replay compares absolute output times.
+     - the replay's absolute-time comparison for dfxtp_1 (spec row
+       ``holdout_dfxtp_1``); dlxtp_1 is not built yet
+   * - R9
+     - The replay would re-bisect every boundary and take most of signoff's
+       budget.
+     - medium
+     - The Liberty stores the boundary per data edge to 1e-22 s, and the
+       replay confirms it with one run 1e-17 s to each side.
+     - the spec check's time in the CI log
+   * - R10
+     - The paper's product and fleet figures agree only for a product MTBF
+       between 300.4 and 300.5 years.
+     - medium
+     - Recompute from single-chain and single-chip figures. Not built yet.
+     - not built yet (pending row ``mtbf:paper_tables``)
+   * - R11
+     - A window fixed in clock-to-Q delays cuts off the deep sweep at low
+       supply.
+     - high
+     - The latch release runs first, and the sweep's window is the nominal
+       clock-to-Q plus 30 release taus. The record stores the window.
+     - the ``window`` and deepest point of each sweep in the record; the
+       sweep at the lowest supply is not built yet (pending row
+       ``scaling:vt_grid``)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - fault
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The slave latch resolves the part of the slack after the clock falls,
+       at its own tau, while the MTBF would apply the master's tau to the
+       whole slack.
+     - high
+     - The cell table lists the slave nodes of dfxtp_1, and the record holds
+       a second latch release of the slave with CLK = 0
+       (``release_slave``). The MTBF is to split the slack at the falling
+       clock edge. Not built yet.
+     - the record's ``release_slave``; the MTBF part is not built yet
+       (pending row ``mtbf:chain``)
+   * - S2
+     - For one data edge the late output may lie on the side of the boundary
+       that a capture-side sweep never times.
+     - medium
+     - Every bisection run keeps the last 50% crossing of the output on both
+       sides. The side whose last crossing comes later is swept, stored as
+       ``side`` and replayed.
+     - ``tests/test_measure.py::test_late_side_in_both_orders``; the record's
+       ``capture_time`` and ``miss_time`` per edge
+   * - S3
+     - One hash over all measurement code makes every record stale on any
+       edit, and the cell table was not in it.
+     - high
+     - A record holds one hash per section, over that section's measurement
+       module, the session and bench code, the deck templates, the cell's
+       table row and the extracted netlist.
+     - ``tests/test_records.py::test_changed_section_hash_is_stale``,
+       ``tests/test_records.py::test_section_hash_follows_the_cell_row``
+   * - S4
+     - Five cells would ship tau and Tw that no gate replays, and the scan
+       flop has two sampled inputs for one set of cell attributes.
+     - high
+     - Every cell that ships a metastability model is to have a replay bench
+       in CI, and the scan flop's attributes are to name the sampled pin. Not
+       built yet: only dfxtp_1 is characterised and replayed.
+     - not built yet (pending rows of the five cells)

@@ -1,0 +1,83 @@
+Measurement records
+===================
+
+Each characterisation of one cell at one operating point is stored as one JSON
+file, ``results/CORNER/CELL.json`` when committed and ``build/results/CORNER/CELL.json``
+when made afresh. Every figure in a record is in SI units (seconds, farads, volts,
+degrees Celsius). The writers convert to the library's units.
+
+Top level
+---------
+
+=================  ==========================================================
+key                content
+=================  ==========================================================
+``cell``           full cell name, such as ``sky130_fd_sc_hd__dfxtp_1``
+``corner``         operating point name, such as ``tt_025C_1v80``
+``process``        ``tt``, ``ss`` or ``ff``
+``vdd``            supply in volts
+``temp``           temperature in degrees Celsius
+``netlist``        SHA-256 of the extracted netlist that was simulated
+``hashes``         one hash per measured section (see below)
+``runs``           simulation count per section, for example ``{"tables": 75}``
+``readback``       temperature, supply and load read back after the last run
+``tables``         clock-to-Q delay and slew tables
+``capacitance``    input pin capacitance per pin, ``{"rise": F, "fall": F}``
+``constraints``    setup and hold tables
+``release``        latch release of the master latch (second tau)
+``metastability``  the sweep per data edge, ``{"rise": {...}, "fall": {...}}``
+=================  ==========================================================
+
+A section hash covers only what determines that section: its measurement
+module, the deck templates, the cell's row of the cell table, the session code
+and the extracted netlist. A record whose section hash differs from the tree's
+is stale, and the build fails on it.
+
+Tables
+------
+
+``tables`` holds ``index_slew`` (clock transition, s), ``index_load`` (F), and
+``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``, each a
+list of rows, one row per slew and one column per load. ``data_slew`` is the D
+transition used in those runs.
+
+Constraints
+-----------
+
+``constraints`` holds ``index_clock_slew`` and ``index_data_slew`` (s), and
+``setup_rise``, ``setup_fall``, ``hold_rise`` and ``hold_fall``, each a list of
+rows, one row per clock slew and one column per data slew. ``rise`` and ``fall``
+name the data edge. A setup is the clock time minus the data time at which the
+cell still passes; a hold is the data time minus the clock time.
+
+Metastability
+-------------
+
+Each data edge (``rise``, ``fall``) holds:
+
+=================  ==========================================================
+key                content
+=================  ==========================================================
+``data_slew``      data transition of the sweep (s)
+``clock_slew``     clock transition of the sweep (s)
+``load``           output load (F)
+``tco``            nominal clock-to-Q at the setup arrival (s)
+``setup``          the setup arrival used for ``tco`` (s)
+``boundary``       the capture boundary Delta0 (s), data time minus clock time
+``noise_floor``    the final bisection bracket (s)
+``side``           ``capture`` or ``miss``: the side of the boundary whose
+                   last output crossing grows as Tdc shrinks
+``window``         observation window after the sampling event (s)
+``points``         list of ``{"tdc": s, "time": s}``, time being the last 50%
+                   crossing of the output after the sampling event
+``convergence``    boundary and deepest points again at half the time step
+=================  ==========================================================
+
+Textra is ``time - tco``. The fit reads ``points`` and never simulates.
+
+Release
+-------
+
+``release`` holds the two ``nodes``, the ``offset`` of the equilibrium (V), the
+node voltages there, and per direction (``plus``, ``minus``) the fitted tau (s)
+and the samples of ``time`` and ``dv`` used in the fit.

@@ -1,0 +1,152 @@
+# One cell at one operating point
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import cells, kit, store
+from .measure import bench as benchmodule
+from .measure import constraints, metastability, release, tables
+from .fit import FitError, fit_edge
+from .ngspice import SimulationError
+
+PACKAGE = Path(__file__).resolve().parent
+COMMON = [PACKAGE / "ngspice.py", PACKAGE / "measure" / "bench.py"]
+
+# what each section of a record depends on, besides the deck templates, the cell row and the netlist
+SECTIONS = {
+    "tables": [PACKAGE / "measure" / "tables.py"],
+    "constraints": [PACKAGE / "measure" / "constraints.py"],
+    "release": [PACKAGE / "measure" / "release.py"],
+    "metastability": [PACKAGE / "measure" / "metastability.py", PACKAGE / "measure" / "constraints.py", PACKAGE / "measure" / "release.py"],
+}
+
+TAU_AGREEMENT = (0.8, 1.2)
+
+
+class StaleRecord(RuntimeError):
+    pass
+
+
+def section_hashes(cell, netlist_hash):
+    return {name: benchmodule.source_hash(COMMON + sources + benchmodule.deck_sources(), [cell.row_hash(), netlist_hash])
+            for name, sources in SECTIONS.items()}
+
+
+def check_fresh(record, cell=None, netlist=None):
+    """Raise when a section of the record was made by other code, decks, cell row or netlist than the tree's."""
+    cell = cell or cells.cell(record["cell"])
+    netlist = netlist or kit.netlist(cell.name)
+    netlist_hash = kit.file_hash(netlist)
+    if record.get("netlist") != netlist_hash:
+        raise StaleRecord(f"the record of {cell.name} at {record['corner']} was measured on another netlist: characterise it again")
+    current = section_hashes(cell, netlist_hash)
+    stale = [name for name, value in current.items() if record["hashes"].get(name) != value]
+    if stale:
+        raise StaleRecord(f"the record of {cell.name} at {record['corner']} is stale in {', '.join(stale)}: "
+                          f"the measurement code, decks or cell row changed since, so characterise it again")
+
+
+def reporter(label, every=25):
+    started = time.monotonic()
+
+    def report(session):
+        if session.runs % every == 0:
+            print(f"  {label}: {session.runs} runs, {time.monotonic() - started:.0f} s", flush=True)
+    return report
+
+
+def characterize(cell_name, corner_name, out="build/results", runs_folder="build/runs", kit_name="sky130_fd_sc_hd"):
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+    cell = cells.cell(cell_name)
+    corner = kit.parse_corner(corner_name)
+    library = kit.Kit(kit_name)
+    header = library.header(corner_name)
+    netlist = kit.netlist(cell.name)
+    netlist_hash = kit.file_hash(netlist)
+    hashes = section_hashes(cell, netlist_hash)
+    folder = Path(runs_folder) / corner_name / cell.name
+    folder.mkdir(parents=True, exist_ok=True)
+
+    print(f"characterising {cell.name} at {corner_name}", flush=True)
+    bench = benchmodule.Bench(cell, corner, netlist, folder, kit=library, progress=reporter(f"{cell.short} {corner_name}"))
+    counts = {}
+
+    def section(name, work):
+        before = bench.session.runs
+        started = time.monotonic()
+        value = work()
+        counts[name] = bench.session.runs - before
+        print(f"  {name}: {counts[name]} runs in {time.monotonic() - started:.0f} s", flush=True)
+        return value
+
+    try:
+        # latch release first, because its tau sets the sweep window
+        released = section("release", lambda: {latch: release.measure(bench, latch) for latch in bench.latches})
+        measured = section("tables", lambda: tables.measure(bench))
+        capacitance = section("capacitance", lambda: {pin: tables.capacitance(bench, pin) for pin in (cell.clock, cell.data)})
+        load = measured["index_load"][constraints.LOAD_POINT]
+        limits = section("constraints", lambda: constraints.measure(bench, constraints.SLEWS, constraints.SLEWS, load))
+        middle = constraints.SLEWS.index(metastability.SWEEP_SLEW)
+        sweeps = {}
+        for edge in ("rise", "fall"):
+            setup = limits[f"setup_{edge}"][middle][middle]
+            sweeps[edge] = section(f"metastability {edge}", lambda edge=edge, setup=setup: metastability.measure(
+                bench, edge, metastability.SWEEP_SLEW, metastability.SWEEP_SLEW, load, setup, released["master"]["tau"]))
+        readback = {"temperature": bench.session.temperature, "supply": bench.vdd, "load": bench.read_load()}
+    except SimulationError as error:
+        raise SimulationError(f"{cell.name} at {corner_name} failed after {bench.session.runs} runs: {error}") from None
+    finally:
+        bench.close()
+
+    counts["capacitance"] = counts.pop("capacitance")
+    record = {
+        "cell": cell.name, "corner": corner_name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+        "kit": {"library": header["name"], "time_unit": header["time_unit"]},
+        "netlist": netlist_hash, "hashes": hashes,
+        "runs": {**counts, "total": bench.session.runs}, "readback": readback,
+        "tables": measured, "capacitance": capacitance, "constraints": limits,
+        "release": released["master"], "release_slave": released.get("slave"),
+        "metastability": sweeps,
+    }
+    record = plain(record)
+    path = store.write_record(out, record)
+    print(f"wrote {path}", flush=True)
+    return record
+
+
+def plain(value):
+    """JSON-ready copy with numpy scalars turned into floats."""
+    if isinstance(value, dict):
+        return {key: plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [plain(item) for item in value]
+    if hasattr(value, "item"):
+        return value.item()
+    return value
+
+
+def tau_agreement(edge, fitted, released):
+    """The release tau must lie within 20% of the fitted tau."""
+    ratio = released / fitted
+    if not TAU_AGREEMENT[0] <= ratio <= TAU_AGREEMENT[1]:
+        raise FitError(f"{edge} data: tau by latch release {released * 1e12:.2f} ps and by the fit {fitted * 1e12:.2f} ps "
+                       f"disagree, ratio {ratio:.3f} outside {TAU_AGREEMENT[0]} to {TAU_AGREEMENT[1]}")
+    return ratio
+
+
+def summary(record, out=sys.stdout):
+    """Print both taus per edge, Tw, the noise floor and the run counts, and fail when the taus disagree."""
+    print(f"{record['cell']} at {record['corner']}: {record['runs']['total']} runs", file=out)
+    release_tau = record["release"]["tau"]
+    for edge in ("rise", "fall"):
+        sweep = record["metastability"][edge]
+        fitted = fit_edge(sweep)
+        print(f"  {edge:4s} data: tau fit {fitted.tau * 1e12:.2f} ps, tau release {release_tau * 1e12:.2f} ps, "
+              f"Tw {fitted.tw * 1e12:.3f} ps, noise floor {sweep['noise_floor']:.3g} s, side {sweep['side']}, "
+              f"holdout {fitted.holdout_error_ratio:.3f}", file=out)
+    for name, count in record["runs"].items():
+        print(f"  runs {name}: {count}", file=out)
+    for edge in ("rise", "fall"):
+        tau_agreement(edge, fit_edge(record["metastability"][edge]).tau, release_tau)

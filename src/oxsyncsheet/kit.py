@@ -1,0 +1,192 @@
+# Process kit access
+import hashlib
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class KitError(RuntimeError):
+    pass
+
+
+# kits this project can read, by standard-cell library name
+KITS = {
+    "sky130_fd_sc_hd": {
+        "pdk": "sky130A",
+        "models": "libs.tech/combined/sky130.lib.spice",
+        "liberty": "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib",
+        "lef": "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
+    },
+}
+
+CORNER = re.compile(r"^(tt|ss|ff)_(n?)(\d+)C_(\d)v(\d+)$")
+
+# header keys copied into the written library as they stand
+UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
+THRESHOLDS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+)
+NOMINAL = ("nom_process", "nom_temperature", "nom_voltage")
+
+SCALE = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ff": 1e-15, "pf": 1e-12, "nf": 1e-9,
+         "v": 1.0, "mv": 1e-3, "ma": 1e-3, "ua": 1e-6, "kohm": 1e3, "ohm": 1.0, "nw": 1e-9, "pw": 1e-12, "uw": 1e-6}
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+
+def parse_corner(name):
+    """Split a corner name of the kit's form, such as tt_025C_1v80 or ss_n40C_1v60."""
+    match = CORNER.match(name)
+    if not match:
+        raise KitError(f"'{name}' is not a corner name of the form tt_025C_1v80")
+    process, negative, degrees, volts, hundredths = match.groups()
+    temp = -float(degrees) if negative else float(degrees)
+    return Corner(name, process, temp, float(f"{volts}.{hundredths}"))
+
+
+def corner_name(process, temp, vdd):
+    degrees = f"n{abs(round(temp)):02d}" if temp < 0 else f"{round(temp):03d}"
+    volts = f"{vdd:.2f}".replace(".", "v")
+    return f"{process}_{degrees}C_{volts}"
+
+
+class Kit:
+    def __init__(self, name="sky130_fd_sc_hd", root=None):
+        if name not in KITS:
+            raise KitError(f"unknown kit '{name}': this project reads {', '.join(sorted(KITS))}")
+        root = root or os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("$PDK_ROOT is not set: point it at the folder that holds sky130A")
+        self.name = name
+        self.paths = KITS[name]
+        self.root = Path(root) / self.paths["pdk"]
+        if not self.root.is_dir():
+            raise KitError(f"the kit folder {self.root} does not exist: check $PDK_ROOT")
+
+    def models(self):
+        path = self.root / self.paths["models"]
+        if not path.is_file():
+            raise KitError(f"the device models {path} are missing")
+        return path
+
+    def liberty(self, corner):
+        path = self.root / self.paths["liberty"].format(corner=corner)
+        if not path.is_file():
+            raise KitError(f"the kit ships no Liberty for {corner} ({path} is missing)")
+        return path
+
+    def shipped_corners(self):
+        folder = self.liberty_folder()
+        prefix = f"{self.name}__"
+        names = [path.stem[len(prefix):] for path in folder.glob(f"{prefix}*.lib")]
+        return sorted(name for name in names if CORNER.match(name))
+
+    def liberty_folder(self):
+        return (self.root / self.paths["liberty"]).parent
+
+    def header(self, corner):
+        return read_header(self.liberty(corner))
+
+    def area(self, cell):
+        """Cell area in square microns from the LEF macro size."""
+        text = (self.root / self.paths["lef"]).read_text()
+        match = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.M | re.S)
+        if not match:
+            raise KitError(f"the kit has no cell {cell} in its LEF")
+        return round(float(match[1]) * float(match[2]), 6)
+
+
+def read_header(path):
+    """Units, thresholds and operating conditions from a Liberty file's header.
+
+    Reading stops at the first cell group, so no table of the file is read.
+    """
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            if re.match(r"\s*cell\s*\(", line):
+                break
+            lines.append(line)
+    text = "".join(lines)
+    if not re.match(r"\s*library\s*\(", text):
+        raise KitError(f"{path} does not start with a library group")
+
+    def simple(key):
+        match = re.search(rf"^\s*{key}\s*:\s*\"?([^\";]+)\"?\s*;", text, re.M)
+        if not match:
+            raise KitError(f"the header of {path} has no {key}")
+        return match[1].strip()
+
+    header = {"name": re.match(r"\s*library\s*\(\s*\"?([^\")]+)", text)[1]}
+    for key in UNITS:
+        header[key] = simple(key)
+    load = re.search(r"capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*\"?(\w+)\"?\s*\)", text)
+    if not load:
+        raise KitError(f"the header of {path} has no capacitive_load_unit")
+    header["capacitive_load_unit"] = (float(load[1]), load[2].lower())
+    for key in THRESHOLDS + NOMINAL:
+        try:
+            header[key] = float(simple(key))
+        except ValueError:
+            raise KitError(f"the header of {path} gives {key} as '{simple(key)}', not a number") from None
+    conditions = re.search(r"operating_conditions\s*\(\s*\"?([^\")]+)\"?\s*\)\s*\{(.*?)\}", text, re.S)
+    if not conditions:
+        raise KitError(f"the header of {path} has no operating_conditions group")
+    body = conditions[2]
+    header["operating_conditions"] = {"name": conditions[1]}
+    for key in ("voltage", "process", "temperature", "tree_type"):
+        found = re.search(rf"{key}\s*:\s*\"?([^\";]+)\"?\s*;", body)
+        if not found:
+            raise KitError(f"the operating_conditions of {path} have no {key}")
+        value = found[1].strip()
+        header["operating_conditions"][key] = value if key == "tree_type" else float(value)
+    header["voltage_map"] = [(name, float(volts)) for name, volts in
+                             re.findall(r"voltage_map\s*\(\s*\"?(\w+)\"?\s*,\s*([-\d.eE+]+)\s*\)", text)]
+    header["time_scale"] = unit_scale(header["time_unit"])
+    header["capacitance_scale"] = header["capacitive_load_unit"][0] * SCALE[header["capacitive_load_unit"][1]]
+    return header
+
+
+def unit_scale(text):
+    match = re.match(r"^\s*([\d.]+)\s*([a-zA-Z]+)\s*$", text)
+    if not match or match[2].lower() not in SCALE:
+        raise KitError(f"unit '{text}' is not understood")
+    return float(match[1]) * SCALE[match[2].lower()]
+
+
+def netlist(cell, config="signoff/oxsyncsheet.toml", folder="build/extracted"):
+    """The cell's kit layout extracted with C-only parasitics, made by signoff extract when missing."""
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        done = subprocess.run(["signoff", "extract", config, cell, "--to", folder], capture_output=True, text=True)
+        if done.returncode != 0 or not path.is_file():
+            message = (done.stderr or done.stdout).strip().splitlines()
+            raise KitError(f"signoff extract could not make the netlist of {cell}: {message[-1] if message else 'no output'}")
+    text = path.read_text()
+    if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I):
+        raise KitError(f"{path} holds no subcircuit {cell}")
+    return path
+
+
+def file_hash(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def subckt_ports(path, cell):
+    text = Path(path).read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise KitError(f"{path} holds no subcircuit {cell}")
+    return match[1].split()

@@ -1,0 +1,191 @@
+# Metastability sweep
+import math
+
+import numpy as np
+
+from ..ngspice import SimulationError
+from .bench import Timeline, crossings
+
+# data and clock slew of the sweep, the middle of the constraint tables
+SWEEP_SLEW = 122.5e-12
+
+COARSE_STEP = 20e-12
+COARSE_LIMIT = 50
+FLOOR = 1e-19
+BISECTION_LIMIT = 64
+DEEPEST = 1e-10
+PER_DECADE = 4
+FLOOR_MARGIN = 100
+WINDOW_TAUS = 30
+MAXSTEP = 1e-12
+CONVERGENCE_BRACKET = 1e-15
+CONVERGENCE_WIDENINGS = 4
+CONVERGENCE_POINTS = 3
+AGREE_PERCENT = 2.0
+AGREE_PS = 1.0
+
+
+class Sweep:
+    """One data edge of one cell at a fixed stimulus, with every run counted."""
+
+    def __init__(self, bench, edge, clock_slew, data_slew, load, window):
+        self.bench, self.edge = bench, edge
+        self.clock_slew, self.data_slew, self.load, self.window = clock_slew, data_slew, load, window
+        self.maxstep = MAXSTEP
+        self.runs = 0
+
+    def outcome(self, delta, stage):
+        """Whether the new value is held at the end of the window, and the output's last 50% crossing after the event."""
+        bench = self.bench
+        timeline = Timeline(bench.cell, bench.vdd, self.clock_slew, self.data_slew, delta, self.edge, self.window)
+        what = f"{bench.cell.name} metastability {self.edge} data, {stage}, delta {delta:.17g} s"
+        waves = bench.transient(what, timeline.clock, timeline.data, timeline.stop, self.maxstep, "metastability")
+        self.runs += 1
+        time, volts = waves["time"], bench.output(waves)
+        captured = abs(volts[-1] - timeline.new) < abs(volts[-1] - timeline.old)
+        after = [moment - timeline.event for moment, _ in crossings(time, volts, bench.vdd / 2) if moment > timeline.event]
+        return captured, (after[-1] if after else None)
+
+
+def coarse(sweep, setup):
+    """Step the data later from the setup arrival until the new value is lost."""
+    delta = -setup
+    captured, _ = sweep.outcome(delta, "coarse sweep")
+    if not captured:
+        raise SimulationError(f"{sweep.bench.cell.name} {sweep.edge} data: the cell does not capture at its setup arrival {-delta:.4g} s")
+    for _ in range(COARSE_LIMIT):
+        later = delta + COARSE_STEP
+        captured, _ = sweep.outcome(later, "coarse sweep")
+        if not captured:
+            return delta, later
+        delta = later
+    raise SimulationError(f"{sweep.bench.cell.name} {sweep.edge} data: still captured {COARSE_LIMIT} coarse steps after the setup arrival")
+
+
+def bisect(sweep, capture, miss, stage):
+    """Narrow the capture boundary to the floor, or until a halving changes nothing in the output."""
+    ends = {True: (capture, None), False: (miss, None)}
+    for _ in range(BISECTION_LIMIT):
+        (low, low_out), (high, high_out) = ends[True], ends[False]
+        if high - low <= FLOOR:
+            break
+        middle = (low + high) / 2
+        if middle in (low, high):
+            break
+        captured, time = sweep.outcome(middle, stage)
+        previous = ends[captured][1]
+        ends[captured] = (middle, time)
+        if previous is not None and time == previous:
+            break
+    else:
+        raise SimulationError(f"{sweep.bench.cell.name} {sweep.edge} data: the bisection did not stop within {BISECTION_LIMIT} runs")
+    (low, low_out), (high, high_out) = ends[True], ends[False]
+    return low, high, low_out, high_out
+
+
+def late_side(capture_time, miss_time):
+    """The side of the boundary whose last output crossing comes later, so that its time grows as Tdc shrinks."""
+    capture_time = -math.inf if capture_time is None else capture_time
+    miss_time = -math.inf if miss_time is None else miss_time
+    if capture_time == miss_time == -math.inf:
+        raise SimulationError("neither side of the boundary gives an output crossing")
+    return "capture" if capture_time >= miss_time else "miss"
+
+
+def depths(floor):
+    values, step = [], 0
+    while True:
+        tdc = DEEPEST * 10 ** (-step / PER_DECADE)
+        if tdc < FLOOR_MARGIN * floor:
+            return values
+        values.append(tdc)
+        step += 1
+
+
+def point(sweep, boundary, side, tdc, stage):
+    """Output time at a distance Tdc from the boundary on the late side."""
+    delta = boundary - tdc if side == "capture" else boundary + tdc
+    captured, time = sweep.outcome(delta, stage)
+    if captured != (side == "capture"):
+        raise SimulationError(f"{sweep.bench.cell.name} {sweep.edge} data: the point at Tdc {tdc:.3g} s lies on the wrong side of the boundary")
+    if time is None and side == "capture":
+        raise SimulationError(f"{sweep.bench.cell.name} {sweep.edge} data: no output crossing at Tdc {tdc:.3g} s on the capture side")
+    return time
+
+
+def inverse_slope(points):
+    """Tau from the output times of the deepest points, as the slope against -ln(Tdc)."""
+    tdc = np.array([p["tdc"] for p in points])
+    time = np.array([p["time"] for p in points])
+    slope, _ = np.polyfit(-np.log(tdc), time, 1)
+    return slope
+
+
+def agree(first, second):
+    return abs(first - second) <= max(AGREE_PERCENT / 100 * abs(first), AGREE_PS * 1e-12)
+
+
+def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
+    bench.set_load(load)
+    sweep = Sweep(bench, edge, clock_slew, data_slew, load, window=0.0)
+
+    # nominal clock-to-output at the setup arrival
+    sweep.window = 3e-9
+    captured, tco = sweep.outcome(-setup, "nominal at setup")
+    if not captured or tco is None:
+        raise SimulationError(f"{bench.cell.name} {edge} data: no capture at the setup arrival")
+    sweep.window = tco + WINDOW_TAUS * release_tau
+
+    # boundary
+    capture, miss = coarse(sweep, setup)
+    coarse_runs = sweep.runs
+    low, high, capture_time, miss_time = bisect(sweep, capture, miss, "bisection")
+    bisection_runs = sweep.runs - coarse_runs
+    floor, boundary = high - low, (low + high) / 2
+    side = late_side(capture_time, miss_time)
+
+    # deep sweep on the late side
+    points, absent = [], []
+    for tdc in depths(floor):
+        time = point(sweep, boundary, side, tdc, "deep sweep")
+        if time is None:
+            absent.append(tdc)
+        else:
+            points.append({"tdc": tdc, "time": time})
+    deep_runs = sweep.runs - coarse_runs - bisection_runs
+
+    # repeat at half the time step from a widened bracket
+    sweep.maxstep = MAXSTEP / 2
+    width = CONVERGENCE_BRACKET
+    for _ in range(CONVERGENCE_WIDENINGS):
+        low_captured, _ = sweep.outcome(boundary - width, "convergence bracket")
+        high_captured, _ = sweep.outcome(boundary + width, "convergence bracket")
+        if low_captured and not high_captured:
+            break
+        width *= 10
+    else:
+        raise SimulationError(f"{bench.cell.name} {edge} data: at half the time step no bracket of up to {width / 10:.3g} s holds the boundary")
+    half_low, half_high, _, _ = bisect(sweep, boundary - width, boundary + width, "convergence bisection")
+    half_boundary = (half_low + half_high) / 2
+    deepest = points[-CONVERGENCE_POINTS:]
+    repeated = [{"tdc": p["tdc"], "time": point(sweep, half_boundary, side, p["tdc"], "convergence point")} for p in deepest]
+    sweep.maxstep = MAXSTEP
+    convergence = {
+        "maxstep": MAXSTEP / 2, "boundary": half_boundary, "noise_floor": half_high - half_low, "points": repeated,
+        "tau_full": inverse_slope(deepest), "tau_half": inverse_slope(repeated),
+    }
+    checks = [("boundary", boundary, half_boundary), ("tau", convergence["tau_full"], convergence["tau_half"])]
+    checks += [(f"Textra at Tdc {full['tdc']:.3g} s", full["time"] - tco, half["time"] - tco) for full, half in zip(deepest, repeated)]
+    failed = [f"{name} {first:.6g} against {second:.6g} s" for name, first, second in checks if not agree(first, second)]
+    convergence["passed"] = not failed
+    if failed:
+        raise SimulationError(f"{bench.cell.name} {edge} data: convergence check missed at half the time step: {'; '.join(failed)}")
+
+    return {
+        "data_slew": data_slew, "clock_slew": clock_slew, "load": load, "setup": setup, "tco": tco,
+        "window": sweep.window, "release_tau": release_tau, "boundary": boundary, "noise_floor": floor,
+        "side": side, "capture_time": capture_time, "miss_time": miss_time, "maxstep": MAXSTEP,
+        "points": points, "absent": absent, "convergence": convergence,
+        "runs": {"coarse": coarse_runs, "bisection": bisection_runs, "deep": deep_runs,
+                 "convergence": sweep.runs - coarse_runs - bisection_runs - deep_runs, "total": sweep.runs},
+    }

@@ -1,0 +1,47 @@
+# Records and atomic writes
+import json
+import os
+import tempfile
+from pathlib import Path
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+def atomic_write(path, text):
+    """Write beside the target and rename, so a reader never sees a truncated file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+def record_path(folder, corner, cell):
+    return Path(folder) / corner / f"{cell}.json"
+
+
+def write_record(folder, record):
+    path = record_path(folder, record["corner"], record["cell"])
+    atomic_write(path, json.dumps(record, indent=1, sort_keys=True) + "\n")
+    return path
+
+
+def read_record(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"the record {path} is missing: characterise the cell first")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RecordError(f"the record {path} is not valid JSON: {error}") from None
+    for key in ("cell", "corner", "vdd", "temp", "hashes"):
+        if key not in record:
+            raise RecordError(f"the record {path} has no '{key}'")
+    return record

@@ -1,0 +1,129 @@
+# Metastability fit tests
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
+
+from oxsyncsheet.fit import FitError, fit_edge, fit_record  # noqa: E402
+
+TAU = 70e-12
+TW = 30e-12
+TCO = 300e-12
+SWEEP = 10.0 ** (-10 - np.arange(29) / 4)
+
+
+# Square the bend so that it stays sharp. With tau ln(1 + Tw/Tdc) the 10% slope
+# tolerance admits points that move the fitted Tw by about 4%.
+def textra(tdc):
+    return TAU / 2 * np.log1p((TW / tdc) ** 2)
+
+
+def make_edge(sweep=SWEEP):
+    points = [{"tdc": float(tdc), "time": float(TCO + textra(tdc))} for tdc in sweep]
+    return {"tco": TCO, "points": points}
+
+
+def test_fit_matches_truth():
+    result = fit_edge(make_edge())
+    assert result.tau == pytest.approx(TAU, rel=0.005)
+    assert result.tw == pytest.approx(TW, rel=0.02)
+    assert result.holdout_error_ratio <= 1.0
+
+
+def test_hand_calculation():
+    result = fit_edge(make_edge())
+
+    # take the two points two decades apart at the deep end
+    shallower, deeper = 1e-15, 1e-17
+    assert result.hand_tdc == pytest.approx((shallower, deeper), rel=1e-9)
+    tau_hand = (textra(deeper) - textra(shallower)) / math.log(shallower / deeper)
+    tw_hand = shallower * math.exp(textra(shallower) / tau_hand)
+
+    assert result.tau_hand == pytest.approx(tau_hand, rel=1e-9)
+    assert result.tw_hand == pytest.approx(tw_hand, rel=1e-9)
+    assert tau_hand == pytest.approx(TAU, rel=1e-6)
+    assert tw_hand == pytest.approx(TW, rel=1e-6)
+
+
+@pytest.mark.parametrize("ratio", [0.98, 1.02])
+def test_holdout_allowance(ratio):
+    clean = fit_edge(make_edge())
+
+    # move the third held-out point so that it misses by ratio times its allowance
+    tdc = clean.held_out[2]
+    predicted = textra(tdc) + clean.errors[2]
+    measured = predicted / (1 - ratio * 0.05)
+    edge = make_edge()
+    for point in edge["points"]:
+        if point["tdc"] == tdc:
+            point["time"] = TCO + measured
+
+    if ratio > 1:
+        with pytest.raises(FitError, match="held-out point"):
+            fit_edge(edge)
+    else:
+        result = fit_edge(edge)
+        assert result.held_out == clean.held_out
+        assert result.holdout_error_ratio == pytest.approx(ratio, rel=1e-3)
+
+
+def _drop_points(edge):
+    del edge["points"]
+
+
+def _negative_tdc(edge):
+    edge["points"][3]["tdc"] = -1e-12
+
+
+def _string_time(edge):
+    edge["points"][5]["time"] = "3.1e-10"
+
+
+def _nan_tdc(edge):
+    edge["points"][7]["tdc"] = float("nan")
+
+
+def _few_points(edge):
+    edge["points"] = edge["points"][-5:]
+
+
+@pytest.mark.parametrize(
+    "garble, message",
+    [
+        (_drop_points, "no 'points'"),
+        (_negative_tdc, "not positive"),
+        (_string_time, "not a number"),
+        (_nan_tdc, "not finite"),
+        (_few_points, "only 5 points in the exponential regime"),
+    ],
+)
+def test_garbled_edge(garble, message):
+    edge = make_edge()
+    garble(edge)
+    with pytest.raises(FitError, match=message):
+        fit_edge(edge)
+
+
+# The local slope is 10% off at Tdc = Tw/3, so the five points from 1e-10 s
+# down to 1e-11 s lie on the bend.
+def test_regime_excludes_bend():
+    result = fit_edge(make_edge())
+    assert max(result.regime) < 0.9 * TW / 3
+    assert result.regime == pytest.approx(tuple(SWEEP[5:]))
+
+
+def test_record_names_cell_and_edge():
+    record = {
+        "cell": "sky130_fd_sc_hd__dfxtp_1",
+        "metastability": {"rise": make_edge(), "fall": make_edge()},
+    }
+    assert set(fit_record(record)) == {"rise", "fall"}
+
+    del record["metastability"]["fall"]["tco"]
+    with pytest.raises(FitError, match="sky130_fd_sc_hd__dfxtp_1 fall: edge has no 'tco'"):
+        fit_record(record)

@@ -1,0 +1,75 @@
+# Flow tests on the written library
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from oxsyncsheet import cells, kit, libread, store
+from oxsyncsheet.measure import bench as benchmodule
+from oxsyncsheet.measure import constraints
+from oxsyncsheet.write import synthcheck
+
+pytestmark = pytest.mark.flow
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = "tt_025C_1v80"
+BUILT = ROOT / "build" / "lib" / CORNER / f"oxsyncsheet__{CORNER}.lib"
+COMMITTED = ROOT / "lib" / f"oxsyncsheet__{CORNER}.lib"
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def test_committed_library_is_written_from_the_committed_records(tmp_path):
+    out = tmp_path / "fresh.lib"
+    environment = dict(os.environ, PYTHONPATH="src")
+    done = subprocess.run([sys.executable, "-m", "oxsyncsheet", "liberty", "--corner", CORNER, "--results", "results", "--out", str(out)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert out.read_text() == COMMITTED.read_text(), "lib/ is not the library of results/: run make committed"
+
+
+def test_yosys_maps_the_synchronizer_with_the_built_library():
+    print(f"mapping the 2-stage synchronizer with {BUILT}")
+    mapped = synthcheck.map_synchronizer(BUILT)
+    assert mapped["stages"] == 2
+
+
+def test_built_library_carries_the_metastability_model():
+    model = libread.metastability(BUILT, CELL)
+    for edge in ("rise", "fall"):
+        print(f"{edge}: tau {model[edge]['tau'] * 1e12:.2f} ps, Tw {model[edge]['tw'] * 1e12:.3f} ps, side {model[edge]['side']}")
+        assert 20e-12 < model[edge]["tau"] < 200e-12
+        assert model[edge]["side"] in ("capture", "miss")
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    cell = cells.cell(CELL)
+    corner = kit.parse_corner(CORNER)
+    opened = benchmodule.Bench(cell, corner, kit.netlist(CELL), tmp_path_factory.mktemp("constraints"))
+    yield opened
+    opened.close()
+
+
+@pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")])
+def test_constraint_works_at_its_value_and_fails_30_percent_short(bench, kind, edge):
+    record = store.read_record(ROOT / "results" / CORNER / f"{CELL}.json")
+    limits = record["constraints"]
+    row, column = 1, 1
+    clock_slew, data_slew = limits["index_clock_slew"][row], limits["index_data_slew"][column]
+    value = limits[f"{kind}_{edge}"][row][column]
+    other = "fall" if edge == "rise" else "rise"
+    nominal = limits[f"nominal_{edge if kind == 'setup' else other}"][row]
+    bench.set_load(limits["load"])
+    # shorten by 30% of the value or by 10% of the clock-to-output delay, whichever is more
+    short = value - max(0.3 * abs(value), 0.1 * nominal)
+    outcomes = {}
+    for name, trial in (("at value", value), ("short", short)):
+        delta = -trial if kind == "setup" else trial
+        window = 2 * max(limits["nominal_rise"][row], limits["nominal_fall"][row]) + 0.3e-9
+        timeline = benchmodule.Timeline(bench.cell, bench.vdd, clock_slew, data_slew, delta, edge, window, prepare=kind == "hold")
+        waves = bench.transient(f"{kind} {edge} replay {name}", timeline.clock, timeline.data, timeline.stop, constraints.MAXSTEP, "replay")
+        outcomes[name] = constraints.stores(waves["time"], bench.output(waves), timeline, nominal, f"{kind} {edge}")
+        print(f"{kind} {edge} at {trial * 1e12:.1f} ps ({name}): {'stores' if outcomes[name] else 'fails'}")
+    assert outcomes == {"at value": True, "short": False}

@@ -1,0 +1,63 @@
+# Project layout, CI sample and pending list
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# checks that measure accuracy, which must never stand in the pending list
+ACCURACY = re.compile(r":(arcs|reference|rebuilt)\b|:spec:(holdout|tau_agreement)|median|unseen|timed_path", re.I)
+
+
+def test_replay_runs_the_tree_it_stands_in():
+    print("starting the replay without signoff's environment")
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["PYTHONPATH"] = "src"
+    done = subprocess.run([sys.executable, "-m", "oxsyncsheet", "replay", "--cell", "sky130_fd_sc_hd__dfxtp_1"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    loaded = re.search(r"loaded oxsyncsheet from (\S+)", done.stdout)
+    assert loaded, done.stdout + done.stderr
+    assert Path(loaded[1]) == ROOT / "src" / "oxsyncsheet"
+    assert done.returncode != 0 and "SIGNOFF_HEADER" in done.stderr
+
+
+def test_sample_fits_the_budget():
+    with open(ROOT / "ci" / "sample.toml", "rb") as handle:
+        sample = tomllib.load(handle)
+    runs = sum(entry["runs"] for entry in sample["record"])
+    seconds = runs * sample["seconds_per_run"]
+    print(f"CI sample: {runs} runs, about {seconds:.0f} s against {sample['budget_seconds']} s")
+    assert runs > 0 and sample["seconds_per_run"] > 0
+    assert seconds <= sample["budget_seconds"]
+
+
+def test_sample_counts_match_the_committed_records():
+    import json
+    with open(ROOT / "ci" / "sample.toml", "rb") as handle:
+        sample = tomllib.load(handle)
+    for entry in sample["record"]:
+        record = json.loads((ROOT / "results" / entry["corner"] / f"{entry['cell']}.json").read_text())
+        assert record["runs"]["total"] == entry["runs"], entry["cell"]
+
+
+def test_no_accuracy_check_is_pending():
+    rows = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+    standing = [row for row in rows if ACCURACY.search(row)]
+    assert not standing, f"accuracy checks may not be pending: {standing}"
+
+
+@pytest.mark.parametrize("row", ["oxsyncsheet:arcs:sky130_fd_sc_hd__dfxtp_1", "oxsyncsheet:spec:holdout_dfxtp_1",
+                                 "oxsyncsheet:reference", "scaling:unseen_points"])
+def test_accuracy_pattern_catches(row):
+    assert ACCURACY.search(row)
+
+
+def test_pending_keeps_built_parts_out():
+    rows = (ROOT / "signoff" / "pending").read_text()
+    assert "fault:fit_log10" not in rows

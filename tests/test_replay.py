@@ -1,0 +1,83 @@
+# Replay figures and the Liberty reader
+import math
+from pathlib import Path
+
+import pytest
+
+from oxsyncsheet import characterize, libread, replay
+from oxsyncsheet.fit import FitError
+
+ROOT = Path(__file__).resolve().parent.parent
+COMMITTED = ROOT / "lib" / "oxsyncsheet__tt_025C_1v80.lib"
+
+
+def test_predicted_time_by_hand():
+    stored = {"tco": 370e-12, "tau": 70e-12, "tw": 4e-12}
+    # Tdc = Tw / e^5 gives Textra = 5 tau exactly
+    assert replay.predicted_time(stored, 4e-12 / math.exp(5)) == pytest.approx(370e-12 + 350e-12, rel=1e-12)
+
+
+def test_log10_tau_misses_the_prediction():
+    true = {"tco": 370e-12, "tau": 70e-12, "tw": 4e-12}
+    planted = dict(true, tau=70e-12 * math.log(10))
+    tdc = 1e-15
+    error = replay.predicted_time(planted, tdc) - replay.predicted_time(true, tdc)
+    assert abs(error) / replay.allowance(replay.predicted_time(true, tdc) - true["tco"]) > 1
+
+
+@pytest.mark.parametrize("textra, expected", [(30e-12, 2e-12), (39.9e-12, 2e-12), (40.1e-12, 2.005e-12), (500e-12, 25e-12)])
+def test_allowance_is_five_percent_or_two_ps(textra, expected):
+    assert replay.allowance(textra) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("first, second, worse", [(0.3, 0.7, "fall"), (0.7, 0.3, "rise")])
+def test_worse_holdout_edge_in_both_orders(first, second, worse):
+    figures = {"rise": {"holdout_error_ratio": first}, "fall": {"holdout_error_ratio": second}}
+    assert replay.worse_edge(figures, "holdout_error_ratio") == worse
+
+
+@pytest.mark.parametrize("first, second, worse", [(1.05, 0.85, "fall"), (0.85, 1.05, "rise"), (1.15, 0.9, "rise"), (0.9, 1.15, "fall")])
+def test_worse_tau_edge_in_both_orders(first, second, worse):
+    figures = {"rise": {"tau_ratio": first}, "fall": {"tau_ratio": second}}
+    assert replay.worse_edge(figures, "tau_ratio") == worse
+
+
+@pytest.mark.parametrize("ratio, agrees", [(1.199, True), (1.201, False), (0.801, True), (0.799, False)])
+def test_tau_agreement_limit(ratio, agrees):
+    if agrees:
+        characterize.tau_agreement("rise", 70e-12, 70e-12 * ratio)
+    else:
+        with pytest.raises(FitError, match="disagree"):
+            characterize.tau_agreement("rise", 70e-12, 70e-12 * ratio)
+
+
+def test_replay_points_are_not_sweep_points():
+    sweep = [1e-10 * 10 ** (-step / 4) for step in range(40)]
+    for tdc in replay.TDC:
+        nearest = min(abs(math.log10(tdc / point)) for point in sweep)
+        assert nearest == pytest.approx(0.125, abs=1e-9)
+
+
+def test_metastability_attributes_read_back():
+    model = libread.metastability(COMMITTED, "sky130_fd_sc_hd__dfxtp_1")
+    assert model["rise"]["tau"] > 0 and model["fall"]["tw"] > 0
+    assert model["load"] > 0 and model["data_slew"] > 0
+
+
+def test_library_without_the_attributes_fails(tmp_path):
+    text = COMMITTED.read_text()
+    stripped = "\n".join(line for line in text.splitlines() if "metastability_tw_fall :" not in line)
+    path = tmp_path / "stripped.lib"
+    path.write_text(stripped)
+    with pytest.raises(libread.LibertyError, match="metastability_tw_fall"):
+        libread.metastability(path, "sky130_fd_sc_hd__dfxtp_1")
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(libread.LibertyError, match="missing"):
+        libread.metastability(tmp_path / "none.lib", "sky130_fd_sc_hd__dfxtp_1")
+
+
+def test_library_without_the_cell_fails():
+    with pytest.raises(libread.LibertyError, match="no cell"):
+        libread.metastability(COMMITTED, "sky130_fd_sc_hd__nocell_1")

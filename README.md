@@ -1,0 +1,48 @@
+# OxSyncSheet
+
+OxSyncSheet characterises the metastability of sky130_fd_sc_hd sequential cells in ngspice and writes what an integrator needs to choose a synchronizer depth: the resolution time constant (tau) and the metastability window (Tw) per data edge, beside the clock-to-Q, setup and hold tables, in a Liberty file. Every number comes from the project's own ngspice runs on the kit's extracted layout. No table of a shipped library is copied or used as a start value.
+
+## Commands
+
+On a fresh machine, from a clone of this repository:
+
+    make          # characterise sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 and write its Liberty
+    make test     # unit tests, the CI sample, signoff and the flow tests
+
+`make` writes the record to `build/results/tt_025C_1v80/` and the library to `build/lib/tt_025C_1v80/oxsyncsheet__tt_025C_1v80.lib`. Both commands create the virtual environment `.venv` on first use. It holds the dependencies only (numpy, scipy, lmfit, jinja2, matplotlib, pytest), and every command runs the package from `src/` with a relative `PYTHONPATH=src`.
+
+## Tools the project needs
+
+The project uses the tools of the machine as they are installed: ngspice 45 with its shared library libngspice, the sky130A kit under `$PDK_ROOT`, Yosys, OpenSTA (`sta`), and `signoff`.
+
+`signoff` is the sign-off. `signoff run signoff/oxsyncsheet.toml` re-simulates the written Liberty, runs the replay bench of the metastability model, compares the kit median and plants the project's faults. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of what is not built or not met yet.
+
+## Layout
+
+| path | content |
+|---|---|
+| `src/oxsyncsheet/ngspice.py` | libngspice binding and session |
+| `src/oxsyncsheet/kit.py` | kit paths, shipped operating points, units and thresholds |
+| `src/oxsyncsheet/cells.toml` | the cell table |
+| `src/oxsyncsheet/decks/` | SPICE deck templates |
+| `src/oxsyncsheet/measure/` | tables, constraints, metastability sweep, latch release |
+| `src/oxsyncsheet/fit.py` | the Textra fit |
+| `src/oxsyncsheet/write/` | the Liberty writer and the Yosys mapping check |
+| `src/oxsyncsheet/replay.py` | the replay bench that signoff runs |
+| `results/` | committed measurement records |
+| `lib/` | committed Liberty samples, written from `results/` |
+| `ci/sample.toml` | the fixed CI sample and its run counts |
+| `signoff/` | signoff configuration, locked limits, pending list |
+| `synth/` | the synchronizer RTL and the Yosys script |
+| `tests/` | unit and flow tests, `cases/`, `fixtures/`, `faults/` |
+| `doc/` | method, records and the design review table |
+
+## Other targets
+
+| target | what it does |
+|---|---|
+| `make characterize CELL=... CORNER=...` | one record into `build/results/` |
+| `make liberty CORNER=...` | the library of a corner from the committed records |
+| `make committed` | rewrite `lib/` from `results/` after new records are committed |
+| `make sample` | the CI sample of `ci/sample.toml`, characterised afresh into `build/sample/` |
+| `make signoff` | `signoff run signoff/oxsyncsheet.toml` on the written library |
