@@ -13,7 +13,7 @@ RESULTS ?= results
 LIBRARY = build/lib/$(CORNER)/oxsyncsheet__$(CORNER).lib
 SAMPLE = build/sample
 
-.PHONY: all characterize liberty sample replay unit signoff flow test committed pending
+.PHONY: all characterize liberty sample replay unit signoff flow test committed pending check-temperature
 
 # characterise the default cell and write its Liberty
 all: $(PYTHON)
@@ -21,10 +21,9 @@ all: $(PYTHON)
 	$(RUN) liberty --corner $(CORNER) --results build/results --cells $(CELL) --out $(LIBRARY)
 
 # dependencies only: the project itself always runs from src
-$(PYTHON): requirements.txt
+$(PYTHON):
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r requirements.txt
-	touch $(PYTHON)
 
 characterize: $(PYTHON)
 	$(RUN) characterize --cell $(CELL) --corner $(CORNER) --out build/results
@@ -43,6 +42,10 @@ sample: $(PYTHON)
 
 replay:
 	@$(RUN) replay --cell $(CELL)
+
+# the temperature check on a real deck, which the fault deck_drop_temp must fail
+check-temperature: $(PYTHON)
+	PYTHONPATH=src $(PYTHON) -m pytest -q tests/test_flow.py -k deck_states_its_temperature
 
 unit: $(PYTHON)
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests -m "not flow"

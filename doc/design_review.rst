@@ -132,8 +132,11 @@ Second review
      - high
      - The cell table lists the slave nodes of dfxtp_1, and the record holds
        a second latch release of the slave with CLK = 0
-       (``release_slave``). The MTBF is to split the slack at the falling
-       clock edge. Not built yet.
+       (``release_slave``). The committed record gives 68.1 ps and 66.4 ps
+       for the slave against 73.1 ps and 70.4 ps for the master, so at
+       tt_025C_1v80 the master's tau over the whole slack errs on the safe
+       side. The MTBF is to split the slack at the falling clock edge. Not
+       built yet.
      - the record's ``release_slave``; the MTBF part is not built yet
        (pending row ``mtbf:chain``)
    * - S2
@@ -144,7 +147,9 @@ Second review
        sides. The side whose last crossing comes later is swept, stored as
        ``side`` and replayed.
      - ``tests/test_measure.py::test_late_side_in_both_orders``; the record's
-       ``capture_time`` and ``miss_time`` per edge
+       ``capture_time`` and ``miss_time`` per edge. For dfxtp_1 at
+       tt_025C_1v80 the miss side gave no output crossing on either edge, so
+       the capture side is the late side there.
    * - S3
      - One hash over all measurement code makes every record stale on any
        edit, and the cell table was not in it.

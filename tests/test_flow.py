@@ -32,7 +32,7 @@ def test_committed_library_is_written_from_the_committed_records(tmp_path):
 def test_yosys_maps_the_synchronizer_with_the_built_library():
     print(f"mapping the 2-stage synchronizer with {BUILT}")
     mapped = synthcheck.map_synchronizer(BUILT)
-    assert mapped["stages"] == 2
+    assert len(mapped["stages"]) == 2 and mapped["flop"] == CELL
 
 
 def test_built_library_carries_the_metastability_model():
@@ -73,3 +73,15 @@ def test_constraint_works_at_its_value_and_fails_30_percent_short(bench, kind, e
         outcomes[name] = constraints.stores(waves["time"], bench.output(waves), timeline, nominal, f"{kind} {edge}")
         print(f"{kind} {edge} at {trial * 1e12:.1f} ps ({name}): {'stores' if outcomes[name] else 'fails'}")
     assert outcomes == {"at value": True, "short": False}
+
+
+def test_deck_states_its_temperature(bench):
+    # the deck's own .temp is 25 C, away from the ngspice default of 27 C
+    from oxsyncsheet.measure import tables
+    arcs = tables.arc_run(bench, 122.5e-12, 3.434e-15)
+    print(f"at 25 C: cell_rise {arcs['cell_rise'] * 1e12:.2f} ps, read back at {bench.session.temperature} C")
+    bench.set_temperature(100)
+    hot = tables.arc_run(bench, 122.5e-12, 3.434e-15)
+    bench.set_temperature(25)
+    print(f"at 100 C: cell_rise {hot['cell_rise'] * 1e12:.2f} ps")
+    assert hot["cell_rise"] != arcs["cell_rise"]

@@ -70,6 +70,7 @@ def characterize(cell_name, corner_name, out="build/results", runs_folder="build
     folder.mkdir(parents=True, exist_ok=True)
 
     print(f"characterising {cell.name} at {corner_name}", flush=True)
+    started = time.monotonic()
     bench = benchmodule.Bench(cell, corner, netlist, folder, kit=library, progress=reporter(f"{cell.short} {corner_name}"))
     counts = {}
 
@@ -105,7 +106,7 @@ def characterize(cell_name, corner_name, out="build/results", runs_folder="build
         "cell": cell.name, "corner": corner_name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
         "kit": {"library": header["name"], "time_unit": header["time_unit"]},
         "netlist": netlist_hash, "hashes": hashes,
-        "runs": {**counts, "total": bench.session.runs}, "readback": readback,
+        "runs": {**counts, "total": bench.session.runs}, "seconds": round(time.monotonic() - started, 1), "readback": readback,
         "tables": measured, "capacitance": capacitance, "constraints": limits,
         "release": released["master"], "release_slave": released.get("slave"),
         "metastability": sweeps,

@@ -193,7 +193,7 @@ class Session:
             self._send("destroy all")
         if self.temperature is None or abs(probe[-1] - self.temperature) > 1e-6:
             raise SimulationError(
-                f"temperature check failed for {where}: the circuit ran at {probe[-1]:g} C, the point is at {self.temperature} C")
+                f"temperature check failed for {where}: the circuit ran at {probe[-1]:g} C, the point is at {self.temperature:g} C")
         if supply is not None:
             rail = result.get("v(vpwr)")
             if rail is None or abs(rail[-1] - supply) > 1e-6:
