@@ -85,3 +85,15 @@ def test_deck_states_its_temperature(bench):
     bench.set_temperature(25)
     print(f"at 100 C: cell_rise {hot['cell_rise'] * 1e12:.2f} ps")
     assert hot["cell_rise"] != arcs["cell_rise"]
+
+
+def test_load_check_fails_on_a_stale_load(bench):
+    from oxsyncsheet.ngspice import SimulationError
+    bench.set_load(3.434e-15)
+    # the circuit keeps 3.434 fF while the point claims 5 fF
+    bench.load = 5e-15
+    try:
+        with pytest.raises(SimulationError, match="load check failed.*3.434e-15 F in the circuit, 5e-15 F at the point"):
+            bench.run("op", "stale load", [], "probe")
+    finally:
+        bench.set_load(3.434e-15)

@@ -151,21 +151,21 @@ class Bench:
                 return float(match[1])
         raise SimulationError(f"the load of {self.cell.name} could not be read back")
 
-    def transient(self, stimulus, clock, data, stop, maxstep, kind, vectors=()):
-        """Apply clock and data corners, run a transient and return the waveforms.
-
-        The load is read back after the run and must equal the point's load.
-        """
-        self.session.alter("@vclock[pwl]", pwl(clock, stop))
-        self.session.alter("@vdata[pwl]", pwl(data, stop))
-        names = ["time", "v(clock)", "v(data)", "v(vpwr)", *(f"v(out_{output.lower()})" for output in self.cell.outputs), *vectors]
-        waves = self.session.run(f"tran {min(maxstep, 1e-12):.6g} {stop:.6g} 0 {maxstep:.6g}", self.point, stimulus, names,
-                                 kind=kind, supply=self.vdd)
+    def run(self, analysis, stimulus, vectors, kind):
+        """Run one analysis with the temperature and supply checks, then read back the load."""
+        waves = self.session.run(analysis, self.point, stimulus, ["v(vpwr)", *vectors], kind=kind, supply=self.vdd)
         load = self.read_load()
         if abs(load - self.load) > 1e-6 * max(self.load, 1e-18):
             raise SimulationError(f"load check failed for {self.cell.name} at {self.point}, {stimulus}: "
                                   f"{load:.6g} F in the circuit, {self.load:.6g} F at the point")
         return waves
+
+    def transient(self, stimulus, clock, data, stop, maxstep, kind, vectors=()):
+        """Apply clock and data corners, run a transient and return the waveforms."""
+        self.session.alter("@vclock[pwl]", pwl(clock, stop))
+        self.session.alter("@vdata[pwl]", pwl(data, stop))
+        names = ["time", "v(clock)", "v(data)", *(f"v(out_{output.lower()})" for output in self.cell.outputs), *vectors]
+        return self.run(f"tran {min(maxstep, 1e-12):.6g} {stop:.6g} 0 {maxstep:.6g}", stimulus, names, kind)
 
     def output(self, waves, index=0):
         return waves[f"v(out_{self.cell.outputs[index].lower()})"]

@@ -30,8 +30,7 @@ def open_switch(bench, latch):
 
 def switch_current(bench, latch, offset):
     bench.session.alter(f"voffset_{latch}", float(offset))
-    waves = bench.session.run("op", bench.point, f"{latch} latch offset {offset:.6g} V",
-                              [f"voffset_{latch}#branch", f"v({latch}_a)", f"v({latch}_b)", "v(vpwr)"], kind="release", supply=bench.vdd)
+    waves = bench.run("op", f"{latch} latch offset {offset:.6g} V", [f"voffset_{latch}#branch", f"v({latch}_a)", f"v({latch}_b)"], "release")
     return waves[f"voffset_{latch}#branch"][0], waves[f"v({latch}_a)"][0], waves[f"v({latch}_b)"][0]
 
 
@@ -86,8 +85,7 @@ def measure(bench, latch="master"):
         hold(bench, latch, False, stop)
         bench.session.alter(f"voffset_{latch}", float(offset + sign * DISPLACEMENT))
         what = f"{bench.cell.name} {latch} latch release, offset {name} {DISPLACEMENT * 1e3:g} mV"
-        waves = bench.session.run(f"tran 1e-12 {stop:.6g} 0 {MAXSTEP:.6g}", bench.point, what,
-                                  ["time", f"v({latch}_a)", f"v({latch}_b)", "v(vpwr)"], kind="release", supply=bench.vdd)
+        waves = bench.run(f"tran 1e-12 {stop:.6g} 0 {MAXSTEP:.6g}", what, ["time", f"v({latch}_a)", f"v({latch}_b)"], "release")
         difference = waves[f"v({latch}_a)"] - waves[f"v({latch}_b)"] - offset
         tau, times, magnitudes = slope_tau(waves["time"], difference, what)
         picks = np.linspace(0, len(times) - 1, min(12, len(times))).astype(int)
