@@ -19,12 +19,16 @@ key                content
 ``temp``           temperature in degrees Celsius
 ``netlist``        SHA-256 of the extracted netlist that was simulated
 ``hashes``         one hash per measured section (see below)
-``runs``           simulation count per section, for example ``{"tables": 75}``
+``runs``           simulation count per section, for example ``{"tables": 73}``
+``seconds``        wall time of the characterisation
 ``readback``       temperature, supply and load read back after the last run
+``kit``            the shipped Liberty whose header gave units and thresholds
 ``tables``         clock-to-Q delay and slew tables
 ``capacitance``    input pin capacitance per pin, ``{"rise": F, "fall": F}``
 ``constraints``    setup and hold tables
 ``release``        latch release of the master latch (second tau)
+``release_slave``  latch release of the slave latch, where the cell table
+                   lists its nodes
 ``metastability``  the sweep per data edge, ``{"rise": {...}, "fall": {...}}``
 =================  ==========================================================
 
@@ -44,9 +48,11 @@ transition used in those runs.
 Constraints
 -----------
 
-``constraints`` holds ``index_clock_slew`` and ``index_data_slew`` (s), and
-``setup_rise``, ``setup_fall``, ``hold_rise`` and ``hold_fall``, each a list of
-rows, one row per clock slew and one column per data slew. ``rise`` and ``fall``
+``constraints`` holds ``index_clock_slew`` and ``index_data_slew`` (s), the
+``load``, and ``setup_rise``, ``setup_fall``, ``hold_rise`` and ``hold_fall``,
+each a list of rows, one row per clock slew and one column per data slew.
+``nominal_rise`` and ``nominal_fall`` hold the clock-to-output per clock slew
+that the push-out limit refers to. ``rise`` and ``fall``
 name the data edge. A setup is the clock time minus the data time at which the
 cell still passes; a hold is the data time minus the clock time.
 
@@ -70,7 +76,12 @@ key                content
 ``window``         observation window after the sampling event (s)
 ``points``         list of ``{"tdc": s, "time": s}``, time being the last 50%
                    crossing of the output after the sampling event
+``absent``         Tdc values of the miss side that gave no output crossing
+``capture_time``   last output crossing of the final bisection run on each
+``miss_time``      side, or null where it had none
 ``convergence``    boundary and deepest points again at half the time step
+``runs``           runs of the coarse sweep, bisection, deep sweep and
+                   convergence check
 =================  ==========================================================
 
 Textra is ``time - tco``. The fit reads ``points`` and never simulates.

@@ -27,6 +27,8 @@ def test_refuses_reset_and_alterparam(session):
     for command in ("reset", "alterparam r1=2k", "  RESET"):
         with pytest.raises(SimulationError, match="refused"):
             session.command(command)
+        with pytest.raises(SimulationError, match="refused"):
+            session.run(command, "tt_025C_1v80", "refusal", [])
 
 
 def test_alter_and_readback(session):
@@ -66,6 +68,11 @@ def test_ngspice_error_names_cell_point_and_stimulus(session):
 def test_garbled_deck_fails_to_load(session):
     with pytest.raises(SimulationError, match="could not load"):
         session.load("* broken\nR1 a\nXbad a b nosuchsubckt\n.end\n", 25)
+
+
+def test_run_before_a_deck_fails(session):
+    with pytest.raises(SimulationError, match="load a deck first"):
+        session.run("op", "tt_025C_1v80", "no deck", [])
 
 
 def test_one_session_per_process(session):

@@ -177,6 +177,10 @@ class Session:
         applied, so that an error message says which run failed.
         """
         where = f"{self.cell} at {point}, {stimulus}"
+        if _REFUSED.match(analysis):
+            raise SimulationError(f"'{analysis.split()[0]}' is refused: it rebuilds the circuit and drops every alter and the temperature")
+        if self.temperature is None:
+            raise SimulationError(f"no temperature is set for {where}: load a deck first")
         self._lines = []
         status = self._library.ngSpice_Command(analysis.encode())
         lines = self._lines
@@ -191,7 +195,7 @@ class Session:
             probe = self.vector("v(ntemp)")
         finally:
             self._send("destroy all")
-        if self.temperature is None or abs(probe[-1] - self.temperature) > 1e-6:
+        if abs(probe[-1] - self.temperature) > 1e-6:
             raise SimulationError(
                 f"temperature check failed for {where}: the circuit ran at {probe[-1]:g} C, the point is at {self.temperature:g} C")
         if supply is not None:
