@@ -139,15 +139,16 @@ def tau_agreement(edge, fitted, released):
 
 def summary(record, out=sys.stdout):
     """Print both taus per edge, Tw, the noise floor and the run counts, and fail when the taus disagree."""
-    print(f"{record['cell']} at {record['corner']}: {record['runs']['total']} runs", file=out)
+    print(f"{record['cell']} at {record['corner']}: {record['runs']['total']} runs in {record['seconds']:.0f} s", file=out)
     release_tau = record["release"]["tau"]
+    fits = {}
     for edge in ("rise", "fall"):
         sweep = record["metastability"][edge]
-        fitted = fit_edge(sweep)
+        fits[edge] = fitted = fit_edge(sweep)
         print(f"  {edge:4s} data: tau fit {fitted.tau * 1e12:.2f} ps, tau release {release_tau * 1e12:.2f} ps, "
               f"Tw {fitted.tw * 1e12:.3f} ps, noise floor {sweep['noise_floor']:.3g} s, side {sweep['side']}, "
               f"holdout {fitted.holdout_error_ratio:.3f}", file=out)
     for name, count in record["runs"].items():
         print(f"  runs {name}: {count}", file=out)
-    for edge in ("rise", "fall"):
-        tau_agreement(edge, fit_edge(record["metastability"][edge]).tau, release_tau)
+    for edge, fitted in fits.items():
+        tau_agreement(edge, fitted.tau, release_tau)

@@ -48,11 +48,8 @@ class Sweep:
 
 
 def coarse(sweep, setup):
-    """Step the data later from the setup arrival until the new value is lost."""
+    """Step the data later from the setup arrival, where the nominal run captured, until the new value is lost."""
     delta = -setup
-    captured, _ = sweep.outcome(delta, "coarse sweep")
-    if not captured:
-        raise SimulationError(f"{sweep.bench.cell.name} {sweep.edge} data: the cell does not capture at its setup arrival {-delta:.4g} s")
     for _ in range(COARSE_LIMIT):
         later = delta + COARSE_STEP
         captured, _ = sweep.outcome(later, "coarse sweep")
@@ -136,7 +133,7 @@ def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
         raise SimulationError(f"{bench.cell.name} {edge} data: no capture at the setup arrival")
     sweep.window = tco + WINDOW_TAUS * release_tau
 
-    # boundary
+    # boundary, counting the nominal run as the first step of the coarse sweep
     capture, miss = coarse(sweep, setup)
     coarse_runs = sweep.runs
     low, high, capture_time, miss_time = bisect(sweep, capture, miss, "bisection")
