@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-
 from oxsyncsheet.fit import FitError, fit_edge, fit_record
 
 TAU = 70e-12

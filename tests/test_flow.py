@@ -80,9 +80,12 @@ def test_deck_states_its_temperature(bench):
     from oxsyncsheet.measure import tables
     arcs = tables.arc_run(bench, 122.5e-12, 3.434e-15)
     print(f"at 25 C: cell_rise {arcs['cell_rise'] * 1e12:.2f} ps, read back at {bench.session.temperature} C")
+    # return to the deck's temperature even when the hot run fails, because later tests share the bench
     bench.set_temperature(100)
-    hot = tables.arc_run(bench, 122.5e-12, 3.434e-15)
-    bench.set_temperature(25)
+    try:
+        hot = tables.arc_run(bench, 122.5e-12, 3.434e-15)
+    finally:
+        bench.set_temperature(25)
     print(f"at 100 C: cell_rise {hot['cell_rise'] * 1e12:.2f} ps")
     assert hot["cell_rise"] != arcs["cell_rise"]
 
