@@ -13,7 +13,7 @@ RESULTS ?= results
 LIBRARY = build/lib/$(CORNER)/oxsyncsheet__$(CORNER).lib
 SAMPLE = build/sample
 
-.PHONY: all characterize liberty sample replay unit signoff flow test committed pending check-temperature
+.PHONY: all characterize liberty sample replay mtbf unit signoff flow test committed pending check-temperature check-mtbf
 
 # characterise the default cell and write its Liberty
 all: $(PYTHON)
@@ -42,6 +42,15 @@ sample: $(PYTHON)
 
 replay:
 	@$(RUN) replay --cell $(CELL)
+
+# the MTBF table of an integrator's clock domains, from the committed Liberty
+INPUT ?= tests/cases/mtbf_example.toml
+mtbf: $(PYTHON)
+	@$(RUN) mtbf $(INPUT)
+
+# the MTBF tests, which the faults mtbf_worst_over_m and mtbf_min_max_swap must fail
+check-mtbf: $(PYTHON)
+	PYTHONPATH=src $(PYTHON) -m pytest -q tests/test_mtbf.py tests/test_mtbf_paper.py
 
 # the temperature check on a real deck, which the fault deck_drop_temp must fail
 check-temperature: $(PYTHON)

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second review of the plan and
-the specification added four cases (S1 to S4). Each row below states the fault
+the specification added four cases (S1 to S4). A third review of the changed
+plan added T1 to T6. Each row below states the fault
 in the project's words, its severity, the fix, and the test or run that covers
 it. A row whose part is not built yet says so, and its part stands in
 ``signoff/pending``.
@@ -79,8 +80,17 @@ First review
    * - R7
      - MTBF overflows for ordinary slow clocks.
      - medium
-     - Log-domain arithmetic. Not built yet.
-     - not built yet (pending rows ``mtbf:*``)
+     - Every MTBF is kept as its natural logarithm, edges, chains, domains
+       and chips are summed with logsumexp, and MTBF is printed as a power
+       of ten. A clock or data rate not above zero, a stage or chain count
+       below one and a slack not above zero are refused with the domain's
+       name.
+     - ``tests/test_mtbf.py::test_large_exponents_stay_finite`` (exponents
+       700, 750 and 1500), ``tests/test_mtbf.py::test_combining_keeps_huge_figures``,
+       ``tests/test_mtbf.py::test_refused_chain_names_the_domain``,
+       ``tests/test_mtbf.py::test_slack_just_either_side_of_zero``,
+       ``tests/test_mtbf.py::test_chain_count_below_one_is_refused``,
+       ``tests/test_mtbf_table.py::test_refused_domain_is_named``
    * - R8
      - dlxtp_1 timed from its data edge would fold the data lead into Textra
        and overstate Tw.
@@ -101,8 +111,15 @@ First review
      - The paper's product and fleet figures agree only for a product MTBF
        between 300.4 and 300.5 years.
      - medium
-     - Recompute from single-chain and single-chip figures. Not built yet.
-     - not built yet (pending row ``mtbf:paper_tables``)
+     - The tables are parsed from a copy of the paper's text in
+       ``tests/fixtures/`` and every figure is recomputed from the
+       single-chain and single-chip columns, then compared with the printed
+       figure by half-up rounding to its own number of significant figures.
+       The rounded columns are compared, never used.
+     - ``tests/test_mtbf_paper.py::test_product_mtbf_range`` (300.42 years),
+       ``tests/test_mtbf_paper.py::test_product_from_rounded_column``,
+       the rest of ``tests/test_mtbf_paper.py``. Domains A and C of Table 5
+       miss at a half-way tie and are listed in ``signoff/pending``.
    * - R11
      - A window fixed in clock-to-Q delays cuts off the deep sweep at low
        supply.
@@ -135,10 +152,9 @@ Second review
        (``release_slave``). The committed record gives 68.1 ps and 66.4 ps
        for the slave against 73.1 ps and 70.4 ps for the master, so at
        tt_025C_1v80 the master's tau over the whole slack errs on the safe
-       side. The MTBF is to split the slack at the falling clock edge. Not
-       built yet.
-     - the record's ``release_slave``; the MTBF part is not built yet
-       (pending row ``mtbf:chain``)
+       side. The split of the slack at the falling clock edge was replaced
+       by T2 below, one conservative tau over the whole slack.
+     - the record's ``release_slave``; the MTBF part is covered by T2
    * - S2
      - For one data edge the late output may lie on the side of the boundary
        that a capture-side sweep never times.
@@ -167,3 +183,71 @@ Second review
        in CI, and the scan flop's attributes are to name the sampled pin. Not
        built yet: only dfxtp_1 is characterised and replayed.
      - not built yet (pending rows of the five cells)
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - fault
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - At tt_100C_1v80 the last miss-side bisection run of a falling-data
+       sweep dips through 50% and returns late, so the miss side would be
+       chosen and every deep point on it has no crossing.
+     - high
+     - The late side is to be chosen from one run on each side at the
+       shallowest deep-sweep Tdc. Not built yet, because no record at
+       tt_100C_1v80 exists.
+     - not built yet (pending row ``scaling:vt_grid``)
+   * - T2
+     - Splitting the slack at the falling clock edge and using the slave's
+       tau after it moves a 200 MHz dfxtp_1 chain's MTBF 12.8 times on a 7%
+       tau ratio that no replay resolves.
+     - high
+     - One tau over the whole slack, the larger of the fitted tau and the
+       fitted tau times the slave-to-master release ratio. The Liberty writer
+       stores the ratio as ``metastability_slave_tau_ratio``, refuses a
+       flip-flop record without a slave release, and ``oxsyncsheet mtbf``
+       refuses a Liberty without the attribute. The committed dfxtp_1 ratio
+       is 0.9313, so its fitted taus stand.
+     - ``tests/test_mtbf.py::test_larger_tau_wins`` (ratios 1.07 and 0.93),
+       ``tests/test_mtbf.py::test_slower_slave_lowers_the_chain_mtbf_in_both_orders``,
+       ``tests/test_mtbf.py::test_200mhz_dfxtp_1_chain_by_hand``,
+       ``tests/test_mtbf.py::test_library_without_the_slave_ratio_is_refused``;
+       the slave releases of dfxtp_4, dfrtp_2 and sdfxbp_1 are not built
+       yet (their pending rows)
+   * - T3
+     - dlclkp_1 gives no GCLK pulse at the setup arrival for a falling GATE,
+       so its nominal clock-to-Q does not exist there.
+     - high
+     - The nominal is to be taken at the hold time where the late side
+       switches only on a kept value. Not built yet.
+     - not built yet (pending row for dlclkp_1)
+   * - T4
+     - A fixed 1 ps step makes the sweep at low supply take about 38 minutes
+       per cell.
+     - medium
+     - The step is to be the release tau over 73, stored in the record and
+       the Liberty. Not built yet: the sweep uses 1 ps at every point.
+     - not built yet (pending row ``scaling:vt_grid``)
+   * - T5
+     - Remaking only the constraint sections after a setup change leaves a
+       nominal clock-to-Q taken at the old setup arrival.
+     - medium
+     - A section that reads another's results is to store those inputs.
+       Not built yet. Today ``characterize`` remakes every section of a
+       record together, so no section is kept beside a changed setup.
+     - not built yet (pending row ``scaling:vt_grid``)
+   * - T6
+     - A replay row at a tt point above the ss grid extrapolates at every ss
+       corner, and every row repeats at every corner of its process.
+     - high
+     - Each ``at`` row is to name one corner of its process with a reason.
+       Not built yet.
+     - not built yet (pending row ``scaling:vt_grid``)

@@ -43,6 +43,18 @@ def test_built_library_carries_the_metastability_model():
         assert model[edge]["side"] in ("capture", "miss")
 
 
+def test_mtbf_reads_the_built_library_as_the_committed_one():
+    environment = dict(os.environ, PYTHONPATH="src")
+    tables = {}
+    for name, library in (("built", "build/lib/{corner}/oxsyncsheet__{corner}.lib"), ("committed", "lib/oxsyncsheet__{corner}.lib")):
+        print(f"oxsyncsheet mtbf on the {name} library")
+        done = subprocess.run([sys.executable, "-m", "oxsyncsheet", "mtbf", "tests/cases/mtbf_example.toml", "--library", library],
+                              cwd=ROOT, env=environment, capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        tables[name] = done.stdout.replace(library.format(corner=CORNER), "LIBRARY")
+    assert tables["built"] == tables["committed"]
+
+
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     cell = cells.cell(CELL)

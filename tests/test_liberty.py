@@ -97,7 +97,10 @@ def test_header_units_thresholds_and_defines(header, record):
 
     for name, kind in liberty.DEFINES:
         assert text.count(f"define ({name}, cell, {kind});") == 1
+    assert len(liberty.DEFINES) == 14
+    assert text.count("define (") == 14
     assert sum(kind == "string" for _, kind in liberty.DEFINES) == 2
+    assert ("metastability_slave_tau_ratio", "float") in liberty.DEFINES
 
 
 def test_attributes_in_library_units(header, record):
@@ -116,6 +119,9 @@ def test_attributes_in_library_units(header, record):
     assert attribute(text, "metastability_side_rise") == '"capture"'
     assert attribute(text, "metastability_side_fall") == '"miss"'
 
+    # 65e-12 / 71e-12 = 0.915492957..., seven digits and no unit scaling
+    assert attribute(text, "metastability_slave_tau_ratio") == "0.915493"
+
     # 1.72e-15 F is 0.00172 pF, and capacitance is the larger edge
     data = text[text.index('pin ("D")'):]
     assert attribute(data, "rise_capacitance") == "0.00172"
@@ -130,6 +136,7 @@ def test_attributes_follow_header_units(header, record):
     assert attribute(text, "time_unit") == '"1ps"'
     assert attribute(text, "metastability_tau_rise") == "70"
     assert attribute(text, "metastability_load") == "3"
+    assert attribute(text, "metastability_slave_tau_ratio") == "0.915493"
 
 
 # tables read back
@@ -237,6 +244,34 @@ def wrong_corner(record):
     record["corner"] = "ss_100C_1v60"
 
 
+def missing_slave(record):
+    del record["release_slave"]
+
+
+def empty_slave(record):
+    record["release_slave"] = None
+
+
+def text_slave(record):
+    record["release_slave"] = "6.5e-11"
+
+
+def text_slave_tau(record):
+    record["release_slave"]["tau"] = "65p"
+
+
+def zero_slave_tau(record):
+    record["release_slave"]["tau"] = 0
+
+
+def infinite_slave_tau(record):
+    record["release_slave"]["tau"] = float("inf")
+
+
+def negative_master_tau(record):
+    record["release"]["tau"] = -7.1e-11
+
+
 @pytest.mark.parametrize("damage, section", [
     (drop_section, "constraints"),
     (ragged_row, "tables.cell_fall.2"),
@@ -247,6 +282,13 @@ def wrong_corner(record):
     (missing_capacitance, "capacitance.D"),
     (odd_side, "metastability.rise.side"),
     (wrong_corner, "corner"),
+    (missing_slave, "release_slave"),
+    (empty_slave, "release_slave"),
+    (text_slave, "release_slave.tau"),
+    (text_slave_tau, "release_slave.tau"),
+    (zero_slave_tau, "release_slave.tau"),
+    (infinite_slave_tau, "release_slave.tau"),
+    (negative_master_tau, "release.tau"),
 ])
 def test_garbled_record_raises(header, record, damage, section):
     damage(record)

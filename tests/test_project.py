@@ -61,3 +61,5 @@ def test_accuracy_pattern_catches(row):
 def test_pending_keeps_built_parts_out():
     rows = (ROOT / "signoff" / "pending").read_text()
     assert "fault:fit_log10" not in rows
+    for row in ("mtbf:", "fault:mtbf_worst_over_m", "fault:mtbf_min_max_swap"):
+        assert row not in rows, row

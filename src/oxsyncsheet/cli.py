@@ -56,6 +56,12 @@ def sample(args):
     return 0
 
 
+def mtbf_table(args):
+    from .mtbftable import run
+    print(run(args.input, args.library), end="")
+    return 0
+
+
 def replay(args):
     from .replay import from_environment
     from_environment(args.cell, args.liberty)
@@ -84,6 +90,12 @@ def main(argv=None):
     batch.add_argument("--list", default="ci/sample.toml")
     batch.add_argument("--out", default="build/sample")
     batch.set_defaults(handler=sample)
+
+    table = commands.add_parser("mtbf", help="print the MTBF table of an integrator's clock domains")
+    table.add_argument("input", help="TOML file of clock domains")
+    table.add_argument("--library", default="lib/oxsyncsheet__{corner}.lib",
+                       help="Liberty file of each corner, with {corner} in its name (default: the committed samples)")
+    table.set_defaults(handler=mtbf_table)
 
     bench = commands.add_parser("replay", help="replay the stored metastability model under signoff")
     bench.add_argument("--cell", required=True)

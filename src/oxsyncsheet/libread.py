@@ -1,8 +1,13 @@
 # Reading back a written Liberty file
+import bisect
+import math
 import re
 from pathlib import Path
 
 from .kit import SCALE, unit_scale
+
+# constraint template variables by axis
+AXES = {"related_pin_transition": "clock_slew", "constrained_pin_transition": "data_slew"}
 
 
 class LibertyError(RuntimeError):
@@ -52,8 +57,12 @@ def read(path):
     cells = {}
     for match in re.finditer(r"\bcell\s*\(\s*\"?([^\")]+)\"?\s*\)", text):
         cells[match[1]] = _block(text, match.end())
+    templates = {}
+    for match in re.finditer(r"\blu_table_template\s*\(\s*\"?([^\")]+)\"?\s*\)", text):
+        templates[match[1]] = _block(text, match.end())
     return {"name": library[1], "time_scale": unit_scale(time_unit[1]),
-            "capacitance_scale": float(load_unit[1]) * SCALE[load_unit[2].lower()], "cells": cells, "path": path}
+            "capacitance_scale": float(load_unit[1]) * SCALE[load_unit[2].lower()], "cells": cells,
+            "templates": templates, "path": path}
 
 
 def attributes(library, cell):
@@ -102,3 +111,161 @@ def metastability(path, cell):
     result["clock_slew"] = take("metastability_clock_slew", time)
     result["load"] = take("metastability_load", load)
     return result
+
+
+def slave_tau_ratio(path, cell):
+    """Slave to master latch tau of a cell, unitless."""
+    name = "metastability_slave_tau_ratio"
+    found = attributes(read(path), cell)
+    if name not in found:
+        raise LibertyError(f"{path}: cell {cell} has no attribute {name}")
+    value = found[name]
+    if not isinstance(value, float) or not math.isfinite(value) or value <= 0:
+        raise LibertyError(f"{path}: attribute {name} of {cell} is '{value}', not a positive number")
+    return value
+
+
+def _groups(text, kind):
+    """Name and body of every group of one kind in the text, nested ones included."""
+    pattern = rf"(?<![\w.]){kind}\s*\(\s*\"?([^\")]*?)\"?\s*\)\s*\{{"
+    return [(match[1], _block(text, match.start())) for match in re.finditer(pattern, text)]
+
+
+def _complex(body, name, where):
+    """The quoted strings of a complex attribute such as index_1 or values, or None."""
+    match = re.search(rf"(?<![\w.]){name}\s*\(([^)]*)\)\s*;", body)
+    if not match:
+        return None
+    if not re.fullmatch(r"[\s,\\]*", re.sub(r'"[^"]*"', "", match[1])):
+        raise LibertyError(f"{where} {name} holds text outside its quoted strings")
+    return re.findall(r'"([^"]*)"', match[1])
+
+
+def _numbers(text, where):
+    values = []
+    for item in text.split(","):
+        try:
+            value = float(item)
+        except ValueError:
+            raise LibertyError(f"{where} holds '{item.strip()}', not a number") from None
+        if not math.isfinite(value):
+            raise LibertyError(f"{where} holds '{item.strip()}', not a finite number")
+        values.append(value)
+    return values
+
+
+def constraint(path, cell, pin, timing_type, kind):
+    """One constraint table of an input pin in seconds, with values[i][j] at clock_slew[i] and data_slew[j].
+
+    The rows follow the clock slew whatever the order of the variables in the table's template.
+    """
+    library = read(path)
+    if cell not in library["cells"]:
+        raise LibertyError(f"{path} has no cell {cell}")
+    where = f"{path}: cell {cell} pin {pin}"
+
+    # find the pin and its timing group
+    pins = [body for name, body in _groups(library["cells"][cell], "pin") if name == pin]
+    if not pins:
+        raise LibertyError(f"{path}: cell {cell} has no pin {pin}")
+    if len(pins) > 1:
+        raise LibertyError(f"{path}: cell {cell} has {len(pins)} pin groups named {pin}")
+    timings = []
+    for _, body in _groups(pins[0], "timing"):
+        found = re.search(r"\btiming_type\s*:\s*\"?(\w+)\"?\s*;", _strip(body))
+        if found and found[1] == timing_type:
+            timings.append(body)
+    if not timings:
+        raise LibertyError(f"{where} has no timing group of timing_type {timing_type}")
+    if len(timings) > 1:
+        raise LibertyError(f"{where} has {len(timings)} timing groups of timing_type {timing_type}")
+    where = f"{where} {timing_type}"
+
+    # find the table and its template
+    tables = _groups(timings[0], kind)
+    if not tables:
+        raise LibertyError(f"{where} has no {kind} table")
+    if len(tables) > 1:
+        raise LibertyError(f"{where} has {len(tables)} {kind} tables")
+    template_name, table = tables[0]
+    where = f"{where} {kind}"
+    if template_name not in library["templates"]:
+        raise LibertyError(f"{where} names lu_table_template {template_name}, which the library lacks")
+    template = library["templates"][template_name]
+    simple = dict(re.findall(r"\b(variable_[12])\s*:\s*\"?(\w+)\"?\s*;", _strip(template)))
+    axes = []
+    for number in ("1", "2"):
+        variable = simple.get(f"variable_{number}")
+        if variable not in AXES:
+            raise LibertyError(f"{path}: lu_table_template {template_name} has variable_{number} {variable}, "
+                               f"and a constraint table needs {' and '.join(AXES)}")
+        axes.append(AXES[variable])
+    if axes[0] == axes[1]:
+        raise LibertyError(f"{path}: lu_table_template {template_name} gives {axes[0]} for both variables")
+
+    # read the indexes, the table's own before the template's
+    indexes = []
+    for number in ("1", "2"):
+        name = f"index_{number}"
+        strings = _complex(table, name, where) or _complex(template, name, f"{path}: lu_table_template {template_name}")
+        if not strings:
+            raise LibertyError(f"{where} has no {name}, in the table or its template")
+        if len(strings) != 1:
+            raise LibertyError(f"{where} gives {name} as {len(strings)} strings, not one")
+        index = _numbers(strings[0], f"{where} {name}")
+        if any(later <= earlier for earlier, later in zip(index, index[1:])):
+            raise LibertyError(f"{where} {name} is not strictly ascending")
+        indexes.append(index)
+
+    # read the values, one string per row
+    rows = _complex(table, "values", where)
+    if rows is None:
+        raise LibertyError(f"{where} has no values")
+    if len(rows) != len(indexes[0]):
+        raise LibertyError(f"{where} has {len(rows)} rows of values, and index_1 has {len(indexes[0])} points")
+    values = []
+    for place, line in enumerate(rows):
+        numbers = _numbers(line, f"{where} row {place + 1}")
+        if len(numbers) != len(indexes[1]):
+            raise LibertyError(f"{where} row {place + 1} has {len(numbers)} values, "
+                               f"and index_2 has {len(indexes[1])} points")
+        values.append(numbers)
+
+    # turn rows to clock slew and scale to seconds
+    scale = library["time_scale"]
+    if axes[0] == "data_slew":
+        values = [list(column) for column in zip(*values)]
+        indexes.reverse()
+    return {"clock_slew": [value * scale for value in indexes[0]],
+            "data_slew": [value * scale for value in indexes[1]],
+            "values": [[value * scale for value in line] for line in values]}
+
+
+def _axis(index, name):
+    if len(index) < 2:
+        raise LibertyError(f"{name} has {len(index)} points, and interpolation needs at least 2")
+    if any(not math.isfinite(value) for value in index):
+        raise LibertyError(f"{name} holds a value that is not a finite number")
+    if any(later <= earlier for earlier, later in zip(index, index[1:])):
+        raise LibertyError(f"{name} is not strictly ascending")
+
+
+def _interval(index, x, name):
+    """Lower grid point of the interval holding x and the weight of the upper one."""
+    if not math.isfinite(x) or not index[0] <= x <= index[-1]:
+        raise LibertyError(f"{x!r} lies outside {name} from {index[0]!r} to {index[-1]!r}")
+    lower = min(bisect.bisect_right(index, x) - 1, len(index) - 2)
+    return lower, (x - index[lower]) / (index[lower + 1] - index[lower])
+
+
+def bilinear(index_1, index_2, values, x1, x2):
+    """Value at (x1, x2) of a table with values[i][j] at index_1[i], index_2[j], without extrapolation."""
+    _axis(index_1, "index_1")
+    _axis(index_2, "index_2")
+    if len(values) != len(index_1) or any(len(line) != len(index_2) for line in values):
+        raise LibertyError(f"the values are not {len(index_1)} rows of {len(index_2)}")
+    row, weight_1 = _interval(index_1, x1, "index_1")
+    column, weight_2 = _interval(index_2, x2, "index_2")
+    low = values[row][column] * (1 - weight_2) + values[row][column + 1] * weight_2
+    high = values[row + 1][column] * (1 - weight_2) + values[row + 1][column + 1] * weight_2
+    return low * (1 - weight_1) + high * weight_1

@@ -19,6 +19,7 @@ DEFINES = (
     ("metastability_tau_fall", "float"),
     ("metastability_tw_rise", "float"),
     ("metastability_tw_fall", "float"),
+    ("metastability_slave_tau_ratio", "float"),
     ("metastability_tco_rise", "float"),
     ("metastability_tco_fall", "float"),
     ("metastability_boundary_rise", "float"),
@@ -202,6 +203,14 @@ def _cell_context(entry, corner_name, header, templates):
             value = getattr(fits[edge], quantity, None)
             value = section.check_number(value, ("fits", edge, quantity), positive=True)
             attributes.append((f"metastability_{quantity}_{edge}", number(value / time)))
+
+    # write the slave to master release tau, unitless
+    if section.get("release_slave") is None:
+        raise section.fail(("release_slave",), "is empty, and a flip-flop needs the tau of its slave latch")
+    master = section.number("release", "tau", positive=True)
+    slave = section.number("release_slave", "tau", positive=True)
+    attributes.append(("metastability_slave_tau_ratio", number(slave / master)))
+
     for edge in EDGES:
         tco = section.number("metastability", edge, "tco", positive=True)
         attributes.append((f"metastability_tco_{edge}", number(tco / time)))

@@ -1,0 +1,255 @@
+# Liberty reader tests
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from oxsyncsheet import libread
+
+ROOT = Path(__file__).resolve().parent.parent
+COMMITTED = ROOT / "lib" / "oxsyncsheet__tt_025C_1v80.lib"
+RECORD = ROOT / "results" / "tt_025C_1v80" / "sky130_fd_sc_hd__dfxtp_1.json"
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+
+# corners 1, 8, 6, 9 all differ and the middle breaks any plane through them
+INDEX_1 = [1.0, 2.0, 4.0]
+INDEX_2 = [10.0, 20.0, 50.0]
+VALUES = [
+    [1.0, 3.0, 8.0],
+    [2.0, 7.0, 5.0],
+    [6.0, 4.0, 9.0],
+]
+
+SWAPPED = """library ("swapped") {
+    time_unit : "1ps";
+    capacitive_load_unit (1, "ff");
+    lu_table_template ("data_first") {
+        variable_1 : "constrained_pin_transition";
+        variable_2 : "related_pin_transition";
+        index_1 ("1, 2, 3");
+        index_2 ("50, 500");
+    }
+    cell ("nocell") {
+        pin ("D") {
+            direction : "input";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("data_first") {
+                    index_1 ("20, 200, 800");
+                    values ("11, 12", \\
+                            "13, 14", \\
+                            "15, 16");
+                }
+            }
+        }
+    }
+}
+"""
+
+
+def write(tmp_path, text, name="library.lib"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def damaged(tmp_path, old, new):
+    text = COMMITTED.read_text()
+    assert text.count(old) == 1, old
+    return write(tmp_path, text.replace(old, new), "damaged.lib")
+
+
+# interpolation
+
+def test_bilinear_at_grid_points():
+    print("checking that every grid point returns its own value exactly")
+    for row, x1 in enumerate(INDEX_1):
+        for column, x2 in enumerate(INDEX_2):
+            assert libread.bilinear(INDEX_1, INDEX_2, VALUES, x1, x2) == VALUES[row][column]
+
+
+@pytest.mark.parametrize("x1, x2, expected", [
+    # first intervals, weights 0.25 on index_1 and 0.5 on index_2
+    # row 0: 1 * 0.5 + 3 * 0.5 = 2.0, row 1: 2 * 0.5 + 7 * 0.5 = 4.5
+    # 2.0 * 0.75 + 4.5 * 0.25 = 2.625
+    (1.25, 15.0, 2.625),
+    # last intervals, weights (3.5 - 2) / 2 = 0.75 and (41 - 20) / 30 = 0.7
+    # row 1: 7 * 0.3 + 5 * 0.7 = 5.6, row 2: 4 * 0.3 + 9 * 0.7 = 7.5
+    # 5.6 * 0.25 + 7.5 * 0.75 = 7.025
+    (3.5, 41.0, 7.025),
+    # first interval of index_1 and last of index_2, weights 0.5 and 0.5
+    # row 0: 3 * 0.5 + 8 * 0.5 = 5.5, row 1: 7 * 0.5 + 5 * 0.5 = 6.0
+    # 5.5 * 0.5 + 6.0 * 0.5 = 5.75
+    (1.5, 35.0, 5.75),
+    # on the index_1 grid line 2.0, weight (26 - 20) / 30 = 0.2 on index_2
+    # 7 * 0.8 + 5 * 0.2 = 6.6
+    (2.0, 26.0, 6.6),
+])
+def test_bilinear_off_the_grid(x1, x2, expected):
+    print(f"interpolating at ({x1}, {x2})")
+    assert libread.bilinear(INDEX_1, INDEX_2, VALUES, x1, x2) == pytest.approx(expected, rel=1e-12)
+
+
+def test_bilinear_catches_swaps():
+    # a transposed table gives 1 * 0.5 + 2 * 0.5 = 1.5 and 3 * 0.5 + 7 * 0.5 = 5.0, then 2.375
+    # swapped weights on index_1 give 2.0 * 0.25 + 4.5 * 0.75 = 3.875
+    print("checking that the transposed and reversed-weight answers differ from the right one")
+    right = libread.bilinear(INDEX_1, INDEX_2, VALUES, 1.25, 15.0)
+    transposed = [list(column) for column in zip(*VALUES)]
+    assert libread.bilinear(INDEX_1, INDEX_2, transposed, 1.25, 15.0) == pytest.approx(2.375, rel=1e-12)
+    assert right != pytest.approx(2.375, rel=1e-6)
+    assert right != pytest.approx(3.875, rel=1e-6)
+
+
+@pytest.mark.parametrize("x1, x2", [
+    (math.nextafter(1.0, 0.0), 20.0),
+    (math.nextafter(4.0, 5.0), 20.0),
+    (2.0, math.nextafter(10.0, 0.0)),
+    (2.0, math.nextafter(50.0, 60.0)),
+    (0.999, 9.99),
+    (float("nan"), 20.0),
+])
+def test_bilinear_outside_raises(x1, x2):
+    print(f"checking that ({x1!r}, {x2!r}) is refused")
+    with pytest.raises(libread.LibertyError, match="outside"):
+        libread.bilinear(INDEX_1, INDEX_2, VALUES, x1, x2)
+
+
+@pytest.mark.parametrize("index_1, index_2, values, problem", [
+    ([2.0], INDEX_2, [VALUES[1]], "at least 2"),
+    (INDEX_1, [20.0], [[3.0], [7.0], [4.0]], "at least 2"),
+    ([1.0, 4.0, 2.0], INDEX_2, VALUES, "ascending"),
+    (INDEX_1, [10.0, 10.0, 50.0], VALUES, "ascending"),
+    (INDEX_1, INDEX_2, VALUES[:2], "rows"),
+    (INDEX_1, INDEX_2, [VALUES[0], VALUES[1][:2], VALUES[2]], "rows"),
+])
+def test_bilinear_bad_grid_raises(index_1, index_2, values, problem):
+    print(f"checking that a grid is refused for {problem}")
+    with pytest.raises(libread.LibertyError, match=problem):
+        libread.bilinear(index_1, index_2, values, index_1[0], index_2[0])
+
+
+# constraint tables of the committed library
+
+@pytest.mark.parametrize("kind, expected, other", [
+    ("rise_constraint", 0.07191406e-9, 0.1266797e-9),
+    ("fall_constraint", 0.1266797e-9, 0.07191406e-9),
+])
+def test_committed_setup_at_middle_slews(kind, expected, other):
+    print(f"reading setup_rising {kind} at 0.1225 ns clock and data slew")
+    table = libread.constraint(COMMITTED, FLOP, "D", "setup_rising", kind)
+    value = libread.bilinear(table["clock_slew"], table["data_slew"], table["values"], 0.1225e-9, 0.1225e-9)
+    assert value == pytest.approx(expected, rel=1e-9)
+    assert value != pytest.approx(other, rel=1e-3)
+
+
+def test_committed_setup_axes_and_corners():
+    table = libread.constraint(COMMITTED, FLOP, "D", "setup_rising", "rise_constraint")
+    print("checking the axes and the off-diagonal corners of setup_rising rise_constraint")
+    assert table["clock_slew"] == pytest.approx([0.01e-9, 0.1225e-9, 1.5e-9], rel=1e-12)
+    assert table["data_slew"] == pytest.approx([0.01e-9, 0.1225e-9, 1.5e-9], rel=1e-12)
+
+    # fast clock with slow data is the larger setup
+    assert table["values"][0][2] == pytest.approx(0.2531641e-9, rel=1e-12)
+    assert table["values"][2][0] == pytest.approx(-0.006210937e-9, rel=1e-12)
+
+
+def test_committed_hold_differs_from_setup():
+    setup = libread.constraint(COMMITTED, FLOP, "D", "setup_rising", "rise_constraint")
+    hold = libread.constraint(COMMITTED, FLOP, "D", "hold_rising", "rise_constraint")
+    print("checking that hold_rising is read from its own timing group")
+    assert hold["values"][0][0] == pytest.approx(-0.03125e-9, rel=1e-12)
+    assert hold["values"] != setup["values"]
+
+
+# constraint template with swapped variables
+
+def test_swapped_template_variables(tmp_path):
+    table = libread.constraint(write(tmp_path, SWAPPED), "nocell", "D", "setup_rising", "rise_constraint")
+    print("checking a template whose variable_1 is constrained_pin_transition")
+
+    # index_1 of the table (data slew) overrides the template's, index_2 (clock slew) comes from the template
+    assert table["data_slew"] == pytest.approx([20e-12, 200e-12, 800e-12], rel=1e-12)
+    assert table["clock_slew"] == pytest.approx([50e-12, 500e-12], rel=1e-12)
+
+    # rows in the file are data slews, so the returned rows are its columns
+    assert table["values"] == [pytest.approx([11e-12, 13e-12, 15e-12], rel=1e-12),
+                               pytest.approx([12e-12, 14e-12, 16e-12], rel=1e-12)]
+
+    # clock 500 ps and data 800 ps is the last value of the file, 16 ps
+    value = libread.bilinear(table["clock_slew"], table["data_slew"], table["values"], 500e-12, 800e-12)
+    assert value == pytest.approx(16e-12, rel=1e-12)
+
+
+def test_template_with_other_variable_raises(tmp_path):
+    text = SWAPPED.replace('variable_2 : "related_pin_transition"', 'variable_2 : "total_output_net_capacitance"')
+    print("checking that a template without related_pin_transition is refused")
+    with pytest.raises(libread.LibertyError, match="variable_2 total_output_net_capacitance"):
+        libread.constraint(write(tmp_path, text), "nocell", "D", "setup_rising", "rise_constraint")
+
+
+# damaged constraint tables
+
+ROW = '''"0.03441406, 0.07191406, 0.2081641", \\
+                            "-0.006210937, 0.02691406, 0.1350391");'''
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    (ROW, '"0.03441406, 0.07191406, 0.2081641");', "2 rows of values"),
+    ('"0.03441406, 0.07191406, 0.2081641"', '"0.03441406, 0.07191406"', "row 2 has 2 values"),
+    ('"0.03441406, 0.07191406, 0.2081641"', '"0.03441406, 0.0719x, 0.2081641"', "'0.0719x', not a number"),
+    ('"0.03441406, 0.07191406, 0.2081641"', '"0.03441406, nan, 0.2081641"', "not a finite number"),
+    ('lu_table_template ("oxs_constraint_template_3x3")', 'lu_table_template ("other_3x3")',
+     "lu_table_template oxs_constraint_template_3x3"),
+    ('timing_type : "setup_rising";', 'timing_type : "setup_falling";', "no timing group of timing_type setup_rising"),
+])
+def test_damaged_setup_table_raises(tmp_path, old, new, problem):
+    path = damaged(tmp_path, old, new)
+    print(f"checking that the damaged table is refused for {problem}")
+    with pytest.raises(libread.LibertyError, match=problem) as caught:
+        libread.constraint(path, FLOP, "D", "setup_rising", "rise_constraint")
+    assert FLOP in str(caught.value) and str(path) in str(caught.value)
+
+
+@pytest.mark.parametrize("cell, pin, timing_type, kind, problem", [
+    ("nocell", "D", "setup_rising", "rise_constraint", "no cell nocell"),
+    (FLOP, "nopin", "setup_rising", "rise_constraint", "no pin nopin"),
+    (FLOP, "D", "setup_falling", "rise_constraint", "no timing group"),
+    (FLOP, "Q", "setup_rising", "rise_constraint", "no timing group"),
+    (FLOP, "D", "setup_rising", "cell_rise", "no cell_rise table"),
+])
+def test_missing_constraint_raises(cell, pin, timing_type, kind, problem):
+    print(f"checking that {cell} {pin} {timing_type} {kind} is refused")
+    with pytest.raises(libread.LibertyError, match=problem):
+        libread.constraint(COMMITTED, cell, pin, timing_type, kind)
+
+
+# slave tau ratio
+
+def test_committed_slave_tau_ratio():
+    record = json.loads(RECORD.read_text())
+    expected = record["release_slave"]["tau"] / record["release"]["tau"]
+    print(f"checking the slave tau ratio against the record, {expected:.7g}")
+    # seven significant digits in the file
+    assert libread.slave_tau_ratio(COMMITTED, FLOP) == pytest.approx(expected, rel=1e-6)
+
+
+def test_library_without_slave_tau_ratio(tmp_path):
+    text = COMMITTED.read_text()
+    stripped = "\n".join(line for line in text.splitlines() if "metastability_slave_tau_ratio :" not in line)
+    path = write(tmp_path, stripped, "stripped.lib")
+    print("checking that a library without the ratio fails for the ratio only")
+    with pytest.raises(libread.LibertyError, match=f"{FLOP} has no attribute metastability_slave_tau_ratio"):
+        libread.slave_tau_ratio(path, FLOP)
+    assert libread.metastability(path, FLOP)["rise"]["tau"] > 0
+
+
+@pytest.mark.parametrize("value", ["fast", "0", "-0.9312979", "nan"])
+def test_garbled_slave_tau_ratio(tmp_path, value):
+    path = damaged(tmp_path, "metastability_slave_tau_ratio : 0.9312979;", f"metastability_slave_tau_ratio : {value};")
+    print(f"checking that a ratio of {value} is refused")
+    with pytest.raises(libread.LibertyError, match="metastability_slave_tau_ratio") as caught:
+        libread.slave_tau_ratio(path, FLOP)
+    assert FLOP in str(caught.value)

@@ -9,6 +9,12 @@ On a fresh machine, from a clone of this repository:
     make          # characterise sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 and write its Liberty
     make test     # unit tests, the CI sample, signoff and the flow tests
 
+To find the synchronizer depth for your clock domains, list them in a TOML file (see `tests/cases/mtbf_example.toml` and `doc/mtbf.rst`) and run
+
+    make mtbf INPUT=your_domains.toml
+
+It prints the chain, domain and chip MTBF with the traditional estimate beside each, and the least number of stages for your target, from the committed Liberty in `lib/`.
+
 `make` writes the record to `build/results/tt_025C_1v80/` and the library to `build/lib/tt_025C_1v80/oxsyncsheet__tt_025C_1v80.lib`. Both commands create the virtual environment `.venv` on first use. It holds the dependencies only (numpy, scipy, lmfit, jinja2, matplotlib, pytest), and every command runs the package from `src/` with a relative `PYTHONPATH=src`.
 
 ## Tools the project needs
@@ -27,6 +33,8 @@ The project uses the tools of the machine as they are installed: ngspice 45 with
 | `src/oxsyncsheet/decks/` | SPICE deck templates |
 | `src/oxsyncsheet/measure/` | tables, constraints, metastability sweep, latch release |
 | `src/oxsyncsheet/fit.py` | the Textra fit |
+| `src/oxsyncsheet/mtbf.py` | chain, domain, chip, product and fleet MTBF in the log domain |
+| `src/oxsyncsheet/mtbftable.py` | the integrator's input file and the MTBF table |
 | `src/oxsyncsheet/write/` | the Liberty writer and the Yosys mapping check |
 | `src/oxsyncsheet/replay.py` | the replay bench that signoff runs |
 | `results/` | committed measurement records |
@@ -35,7 +43,7 @@ The project uses the tools of the machine as they are installed: ngspice 45 with
 | `signoff/` | signoff configuration, locked limits, pending list |
 | `synth/` | the synchronizer RTL and the Yosys script |
 | `tests/` | unit and flow tests, `cases/`, `fixtures/`, `faults/` |
-| `doc/` | method, records and the design review table |
+| `doc/` | method, records, MTBF and the design review table |
 
 ## Other targets
 
@@ -45,4 +53,6 @@ The project uses the tools of the machine as they are installed: ngspice 45 with
 | `make liberty CORNER=...` | the library of a corner from the committed records |
 | `make committed` | rewrite `lib/` from `results/` after new records are committed |
 | `make sample` | the CI sample of `ci/sample.toml`, characterised afresh into `build/sample/` |
+| `make mtbf INPUT=...` | the MTBF table of a file of clock domains, from the committed Liberty |
+| `make check-mtbf` | the MTBF tests, including the paper's Tables 5 to 7 |
 | `make signoff` | `signoff run signoff/oxsyncsheet.toml` on the written library |
