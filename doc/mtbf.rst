@@ -120,7 +120,8 @@ Example
 domains, all synchronized with dfxtp_1 at tt_025C_1v80, used twice on a board
 with 10000 boards in the field. The table below was printed by
 ``make mtbf`` (``oxsyncsheet mtbf tests/cases/mtbf_example.toml``) from the
-committed ``lib/oxsyncsheet__tt_025C_1v80.lib``.
+committed ``lib/oxsyncsheet__tt_025C_1v80.lib``, and the unit tests compare
+it with a fresh run.
 
 .. code-block:: text
 

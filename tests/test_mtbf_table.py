@@ -49,6 +49,21 @@ def test_example_table(capsys):
     assert "Stage figures, read from" in out
 
 
+def test_document_shows_the_example_as_printed(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = (ROOT / "doc" / "mtbf.rst").read_text()
+    example = text[text.index("\nExample\n"):]
+    block = example[example.index(".. code-block:: text\n\n") + len(".. code-block:: text\n\n"):]
+    lines = []
+    for line in block.splitlines():
+        if line and not line.startswith("   "):
+            break
+        lines.append(line[3:])
+    shown = "\n".join(lines).strip() + "\n"
+    print("comparing the example table of doc/mtbf.rst with a fresh run on lib/")
+    assert shown == mtbftable.run(EXAMPLE, "lib/oxsyncsheet__{corner}.lib"), "rewrite the example of doc/mtbf.rst with make mtbf"
+
+
 def test_example_core_domain_matches_the_chain_by_hand():
     chip = mtbftable.read_input(EXAMPLE)
     result = mtbftable.evaluate(chip, mtbftable.load_stages(chip, LIBRARY))
@@ -138,8 +153,8 @@ def test_refused_domain_is_named(tmp_path, capsys, field, value, message):
     assert code == 1 and re.search(message, err), err
 
 
-def test_nearly_zero_slack_is_accepted(tmp_path, capsys):
-    # 2.2 GHz leaves a little over 0 ps for rising data and a negative slack for falling data
+def test_slack_of_one_edge_below_zero_is_refused(tmp_path, capsys):
+    # 2.1 GHz leaves 35 ps for rising data and -27 ps for falling data
     code, _, err = command(capsys, write(tmp_path, "target_years = 1000\n" + DOMAIN.replace("clock_mhz = 200.0", "clock_mhz = 2100.0")),
                            "--library", LIBRARY)
     assert code == 1 and "slack for fall data" in err

@@ -109,6 +109,13 @@ def load_stages(chip, library=LIBRARY):
     return stages
 
 
+def _domain(domain, stage, stages):
+    """The chain and domain figures of one domain at a number of stages."""
+    name = f"domain '{domain['name']}'"
+    chain = mtbf.chain(name, domain["clock_hz"], domain["data_hz"], stages, stage)
+    return chain, mtbf.domain(name, [(chain, domain["chains"])])
+
+
 def evaluate(chip, stages):
     """Chain, domain, chip, product and fleet figures, with the least stages of each domain."""
     # equal share of the chip's failure rate for each domain
@@ -116,10 +123,9 @@ def evaluate(chip, stages):
     rows = []
     for domain in chip["domains"]:
         stage = stages[(domain["cell"], domain["corner"])]
-        name = f"domain '{domain['name']}'"
-        chain = mtbf.chain(name, domain["clock_hz"], domain["data_hz"], domain["stages"], stage)
-        figure = mtbf.domain(name, [(chain, domain["chains"])])
-        least = mtbf.least_stages(name, domain["clock_hz"], domain["data_hz"], domain["chains"], stage, share, MOST_STAGES)
+        chain, figure = _domain(domain, stage, domain["stages"])
+        least = mtbf.least_stages(f"domain '{domain['name']}'", domain["clock_hz"], domain["data_hz"], domain["chains"],
+                                  stage, share, MOST_STAGES)
         rows.append({"domain": domain, "stage": stage, "chain": chain, "figure": figure, "least": least})
 
     result = {"rows": rows, "chip": mtbf.chip(chip["name"], [row["figure"] for row in rows])}
@@ -127,12 +133,7 @@ def evaluate(chip, stages):
     # chip with every domain at its least stages
     result["at_least"] = None
     if all(row["least"] is not None for row in rows):
-        parts = []
-        for row in rows:
-            domain = row["domain"]
-            name = f"domain '{domain['name']}'"
-            chain = mtbf.chain(name, domain["clock_hz"], domain["data_hz"], row["least"], row["stage"])
-            parts.append(mtbf.domain(name, [(chain, domain["chains"])]))
+        parts = [_domain(row["domain"], row["stage"], row["least"])[1] for row in rows]
         result["at_least"] = mtbf.chip(chip["name"], parts)
 
     product = chip["product"]
