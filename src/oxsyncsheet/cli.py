@@ -6,6 +6,7 @@ from pathlib import Path
 from . import cells, kit, libread, store
 from .characterize import StaleRecord
 from .fit import FitError
+from .mtbftable import LIBRARY
 from .ngspice import SimulationError
 
 
@@ -93,7 +94,7 @@ def main(argv=None):
 
     table = commands.add_parser("mtbf", help="print the MTBF table of an integrator's clock domains")
     table.add_argument("input", help="TOML file of clock domains")
-    table.add_argument("--library", default="lib/oxsyncsheet__{corner}.lib",
+    table.add_argument("--library", default=LIBRARY,
                        help="Liberty file of each corner, with {corner} in its name (default: the committed samples)")
     table.set_defaults(handler=mtbf_table)
 

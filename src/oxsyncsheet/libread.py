@@ -65,6 +65,11 @@ def read(path):
             "templates": templates, "path": path}
 
 
+def loaded(source):
+    """A library read once and passed on, or read now from its path."""
+    return source if isinstance(source, dict) else read(source)
+
+
 def attributes(library, cell):
     """Simple attributes of a cell, numbers as floats and strings without quotes."""
     if cell not in library["cells"]:
@@ -82,9 +87,10 @@ def attributes(library, cell):
     return found
 
 
-def metastability(path, cell):
+def metastability(source, cell):
     """The define()d metastability attributes of a cell in SI units."""
-    library = read(path)
+    library = loaded(source)
+    path = library["path"]
     found = attributes(library, cell)
     time, load = library["time_scale"], library["capacitance_scale"]
     result = {"time_scale": time}
@@ -113,10 +119,12 @@ def metastability(path, cell):
     return result
 
 
-def slave_tau_ratio(path, cell):
+def slave_tau_ratio(source, cell):
     """Slave to master latch tau of a cell, unitless."""
     name = "metastability_slave_tau_ratio"
-    found = attributes(read(path), cell)
+    library = loaded(source)
+    path = library["path"]
+    found = attributes(library, cell)
     if name not in found:
         raise LibertyError(f"{path}: cell {cell} has no attribute {name}")
     value = found[name]
@@ -154,12 +162,13 @@ def _numbers(text, where):
     return values
 
 
-def constraint(path, cell, pin, timing_type, kind):
+def constraint(source, cell, pin, timing_type, kind):
     """One constraint table of an input pin in seconds, with values[i][j] at clock_slew[i] and data_slew[j].
 
     The rows follow the clock slew whatever the order of the variables in the table's template.
     """
-    library = read(path)
+    library = loaded(source)
+    path = library["path"]
     if cell not in library["cells"]:
         raise LibertyError(f"{path} has no cell {cell}")
     where = f"{path}: cell {cell} pin {pin}"

@@ -101,11 +101,11 @@ def load_stages(chip, library=LIBRARY):
         if key in stages:
             continue
         path = Path(library.format(corner=domain["corner"]))
-        name = libread.read(path)["name"]
-        if name != f"oxsyncsheet__{domain['corner']}":
-            raise libread.LibertyError(f"domain '{domain['name']}': {path} is the library {name}, "
+        written = libread.read(path)
+        if written["name"] != f"oxsyncsheet__{domain['corner']}":
+            raise libread.LibertyError(f"domain '{domain['name']}': {path} is the library {written['name']}, "
                                        f"not oxsyncsheet__{domain['corner']}")
-        stages[key] = mtbf.stage_from_liberty(path, domain["cell"], domain["corner"])
+        stages[key] = mtbf.stage_from_liberty(written, domain["cell"], domain["corner"])
     return stages
 
 
