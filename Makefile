@@ -13,7 +13,7 @@ RESULTS ?= results
 LIBRARY = build/lib/$(CORNER)/oxsyncsheet__$(CORNER).lib
 SAMPLE = build/sample
 
-.PHONY: all characterize liberty sample replay mtbf unit signoff flow test committed pending check-temperature check-mtbf
+.PHONY: all characterize liberty sample replay mtbf unit signoff flow test committed pending check-temperature check-mtbf mutants
 
 # characterise the default cell and write its Liberty
 all: $(PYTHON)
@@ -58,6 +58,12 @@ check-temperature: $(PYTHON)
 
 unit: $(PYTHON)
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests -m "not flow"
+
+# score the unit tests on a random draw of mutants; never part of make test
+DRAW ?= 30
+mutants: $(PYTHON)
+	@test -n "$(SEED)" || { echo "make mutants needs SEED=..." >&2; exit 1; }
+	$(PYTHON) tools/mutants.py --draw $(DRAW) --seed $(SEED)
 
 signoff: liberty
 	signoff run signoff/oxsyncsheet.toml

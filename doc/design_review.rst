@@ -106,7 +106,9 @@ First review
      - medium
      - The Liberty stores the boundary per data edge to 1e-22 s, and the
        replay confirms it with one run 1e-17 s to each side.
-     - the spec check's time in the CI log
+     - the spec check's time in the CI log;
+       ``tests/test_replay.py::test_replay_confirms_the_boundary_then_matches_the_model``,
+       ``tests/test_replay.py::test_replay_refuses_a_moved_boundary``
    * - R10
      - The paper's product and fleet figures agree only for a product MTBF
        between 300.4 and 300.5 years.

@@ -43,4 +43,4 @@ def test_log10_patch_inflates_tau(tmp_path):
     )
     assert probe.returncode == 0, probe.stderr
 
-    assert float(probe.stdout) / TAU == pytest.approx(np.log(10), rel=0.01)
+    assert float(probe.stdout) / TAU == pytest.approx(np.log(10), rel=0.01, abs=0)

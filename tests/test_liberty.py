@@ -205,6 +205,9 @@ def test_write_library(tmp_path, header, record):
     assert path.read_text() == text
     assert [item.name for item in path.parent.iterdir()] == [path.name]
 
+    # end on a newline, as a text file must
+    assert text.endswith("}\n") and not text.endswith("\n\n")
+
 
 # garbled records
 
@@ -272,6 +275,10 @@ def negative_master_tau(record):
     record["release"]["tau"] = -7.1e-11
 
 
+def negative_capacitance(record):
+    record["capacitance"]["CLK"]["fall"] = -1.69e-15
+
+
 @pytest.mark.parametrize("damage, section", [
     (drop_section, "constraints"),
     (ragged_row, "tables.cell_fall.2"),
@@ -289,6 +296,7 @@ def negative_master_tau(record):
     (zero_slave_tau, "release_slave.tau"),
     (infinite_slave_tau, "release_slave.tau"),
     (negative_master_tau, "release.tau"),
+    (negative_capacitance, "capacitance.CLK.fall"),
 ])
 def test_garbled_record_raises(header, record, damage, section):
     damage(record)
@@ -305,6 +313,15 @@ def test_missing_or_bad_fit_raises(header, record):
         render(header, record, fits={"rise": FITS["rise"]})
     with pytest.raises(ValueError, match="fits.rise.tau"):
         render(header, record, fits={"rise": Fit(tau=float("nan"), tw=41e-12), "fall": FITS["fall"]})
+    with pytest.raises(ValueError, match="fits.fall.tw"):
+        render(header, record, fits={"rise": FITS["rise"], "fall": Fit(tau=66e-12, tw=-41e-12)})
+
+
+@pytest.mark.parametrize("cell", ["dfrtp_2", "sdfxbp_1"])
+def test_flip_flop_with_held_pins_or_two_outputs_is_not_written(header, record, cell):
+    # dfrtp_2 has a held pin and one output, sdfxbp_1 held pins and two outputs
+    with pytest.raises(NotImplementedError, match="one output and no held pins"):
+        render(header, record, cell=cell)
 
 
 def test_latch_is_not_written(header, record):

@@ -89,7 +89,7 @@ def test_bilinear_at_grid_points():
 ])
 def test_bilinear_off_the_grid(x1, x2, expected):
     print(f"interpolating at ({x1}, {x2})")
-    assert libread.bilinear(INDEX_1, INDEX_2, VALUES, x1, x2) == pytest.approx(expected, rel=1e-12)
+    assert libread.bilinear(INDEX_1, INDEX_2, VALUES, x1, x2) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_bilinear_catches_swaps():
@@ -98,9 +98,9 @@ def test_bilinear_catches_swaps():
     print("checking that the transposed and reversed-weight answers differ from the right one")
     right = libread.bilinear(INDEX_1, INDEX_2, VALUES, 1.25, 15.0)
     transposed = [list(column) for column in zip(*VALUES)]
-    assert libread.bilinear(INDEX_1, INDEX_2, transposed, 1.25, 15.0) == pytest.approx(2.375, rel=1e-12)
-    assert right != pytest.approx(2.375, rel=1e-6)
-    assert right != pytest.approx(3.875, rel=1e-6)
+    assert libread.bilinear(INDEX_1, INDEX_2, transposed, 1.25, 15.0) == pytest.approx(2.375, rel=1e-12, abs=0)
+    assert right != pytest.approx(2.375, rel=1e-6, abs=0)
+    assert right != pytest.approx(3.875, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("x1, x2", [
@@ -141,26 +141,26 @@ def test_committed_setup_at_middle_slews(kind, expected, other):
     print(f"reading setup_rising {kind} at 0.1225 ns clock and data slew")
     table = libread.constraint(COMMITTED, FLOP, "D", "setup_rising", kind)
     value = libread.bilinear(table["clock_slew"], table["data_slew"], table["values"], 0.1225e-9, 0.1225e-9)
-    assert value == pytest.approx(expected, rel=1e-9)
-    assert value != pytest.approx(other, rel=1e-3)
+    assert value == pytest.approx(expected, rel=1e-9, abs=0)
+    assert value != pytest.approx(other, rel=1e-3, abs=0)
 
 
 def test_committed_setup_axes_and_corners():
     table = libread.constraint(COMMITTED, FLOP, "D", "setup_rising", "rise_constraint")
     print("checking the axes and the off-diagonal corners of setup_rising rise_constraint")
-    assert table["clock_slew"] == pytest.approx([0.01e-9, 0.1225e-9, 1.5e-9], rel=1e-12)
-    assert table["data_slew"] == pytest.approx([0.01e-9, 0.1225e-9, 1.5e-9], rel=1e-12)
+    assert table["clock_slew"] == pytest.approx([0.01e-9, 0.1225e-9, 1.5e-9], rel=1e-12, abs=0)
+    assert table["data_slew"] == pytest.approx([0.01e-9, 0.1225e-9, 1.5e-9], rel=1e-12, abs=0)
 
     # fast clock with slow data is the larger setup
-    assert table["values"][0][2] == pytest.approx(0.2531641e-9, rel=1e-12)
-    assert table["values"][2][0] == pytest.approx(-0.006210937e-9, rel=1e-12)
+    assert table["values"][0][2] == pytest.approx(0.2531641e-9, rel=1e-12, abs=0)
+    assert table["values"][2][0] == pytest.approx(-0.006210937e-9, rel=1e-12, abs=0)
 
 
 def test_committed_hold_differs_from_setup():
     setup = libread.constraint(COMMITTED, FLOP, "D", "setup_rising", "rise_constraint")
     hold = libread.constraint(COMMITTED, FLOP, "D", "hold_rising", "rise_constraint")
     print("checking that hold_rising is read from its own timing group")
-    assert hold["values"][0][0] == pytest.approx(-0.03125e-9, rel=1e-12)
+    assert hold["values"][0][0] == pytest.approx(-0.03125e-9, rel=1e-12, abs=0)
     assert hold["values"] != setup["values"]
 
 
@@ -171,16 +171,16 @@ def test_swapped_template_variables(tmp_path):
     print("checking a template whose variable_1 is constrained_pin_transition")
 
     # index_1 of the table (data slew) overrides the template's, index_2 (clock slew) comes from the template
-    assert table["data_slew"] == pytest.approx([20e-12, 200e-12, 800e-12], rel=1e-12)
-    assert table["clock_slew"] == pytest.approx([50e-12, 500e-12], rel=1e-12)
+    assert table["data_slew"] == pytest.approx([20e-12, 200e-12, 800e-12], rel=1e-12, abs=0)
+    assert table["clock_slew"] == pytest.approx([50e-12, 500e-12], rel=1e-12, abs=0)
 
     # rows in the file are data slews, so the returned rows are its columns
-    assert table["values"] == [pytest.approx([11e-12, 13e-12, 15e-12], rel=1e-12),
-                               pytest.approx([12e-12, 14e-12, 16e-12], rel=1e-12)]
+    assert table["values"] == [pytest.approx([11e-12, 13e-12, 15e-12], rel=1e-12, abs=0),
+                               pytest.approx([12e-12, 14e-12, 16e-12], rel=1e-12, abs=0)]
 
     # clock 500 ps and data 800 ps is the last value of the file, 16 ps
     value = libread.bilinear(table["clock_slew"], table["data_slew"], table["values"], 500e-12, 800e-12)
-    assert value == pytest.approx(16e-12, rel=1e-12)
+    assert value == pytest.approx(16e-12, rel=1e-12, abs=0)
 
 
 def test_template_with_other_variable_raises(tmp_path):
@@ -233,7 +233,7 @@ def test_committed_slave_tau_ratio():
     expected = record["release_slave"]["tau"] / record["release"]["tau"]
     print(f"checking the slave tau ratio against the record, {expected:.7g}")
     # seven significant digits in the file
-    assert libread.slave_tau_ratio(COMMITTED, FLOP) == pytest.approx(expected, rel=1e-6)
+    assert libread.slave_tau_ratio(COMMITTED, FLOP) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_library_without_slave_tau_ratio(tmp_path):

@@ -41,7 +41,7 @@ def test_undeclared_missing_crossing_raises():
 def test_crossing_is_interpolated():
     time = np.array([0.0, 1e-9, 2e-9])
     volts = np.array([0.0, 0.0, 1.8])
-    assert bench.crossing(time, volts, 0.9, 1, 0, "interpolation") == pytest.approx(1.5e-9)
+    assert bench.crossing(time, volts, 0.9, 1, 0, "interpolation") == pytest.approx(1.5e-9, rel=1e-9, abs=0)
 
 
 # setup push-out limit
@@ -113,6 +113,34 @@ def test_late_side_in_both_orders(capture, miss, side):
     assert metastability.late_side(capture, miss) == side
 
 
+def test_late_side_tie_goes_to_capture():
+    assert metastability.late_side(1.2e-9, 1.2e-9) == "capture"
+
+
+class Outcomes:
+    """A sweep that answers every run with one fixed outcome."""
+
+    def __init__(self, captured, time):
+        self.captured, self.time, self.edge = captured, time, "rise"
+        self.bench = type("Bench", (), {"cell": type("Cell", (), {"name": "sky130_fd_sc_hd__dfxtp_1"})})
+
+    def outcome(self, delta, stage):
+        return self.captured, self.time
+
+
+@pytest.mark.parametrize("captured, time, side, expected", [
+    (True, 1.1e-9, "capture", 1.1e-9), (False, 1.3e-9, "miss", 1.3e-9), (False, None, "miss", None)])
+def test_point_on_its_side(captured, time, side, expected):
+    assert metastability.point(Outcomes(captured, time), -50e-12, side, 1e-15, "deep sweep") == expected
+
+
+@pytest.mark.parametrize("captured, time, side, message", [
+    (True, None, "capture", "no output crossing"), (False, 1.3e-9, "capture", "wrong side"), (True, 1.1e-9, "miss", "wrong side")])
+def test_point_that_fails(captured, time, side, message):
+    with pytest.raises(SimulationError, match=message):
+        metastability.point(Outcomes(captured, time), -50e-12, side, 1e-15, "deep sweep")
+
+
 def test_late_side_without_any_crossing_raises():
     with pytest.raises(SimulationError):
         metastability.late_side(None, None)
@@ -144,8 +172,8 @@ def test_bisection_reaches_the_floor():
 
 def test_depths_stop_a_hundred_times_above_the_floor():
     values = metastability.depths(1e-19)
-    assert values[0] == pytest.approx(1e-10)
-    assert values[-1] == pytest.approx(1e-17)
+    assert values[0] == pytest.approx(1e-10, rel=1e-9, abs=0)
+    assert values[-1] == pytest.approx(1e-17, rel=1e-9, abs=0)
     assert len(values) == 29
 
 
@@ -160,7 +188,7 @@ def test_convergence_agreement_limit(second, agrees):
 def test_inverse_slope_by_hand():
     tau = 70e-12
     points = [{"tdc": tdc, "time": 1e-9 - tau * math.log(tdc / 1e-12)} for tdc in (1e-16, 5.6e-17, 3.2e-17)]
-    assert metastability.inverse_slope(points) == pytest.approx(tau, rel=1e-9)
+    assert metastability.inverse_slope(points) == pytest.approx(tau, rel=1e-9, abs=0)
 
 
 # latch release
@@ -170,7 +198,7 @@ def test_release_slope_by_hand():
     difference = np.where(time > release.RELEASE_AT, 1e-3 * np.exp((time - release.RELEASE_AT) / tau), 1e-3)
     found, times, magnitudes = release.slope_tau(time, np.minimum(difference, 1.0), "release")
     print(f"tau {found * 1e12:.3f} ps from {len(times)} samples")
-    assert found == pytest.approx(tau, rel=1e-6)
+    assert found == pytest.approx(tau, rel=1e-6, abs=0)
     assert magnitudes.min() >= 5e-3 and magnitudes.max() <= 0.1
 
 
@@ -218,5 +246,5 @@ def test_ramp_slew_is_twenty_to_eighty():
     (start, low), (end, high) = bench.ramp(1e-9, 60e-12, 0.0, VDD)
     twenty = start + 0.2 * (end - start)
     eighty = start + 0.8 * (end - start)
-    assert eighty - twenty == pytest.approx(60e-12)
-    assert (start + end) / 2 == pytest.approx(1e-9)
+    assert eighty - twenty == pytest.approx(60e-12, rel=1e-9, abs=0)
+    assert (start + end) / 2 == pytest.approx(1e-9, rel=1e-9, abs=0)

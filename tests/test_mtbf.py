@@ -36,9 +36,9 @@ def test_200mhz_dfxtp_1_chain_by_hand():
     tau_rise, tw_rise, tco_rise, setup_rise = 69.86056, 3.745462, 369.6837, 71.91406
     tau_fall, tw_fall, tco_fall, setup_fall = 64.48753, 5.357544, 376.9068, 126.6797
     ratio = 6.807985306052878e-11 / 7.310212095347443e-11
-    assert model.slave_ratio == pytest.approx(ratio, rel=1e-6)
-    assert model.rise.setup == pytest.approx(setup_rise * 1e-12, rel=1e-6)
-    assert model.fall.setup == pytest.approx(setup_fall * 1e-12, rel=1e-6)
+    assert model.slave_ratio == pytest.approx(ratio, rel=1e-6, abs=0)
+    assert model.rise.setup == pytest.approx(setup_rise * 1e-12, rel=1e-6, abs=0)
+    assert model.fall.setup == pytest.approx(setup_fall * 1e-12, rel=1e-6, abs=0)
 
     # the slave is faster here, so the fitted taus stand
     assert ratio < 1
@@ -54,8 +54,8 @@ def test_200mhz_dfxtp_1_chain_by_hand():
 
     figure = mtbf.chain("sync200", 200e6, 20e6, 2, model)
     print(f"computed: {mtbf.power_of_ten(figure.log10_years)} years")
-    assert years(figure) == pytest.approx(expected, rel=1e-4)
-    assert years(figure) == pytest.approx(9.0586e16, rel=1e-3)
+    assert years(figure) == pytest.approx(expected, rel=1e-4, abs=0)
+    assert years(figure) == pytest.approx(9.0586e16, rel=1e-3, abs=0)
 
 
 def test_swapped_edge_moves_the_hand_figure():
@@ -79,7 +79,7 @@ def test_chain_by_formula():
                                    + 5e-12 * math.exp(-(stages - 1) * slack / 60e-12))
         figure = mtbf.chain("d", clock, data, stages, model)
         print(f"{stages} stages: {figure.log_mtbf:.6f} against {-math.log(rate):.6f}")
-        assert figure.log_mtbf == pytest.approx(-math.log(rate), rel=1e-12)
+        assert figure.log_mtbf == pytest.approx(-math.log(rate), rel=1e-12, abs=0)
         assert figure.chains == 1 and figure.worst_log_mtbf == figure.log_mtbf
 
 
@@ -97,7 +97,7 @@ def test_large_exponents_stay_finite(exponent):
     expected = (exponent - math.log(clock * data * 10e-12)) / math.log(10) - math.log10(YEAR)
     text = mtbf.power_of_ten(figure.log10_years)
     print(f"exponent {exponent}: MTBF {text} years, math.exp gives {math.exp(-exponent)!r}")
-    assert figure.log10_years == pytest.approx(expected, rel=1e-12)
+    assert figure.log10_years == pytest.approx(expected, rel=1e-12, abs=0)
     assert int(text.split("e")[1]) == math.floor(expected)
     if exponent > 745:
         assert math.exp(-exponent) == 0.0
@@ -109,8 +109,8 @@ def test_large_exponents_stay_finite(exponent):
 def test_larger_tau_wins(ratio, rise, fall):
     model = stage(tau_rise=70e-12, tau_fall=60e-12, ratio=ratio)
     print(f"slave ratio {ratio}: tau {model.tau('rise') * 1e12:.2f} ps rise, {model.tau('fall') * 1e12:.2f} ps fall")
-    assert model.tau("rise") == pytest.approx(rise, rel=1e-12)
-    assert model.tau("fall") == pytest.approx(fall, rel=1e-12)
+    assert model.tau("rise") == pytest.approx(rise, rel=1e-12, abs=0)
+    assert model.tau("fall") == pytest.approx(fall, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("low, high", [(0.93, 1.07), (1.07, 0.93)])
@@ -121,7 +121,7 @@ def test_slower_slave_lowers_the_chain_mtbf_in_both_orders(low, high):
         figure = mtbf.chain("d", 200e6, 20e6, 2, stage(ratio=ratio))
         tau_rise, tau_fall = 70e-12 * max(1, ratio), 60e-12 * max(1, ratio)
         rate = 200e6 * 20e6 / 2 * (4e-12 * math.exp(-slack / tau_rise) + 5e-12 * math.exp(-slack / tau_fall))
-        assert figure.log_mtbf == pytest.approx(-math.log(rate), rel=1e-12)
+        assert figure.log_mtbf == pytest.approx(-math.log(rate), rel=1e-12, abs=0)
         figures[ratio] = figure.log_mtbf
     print(f"ln MTBF {figures[0.93]:.3f} at ratio 0.93, {figures[1.07]:.3f} at 1.07")
     assert figures[1.07] < figures[0.93]
@@ -141,8 +141,8 @@ def test_domain_sums_unequal_chains(order):
     figure = mtbf.domain("mixed", groups)
     expected = 1 / (3 / 10.0 + 1 / 1000.0)
     print(f"{order}: domain {years(figure):.4f} years, by hand {expected:.4f}, worst over M {10.0 / 4:.4f}")
-    assert years(figure) == pytest.approx(expected, rel=1e-9)
-    assert 10 ** figure.traditional_log10_years == pytest.approx(10.0 / 4, rel=1e-9)
+    assert years(figure) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert 10 ** figure.traditional_log10_years == pytest.approx(10.0 / 4, rel=1e-9, abs=0)
     assert figure.chains == 4
 
 
@@ -153,8 +153,8 @@ def test_traditional_takes_the_worst_chain_in_both_orders(order):
     domains = [worse, better] if order == "worse first" else [better, worse]
     figure = mtbf.chip("chip", domains)
     print(f"{order}: chip {years(figure):.4f} years, traditional {10 ** figure.traditional_log10_years:.4f}")
-    assert years(figure) == pytest.approx(1 / (5 / 10.0 + 2 / 1000.0), rel=1e-9)
-    assert 10 ** figure.traditional_log10_years == pytest.approx(10.0 / 7, rel=1e-9)
+    assert years(figure) == pytest.approx(1 / (5 / 10.0 + 2 / 1000.0), rel=1e-9, abs=0)
+    assert 10 ** figure.traditional_log10_years == pytest.approx(10.0 / 7, rel=1e-9, abs=0)
     assert figure.chains == 7
 
 
@@ -164,12 +164,12 @@ def test_product_counts_each_use_and_fleet_divides():
     assembled = mtbf.product("board", [(first, 1), (second, 3)])
     expected = 1 / (2 / 100.0 + 3 / 30.0)
     print(f"product {years(assembled):.4f} years against {expected:.4f}; 80 products {years(assembled) / 80:.5f}")
-    assert years(assembled) == pytest.approx(expected, rel=1e-9)
+    assert years(assembled) == pytest.approx(expected, rel=1e-9, abs=0)
     assert assembled.chains == 5
-    assert 10 ** assembled.traditional_log10_years == pytest.approx(30.0 / 5, rel=1e-9)
+    assert 10 ** assembled.traditional_log10_years == pytest.approx(30.0 / 5, rel=1e-9, abs=0)
     fleet = mtbf.fleet("fleet", assembled, 80)
-    assert years(fleet) == pytest.approx(expected / 80, rel=1e-9)
-    assert 10 ** fleet.traditional_log10_years == pytest.approx(30.0 / 400, rel=1e-9)
+    assert years(fleet) == pytest.approx(expected / 80, rel=1e-9, abs=0)
+    assert 10 ** fleet.traditional_log10_years == pytest.approx(30.0 / 400, rel=1e-9, abs=0)
     assert chip_figure is first
 
 

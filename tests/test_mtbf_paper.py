@@ -224,7 +224,7 @@ def test_domain_mtbf_in_decimal(paper, name):
     # divide in decimal to show that the paper's own column is consistent
     exact = Decimal(row.single) / row.chains
     check(f"Table 5 clock {name} in decimal", exact, row.printed)
-    assert years(domain_figures(paper)[name]) == pytest.approx(float(exact), rel=1e-12)
+    assert years(domain_figures(paper)[name]) == pytest.approx(float(exact), rel=1e-12, abs=0)
 
 
 def test_chain_total(paper):

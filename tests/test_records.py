@@ -115,5 +115,5 @@ class ChargeBench:
 def test_capacitance_by_hand():
     found = tables.capacitance(ChargeBench(), "CLK")
     print(f"charge over swing: rise {found['rise'] * 1e15:.4f} fF, fall {found['fall'] * 1e15:.4f} fF")
-    assert found["rise"] == pytest.approx(2e-15, rel=1e-3)
-    assert found["fall"] == pytest.approx(2e-15, rel=1e-3)
+    assert found["rise"] == pytest.approx(2e-15, rel=1e-3, abs=0)
+    assert found["fall"] == pytest.approx(2e-15, rel=1e-3, abs=0)

@@ -1,4 +1,5 @@
 # Replay figures and the Liberty reader
+import io
 import math
 from pathlib import Path
 
@@ -6,6 +7,8 @@ import pytest
 
 from oxsyncsheet import characterize, libread, replay
 from oxsyncsheet.fit import FitError
+from oxsyncsheet.ngspice import SimulationError
+from test_sweep import BOUNDARY, LOAD, RELEASE_TAU, SLEW, TAU, TCO, TW, StandIn
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "lib" / "oxsyncsheet__tt_025C_1v80.lib"
@@ -14,7 +17,7 @@ COMMITTED = ROOT / "lib" / "oxsyncsheet__tt_025C_1v80.lib"
 def test_predicted_time_by_hand():
     stored = {"tco": 370e-12, "tau": 70e-12, "tw": 4e-12}
     # Tdc = Tw / e^5 gives Textra = 5 tau exactly
-    assert replay.predicted_time(stored, 4e-12 / math.exp(5)) == pytest.approx(370e-12 + 350e-12, rel=1e-12)
+    assert replay.predicted_time(stored, 4e-12 / math.exp(5)) == pytest.approx(370e-12 + 350e-12, rel=1e-12, abs=0)
 
 
 def test_log10_tau_misses_the_prediction():
@@ -27,7 +30,7 @@ def test_log10_tau_misses_the_prediction():
 
 @pytest.mark.parametrize("textra, expected", [(30e-12, 2e-12), (39.9e-12, 2e-12), (40.1e-12, 2.005e-12), (500e-12, 25e-12)])
 def test_allowance_is_five_percent_or_two_ps(textra, expected):
-    assert replay.allowance(textra) == pytest.approx(expected)
+    assert replay.allowance(textra) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("first, second, worse", [(0.3, 0.7, "fall"), (0.7, 0.3, "rise")])
@@ -81,3 +84,41 @@ def test_missing_library_fails(tmp_path):
 def test_library_without_the_cell_fails():
     with pytest.raises(libread.LibertyError, match="no cell"):
         libread.metastability(COMMITTED, "sky130_fd_sc_hd__nocell_1")
+
+
+# replay on the stand-in testbench
+def stand_in_replay(boundary_offset=0.0):
+    bench = StandIn()
+    stored = {"tco": TCO, "tau": TAU, "tw": TW, "boundary": BOUNDARY + boundary_offset, "side": "capture"}
+    model = {"clock_slew": SLEW, "data_slew": SLEW, "load": LOAD}
+    out = io.StringIO()
+    try:
+        return bench, stored, out, replay.replay_edge(bench, "rise", stored, model, RELEASE_TAU, out)
+    finally:
+        print(out.getvalue(), end="")
+
+
+def test_replay_confirms_the_boundary_then_matches_the_model():
+    bench, stored, out, worst = stand_in_replay()
+    boundary = stored["boundary"]
+
+    # check the window covers the deepest point, and the window with tau taken away would not
+    window = stored["tco"] + 30 * max(RELEASE_TAU, stored["tau"])
+    assert bench.delay(min(replay.TDC)) < window and stored["tco"] - 30 * stored["tau"] < 0
+
+    # expect the gap between ln(1 + Tw / Tdc) and ln(Tw / Tdc)
+    expected = max(stored["tau"] * math.log1p(tdc / stored["tw"]) / replay.allowance(bench.delay(tdc) - stored["tco"])
+                   for tdc in replay.TDC)
+    print(f"worst ratio {worst:.4f} after {bench.runs} runs")
+    assert worst == pytest.approx(expected, rel=1e-3, abs=0) and worst < 0.1
+    assert bench.deltas[0] == pytest.approx(boundary - replay.CONFIRM, abs=1e-21)
+    assert bench.deltas[1] == pytest.approx(boundary + replay.CONFIRM, abs=1e-21)
+    assert bench.deltas[2:] == pytest.approx([boundary - tdc for tdc in replay.TDC], abs=1e-21)
+    assert out.getvalue().count("ratio") == len(replay.TDC)
+
+
+@pytest.mark.parametrize("offset", [1e-15, -1e-15])
+def test_replay_refuses_a_moved_boundary(offset):
+    print(f"stored boundary moved by {offset:g} s")
+    with pytest.raises(SimulationError, match="does not hold"):
+        stand_in_replay(offset)

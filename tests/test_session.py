@@ -35,7 +35,7 @@ def test_alter_and_readback(session):
     session.load(DECK.format(temp=25), 25)
     session.alter("vpwr", 1.2)
     waves = session.run("tran 10p 1n", "tt_025C_1v20", "divider", ["v(mid)", "v(vpwr)"], supply=1.2)
-    assert waves["v(mid)"][-1] == pytest.approx(0.6, rel=1e-3)
+    assert waves["v(mid)"][-1] == pytest.approx(0.6, rel=1e-3, abs=0)
     assert session.runs == 1
 
 

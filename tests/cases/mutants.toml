@@ -1,0 +1,131 @@
+# Deliberate bugs for testing the tests. They are never applied to the product:
+# tests/test_mutants.py and tools/mutants.py apply each one to a copy of src only.
+#
+# Each entry survived the unit tests in a random draw of single-operator mutants.
+# The text old must occur exactly once on the given line. The files in tests must
+# fail with the mutant in place, and an entry with no test named fails.
+
+# latch release
+[[mutant]]
+file = "src/oxsyncsheet/measure/release.py"
+line = 93
+old = "max("
+new = "min("
+what = "the larger of the two release directions' tau is reported"
+tests = ["tests/test_release.py"]
+
+[[mutant]]
+file = "src/oxsyncsheet/measure/release.py"
+line = 89
+old = "- offset"
+new = "+ offset"
+what = "the equilibrium offset is taken off the node difference"
+tests = ["tests/test_release.py"]
+
+[[mutant]]
+file = "src/oxsyncsheet/measure/release.py"
+line = 56
+old = "(low + high) / 2"
+new = "(low - high) / 2"
+what = "the equilibrium offset is the middle of the last bracket"
+tests = ["tests/test_release.py"]
+
+[[mutant]]
+file = "src/oxsyncsheet/measure/release.py"
+line = 40
+old = "hold(bench, latch, True, 1e-9)"
+new = "hold(bench, latch, False, 1e-9)"
+what = "the DC search holds the switch closed"
+tests = ["tests/test_release.py"]
+
+[[mutant]]
+file = "src/oxsyncsheet/measure/release.py"
+line = 66
+old = "inside.sum() < 5"
+new = "inside.sum() <= 5"
+what = "five samples in the fit range are enough for the slope"
+tests = ["tests/test_release.py"]
+
+# metastability sweep
+[[mutant]]
+file = "src/oxsyncsheet/measure/metastability.py"
+line = 47
+old = "after[-1]"
+new = "after[0]"
+what = "the last output crossing after the event is the output time"
+tests = ["tests/test_sweep.py"]
+
+[[mutant]]
+file = "src/oxsyncsheet/measure/metastability.py"
+line = 159
+old = "boundary + width"
+new = "boundary - width"
+what = "the convergence bracket spans both sides of the boundary"
+tests = ["tests/test_sweep.py"]
+
+[[mutant]]
+file = "src/oxsyncsheet/measure/metastability.py"
+line = 175
+old = 'full["time"] - tco'
+new = 'full["time"] + tco'
+what = "the convergence check compares Textra, the output time less tco"
+tests = ["tests/test_sweep.py"]
+
+# fit
+[[mutant]]
+file = "src/oxsyncsheet/fit.py"
+line = 92
+old = "log_tdc[-1] + DEEP_SPAN"
+new = "log_tdc[0] + DEEP_SPAN"
+what = "the deepest decade is counted up from the smallest Tdc"
+tests = ["tests/test_fit.py"]
+
+[[mutant]]
+file = "src/oxsyncsheet/fit.py"
+line = 105
+old = "> SLOPE_TOLERANCE"
+new = ">= SLOPE_TOLERANCE"
+what = "a local slope exactly at the tolerance stays in the regime"
+tests = ["tests/test_fit.py"]
+
+[[mutant]]
+file = "src/oxsyncsheet/fit.py"
+line = 88
+old = "np.log(tdc)"
+new = "np.log10(tdc)"
+what = "the deepest decade is one decade of Tdc, measured in natural log"
+tests = ["tests/test_fit.py"]
+
+# setup and hold
+[[mutant]]
+file = "src/oxsyncsheet/measure/constraints.py"
+line = 43
+old = "- timeline.event"
+new = "+ timeline.event"
+what = "the nominal delay is counted from the clock event"
+tests = ["tests/test_constraints.py"]
+
+[[mutant]]
+file = "src/oxsyncsheet/measure/constraints.py"
+line = 105
+old = "+ 0.3e-9"
+new = "- 0.3e-9"
+what = "the window is twice the slower nominal delay plus 0.3 ns"
+tests = ["tests/test_constraints.py"]
+
+# replay
+[[mutant]]
+file = "src/oxsyncsheet/replay.py"
+line = 39
+old = 'stored["tco"] + metastability.WINDOW_TAUS'
+new = 'stored["tco"] - metastability.WINDOW_TAUS'
+what = "the replay window ends 30 tau after the stored tco"
+tests = ["tests/test_replay.py"]
+
+[[mutant]]
+file = "src/oxsyncsheet/replay.py"
+line = 43
+old = "boundary + CONFIRM"
+new = "boundary - CONFIRM"
+what = "the stored boundary is confirmed by a loss just after it"
+tests = ["tests/test_replay.py"]

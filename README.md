@@ -43,7 +43,8 @@ The project uses the tools of the machine as they are installed: ngspice 45 with
 | `signoff/` | signoff configuration, locked limits, pending list |
 | `synth/` | the synchronizer RTL and the Yosys script |
 | `tests/` | unit and flow tests, `cases/`, `fixtures/`, `faults/` |
-| `doc/` | method, records, MTBF and the design review table |
+| `tools/` | the mutant draw and the generator of the recorded release case |
+| `doc/` | method, records, MTBF, testing and the design review table |
 
 ## Other targets
 
@@ -56,3 +57,4 @@ The project uses the tools of the machine as they are installed: ngspice 45 with
 | `make mtbf INPUT=...` | the MTBF table of a file of clock domains, from the committed Liberty |
 | `make check-mtbf` | the MTBF tests, including the paper's Tables 5 to 7 |
 | `make signoff` | `signoff run signoff/oxsyncsheet.toml` on the written library |
+| `make mutants SEED=...` | a random draw of 30 mutants of the measurement code against the unit tests, a score and not a test (`doc/testing.rst`) |
