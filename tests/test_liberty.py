@@ -275,6 +275,15 @@ def negative_master_tau(record):
     record["release"]["tau"] = -7.1e-11
 
 
+def repeated_load(record):
+    record["tables"]["index_load"][3] = record["tables"]["index_load"][2]
+
+
+def descending_slew(record):
+    slews = record["constraints"]["index_data_slew"]
+    slews[0], slews[1] = slews[1], slews[0]
+
+
 def negative_capacitance(record):
     record["capacitance"]["CLK"]["fall"] = -1.69e-15
 
@@ -297,6 +306,8 @@ def negative_capacitance(record):
     (infinite_slave_tau, "release_slave.tau"),
     (negative_master_tau, "release.tau"),
     (negative_capacitance, "capacitance.CLK.fall"),
+    (repeated_load, "tables.index_load"),
+    (descending_slew, "constraints.index_data_slew"),
 ])
 def test_garbled_record_raises(header, record, damage, section):
     damage(record)

@@ -185,6 +185,12 @@ def test_convergence_agreement_limit(second, agrees):
     assert metastability.agree(first, second) is agrees
 
 
+def test_convergence_agreement_floor_is_inclusive():
+    # a difference of exactly 1 ps agrees, one a float step more does not
+    assert metastability.agree(0.0, 1e-12)
+    assert not metastability.agree(0.0, np.nextafter(1e-12, 1.0))
+
+
 def test_inverse_slope_by_hand():
     tau = 70e-12
     points = [{"tdc": tdc, "time": 1e-9 - tau * math.log(tdc / 1e-12)} for tdc in (1e-16, 5.6e-17, 3.2e-17)]

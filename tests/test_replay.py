@@ -122,3 +122,31 @@ def test_replay_refuses_a_moved_boundary(offset):
     print(f"stored boundary moved by {offset:g} s")
     with pytest.raises(SimulationError, match="does not hold"):
         stand_in_replay(offset)
+
+
+def test_replay_run_reports_release_over_fit(monkeypatch):
+    # run the whole replay on the stand-in, with the release and the library read stood in too
+    class ClosingStandIn(StandIn):
+        def close(self):
+            self.closed = True
+
+    benches = []
+    stored = {"tco": TCO, "tau": TAU, "tw": TW, "boundary": BOUNDARY, "side": "capture"}
+    model = {"clock_slew": SLEW, "data_slew": SLEW, "load": LOAD, "rise": stored, "fall": {**stored, "tau": 0.9 * TAU}}
+    monkeypatch.setattr(replay.libread, "metastability", lambda liberty, cell: model)
+    monkeypatch.setattr(replay.benchmodule, "Bench", lambda *args, **kwargs: benches.append(ClosingStandIn()) or benches[-1])
+    monkeypatch.setattr(replay.release, "measure", lambda bench, latch: {"tau": RELEASE_TAU})
+    out = io.StringIO()
+    figures, released = replay.run("sky130_fd_sc_hd__dfxtp_1", "stand-in.lib", "header", "netlist", None, "folder", out=out)
+    print(out.getvalue(), end="")
+
+    # the fall edge's tau is further from the release tau, so it is the worse one
+    lines = dict(line.split(" = ") for line in out.getvalue().splitlines() if " = " in line)
+    assert figures["rise"]["tau_ratio"] == pytest.approx(RELEASE_TAU / TAU, rel=1e-12, abs=0)
+    assert figures["fall"]["tau_ratio"] == pytest.approx(RELEASE_TAU / (0.9 * TAU), rel=1e-12, abs=0)
+    assert float(lines["tau_ratio"]) == pytest.approx(RELEASE_TAU / (0.9 * TAU), rel=1e-5, abs=0)
+    assert float(lines["tau_fit_ps"]) == pytest.approx(0.9 * TAU * 1e12, rel=1e-5, abs=0)
+    assert float(lines["tau_release_ps"]) == pytest.approx(RELEASE_TAU * 1e12, rel=1e-5, abs=0)
+    assert figures["fall"]["holdout_error_ratio"] > 1 > figures["rise"]["holdout_error_ratio"]
+    assert float(lines["holdout_error_ratio"]) == pytest.approx(figures["fall"]["holdout_error_ratio"], rel=1e-5, abs=0)
+    assert benches[0].closed
