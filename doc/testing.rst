@@ -1,0 +1,129 @@
+Testing the measurement code
+============================
+
+The measurement modules are tested without ngspice. Each test drives the real
+function through a stand-in for the testbench, which answers the same calls as
+``Bench`` (``transient``, ``run``, ``output``, ``set_load`` and the session's
+``alter``) from a recorded run or from a synthetic cell model. The flow tests
+and signoff then run the same code on the real cell.
+
+Stand-ins
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 30 42
+
+   * - test file
+     - stand-in
+     - what it answers from
+   * - ``tests/test_release.py``
+     - ``RecordedBench``
+     - ``tests/cases/release_dfxtp_1_master.json``, saved from an ngspice run
+       of dfxtp_1 at tt_025C_1v80 by ``tools/record_release.py``: the closed
+       switch's current at 46 offsets and both release transients of the
+       master latch, one sample in two kept
+   * - ``tests/test_constraints.py``
+     - ``FlipFlop``
+     - a synthetic flip-flop with a clock-to-Q per output edge, a setup and a
+       hold boundary, and a push-out that grows near each boundary
+   * - ``tests/test_sweep.py``, ``tests/test_replay.py``
+     - ``StandIn``
+     - a synthetic flip-flop whose output comes at
+       tco + tau ln(1 + Tw/distance) on the capture side, with options for a
+       bounce, a glitch on the miss side, and a shifted boundary or stretched
+       output times at half the time step
+   * - ``tests/test_fit.py``
+     - none
+     - synthetic Textra sweeps, including kinked ones whose shallow points lie
+       outside the regime
+
+The stand-ins sample their output only up to the run's stop time, so a window
+that is too short shows up as a missing edge, as it would in ngspice. To
+record the release case again after the deck or the cell row changes, run
+
+::
+
+    PYTHONPATH=src .venv/bin/python tools/record_release.py
+
+Every ``pytest.approx`` in the tests states its absolute tolerance, and
+``abs=0`` where the relative one is meant to decide. The default absolute
+tolerance of approx is 1e-12, which is a whole picosecond in a figure kept in
+seconds and a thousand times a pin capacitance in farads, so a comparison of
+SI figures without it checks much less than its ``rel`` says.
+
+Listed mutants
+--------------
+
+``tests/cases/mutants.toml`` lists single-operator mutants of the measurement
+code that once survived every unit test, with the test files that must now
+fail on each. ``tests/test_mutants.py`` applies every entry to a copy of
+``src/`` in CI and runs its named tests there. An entry without a named test,
+or whose text is no longer on its line, fails.
+
+Mutant draw
+-----------
+
+``make mutants SEED=N`` (``tools/mutants.py``) draws 30 mutants at random from
+every single-operator change of ``fit.py``, ``replay.py``, ``write/liberty.py``
+and ``measure/metastability.py``, ``release.py`` and ``constraints.py``. Each
+is applied to its own copy of the tree and the unit tests are run on it,
+without the record freshness test, which fails for any change to these files.
+The draw is a score and not a test, so it is never part of ``make test``.
+
+The table gives the scores of draws on the unit tests of three commits:
+109251e, before the stand-in tests, fc93011, which added them, and 59bfc90,
+which added tests for survivors of seed 314. Each was made with
+``tools/mutants.py --tree TREE --draw 30 --seed SEED --jobs 2`` on a copy of
+the commit's tree. Tests of fc93011 were written against the survivors of
+seeds 2026 and 7, so the one score of tests that had not seen their mutants
+is seed 314 on fc93011.
+
+=====  ========  ========  ========
+seed   109251e   fc93011   59bfc90
+=====  ========  ========  ========
+2026   9 of 30   23 of 30  23 of 30
+7      15 of 30  26 of 30  26 of 30
+314    8 of 30   22 of 30  25 of 30
+=====  ========  ========  ========
+
+Survivors
+---------
+
+The mutants that survive the draws with the new tests change nothing that a
+test can see, or only a case of exact float equality, except the one listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - mutant
+     - why it survives
+   * - ``measure/release.py:34`` ``[0]`` to ``[-1]``
+     - an operating point analysis returns vectors of one point
+   * - ``fit.py:28`` ``frozen=True`` to ``False``
+     - no code assigns to a fit result
+   * - ``fit.py:103`` ``len(tdc) - 1`` to ``len(tdc) + 1``
+     - the two extra indexes see empty secant windows, whose NaN median never
+       ends the regime, so the regime is unchanged
+   * - ``fit.py:138`` and ``fit.py:141``, any operator
+     - only the starting point of the least-squares fit moves. On the
+       committed dfxtp_1 record the fitted tau is unchanged and Tw moves by
+       less than 4e-6 of itself.
+   * - ``write/liberty.py:227`` ``[0]`` to ``[-1]``
+     - the two edges' values are checked equal to 1e-9 just above and written
+       to seven digits
+   * - ``measure/constraints.py:84`` ``==`` to ``!=``
+     - the snake order starts from the other end of each row and still steps
+       to a neighbour every time
+   * - ``measure/release.py:46``, ``measure/release.py:73``,
+       ``measure/metastability.py:45`` ``<`` and ``<=`` swapped
+     - they differ only when two floats are exactly equal (a bracket exactly
+       at the resolution, a slope of exactly 0.0, an output exactly at half
+       the supply). A trace that stays inside the fit range without diverging
+       is a real weakness of the release fit and is listed as
+       ``misses:release_flat_trace``.
+   * - ``write/liberty.py:245`` ``cell.outputs[0]`` to ``cell.outputs[-1]``
+     - every written cell has one output. It is listed as
+       ``misses:mutant_liberty_245`` until a cell with two outputs is written.
