@@ -45,10 +45,22 @@ def main():
     netlist = kit.netlist(cell.name)
     Path(arguments.runs).mkdir(parents=True, exist_ok=True)
     bench = benchmodule.Bench(cell, corner, netlist, arguments.runs, kit=library)
+
+    # keep the waveforms of every transient that the release measurement runs
+    transients = []
+    run = bench.run
+
+    def recording(analysis, stimulus, vectors, kind):
+        waves = run(analysis, stimulus, vectors, kind)
+        if analysis.startswith("tran"):
+            transients.append(waves)
+        return waves
+
+    bench.run = recording
     try:
-        # find the equilibrium as the product does
-        print("searching the equilibrium offset", flush=True)
-        offset, node_a, node_b = release.equilibrium(bench, LATCH)
+        print("measuring the release as the product does", flush=True)
+        measured = release.measure(bench, LATCH)
+        offset = measured["offset"]
 
         # record the switch current on a coarse grid and a fine one around the equilibrium
         fine = offset + np.arange(-FINE_HALF_WIDTH, FINE_HALF_WIDTH + FINE_STEP / 2, FINE_STEP)
@@ -58,32 +70,24 @@ def main():
         for value in grid:
             amps, volts_a, volts_b = release.switch_current(bench, LATCH, value)
             current.append([float(value), float(amps), float(volts_a), float(volts_b)])
-        print(f"recorded the switch current at {len(grid)} offsets", flush=True)
-
-        # record both release transients as release.measure runs them
-        stop = release.RELEASE_AT + release.SPAN
-        transients = {}
-        for name, sign in (("plus", 1), ("minus", -1)):
-            release.hold(bench, LATCH, False, stop)
-            bench.session.alter(f"voffset_{LATCH}", float(offset + sign * release.DISPLACEMENT))
-            what = f"recorded {LATCH} release {name}"
-            waves = bench.run(f"tran 1e-12 {stop:.6g} 0 {release.MAXSTEP:.6g}", what,
-                              ["time", f"v({LATCH}_a)", f"v({LATCH}_b)"], "release")
-            time, volts_a, volts_b = waves["time"], waves[f"v({LATCH}_a)"], waves[f"v({LATCH}_b)"]
-            tau, _, _ = release.slope_tau(time, volts_a - volts_b - offset, what)
-
-            # keep the samples from just before the release until the difference leaves the fit range
-            magnitude = np.abs(volts_a - volts_b - offset)
-            beyond = np.flatnonzero((time > release.RELEASE_AT) & (magnitude > KEEP_UNTIL))
-            end = beyond[0] + 1 if len(beyond) else len(time)
-            keep = np.flatnonzero(time[:end] >= KEEP_FROM)[::THIN]
-            transients[name] = {"tau_full_resolution": float(tau), "time": [float(f"{value:.12g}") for value in time[keep]],
-                                "a": [float(f"{value:.10g}") for value in volts_a[keep]],
-                                "b": [float(f"{value:.10g}") for value in volts_b[keep]]}
-            print(f"{name}: tau {tau * 1e12:.3f} ps on the full trace, {len(keep)} samples kept", flush=True)
         release.open_switch(bench, LATCH)
+        print(f"recorded the switch current at {len(grid)} offsets", flush=True)
     finally:
         bench.close()
+
+    # keep the samples from just before the release until the difference leaves the fit range
+    kept = {}
+    for name, waves in zip(("plus", "minus"), transients, strict=True):
+        time, volts_a, volts_b = waves["time"], waves[f"v({LATCH}_a)"], waves[f"v({LATCH}_b)"]
+        magnitude = np.abs(volts_a - volts_b - offset)
+        beyond = np.flatnonzero((time > release.RELEASE_AT) & (magnitude > KEEP_UNTIL))
+        end = beyond[0] + 1 if len(beyond) else len(time)
+        keep = np.flatnonzero(time[:end] >= KEEP_FROM)[::THIN]
+        tau = measured[name]["tau"]
+        kept[name] = {"tau_full_resolution": float(tau), "time": [float(f"{value:.12g}") for value in time[keep]],
+                      "a": [float(f"{value:.10g}") for value in volts_a[keep]],
+                      "b": [float(f"{value:.10g}") for value in volts_b[keep]]}
+        print(f"{name}: tau {tau * 1e12:.3f} ps on the full trace, {len(keep)} samples kept", flush=True)
 
     case = {
         "generator": "tools/record_release.py",
@@ -91,9 +95,9 @@ def main():
         "cell": CELL, "corner": CORNER, "latch": LATCH, "nodes": list(cell.master),
         "hold_closed": cell.hold_closed, "vdd": corner.vdd,
         "release_at": release.RELEASE_AT, "displacement": release.DISPLACEMENT,
-        "equilibrium": {"offset": float(offset), "node_a": float(node_a), "node_b": float(node_b)},
+        "equilibrium": {"offset": float(offset), "node_a": float(measured["node_a"]), "node_b": float(measured["node_b"])},
         "current": {"columns": ["offset", "current", "a", "b"], "rows": current},
-        "transients": transients,
+        "transients": kept,
     }
     # write one line per list of numbers
     text = re.sub(r"\[[-+0-9.e,\s]+\]", lambda match: " ".join(match[0].split()), json.dumps(case, indent=1))

@@ -222,8 +222,7 @@ def constraint(source, cell, pin, timing_type, kind):
         if len(strings) != 1:
             raise LibertyError(f"{where} gives {name} as {len(strings)} strings, not one")
         index = _numbers(strings[0], f"{where} {name}")
-        if any(later <= earlier for earlier, later in zip(index, index[1:])):
-            raise LibertyError(f"{where} {name} is not strictly ascending")
+        _axis(index, f"{where} {name}")
         indexes.append(index)
 
     # read the values, one string per row

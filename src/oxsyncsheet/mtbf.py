@@ -178,9 +178,6 @@ def power_of_ten(log10_value, digits=3):
     return f"{mantissa:.{digits - 1}f}e{exponent:+03d}"
 
 
-SETUP = {"rise": "setup_rising", "fall": "setup_falling"}
-
-
 def stage_from_liberty(source, cell_name, corner):
     """A stage from the define()d attributes and setup tables of a written Liberty,
     given by its path or as read by libread.read.
@@ -188,6 +185,7 @@ def stage_from_liberty(source, cell_name, corner):
     The setup of the next stage is looked up at the sweep's clock and data slews,
     the stimulus at which the nominal clock-to-Q was taken."""
     from . import cells, libread
+    from .write.liberty import TIMING
 
     cell = cells.cell(cell_name)
     library = libread.loaded(source)
@@ -195,7 +193,7 @@ def stage_from_liberty(source, cell_name, corner):
     ratio = libread.slave_tau_ratio(library, cell.name)
     edges = {}
     for edge in EDGES:
-        table = libread.constraint(library, cell.name, cell.data, SETUP[cell.event], f"{edge}_constraint")
+        table = libread.constraint(library, cell.name, cell.data, TIMING[cell.event]["setup"], f"{edge}_constraint")
         setup = libread.bilinear(table["clock_slew"], table["data_slew"], table["values"],
                                  model["clock_slew"], model["data_slew"])
         edges[edge] = Edge(tau=model[edge]["tau"], tw=model[edge]["tw"], tco=model[edge]["tco"], setup=setup)
