@@ -13,7 +13,7 @@ RESULTS ?= results
 LIBRARY = build/lib/$(CORNER)/oxsyncsheet__$(CORNER).lib
 SAMPLE = build/sample
 
-.PHONY: all characterize liberty sample replay mtbf unit signoff flow test committed pending check-temperature check-mtbf mutants
+.PHONY: all characterize liberty sample replay replay-vt scaling-model scaling-doc scale mtbf unit signoff flow test committed pending check-temperature check-mtbf mutants
 
 # characterise the default cell and write its Liberty
 all: $(PYTHON)
@@ -43,6 +43,24 @@ sample: $(PYTHON)
 replay:
 	@$(RUN) replay --cell $(CELL)
 
+# measure the voltage and temperature grid of one process; JOBS sessions at once, one per supply
+PROCESS ?= tt
+JOBS ?= 1
+scale: $(PYTHON)
+	$(RUN) scale --cell $(CELL) --process $(PROCESS) --jobs $(JOBS) --results results/grid
+
+# the grid table, plots, inversion report and interpolated model, from the committed grid records
+scaling-model: $(PYTHON)
+	$(RUN) scale --report --cell $(CELL) --results results/grid --out build/scaling
+
+# copy the generated grid tables and inversion report into the documentation
+scaling-doc: scaling-model
+	cp build/scaling/$(CELL).summary.rst doc/scaling_grid.rst
+	cp build/scaling/$(CELL).inversion.rst doc/scaling_inversion.rst
+
+replay-vt:
+	@$(RUN) replay-vt --cell $(CELL)
+
 # the MTBF table of an integrator's clock domains, from the committed Liberty
 INPUT ?= tests/cases/mtbf_example.toml
 mtbf: $(PYTHON)
@@ -65,7 +83,7 @@ mutants: $(PYTHON)
 	@test -n "$(SEED)" || { echo "make mutants needs SEED=..." >&2; exit 1; }
 	$(PYTHON) tools/mutants.py --draw $(DRAW) --seed $(SEED)
 
-signoff: liberty
+signoff: liberty scaling-model
 	signoff run signoff/oxsyncsheet.toml
 
 flow:

@@ -64,8 +64,14 @@ First review
    * - R5
      - The V/T replay has no grid in a fresh clone.
      - high
-     - CI is to build a 2 by 2 V/T patch of dfxtp_1. Not built yet.
-     - not built yet (pending row ``scaling:vt_grid``)
+     - The grid records are committed under ``results/grid/``, and CI
+       measures a 2 by 2 patch of them afresh (1.60 and 1.80 V, 25 and
+       100 C) in one session, which must equal the committed records within
+       1% or 0.5 ps. signoff replays the interpolated model at two points off
+       the grid.
+     - the ``[[patch]]`` of ``ci/sample.toml`` in ``make sample``;
+       ``tests/test_rebuilt_grid.py``; signoff's rows
+       ``vt_middle_dfxtp_1`` and ``vt_last_supply_dfxtp_1``
    * - R6
      - ``alterparam`` works only after ``reset``, which reloads the deck and
        drops every alter and the temperature.
@@ -129,8 +135,8 @@ First review
      - The latch release runs first, and the sweep's window is the nominal
        clock-to-Q plus 30 release taus. The record stores the window.
      - the ``window`` and deepest point of each sweep in the record; the
-       sweep at the lowest supply is not built yet (pending row
-       ``scaling:vt_grid``)
+       grid records at 1.00 and 1.20 V (``results/grid/``), whose windows
+       reach microseconds where the latch still resolves
 
 Second review
 -------------
@@ -203,10 +209,13 @@ Review of the changed plan
        sweep dips through 50% and returns late, so the miss side would be
        chosen and every deep point on it has no crossing.
      - high
-     - The late side is to be chosen from one run on each side at the
-       shallowest deep-sweep Tdc. Not built yet, because no record at
-       tt_100C_1v80 exists.
-     - not built yet (pending row ``scaling:vt_grid``)
+     - The late side is chosen from one run on each side at the shallowest
+       deep-sweep Tdc (``choose_side``), and that run is the first deep
+       point. A deep sweep left with fewer timed points than the
+       convergence check needs fails with the cell, point and edge.
+     - the grid point ``results/grid/tt_100C_1v80/``, which chose the
+       capture side on both edges; ``tests/test_sweep_recorded.py`` on the
+       outcomes recorded there; ``tests/test_sweep.py``
    * - T2
      - Splitting the slack at the falling clock edge and using the slave's
        tau after it moves a 200 MHz dfxtp_1 chain's MTBF 12.8 times on a 7%
@@ -235,9 +244,18 @@ Review of the changed plan
      - A fixed 1 ps step makes the sweep at low supply take about 38 minutes
        per cell.
      - medium
-     - The step is to be the release tau over 73, stored in the record and
-       the Liberty. Not built yet: the sweep uses 1 ps at every point.
-     - not built yet (pending row ``scaling:vt_grid``)
+     - The step is the release tau over 73 (1.0014 ps at tt_025C_1v80),
+       stored per sweep in the record and as ``metastability_maxstep`` in
+       the Liberty, and the replay uses the stored step. The halved-step
+       check stays. At slow points the stimulus settling times stretch by
+       the release tau over 100 ps, and the release span doubles until the
+       latch leaves 100 mV.
+     - the step, run count and seconds of every grid record: the slowest
+       measured point, ss_125C_1v00 (release tau 7.59 ns, step 104 ps), took
+       354 runs, against 267 at tt_025C_1v80; the replay reads the step from
+       the Liberty (``tests/test_replay.py``). The halved-step check misses
+       at many points at or below 1.40 V and -40 C to 25 C, which stand in
+       ``signoff/pending`` with their reasons (``doc/scaling.rst``).
    * - T5
      - Remaking only the constraint sections after a setup change leaves a
        nominal clock-to-Q taken at the old setup arrival.
@@ -245,11 +263,13 @@ Review of the changed plan
      - A section that reads another's results is to store those inputs.
        Not built yet. Today ``characterize`` remakes every section of a
        record together, so no section is kept beside a changed setup.
-     - not built yet (pending row ``scaling:vt_grid``)
+     - not built yet (pending row ``jobs:distributed``)
    * - T6
      - A replay row at a tt point above the ss grid extrapolates at every ss
        corner, and every row repeats at every corner of its process.
      - high
-     - Each ``at`` row is to name one corner of its process with a reason.
-       Not built yet.
-     - not built yet (pending row ``scaling:vt_grid``)
+     - Each ``at`` row names exactly one corner of its process with
+       ``corners`` and a reason, so it runs once and inside its own grid.
+     - the rows ``vt_middle_dfxtp_1`` and ``vt_last_supply_dfxtp_1`` of
+       ``signoff/oxsyncsheet.toml``, run in CI at tt_025C_1v80 only; the CI
+       budget in ``doc/testing.rst``

@@ -64,19 +64,39 @@ release runs first, and the observation window is the nominal clock-to-Q plus
 1. The nominal clock-to-Q is the output time with the data at the setup
    arrival of the same slews.
 2. A coarse sweep in 20 ps steps from the setup arrival brackets the capture
-   boundary.
+   boundary. At a slow point the step stretches with the pace described
+   below.
 3. Bisection narrows the bracket to 1e-19 s, or stops when a halving leaves
    the output time unchanged. The final bracket is the noise floor and its
    midpoint the boundary Delta0.
-4. Each bisection run keeps the last 50% crossing of the output on its side.
-   The side whose last crossing comes later is the side whose output time
-   grows as Tdc shrinks, and it is the side that is swept and stored.
+4. One run on each side of Delta0 at Tdc = 1e-10 s chooses the late side,
+   the side whose last 50% crossing of the output comes later. Its output
+   time grows as Tdc shrinks, and it is the side that is swept and stored.
+   The last bisection runs do not decide it, because they lie too close to
+   the boundary. At tt_100C_1v80 with falling data, the last miss-side
+   bisection run dips through 50% and comes back at 1.274 ns, later than the
+   capture side's 1.091 ns, while no miss-side run from Tdc 1e-10 s down
+   crosses at all.
 5. The deep sweep runs four points per decade of Tdc from 1e-10 s down to one
-   hundred times the noise floor, at a maximum time step of 1 ps.
-6. The convergence check bisects again at a 0.5 ps step from a bracket of
-   1e-15 s around Delta0 and repeats the three deepest points. The boundary,
-   the tau of those points and their Textra must agree within 2% or 1 ps, or
-   the record fails.
+   hundred times the noise floor. A deep run that lands on the wrong side of
+   Delta0 shows that the simulator's own noise reaches that Tdc. The sweep
+   then stops, and the points below one hundred times that Tdc are kept in
+   the record as ``below_floor`` but are not fitted.
+6. The convergence check bisects again at half the time step, from a bracket
+   of 1e-15 s around Delta0 that widens tenfold up to the agreement bound,
+   and repeats the three deepest points. The boundary, the tau of those
+   points and their Textra must agree within 2% or 1 ps, or the record
+   fails. A sweep with fewer than three timed points fails too.
+
+The maximum time step of a sweep is the master release tau over 73, which is
+1.0014 ps at tt_025C_1v80. It is stored in the record and written as
+``metastability_maxstep`` in the Liberty, and the replay uses it. Where the
+release tau exceeds 100 ps, every settling time of the stimuli (the gaps
+between clock edges, the observation window of the nominal runs, the first
+bracket and the step of the setup and hold bisection, the settling of the
+clock-to-Q run) is stretched by the release tau over 100 ps, because the
+cell's own delays grow with it. The nominal point and every faster point run
+with the unstretched stimuli.
 
 Textra is the output time minus the nominal clock-to-Q. The fit follows the
 paper Product Level MTBF Calculation, section II: Textra = -tau ln(Tdc / Tw).
@@ -93,8 +113,11 @@ With the master latch closed (CLK = 1 for dfxtp_1) and its switch closed, the
 offset source is bisected in DC to 1 uV until the switch carries no current.
 The switch then opens at 1 ns with the offset displaced by +1 mV and by -1 mV,
 and tau is the inverse slope of ln|dV| while |dV| lies between 5 mV and
-100 mV. The larger of the two is the release tau, and it must lie within 20%
-of the fitted tau of each data edge. The slave latch of dfxtp_1 is released
+100 mV. A latch that has not left 100 mV by the end of the 4 ns span is
+released again with the span and its maximum step doubled, up to twelve
+times (16 us), and one that never leaves it fails. The larger of the two is
+the release tau, and it must lie within 20% of the fitted tau of each data
+edge. The slave latch of dfxtp_1 is released
 the same way with CLK = 0.
 
 Results
@@ -112,13 +135,13 @@ The figures below are those of the committed record
      - falling data
    * - tau by the fit
      - 69.86 ps
-     - 64.49 ps
+     - 64.47 ps
    * - Tw by the fit
-     - 3.745 ps
-     - 5.358 ps
+     - 3.753 ps
+     - 5.368 ps
    * - Tw by hand
-     - 3.398 ps
-     - 4.953 ps
+     - 3.392 ps
+     - 5.002 ps
    * - nominal clock-to-Q at setup
      - 369.7 ps
      - 376.9 ps
@@ -136,12 +159,17 @@ The figures below are those of the committed record
      - capture
    * - Textra at Tdc = 1e-17 s
      - 898.5 ps
-     - 851.5 ps
+     - 851.1 ps
+   * - maximum time step
+     - 1.0014 ps
+     - 1.0014 ps
    * - worst held-out error over its allowance
-     - 0.218
-     - 0.146
+     - 0.202
+     - 0.140
 
 The master latch release gave 73.10 ps (+1 mV) and 70.40 ps (-1 mV) at an
 offset of 11.12 mV, with the nodes at 0.790 V and 0.779 V. The slave latch
-gave 68.08 ps and 66.36 ps. On both edges the miss side showed no output
-crossing at all, so the capture side is the late side for this cell.
+gave 68.08 ps and 66.36 ps. On both edges the side runs at Tdc 1e-10 s gave
+an output crossing on the capture side (336.7 ps and 343.0 ps) and none on the
+miss side, so the capture side is the late side for this cell. The record took
+685 runs in 355 s on one core.

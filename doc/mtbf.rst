@@ -132,18 +132,18 @@ it with a fresh run.
    ========================  ============  ====  ============  ===========  =============  =======  ========  ==========
    cell                      corner        data  tau fit (ps)  slave ratio  tau used (ps)  Tw (ps)  tco (ps)  setup (ps)
    ========================  ============  ====  ============  ===========  =============  =======  ========  ==========
-   sky130_fd_sc_hd__dfxtp_1  tt_025C_1v80  rise  69.86         0.9313       69.86          3.745    369.7     71.9
-   sky130_fd_sc_hd__dfxtp_1  tt_025C_1v80  fall  64.49         0.9313       64.49          5.358    376.9     126.7
+   sky130_fd_sc_hd__dfxtp_1  tt_025C_1v80  rise  69.86         0.9313       69.86          3.753    369.7     71.9
+   sky130_fd_sc_hd__dfxtp_1  tt_025C_1v80  fall  64.47         0.9313       64.47          5.368    376.9     126.7
    ========================  ============  ====  ============  ===========  =============  =======  ========  ==========
 
    ======  ===========  ==========  =======  ======  ======  ====================  ==========  ===========  ===========  ============
    domain  clock (MHz)  data (MHz)  cell     chains  stages  slack rise/fall (ps)  chain MTBF  domain MTBF  traditional  least stages
    ======  ===========  ==========  =======  ======  ======  ====================  ==========  ===========  ===========  ============
-   core    200          20          dfxtp_1  16      2       4558/4496             9.06e+16    5.66e+15     5.66e+15     2
+   core    200          20          dfxtp_1  16      2       4558/4496             9.04e+16    5.65e+15     5.65e+15     2
    phy     500          125         dfxtp_1  32      3       1558/1496             5.20e+06    1.62e+05     1.62e+05     3
-   spi     50           12.5        dfxtp_1  8       2       19558/19496           1.04e+111   1.31e+110    1.31e+110    2
-   rtc     10           1           dfxtp_1  4       2       99558/99496           1.39e+610   3.47e+609    3.47e+609    2
-   chip                                      60                                                1.62e+05     8.66e+04
+   spi     50           12.5        dfxtp_1  8       2       19558/19496           1.04e+111   1.30e+110    1.30e+110    2
+   rtc     10           1           dfxtp_1  4       2       99558/99496           1.39e+610   3.48e+609    3.48e+609    2
+   chip                                      60                                                1.62e+05     8.67e+04
    ======  ===========  ==========  =======  ======  ======  ====================  ==========  ===========  ===========  ============
 
    Least stages give each of the 4 domains an equal share of the chip's failure rate, so each domain must reach 4000 years.
@@ -160,8 +160,8 @@ The dfxtp_1 slave latch releases faster than its master (ratio 0.9313), so
 the fitted taus are used as they stand. The chip is set by its 500 MHz
 domain, whose three stages leave 1.5 ns of slack each. The 2-stage chain of
 the 200 MHz domain is checked by hand in the tests: the exponent S / tau is
-65.25 for rising data and 69.73 for falling data, and the chain MTBF is
-9.06e+16 years. Note that a fleet of 20000 of these macros
+65.25 for rising data and 69.74 for falling data, and the chain MTBF is
+9.04e+16 years. Note that a fleet of 20000 of these macros
 fails about every 8 years, although a single chip meets its 1000-year target
 about 160 times over.
 

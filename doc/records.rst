@@ -73,12 +73,21 @@ key                content
 ``noise_floor``    the final bisection bracket (s)
 ``side``           ``capture`` or ``miss``: the side of the boundary whose
                    last output crossing grows as Tdc shrinks
+``side_times``     output times of the two runs at Tdc 1e-10 s that chose
+                   the side, or null where a run had no crossing
+``maxstep``        maximum time step of the sweep, the release tau over 73 (s)
+``pace``           stretch of the stimulus settling times, 1 at and below
+                   100 ps of release tau
+``wrong_side_tdc`` Tdc of a deep run that landed on the wrong side, or null
+``below_floor``    deep points within a factor of 100 of that Tdc, not
+                   fitted
 ``window``         observation window after the sampling event (s)
 ``points``         list of ``{"tdc": s, "time": s}``, time being the last 50%
                    crossing of the output after the sampling event
 ``absent``         Tdc values of the miss side that gave no output crossing
 ``capture_time``   last output crossing of the final bisection run on each
-``miss_time``      side, or null where it had none
+``miss_time``      side, or null where it had none (not used to choose the
+                   side)
 ``convergence``    boundary and deepest points again at half the time step
 ``runs``           runs of the coarse sweep, bisection, deep sweep and
                    convergence check
@@ -91,4 +100,34 @@ Release
 
 ``release`` holds the two ``nodes``, the ``offset`` of the equilibrium (V), the
 node voltages there, and per direction (``plus``, ``minus``) the fitted tau (s)
-and the samples of ``time`` and ``dv`` used in the fit.
+the ``span`` and ``maxstep`` of the run that left 100 mV, and the samples of
+``time`` and ``dv`` used in the fit.
+
+Grid records
+------------
+
+A grid record holds one cell at one point of the voltage and temperature
+grid, ``results/grid/POINT/CELL.json``, written by ``oxsyncsheet scale``. It
+has ``"kind": "grid"``, the top-level keys above except ``kit``, ``tables``
+and ``capacitance``, and these:
+
+=================  ==========================================================
+key                content
+=================  ==========================================================
+``status``         ``measured`` or ``failed``
+``reason``         why a failed point could not be measured, else null
+``extrapolated``   true where the supply or temperature lies outside the
+                   range of the shipped points of the process
+``maxstep``        the sweeps' maximum time step (s)
+``pace``           the stretch of the stimulus settling times
+``clock_to_q``     ``cell_rise``, ``cell_fall``, ``rise_transition`` and
+                   ``fall_transition`` at 122.5 ps of clock slew and 3.43 fF
+``constraints``    setup and hold at 122.5 ps of clock and data slew, as 1 by
+                   1 tables
+``fits``           per data edge the fitted ``tau`` and ``tw``, the held-out
+                   ``holdout_error_ratio`` and ``tau_ratio``, the release tau
+                   over the fitted tau
+=================  ==========================================================
+
+A failed record holds the point, the hashes, the runs and the reason, and no
+figure.

@@ -37,6 +37,23 @@ Stand-ins
      - none
      - synthetic Textra sweeps, including kinked ones whose shallow points lie
        outside the regime
+   * - ``tests/test_release.py``
+     - ``GrowingBench``
+     - a latch whose |dV| grows as 1 mV exp(t / tau), slow enough that the
+       release span must double, or never reaching 100 mV
+   * - ``tests/test_sweep_recorded.py``
+     - a recorded sweep
+     - ``tests/cases/sweep_dfxtp_1_tt_100C_1v80_fall.json``, saved by
+       ``tools/record_sweep.py`` from the falling-data sweep of dfxtp_1 at
+       tt_100C_1v80: every run's delta, stage, capture and output time, and
+       the miss-side runs from Tdc 1e-10 to 1e-16 s (design review T1)
+   * - ``tests/test_scaling.py``, ``tests/test_rebuilt_grid.py``,
+       ``tests/test_vt_replay.py``
+     - synthetic grid records
+     - records whose sweeps follow Textra = tau ln(Tw / Tdc) exactly, on
+       tables whose corners all differ, for the interpolation, the inversion
+       report, the comparison of the CI patch and the arithmetic of the V/T
+       replay
 
 The stand-ins sample their output only up to the run's stop time, so a window
 that is too short shows up as a missing edge, as it would in ngspice. To
@@ -51,6 +68,15 @@ Every ``pytest.approx`` in the tests states its absolute tolerance, and
 tolerance of approx is 1e-12, which is a whole picosecond in a figure kept in
 seconds and a thousand times a pin capacitance in farads, so a comparison of
 SI figures without it checks much less than its ``rel`` says.
+
+Grid and operating points
+-------------------------
+
+``tests/test_operating_points.py`` reads the sixteen shipped points from the
+installed kit and refuses the header cases of ``tests/cases/header_*.lib``.
+``tests/test_scaling_doc.py`` writes the scaling report of the committed grid
+records afresh and compares it with ``doc/scaling_grid.rst``,
+``doc/scaling_inversion.rst`` and the grid rows of ``signoff/pending``.
 
 Listed mutants
 --------------
@@ -92,7 +118,7 @@ Survivors
 
 The mutants that survive the draws with the new tests change nothing that a
 test can see, or only a case of exact float equality, except the one listed in
-``signoff/pending``.
+``signoff/pending``. Their line numbers are those of commit 59bfc90.
 
 .. list-table::
    :header-rows: 1
@@ -122,8 +148,9 @@ test can see, or only a case of exact float equality, except the one listed in
      - they differ only when two floats are exactly equal (a bracket exactly
        at the resolution, a slope of exactly 0.0, an output exactly at half
        the supply). A trace that stays inside the fit range without diverging
-       is a real weakness of the release fit and is listed as
-       ``misses:release_flat_trace``.
+       was a real weakness of the release fit. Since the grid work, the fit
+       refuses a trace that never rises above 100 mV
+       (``tests/test_release.py::test_trace_that_stays_inside_the_fit_range_fails``).
    * - ``write/liberty.py:245`` ``cell.outputs[0]`` to ``cell.outputs[-1]``
      - every written cell has one output. It is listed as
        ``misses:mutant_liberty_245`` until a cell with two outputs is written.

@@ -28,6 +28,7 @@ class FlipFlop:
     def __init__(self):
         self.cell = cells.cell("sky130_fd_sc_hd__dfxtp_1")
         self.vdd = VDD
+        self.pace = 1.0
         self.stops = []
 
     def set_load(self, farads):

@@ -97,8 +97,8 @@ def test_header_units_thresholds_and_defines(header, record):
 
     for name, kind in liberty.DEFINES:
         assert text.count(f"define ({name}, cell, {kind});") == 1
-    assert len(liberty.DEFINES) == 14
-    assert text.count("define (") == 14
+    assert len(liberty.DEFINES) == 15
+    assert text.count("define (") == 15
     assert sum(kind == "string" for _, kind in liberty.DEFINES) == 2
     assert ("metastability_slave_tau_ratio", "float") in liberty.DEFINES
 

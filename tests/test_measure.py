@@ -210,7 +210,7 @@ def test_release_slope_by_hand():
 
 def test_release_that_does_not_diverge_raises():
     time = np.linspace(0, 3e-9, 3001)
-    with pytest.raises(SimulationError, match="samples lie between"):
+    with pytest.raises(SimulationError, match="never rises above"):
         release.slope_tau(time, np.full_like(time, 1e-3), "release")
 
 

@@ -33,8 +33,8 @@ def test_200mhz_dfxtp_1_chain_by_hand():
     model = mtbf.stage_from_liberty(COMMITTED, CELL, CORNER)
 
     # figures of the committed library, in ps
-    tau_rise, tw_rise, tco_rise, setup_rise = 69.86056, 3.745462, 369.6837, 71.91406
-    tau_fall, tw_fall, tco_fall, setup_fall = 64.48753, 5.357544, 376.9068, 126.6797
+    tau_rise, tw_rise, tco_rise, setup_rise = 69.86034, 3.75321, 369.684, 71.91406
+    tau_fall, tw_fall, tco_fall, setup_fall = 64.47087, 5.367751, 376.9073, 126.6797
     ratio = 6.807985306052878e-11 / 7.310212095347443e-11
     assert model.slave_ratio == pytest.approx(ratio, rel=1e-6, abs=0)
     assert model.rise.setup == pytest.approx(setup_rise * 1e-12, rel=1e-6, abs=0)
@@ -43,19 +43,19 @@ def test_200mhz_dfxtp_1_chain_by_hand():
     # the slave is faster here, so the fitted taus stand
     assert ratio < 1
     slack_rise = 5000 - tco_rise - setup_rise        # 4558.402 ps
-    slack_fall = 5000 - tco_fall - setup_fall        # 4496.414 ps
+    slack_fall = 5000 - tco_fall - setup_fall        # 4496.413 ps
     exponent_rise = slack_rise / tau_rise            # 65.250
-    exponent_fall = slack_fall / tau_fall            # 69.725
+    exponent_fall = slack_fall / tau_fall            # 69.743
     rate = 200e6 * 20e6 / 2 * (tw_rise * 1e-12 * math.exp(-exponent_rise) + tw_fall * 1e-12 * math.exp(-exponent_fall))
     expected = 1 / rate / YEAR
     print(f"by hand: exponents {exponent_rise:.3f} and {exponent_fall:.3f}, MTBF {expected:.4e} years")
     assert exponent_rise == pytest.approx(65.2500, abs=1e-3)
-    assert exponent_fall == pytest.approx(69.7253, abs=1e-3)
+    assert exponent_fall == pytest.approx(69.7433, abs=1e-3)
 
     figure = mtbf.chain("sync200", 200e6, 20e6, 2, model)
     print(f"computed: {mtbf.power_of_ten(figure.log10_years)} years")
     assert years(figure) == pytest.approx(expected, rel=1e-4, abs=0)
-    assert years(figure) == pytest.approx(9.0586e16, rel=1e-3, abs=0)
+    assert years(figure) == pytest.approx(9.0443e16, rel=1e-3, abs=0)
 
 
 def test_swapped_edge_moves_the_hand_figure():

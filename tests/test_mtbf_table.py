@@ -70,10 +70,10 @@ def test_example_core_domain_matches_the_chain_by_hand():
     core = next(row for row in result["rows"] if row["domain"]["name"] == "core")
     assert core["domain"]["clock_hz"] == 200e6 and core["domain"]["stages"] == 2
 
-    # 9.0586e16 years for one chain, by hand in test_mtbf, over 16 chains
+    # 9.0443e16 years for one chain, by hand in test_mtbf, over 16 chains
     print(f"core: chain {10 ** core['chain'].log10_years:.4e} years, domain {10 ** core['figure'].log10_years:.4e}")
-    assert 10 ** core["chain"].log10_years == pytest.approx(9.0586e16, rel=1e-3, abs=0)
-    assert 10 ** core["figure"].log10_years == pytest.approx(9.0586e16 / 16, rel=1e-3, abs=0)
+    assert 10 ** core["chain"].log10_years == pytest.approx(9.0443e16, rel=1e-3, abs=0)
+    assert 10 ** core["figure"].log10_years == pytest.approx(9.0443e16 / 16, rel=1e-3, abs=0)
 
 
 def test_example_chip_is_the_sum_of_its_domains():

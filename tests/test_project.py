@@ -29,10 +29,13 @@ def test_replay_runs_the_tree_it_stands_in():
 def test_sample_fits_the_budget():
     with open(ROOT / "ci" / "sample.toml", "rb") as handle:
         sample = tomllib.load(handle)
-    runs = sum(entry["runs"] for entry in sample["record"])
-    seconds = runs * sample["seconds_per_run"]
-    print(f"CI sample: {runs} runs, about {seconds:.0f} s against {sample['budget_seconds']} s")
-    assert runs > 0 and sample["seconds_per_run"] > 0
+    jobs = [entry["runs"] for entry in sample["record"] + sample.get("patch", [])]
+    cores = sample["cores"]
+
+    # the jobs run side by side, so the longest one and the share of each core both bound the wall time
+    seconds = max(max(jobs), sum(jobs) / cores) * sample["seconds_per_run"]
+    print(f"CI sample: {sum(jobs)} runs in {len(jobs)} jobs on {cores} cores, about {seconds:.0f} s against {sample['budget_seconds']} s")
+    assert min(jobs) > 0 and sample["seconds_per_run"] > 0
     assert seconds <= sample["budget_seconds"]
 
 
@@ -43,6 +46,18 @@ def test_sample_counts_match_the_committed_records():
     for entry in sample["record"]:
         record = json.loads((ROOT / "results" / entry["corner"] / f"{entry['cell']}.json").read_text())
         assert record["runs"]["total"] == entry["runs"], entry["cell"]
+
+    # a patch's count is the sum of its committed grid records'
+    from oxsyncsheet import kit
+    for entry in sample.get("patch", []):
+        total = 0
+        for vdd in entry["supplies"]:
+            for temp in entry["temps"]:
+                name = kit.corner_name(entry["process"], temp, vdd)
+                record = json.loads((ROOT / "results" / "grid" / name / f"{entry['cell']}.json").read_text())
+                print(f"{name}: {record['runs']['total']} runs, {record['status']}")
+                total += record["runs"]["total"]
+        assert total == entry["runs"], entry["cell"]
 
 
 def test_no_accuracy_check_is_pending():

@@ -117,3 +117,15 @@ def test_capacitance_by_hand():
     print(f"charge over swing: rise {found['rise'] * 1e15:.4f} fF, fall {found['fall'] * 1e15:.4f} fF")
     assert found["rise"] == pytest.approx(2e-15, rel=1e-3, abs=0)
     assert found["fall"] == pytest.approx(2e-15, rel=1e-3, abs=0)
+
+
+def test_atomic_write_gives_the_mode_of_a_plain_open(tmp_path):
+    import os
+    import stat
+    plain = tmp_path / "plain.txt"
+    plain.write_text("plain\n")
+    written = tmp_path / "record.json"
+    store.atomic_write(written, "{}\n")
+    modes = [stat.S_IMODE(os.stat(path).st_mode) for path in (plain, written)]
+    print(f"plain open {modes[0]:o}, atomic write {modes[1]:o}")
+    assert modes[1] == modes[0]

@@ -9,7 +9,6 @@ import pytest
 from oxsyncsheet import cells
 from oxsyncsheet.measure import release
 from oxsyncsheet.ngspice import SimulationError
-from test_fit import listed_miss
 
 CASE = json.loads((Path(__file__).resolve().parent / "cases" / "release_dfxtp_1_master.json").read_text())
 
@@ -30,6 +29,7 @@ class RecordedBench:
     def __init__(self, **options):
         self.cell = cells.cell(CASE["cell"])
         self.vdd = CASE["vdd"]
+        self.pace = 1.0
         self.latches = {"master": CASE["nodes"]}
         self.session = RecordedSession(**options)
         rows = np.array(CASE["current"]["rows"])
@@ -150,15 +150,102 @@ def test_four_samples_in_the_fit_range_are_too_few():
 def test_garbled_trace_fails():
     time = np.linspace(0, 3e-9, 3001)
     difference = np.full_like(time, np.nan)
-    with pytest.raises(SimulationError, match="samples lie between"):
+    with pytest.raises(SimulationError, match="never rises above"):
         release.slope_tau(time, difference, "garbled trace")
 
 
-@pytest.mark.xfail(listed_miss("release_flat_trace"), strict=True,
-                   reason="listed miss: slope_tau takes the rounding slope of a trace that stays inside the fit range")
 def test_trace_that_stays_inside_the_fit_range_fails():
-    # a latch that never diverges but sits at 20 mV gives polyfit a slope of rounding size
+    # a latch that never diverges but sits at 20 mV would give polyfit a slope of rounding size
     time = np.linspace(0, 3e-9, 3001)
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError, match="never rises above"):
         tau, _, _ = release.slope_tau(time, np.full_like(time, 20e-3), "flat trace")
         print(f"flat trace gave tau {tau:.3g} s")
+
+
+# span doubling on a slow latch
+class GrowingBench:
+    """Stand-in latch whose node difference grows as 1 mV exp(t / tau) from the release, up to the supply.
+
+    The switch current is linear in the offset with its zero at EQUILIBRIUM, so
+    that the offset search ends there. A tau of None holds |dV| at 1 mV. The
+    search stops within 1 uV of the equilibrium, up to 2e-4 of the smallest
+    fitted |dV|, so tau is compared to 1e-3.
+    """
+
+    EQUILIBRIUM = 0.0111
+
+    def __init__(self, tau):
+        self.cell = cells.cell("sky130_fd_sc_hd__dfxtp_1")
+        self.vdd = 1.8
+        self.pace = 1.0
+        self.latches = {"master": ["a", "b"]}
+        self.session = RecordedSession()
+        self.tau = tau
+
+    def run(self, analysis, stimulus, vectors, kind):
+        session = self.session
+        session.runs.append(analysis)
+        offset = session.values["voffset_master"]
+
+        # operating point with the switch closed
+        if analysis == "op":
+            return {"voffset_master#branch": np.array([1e-6 * (offset - self.EQUILIBRIUM)]),
+                    "v(master_a)": np.array([0.9 + offset / 2]), "v(master_b)": np.array([0.9 - offset / 2])}
+
+        # release transient sampled at the maximum step, with the switch held open up to the stop time
+        words = analysis.split()
+        stop, maxstep = float(words[2]), float(words[4])
+        switch = session.values["@vopen_master[pwl]"]
+        if abs(switch[-2] - stop) > 1e-6 * stop:
+            raise SimulationError(f"the switch source ends at {switch[-2]} s, the run at {stop} s")
+        time = np.append(np.arange(0.0, stop, maxstep), stop)
+        sign = 1.0 if offset > self.EQUILIBRIUM else -1.0
+        growth = np.ones_like(time) if self.tau is None else np.exp(np.clip(time - release.RELEASE_AT, 0.0, None) / self.tau)
+        difference = sign * np.minimum(release.DISPLACEMENT * growth, self.vdd)
+        return {"time": time, "v(master_a)": self.EQUILIBRIUM + difference, "v(master_b)": np.zeros_like(time)}
+
+    def transients(self):
+        return [analysis for analysis in self.session.runs if analysis.startswith("tran")]
+
+
+def test_slow_latch_doubles_the_span_and_the_step():
+    # 100 mV is reached 2 ns ln 100 = 9.21 ns after the release, past the 4 and 8 ns spans
+    bench = GrowingBench(2e-9)
+    result = release.measure(bench, "master")
+    print(f"tau {result['tau'] * 1e9:.6f} ns over a span of {result['plus']['span'] * 1e9:g} ns after {bench.transients()}")
+    assert bench.transients() == ["tran 1e-12 5e-09 0 1e-12", "tran 1e-12 9e-09 0 2e-12", "tran 1e-12 1.7e-08 0 4e-12"] * 2
+    for name in ("plus", "minus"):
+        assert result[name]["span"] == 16e-9
+        assert result[name]["maxstep"] == 4e-12
+        assert result[name]["tau"] == pytest.approx(2e-9, rel=1e-3, abs=0)
+    assert result["tau"] == pytest.approx(2e-9, rel=1e-3, abs=0)
+
+
+def spans():
+    return [release.SPAN * 2 ** count for count in range(release.SPAN_DOUBLINGS + 1)]
+
+
+@pytest.mark.parametrize("doublings, reach", [(0, 0.9), (1, 1.1), (release.SPAN_DOUBLINGS, 0.9 * 2 ** release.SPAN_DOUBLINGS)])
+def test_span_that_first_reaches_100_mv(doublings, reach):
+    # reach is the time from the release to 100 mV, in first spans
+    tau = reach * release.SPAN / math.log(release.FIT_RANGE[1] / release.DISPLACEMENT)
+    bench = GrowingBench(tau)
+    result = release.measure(bench, "master")
+    span = release.SPAN * 2 ** doublings
+    print(f"100 mV at {reach * release.SPAN * 1e9:.4g} ns, span {result['plus']['span'] * 1e9:g} ns after {len(bench.transients()) // 2} runs per side")
+    assert len(bench.transients()) == 2 * (doublings + 1)
+    assert result["plus"]["span"] == span and result["minus"]["span"] == span
+    assert bench.transients()[doublings].endswith(f" 0 {release.MAXSTEP * 2 ** doublings:.6g}")
+    assert result["tau"] == pytest.approx(tau, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("tau", [release.SPAN * 2 ** release.SPAN_DOUBLINGS * 1.1 / math.log(100), None],
+                         ids=["one span more", "stuck at 1 mV"])
+def test_latch_that_does_not_reach_100_mv_in_the_last_span_fails(tau):
+    bench = GrowingBench(tau)
+    with pytest.raises(SimulationError, match="never rises above"):
+        release.measure(bench, "master")
+    runs = bench.transients()
+    print(f"{len(runs)} release runs, the last {runs[-1]}")
+    assert len(runs) == release.SPAN_DOUBLINGS + 1
+    assert runs == [f"tran 1e-12 {release.RELEASE_AT + span:.6g} 0 {release.MAXSTEP * span / release.SPAN:.6g}" for span in spans()]

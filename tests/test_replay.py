@@ -90,7 +90,7 @@ def test_library_without_the_cell_fails():
 def stand_in_replay(boundary_offset=0.0):
     bench = StandIn()
     stored = {"tco": TCO, "tau": TAU, "tw": TW, "boundary": BOUNDARY + boundary_offset, "side": "capture"}
-    model = {"clock_slew": SLEW, "data_slew": SLEW, "load": LOAD}
+    model = {"clock_slew": SLEW, "data_slew": SLEW, "load": LOAD, "maxstep": RELEASE_TAU / 73}
     out = io.StringIO()
     try:
         return bench, stored, out, replay.replay_edge(bench, "rise", stored, model, RELEASE_TAU, out)
@@ -132,7 +132,8 @@ def test_replay_run_reports_release_over_fit(monkeypatch):
 
     benches = []
     stored = {"tco": TCO, "tau": TAU, "tw": TW, "boundary": BOUNDARY, "side": "capture"}
-    model = {"clock_slew": SLEW, "data_slew": SLEW, "load": LOAD, "rise": stored, "fall": {**stored, "tau": 0.9 * TAU}}
+    model = {"clock_slew": SLEW, "data_slew": SLEW, "load": LOAD, "maxstep": RELEASE_TAU / 73,
+             "rise": stored, "fall": {**stored, "tau": 0.9 * TAU}}
     monkeypatch.setattr(replay.libread, "metastability", lambda liberty, cell: model)
     monkeypatch.setattr(replay.benchmodule, "Bench", lambda *args, **kwargs: benches.append(ClosingStandIn()) or benches[-1])
     monkeypatch.setattr(replay.release, "measure", lambda bench, latch: {"tau": RELEASE_TAU})
@@ -150,3 +151,28 @@ def test_replay_run_reports_release_over_fit(monkeypatch):
     assert figures["fall"]["holdout_error_ratio"] > 1 > figures["rise"]["holdout_error_ratio"]
     assert float(lines["holdout_error_ratio"]) == pytest.approx(figures["fall"]["holdout_error_ratio"], rel=1e-5, abs=0)
     assert benches[0].closed
+
+
+def test_maxstep_reads_back_from_the_committed_library():
+    import json
+    record = json.loads((COMMITTED.parent.parent / "results" / "tt_025C_1v80" / "sky130_fd_sc_hd__dfxtp_1.json").read_text())
+    model = libread.metastability(COMMITTED, "sky130_fd_sc_hd__dfxtp_1")
+    print(f"maxstep {model['maxstep']:.6g} s in the library, {record['metastability']['rise']['maxstep']:.6g} s in the record")
+    for edge in ("rise", "fall"):
+        assert model["maxstep"] == pytest.approx(record["metastability"][edge]["maxstep"], rel=1e-6, abs=0)
+
+
+def test_replay_simulates_at_the_stored_step():
+    steps = []
+
+    class StepStandIn(StandIn):
+        def transient(self, stimulus, clock, data, stop, maxstep, kind):
+            steps.append(maxstep)
+            return super().transient(stimulus, clock, data, stop, maxstep, kind)
+
+    bench = StepStandIn()
+    stored = {"tco": TCO, "tau": TAU, "tw": TW, "boundary": BOUNDARY, "side": "capture"}
+    model = {"clock_slew": SLEW, "data_slew": SLEW, "load": LOAD, "maxstep": 1.25e-12}
+    replay.replay_edge(bench, "rise", stored, model, RELEASE_TAU, io.StringIO())
+    print(f"{len(steps)} runs at {sorted(set(steps))} s")
+    assert steps and set(steps) == {1.25e-12}

@@ -85,6 +85,7 @@ def characterize(cell_name, corner_name, out="build/results", runs_folder="build
     try:
         # latch release first, because its tau sets the sweep window
         released = section("release", lambda: {latch: release.measure(bench, latch) for latch in bench.latches})
+        bench.pace = benchmodule.pace(released["master"]["tau"])
         measured = section("tables", lambda: tables.measure(bench))
         capacitance = section("capacitance", lambda: {pin: tables.capacitance(bench, pin) for pin in (cell.clock, cell.data)})
         load = measured["index_load"][constraints.LOAD_POINT]
@@ -152,3 +153,90 @@ def summary(record, out=sys.stdout):
         print(f"  runs {name}: {count}", file=out)
     for edge, fitted in fits.items():
         tau_agreement(edge, fitted.tau, release_tau)
+
+
+# grid points of the voltage and temperature scaling
+GRID_LOAD = tables.log_index(*tables.LOAD_RANGE, tables.BASE_POINTS)[constraints.LOAD_POINT]
+GRID_SLEW = metastability.SWEEP_SLEW
+
+
+def measure_point(bench, point, counts):
+    """Release, clock-to-Q, setup and hold at the middle slew, and both sweeps with their fits, at one grid point."""
+    bench.set_supply(point["vdd"])
+    bench.set_temperature(point["temp"])
+    bench.point = point["name"]
+    bench.pace = 1.0
+
+    def section(name, work):
+        before = bench.session.runs
+        value = work()
+        counts[name] = bench.session.runs - before
+        return value
+
+    released = section("release", lambda: {latch: release.measure(bench, latch) for latch in bench.latches})
+    tau = released["master"]["tau"]
+    bench.pace = benchmodule.pace(tau)
+    arcs = section("tables", lambda: tables.arc_run(bench, GRID_SLEW, GRID_LOAD))
+    limits = section("constraints", lambda: constraints.measure(bench, [GRID_SLEW], [GRID_SLEW], GRID_LOAD))
+    sweeps, fits = {}, {}
+    for edge in ("rise", "fall"):
+        setup = limits[f"setup_{edge}"][0][0]
+        sweeps[edge] = section(f"metastability {edge}", lambda edge=edge, setup=setup: metastability.measure(
+            bench, edge, GRID_SLEW, GRID_SLEW, GRID_LOAD, setup, tau))
+        # the release to fit ratio is kept and reported, and a point outside 0.8 to 1.2 is listed, not dropped
+        fitted = fit_edge(sweeps[edge])
+        fits[edge] = {"tau": fitted.tau, "tw": fitted.tw, "holdout_error_ratio": fitted.holdout_error_ratio,
+                      "tau_ratio": tau / fitted.tau}
+    return {
+        "maxstep": metastability.step_for(tau), "pace": bench.pace,
+        "release": released["master"], "release_slave": released.get("slave"),
+        "clock_to_q": {"clock_slew": GRID_SLEW, "data_slew": tables.DATA_SLEW, "load": GRID_LOAD, **arcs},
+        "constraints": limits, "metastability": sweeps, "fits": fits,
+        "readback": {"temperature": bench.session.temperature, "supply": bench.vdd, "load": bench.read_load()},
+    }
+
+
+def characterize_points(cell_name, process, points, out, runs_folder="build/runs", kit_name="sky130_fd_sc_hd", label=None):
+    """Measure grid points of one process in one session, stepping supply by alter and temperature by option temp.
+
+    A point that cannot be measured is written as a failed record with its
+    reason, and the session goes on with the next point.
+    """
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+    cell = cells.cell(cell_name)
+    library = kit.Kit(kit_name)
+    netlist = kit.netlist(cell.name)
+    netlist_hash = kit.file_hash(netlist)
+    hashes = section_hashes(cell, netlist_hash)
+    label = label or f"{process}_{points[0]['vdd']:.2f}v"
+    folder = Path(runs_folder) / "grid" / label / cell.name
+    folder.mkdir(parents=True, exist_ok=True)
+    first = points[0]
+    corner = kit.Corner(first["name"], process, first["temp"], first["vdd"])
+    print(f"scaling {cell.name}, {process}, {len(points)} points in one session ({label})", flush=True)
+    bench = benchmodule.Bench(cell, corner, netlist, folder, kit=library, progress=reporter(f"{cell.short} {label}", every=50))
+    outcomes = []
+    try:
+        for point in points:
+            started, before = time.monotonic(), bench.session.runs
+            counts = {}
+            record = {
+                "kind": "grid", "cell": cell.name, "corner": point["name"], "process": process,
+                "vdd": point["vdd"], "temp": point["temp"], "extrapolated": point["extrapolated"],
+                "netlist": netlist_hash, "hashes": hashes,
+            }
+            try:
+                measured = measure_point(bench, point, counts)
+                record.update({"status": "measured", "reason": None, **measured})
+            except (SimulationError, FitError) as error:
+                record.update({"status": "failed", "reason": f"{cell.name} at {point['name']}: {error}"})
+            record["runs"] = {**counts, "total": bench.session.runs - before}
+            record["seconds"] = round(time.monotonic() - started, 1)
+            path = store.write_record(out, plain(record))
+            outcomes.append((point["name"], record["status"], record["reason"], record["runs"]["total"]))
+            state = record["status"] if record["reason"] is None else f"failed: {record['reason']}"
+            print(f"  {point['name']}: {record['runs']['total']} runs in {record['seconds']:.0f} s, {state}; wrote {path}", flush=True)
+    finally:
+        bench.close()
+    return outcomes

@@ -8,6 +8,7 @@ from .characterize import StaleRecord
 from .fit import FitError
 from .mtbftable import LIBRARY
 from .ngspice import SimulationError
+from .scaling import ScalingError
 
 
 def characterize(args):
@@ -36,22 +37,95 @@ def liberty(args):
     return 0
 
 
-def sample(args):
-    import tomllib
+def _record_job(cell, corner, out):
     from .characterize import characterize as run, summary
+    record = run(cell, corner, out=out / "results", runs_folder=out / "runs")
+    summary(record)
+    return record["runs"]["total"]
+
+
+def _patch_job(cell, process, points, out):
+    from .characterize import characterize_points
+    outcomes = characterize_points(cell, process, points, out / "grid", runs_folder=out / "runs", label=f"{process}_patch")
+    return sum(outcome[3] for outcome in outcomes)
+
+
+def sample(args):
+    import multiprocessing
+    import time
+    import tomllib
+    from concurrent.futures import ProcessPoolExecutor
+    from .scaling import compare, grid
     with open(args.list, "rb") as handle:
         listed = tomllib.load(handle)
     out = Path(args.out)
-    corners = {}
-    for entry in listed.get("record", []):
-        record = run(entry["cell"], entry["corner"], out=out / "results", runs_folder=out / "runs")
-        summary(record)
-        if record["runs"]["total"] != entry["runs"]:
-            raise SimulationError(f"{entry['cell']} at {entry['corner']} took {record['runs']['total']} runs, "
-                                  f"and {args.list} states {entry['runs']}: update the list with the record")
-        corners.setdefault(entry["corner"], []).append(entry["cell"])
-    if not corners:
+    records, patches = listed.get("record", []), listed.get("patch", [])
+    if not records:
         raise SimulationError(f"{args.list} lists no record")
+
+    # check every entry before any job starts
+    for kind, entries, keys in (("record", records, ("cell", "corner", "runs")), ("patch", patches, ("cell", "process", "supplies", "temps", "runs"))):
+        for number, entry in enumerate(entries, 1):
+            missing = [key for key in keys if key not in entry]
+            if missing:
+                raise ValueError(f"{args.list}: {kind} {number} has no {', '.join(missing)}")
+            if isinstance(entry["runs"], bool) or not isinstance(entry["runs"], int) or entry["runs"] <= 0:
+                raise ValueError(f"{args.list}: {kind} {number} states runs = {entry['runs']!r}, not a positive count")
+            cells.cell(entry["cell"])
+            if kind == "record":
+                kit.Kit().liberty(kit.parse_corner(entry["corner"]).name)
+
+    # each patch lies on its process's grid, and takes its names and flags from it
+    jobs = [("record", entry, (_record_job, entry["cell"], entry["corner"], out)) for entry in records]
+    shipped = kit.Kit().shipped_points() if patches else []
+    for entry in patches:
+        points = {point.name: point for point in grid(entry["process"], shipped).points}
+        chosen = []
+        for vdd in entry["supplies"]:
+            for temp in entry["temps"]:
+                name = kit.corner_name(entry["process"], temp, vdd)
+                if name not in points:
+                    raise ValueError(f"{args.list}: the patch point {name} is not on the {entry['process']} grid")
+                point = points[name]
+                if abs(point.vdd - vdd) > 1e-9 or abs(point.temp - temp) > 1e-9:
+                    raise ValueError(f"{args.list}: the patch point {vdd} V, {temp} C is not on the {entry['process']} grid "
+                                     f"(the nearest name, {name}, is at {point.vdd} V, {point.temp} C)")
+                chosen.append({"name": name, "vdd": point.vdd, "temp": point.temp, "extrapolated": point.extrapolated})
+        jobs.append(("patch", entry, (_patch_job, entry["cell"], entry["process"], chosen, out)))
+        entry["points"] = [point["name"] for point in chosen]
+
+    # run the jobs side by side, each in a fresh process with its own session
+    started = time.monotonic()
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=args.jobs, mp_context=context, max_tasks_per_child=1) as pool:
+        futures = [(kind, entry, pool.submit(*work)) for kind, entry, work in jobs]
+        counts = [(kind, entry, future.result()) for kind, entry, future in futures]
+    wall = time.monotonic() - started
+    wrong = []
+    for kind, entry, runs in counts:
+        what = f"{entry['cell']} at {entry['corner']}" if kind == "record" else f"{entry['cell']} {entry['process']} patch"
+        print(f"sample {what}: {runs} runs, {entry['runs']} stated")
+        if runs != entry["runs"]:
+            wrong.append(f"{what} took {runs} runs, and {args.list} states {entry['runs']}")
+    print(f"sample: {sum(runs for _, _, runs in counts)} runs in {wall:.0f} s wall on {args.jobs} workers")
+    if wrong:
+        raise SimulationError(f"{'; '.join(wrong)}: update the list with the records")
+
+    # the patch against the committed grid records
+    misses = []
+    for entry in patches:
+        for name in entry["points"]:
+            fresh = store.read_record(store.record_path(out / "grid", name, entry["cell"]))
+            committed = store.read_record(store.record_path(args.grid, name, entry["cell"]))
+            found = compare(fresh, committed)
+            print(f"sample patch {name}: {'agrees' if not found else f'{len(found)} misses'} with {args.grid}")
+            misses += found
+    if misses:
+        raise SimulationError("the fresh patch differs from the committed grid records: " + "; ".join(misses))
+
+    corners = {}
+    for entry in records:
+        corners.setdefault(entry["corner"], []).append(entry["cell"])
     for corner, names in corners.items():
         liberty(argparse.Namespace(corner=corner, results=out / "results", cells=names, out=out / "lib" / f"oxsyncsheet__{corner}.lib"))
     return 0
@@ -66,6 +140,66 @@ def mtbf_table(args):
 def replay(args):
     from .replay import from_environment
     from_environment(args.cell, args.liberty)
+    return 0
+
+
+def scale(args):
+    if args.report:
+        from .characterize import check_fresh
+        from .scaling import report
+        processes = args.process or ["tt", "ss", "ff"]
+
+        # refuse a model from grid records that other code, decks or netlists made
+        cell = cells.cell(args.cell)
+        fresh = 0
+        for path in sorted(Path(args.results).glob(f"*/{cell.name}.json")):
+            record = store.read_record(path)
+            if record.get("process") in processes:
+                check_fresh(record, cell)
+                fresh += 1
+        print(f"{fresh} grid records of {cell.name} are fresh")
+        report(args.cell, processes, args.results, args.out)
+        return 0
+    if not args.process or len(args.process) != 1:
+        raise ValueError("scale measures one process at a time: give --process tt, ss or ff")
+    from .characterize import characterize_points
+    from .scaling import grid
+    process = args.process[0]
+    points = [{"name": point.name, "vdd": point.vdd, "temp": point.temp, "extrapolated": point.extrapolated}
+              for point in grid(process, kit.Kit().shipped_points()).points]
+    if args.points:
+        unknown = sorted(set(args.points) - {point["name"] for point in points})
+        if unknown:
+            raise ValueError(f"{', '.join(unknown)} is not a point of the {process} grid")
+        points = [point for point in points if point["name"] in args.points]
+
+    # one session per supply, each in a fresh worker process with its own run folder
+    groups = {}
+    for point in points:
+        groups.setdefault(point["vdd"], []).append(point)
+    jobs = [(args.cell, process, group, args.results, args.runs) for group in groups.values()]
+    print(f"scaling {args.cell} over {len(points)} points of the {process} grid in {len(jobs)} sessions, {args.jobs} at a time", flush=True)
+    outcomes = []
+    if args.jobs == 1:
+        for job in jobs:
+            outcomes += characterize_points(*job)
+    else:
+        import multiprocessing
+        from concurrent.futures import ProcessPoolExecutor
+        context = multiprocessing.get_context("spawn")
+        with ProcessPoolExecutor(max_workers=args.jobs, mp_context=context, max_tasks_per_child=1) as pool:
+            for done in [pool.submit(characterize_points, *job) for job in jobs]:
+                outcomes += done.result()
+    failed = [outcome for outcome in outcomes if outcome[1] != "measured"]
+    print(f"{len(outcomes) - len(failed)} of {len(outcomes)} points measured, {sum(outcome[3] for outcome in outcomes)} runs")
+    for name, _, reason, _ in failed:
+        print(f"scaling:{args.cell}/{name}  {reason}")
+    return 0
+
+
+def replay_vt(args):
+    from .replayvt import from_environment
+    from_environment(args.cell, args.model)
     return 0
 
 
@@ -90,6 +224,8 @@ def main(argv=None):
     batch = commands.add_parser("sample", help="characterise the fixed CI sample and write its libraries")
     batch.add_argument("--list", default="ci/sample.toml")
     batch.add_argument("--out", default="build/sample")
+    batch.add_argument("--grid", default="results/grid", help="committed grid records that the patch must equal")
+    batch.add_argument("--jobs", type=int, default=2, help="records and patches characterised at once")
     batch.set_defaults(handler=sample)
 
     table = commands.add_parser("mtbf", help="print the MTBF table of an integrator's clock domains")
@@ -103,10 +239,26 @@ def main(argv=None):
     bench.add_argument("--liberty")
     bench.set_defaults(handler=replay)
 
+    vt = commands.add_parser("replay-vt", help="replay the interpolated V/T model at signoff's supply and temperature")
+    vt.add_argument("--cell", required=True)
+    vt.add_argument("--model", help="model file (default: build/scaling/CELL.PROCESS.model.json)")
+    vt.set_defaults(handler=replay_vt)
+
+    grid = commands.add_parser("scale", help="measure a cell over the voltage and temperature grid of a process, or report the grid")
+    grid.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_1")
+    grid.add_argument("--process", nargs="+", choices=["tt", "ss", "ff"])
+    grid.add_argument("--points", nargs="+", help="measure only these grid points")
+    grid.add_argument("--jobs", type=int, default=1, help="sessions run at once, one process and one thread each")
+    grid.add_argument("--results", default="results/grid")
+    grid.add_argument("--runs", default="build/runs")
+    grid.add_argument("--report", action="store_true", help="write the grid table, the model, the plots and the inversion report")
+    grid.add_argument("--out", default="build/scaling")
+    grid.set_defaults(handler=scale)
+
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
     except (SimulationError, FitError, kit.KitError, cells.CellError, store.RecordError, libread.LibertyError,
-            StaleRecord, NotImplementedError, ValueError) as error:
+            StaleRecord, NotImplementedError, ValueError, ScalingError) as error:
         print(f"oxsyncsheet {args.command}: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 # Process kit access
 import hashlib
+import math
 import os
 import re
 import subprocess
@@ -33,6 +34,9 @@ THRESHOLDS = (
     "slew_derate_from_library",
 )
 NOMINAL = ("nom_process", "nom_temperature", "nom_voltage")
+
+# agreement of a header's voltage and temperature with each other and with its name
+POINT_TOLERANCE = 1e-9
 
 SCALE = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ff": 1e-15, "pf": 1e-12, "nf": 1e-9,
          "v": 1.0, "mv": 1e-3, "ma": 1e-3, "ua": 1e-6, "kohm": 1e3, "ohm": 1.0, "nw": 1e-9, "pw": 1e-12, "uw": 1e-6}
@@ -96,6 +100,33 @@ class Kit:
     def liberty_folder(self):
         return (self.root / self.paths["liberty"]).parent
 
+    def shipped_points(self):
+        """Distinct operating points of every shipped tt, ss and ff Liberty, sorted by process, supply and temperature.
+
+        The ccsnoise files repeat two points, and each repeat must agree with
+        the plain file exactly.
+        """
+        folder = self.liberty_folder()
+        prefix = f"{self.name}__"
+        paths = sorted(path for path in folder.glob(f"{prefix}*.lib") if re.match(r"(tt|ss|ff)_", path.name[len(prefix):]))
+        if not paths:
+            raise KitError(f"{folder} holds no tt, ss or ff Liberty file of {self.name}")
+
+        # read each header and keep one point per name
+        points, sources = {}, {}
+        for path in paths:
+            point = read_operating_point(path)
+            corner = path.stem[len(prefix):]
+            if corner != point["name"] and not corner.startswith(point["name"] + "_"):
+                raise KitError(f"{path} holds the operating point {point['name']}, which its file name does not give")
+            found = Corner(point["name"], point["process"], point["temperature"], point["voltage"])
+            known = points.setdefault(found.name, found)
+            if known != found:
+                raise KitError(f"{sources[found.name]} and {path} disagree on {found.name}: "
+                               f"{known.vdd!r} V at {known.temp!r} C against {found.vdd!r} V at {found.temp!r} C")
+            sources.setdefault(found.name, path)
+        return sorted(points.values(), key=lambda point: (point.process, point.vdd, point.temp))
+
     def header(self, corner):
         return read_header(self.liberty(corner))
 
@@ -157,6 +188,70 @@ def read_header(path):
     header["time_scale"] = unit_scale(header["time_unit"])
     header["capacitance_scale"] = header["capacitive_load_unit"][0] * SCALE[header["capacitive_load_unit"][1]]
     return header
+
+
+def read_operating_point(path):
+    """Name, supply and temperature of the operating point that a Liberty header declares.
+
+    Reading stops at the first cell group, as in read_header, and the header
+    must agree with itself and with its corner name.
+    """
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            if re.match(r"\s*cell\s*\(", line):
+                break
+            lines.append(line)
+    text = "".join(lines)
+    if not re.match(r"\s*library\s*\(", text):
+        raise KitError(f"{path} does not start with a library group")
+
+    def one(pattern, body, key, where):
+        found = re.findall(pattern, body, re.M)
+        if not found:
+            raise KitError(f"{where} of {path} has no {key}")
+        if len(found) > 1:
+            raise KitError(f"{where} of {path} gives {key} {len(found)} times")
+        return found[0].strip().strip('"').strip()
+
+    def number(pattern, body, key, where):
+        value = one(pattern, body, key, where)
+        try:
+            result = float(value)
+        except ValueError:
+            result = math.nan
+        if not math.isfinite(result):
+            raise KitError(f"{where} of {path} gives {key} as '{value}', not a number")
+        return result
+
+    # take the operating_conditions group and its corner name
+    group = one(r"^\s*operating_conditions\s*\(([^)]*)\)\s*\{", text, "operating_conditions group", "the header")
+    try:
+        corner = parse_corner(group)
+    except KitError:
+        raise KitError(f"the header of {path} names its operating_conditions '{group}', not a corner name such as tt_025C_1v80") from None
+    body = re.search(r"^\s*operating_conditions\s*\([^)]*\)\s*\{(.*?)\}", text, re.M | re.S)[1]
+    point = {
+        "name": corner.name,
+        "process": corner.process,
+        "voltage": number(r"^\s*voltage\s*:\s*([^;]*);", body, "voltage", f"the operating_conditions {corner.name}"),
+        "temperature": number(r"^\s*temperature\s*:\s*([^;]*);", body, "temperature", f"the operating_conditions {corner.name}"),
+        "nom_voltage": number(r"^\s*nom_voltage\s*:\s*([^;]*);", text, "nom_voltage", "the header"),
+        "nom_temperature": number(r"^\s*nom_temperature\s*:\s*([^;]*);", text, "nom_temperature", "the header"),
+        "file": str(path),
+    }
+
+    # check the header against itself and against the name
+    pairs = [
+        ("voltage", point["voltage"], "nom_voltage", point["nom_voltage"]),
+        ("temperature", point["temperature"], "nom_temperature", point["nom_temperature"]),
+        ("voltage", point["voltage"], f"the supply of {corner.name}", corner.vdd),
+        ("temperature", point["temperature"], f"the temperature of {corner.name}", corner.temp),
+    ]
+    for first, first_value, second, second_value in pairs:
+        if abs(first_value - second_value) > POINT_TOLERANCE:
+            raise KitError(f"the header of {path} gives {first} {first_value!r} against {second} {second_value!r}")
+    return point
 
 
 def unit_scale(text):

@@ -116,6 +116,7 @@ def metastability(source, cell):
     result["data_slew"] = take("metastability_data_slew", time)
     result["clock_slew"] = take("metastability_clock_slew", time)
     result["load"] = take("metastability_load", load)
+    result["maxstep"] = take("metastability_maxstep", time)
     return result
 
 

@@ -37,7 +37,7 @@ def worse_edge(ratios, key):
 def replay_edge(bench, edge, stored, model, release_tau, out):
     """Confirm the boundary and compare absolute output times at the unseen points."""
     window = stored["tco"] + metastability.WINDOW_TAUS * max(release_tau, stored["tau"])
-    sweep = metastability.Sweep(bench, edge, model["clock_slew"], model["data_slew"], model["load"], window)
+    sweep = metastability.Sweep(bench, edge, model["clock_slew"], model["data_slew"], model["load"], window, model["maxstep"])
     boundary, side = stored["boundary"], stored["side"]
     early, _ = sweep.outcome(boundary - CONFIRM, "boundary confirmation")
     late, _ = sweep.outcome(boundary + CONFIRM, "boundary confirmation")
@@ -62,6 +62,7 @@ def run(cell_name, liberty, header, netlist, corner, folder, out=sys.stdout):
     cell = cells.cell(cell_name)
     model = libread.metastability(liberty, cell.name)
     bench = benchmodule.Bench(cell, corner, netlist, folder, header=header, load=model["load"])
+    bench.pace = benchmodule.pace(model["maxstep"] * metastability.STEP_TAUS)
     try:
         released = release.measure(bench, "master")
         bench.set_load(model["load"])

@@ -17,6 +17,11 @@ def atomic_write(path, text):
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
+
+        # give the file the mode a plain open would, since mkstemp makes it private
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(temporary, 0o666 & ~umask)
         os.replace(temporary, path)
     except BaseException:
         os.unlink(temporary)

@@ -8,7 +8,7 @@
 # latch release
 [[mutant]]
 file = "src/oxsyncsheet/measure/release.py"
-line = 93
+line = 114
 old = "max("
 new = "min("
 what = "the larger of the two release directions' tau is reported"
@@ -16,7 +16,7 @@ tests = ["tests/test_release.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/measure/release.py"
-line = 89
+line = 95
 old = "- offset"
 new = "+ offset"
 what = "the equilibrium offset is taken off the node difference"
@@ -24,7 +24,7 @@ tests = ["tests/test_release.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/measure/release.py"
-line = 56
+line = 57
 old = "(low + high) / 2"
 new = "(low - high) / 2"
 what = "the equilibrium offset is the middle of the last bracket"
@@ -32,7 +32,7 @@ tests = ["tests/test_release.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/measure/release.py"
-line = 40
+line = 41
 old = "hold(bench, latch, True, 1e-9)"
 new = "hold(bench, latch, False, 1e-9)"
 what = "the DC search holds the switch closed"
@@ -40,7 +40,7 @@ tests = ["tests/test_release.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/measure/release.py"
-line = 66
+line = 69
 old = "inside.sum() < 5"
 new = "inside.sum() <= 5"
 what = "five samples in the fit range are enough for the slope"
@@ -57,7 +57,7 @@ tests = ["tests/test_sweep.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/measure/metastability.py"
-line = 159
+line = 211
 old = "boundary + width"
 new = "boundary - width"
 what = "the convergence bracket spans both sides of the boundary"
@@ -65,7 +65,7 @@ tests = ["tests/test_sweep.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/measure/metastability.py"
-line = 175
+line = 234
 old = 'full["time"] - tco'
 new = 'full["time"] + tco'
 what = "the convergence check compares Textra, the output time less tco"

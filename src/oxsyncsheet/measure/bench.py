@@ -15,6 +15,16 @@ SUPPLY_PINS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 # full swing of a straight ramp whose 20% to 80% time is the slew
 RAMP_SHARE = 0.6
 
+# Settling times of the stimuli are written for a latch no slower than this
+# release tau. A slower point stretches them by its tau over this one, because
+# the output and the latch nodes settle in a few tau.
+PACE_TAU = 100e-12
+
+
+def pace(release_tau):
+    """Stretch of the stimulus settling times at a point with this release tau."""
+    return max(1.0, release_tau / PACE_TAU)
+
 _templates = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined,
                                 trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
 
@@ -104,6 +114,7 @@ class Bench:
         self.vdd = corner.vdd
         self.load = load
         self.point = corner.name
+        self.pace = 1.0
 
         # expose the latch nodes as ports of a copy of the subcircuit
         self.latches = {"master": cell.master}
@@ -265,22 +276,23 @@ class Timeline:
     event must switch the output to the old value.
     """
 
-    def __init__(self, cell, vdd, clock_slew, data_slew, delta, edge, window, settle=0.4e-9, prepare=False):
+    def __init__(self, cell, vdd, clock_slew, data_slew, delta, edge, window, prepare=False, pace=1.0):
         if cell.storage != "ff":
             raise NotImplementedError(f"{cell.name} is a latch, whose stimulus is not built yet")
+        settle, lead, gap = 0.4e-9 * pace, 0.1e-9 * pace, 0.6e-9 * pace
         clock_full, data_full = clock_slew / RAMP_SHARE, data_slew / RAMP_SHARE
         high = vdd
         rest, active = (0.0, high) if cell.event == "rise" else (high, 0.0)
         old, new = (0.0, high) if edge == "rise" else (high, 0.0)
 
         # place the three clock edges
-        first = clock_full / 2 + 0.1e-9
+        first = clock_full / 2 + lead
         second = first + clock_full + settle
         earliest_data = first + clock_full / 2 + settle
         event = max(second + clock_full + settle, earliest_data - delta + data_full / 2)
         if prepare:
             earliest_data = max(earliest_data, second) + data_full / 2
-            event = max(event, earliest_data + data_full + settle + 0.6e-9, earliest_data + data_full + 0.1e-9 - delta)
+            event = max(event, earliest_data + data_full + settle + gap, earliest_data + data_full + lead - delta)
         self.first, self.second, self.event = first, second, event
         self.data_time = event + delta
         self.stop = event + clock_full / 2 + window

@@ -35,10 +35,10 @@ def stores(time, volts, timeline, nominal, what):
 
 def nominal_delay(bench, clock_slew, data_slew, edge, window):
     """Clock-to-output with the data settled long before the sampling event."""
-    early = -(data_slew / 0.6 + 0.5e-9)
-    timeline = Timeline(bench.cell, bench.vdd, clock_slew, data_slew, early, edge, window)
+    early = -(data_slew / 0.6 + 0.5e-9 * bench.pace)
+    timeline = Timeline(bench.cell, bench.vdd, clock_slew, data_slew, early, edge, window, pace=bench.pace)
     what = f"nominal {edge} data, clock slew {clock_slew:.4g} s"
-    waves = bench.transient(what, timeline.clock, timeline.data, timeline.stop, MAXSTEP, "constraints")
+    waves = bench.transient(what, timeline.clock, timeline.data, timeline.stop, MAXSTEP * bench.pace, "constraints")
     direction = 1 if timeline.new > timeline.old else -1
     return crossing(waves["time"], bench.output(waves), bench.vdd / 2, direction, timeline.event, f"{bench.cell.name} {what}") - timeline.event
 
@@ -94,7 +94,7 @@ def measure(bench, clock_slews, data_slews, load):
               "push_out": PUSH_OUT, "glitch": GLITCH, "resolution": RESOLUTION}
     nominal = {}
     for edge in ("rise", "fall"):
-        nominal[edge] = {slew: nominal_delay(bench, slew, data_slews[0], edge, 3e-9 + slew) for slew in clock_slews}
+        nominal[edge] = {slew: nominal_delay(bench, slew, data_slews[0], edge, 3e-9 * bench.pace + slew) for slew in clock_slews}
         result[f"nominal_{edge}"] = [nominal[edge][slew] for slew in clock_slews]
     for edge, other in (("rise", "fall"), ("fall", "rise")):
         for kind in ("setup", "hold"):
@@ -102,7 +102,7 @@ def measure(bench, clock_slews, data_slews, load):
             previous = None
             for row, column in snake(len(clock_slews), len(data_slews)):
                 clock_slew, data_slew = clock_slews[row], data_slews[column]
-                window = 2 * max(nominal["rise"][clock_slew], nominal["fall"][clock_slew]) + 0.3e-9
+                window = 2 * max(nominal["rise"][clock_slew], nominal["fall"][clock_slew]) + 0.3e-9 * bench.pace
                 what = f"{cell.name} {kind} {edge} data, clock slew {clock_slew:.4g} s, data slew {data_slew:.4g} s"
 
                 # hold stores the old value, whose output edge is the other data edge's
@@ -110,11 +110,13 @@ def measure(bench, clock_slews, data_slews, load):
 
                 def passes(value, kind=kind, clock_slew=clock_slew, data_slew=data_slew, window=window, what=what, reference=reference):
                     delta = -value if kind == "setup" else value
-                    timeline = Timeline(cell, bench.vdd, clock_slew, data_slew, delta, edge, window, prepare=kind == "hold")
-                    waves = bench.transient(f"{what} at {value:.6g} s", timeline.clock, timeline.data, timeline.stop, MAXSTEP, "constraints")
+                    timeline = Timeline(cell, bench.vdd, clock_slew, data_slew, delta, edge, window, prepare=kind == "hold", pace=bench.pace)
+                    waves = bench.transient(f"{what} at {value:.6g} s", timeline.clock, timeline.data, timeline.stop,
+                                            MAXSTEP * bench.pace, "constraints")
                     return stores(waves["time"], bench.output(waves), timeline, reference, what)
 
-                bracket = FIRST_BRACKET if previous is None else (previous - SEEDED_HALF_WIDTH, previous + SEEDED_HALF_WIDTH)
+                first = (FIRST_BRACKET[0] * bench.pace, FIRST_BRACKET[1] * bench.pace)
+                bracket = first if previous is None else (previous - SEEDED_HALF_WIDTH, previous + SEEDED_HALF_WIDTH)
                 value, _ = bisect(passes, bracket, what)
                 table[row][column] = value
                 previous = value

@@ -17,9 +17,9 @@ DEEPEST = 1e-10
 PER_DECADE = 4
 FLOOR_MARGIN = 100
 WINDOW_TAUS = 30
-MAXSTEP = 1e-12
+STEP_TAUS = 73
 CONVERGENCE_BRACKET = 1e-15
-CONVERGENCE_WIDENINGS = 4
+CONVERGENCE_WIDENINGS = 12
 CONVERGENCE_POINTS = 3
 AGREE_PERCENT = 2.0
 AGREE_PS = 1.0
@@ -28,16 +28,16 @@ AGREE_PS = 1.0
 class Sweep:
     """One data edge of one cell at a fixed stimulus, with every run counted."""
 
-    def __init__(self, bench, edge, clock_slew, data_slew, load, window):
+    def __init__(self, bench, edge, clock_slew, data_slew, load, window, maxstep):
         self.bench, self.edge = bench, edge
         self.clock_slew, self.data_slew, self.load, self.window = clock_slew, data_slew, load, window
-        self.maxstep = MAXSTEP
+        self.maxstep = maxstep
         self.runs = 0
 
     def outcome(self, delta, stage):
         """Whether the new value is held at the end of the window, and the output's last 50% crossing after the event."""
         bench = self.bench
-        timeline = Timeline(bench.cell, bench.vdd, self.clock_slew, self.data_slew, delta, self.edge, self.window)
+        timeline = Timeline(bench.cell, bench.vdd, self.clock_slew, self.data_slew, delta, self.edge, self.window, pace=bench.pace)
         what = f"{bench.cell.name} metastability {self.edge} data, {stage}, delta {delta:.17g} s"
         waves = bench.transient(what, timeline.clock, timeline.data, timeline.stop, self.maxstep, "metastability")
         self.runs += 1
@@ -50,8 +50,9 @@ class Sweep:
 def coarse(sweep, setup):
     """Step the data later from the setup arrival, where the nominal run captured, until the new value is lost."""
     delta = -setup
+    step = COARSE_STEP * sweep.bench.pace
     for _ in range(COARSE_LIMIT):
-        later = delta + COARSE_STEP
+        later = delta + step
         captured, _ = sweep.outcome(later, "coarse sweep")
         if not captured:
             return delta, later
@@ -89,6 +90,27 @@ def late_side(capture_time, miss_time):
     return "capture" if capture_time >= miss_time else "miss"
 
 
+def choose_side(sweep, boundary):
+    """The late side from one run on each side at the shallowest deep-sweep Tdc.
+
+    The last bisection runs are too close to the boundary to tell: a miss-side
+    run there can dip through 50% and come back late although every deeper
+    miss-side run has no crossing at all. Returns the side and its run's time.
+    """
+    times = {}
+    for side in ("capture", "miss"):
+        delta = boundary - DEEPEST if side == "capture" else boundary + DEEPEST
+        captured, times[side] = sweep.outcome(delta, f"side choice, {side} side")
+        if captured != (side == "capture"):
+            raise SimulationError(f"{sweep.bench.cell.name} at {sweep.bench.point}, {sweep.edge} data: the run {DEEPEST:g} s on the "
+                                  f"{side} side of the boundary {'lost' if side == 'capture' else 'kept'} the new value")
+    try:
+        side = late_side(times["capture"], times["miss"])
+    except SimulationError as error:
+        raise SimulationError(f"{sweep.bench.cell.name} at {sweep.bench.point}, {sweep.edge} data: {error} at Tdc {DEEPEST:g} s") from None
+    return side, times
+
+
 def depths(floor):
     values, step = [], 0
     while True:
@@ -99,12 +121,16 @@ def depths(floor):
         step += 1
 
 
+class WrongSide(SimulationError):
+    """A run that lands on the other side of the boundary than its Tdc places it."""
+
+
 def point(sweep, boundary, side, tdc, stage):
     """Output time at a distance Tdc from the boundary on the late side."""
     delta = boundary - tdc if side == "capture" else boundary + tdc
     captured, time = sweep.outcome(delta, stage)
     if captured != (side == "capture"):
-        raise SimulationError(f"{sweep.bench.cell.name} {sweep.edge} data: the point at Tdc {tdc:.3g} s lies on the wrong side of the boundary")
+        raise WrongSide(f"{sweep.bench.cell.name} {sweep.edge} data: the point at Tdc {tdc:.3g} s lies on the wrong side of the boundary")
     if time is None and side == "capture":
         raise SimulationError(f"{sweep.bench.cell.name} {sweep.edge} data: no output crossing at Tdc {tdc:.3g} s on the capture side")
     return time
@@ -118,19 +144,30 @@ def inverse_slope(points):
     return slope
 
 
+def agreement_bound(value):
+    return max(AGREE_PERCENT / 100 * abs(value), AGREE_PS * 1e-12)
+
+
 def agree(first, second):
-    return abs(first - second) <= max(AGREE_PERCENT / 100 * abs(first), AGREE_PS * 1e-12)
+    return abs(first - second) <= agreement_bound(first)
+
+
+def step_for(release_tau):
+    """Maximum timestep of the sweep, the same count of steps per tau at every point."""
+    return release_tau / STEP_TAUS
 
 
 def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
     bench.set_load(load)
-    sweep = Sweep(bench, edge, clock_slew, data_slew, load, window=0.0)
+    maxstep = step_for(release_tau)
+    sweep = Sweep(bench, edge, clock_slew, data_slew, load, window=0.0, maxstep=maxstep)
+    where = f"{bench.cell.name} at {bench.point}, {edge} data"
 
     # nominal clock-to-output at the setup arrival
-    sweep.window = 3e-9
+    sweep.window = 3e-9 * bench.pace
     captured, tco = sweep.outcome(-setup, "nominal at setup")
     if not captured or tco is None:
-        raise SimulationError(f"{bench.cell.name} {edge} data: no capture at the setup arrival")
+        raise SimulationError(f"{where}: no capture at the setup arrival")
     sweep.window = tco + WINDOW_TAUS * release_tau
 
     # boundary, counting the nominal run as the first step of the coarse sweep
@@ -139,36 +176,58 @@ def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
     low, high, capture_time, miss_time = bisect(sweep, capture, miss, "bisection")
     bisection_runs = sweep.runs - coarse_runs
     floor, boundary = high - low, (low + high) / 2
-    side = late_side(capture_time, miss_time)
 
-    # deep sweep on the late side
-    points, absent = [], []
+    # late side, then the deep sweep on it, whose first point is the side run
+    side, side_times = choose_side(sweep, boundary)
+    points, absent, wrong_side = [], [], None
     for tdc in depths(floor):
-        time = point(sweep, boundary, side, tdc, "deep sweep")
+        try:
+            time = side_times[side] if tdc == DEEPEST else point(sweep, boundary, side, tdc, "deep sweep")
+        except WrongSide:
+            # the simulator's own noise reaches this Tdc, so the floor is at least this large
+            wrong_side = tdc
+            break
         if time is None:
             absent.append(tdc)
         else:
             points.append({"tdc": tdc, "time": time})
     deep_runs = sweep.runs - coarse_runs - bisection_runs
 
-    # repeat at half the time step from a widened bracket
-    sweep.maxstep = MAXSTEP / 2
-    width = CONVERGENCE_BRACKET
+    # keep the fitted points a margin above a floor that a wrong-side run revealed
+    below_floor = []
+    if wrong_side is not None:
+        below_floor = [p for p in points if p["tdc"] < FLOOR_MARGIN * wrong_side]
+        points = [p for p in points if p["tdc"] >= FLOOR_MARGIN * wrong_side]
+    if len(points) < CONVERGENCE_POINTS:
+        raise SimulationError(f"{where}: the deep sweep on the {side} side timed {len(points)} points, "
+                              f"fewer than the {CONVERGENCE_POINTS} that the convergence check needs ({len(absent)} without a crossing"
+                              + (f", a run at Tdc {wrong_side:.3g} s on the wrong side" if wrong_side is not None else "") + ")")
+
+    # repeat at half the time step from a bracket widened up to the boundary's agreement bound
+    sweep.maxstep = maxstep / 2
+    width, bound = CONVERGENCE_BRACKET, agreement_bound(boundary)
     for _ in range(CONVERGENCE_WIDENINGS):
         low_captured, _ = sweep.outcome(boundary - width, "convergence bracket")
         high_captured, _ = sweep.outcome(boundary + width, "convergence bracket")
         if low_captured and not high_captured:
             break
-        width *= 10
+        if width >= bound:
+            raise SimulationError(f"{where}: at half the time step the boundary moves more than {bound:.3g} s, the agreement bound")
+        width = min(width * 10, bound)
     else:
-        raise SimulationError(f"{bench.cell.name} {edge} data: at half the time step no bracket of up to {width / 10:.3g} s holds the boundary")
+        raise SimulationError(f"{where}: at half the time step no bracket holds the boundary after {CONVERGENCE_WIDENINGS} widenings")
     half_low, half_high, _, _ = bisect(sweep, boundary - width, boundary + width, "convergence bisection")
     half_boundary = (half_low + half_high) / 2
     deepest = points[-CONVERGENCE_POINTS:]
-    repeated = [{"tdc": p["tdc"], "time": point(sweep, half_boundary, side, p["tdc"], "convergence point")} for p in deepest]
-    sweep.maxstep = MAXSTEP
+    repeated = []
+    for full in deepest:
+        time = point(sweep, half_boundary, side, full["tdc"], "convergence point")
+        if time is None:
+            raise SimulationError(f"{where}: at half the time step the point at Tdc {full['tdc']:.3g} s has no output crossing")
+        repeated.append({"tdc": full["tdc"], "time": time})
+    sweep.maxstep = maxstep
     convergence = {
-        "maxstep": MAXSTEP / 2, "boundary": half_boundary, "noise_floor": half_high - half_low, "points": repeated,
+        "maxstep": maxstep / 2, "boundary": half_boundary, "noise_floor": half_high - half_low, "points": repeated,
         "tau_full": inverse_slope(deepest), "tau_half": inverse_slope(repeated),
     }
     checks = [("boundary", boundary, half_boundary), ("tau", convergence["tau_full"], convergence["tau_half"])]
@@ -176,12 +235,14 @@ def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
     failed = [f"{name} {first:.6g} against {second:.6g} s" for name, first, second in checks if not agree(first, second)]
     convergence["passed"] = not failed
     if failed:
-        raise SimulationError(f"{bench.cell.name} {edge} data: convergence check missed at half the time step: {'; '.join(failed)}")
+        raise SimulationError(f"{where}: convergence check missed at half the time step: {'; '.join(failed)}")
 
     return {
         "data_slew": data_slew, "clock_slew": clock_slew, "load": load, "setup": setup, "tco": tco,
         "window": sweep.window, "release_tau": release_tau, "boundary": boundary, "noise_floor": floor,
-        "side": side, "capture_time": capture_time, "miss_time": miss_time, "maxstep": MAXSTEP,
+        "side": side, "side_times": side_times, "capture_time": capture_time, "miss_time": miss_time,
+        "wrong_side_tdc": wrong_side, "below_floor": below_floor,
+        "maxstep": maxstep, "pace": bench.pace,
         "points": points, "absent": absent, "convergence": convergence,
         "runs": {"coarse": coarse_runs, "bisection": bisection_runs, "deep": deep_runs,
                  "convergence": sweep.runs - coarse_runs - bisection_runs - deep_runs, "total": sweep.runs},

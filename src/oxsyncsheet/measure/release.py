@@ -11,6 +11,7 @@ FIT_RANGE = (5e-3, 100e-3)
 RELEASE_AT = 1e-9
 SPAN = 4e-9
 MAXSTEP = 1e-12
+SPAN_DOUBLINGS = 12
 
 
 def hold(bench, latch, closed, stop):
@@ -63,6 +64,8 @@ def slope_tau(time, difference, what):
     magnitude = np.abs(difference)
     after = time > RELEASE_AT
     inside = after & (magnitude >= FIT_RANGE[0]) & (magnitude <= FIT_RANGE[1])
+    if not (magnitude[after] > FIT_RANGE[1]).any():
+        raise SimulationError(f"{what}: |dV| never rises above {FIT_RANGE[1]} V, so the latch does not diverge")
     if inside.sum() < 5:
         raise SimulationError(f"{what}: only {inside.sum()} samples lie between {FIT_RANGE[0]} and {FIT_RANGE[1]} V")
     first = np.argmax(inside)
@@ -75,21 +78,39 @@ def slope_tau(time, difference, what):
     return 1.0 / slope, time[inside], magnitude[inside]
 
 
+def diverge(bench, latch, offset, sign, what):
+    """Release the latch from its equilibrium displaced by sign, doubling the span until |dV| leaves the fit range.
+
+    A latch at a low supply takes nanoseconds per tau, so the span grows with
+    it, and the step with the span, to keep the count of steps per tau.
+    """
+    span = SPAN
+    for _ in range(SPAN_DOUBLINGS + 1):
+        stop = RELEASE_AT + span
+        maxstep = MAXSTEP * span / SPAN
+        hold(bench, latch, False, stop)
+        bench.session.alter(f"voffset_{latch}", float(offset + sign * DISPLACEMENT))
+        waves = bench.run(f"tran 1e-12 {stop:.6g} 0 {maxstep:.6g}", f"{what}, span {span:.3g} s",
+                          ["time", f"v({latch}_a)", f"v({latch}_b)"], "release")
+        difference = waves[f"v({latch}_a)"] - waves[f"v({latch}_b)"] - offset
+        if abs(difference[-1]) > FIT_RANGE[1]:
+            return waves["time"], difference, span
+        span *= 2
+    return waves["time"], difference, span / 2
+
+
 def measure(bench, latch="master"):
     nodes = bench.latches[latch]
     offset, node_a, node_b = equilibrium(bench, latch)
     result = {"nodes": nodes, "offset": offset, "node_a": node_a, "node_b": node_b, "displacement": DISPLACEMENT,
               "release_at": RELEASE_AT, "fit_range": list(FIT_RANGE), "maxstep": MAXSTEP}
-    stop = RELEASE_AT + SPAN
     for name, sign in (("plus", 1), ("minus", -1)):
-        hold(bench, latch, False, stop)
-        bench.session.alter(f"voffset_{latch}", float(offset + sign * DISPLACEMENT))
         what = f"{bench.cell.name} {latch} latch release, offset {name} {DISPLACEMENT * 1e3:g} mV"
-        waves = bench.run(f"tran 1e-12 {stop:.6g} 0 {MAXSTEP:.6g}", what, ["time", f"v({latch}_a)", f"v({latch}_b)"], "release")
-        difference = waves[f"v({latch}_a)"] - waves[f"v({latch}_b)"] - offset
-        tau, times, magnitudes = slope_tau(waves["time"], difference, what)
+        time, difference, span = diverge(bench, latch, offset, sign, what)
+        tau, times, magnitudes = slope_tau(time, difference, what)
         picks = np.linspace(0, len(times) - 1, min(12, len(times))).astype(int)
-        result[name] = {"tau": tau, "time": [float(times[i]) for i in picks], "dv": [float(magnitudes[i]) for i in picks]}
+        result[name] = {"tau": tau, "span": span, "maxstep": MAXSTEP * span / SPAN,
+                        "time": [float(times[i]) for i in picks], "dv": [float(magnitudes[i]) for i in picks]}
     result["tau"] = max(result["plus"]["tau"], result["minus"]["tau"])
     open_switch(bench, latch)
     return result

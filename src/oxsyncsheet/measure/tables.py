@@ -28,10 +28,10 @@ def settle_time(load):
 def arc_run(bench, slew, load):
     """Clock a 1, a 0 and a 1 through the cell; the last two events give the fall and rise arcs."""
     cell, vdd = bench.cell, bench.vdd
-    full, settle = slew / RAMP_SHARE, settle_time(load)
+    full, settle = slew / RAMP_SHARE, settle_time(load) * bench.pace
     rest, active = (0.0, vdd) if cell.event == "rise" else (vdd, 0.0)
     period = 2 * (full + settle)
-    events = [full / 2 + 0.1e-9 + k * period for k in range(3)]
+    events = [full / 2 + 0.1e-9 * bench.pace + k * period for k in range(3)]
     clock = []
     for event in events:
         clock += ramp(event, slew, rest, active) + ramp(event + full + settle, slew, active, rest)
@@ -40,7 +40,7 @@ def arc_run(bench, slew, load):
     clock = clock[:-2]
     bench.set_load(load)
     what = f"{cell.name} clock-to-output, slew {slew:.4g} s, load {load:.4g} F"
-    waves = bench.transient(what, clock, [(0.0 + 1e-12, vdd)] + data, stop, MAXSTEP, "tables")
+    waves = bench.transient(what, clock, [(0.0 + 1e-12, vdd)] + data, stop, MAXSTEP * bench.pace, "tables")
     time, volts = waves["time"], bench.output(waves)
     low, high = 0.2 * vdd, 0.8 * vdd
 

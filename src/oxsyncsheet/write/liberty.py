@@ -27,6 +27,7 @@ DEFINES = (
     ("metastability_data_slew", "float"),
     ("metastability_clock_slew", "float"),
     ("metastability_load", "float"),
+    ("metastability_maxstep", "float"),
     ("metastability_side_rise", "string"),
     ("metastability_side_fall", "string"),
 )
@@ -218,7 +219,7 @@ def _cell_context(entry, corner_name, header, templates):
         # keep the boundary to 1e-22 s, because the replay places points 1e-17 s from it
         boundary = section.number("metastability", edge, "boundary")
         attributes.append((f"metastability_boundary_{edge}", f"{boundary / time:.15g}"))
-    for quantity, scale in (("data_slew", time), ("clock_slew", time), ("load", load)):
+    for quantity, scale in (("data_slew", time), ("clock_slew", time), ("load", load), ("maxstep", time)):
         values = [section.number("metastability", edge, quantity, positive=True) for edge in EDGES]
         if not math.isclose(values[0], values[1], rel_tol=1e-9):
             raise ValueError(

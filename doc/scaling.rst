@@ -1,0 +1,215 @@
+Voltage and temperature scaling
+===============================
+
+OxSyncSheet measures dfxtp_1 over a grid of supplies and temperatures per
+process, so that you can read tau, Tw, clock-to-Q, setup and hold at an
+operating point that the kit ships no library for. Between grid points the
+figures are interpolated bilinearly over supply and temperature, in ln(tau)
+and ln(Tw) and linearly in the others. signoff replays the interpolation at
+two points off the grid against a direct simulation.
+
+Grid
+----
+
+The shipped operating points are read from the headers
+(``operating_conditions``, ``nom_voltage`` and ``nom_temperature``) of every
+tt, ss and ff Liberty file of sky130_fd_sc_hd. The kit ships sixteen distinct
+points. Each process's grid adds the supplies and temperatures of the table
+below to its shipped ones.
+
+=======  =======================================  ============================
+process  supplies (V)                             temperatures (C)
+=======  =======================================  ============================
+tt       1.00, 1.20, 1.40, 1.60, 1.80, 1.95       -40, 0, 25, 85, 100, 125
+ss       1.00, 1.20, 1.28, 1.35, 1.40, 1.44,      -40, 25, 100, 125
+         1.60, 1.76
+ff       1.20, 1.40, 1.56, 1.65, 1.76, 1.95       -40, 25, 100, 125
+=======  =======================================  ============================
+
+A point is marked extrapolated when its supply or its temperature lies
+outside the range of the shipped points of its process, because the kit gives
+no reference there. At tt only the 1.80 V points from 25 C to 100 C are not.
+
+Measurement
+-----------
+
+``make scale PROCESS=tt JOBS=3`` (``oxsyncsheet scale``) measures every point
+of a process's grid. The points are split over worker processes by supply.
+Each worker has its own run folder and one libngspice session, which loads the
+models once, moves the supply by ``alter`` and the temperature by
+``option temp``, and reads back temperature, supply and load after every
+analysis. At each point it measures:
+
+- the release tau of the master and the slave latch,
+- clock-to-Q rise and fall at 122.5 ps of clock slew and 3.43 fF,
+- setup and hold of both data edges at 122.5 ps of clock and data slew,
+- the metastability sweep of both data edges with its fit (tau, Tw, boundary,
+  nominal clock-to-Q, noise floor and the halved-step convergence check).
+
+The sweep's maximum time step is the point's release tau over 73, and every
+settling time of the stimuli stretches by the release tau over 100 ps where
+that exceeds 1 (see the method). One JSON record per point is written
+atomically to ``results/grid/POINT/sky130_fd_sc_hd__dfxtp_1.json``. A point
+that cannot be measured is a failed record with its reason and no figure,
+and it stands in ``signoff/pending`` by name
+(``scaling:sky130_fd_sc_hd__dfxtp_1/POINT``). A measured point whose release
+tau and fitted tau disagree by more than 20% keeps its figures and stands
+there too.
+
+``make scaling-model`` (``oxsyncsheet scale --report``) refuses a stale grid
+record, and writes into ``build/scaling/``:
+
+==========================  ===============================================
+file                        content
+==========================  ===============================================
+``CELL.PROCESS.csv``        every point with its figures in ps and its status
+``CELL.PROCESS.rst``        the same as a table
+``CELL.PROCESS.model.json`` the interpolated model that the replay reads
+``CELL.PROCESS.tau.png``    tau against supply and temperature
+``CELL.PROCESS.tw.png``     Tw against supply and temperature
+``CELL.summary.rst``        the matrices of the results below
+``CELL.inversion.rst``      the temperature inversion statements
+``CELL.pending``            the rows of ``signoff/pending`` for the grid
+==========================  ===============================================
+
+Results
+-------
+
+The tt grid gained a 70 C column beside the architecture's temperatures,
+because its 85 C point at 1.80 V has no valid fit for falling data (below),
+so the interval from 25 C to 85 C could not be interpolated there.
+
+The figures below are those of the committed grid records, made by
+``oxsyncsheet scale`` on this project's machine (ngspice 45) with the code of
+the commit that adds them, and summarised by ``oxsyncsheet scale --report``
+(the generated file ``build/scaling/sky130_fd_sc_hd__dfxtp_1.summary.rst``).
+The sessions ran eight at a time, so their seconds are those of a loaded
+machine.
+
+=======  ======  ========  ======  =========  ===========
+process  points  measured  failed  runs       seconds
+=======  ======  ========  ======  =========  ===========
+tt       42      26        16      11676      6080
+ss       32      15        17      8828       3666
+ff       24      9         15      6159       3677
+=======  ======  ========  ======  =========  ===========
+
+Over the measured points the fitted tau ranges from 30.1 ps (ff_n40C_1v95,
+rising data) to 7.47 ns (ss_125C_1v00). The slowest point, ss_125C_1v00, has a
+release tau of 7.59 ns, a maximum step of 104 ps, a stretch of 75.9 and a
+window of 231 ns, and it took 354 runs in 158 s, about as many as a point at
+the nominal supply (267 runs at tt_025C_1v80). The step rule therefore keeps
+the cost of a point flat over a range of 250 in tau.
+
+A point fails for one of these reasons, each stated in its record and in its
+row of ``signoff/pending``:
+
+- The halved-step check misses at low supply or low temperature: the boundary
+  moves by more than 2% at half the step (tt_025C_1v20: the boundary moves by
+  2.9 ps against a bound of 2.75 ps, and by 5.0 ps at a quarter of the step),
+  or the deep Textra values move by more than 2%. At these points the release
+  tau over 73 is several tens of picoseconds, a third of an input ramp, so the
+  step rule of the method is too coarse there. A finer step around the input
+  edges is the likely remedy and is not built.
+- The deep sweep keeps fewer than three points, because a deep run lands on
+  the wrong side of the boundary at a Tdc between 3.2e-11 s and 5.6e-13 s
+  (ss from 1.20 to 1.40 V at -40 C and 25 C, and tt_000C_1v00), so the
+  simulator's own noise there is far above the bisection's bracket.
+- The fit of falling data misses at high temperature and high supply (Tw by
+  hand beyond a factor 1.2, fewer than six regime points, or a held-out
+  point). The output time of falling data then has no exponential regime: at
+  tt_085C_1v80 its local slope rises to 48.0 ps near Tdc 1e-15 s and falls to
+  43.2 ps at 1e-17 s, while the master latch releases with 57.0 ps. The same
+  slopes come out at half the step and at reltol 1e-4. The master node
+  waveforms show why: while the master hovers, the slave, which is
+  transparent, drifts towards the new value on its own, so Q reaches 50%
+  before the master has resolved. A model of that edge needs more than one
+  time constant, and none is built.
+- At ss_n40C_1v00 the master latch does not leave 100 mV within 16 us.
+
+The measured points whose release tau and fitted tau disagree by more than
+20% keep their figures and are listed too. All of them are falling data at
+high temperature, for the reason above (tt_100C_1v80: 54.78 ps against
+42.58 ps).
+
+The matrices below give each figure per supply and temperature, rising data
+first. A value marked ``*`` is extrapolated, and a point without figures says
+``failed``.
+
+.. include:: scaling_grid.rst
+
+Temperature inversion
+---------------------
+
+For each figure and supply, the sense is the sign of the change between the
+lowest and the highest temperature measured at that supply, and a flip supply
+is interpolated linearly in that slope between neighbouring supplies. Because
+many points at -40 C, at 125 C and at low supply have no figures, the span is
+shorter than -40 C to 125 C at several supplies, and a supply whose measured
+span is under half the grid's has no sign. The generated report,
+``doc/scaling_inversion.rst``, gives every figure, span and sign.
+
+At tt, measured from 1.40 to 1.95 V:
+
+- tau falls with temperature at every supply, for both data edges, and so
+  does the release tau. At 1.80 V it falls from 127.1 ps at -40 C to 69.9 ps
+  at 25 C and 52.2 ps at 100 C (rising data), which is the inverted sense of
+  a delay, already at the nominal supply.
+- Clock-to-Q (``cell_rise``, ``cell_fall`` and the nominal of both edges)
+  falls with temperature up to about 1.94 V and rises above it, so its flip
+  lies near the top of the grid.
+- Setup of rising data flips at 1.76 V (falling below, rising above), and
+  hold of rising data at 1.62 V (rising below, falling above). Setup of
+  falling data falls and hold of falling data rises at every supply.
+- Tw of rising data flips at 1.85 V. Tw of falling data rises at every
+  supply.
+
+At 1.00 and 1.20 V no sign is given, because only 100 C to 125 C and 70 C to
+125 C are measured there. At ss only 1.44 and 1.76 V have a sign, and at ff
+no supply has one, so the report states no flip for those processes.
+
+Interpolation and its replay
+----------------------------
+
+``oxsyncsheet replay-vt`` is a command bench of signoff. It reads the model
+written from the committed grid records, and at signoff's ``$SIGNOFF_VDD`` and
+``$SIGNOFF_TEMP`` it simulates on ``$SIGNOFF_NETLIST`` with the models of
+``$SIGNOFF_HEADER``: clock-to-Q rise and fall, setup and hold of both data
+edges, and the output time at four Tdc values midway between the sweep's
+quarter-decade points, from a boundary found afresh at that point and with
+the interpolated maximum step. Each figure's error is divided by its allowance
+of 5% of the simulated value or 2 ps, whichever is larger, and the worst is
+printed as ``vt_error_ratio``. A query outside the grid is refused.
+
+Two rows of ``signoff/oxsyncsheet.toml`` run it, each once, at the corner
+tt_025C_1v80, because each point lies inside the tt grid. The figures below
+were printed by ``signoff sim signoff/oxsyncsheet.toml vt_dfxtp_1 --corner
+tt_025C_1v80 --at vdd=V --at temp=T`` on the committed grid; CI prints them
+again on every landing.
+
+============================  ================  =======================  ==================  ====
+row                           point             place in the grid        ``vt_error_ratio``  runs
+============================  ================  =======================  ==================  ====
+``vt_middle_dfxtp_1``         1.70 V, 60 C      middle of both axes      0.808               124
+``vt_last_supply_dfxtp_1``    1.875 V, 12.5 C   last supply interval     0.393               123
+============================  ================  =======================  ==================  ====
+
+At both points the worst figure is the output time at the deepest Tdc
+(2.37e-16 s), which the model places 47 ps and 18 ps late.
+
+No row lies in the last temperature interval (100 C to 125 C). At 1.80 and
+1.95 V every point there except tt_100C_1v80 has no model (see the failures
+above), and at 1.40 V tt_100C_1v40 has none. The only interval with four
+measured points is 1.00 to 1.20 V, and there straight-line interpolation in
+supply is too coarse: a probe at 1.10 V and 112.5 C gave a
+``vt_error_ratio`` of 2.77 (setup of falling data 597 ps simulated, 680 ps
+interpolated, and clock-to-Q 11% high). Such a row would need grid supplies
+every 0.05 V or so at low supply, which are not measured.
+
+CI sample
+---------
+
+CI measures a 2 by 2 patch of the tt grid afresh (1.60 and 1.80 V, 25 and
+100 C) in one session, beside the full dfxtp_1 record, and compares every
+figure with the committed grid record within 1% or 0.5 ps. The run count of
+the patch is stated in ``ci/sample.toml``.

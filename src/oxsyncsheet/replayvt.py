@@ -1,0 +1,135 @@
+# Replay of the interpolated V/T model at a point off the grid
+import math
+import os
+import sys
+from pathlib import Path
+
+import oxsyncsheet
+
+from . import cells, kit, scaling
+from .characterize import GRID_LOAD, GRID_SLEW
+from .measure import bench as benchmodule
+from .measure import constraints, metastability, tables
+from .ngspice import SimulationError
+from .replay import TDC
+
+ALLOWANCE_PERCENT = 5.0
+ALLOWANCE_PS = 2.0
+EDGES = ("rise", "fall")
+
+
+def allowance(value):
+    return max(ALLOWANCE_PERCENT / 100 * abs(value), ALLOWANCE_PS * 1e-12)
+
+
+def predicted_time(values, edge, tdc):
+    """Interpolated nominal clock-to-output plus the interpolated model's Textra."""
+    return values[f"tco_{edge}"] + values[f"tau_{edge}"] * math.log(values[f"tw_{edge}"] / tdc)
+
+
+class Comparison:
+    """Simulated against interpolated figures, each as an error over its allowance."""
+
+    def __init__(self, out):
+        self.out = out
+        self.rows = []
+
+    def add(self, kind, name, simulated, predicted):
+        if not (math.isfinite(simulated) and math.isfinite(predicted)):
+            raise SimulationError(f"{name}: simulated {simulated!r} s and interpolated {predicted!r} s must both be finite")
+        error = predicted - simulated
+        ratio = abs(error) / allowance(simulated)
+        self.rows.append((kind, name, simulated, predicted, ratio))
+        print(f"  {name}: simulated {simulated * 1e12:.2f} ps, interpolated {predicted * 1e12:.2f} ps, "
+              f"error {error * 1e12:+.2f} ps, ratio {ratio:.3f}", file=self.out, flush=True)
+
+    def worst(self, kind=None):
+        rows = [row for row in self.rows if kind is None or row[0] == kind]
+        if not rows:
+            raise SimulationError(f"no {kind or ''} figure was compared".replace("  ", " "))
+        return max(rows, key=lambda row: row[4])
+
+
+def boundary_of(sweep, setup):
+    """Capture boundary at this point, found afresh by the sweep's own coarse steps and bisection."""
+    capture, miss = metastability.coarse(sweep, setup)
+    low, high, _, _ = metastability.bisect(sweep, capture, miss, "boundary")
+    return (low + high) / 2
+
+
+def run(cell_name, model, header, netlist, corner, folder, out=sys.stdout):
+    cell = cells.cell(cell_name)
+    table = scaling.read_model(model)
+    if table.cell != cell.name or table.process != corner.process:
+        raise SimulationError(f"{model} models {table.cell} at process {table.process}, not {cell.name} at {corner.process}")
+    estimate = scaling.interpolate(table, corner.vdd, corner.temp)
+    if estimate.outside:
+        raise SimulationError(f"{corner.vdd:g} V, {corner.temp:g} C lies outside the {table.process} grid of {model}, "
+                              f"which spans {table.supplies[0]:g} to {table.supplies[-1]:g} V and {table.temps[0]:g} to {table.temps[-1]:g} C")
+    values = estimate.values
+    used = ", ".join(f"{name} ({weight:.3f})" for name, weight in estimate.points)
+    print(f"{cell.name} at {corner.vdd:g} V, {corner.temp:g} C, process {corner.process}, from {used}", file=out, flush=True)
+
+    bench = benchmodule.Bench(cell, corner, netlist, folder, header=header, load=GRID_LOAD)
+    bench.pace = benchmodule.pace(values["release_tau"])
+    comparison = Comparison(out)
+    try:
+        # clock-to-Q at the sweep's slew and load
+        arcs = tables.arc_run(bench, GRID_SLEW, GRID_LOAD)
+        for name in ("cell_rise", "cell_fall"):
+            comparison.add("clock_to_q", name, arcs[name], values[name])
+
+        # setup and hold at the middle slew
+        limits = constraints.measure(bench, [GRID_SLEW], [GRID_SLEW], GRID_LOAD)
+        for kind in ("setup", "hold"):
+            for edge in EDGES:
+                comparison.add(kind, f"{kind}_{edge}", limits[f"{kind}_{edge}"][0][0], values[f"{kind}_{edge}"])
+
+        # output times at Tdc values off the sweep's points, with the stored step
+        for edge in EDGES:
+            setup = limits[f"setup_{edge}"][0][0]
+            sweep = metastability.Sweep(bench, edge, GRID_SLEW, GRID_SLEW, GRID_LOAD, 3e-9 * bench.pace, values["maxstep"])
+            captured, tco = sweep.outcome(-setup, "nominal at setup")
+            if not captured or tco is None:
+                raise SimulationError(f"{cell.name} at {corner.vdd:g} V, {corner.temp:g} C, {edge} data: no capture at the setup arrival")
+            sweep.window = tco + metastability.WINDOW_TAUS * values["release_tau"]
+            boundary = boundary_of(sweep, setup)
+            side, _ = metastability.choose_side(sweep, boundary)
+            for tdc in TDC:
+                time = metastability.point(sweep, boundary, side, tdc, "replay")
+                if time is None:
+                    raise SimulationError(f"{cell.name} {edge} data: no output crossing at Tdc {tdc:.3g} s on the {side} side")
+                comparison.add("time", f"{edge} data output time at Tdc {tdc:.3e} s", time, predicted_time(values, edge, tdc))
+    finally:
+        bench.close()
+
+    # judged figure, then the worst of each kind
+    for kind in ("time", "clock_to_q", "setup", "hold"):
+        print(f"vt_error_ratio_{kind} = {comparison.worst(kind)[4]:.6g}", file=out)
+    worst = comparison.worst()
+    print(f"worst: {worst[1]}", file=out)
+    print(f"runs = {bench.session.runs}", file=out)
+    print(f"vt_error_ratio = {worst[4]:.6g}", file=out, flush=True)
+    return comparison
+
+
+def from_environment(cell_name, model=None):
+    """The V/T replay as signoff starts it, at the row's supply and temperature."""
+    print(f"loaded oxsyncsheet from {Path(oxsyncsheet.__file__).resolve().parent}", flush=True)
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS", "SIGNOFF_DIR")
+               if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"the V/T replay needs {', '.join(missing)} from signoff")
+    process = os.environ["SIGNOFF_PROCESS"]
+    numbers = {}
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        try:
+            numbers[name] = float(os.environ[name])
+        except ValueError:
+            raise SimulationError(f"{name} is '{os.environ[name]}', not a number") from None
+        if not math.isfinite(numbers[name]):
+            raise SimulationError(f"{name} is '{os.environ[name]}', not a finite number")
+    vdd, temp = numbers["SIGNOFF_VDD"], numbers["SIGNOFF_TEMP"]
+    corner = kit.Corner(kit.corner_name(process, temp, vdd), process, temp, vdd)
+    model = model or f"build/scaling/{cell_name}.{process}.model.json"
+    return run(cell_name, model, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner, os.environ["SIGNOFF_DIR"])

@@ -1,0 +1,808 @@
+# Voltage and temperature scaling
+import bisect
+import csv
+import io
+import json
+import math
+import numbers
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit as kitmodule
+from . import store
+from .fit import fit_edge
+
+
+class ScalingError(RuntimeError):
+    pass
+
+
+# base supplies (V) and temperatures (C) of each process, before the shipped points are added
+BASE = {
+    "tt": ((1.00, 1.20, 1.40, 1.60, 1.80, 1.95), (-40.0, 0.0, 25.0, 70.0, 85.0, 100.0, 125.0)),
+    "ss": ((1.00, 1.20), (-40.0, 25.0, 100.0, 125.0)),
+    "ff": ((1.20, 1.40), (-40.0, 25.0, 100.0, 125.0)),
+}
+
+FIGURES = (
+    "tau_rise", "tau_fall", "tw_rise", "tw_fall", "tco_rise", "tco_fall", "cell_rise", "cell_fall",
+    "setup_rise", "setup_fall", "hold_rise", "hold_fall", "release_tau", "maxstep",
+)
+LOGARITHMIC = ("tau_rise", "tau_fall", "tw_rise", "tw_fall", "release_tau", "maxstep")
+EDGES = ("rise", "fall")
+
+# agreement of a record's supply and temperature with its grid point
+TOLERANCE = 1e-9
+
+MODEL_KIND = "oxsyncsheet scaling model"
+
+
+@dataclass(frozen=True)
+class GridPoint:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    extrapolated: bool
+
+
+@dataclass(frozen=True)
+class Grid:
+    process: str
+    supplies: tuple
+    temps: tuple
+    points: tuple
+
+
+def grid(process, shipped):
+    """Every supply and temperature pair of a process, marked extrapolated outside the span of its shipped points."""
+    if process not in BASE:
+        raise ScalingError(f"unknown process '{process}': the grid knows {', '.join(BASE)}")
+    own = [point for point in shipped if point.process == process]
+    if not own:
+        raise ScalingError(f"no shipped point of {process} is given, so the extrapolated points cannot be marked")
+
+    # merge the base axes with the shipped points
+    supplies, temps = BASE[process]
+    supplies = sorted({round(value, 9) for value in [*supplies, *(point.vdd for point in own)]})
+    temps = sorted({round(value, 9) for value in [*temps, *(point.temp for point in own)]})
+
+    # mark what lies outside the shipped span
+    low_vdd, high_vdd = min(point.vdd for point in own), max(point.vdd for point in own)
+    low_temp, high_temp = min(point.temp for point in own), max(point.temp for point in own)
+    points = []
+    for vdd in supplies:
+        for temp in temps:
+            outside = not (low_vdd - TOLERANCE <= vdd <= high_vdd + TOLERANCE and low_temp - TOLERANCE <= temp <= high_temp + TOLERANCE)
+            points.append(GridPoint(kitmodule.corner_name(process, temp, vdd), process, vdd, temp, outside))
+    names = [point.name for point in points]
+    if len(set(names)) != len(names):
+        raise ScalingError(f"two points of the {process} grid share a corner name: {sorted(name for name in names if names.count(name) > 1)}")
+    return Grid(process, tuple(supplies), tuple(temps), tuple(points))
+
+
+def _take(record, where, *keys):
+    value = record
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            raise ScalingError(f"{where} has no {'.'.join(keys[:depth + 1])}")
+        value = value[key]
+    return value
+
+
+def _number(value, where, name):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ScalingError(f"{where} gives {name} as {value!r}, not a finite number")
+    return float(value)
+
+
+def figures(record, fit=fit_edge):
+    """The scaling figures of a measured grid record, in seconds."""
+    if not isinstance(record, dict):
+        raise ScalingError(f"a grid record is a {type(record).__name__}, not a mapping")
+    point = record.get("corner", "an unnamed point")
+    where = f"the grid record of {record.get('cell', 'an unnamed cell')} at {point}"
+    if record.get("kind", "grid") != "grid":
+        raise ScalingError(f"{where} is of kind {record['kind']!r}, not a grid record")
+    status = _take(record, where, "status")
+    if status == "failed":
+        raise ScalingError(f"{where} failed: {record.get('reason')}")
+    if status != "measured":
+        raise ScalingError(f"{where} has status {status!r}, neither measured nor failed")
+
+    # fit both sweeps
+    values = {}
+    for edge in EDGES:
+        sweep = _take(record, where, "metastability", edge)
+        values[f"tco_{edge}"] = _number(_take(record, where, "metastability", edge, "tco"), where, f"metastability.{edge}.tco")
+        try:
+            fitted = fit(sweep)
+        except ValueError as error:
+            raise ScalingError(f"{where}: the {edge} data sweep does not fit: {error}") from None
+        values[f"tau_{edge}"] = _number(fitted.tau, where, f"the fitted tau of the {edge} sweep")
+        values[f"tw_{edge}"] = _number(fitted.tw, where, f"the fitted Tw of the {edge} sweep")
+
+    # take clock-to-Q, the 1 by 1 constraint tables and the release
+    for name in ("cell_rise", "cell_fall"):
+        values[name] = _number(_take(record, where, "clock_to_q", name), where, f"clock_to_q.{name}")
+    for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
+        table = _take(record, where, "constraints", name)
+        if not (isinstance(table, list) and len(table) == 1 and isinstance(table[0], list) and len(table[0]) == 1):
+            raise ScalingError(f"{where} gives constraints.{name} as {table!r}, not a 1 by 1 table")
+        values[name] = _number(table[0][0], where, f"constraints.{name}")
+    values["release_tau"] = _number(_take(record, where, "release", "tau"), where, "release.tau")
+    values["maxstep"] = _number(_take(record, where, "maxstep"), where, "maxstep")
+
+    for name in LOGARITHMIC:
+        if values[name] <= 0:
+            raise ScalingError(f"{where} gives {name} as {values[name]!r}, which is not positive")
+    return values
+
+
+@dataclass
+class Table:
+    """Figures of one cell over one process grid, keyed by point name.
+
+    A failed point has None for its figures and its reason in reasons. A
+    point without a record is listed in missing and has None too.
+    """
+    cell: str
+    process: str
+    supplies: tuple
+    temps: tuple
+    figures: dict
+    extrapolated: dict
+    reasons: dict = field(default_factory=dict)
+    missing: list = field(default_factory=list)
+    hashes: dict = field(default_factory=dict)
+
+    def name(self, vdd, temp):
+        return kitmodule.corner_name(self.process, temp, vdd)
+
+    def status(self, name):
+        if name in self.missing:
+            return "missing"
+        return "failed" if self.figures[name] is None else "measured"
+
+    def why(self, name):
+        """Why a point has no figures."""
+        if name in self.missing:
+            return "no record"
+        return self.reasons.get(name, "")
+
+
+def _read_json(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise ScalingError(f"{what} {path} is not valid JSON: {error}") from None
+
+
+def load_table(folder, cell, grid, allow_missing=False, fit=fit_edge):
+    """Read the grid records of one cell over one process grid."""
+    figures_of, extrapolated, reasons, missing, hashes = {}, {}, {}, [], {}
+    for point in grid.points:
+        path = store.record_path(folder, point.name, cell)
+        extrapolated[point.name] = point.extrapolated
+        if not path.is_file():
+            if not allow_missing:
+                raise ScalingError(f"the grid record {path} of {cell} at {point.name} is missing: measure it with oxsyncsheet scale")
+            missing.append(point.name)
+            figures_of[point.name] = None
+            continue
+        record = _read_json(path, "the grid record")
+        where = f"the grid record {path}"
+        if not isinstance(record, dict):
+            raise ScalingError(f"{where} is not a mapping")
+
+        # check that the record belongs to its grid point
+        expected = {"cell": cell, "corner": point.name, "process": point.process}
+        for key, value in expected.items():
+            if _take(record, where, key) != value:
+                raise ScalingError(f"{where} gives {key} {record[key]!r}, not {value!r}")
+        for key, value in (("vdd", point.vdd), ("temp", point.temp)):
+            if abs(_number(_take(record, where, key), where, key) - value) > TOLERANCE:
+                raise ScalingError(f"{where} gives {key} {record[key]!r}, not {value!r}")
+        if _take(record, where, "extrapolated") is not point.extrapolated:
+            raise ScalingError(f"{where} is marked extrapolated {record['extrapolated']!r}, the grid {point.extrapolated!r}: "
+                               f"the shipped points changed since it was measured")
+
+        hashes[point.name] = record.get("hashes")
+        if record.get("status") == "failed":
+            reason = record.get("reason")
+            if not isinstance(reason, str) or not reason.strip():
+                raise ScalingError(f"{where} failed without a reason")
+            reasons[point.name] = reason
+            figures_of[point.name] = None
+        else:
+            figures_of[point.name] = figures(record, fit)
+    return Table(cell, grid.process, grid.supplies, grid.temps, figures_of, extrapolated, reasons, missing, hashes)
+
+
+@dataclass(frozen=True)
+class Estimate:
+    """Interpolated figures at one query.
+
+    outside is set when the query lies beyond the grid's supplies or
+    temperatures, extrapolated when it is outside or a point it uses is marked
+    extrapolated. points holds the grid points used and their weights.
+    """
+    vdd: float
+    temp: float
+    values: dict
+    outside: bool
+    extrapolated: bool
+    points: tuple
+
+
+def _interval(axis, value, name):
+    """Lower index of the interval that holds value, or of the nearest edge interval, and the upper weight."""
+    if len(axis) < 2:
+        raise ScalingError(f"the {name} axis has {len(axis)} points, and interpolation needs at least 2")
+    if not math.isfinite(value):
+        raise ScalingError(f"the {name} {value!r} is not a finite number")
+    lower = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+    return lower, (value - axis[lower]) / (axis[lower + 1] - axis[lower])
+
+
+def interpolate(table, vdd, temp):
+    """Bilinear estimate over supply and temperature, in ln for the logarithmic figures.
+
+    A query beyond the grid extends the nearest edge interval. A point of zero
+    weight is not used, so a query on a grid line needs only that line.
+    """
+    row, across = _interval(table.supplies, vdd, "supply")
+    column, along = _interval(table.temps, temp, "temperature")
+    corners = [
+        (row, column, (1 - across) * (1 - along)), (row + 1, column, across * (1 - along)),
+        (row, column + 1, (1 - across) * along), (row + 1, column + 1, across * along),
+    ]
+    used = []
+    for i, j, weight in corners:
+        if weight == 0:
+            continue
+        name = table.name(table.supplies[i], table.temps[j])
+        if table.figures.get(name) is None:
+            raise ScalingError(f"the estimate of {table.cell} at {vdd:g} V, {temp:g} C needs {name}, "
+                               f"which has no figures ({table.why(name)})")
+        used.append((name, weight))
+
+    # combine in ln for the logarithmic figures
+    values = {}
+    for figure in FIGURES:
+        if figure in LOGARITHMIC:
+            values[figure] = math.exp(sum(weight * math.log(table.figures[name][figure]) for name, weight in used))
+        else:
+            values[figure] = sum(weight * table.figures[name][figure] for name, weight in used)
+    outside = not (table.supplies[0] <= vdd <= table.supplies[-1] and table.temps[0] <= temp <= table.temps[-1])
+    extrapolated = outside or any(table.extrapolated[name] for name, _ in used)
+    return Estimate(vdd, temp, values, outside, extrapolated, tuple(used))
+
+
+def write_model(path, table):
+    points = {}
+    for vdd in table.supplies:
+        for temp in table.temps:
+            name = table.name(vdd, temp)
+            status = table.status(name)
+            points[name] = {
+                "vdd": vdd, "temp": temp, "extrapolated": table.extrapolated[name], "status": status,
+                "reason": None if status == "measured" else table.why(name),
+                "figures": table.figures[name], "hashes": table.hashes.get(name),
+            }
+    model = {
+        "kind": MODEL_KIND, "cell": table.cell, "process": table.process,
+        "supplies": list(table.supplies), "temps": list(table.temps),
+        "figures": list(FIGURES), "logarithmic": list(LOGARITHMIC), "points": points,
+    }
+    store.atomic_write(path, json.dumps(model, indent=1, sort_keys=True) + "\n")
+    return Path(path)
+
+
+def _model_table(model):
+    """The table of a parsed model, or ValueError naming what is wrong."""
+    if not isinstance(model, dict):
+        raise ValueError("it is not a mapping")
+    for key in ("kind", "cell", "process", "supplies", "temps", "figures", "logarithmic", "points"):
+        if key not in model:
+            raise ValueError(f"it has no {key}")
+    if model["kind"] != MODEL_KIND:
+        raise ValueError(f"its kind is {model['kind']!r}")
+    if model["figures"] != list(FIGURES) or model["logarithmic"] != list(LOGARITHMIC):
+        raise ValueError("its figures are not this code's")
+    if model["process"] not in BASE:
+        raise ValueError(f"its process {model['process']!r} is unknown")
+
+    # check both axes
+    axes = {}
+    for key in ("supplies", "temps"):
+        axis = model[key]
+        if (not isinstance(axis, list) or len(axis) < 2
+                or any(isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) for value in axis)
+                or any(later <= earlier for earlier, later in zip(axis, axis[1:]))):
+            raise ValueError(f"its {key} are not at least 2 ascending numbers")
+        axes[key] = tuple(float(value) for value in axis)
+    table = Table(model["cell"], model["process"], axes["supplies"], axes["temps"], {}, {})
+    names = {table.name(vdd, temp) for vdd in table.supplies for temp in table.temps}
+    points = model["points"]
+    if not isinstance(points, dict) or set(points) != names:
+        raise ValueError("its points are not the grid of its supplies and temperatures")
+
+    # check every point
+    for name, point in points.items():
+        if not isinstance(point, dict) or not {"extrapolated", "status", "reason", "figures"} <= set(point):
+            raise ValueError(f"point {name} lacks a key")
+        if not isinstance(point["extrapolated"], bool):
+            raise ValueError(f"point {name} has extrapolated {point['extrapolated']!r}")
+        table.extrapolated[name] = point["extrapolated"]
+        table.hashes[name] = point.get("hashes")
+        if point["status"] == "measured":
+            values = point["figures"]
+            if not isinstance(values, dict) or set(values) != set(FIGURES):
+                raise ValueError(f"point {name} does not hold every figure")
+            for figure, value in values.items():
+                if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                    raise ValueError(f"point {name} gives {figure} as {value!r}")
+                if figure in LOGARITHMIC and value <= 0:
+                    raise ValueError(f"point {name} gives {figure} as {value!r}, which is not positive")
+            table.figures[name] = {figure: float(value) for figure, value in values.items()}
+        elif point["status"] in ("failed", "missing"):
+            if point["figures"] is not None or not isinstance(point["reason"], str) or not point["reason"]:
+                raise ValueError(f"point {name} is {point['status']} without a reason or with figures")
+            table.figures[name] = None
+            if point["status"] == "failed":
+                table.reasons[name] = point["reason"]
+            else:
+                table.missing.append(name)
+        else:
+            raise ValueError(f"point {name} has status {point['status']!r}")
+    return table
+
+
+def read_model(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ScalingError(f"the scaling model {path} is missing: write it with oxsyncsheet scale --report")
+    model = _read_json(path, "the scaling model")
+    try:
+        return _model_table(model)
+    except ValueError as error:
+        raise ScalingError(f"the scaling model {path} is garbled: {error}") from None
+
+
+@dataclass(frozen=True)
+class Flip:
+    supply: float
+    between: tuple
+    before: int
+    after: int
+    spans: tuple
+
+
+@dataclass(frozen=True)
+class Inversion:
+    """Sense of one figure against temperature at every supply of a table.
+
+    spans holds the lowest and highest measured temperature at each supply, or
+    None when fewer than two are measured. gaps holds, for each supply without
+    a sign, the names of its points without figures.
+    """
+    figure: str
+    signs: dict
+    slopes: dict
+    spans: dict
+    gaps: dict
+    flips: list
+    sentence: str
+
+
+SENSE = {1: "rises", -1: "falls", 0: "does not change"}
+
+
+def _join(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def _supplies(supplies):
+    if len(supplies) == 1:
+        return f"{supplies[0]:.2f} V"
+    return f"{supplies[0]:.2f} to {supplies[-1]:.2f} V"
+
+
+def _temperatures(span):
+    return f"{span[0]:g} to {span[1]:g} C"
+
+
+def _flip(flip):
+    text = f"{flip.supply:.2f} V"
+    if flip.spans[0] != flip.spans[1]:
+        text += f" (spans {_temperatures(flip.spans[0])} and {_temperatures(flip.spans[1])})"
+    return text
+
+
+def _measured_spans(table):
+    """Lowest and highest measured temperature per supply, and the points without figures at each supply that gets no sign.
+
+    A supply gets no sign below two measured temperatures or when its span is
+    narrower than half the grid's temperature span.
+    """
+    least = (table.temps[-1] - table.temps[0]) / 2
+    spans, gaps = {}, {}
+    for vdd in table.supplies:
+        names = [table.name(vdd, temp) for temp in table.temps]
+        measured = [temp for temp, name in zip(table.temps, names) if table.figures[name] is not None]
+        spans[vdd] = (measured[0], measured[-1]) if len(measured) >= 2 else None
+        if spans[vdd] is None or measured[-1] - measured[0] < least:
+            gaps[vdd] = tuple(name for name in names if table.figures[name] is None)
+    return spans, gaps
+
+
+def _sentence(figure, supplies, signs, flips):
+    if all(signs[vdd] is None for vdd in supplies):
+        return f"{figure} has no sign at any supply"
+
+    # group neighbouring supplies of one sign, breaking at every supply without one
+    groups, broken = [], True
+    for vdd in supplies:
+        if signs[vdd] is None:
+            broken = True
+            continue
+        if groups and not broken and groups[-1][0] == signs[vdd]:
+            groups[-1][1].append(vdd)
+        else:
+            groups.append((signs[vdd], [vdd], broken and bool(groups)))
+        broken = False
+
+    # state the common cases briefly
+    if len(groups) == 1 and len(groups[0][1]) == 1:
+        return f"{figure} {SENSE[groups[0][0]]} with temperature at {_supplies(groups[0][1])}, the only supply with a sign"
+    if len({sign for sign, _, _ in groups}) == 1:
+        where = [group for _, group, _ in groups]
+        if len(where) == 1:
+            return f"{figure} {SENSE[groups[0][0]]} with temperature at every supply from {_supplies(where[0])}, with no flip on the grid"
+        listed = _join(_supplies(group) for group in where)
+        return f"{figure} {SENSE[groups[0][0]]} with temperature at {listed}, with no flip between supplies with signs"
+    if len(groups) == 2 and len(flips) == 1 and not groups[1][2] and 0 not in (groups[0][0], groups[1][0]):
+        return f"{figure} {SENSE[groups[0][0]]} with temperature below {_flip(flips[0])} and {SENSE[groups[1][0]]} above it"
+
+    # state every group, the flips and the supplies without a sign between groups of unlike sign
+    parts = [f"{SENSE[sign]}{' with temperature' if index == 0 else ''} at {_supplies(group)}"
+             for index, (sign, group, _) in enumerate(groups)]
+    text = f"{figure} {_join(parts)}"
+    if flips:
+        text += f", flipping at {_join(_flip(flip) for flip in flips)}"
+    unplaced = []
+    for (sign, group, _), (after, following, apart) in zip(groups, groups[1:]):
+        if apart and sign != after and 0 not in (sign, after):
+            unplaced += [vdd for vdd in supplies if group[-1] < vdd < following[0]]
+    if unplaced:
+        verb = "has" if len(unplaced) == 1 else "have"
+        text += f", with no flip placed across {_join(f'{vdd:.2f} V' for vdd in unplaced)}, which {verb} no sign"
+    return text
+
+
+def inversion(table):
+    """Sign and slope of every figure over the measured span at each supply, and the supplies where the sign flips."""
+    if not table.temps[-1] > table.temps[0]:
+        raise ScalingError(f"the {table.process} table of {table.cell} spans no temperature")
+    spans, gaps = _measured_spans(table)
+    result = {}
+    for figure in FIGURES:
+        if figure == "maxstep":
+            continue
+        signs, slopes = {}, {}
+
+        # take the change over the measured span at each supply
+        for vdd in table.supplies:
+            if vdd in gaps:
+                signs[vdd] = slopes[vdd] = None
+                continue
+            low, high = spans[vdd]
+            change = table.figures[table.name(vdd, high)][figure] - table.figures[table.name(vdd, low)][figure]
+            signs[vdd] = (change > 0) - (change < 0)
+            slopes[vdd] = change / (high - low)
+
+        # interpolate the slope between neighbours of opposite sign, never across a gap
+        flips, run = [], []
+        for vdd in [*table.supplies, None]:
+            if vdd is None or signs[vdd] is None:
+                nonzero = [value for value in run if signs[value] != 0]
+                for low, high in zip(nonzero, nonzero[1:]):
+                    if signs[low] != signs[high]:
+                        supply = low + slopes[low] * (high - low) / (slopes[low] - slopes[high])
+                        flips.append(Flip(supply, (low, high), signs[low], signs[high], (spans[low], spans[high])))
+                run = []
+            else:
+                run.append(vdd)
+        sentence = _sentence(figure, table.supplies, signs, flips)
+        result[figure] = Inversion(figure, signs, slopes, dict(spans), dict(gaps), flips, sentence)
+    return result
+
+
+# report columns in picoseconds
+COLUMNS = (
+    ("tau rise", "tau_rise"), ("tau fall", "tau_fall"), ("Tw rise", "tw_rise"), ("Tw fall", "tw_fall"),
+    ("tco rise", "tco_rise"), ("tco fall", "tco_fall"), ("clock-to-Q rise", "cell_rise"), ("clock-to-Q fall", "cell_fall"),
+    ("setup rise", "setup_rise"), ("setup fall", "setup_fall"), ("hold rise", "hold_rise"), ("hold fall", "hold_fall"),
+    ("release tau", "release_tau"), ("maxstep", "maxstep"),
+)
+
+
+def _rows(table):
+    for vdd in table.supplies:
+        for temp in table.temps:
+            name = table.name(vdd, temp)
+            values = table.figures[name]
+            picoseconds = [None if values is None else values[figure] * 1e12 for _, figure in COLUMNS]
+            yield name, vdd, temp, table.extrapolated[name], table.status(name), picoseconds, table.why(name)
+
+
+def _csv(table):
+    stream = io.StringIO()
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow(["point", "supply_v", "temperature_c", "extrapolated", "status",
+                     *(f"{figure}_ps" for _, figure in COLUMNS), "reason"])
+    for name, vdd, temp, extrapolated, status, values, reason in _rows(table):
+        writer.writerow([name, f"{vdd:.2f}", f"{temp:g}", "yes" if extrapolated else "no", status,
+                         *("" if value is None else f"{value:.6g}" for value in values), reason])
+    return stream.getvalue()
+
+
+def _rst(table):
+    title = f"{table.cell}, {table.process} grid"
+    measured = sum(1 for name in table.figures if table.status(name) == "measured")
+    lines = [title, "=" * len(title), "",
+             f"{measured} of {len(table.figures)} points are measured. Times are in ps, and an extrapolated point lies "
+             f"outside the supplies or temperatures of the shipped {table.process} points.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - point", "     - supply (V)", "     - temperature (C)", "     - extrapolated", "     - status"]
+    lines += [f"     - {label}" for label, _ in COLUMNS] + ["     - reason"]
+    for name, vdd, temp, extrapolated, status, values, reason in _rows(table):
+        lines += [f"   * - {name}", f"     - {vdd:.2f}", f"     - {temp:g}", f"     - {'yes' if extrapolated else 'no'}", f"     - {status}"]
+        lines += [f"     - {'' if value is None else f'{value:.4g}'}" for value in values]
+        lines.append(f"     - {reason}")
+    return "\n".join(lines) + "\n"
+
+
+def _plot(table, quantity, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    label = {"tau": "tau", "tw": "Tw"}[quantity]
+    figure, axes = plt.subplots(2, 2, figsize=(11, 8), squeeze=False)
+    drawn = False
+    for row, edge in enumerate(EDGES):
+        key = f"{quantity}_{edge}"
+
+        def value(vdd, temp):
+            values = table.figures[table.name(vdd, temp)]
+            return math.nan if values is None else values[key] * 1e12
+
+        # against supply, one line per temperature, then the other way round
+        for column, (lines, axis, unit, name) in enumerate((
+                (table.temps, table.supplies, "supply (V)", lambda temp: f"{temp:g} C"),
+                (table.supplies, table.temps, "temperature (C)", lambda vdd: f"{vdd:.2f} V"))):
+            plot = axes[row][column]
+            for line in lines:
+                where = [(x, line) if column == 0 else (line, x) for x in axis]
+                heights = [value(*pair) for pair in where]
+                if all(math.isnan(height) for height in heights):
+                    continue
+                drawn = True
+
+                # draw extrapolated points hollow
+                marks = [table.extrapolated[table.name(*pair)] for pair in where]
+                drawn_line, = plot.plot(axis, heights, label=name(line))
+                for hollow in (False, True):
+                    chosen = [(x, height) for x, height, mark in zip(axis, heights, marks) if mark == hollow]
+                    plot.plot([x for x, _ in chosen], [height for _, height in chosen], linestyle="none", marker="o",
+                              color=drawn_line.get_color(), markerfacecolor="none" if hollow else drawn_line.get_color())
+            if plot.lines:
+                plot.set_yscale("log")
+                plot.legend(fontsize="small")
+            plot.set_xlabel(unit)
+            plot.set_ylabel(f"{label}, {edge.replace('rise', 'rising').replace('fall', 'falling')} data (ps)")
+            plot.grid(True, which="both", alpha=0.3)
+    figure.suptitle(f"{table.cell}, {table.process}: {label} against supply and temperature, extrapolated points hollow"
+                    + ("" if drawn else " (no measured point)"))
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def _spans_paragraph(table, entry):
+    """Supplies measured over less than the grid's temperature span, and supplies without a sign."""
+    full = (table.temps[0], table.temps[-1])
+    signed = [vdd for vdd in table.supplies if vdd not in entry.gaps]
+    shorter = [vdd for vdd in signed if entry.spans[vdd] != full]
+    sentences = []
+    if shorter:
+        listed = _join(f"{vdd:.2f} V ({_temperatures(entry.spans[vdd])})" for vdd in shorter)
+        sentences.append(f"The sign is taken over a shorter span at {listed}.")
+    elif signed:
+        sentences.append(f"Every supply with a sign is measured from {_temperatures(full)}.")
+
+    # name the points that leave a supply without a sign
+    for vdd, names in entry.gaps.items():
+        span = entry.spans[vdd]
+        measured = [temp for temp in table.temps if table.figures[table.name(vdd, temp)] is not None]
+        if span is not None:
+            cause = f"only {_temperatures(span)} is measured there"
+        elif measured:
+            cause = f"only {measured[0]:g} C is measured there"
+        else:
+            cause = "no point is measured there"
+        sentences.append(f"No sign is given at {vdd:.2f} V, because {cause} (no figures at {_join(names)}).")
+    return " ".join(sentences)
+
+
+def _inversion_rst(cell, tables):
+    title = f"{cell}, temperature inversion"
+    lines = [title, "=" * len(title), "",
+             "Each figure's sense at one supply is the sign of its change between the lowest and the highest temperature "
+             "measured at that supply, and its slope is that change over the span. A supply has no sign when fewer than two "
+             "of its temperatures are measured or when its span is narrower than half the grid's temperature span. "
+             "A flip supply is interpolated linearly in the slope between two neighbouring supplies with signs, "
+             "never across a supply without one.", ""]
+    for process, table in tables.items():
+        heading = f"{process}, {table.temps[0]:g} C to {table.temps[-1]:g} C"
+        lines += [heading, "-" * len(heading), ""]
+        result = inversion(table)
+        for entry in result.values():
+            lines.append(f"- {entry.sentence}.")
+
+        # every figure shares the spans, because a point has either all figures or none
+        first = next(iter(result.values()))
+        lines += ["", _spans_paragraph(table, first), ""]
+
+        # tabulate the spans and signs
+        lines += [".. list-table::", "   :header-rows: 1", "", "   * - figure"]
+        lines += [f"     - {vdd:.2f} V" for vdd in table.supplies]
+        lines.append("   * - span")
+        lines += [f"     - {'none' if first.spans[vdd] is None else _temperatures(first.spans[vdd])}" for vdd in table.supplies]
+        for figure, entry in result.items():
+            lines.append(f"   * - {figure}")
+            lines += [f"     - {'no sign' if entry.signs[vdd] is None else SENSE[entry.signs[vdd]]}" for vdd in table.supplies]
+        lines.append("")
+    return "\n".join(lines)
+
+
+GENERATED = ".. Generated by oxsyncsheet scale --report (make scaling-model) from the grid records. Do not edit.\n\n"
+
+
+def report(cell, processes, results, out, kit=None):
+    """Grid tables, models, plots and the inversion statements of one cell."""
+    kit = kit or kitmodule.Kit()
+    shipped = kit.shipped_points()
+    out = Path(out)
+    tables = {}
+    for process in processes:
+        table = load_table(results, cell, grid(process, shipped), allow_missing=True)
+        tables[process] = table
+        counts = {status: sum(1 for name in table.figures if table.status(name) == status) for status in ("measured", "failed", "missing")}
+        print(f"{cell} {process}: {counts['measured']} measured, {counts['failed']} failed, {counts['missing']} missing "
+              f"of {len(table.figures)} points", flush=True)
+
+        # write the table, the model and the plots
+        stem = out / f"{cell}.{process}"
+        written = [Path(f"{stem}.csv"), Path(f"{stem}.rst")]
+        store.atomic_write(written[0], _csv(table))
+        store.atomic_write(written[1], _rst(table))
+        written.append(write_model(Path(f"{stem}.model.json"), table))
+        for quantity in ("tau", "tw"):
+            written.append(Path(f"{stem}.{quantity}.png"))
+            _plot(table, quantity, written[-1])
+        for path in written:
+            print(f"wrote {path}", flush=True)
+
+    path = out / f"{cell}.inversion.rst"
+    store.atomic_write(path, GENERATED + _inversion_rst(cell, tables))
+    print(f"wrote {path}", flush=True)
+
+    path = out / f"{cell}.summary.rst"
+    store.atomic_write(path, GENERATED + summary_rst(tables))
+    print(f"wrote {path}", flush=True)
+
+    # the rows that signoff/pending must hold for this cell's grid
+    rows = [row for table in tables.values() for row in pending_rows(table)]
+    path = out / f"{cell}.pending"
+    store.atomic_write(path, "".join(f"{row}\n" for row in rows))
+    print(f"wrote {path} with {len(rows)} rows", flush=True)
+    return tables
+
+
+# agreement of a freshly measured grid record with the committed one
+REBUILT_PERCENT = 1.0
+REBUILT_PS = 0.5
+
+
+def rebuilt_bound(committed):
+    return max(REBUILT_PERCENT / 100 * abs(committed), REBUILT_PS * 1e-12)
+
+
+def compare(fresh, committed, fit=fit_edge):
+    """Figures of a fresh grid record against the committed record of the same point.
+
+    Returns the list of misses, each a sentence. Two failed records agree when
+    their reasons are equal; a point that failed in one and not the other is a miss.
+    """
+    where = f"{committed.get('cell', 'an unnamed cell')} at {committed.get('corner', 'an unnamed point')}"
+    for key in ("cell", "corner", "process", "vdd", "temp", "extrapolated"):
+        if fresh.get(key) != committed.get(key):
+            raise ScalingError(f"the fresh record of {where} gives {key} {fresh.get(key)!r}, the committed one {committed.get(key)!r}")
+    states = (fresh.get("status"), committed.get("status"))
+    for record, state in zip((fresh, committed), states):
+        if state == "failed" and not (isinstance(record.get("reason"), str) and record["reason"].strip()):
+            raise ScalingError(f"a failed record of {where} gives no reason")
+    if "failed" in states:
+        if states == ("failed", "failed") and fresh.get("reason") == committed.get("reason"):
+            return []
+        return [f"{where}: fresh {states[0]} ({fresh.get('reason')}), committed {states[1]} ({committed.get('reason')})"]
+    new, old = figures(fresh, fit), figures(committed, fit)
+    misses = []
+    for name in FIGURES:
+        bound = rebuilt_bound(old[name])
+        if not abs(new[name] - old[name]) <= bound:
+            misses.append(f"{where}: {name} {new[name] * 1e12:.4f} ps fresh, {old[name] * 1e12:.4f} ps committed, "
+                          f"apart by more than {bound * 1e12:.4f} ps")
+    return misses
+
+
+# release tau over fitted tau, as the latch release section of the method bounds it
+TAU_AGREEMENT = (0.8, 1.2)
+
+
+def pending_rows(table):
+    """Rows of signoff/pending for the points without figures and the points whose two taus disagree."""
+    rows = []
+    for name in sorted(table.figures, key=lambda point: (kitmodule.parse_corner(point).vdd, kitmodule.parse_corner(point).temp)):
+        key = f"scaling:{table.cell}/{name}"
+        if table.status(name) != "measured":
+            reason = table.why(name).removeprefix(f"{table.cell} at {name}: ").removeprefix(f"{table.cell} at {name}, ")
+            reason = reason.removeprefix(f"{table.cell} ")
+            rows.append(f"{key}  {reason or 'failed without a reason'}")
+            continue
+        values = table.figures[name]
+        for edge in EDGES:
+            ratio = values["release_tau"] / values[f"tau_{edge}"]
+            if not TAU_AGREEMENT[0] <= ratio <= TAU_AGREEMENT[1]:
+                rows.append(f"{key}  measured, but tau by latch release {values['release_tau'] * 1e12:.2f} ps and by the fit "
+                            f"{values[f'tau_{edge}'] * 1e12:.2f} ps ({edge} data) disagree, ratio {ratio:.3f} outside "
+                            f"{TAU_AGREEMENT[0]} to {TAU_AGREEMENT[1]}")
+    return rows
+
+
+# pairs of figures shown together in the summary, with their heading
+SUMMARY = (
+    ("tau (rising / falling data), ps", "tau_rise", "tau_fall"),
+    ("Tw (rising / falling data), ps", "tw_rise", "tw_fall"),
+    ("clock-to-Q at 122.5 ps and 3.43 fF (cell_rise / cell_fall), ps", "cell_rise", "cell_fall"),
+    ("setup (rising / falling data), ps", "setup_rise", "setup_fall"),
+    ("hold (rising / falling data), ps", "hold_rise", "hold_fall"),
+)
+
+
+def summary_rst(tables):
+    """Supply by temperature matrices of the paired figures, per process, in reStructuredText."""
+    lines = []
+    for process, table in tables.items():
+        heading = f"Process {process}"
+        lines += [heading, "~" * len(heading), ""]
+        for title, first, second in SUMMARY:
+            lines += [f".. list-table:: {process}: {title}", "   :header-rows: 1", "", "   * - supply"]
+            lines += [f"     - {temp:g} C" for temp in table.temps]
+            for vdd in table.supplies:
+                lines.append(f"   * - {vdd:.2f} V")
+                for temp in table.temps:
+                    name = table.name(vdd, temp)
+                    values = table.figures.get(name)
+                    if values is None:
+                        lines.append(f"     - {table.status(name)}")
+                    else:
+                        mark = "*" if table.extrapolated[name] else ""
+                        lines.append(f"     - {values[first] * 1e12:.4g} / {values[second] * 1e12:.4g}{mark}")
+            lines.append("")
+    return "\n".join(lines)

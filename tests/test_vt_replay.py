@@ -1,0 +1,152 @@
+# V/T replay figures and refusals
+import io
+
+import pytest
+
+from oxsyncsheet import kit, replayvt, scaling
+from oxsyncsheet.ngspice import SimulationError
+from oxsyncsheet.replayvt import Comparison, allowance, predicted_time
+from test_scaling import NOMINAL
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+SUPPLIES = (1.6, 1.8)
+TEMPS = (25.0, 100.0)
+
+
+# Allowance and predicted time
+
+@pytest.mark.parametrize("value, expected", [
+    (39.9e-12, 2e-12), (40.1e-12, 2.005e-12), (-39.9e-12, 2e-12), (-40.1e-12, 2.005e-12),
+])
+def test_allowance_just_past_the_crossover(value, expected):
+    assert allowance(value) == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_predicted_time_by_hand():
+    values = {"tco_rise": 370e-12, "tau_rise": 70e-12, "tw_rise": 30e-12, "tco_fall": 377e-12, "tau_fall": 65e-12, "tw_fall": 25e-12}
+
+    # at Tdc 1 fs: 370 + 70 ln(30000) = 370 + 70 * 10.3089527 = 1091.6267 ps
+    # and 377 + 65 ln(25000) = 377 + 65 * 10.1266311 = 1035.2310 ps
+    assert predicted_time(values, "rise", 1e-15) == pytest.approx(1091.6267e-12, rel=0, abs=1e-16)
+    assert predicted_time(values, "fall", 1e-15) == pytest.approx(1035.2310e-12, rel=0, abs=1e-16)
+
+
+# Worst ratio
+
+# ratios 0.2 and 0.8 of two setup rows, and 1.2 of one hold row
+ROWS = [("setup", "setup_rise", 100e-12, 101e-12), ("setup", "setup_fall", 100e-12, 104e-12), ("hold", "hold_rise", 20e-12, 22.4e-12)]
+
+
+@pytest.mark.parametrize("rows", [ROWS, ROWS[::-1]], ids=["forward", "reversed"])
+def test_worst_per_kind_and_overall(rows):
+    comparison = Comparison(io.StringIO())
+    for row in rows:
+        comparison.add(*row)
+    print(comparison.out.getvalue())
+    assert comparison.worst("setup")[1] == "setup_fall"
+    assert comparison.worst("setup")[4] == pytest.approx(0.8, rel=1e-9, abs=0)
+    assert comparison.worst("hold")[1] == "hold_rise"
+    assert comparison.worst()[1] == "hold_rise"
+    assert comparison.worst()[4] == pytest.approx(1.2, rel=1e-9, abs=0)
+
+
+def test_empty_kind_is_refused():
+    comparison = Comparison(io.StringIO())
+    with pytest.raises(SimulationError, match="no figure was compared"):
+        comparison.worst()
+    comparison.add(*ROWS[0])
+    with pytest.raises(SimulationError, match="no time figure was compared"):
+        comparison.worst("time")
+
+
+def test_error_ratio_by_hand():
+    comparison = Comparison(io.StringIO())
+    comparison.add("clock_to_q", "cell_rise", 300e-12, 309e-12)
+    comparison.add("hold", "hold_rise", 50e-12, 45e-12)
+    comparison.add("time", "rise data output time", 1000e-12, 1040e-12)
+
+    # error over max(5 % of the simulated value, 2 ps):
+    # 9 / max(15, 2) = 0.6, 5 / max(2.5, 2) = 2.0 and 40 / max(50, 2) = 0.8
+    # The interpolated value would give 2.222 for the hold row.
+    hand = [9 / 15, 5 / 2.5, 40 / 50]
+    print(comparison.out.getvalue())
+    assert [row[4] for row in comparison.rows] == pytest.approx(hand, rel=1e-9, abs=0)
+    assert comparison.worst()[1] == "hold_rise"
+    assert comparison.worst()[4] == pytest.approx(2.0, rel=1e-9, abs=0)
+
+
+# Refusals before the bench
+
+class NoBench:
+    def __init__(self, *args, **kwargs):
+        pytest.fail("the V/T replay built its bench")
+
+
+@pytest.fixture
+def model(tmp_path, monkeypatch):
+    monkeypatch.setattr(replayvt.benchmodule, "Bench", NoBench)
+    names = [kit.corner_name("tt", temp, vdd) for vdd in SUPPLIES for temp in TEMPS]
+    table = scaling.Table(CELL, "tt", SUPPLIES, TEMPS, {name: dict(NOMINAL) for name in names}, {name: False for name in names})
+    return scaling.write_model(tmp_path / "model.json", table)
+
+
+def replay(model, vdd, temp, process="tt", cell=CELL):
+    corner = kit.Corner(kit.corner_name(process, temp, vdd), process, temp, vdd)
+    return replayvt.run(cell, model, "header.spice", "netlist.spice", corner, model.parent / "runs", out=io.StringIO())
+
+
+@pytest.mark.parametrize("cell, process, message", [
+    ("sky130_fd_sc_hd__dfxtp_4", "tt", f"models {CELL} at process tt, not sky130_fd_sc_hd__dfxtp_4 at tt"),
+    (CELL, "ss", f"models {CELL} at process tt, not {CELL} at ss"),
+])
+def test_model_of_another_cell_or_process_is_refused(model, cell, process, message):
+    with pytest.raises(SimulationError, match=message):
+        replay(model, 1.7, 50.0, process, cell)
+
+
+@pytest.mark.parametrize("vdd, temp", [(1.801, 50.0), (1.599, 50.0), (1.7, 100.5), (1.7, 24.5)])
+def test_point_just_outside_the_grid_is_refused(model, vdd, temp):
+    with pytest.raises(SimulationError, match="lies outside the tt grid"):
+        replay(model, vdd, temp)
+
+
+@pytest.mark.parametrize("vdd, temp", [(1.7, 50.0), (1.8, 100.0)])
+def test_point_on_the_grid_reaches_the_bench(model, vdd, temp):
+    with pytest.raises(pytest.fail.Exception, match="built its bench"):
+        replay(model, vdd, temp)
+
+
+SIGNOFF = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS", "SIGNOFF_DIR")
+
+
+def test_environment_without_signoff_is_refused(model, monkeypatch):
+    for name in SIGNOFF:
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SimulationError) as raised:
+        replayvt.from_environment(CELL, model)
+    print(raised.value)
+    for name in SIGNOFF:
+        assert name in str(raised.value)
+
+    # name only what is still lacking
+    for name, value in zip(SIGNOFF[:-1], ("header.spice", "netlist.spice", "1.7", "50", "tt")):
+        monkeypatch.setenv(name, value)
+    with pytest.raises(SimulationError, match="needs SIGNOFF_DIR from signoff$"):
+        replayvt.from_environment(CELL, model)
+
+
+@pytest.mark.parametrize("simulated, predicted", [(float("nan"), 1e-10), (1e-10, float("nan")), (float("inf"), 1e-10)])
+def test_comparison_refuses_a_value_that_is_not_finite(simulated, predicted):
+    comparison = Comparison(io.StringIO())
+    comparison.add("time", "first", 1e-10, 1.01e-10)
+    with pytest.raises(SimulationError, match="must both be finite"):
+        comparison.add("time", "second", simulated, predicted)
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_VDD", "1v8"), ("SIGNOFF_TEMP", "hot"), ("SIGNOFF_VDD", "nan")])
+def test_garbled_signoff_number_is_named(model, monkeypatch, name, value):
+    for variable, setting in zip(SIGNOFF, ("header.spice", "netlist.spice", "1.7", "50", "tt", "run")):
+        monkeypatch.setenv(variable, setting)
+    monkeypatch.setenv(name, value)
+    with pytest.raises(SimulationError, match=f"{name} is '{value}'"):
+        replayvt.from_environment(CELL, model)

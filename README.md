@@ -15,6 +15,8 @@ To find the synchronizer depth for your clock domains, list them in a TOML file 
 
 It prints the chain, domain and chip MTBF with the traditional estimate beside each, and the least number of stages for your target, from the committed Liberty in `lib/`.
 
+For another supply or temperature, dfxtp_1 is measured over a grid of points per process (`results/grid/`, described in `doc/scaling.rst`). `make scaling-model` writes the grid tables, the plots of tau and Tw, the temperature inversion report and the interpolated model into `build/scaling/`.
+
 `make` writes the record to `build/results/tt_025C_1v80/` and the library to `build/lib/tt_025C_1v80/oxsyncsheet__tt_025C_1v80.lib`. Both commands create the virtual environment `.venv` on first use. It holds the dependencies only (numpy, scipy, lmfit, jinja2, matplotlib, pytest), and every command runs the package from `src/` with a relative `PYTHONPATH=src`.
 
 ## Tools the project needs
@@ -37,14 +39,16 @@ The project uses the tools of the machine as they are installed: ngspice 45 with
 | `src/oxsyncsheet/mtbftable.py` | the integrator's input file and the MTBF table |
 | `src/oxsyncsheet/write/` | the Liberty writer and the Yosys mapping check |
 | `src/oxsyncsheet/replay.py` | the replay bench that signoff runs |
-| `results/` | committed measurement records |
+| `src/oxsyncsheet/scaling.py` | the voltage and temperature grid, its interpolation, the inversion report |
+| `src/oxsyncsheet/replayvt.py` | the replay of the interpolated grid at points off it, which signoff runs |
+| `results/` | committed measurement records, and the grid records under `results/grid/` |
 | `lib/` | committed Liberty samples, written from `results/` |
 | `ci/sample.toml` | the fixed CI sample and its run counts |
 | `signoff/` | signoff configuration, locked limits, pending list |
 | `synth/` | the synchronizer RTL and the Yosys script |
 | `tests/` | unit and flow tests, `cases/`, `fixtures/`, `faults/` |
-| `tools/` | the mutant draw and the generator of the recorded release case |
-| `doc/` | method, records, MTBF, testing and the design review table |
+| `tools/` | the mutant draw and the generators of the recorded release and sweep cases |
+| `doc/` | method, records, MTBF, scaling, testing and the design review table |
 
 ## Other targets
 
@@ -57,4 +61,6 @@ The project uses the tools of the machine as they are installed: ngspice 45 with
 | `make mtbf INPUT=...` | the MTBF table of a file of clock domains, from the committed Liberty |
 | `make check-mtbf` | the MTBF tests, including the paper's Tables 5 to 7 |
 | `make signoff` | `signoff run signoff/oxsyncsheet.toml` on the written library |
+| `make scale PROCESS=tt JOBS=3` | measure dfxtp_1 at every point of the tt, ss or ff grid into `results/grid/`, one session per supply |
+| `make scaling-model` | the grid table, plots, inversion report and interpolated model in `build/scaling/`, from the committed grid records |
 | `make mutants SEED=...` | a random draw of 30 mutants of the measurement code against the unit tests, a score and not a test (`doc/testing.rst`) |
