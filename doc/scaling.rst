@@ -80,11 +80,12 @@ because its 85 C point at 1.80 V has no valid fit for falling data (below),
 so the interval from 25 C to 85 C could not be interpolated there.
 
 The figures below are those of the committed grid records, made by
-``oxsyncsheet scale`` on this project's machine (ngspice 45) with the code of
-the commit that adds them, and summarised by ``oxsyncsheet scale --report``
-(the generated file ``build/scaling/sky130_fd_sc_hd__dfxtp_1.summary.rst``).
-The sessions ran eight at a time, so their seconds are those of a loaded
-machine.
+``oxsyncsheet scale`` (ngspice 45) with the measurement code of commit
+0513375, and summarised by ``oxsyncsheet scale --report``. The sessions ran
+eight at a time on one machine, so their seconds are those of a loaded
+machine. The ss points at 1.60 and 1.76 V, ss_125C_1v44 and the tt 70 C
+column were measured in sessions of their own rather than in the session of
+their supply.
 
 =======  ======  ========  ======  =========  ===========
 process  points  measured  failed  runs       seconds
@@ -105,26 +106,30 @@ A point fails for one of these reasons, each stated in its record and in its
 row of ``signoff/pending``:
 
 - The halved-step check misses at low supply or low temperature: the boundary
-  moves by more than 2% at half the step (tt_025C_1v20: the boundary moves by
-  2.9 ps against a bound of 2.75 ps, and by 5.0 ps at a quarter of the step),
-  or the deep Textra values move by more than 2%. At these points the release
-  tau over 73 is several tens of picoseconds, a third of an input ramp, so the
-  step rule of the method is too coarse there. A finer step around the input
-  edges is the likely remedy and is not built.
+  moves by more than 2% at half the step, or the deep Textra values move by
+  more than 2%. A probe at tt_025C_1v20 found a release tau of 4.77 ns, so a
+  step of 65 ps, a third of an input ramp, and a boundary that moves by
+  2.9 ps at half the step (bound 2.75 ps) and by 5.0 ps at a quarter of it.
+  The step rule of the method is too coarse where tau grows much faster than
+  the cell's delays. A finer step around the input edges is the likely remedy
+  and is not built.
 - The deep sweep keeps fewer than three points, because a deep run lands on
   the wrong side of the boundary at a Tdc between 3.2e-11 s and 5.6e-13 s
   (ss from 1.20 to 1.40 V at -40 C and 25 C, and tt_000C_1v00), so the
   simulator's own noise there is far above the bisection's bracket.
-- The fit of falling data misses at high temperature and high supply (Tw by
-  hand beyond a factor 1.2, fewer than six regime points, or a held-out
-  point). The output time of falling data then has no exponential regime: at
-  tt_085C_1v80 its local slope rises to 48.0 ps near Tdc 1e-15 s and falls to
-  43.2 ps at 1e-17 s, while the master latch releases with 57.0 ps. The same
-  slopes come out at half the step and at reltol 1e-4. The master node
-  waveforms show why: while the master hovers, the slave, which is
-  transparent, drifts towards the new value on its own, so Q reaches 50%
-  before the master has resolved. A model of that edge needs more than one
-  time constant, and none is built.
+- The fit misses at 15 points, hot ones (85 C to 125 C) and ff_025C_1v65
+  and ff_025C_1v95 (Tw by hand beyond a factor 1.2, fewer than six regime points, or
+  a held-out point). The record's reason does not name the data edge. At
+  tt_085C_1v80 it is falling data, whose output time there has no
+  exponential regime: its local slope rises to 48.0 ps near Tdc 1e-15 s and falls to
+  43.2 ps at 1e-17 s, while the master latch releases with 57.0 ps. Probe
+  runs at that point gave the same slopes at half the step and at reltol
+  1e-4, and their master and slave node waveforms show why: while the master
+  hovers, the slave, which is transparent, drifts towards the new value on
+  its own, so Q reaches 50% before the master has resolved. A model of that
+  edge needs more than one time constant, and none is built. At that point
+  the fit misses its hand check by a small margin (0.209 in ln(Tw) against
+  0.182), and the probes at half the step and at reltol 1e-4 passed it.
 - At ss_n40C_1v00 the master latch does not leave 100 mV within 16 us.
 
 The measured points whose release tau and fitted tau disagree by more than

@@ -154,3 +154,27 @@ test can see, or only a case of exact float equality, except the one listed in
    * - ``write/liberty.py:245`` ``cell.outputs[0]`` to ``cell.outputs[-1]``
      - every written cell has one output. It is listed as
        ``misses:mutant_liberty_245`` until a cell with two outputs is written.
+
+CI budget
+---------
+
+The table gives the steps of ``make test`` as the clean-clone CI run of commit
+0513375 took them on this machine, restricted to two cores with
+``taskset -c 0,1``, an empty ``HOME`` and a cleared environment. The sample's
+record and its V/T patch run side by side, one per core.
+
+==============================================  ===========  ==========
+step                                            measured     budget
+==============================================  ===========  ==========
+install, pending list and unit tests            about 95 s   3 min
+CI sample: dfxtp_1 record (685 runs) and the    597 s        10 min
+2 by 2 V/T patch (1088 runs)
+Liberty and the scaling model                   about 10 s
+signoff run, of which the spec rows with the    about 200 s  10 min
+replay and both V/T rows took 83 s
+flow tests                                      14 s         5 min
+total                                           795 s        60 min
+==============================================  ===========  ==========
+
+The V/T rows run only at tt_025C_1v80, once each (design review T6), at
+about 124 runs each.
