@@ -61,37 +61,37 @@ Metastability
 
 Each data edge (``rise``, ``fall``) holds:
 
-=================  ==========================================================
-key                content
-=================  ==========================================================
-``data_slew``      data transition of the sweep (s)
-``clock_slew``     clock transition of the sweep (s)
-``load``           output load (F)
-``tco``            nominal clock-to-Q at the setup arrival (s)
-``setup``          the setup arrival used for ``tco`` (s)
-``boundary``       the capture boundary Delta0 (s), data time minus clock time
-``noise_floor``    the final bisection bracket (s)
-``side``           ``capture`` or ``miss``: the side of the boundary whose
-                   last output crossing grows as Tdc shrinks
-``side_times``     output times of the two runs at Tdc 1e-10 s that chose
-                   the side, or null where a run had no crossing
-``maxstep``        maximum time step of the sweep, the release tau over 73 (s)
-``pace``           stretch of the stimulus settling times, 1 at and below
-                   100 ps of release tau
-``wrong_side_tdc`` Tdc of a deep run that landed on the wrong side, or null
-``below_floor``    deep points within a factor of 100 of that Tdc, not
-                   fitted
-``window``         observation window after the sampling event (s)
-``points``         list of ``{"tdc": s, "time": s}``, time being the last 50%
-                   crossing of the output after the sampling event
-``absent``         Tdc values of the miss side that gave no output crossing
-``capture_time``   last output crossing of the final bisection run on each
-``miss_time``      side, or null where it had none (not used to choose the
-                   side)
-``convergence``    boundary and deepest points again at half the time step
-``runs``           runs of the coarse sweep, bisection, deep sweep and
-                   convergence check
-=================  ==========================================================
+===================  ==========================================================
+key                  content
+===================  ==========================================================
+``data_slew``        data transition of the sweep (s)
+``clock_slew``       clock transition of the sweep (s)
+``load``             output load (F)
+``tco``              nominal clock-to-Q at the setup arrival (s)
+``setup``            the setup arrival used for ``tco`` (s)
+``boundary``         the capture boundary Delta0 (s), data time minus clock time
+``noise_floor``      the final bisection bracket (s)
+``side``             ``capture`` or ``miss``: the side of the boundary whose
+                     last output crossing grows as Tdc shrinks
+``side_times``       output times of the two runs at Tdc 1e-10 s that chose
+                     the side, or null where a run had no crossing
+``maxstep``          maximum time step of the sweep, the release tau over 73 (s)
+``pace``             stretch of the stimulus settling times, 1 at and below
+                     100 ps of release tau
+``wrong_side_tdc``   Tdc of a deep run that landed on the wrong side, or null
+``below_floor``      deep points within a factor of 100 of that Tdc, not
+                     fitted
+``window``           observation window after the sampling event (s)
+``points``           list of ``{"tdc": s, "time": s}``, time being the last 50%
+                     crossing of the output after the sampling event
+``absent``           Tdc values of the miss side that gave no output crossing
+``capture_time``     last output crossing of the final bisection run on each
+``miss_time``        side, or null where it had none (not used to choose the
+                     side)
+``convergence``      boundary and deepest points again at half the time step
+``runs``             runs of the coarse sweep, bisection, deep sweep and
+                     convergence check
+===================  ==========================================================
 
 Textra is ``time - tco``. The fit reads ``points`` and never simulates.
 

@@ -59,18 +59,18 @@ there too.
 ``make scaling-model`` (``oxsyncsheet scale --report``) refuses a stale grid
 record, and writes into ``build/scaling/``:
 
-==========================  ===============================================
-file                        content
-==========================  ===============================================
-``CELL.PROCESS.csv``        every point with its figures in ps and its status
-``CELL.PROCESS.rst``        the same as a table
-``CELL.PROCESS.model.json`` the interpolated model that the replay reads
-``CELL.PROCESS.tau.png``    tau against supply and temperature
-``CELL.PROCESS.tw.png``     Tw against supply and temperature
-``CELL.summary.rst``        the matrices of the results below
-``CELL.inversion.rst``      the temperature inversion statements
-``CELL.pending``            the rows of ``signoff/pending`` for the grid
-==========================  ===============================================
+============================  ===============================================
+file                          content
+============================  ===============================================
+``CELL.PROCESS.csv``          every point with its figures in ps and its status
+``CELL.PROCESS.rst``          the same as a table
+``CELL.PROCESS.model.json``   the interpolated model that the replay reads
+``CELL.PROCESS.tau.png``      tau against supply and temperature
+``CELL.PROCESS.tw.png``       Tw against supply and temperature
+``CELL.summary.rst``          the matrices of the results below
+``CELL.inversion.rst``        the temperature inversion statements
+``CELL.pending``              the rows of ``signoff/pending`` for the grid
+============================  ===============================================
 
 Results
 -------

@@ -163,18 +163,33 @@ The table gives the steps of ``make test`` as the clean-clone CI run of commit
 ``taskset -c 0,1``, an empty ``HOME`` and a cleared environment. The sample's
 record and its V/T patch run side by side, one per core.
 
-==============================================  ===========  ==========
-step                                            measured     budget
-==============================================  ===========  ==========
-install, pending list and unit tests            about 95 s   3 min
-CI sample: dfxtp_1 record (685 runs) and the    597 s        10 min
-2 by 2 V/T patch (1088 runs)
-Liberty and the scaling model                   about 10 s
-signoff run, of which the spec rows with the    about 200 s  10 min
-replay and both V/T rows took 83 s
-flow tests                                      14 s         5 min
-total                                           795 s        60 min
-==============================================  ===========  ==========
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - step
+     - measured
+     - budget
+   * - install, pending list and unit tests
+     - about 95 s
+     - 3 min
+   * - CI sample: the dfxtp_1 record (685 runs) and the 2 by 2 V/T patch
+       (1088 runs)
+     - 597 s
+     - 10 min
+   * - Liberty and the scaling model
+     - about 10 s
+     -
+   * - signoff run, of which the spec rows with the replay and both V/T rows
+       took 83 s
+     - about 200 s
+     - 10 min
+   * - flow tests
+     - 14 s
+     - 5 min
+   * - total
+     - 795 s
+     - 60 min
 
 The V/T rows run only at tt_025C_1v80, once each (design review T6), at
 about 124 runs each.
