@@ -58,7 +58,7 @@ scaling-doc: scaling-model
 	cp build/scaling/$(CELL).summary.rst doc/scaling_grid.rst
 	cp build/scaling/$(CELL).inversion.rst doc/scaling_inversion.rst
 
-replay-vt:
+replay-vt: scaling-model
 	@$(RUN) replay-vt --cell $(CELL)
 
 # the MTBF table of an integrator's clock domains, from the committed Liberty

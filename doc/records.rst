@@ -124,10 +124,11 @@ key                content
                    ``fall_transition`` at 122.5 ps of clock slew and 3.43 fF
 ``constraints``    setup and hold at 122.5 ps of clock and data slew, as 1 by
                    1 tables
-``fits``           per data edge the fitted ``tau`` and ``tw``, the held-out
-                   ``holdout_error_ratio`` and ``tau_ratio``, the release tau
-                   over the fitted tau
+``partial``        in a failed record only: the sections measured before the
+                   failure, which give no figure
 =================  ==========================================================
 
-A failed record holds the point, the hashes, the runs and the reason, and no
-figure.
+The fits are made where the records are read. A failed record holds the
+point, the hashes, the runs and the reason, and no figure. Besides the
+sections of a full record, ``hashes`` holds ``point``, which covers the code
+that measures a grid point.

@@ -176,7 +176,7 @@ record and its V/T patch run side by side, one per core.
    * - CI sample: the dfxtp_1 record (685 runs) and the 2 by 2 V/T patch
        (1088 runs)
      - 597 s
-     - 10 min
+     - 12 min
    * - Liberty and the scaling model
      - about 10 s
      -
@@ -192,4 +192,8 @@ record and its V/T patch run side by side, one per core.
      - 60 min
 
 The V/T rows run only at tt_025C_1v80, once each (design review T6), at
-about 124 runs each.
+about 124 runs each. The patch is measured in one session, so it alone sets
+the sample's wall time, which lies over the architecture's ten minutes
+(656 s in a later run of commit 0f0d024). The sample's budget in
+``ci/sample.toml`` is therefore 12 minutes, and the total stays far under the
+limit of 60.

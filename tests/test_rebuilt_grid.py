@@ -193,3 +193,12 @@ def test_garbled_list_is_refused_before_any_job(tmp_path, capsys, no_jobs, text,
     print(error)
     assert code == 1
     assert message in error
+
+
+def test_points_without_a_model_agree_only_on_the_same_reason():
+    apart = {**VALUES, "tau_fall": VALUES["release_tau"] / 1.3}
+    print("both records miss their model with the same reason, then only one does")
+    assert compare(record(POINT, apart), record(POINT, apart)) == []
+    for fresh, committed in ((record(POINT, apart), record(POINT, VALUES)), (record(POINT, VALUES), record(POINT, apart))):
+        found = compare(fresh, committed)
+        assert len(found) == 1 and "disagree" in found[0] and "a model" in found[0]

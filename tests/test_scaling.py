@@ -132,7 +132,7 @@ def test_failed_record_raises_with_its_reason():
     (lambda content: content.pop("metastability"), "has no metastability"),
     (lambda content: content["metastability"]["rise"].pop("tco"), "has no metastability.rise.tco"),
     (lambda content: content["metastability"]["fall"].update(points=content["metastability"]["fall"]["points"][-5:]),
-     "fall data sweep does not fit: only 5 points"),
+     "fall data: only 5 points"),
     (lambda content: content["release"].update(tau="73e-12"), "release.tau as '73e-12', not a finite number"),
     (lambda content: content.update(maxstep=0.0), "maxstep as 0.0, which is not positive"),
     (lambda content: content["constraints"].update(setup_rise=[[1e-11, 2e-11]]), "setup_rise as .* not a 1 by 1 table"),
@@ -448,7 +448,7 @@ def test_failed_coldest_point_uses_the_next_temperature():
      "no point is measured there (no figures at tt_n40C_1v40, tt_025C_1v40 and tt_125C_1v40)"),
 ])
 def test_supply_with_one_measured_temperature_has_no_sign(values, gap, stated):
-    table = value_table({1.0: (400, 420, 470), 1.4: values, 1.8: (250, 252, 249)}, (-40.0, 25.0, 125.0))
+    table = value_table({1.0: (400, 420, 470), 1.4: values, 1.8: (250, 252, 240)}, (-40.0, 25.0, 125.0))
     result = inversion(table)["cell_rise"]
     print(result.sentence)
     assert result.signs == {1.0: 1, 1.4: None, 1.8: -1}
@@ -524,7 +524,7 @@ def test_failed_end_point_stops_the_flip():
 
 
 def test_supplies_of_one_sign_either_side_of_a_gap():
-    table = value_table({1.0: (400, 390), 1.4: (None, 300), 1.8: (250, 249), 1.95: (240, 230)}, (-40.0, 125.0))
+    table = value_table({1.0: (400, 390), 1.4: (None, 300), 1.8: (250, 240), 1.95: (240, 230)}, (-40.0, 125.0))
     result = inversion(table)["cell_rise"]
     print(result.sentence)
     assert result.signs == {1.0: -1, 1.4: None, 1.8: -1, 1.95: -1}
@@ -614,18 +614,46 @@ def pending_table(ratio_rise, ratio_fall):
                          reasons={names[0]: f"{CELL} at {names[0]}: no capture at the setup arrival"}, missing=[names[2]])
 
 
-@pytest.mark.parametrize("ratio_rise, ratio_fall, listed", [
-    (1.0, 1.0, []), (1.199, 0.801, []), (1.201, 1.0, ["rise"]), (1.0, 0.799, ["fall"]), (0.79, 1.21, ["rise", "fall"]),
+@pytest.mark.parametrize("ratio_rise, ratio_fall, edge", [
+    (1.0, 1.0, None), (1.199, 0.801, None), (0.801, 1.199, None),
+    (1.201, 1.0, "rise"), (1.0, 1.201, "fall"), (0.799, 1.0, "rise"), (1.0, 0.799, "fall"),
 ])
-def test_pending_rows_name_failed_points_and_tau_disagreement(ratio_rise, ratio_fall, listed):
-    rows = scaling.pending_rows(pending_table(ratio_rise, ratio_fall))
+def test_disagreeing_taus_leave_a_point_without_a_model(ratio_rise, ratio_fall, edge):
+    values = {**NOMINAL, "tau_rise": NOMINAL["release_tau"] / ratio_rise, "tau_fall": NOMINAL["release_tau"] / ratio_fall}
+    content = record(scaling.GridPoint("tt_025C_1v40", "tt", 1.4, 25.0, True), values)
+    if edge is None:
+        assert figures(content)["release_tau"] == pytest.approx(73e-12, rel=1e-12, abs=0)
+        return
+    with pytest.raises(scaling.ModelMiss, match=rf"tt_025C_1v40: measured, but tau by latch release 73.00 ps .*\({edge} data\) disagree") as raised:
+        figures(content)
+    print(raised.value)
+
+
+def test_missed_point_is_kept_apart_from_failed_ones(tmp_path):
+    found = small_grid((1.6, 1.8), (25.0, 100.0, 125.0))
+    for point in found.points:
+        values = {**NOMINAL, "tau_fall": NOMINAL["release_tau"] / 1.3} if point.name == "tt_100C_1v80" else NOMINAL
+        write(tmp_path, record(point, values) if point.name != "tt_125C_1v60" else failed(point, "no capture at the setup arrival"))
+    table = load_table(tmp_path, CELL, found)
+    print({name: table.status(name) for name in table.figures})
+    assert table.status("tt_100C_1v80") == "missed" and table.figures["tt_100C_1v80"] is None
+    assert table.why("tt_100C_1v80").startswith(f"{CELL} at tt_100C_1v80: measured, but tau by latch release")
+    assert table.status("tt_125C_1v60") == "failed" and table.status("tt_025C_1v80") == "measured"
+    with pytest.raises(ScalingError, match="needs tt_100C_1v80"):
+        interpolate(table, 1.7, 60.0)
+
+
+def test_pending_rows_name_every_point_without_figures():
+    table = pending_table(1.0, 1.0)
+    table.figures["tt_025C_1v40"] = None
+    table.reasons["tt_025C_1v40"] = "fall data: only 5 points in the exponential regime, at least 6 are needed"
+    table.missed.append("tt_025C_1v40")
+    rows = scaling.pending_rows(table)
     print("\n".join(rows))
-    assert rows[0] == f"scaling:{CELL}/tt_025C_1v20  no capture at the setup arrival"
-    assert rows[-1] == f"scaling:{CELL}/tt_025C_1v60  no record"
-    disagree = rows[1:-1]
-    assert [row.split("(")[1].split()[0] for row in disagree] == listed
-    for row in disagree:
-        assert row.startswith(f"scaling:{CELL}/tt_025C_1v40  measured, but tau by latch release")
+    assert rows == [f"scaling:{CELL}/tt_025C_1v20  no capture at the setup arrival",
+                    f"scaling:{CELL}/tt_025C_1v40  fall data: only 5 points in the exponential regime, at least 6 are needed",
+                    f"scaling:{CELL}/tt_025C_1v60  no record"]
+    assert [table.status(name) for name in table.figures] == ["failed", "missed", "missing"]
 
 
 def test_summary_shows_pairs_status_and_marks():
@@ -636,3 +664,12 @@ def test_summary_shows_pairs_status_and_marks():
     assert f"{values['tau_rise'] * 1e12:.4g} / {values['tau_fall'] * 1e12:.4g}*" in text
     assert text.count("     - failed") == len(scaling.SUMMARY) and text.count("     - missing") == len(scaling.SUMMARY)
     assert text.count(".. list-table:: tt:") == len(scaling.SUMMARY)
+
+
+@pytest.mark.parametrize("hot, sign", [(252.49, 0), (252.6, 1), (247.51, 0), (247.49, -1), (50.49, 0), (50.51, 1)])
+def test_change_within_the_agreement_bound_is_no_change(hot, sign):
+    cold = 50.0 if hot < 100 else 250.0
+    table = value_table({1.4: (cold, hot), 1.8: (cold, hot)}, (-40.0, 125.0))
+    result = inversion(table)["cell_rise"]
+    print(f"{cold} ps to {hot} ps: sign {result.signs[1.4]}, {result.sentence}")
+    assert result.signs == {1.4: sign, 1.8: sign}

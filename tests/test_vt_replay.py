@@ -150,3 +150,11 @@ def test_garbled_signoff_number_is_named(model, monkeypatch, name, value):
     monkeypatch.setenv(name, value)
     with pytest.raises(SimulationError, match=f"{name} is '{value}'"):
         replayvt.from_environment(CELL, model)
+
+
+def test_textra_ratio_by_hand():
+    # 1217.7 ps predicted, 1170.4 ps simulated, 420 ps nominal: 47.3 ps over 5% of 750.4 ps
+    ratio = replayvt.textra_ratio(1217.7e-12, 1170.4e-12, 420.0e-12)
+    print(f"Textra ratio {ratio:.4f}")
+    assert ratio == pytest.approx(47.3 / 37.52, rel=1e-9, abs=0)
+    assert replayvt.textra_ratio(1217.7e-12, 1170.4e-12, 1150.0e-12) == pytest.approx(47.3 / 2.0, rel=1e-9, abs=0)

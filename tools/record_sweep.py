@@ -1,13 +1,6 @@
 # Record a metastability sweep case
-"""Save every run outcome of the falling-data sweep of dfxtp_1 at tt_100C_1v80 for the unit tests.
-
-The file holds the delta, stage, capture and last output crossing of each run
-that metastability.measure makes, in order, and the miss-side runs at one Tdc
-per decade from 1e-10 to 1e-16 s, so that the side choice and the deep sweep
-can be tested without ngspice. No waveform is kept.
-
-    PYTHONPATH=src .venv/bin/python tools/record_sweep.py [--out tests/cases/sweep_dfxtp_1_tt_100C_1v80_fall.json]
-"""
+#
+# Usage: PYTHONPATH=src .venv/bin/python tools/record_sweep.py [--out FILE]
 import argparse
 import json
 import os
@@ -33,7 +26,7 @@ COMMAND = "PYTHONPATH=src .venv/bin/python tools/record_sweep.py"
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Record every run outcome of the falling-data sweep of dfxtp_1 at tt_100C_1v80")
     parser.add_argument("--out", default=f"tests/cases/sweep_dfxtp_1_{CORNER.name}_{EDGE}.json")
     parser.add_argument("--runs", default="build/runs/record_sweep")
     arguments = parser.parse_args()

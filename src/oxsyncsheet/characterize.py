@@ -28,9 +28,11 @@ class StaleRecord(RuntimeError):
     pass
 
 
-def section_hashes(cell, netlist_hash):
+def section_hashes(cell, netlist_hash, grid=False):
+    """One hash per section; a grid record also covers the code that measures a grid point."""
+    sections = {**SECTIONS, "point": [Path(__file__).resolve()]} if grid else SECTIONS
     return {name: benchmodule.source_hash(COMMON + sources + benchmodule.deck_sources(), [cell.row_hash(), netlist_hash])
-            for name, sources in SECTIONS.items()}
+            for name, sources in sections.items()}
 
 
 def check_fresh(record, cell=None, netlist=None):
@@ -40,7 +42,7 @@ def check_fresh(record, cell=None, netlist=None):
     netlist_hash = kit.file_hash(netlist)
     if record.get("netlist") != netlist_hash:
         raise StaleRecord(f"the record of {cell.name} at {record['corner']} was measured on another netlist: characterise it again")
-    current = section_hashes(cell, netlist_hash)
+    current = section_hashes(cell, netlist_hash, grid=record.get("kind") == "grid")
     stale = [name for name, value in current.items() if record["hashes"].get(name) != value]
     if stale:
         raise StaleRecord(f"the record of {cell.name} at {record['corner']} is stale in {', '.join(stale)}: "
@@ -160,8 +162,13 @@ GRID_LOAD = tables.log_index(*tables.LOAD_RANGE, tables.BASE_POINTS)[constraints
 GRID_SLEW = metastability.SWEEP_SLEW
 
 
-def measure_point(bench, point, counts):
-    """Release, clock-to-Q, setup and hold at the middle slew, and both sweeps with their fits, at one grid point."""
+def measure_point(bench, point, counts, measured):
+    """Release, clock-to-Q, setup and hold at the middle slew, and both sweeps, at one grid point.
+
+    Each result goes into measured as soon as it exists, so that a point that
+    fails keeps what it measured before. The fits are made where the records
+    are read, so a change of the fit never makes a record stale.
+    """
     bench.set_supply(point["vdd"])
     bench.set_temperature(point["temp"])
     bench.point = point["name"]
@@ -169,31 +176,34 @@ def measure_point(bench, point, counts):
 
     def section(name, work):
         before = bench.session.runs
-        value = work()
-        counts[name] = bench.session.runs - before
-        return value
+        try:
+            return work()
+        finally:
+            counts[name] = bench.session.runs - before
 
     released = section("release", lambda: {latch: release.measure(bench, latch) for latch in bench.latches})
+    measured.update({"release": released["master"], "release_slave": released.get("slave")})
     tau = released["master"]["tau"]
     bench.pace = benchmodule.pace(tau)
+    measured.update({"maxstep": metastability.step_for(tau), "pace": bench.pace})
     arcs = section("tables", lambda: tables.arc_run(bench, GRID_SLEW, GRID_LOAD))
+    measured["clock_to_q"] = {"clock_slew": GRID_SLEW, "data_slew": tables.DATA_SLEW, "load": GRID_LOAD, **arcs}
     limits = section("constraints", lambda: constraints.measure(bench, [GRID_SLEW], [GRID_SLEW], GRID_LOAD))
-    sweeps, fits = {}, {}
+    measured["constraints"] = limits
+
+    # sweep both edges, so that one edge's failure keeps the other's data
+    sweeps, missed = {}, []
     for edge in ("rise", "fall"):
         setup = limits[f"setup_{edge}"][0][0]
-        sweeps[edge] = section(f"metastability {edge}", lambda edge=edge, setup=setup: metastability.measure(
-            bench, edge, GRID_SLEW, GRID_SLEW, GRID_LOAD, setup, tau))
-        # the release to fit ratio is kept and reported, and a point outside 0.8 to 1.2 is listed, not dropped
-        fitted = fit_edge(sweeps[edge])
-        fits[edge] = {"tau": fitted.tau, "tw": fitted.tw, "holdout_error_ratio": fitted.holdout_error_ratio,
-                      "tau_ratio": tau / fitted.tau}
-    return {
-        "maxstep": metastability.step_for(tau), "pace": bench.pace,
-        "release": released["master"], "release_slave": released.get("slave"),
-        "clock_to_q": {"clock_slew": GRID_SLEW, "data_slew": tables.DATA_SLEW, "load": GRID_LOAD, **arcs},
-        "constraints": limits, "metastability": sweeps, "fits": fits,
-        "readback": {"temperature": bench.session.temperature, "supply": bench.vdd, "load": bench.read_load()},
-    }
+        try:
+            sweeps[edge] = section(f"metastability {edge}", lambda edge=edge, setup=setup: metastability.measure(
+                bench, edge, GRID_SLEW, GRID_SLEW, GRID_LOAD, setup, tau))
+        except SimulationError as error:
+            missed.append(str(error))
+        measured["metastability"] = dict(sweeps)
+    measured["readback"] = {"temperature": bench.session.temperature, "supply": bench.vdd, "load": bench.read_load()}
+    if missed:
+        raise SimulationError("; ".join(missed))
 
 
 def characterize_points(cell_name, process, points, out, runs_folder="build/runs", kit_name="sky130_fd_sc_hd", label=None):
@@ -208,7 +218,7 @@ def characterize_points(cell_name, process, points, out, runs_folder="build/runs
     library = kit.Kit(kit_name)
     netlist = kit.netlist(cell.name)
     netlist_hash = kit.file_hash(netlist)
-    hashes = section_hashes(cell, netlist_hash)
+    hashes = section_hashes(cell, netlist_hash, grid=True)
     label = label or f"{process}_{points[0]['vdd']:.2f}v"
     folder = Path(runs_folder) / "grid" / label / cell.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -226,11 +236,16 @@ def characterize_points(cell_name, process, points, out, runs_folder="build/runs
                 "vdd": point["vdd"], "temp": point["temp"], "extrapolated": point["extrapolated"],
                 "netlist": netlist_hash, "hashes": hashes,
             }
+            measured = {}
             try:
-                measured = measure_point(bench, point, counts)
+                measure_point(bench, point, counts, measured)
                 record.update({"status": "measured", "reason": None, **measured})
-            except (SimulationError, FitError) as error:
-                record.update({"status": "failed", "reason": f"{cell.name} at {point['name']}: {error}"})
+            except SimulationError as error:
+                # keep what was measured apart from the figures, which a failed point never has
+                reason = str(error)
+                if not reason.startswith(cell.name):
+                    reason = f"{cell.name} at {point['name']}: {reason}"
+                record.update({"status": "failed", "reason": reason, "partial": measured})
             record["runs"] = {**counts, "total": bench.session.runs - before}
             record["seconds"] = round(time.monotonic() - started, 1)
             path = store.write_record(out, plain(record))

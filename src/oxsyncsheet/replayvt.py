@@ -22,6 +22,11 @@ def allowance(value):
     return max(ALLOWANCE_PERCENT / 100 * abs(value), ALLOWANCE_PS * 1e-12)
 
 
+def textra_ratio(predicted, simulated, tco):
+    """The output time's error over the allowance of the simulated Textra, as the metastability replay takes it."""
+    return abs(predicted - simulated) / allowance(simulated - tco)
+
+
 def predicted_time(values, edge, tdc):
     """Interpolated nominal clock-to-output plus the interpolated model's Textra."""
     return values[f"tco_{edge}"] + values[f"tau_{edge}"] * math.log(values[f"tw_{edge}"] / tdc)
@@ -51,9 +56,16 @@ class Comparison:
 
 
 def boundary_of(sweep, setup):
-    """Capture boundary at this point, found afresh by the sweep's own coarse steps and bisection."""
+    """Capture boundary at this point, found afresh by the sweep's own coarse steps and bisection.
+
+    The replayed Tdc values must lie the sweep's margin above the final
+    bracket, as the deep sweep's points do.
+    """
     capture, miss = metastability.coarse(sweep, setup)
     low, high, _, _ = metastability.bisect(sweep, capture, miss, "boundary")
+    if metastability.FLOOR_MARGIN * (high - low) > min(TDC):
+        raise SimulationError(f"{sweep.bench.cell.name} {sweep.edge} data: the bisection stopped at a bracket of {high - low:.3g} s, "
+                              f"too wide for Tdc {min(TDC):.3g} s")
     return (low + high) / 2
 
 
@@ -67,7 +79,7 @@ def run(cell_name, model, header, netlist, corner, folder, out=sys.stdout):
         raise SimulationError(f"{corner.vdd:g} V, {corner.temp:g} C lies outside the {table.process} grid of {model}, "
                               f"which spans {table.supplies[0]:g} to {table.supplies[-1]:g} V and {table.temps[0]:g} to {table.temps[-1]:g} C")
     values = estimate.values
-    used = ", ".join(f"{name} ({weight:.3f})" for name, weight in estimate.points)
+    used = ", ".join(f"{name} ({weight:.3f}{', extrapolated' if table.extrapolated[name] else ''})" for name, weight in estimate.points)
     print(f"{cell.name} at {corner.vdd:g} V, {corner.temp:g} C, process {corner.process}, from {used}", file=out, flush=True)
 
     bench = benchmodule.Bench(cell, corner, netlist, folder, header=header, load=GRID_LOAD)
@@ -85,7 +97,8 @@ def run(cell_name, model, header, netlist, corner, folder, out=sys.stdout):
             for edge in EDGES:
                 comparison.add(kind, f"{kind}_{edge}", limits[f"{kind}_{edge}"][0][0], values[f"{kind}_{edge}"])
 
-        # output times at Tdc values off the sweep's points, with the stored step
+        # output times at Tdc values off the sweep's points, with the interpolated step
+        textra_worst = 0.0
         for edge in EDGES:
             setup = limits[f"setup_{edge}"][0][0]
             sweep = metastability.Sweep(bench, edge, GRID_SLEW, GRID_SLEW, GRID_LOAD, 3e-9 * bench.pace, values["maxstep"])
@@ -99,13 +112,17 @@ def run(cell_name, model, header, netlist, corner, folder, out=sys.stdout):
                 time = metastability.point(sweep, boundary, side, tdc, "replay")
                 if time is None:
                     raise SimulationError(f"{cell.name} {edge} data: no output crossing at Tdc {tdc:.3g} s on the {side} side")
-                comparison.add("time", f"{edge} data output time at Tdc {tdc:.3e} s", time, predicted_time(values, edge, tdc))
+                predicted = predicted_time(values, edge, tdc)
+                comparison.add("time", f"{edge} data output time at Tdc {tdc:.3e} s", time, predicted)
+
+                textra_worst = max(textra_worst, textra_ratio(predicted, time, tco))
     finally:
         bench.close()
 
-    # judged figure, then the worst of each kind
+    # the worst of each kind, then the judged figure
     for kind in ("time", "clock_to_q", "setup", "hold"):
         print(f"vt_error_ratio_{kind} = {comparison.worst(kind)[4]:.6g}", file=out)
+    print(f"vt_textra_error_ratio = {textra_worst:.6g}", file=out)
     worst = comparison.worst()
     print(f"worst: {worst[1]}", file=out)
     print(f"runs = {bench.session.runs}", file=out)

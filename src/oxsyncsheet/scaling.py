@@ -17,6 +17,14 @@ class ScalingError(RuntimeError):
     pass
 
 
+class ModelMiss(ScalingError):
+    """A measured point whose sweep does not fit, or whose two taus disagree, so it has no model."""
+
+
+# release tau over fitted tau, as the latch release section of the method bounds it
+TAU_AGREEMENT = (0.8, 1.2)
+
+
 # base supplies (V) and temperatures (C) of each process, before the shipped points are added
 BASE = {
     "tt": ((1.00, 1.20, 1.40, 1.60, 1.80, 1.95), (-40.0, 0.0, 25.0, 70.0, 85.0, 100.0, 125.0)),
@@ -102,7 +110,7 @@ def figures(record, fit=fit_edge):
         raise ScalingError(f"a grid record is a {type(record).__name__}, not a mapping")
     point = record.get("corner", "an unnamed point")
     where = f"the grid record of {record.get('cell', 'an unnamed cell')} at {point}"
-    if record.get("kind", "grid") != "grid":
+    if _take(record, where, "kind") != "grid":
         raise ScalingError(f"{where} is of kind {record['kind']!r}, not a grid record")
     status = _take(record, where, "status")
     if status == "failed":
@@ -118,7 +126,7 @@ def figures(record, fit=fit_edge):
         try:
             fitted = fit(sweep)
         except ValueError as error:
-            raise ScalingError(f"{where}: the {edge} data sweep does not fit: {error}") from None
+            raise ModelMiss(f"{record.get('cell')} at {point}: {edge} data: {error}") from None
         values[f"tau_{edge}"] = _number(fitted.tau, where, f"the fitted tau of the {edge} sweep")
         values[f"tw_{edge}"] = _number(fitted.tw, where, f"the fitted Tw of the {edge} sweep")
 
@@ -136,6 +144,14 @@ def figures(record, fit=fit_edge):
     for name in LOGARITHMIC:
         if values[name] <= 0:
             raise ScalingError(f"{where} gives {name} as {values[name]!r}, which is not positive")
+
+    # both taus must agree before the point has a model
+    for edge in EDGES:
+        ratio = values["release_tau"] / values[f"tau_{edge}"]
+        if not TAU_AGREEMENT[0] <= ratio <= TAU_AGREEMENT[1]:
+            raise ModelMiss(f"{record.get('cell')} at {point}: measured, but tau by latch release {values['release_tau'] * 1e12:.2f} ps and by the fit "
+                            f"{values[f'tau_{edge}'] * 1e12:.2f} ps ({edge} data) disagree, ratio {ratio:.3f} outside "
+                            f"{TAU_AGREEMENT[0]} to {TAU_AGREEMENT[1]}")
     return values
 
 
@@ -144,7 +160,9 @@ class Table:
     """Figures of one cell over one process grid, keyed by point name.
 
     A failed point has None for its figures and its reason in reasons. A
-    point without a record is listed in missing and has None too.
+    measured point without a model (its fit missed, or its two taus disagree)
+    is listed in missed, and a point without a record in missing, and both
+    have None too.
     """
     cell: str
     process: str
@@ -155,6 +173,7 @@ class Table:
     reasons: dict = field(default_factory=dict)
     missing: list = field(default_factory=list)
     hashes: dict = field(default_factory=dict)
+    missed: list = field(default_factory=list)
 
     def name(self, vdd, temp):
         return kitmodule.corner_name(self.process, temp, vdd)
@@ -162,6 +181,8 @@ class Table:
     def status(self, name):
         if name in self.missing:
             return "missing"
+        if name in self.missed:
+            return "missed"
         return "failed" if self.figures[name] is None else "measured"
 
     def why(self, name):
@@ -180,7 +201,7 @@ def _read_json(path, what):
 
 def load_table(folder, cell, grid, allow_missing=False, fit=fit_edge):
     """Read the grid records of one cell over one process grid."""
-    figures_of, extrapolated, reasons, missing, hashes = {}, {}, {}, [], {}
+    figures_of, extrapolated, reasons, missing, missed, hashes = {}, {}, {}, [], [], {}
     for point in grid.points:
         path = store.record_path(folder, point.name, cell)
         extrapolated[point.name] = point.extrapolated
@@ -215,8 +236,13 @@ def load_table(folder, cell, grid, allow_missing=False, fit=fit_edge):
             reasons[point.name] = reason
             figures_of[point.name] = None
         else:
-            figures_of[point.name] = figures(record, fit)
-    return Table(cell, grid.process, grid.supplies, grid.temps, figures_of, extrapolated, reasons, missing, hashes)
+            try:
+                figures_of[point.name] = figures(record, fit)
+            except ModelMiss as miss:
+                figures_of[point.name] = None
+                reasons[point.name] = str(miss)
+                missed.append(point.name)
+    return Table(cell, grid.process, grid.supplies, grid.temps, figures_of, extrapolated, reasons, missing, hashes, missed)
 
 
 @dataclass(frozen=True)
@@ -346,14 +372,16 @@ def _model_table(model):
                 if figure in LOGARITHMIC and value <= 0:
                     raise ValueError(f"point {name} gives {figure} as {value!r}, which is not positive")
             table.figures[name] = {figure: float(value) for figure, value in values.items()}
-        elif point["status"] in ("failed", "missing"):
+        elif point["status"] in ("failed", "missed", "missing"):
             if point["figures"] is not None or not isinstance(point["reason"], str) or not point["reason"]:
                 raise ValueError(f"point {name} is {point['status']} without a reason or with figures")
             table.figures[name] = None
-            if point["status"] == "failed":
-                table.reasons[name] = point["reason"]
-            else:
+            if point["status"] == "missing":
                 table.missing.append(name)
+            else:
+                table.reasons[name] = point["reason"]
+                if point["status"] == "missed":
+                    table.missed.append(name)
         else:
             raise ValueError(f"point {name} has status {point['status']!r}")
     return table
@@ -499,8 +527,14 @@ def inversion(table):
                 signs[vdd] = slopes[vdd] = None
                 continue
             low, high = spans[vdd]
-            change = table.figures[table.name(vdd, high)][figure] - table.figures[table.name(vdd, low)][figure]
-            signs[vdd] = (change > 0) - (change < 0)
+            cold, hot = table.figures[table.name(vdd, low)][figure], table.figures[table.name(vdd, high)][figure]
+            change = hot - cold
+
+            # a change within the agreement of two measurements of one point is no change
+            if abs(change) <= rebuilt_bound(max(abs(cold), abs(hot))):
+                signs[vdd] = 0
+            else:
+                signs[vdd] = (change > 0) - (change < 0)
             slopes[vdd] = change / (high - low)
 
         # interpolate the slope between neighbours of opposite sign, never across a gap
@@ -731,7 +765,9 @@ def compare(fresh, committed, fit=fit_edge):
     """
     where = f"{committed.get('cell', 'an unnamed cell')} at {committed.get('corner', 'an unnamed point')}"
     for key in ("cell", "corner", "process", "vdd", "temp", "extrapolated"):
-        if fresh.get(key) != committed.get(key):
+        if key not in fresh or key not in committed:
+            raise ScalingError(f"a record of {where} has no {key}")
+        if fresh[key] != committed[key]:
             raise ScalingError(f"the fresh record of {where} gives {key} {fresh.get(key)!r}, the committed one {committed.get(key)!r}")
     states = (fresh.get("status"), committed.get("status"))
     for record, state in zip((fresh, committed), states):
@@ -741,7 +777,18 @@ def compare(fresh, committed, fit=fit_edge):
         if states == ("failed", "failed") and fresh.get("reason") == committed.get("reason"):
             return []
         return [f"{where}: fresh {states[0]} ({fresh.get('reason')}), committed {states[1]} ({committed.get('reason')})"]
-    new, old = figures(fresh, fit), figures(committed, fit)
+    outcomes = []
+    for record in (fresh, committed):
+        try:
+            outcomes.append(figures(record, fit))
+        except ModelMiss as miss:
+            outcomes.append(str(miss))
+    if isinstance(outcomes[0], str) or isinstance(outcomes[1], str):
+        if outcomes[0] == outcomes[1]:
+            return []
+        shown = [value if isinstance(value, str) else "a model" for value in outcomes]
+        return [f"{where}: fresh gives {shown[0]}, committed gives {shown[1]}"]
+    new, old = outcomes
     misses = []
     for name in FIGURES:
         bound = rebuilt_bound(old[name])
@@ -751,27 +798,15 @@ def compare(fresh, committed, fit=fit_edge):
     return misses
 
 
-# release tau over fitted tau, as the latch release section of the method bounds it
-TAU_AGREEMENT = (0.8, 1.2)
-
-
 def pending_rows(table):
-    """Rows of signoff/pending for the points without figures and the points whose two taus disagree."""
+    """Rows of signoff/pending for the points without figures, failed or without a model."""
     rows = []
     for name in sorted(table.figures, key=lambda point: (kitmodule.parse_corner(point).vdd, kitmodule.parse_corner(point).temp)):
-        key = f"scaling:{table.cell}/{name}"
-        if table.status(name) != "measured":
-            reason = table.why(name).removeprefix(f"{table.cell} at {name}: ").removeprefix(f"{table.cell} at {name}, ")
-            reason = reason.removeprefix(f"{table.cell} ")
-            rows.append(f"{key}  {reason or 'failed without a reason'}")
+        if table.status(name) == "measured":
             continue
-        values = table.figures[name]
-        for edge in EDGES:
-            ratio = values["release_tau"] / values[f"tau_{edge}"]
-            if not TAU_AGREEMENT[0] <= ratio <= TAU_AGREEMENT[1]:
-                rows.append(f"{key}  measured, but tau by latch release {values['release_tau'] * 1e12:.2f} ps and by the fit "
-                            f"{values[f'tau_{edge}'] * 1e12:.2f} ps ({edge} data) disagree, ratio {ratio:.3f} outside "
-                            f"{TAU_AGREEMENT[0]} to {TAU_AGREEMENT[1]}")
+        reason = table.why(name).removeprefix(f"{table.cell} at {name}: ").removeprefix(f"{table.cell} at {name}, ")
+        reason = reason.removeprefix(f"{table.cell} ")
+        rows.append(f"scaling:{table.cell}/{name}  {reason or 'failed without a reason'}")
     return rows
 
 

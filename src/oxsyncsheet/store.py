@@ -9,6 +9,11 @@ class RecordError(RuntimeError):
     pass
 
 
+# read the umask once, since reading it means setting it for the whole process
+UMASK = os.umask(0)
+os.umask(UMASK)
+
+
 def atomic_write(path, text):
     """Write beside the target and rename, so a reader never sees a truncated file."""
     path = Path(path)
@@ -19,9 +24,7 @@ def atomic_write(path, text):
             stream.write(text)
 
         # give the file the mode a plain open would, since mkstemp makes it private
-        umask = os.umask(0)
-        os.umask(umask)
-        os.chmod(temporary, 0o666 & ~umask)
+        os.chmod(temporary, 0o666 & ~UMASK)
         os.replace(temporary, path)
     except BaseException:
         os.unlink(temporary)

@@ -57,7 +57,7 @@ tests = ["tests/test_sweep.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/measure/metastability.py"
-line = 211
+line = 212
 old = "boundary + width"
 new = "boundary - width"
 what = "the convergence bracket spans both sides of the boundary"
@@ -65,7 +65,7 @@ tests = ["tests/test_sweep.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/measure/metastability.py"
-line = 234
+line = 235
 old = 'full["time"] - tco'
 new = 'full["time"] + tco'
 what = "the convergence check compares Textra, the output time less tco"

@@ -95,7 +95,8 @@ def choose_side(sweep, boundary):
 
     The last bisection runs are too close to the boundary to tell: a miss-side
     run there can dip through 50% and come back late although every deeper
-    miss-side run has no crossing at all. Returns the side and its run's time.
+    miss-side run has no crossing at all. Returns the side and the output
+    times of both runs.
     """
     times = {}
     for side in ("capture", "miss"):
