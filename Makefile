@@ -49,16 +49,20 @@ JOBS ?= 1
 scale: $(PYTHON)
 	$(RUN) scale --cell $(CELL) --process $(PROCESS) --jobs $(JOBS) --results results/grid
 
-# the grid table, plots, inversion report and interpolated model, from the committed grid records
-scaling-model: $(PYTHON)
+# the grid table, plots, inversion report and interpolated model, from the committed grid records,
+# written again when a record, the netlist or the code changes; the pending rows are written last
+SCALING = build/scaling/$(CELL).pending
+$(SCALING): $(PYTHON) $(wildcard results/grid/*/$(CELL).json build/extracted/$(CELL).spice src/oxsyncsheet/*.py src/oxsyncsheet/measure/*.py src/oxsyncsheet/decks/*)
 	$(RUN) scale --report --cell $(CELL) --results results/grid --out build/scaling
+
+scaling-model: $(SCALING)
 
 # copy the generated grid tables and inversion report into the documentation
 scaling-doc: scaling-model
 	cp build/scaling/$(CELL).summary.rst doc/scaling_grid.rst
 	cp build/scaling/$(CELL).inversion.rst doc/scaling_inversion.rst
 
-replay-vt: scaling-model
+replay-vt: $(SCALING)
 	@$(RUN) replay-vt --cell $(CELL)
 
 # the MTBF table of an integrator's clock domains, from the committed Liberty

@@ -37,6 +37,16 @@ def liberty(args):
     return 0
 
 
+def _run_side_by_side(jobs, workers):
+    """Results of (function, arguments...) jobs, each in a fresh process, because libngspice allows one session per process."""
+    import multiprocessing
+    from concurrent.futures import ProcessPoolExecutor
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=workers, mp_context=context, max_tasks_per_child=1) as pool:
+        futures = [pool.submit(*job) for job in jobs]
+        return [future.result() for future in futures]
+
+
 def _record_job(cell, corner, out):
     from .characterize import characterize as run, summary
     record = run(cell, corner, out=out / "results", runs_folder=out / "runs")
@@ -51,10 +61,8 @@ def _patch_job(cell, process, points, out):
 
 
 def sample(args):
-    import multiprocessing
     import time
     import tomllib
-    from concurrent.futures import ProcessPoolExecutor
     from .scaling import compare, grid
     with open(args.list, "rb") as handle:
         listed = tomllib.load(handle)
@@ -96,10 +104,8 @@ def sample(args):
 
     # run the jobs side by side, each in a fresh process with its own session
     started = time.monotonic()
-    context = multiprocessing.get_context("spawn")
-    with ProcessPoolExecutor(max_workers=args.jobs, mp_context=context, max_tasks_per_child=1) as pool:
-        futures = [(kind, entry, pool.submit(*work)) for kind, entry, work in jobs]
-        counts = [(kind, entry, future.result()) for kind, entry, future in futures]
+    results = _run_side_by_side([work for _, _, work in jobs], args.jobs)
+    counts = [(kind, entry, runs) for (kind, entry, _), runs in zip(jobs, results)]
     wall = time.monotonic() - started
     wrong = []
     for kind, entry, runs in counts:
@@ -151,11 +157,12 @@ def scale(args):
 
         # refuse a model from grid records that other code, decks or netlists made
         cell = cells.cell(args.cell)
+        netlist = kit.netlist(cell.name)
         fresh = 0
         for path in sorted(Path(args.results).glob(f"*/{cell.name}.json")):
             record = store.read_record(path)
             if record.get("process") in processes:
-                check_fresh(record, cell)
+                check_fresh(record, cell, netlist)
                 fresh += 1
         print(f"{fresh} grid records of {cell.name} are fresh")
         report(args.cell, processes, args.results, args.out)
@@ -179,21 +186,13 @@ def scale(args):
         groups.setdefault(point["vdd"], []).append(point)
     jobs = [(args.cell, process, group, args.results, args.runs) for group in groups.values()]
     print(f"scaling {args.cell} over {len(points)} points of the {process} grid in {len(jobs)} sessions, {args.jobs} at a time", flush=True)
-    outcomes = []
-    if args.jobs == 1:
-        for job in jobs:
-            outcomes += characterize_points(*job)
-    else:
-        import multiprocessing
-        from concurrent.futures import ProcessPoolExecutor
-        context = multiprocessing.get_context("spawn")
-        with ProcessPoolExecutor(max_workers=args.jobs, mp_context=context, max_tasks_per_child=1) as pool:
-            for done in [pool.submit(characterize_points, *job) for job in jobs]:
-                outcomes += done.result()
+    outcomes = [outcome for session in _run_side_by_side([(characterize_points, *job) for job in jobs], args.jobs)
+                for outcome in session]
     failed = [outcome for outcome in outcomes if outcome[1] != "measured"]
-    print(f"{len(outcomes) - len(failed)} of {len(outcomes)} points measured, {sum(outcome[3] for outcome in outcomes)} runs")
+    print(f"{len(outcomes) - len(failed)} of {len(outcomes)} points measured, {sum(outcome[3] for outcome in outcomes)} runs; "
+          f"scale --report writes the rows of signoff/pending")
     for name, _, reason, _ in failed:
-        print(f"scaling:{args.cell}/{name}  {reason}")
+        print(f"  {name} failed: {reason}")
     return 0
 
 

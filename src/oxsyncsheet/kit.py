@@ -139,11 +139,8 @@ class Kit:
         return round(float(match[1]) * float(match[2]), 6)
 
 
-def read_header(path):
-    """Units, thresholds and operating conditions from a Liberty file's header.
-
-    Reading stops at the first cell group, so no table of the file is read.
-    """
+def header_text(path):
+    """The text of a Liberty file up to its first cell group, so that no table of the file is read."""
     lines = []
     with open(path) as handle:
         for line in handle:
@@ -153,6 +150,12 @@ def read_header(path):
     text = "".join(lines)
     if not re.match(r"\s*library\s*\(", text):
         raise KitError(f"{path} does not start with a library group")
+    return text
+
+
+def read_header(path):
+    """Units, thresholds and operating conditions from a Liberty file's header."""
+    text = header_text(path)
 
     def simple(key):
         match = re.search(rf"^\s*{key}\s*:\s*\"?([^\";]+)\"?\s*;", text, re.M)
@@ -193,18 +196,9 @@ def read_header(path):
 def read_operating_point(path):
     """Name, supply and temperature of the operating point that a Liberty header declares.
 
-    Reading stops at the first cell group, as in read_header, and the header
-    must agree with itself and with its corner name.
+    The header must agree with itself and with its corner name.
     """
-    lines = []
-    with open(path) as handle:
-        for line in handle:
-            if re.match(r"\s*cell\s*\(", line):
-                break
-            lines.append(line)
-    text = "".join(lines)
-    if not re.match(r"\s*library\s*\(", text):
-        raise KitError(f"{path} does not start with a library group")
+    text = header_text(path)
 
     def one(pattern, body, key, where):
         found = re.findall(pattern, body, re.M)

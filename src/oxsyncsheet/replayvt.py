@@ -11,15 +11,9 @@ from .characterize import GRID_LOAD, GRID_SLEW
 from .measure import bench as benchmodule
 from .measure import constraints, metastability, tables
 from .ngspice import SimulationError
-from .replay import TDC
+from .replay import TDC, allowance
 
-ALLOWANCE_PERCENT = 5.0
-ALLOWANCE_PS = 2.0
 EDGES = ("rise", "fall")
-
-
-def allowance(value):
-    return max(ALLOWANCE_PERCENT / 100 * abs(value), ALLOWANCE_PS * 1e-12)
 
 
 def textra_ratio(predicted, simulated, tco):

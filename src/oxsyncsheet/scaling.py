@@ -10,6 +10,7 @@ from pathlib import Path
 
 from . import kit as kitmodule
 from . import store
+from .characterize import TAU_AGREEMENT
 from .fit import fit_edge
 
 
@@ -21,8 +22,6 @@ class ModelMiss(ScalingError):
     """A measured point whose sweep does not fit, or whose two taus disagree, so it has no model."""
 
 
-# release tau over fitted tau, as the latch release section of the method bounds it
-TAU_AGREEMENT = (0.8, 1.2)
 
 
 # base supplies (V) and temperatures (C) of each process, before the shipped points are added
