@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work, and a second review of the plan and
 the specification added four cases (S1 to S4). A third review of the changed
-plan added T1 to T6. Each row below states the fault
+plan added T1 to T6, and a fourth, after a study of the method off the nominal
+point, added U1 to U10. Each row below states the fault
 in the project's words, its severity, the fix, and the test or run that covers
 it. A row whose part is not built yet says so, and its part stands in
 ``signoff/pending``.
@@ -221,18 +222,10 @@ Review of the changed plan
        tau after it moves a 200 MHz dfxtp_1 chain's MTBF 12.8 times on a 7%
        tau ratio that no replay resolves.
      - high
-     - One tau over the whole slack, the larger of the fitted tau and the
-       fitted tau times the slave-to-master release ratio. The Liberty writer
-       stores the ratio as ``metastability_slave_tau_ratio``, refuses a
-       flip-flop record without a slave release, and ``oxsyncsheet mtbf``
-       refuses a Liberty without the attribute. The committed dfxtp_1 ratio
-       is 0.9313, so its fitted taus stand.
-     - ``tests/test_mtbf.py::test_larger_tau_wins`` (ratios 1.07 and 0.93),
-       ``tests/test_mtbf.py::test_slower_slave_lowers_the_chain_mtbf_in_both_orders``,
-       ``tests/test_mtbf.py::test_200mhz_dfxtp_1_chain_by_hand``,
-       ``tests/test_mtbf.py::test_library_without_the_slave_ratio_is_refused``;
-       the slave releases of dfxtp_4, dfrtp_2 and sdfxbp_1 are not built
-       yet (their pending rows)
+     - One tau over the whole slack. The rule of this row (the larger of the
+       fitted tau and the fitted tau times the slave-to-master release ratio)
+       is replaced by U9 below, and the ratio attribute is gone.
+     - see U9
    * - T3
      - dlclkp_1 gives no GCLK pulse at the setup arrival for a falling GATE,
        so its nominal clock-to-Q does not exist there.
@@ -270,6 +263,119 @@ Review of the changed plan
      - high
      - Each ``at`` row names exactly one corner of its process with
        ``corners`` and a reason, so it runs once and inside its own grid.
-     - the rows ``vt_middle_dfxtp_1`` and ``vt_last_supply_dfxtp_1`` of
-       ``signoff/oxsyncsheet.toml``, run in CI at tt_025C_1v80 only; the CI
-       budget in ``doc/testing.rst``
+     - the rows ``vt_middle_dfxtp_1`` and ``vt_last_supply_dfxtp_1`` of the
+       locked limits ``signoff/oxsyncsheet.limits.toml``, run in CI at
+       tt_025C_1v80 only; the CI budget in ``doc/testing.rst``
+
+Review of the method off the nominal point
+------------------------------------------
+
+A review of the V/T grid found most points off the nominal one without a
+model. A study on the project's own bench measured the causes, and the plan
+changed: every sweep run is timed on the master latch, and the MTBF takes its
+tau from the latch and its Tw from Q. The rows below are those that this
+change answers. U2, U6, U7 and U8 belong to parts that are not built yet
+(the time-dependent step and the datasheet formats) and stand in
+``signoff/pending`` until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - fault
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - Timed on Q, the falling-data sweep of dfxtp_1 at tt_100C_1v80 fitted
+       42.58 ps against a release tau of 54.78 ps, because the transparent
+       slave drifts while the master hovers and Q crosses 50% at a master
+       difference that shrinks with the hover.
+     - high
+     - Every run is timed on the master: the last crossing over the whole run
+       of the master nodes' difference through half the supply, signed from
+       the sampling event. Q's time is stored beside it and fitted on its own
+       over the same points, and the model never uses it. The fit's regime
+       admits a point while its local slope lies within 5% of the deepest
+       decade's, which keeps the bend at the shallow end out.
+     - ``tests/test_sweep_recorded.py`` on the recorded falling-data sweeps
+       of tt_100C_1v80 and tt_085C_1v80;
+       ``tests/test_fit.py::test_regime_keeps_the_recorded_bend_out`` (53.57
+       and 55.63 ps against release taus of 54.78 and 57.01 ps) and
+       ``tests/test_fit.py::test_ten_percent_rule_took_in_the_recorded_bend``;
+       the tt grid of ``make scale PROCESS=tt``, where every measured point
+       has a model (``doc/scaling.rst``)
+   * - U3
+     - ngspice garbles a command of 1024 bytes or more without a message, so
+       an ``alter`` of a long PWL list would run a truncated stimulus.
+     - medium
+     - The session refuses any command, ``alter`` or analysis longer than
+       1023 bytes before anything is sent.
+     - ``tests/test_session.py::test_command_of_1023_bytes_is_sent_whole``,
+       ``tests/test_session.py::test_command_of_1024_bytes_is_refused_unsent``,
+       ``tests/test_session.py::test_alter_of_1024_bytes_is_refused_unsent``,
+       ``tests/test_session.py::test_run_of_1024_bytes_is_refused_unsent``
+   * - U4
+     - A replay that timed Q against the stored clock-to-Q plus a
+       master-timed Textra would carry the slope gap between Q and the
+       master into every unseen point and fail the held-out row.
+     - high
+     - The master's reference time and its Tdc are pin attributes
+       (``metastability_reference_rise`` and ``_tdc_rise``, and the same for
+       fall). ``replay`` and ``replay-vt`` time the master through the same
+       nodes against the reference plus Textra and print Q beside it.
+     - signoff's rows ``holdout_dfxtp_1``, ``vt_middle_dfxtp_1`` and
+       ``vt_last_supply_dfxtp_1`` in CI;
+       ``tests/test_replay.py::test_replay_confirms_the_boundary_then_matches_the_model``,
+       ``tests/test_replay.py::test_log10_model_fails_the_holdout``,
+       ``tests/test_vt_replay.py::test_replay_times_the_master_against_the_interpolated_reference``
+   * - U5
+     - The master has no crossing after the event where the latch is not
+       disturbed, so a time taken only after the event is missing at Tdc
+       1e-10 s, where dfxtp_1's master flipped before the clock edge.
+     - high
+     - The master's time is its last crossing over the whole run, signed, so
+       an early flip gives a negative time. A missing master crossing is an
+       outcome only in the side choice at Tdc 1e-10 s, where it counts as
+       the earliest. Any deep-sweep run without one fails the record with its
+       point and Tdc. The reference is the master time of the shallowest
+       timed point, stored with its Tdc.
+     - ``tests/test_sweep.py::test_master_flipped_before_the_event_gives_a_negative_time``,
+       ``tests/test_sweep.py::test_master_that_never_reaches_half_the_supply_gives_none``,
+       ``tests/test_sweep.py::test_deep_run_without_a_master_crossing_fails_with_the_cell_point_and_tdc``,
+       ``tests/test_sweep.py::test_master_flipped_before_the_event_still_chooses_the_capture_side``,
+       ``tests/test_sweep_recorded.py::test_side_is_chosen_on_the_master_at_1e_10``;
+       dlclkp_1's falling-GATE record is not built yet (its pending row)
+   * - U9
+     - The MTBF used the fitted taus (69.86 and 64.47 ps for dfxtp_1 at
+       tt_025C_1v80) over a 200 MHz slack that reaches about 65 e-folds,
+       where the closed latch's release tau (73.10 ps) governs, so it was
+       optimistic 18 times for rising and about 3700 times for falling data.
+     - high
+     - Per data edge the MTBF's tau is the largest of the fitted tau and the
+       master's and slave's release taus. All four are pin attributes, and
+       ``oxsyncsheet mtbf`` refuses a library that lacks one or whose
+       ``metastability_mtbf_tau`` is not that largest tau. This replaces T2's
+       rule.
+     - ``tests/test_mtbf.py::test_resolution_tau_is_the_largest`` (each tau
+       largest in turn, in every order),
+       ``tests/test_mtbf.py::test_tau_mtbf_of_a_smaller_tau_is_refused``,
+       ``tests/test_mtbf.py::test_library_without_an_attribute_is_refused``,
+       ``tests/test_mtbf.py::test_200mhz_dfxtp_1_chain_by_hand``
+   * - U10
+     - Pairing the master-referenced Tw with Q's clock-to-Q would understate
+       the MTBF about 150 times at tt_025C_1v80, because Q lags the master by
+       about 333 ps at the reference point and by almost nothing deep in the
+       tail.
+     - medium
+     - The MTBF's Tw is the envelope of Q's times: the least Tw for which
+       tco + tau_MTBF ln(Tw / Tdc) lies on or above Q at every deep-sweep point
+       whose Q comes later than tco. The replay prints the least margin of
+       that line over Q's simulated times at its unseen points, and a spec
+       row holds it at or above zero.
+     - ``tests/test_fit.py::test_mtbf_line_lies_on_or_above_the_recorded_sweep``,
+       ``tests/test_fit.py::test_point_no_later_than_tco_bounds_nothing``,
+       ``tests/test_fit.py::test_mtbf_tw_by_hand``,
+       ``tests/test_replay.py::test_mtbf_margin_by_hand``; signoff's row
+       ``mtbf_margin_dfxtp_1``

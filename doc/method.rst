@@ -59,33 +59,48 @@ Metastability sweep
 The sweep variable Delta is the data's 50% time minus the sampling event's
 50% time, at 122.5 ps of data and clock slew and 3.43 fF of load. The latch
 release runs first, and the observation window is the nominal clock-to-Q plus
-30 release taus. The steps are:
+30 release taus.
 
-1. The nominal clock-to-Q is the output time with the data at the setup
-   arrival of the same slews.
+Every run is timed on the master latch, as the paper Product Level MTBF
+Calculation times node B of the master latch (section II). The master time of
+a run is the last time, over the whole run, at which the difference of the two
+master nodes of the cell table crosses half the supply, signed from the
+sampling event. A master that flipped before the clock edge therefore has a
+negative time, and one that never reaches half the supply has none. The
+output's last 50% crossing after the event (Q's time) is stored beside it for
+every run. Q's time is not used by the model, because the transparent slave
+drifts while the master hovers: Q crosses 50% at a master difference that
+shrinks as the hover grows, and Q's slope over the measurable range falls
+below the latch's own time constant. The steps are:
+
+1. The nominal clock-to-Q is Q's time with the data at the setup arrival of
+   the same slews.
 2. A coarse sweep in 20 ps steps from the setup arrival brackets the capture
-   boundary. At a slow point the step stretches with the pace described
-   below.
+   boundary, where the output stops taking the new value within the window.
+   At a slow point the step stretches with the pace described below.
 3. Bisection narrows the bracket to 1e-19 s, or stops when a halving leaves
-   the output time unchanged. The final bracket is the noise floor and its
-   midpoint the boundary Delta0.
-4. One run on each side of Delta0 at Tdc = 1e-10 s chooses the late side,
-   the side whose last 50% crossing of the output comes later. Its output
-   time grows as Tdc shrinks, and it is the side that is swept and stored.
-   The last bisection runs do not decide it, because they lie too close to
-   the boundary. At tt_100C_1v80 with falling data, the last miss-side
-   bisection run dips through 50% and comes back at 1.274 ns, later than the
-   capture side's 1.091 ns, while no miss-side run from Tdc 1e-10 s down
-   crosses at all.
+   both the master and the output time unchanged. The final bracket is the
+   noise floor and its midpoint the boundary Delta0.
+4. One run on each side of Delta0 at Tdc = 1e-10 s chooses the late side, the
+   side whose master time is later. A run whose master never crosses counts
+   as the earliest, and this is the only place where a missing master
+   crossing is an outcome (the miss-side run of dfxtp_1 at tt_025C_1v80 never
+   crosses). Both runs are stored in ``side_times``. The last bisection runs
+   do not decide the side, because they lie too close to the boundary.
 5. The deep sweep runs four points per decade of Tdc from 1e-10 s down to one
-   hundred times the noise floor. A deep run that lands on the wrong side of
-   Delta0 shows that the simulator's own noise reaches that Tdc. The sweep
-   then stops, and the points below one hundred times that Tdc are kept in
-   the record as ``below_floor`` but are not fitted.
-6. The convergence check bisects again at half the time step, from a bracket
+   hundred times the noise floor on the late side. Its first point is the side
+   run, which has a master crossing because its side was chosen as the later.
+   Any deeper run without a master crossing fails the record with its point
+   and Tdc. A deep run that lands on the wrong
+   side of Delta0 shows that the simulator's own noise reaches that Tdc. The
+   sweep then stops, and the points below one hundred times that Tdc are kept
+   in the record as ``below_floor`` but are not fitted.
+6. The reference is the master time of the shallowest timed point, stored
+   with its Tdc, and Textra is a run's master time minus the reference.
+7. The convergence check bisects again at half the time step, from a bracket
    of 1e-15 s around Delta0 that widens tenfold up to the agreement bound,
-   and repeats the three deepest points. The boundary, the tau of those
-   points and their Textra must agree within 2% or 1 ps, or the record
+   and repeats the three deepest points. The boundary, the master's tau over
+   those points and their Textra must agree within 2% or 1 ps, or the record
    fails. A sweep with fewer than three timed points fails too.
 
 The maximum time step of a sweep is the master release tau over 73, which is
@@ -98,13 +113,41 @@ clock-to-Q run) is stretched by the release tau over 100 ps, because the
 cell's own delays grow with it. The nominal point and every faster point run
 with the unstretched stimuli.
 
-Textra is the output time minus the nominal clock-to-Q. The fit follows the
-paper Product Level MTBF Calculation, section II: Textra = -tau ln(Tdc / Tw).
-It is made with lmfit on the points whose local slope in ln(Tdc) lies within
-10% of the deepest decade's, with every fourth of them, counted from the
-second, held out and predicted within 5% or 2 ps. Tw is also recomputed by
-hand from two fitted points two decades apart and must lie within a factor of
-1.2 of the fitted Tw.
+The session refuses a command line of more than 1023 bytes, because
+libngspice garbles a longer one without a message, which would cut a PWL list
+given by ``alter``.
+
+Fit
+---
+
+The fit follows the paper Product Level MTBF Calculation, section II:
+Textra = -tau ln(Tdc / Tw), on the master's Textra, so Tw is measured from the
+master's reference. It is made with lmfit on the points of the exponential
+regime. The regime is found by walking up from the deepest point while the
+median of the four secants around a point lies within 5% of the deepest
+decade's slope. With 10% the regime of the falling-data sweeps at
+tt_100C_1v80 and tt_085C_1v80 reached up to 5.6e-12 s, into a bend whose
+slopes lie 5% to 11% below the deep slope, and Tw by hand then left the
+fitted Tw by a factor of 1.29 and 1.34. With 5% both regimes start at
+1.8e-13 s and fit 53.57 ps and 55.63 ps against release taus of 54.78 ps and
+57.01 ps (``tests/test_fit.py`` on the sweeps recorded by
+``tools/record_sweep.py``). Every fourth regime point, counted from the second, is held out
+and must be predicted within 5% or 2 ps. Tw is also recomputed by hand from
+two fitted points two decades apart and must lie within a factor of 1.2 of the
+fitted Tw.
+
+Q's own tau is the slope of Q's time against -ln(Tdc) over the regime's
+points. It is printed and written beside the model's tau, and the model never
+uses it.
+
+The MTBF takes its own tau and Tw per data edge (see the MTBF document). Its
+tau is the largest of the fitted tau and the master's and slave's release
+taus. Its Tw is the envelope of Q's times: the least Tw for which
+tco + tau ln(Tw / Tdc) lies on or above Q at every deep-sweep point whose Q
+comes later than the nominal clock-to-Q tco. A point whose Q comes no later
+than tco would fail only at a slack of zero or less, which the MTBF refuses,
+so it bounds nothing. A sweep with fewer than three such points has no MTBF
+Tw, and its cell is not written.
 
 Latch release
 -------------
@@ -112,7 +155,7 @@ Latch release
 With the master latch closed (CLK = 1 for dfxtp_1) and its switch closed, the
 offset source is bisected in DC to 1 uV until the switch carries no current.
 The switch then opens at 1 ns with the offset displaced by +1 mV and by -1 mV,
-and tau is the inverse slope of ln|dV| while |dV| lies between 5 mV and
+and tau is the inverse slope of ln ``|dV|`` while ``|dV|`` lies between 5 mV and
 100 mV. A latch that has not left 100 mV by the end of the 4 ns span is
 released again with the span and its maximum step doubled, up to twelve
 times (16 us), and one that never leaves it fails. The larger of the two is
@@ -125,7 +168,8 @@ Results
 
 The figures below are those of the committed record
 ``results/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.json``, made by
-``make characterize`` on this project's CI machine (ngspice 45).
+``make characterize`` on this project's machine (ngspice 45), with the fits
+made by ``oxsyncsheet liberty`` from it.
 
 .. list-table:: dfxtp_1 at tt_025C_1v80
    :header-rows: 1
@@ -133,16 +177,28 @@ The figures below are those of the committed record
    * - figure
      - rising data
      - falling data
-   * - tau by the fit
-     - 69.86 ps
-     - 64.47 ps
-   * - Tw by the fit
-     - 3.753 ps
-     - 5.368 ps
-   * - Tw by hand
-     - 3.392 ps
-     - 5.002 ps
-   * - nominal clock-to-Q at setup
+   * - tau by the fit on the master
+     - 72.37 ps
+     - 71.07 ps
+   * - tau of Q over the same points
+     - 70.00 ps
+     - 64.63 ps
+   * - tau used by the MTBF
+     - 73.10 ps
+     - 73.10 ps
+   * - master reference at Tdc 1e-10 s
+     - 3.828 ps
+     - 55.249 ps
+   * - Tw by the fit, from the reference
+     - 72.15 ps
+     - 146.83 ps
+   * - Tw by hand, from the reference
+     - 78.90 ps
+     - 136.68 ps
+   * - Tw used by the MTBF, from tco
+     - 19.528 ps
+     - 11.967 ps
+   * - nominal clock-to-Q at setup (tco)
      - 369.7 ps
      - 376.9 ps
    * - setup arrival of the sweep
@@ -157,19 +213,26 @@ The figures below are those of the committed record
    * - late side
      - capture
      - capture
+   * - exponential regime
+     - 1.78e-13 to 1e-17 s
+     - 1e-13 to 1e-17 s
    * - Textra at Tdc = 1e-17 s
-     - 898.5 ps
-     - 851.1 ps
+     - 1142.1 ps
+     - 1173.7 ps
    * - maximum time step
      - 1.0014 ps
      - 1.0014 ps
    * - worst held-out error over its allowance
-     - 0.202
-     - 0.140
+     - 0.029
+     - 0.038
 
 The master latch release gave 73.10 ps (+1 mV) and 70.40 ps (-1 mV) at an
 offset of 11.12 mV, with the nodes at 0.790 V and 0.779 V. The slave latch
-gave 68.08 ps and 66.36 ps. On both edges the side runs at Tdc 1e-10 s gave
-an output crossing on the capture side (336.7 ps and 343.0 ps) and none on the
-miss side, so the capture side is the late side for this cell. The record took
-685 runs in 355 s on one core.
+gave 68.08 ps and 66.36 ps. On both edges the side run at Tdc 1e-10 s on the
+capture side had a master time of 3.8 ps and 55.2 ps (the master flipped
+while the clock was still rising) with Q at 336.7 ps and 343.0 ps, and the
+miss-side run had neither a master nor an output crossing, so the capture
+side is the late side for this cell. Q lags the master by 333 ps and 288 ps
+at the reference, and at Tdc 1e-17 s by 122 ps for rising data and by
+nothing (-1 ps) for falling data. The record took 685 runs in 373 s on one
+core.

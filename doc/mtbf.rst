@@ -25,22 +25,55 @@ period minus the nominal clock-to-Q of the edge minus the setup of the next
 stage for the same edge. The slack accumulates over the N - 1 stages after
 the first.
 
-``tau`` is one value over the whole slack, the larger of the fitted tau and
-the fitted tau times the ratio of the slave latch's release tau to the
-master's. The slave latch resolves whatever the master left at the falling
-clock edge with its own tau, and the ratio is known only to a few percent, so
-the larger tau is taken to avoid an optimistic MTBF. Splitting the slack at
-the falling edge would move a 200 MHz dfxtp_1 chain's MTBF by a factor of
-about 13 on a 7% error in the ratio.
+``tau`` is tau_MTBF, one value per data edge over the whole slack. It is the
+largest of the tau fitted on the master latch and the release taus of the
+master and slave latches. In a flip-flop the master latch resolves while the
+clock is high, and after the falling clock edge the closed slave latch
+resolves whatever level it holds with its own time constant. The fit covers
+the Tdc range that a sweep can measure, which reaches about 13 e-folds of
+resolution, while a 200 MHz chain needs about 65. That deep in the tail the
+closed latch's own time constant governs, so a fitted tau a few percent below
+it would make the MTBF optimistic. The slack is not split at the falling edge
+between the two latches, because the exponent would then carry the taus'
+error times S / tau, and a 7% error in the taus would move the MTBF of a
+200 MHz dfxtp_1 chain by a factor of about 13.
 
-The cell figures come from the library as follows.
+``Tw`` is the smallest window for which the line
+tco + tau_MTBF ln(Tw / Tdc) lies on or above Q's time at every point of the
+metastability sweep whose Q comes later than tco, the nominal clock-to-Q of
+the edge. It is the largest of Tdc exp((Q - tco) / tau_MTBF) over those
+points. A point whose Q comes no later than tco would fail only at a slack of
+zero or less, which the MTBF refuses, so it bounds nothing. The line is
+therefore never optimistic at a measured slack, and beyond the deepest point
+it grows with tau_MTBF. The points at the shallow end, where Q has just left
+tco and the resolution is not yet exponential, set Tw, so the line lies well
+above Q deep in the sweep (by 160 ps for rising and 172 ps for falling data of
+dfxtp_1 at tt_025C_1v80 at Tdc 1e-17 s, which is conservative there by factors
+of about 9 and 10).
+
+Q's own tau and the Tw fitted against the master's time at the reference
+point (``metastability_tw_rise``, ``_fall``) are written to the library, but
+the model uses neither. Over the measurable range Q's slope can sit well
+below the master's, because the transparent slave drifts while the master
+hovers, whereas deep in the tail Q follows the latch's time constant. The
+master's Tw is not paired with Q's clock-to-Q either, because Q lags the
+master by about 333 ps at the reference point and by almost nothing deep in
+the tail. The line would then lie about 333 ps late in the tail and
+understate the MTBF by exp(333 ps / tau), about two orders of magnitude.
+
+The cell figures are define()d attributes of the data pin (``D`` for dfxtp_1)
+and the setup tables of the library. The stage table prints the fitted tau,
+Q's tau and the release taus beside the tau and Tw used.
 
 ==============================  ==============================================
 figure                          Liberty source
 ==============================  ==============================================
-tau, Tw per data edge           ``metastability_tau_rise``, ``_fall``,
-                                ``metastability_tw_rise``, ``_fall``
-slave tau ratio                 ``metastability_slave_tau_ratio``
+tau_MTBF per data edge          ``metastability_mtbf_tau_rise``, ``_fall``
+Tw per data edge                ``metastability_mtbf_tw_rise``, ``_fall``
+fitted tau per data edge        ``metastability_tau_rise``, ``_fall``
+Q's tau per data edge           ``metastability_q_tau_rise``, ``_fall``
+release taus                    ``metastability_release_tau_master``,
+                                ``metastability_release_tau_slave``
 nominal clock-to-Q              ``metastability_tco_rise``, ``_fall``
 setup of the next stage         the ``setup_rising`` (or ``setup_falling``)
                                 table of the data pin, ``rise_constraint`` or
@@ -50,11 +83,13 @@ setup of the next stage         the ``setup_rising`` (or ``setup_falling``)
 ==============================  ==============================================
 
 The clock-to-Q and the setup are taken at the stimulus of the metastability
-sweep because Tw was fitted against that same clock-to-Q, and only the
-product of Tw and exp(tco / tau) is fixed by the measurement. A library whose
-cell lacks any of these attributes is refused, and no default ratio of 1 is
-ever assumed. A point outside the setup table is refused rather than
-extrapolated.
+sweep because the MTBF's Tw is measured against that same clock-to-Q, and
+only the product of Tw and exp(tco / tau_MTBF) is fixed by the measurement.
+A library whose data pin lacks any of these attributes is refused, and no
+default is ever assumed. A library whose tau_MTBF differs from the largest of
+the fitted tau and the two release taus by more than 1e-6 of its value (the
+writer prints 7 significant digits) is refused as well. A point outside the
+setup table is refused rather than extrapolated.
 
 Combining chains
 ----------------
@@ -129,41 +164,48 @@ it with a fresh run.
 
    Stage figures, read from lib/oxsyncsheet__tt_025C_1v80.lib
 
-   ========================  ============  ====  ============  ===========  =============  =======  ========  ==========
-   cell                      corner        data  tau fit (ps)  slave ratio  tau used (ps)  Tw (ps)  tco (ps)  setup (ps)
-   ========================  ============  ====  ============  ===========  =============  =======  ========  ==========
-   sky130_fd_sc_hd__dfxtp_1  tt_025C_1v80  rise  69.86         0.9313       69.86          3.753    369.7     71.9
-   sky130_fd_sc_hd__dfxtp_1  tt_025C_1v80  fall  64.47         0.9313       64.47          5.368    376.9     126.7
-   ========================  ============  ====  ============  ===========  =============  =======  ========  ==========
+   ========================  ============  ====  ============  ==========  ===================  ==================  =============  ============  ========  ==========
+   cell                      corner        data  tau fit (ps)  tau Q (ps)  release master (ps)  release slave (ps)  tau used (ps)  Tw used (ps)  tco (ps)  setup (ps)
+   ========================  ============  ====  ============  ==========  ===================  ==================  =============  ============  ========  ==========
+   sky130_fd_sc_hd__dfxtp_1  tt_025C_1v80  rise  72.37         70.00       73.10                68.08               73.10          19.528        369.7     71.9
+   sky130_fd_sc_hd__dfxtp_1  tt_025C_1v80  fall  71.07         64.63       73.10                68.08               73.10          11.967        376.9     126.7
+   ========================  ============  ====  ============  ==========  ===================  ==================  =============  ============  ========  ==========
 
    ======  ===========  ==========  =======  ======  ======  ====================  ==========  ===========  ===========  ============
    domain  clock (MHz)  data (MHz)  cell     chains  stages  slack rise/fall (ps)  chain MTBF  domain MTBF  traditional  least stages
    ======  ===========  ==========  =======  ======  ======  ====================  ==========  ===========  ===========  ============
-   core    200          20          dfxtp_1  16      2       4558/4496             9.04e+16    5.65e+15     5.65e+15     2
-   phy     500          125         dfxtp_1  32      3       1558/1496             5.20e+06    1.62e+05     1.62e+05     3
-   spi     50           12.5        dfxtp_1  8       2       19558/19496           1.04e+111   1.30e+110    1.30e+110    2
-   rtc     10           1           dfxtp_1  4       2       99558/99496           1.39e+610   3.48e+609    3.48e+609    2
-   chip                                      60                                                1.62e+05     8.67e+04
+   core    200          20          dfxtp_1  16      2       4558/4496             4.02e+14    2.51e+13     2.51e+13     2
+   phy     500          125         dfxtp_1  32      3       1558/1496             3.93e+04    1.23e+03     1.23e+03     4
+   spi     50           12.5        dfxtp_1  8       2       19558/19496           3.35e+104   4.18e+103    4.18e+103    2
+   rtc     10           1           dfxtp_1  4       2       99558/99496           3.93e+581   9.84e+580    9.84e+580    2
+   chip                                      60                                                1.23e+03     6.55e+02
    ======  ===========  ==========  =======  ======  ======  ====================  ==========  ===========  ===========  ============
 
    Least stages give each of the 4 domains an equal share of the chip's failure rate, so each domain must reach 4000 years.
-   With every domain at its least stages the chip MTBF is 1.62e+05 years.
+   With every domain at its least stages the chip MTBF is 1.05e+12 years.
 
    ========================  =====  ========  ===========
    figure                    chips  MTBF      traditional
    ========================  =====  ========  ===========
-   product (2 of this chip)  2      8.12e+04  4.33e+04
-   fleet of 10000 products   20000  8.12e+00  4.33e+00
+   product (2 of this chip)  2      6.14e+02  3.28e+02
+   fleet of 10000 products   20000  6.14e-02  3.28e-02
    ========================  =====  ========  ===========
 
-The dfxtp_1 slave latch releases faster than its master (ratio 0.9313), so
-the fitted taus are used as they stand. The chip is set by its 500 MHz
-domain, whose three stages leave 1.5 ns of slack each. The 2-stage chain of
-the 200 MHz domain is checked by hand in the tests: the exponent S / tau is
-65.25 for rising data and 69.74 for falling data, and the chain MTBF is
-9.04e+16 years. Note that a fleet of 20000 of these macros
-fails about every 8 years, although a single chip meets its 1000-year target
-about 160 times over.
+The chip is set by its 500 MHz domain, whose three stages leave 1.5 ns of
+slack each, and which needs four stages to reach its share of 4000 years.
+Both data edges use the master latch's release tau of 73.10 ps, the largest
+of the three (fitted 72.37 ps and 71.07 ps, slave release 68.08 ps). The
+2-stage chain of the core domain is checked by hand in the unit tests, from
+the stated figures of a test library whose tau_MTBF is the master's release
+tau. Note that the fleet divides the product MTBF by the number of products
+in the field, so a chip that meets its own target can still fail often
+across the fleet.
+
+Before the sweep was timed on the master latch, the same input gave a core
+chain MTBF of 9.04e+16 years, a chip MTBF of 1.62e+05 years and three stages
+for the 500 MHz domain, from fitted Q taus of 69.86 ps and 64.47 ps and Tws
+of 3.753 ps and 5.368 ps. The master's release tau and the envelope of Q's
+times lower the core chain's MTBF 225 times and the chip's 132 times.
 
 Checks
 ------

@@ -72,9 +72,10 @@ key                  content
 ``boundary``         the capture boundary Delta0 (s), data time minus clock time
 ``noise_floor``      the final bisection bracket (s)
 ``side``             ``capture`` or ``miss``: the side of the boundary whose
-                     last output crossing grows as Tdc shrinks
-``side_times``       output times of the two runs at Tdc 1e-10 s that chose
-                     the side, or null where a run had no crossing
+                     master time grows as Tdc shrinks
+``side_times``       master and output times (``{"master": s, "q": s}``) of
+                     the two runs at Tdc 1e-10 s that chose the side, null
+                     where a run had no crossing
 ``maxstep``          maximum time step of the sweep, the release tau over 73 (s)
 ``pace``             stretch of the stimulus settling times, 1 at and below
                      100 ps of release tau
@@ -82,18 +83,29 @@ key                  content
 ``below_floor``      deep points within a factor of 100 of that Tdc, not
                      fitted
 ``window``           observation window after the sampling event (s)
-``points``           list of ``{"tdc": s, "time": s}``, time being the last 50%
-                     crossing of the output after the sampling event
-``absent``           Tdc values of the miss side that gave no output crossing
-``capture_time``     last output crossing of the final bisection run on each
-``miss_time``        side, or null where it had none (not used to choose the
-                     side)
+``points``           list of ``{"tdc": s, "master": s, "q": s}``: the master
+                     time is the last crossing over the whole run of the
+                     master nodes' difference through half the supply, and
+                     ``q`` the output's last 50% crossing after the sampling
+                     event, or null where it has none
+``reference``        ``{"tdc": s, "time": s}``, the master time of the
+                     shallowest timed point, from which Textra is taken
+``nominal_master``   master time of the nominal run at the setup arrival
+``absent``           Tdc of a late-side run at the shallowest Tdc whose
+                     master never crosses, kept out of the fit; empty while
+                     the late side is chosen as the side whose master
+                     crosses later
+``capture_time``     master times of the final bisection run on each side,
+``miss_time``        or null where it had none (not used to choose the side)
 ``convergence``      boundary and deepest points again at half the time step
 ``runs``             runs of the coarse sweep, bisection, deep sweep and
                      convergence check
 ===================  ==========================================================
 
-Textra is ``time - tco``. The fit reads ``points`` and never simulates.
+Both times are signed from the sampling event, so a master that flipped
+before the clock edge has a negative time. Textra is ``master - reference``.
+The fit reads ``points`` and ``reference``, and the MTBF's Tw reads ``q`` and
+``tco``. Neither simulates.
 
 Release
 -------

@@ -3,9 +3,10 @@ Testing the measurement code
 
 The measurement modules are tested without ngspice. Each test drives the real
 function through a stand-in for the testbench, which answers the same calls as
-``Bench`` (``transient``, ``run``, ``output``, ``set_load`` and the session's
-``alter``) from a recorded run or from a synthetic cell model. The flow tests
-and signoff then run the same code on the real cell.
+``Bench`` (``transient``, ``run``, ``output``, ``set_load``,
+``latch_vectors``, ``latch_difference`` and the session's ``alter``) from a
+recorded run or from a synthetic cell model. The flow tests and signoff then
+run the same code on the real cell.
 
 Stand-ins
 ---------
@@ -30,23 +31,34 @@ Stand-ins
    * - ``tests/test_sweep.py``, ``tests/test_replay.py``
      - ``StandIn``
      - a synthetic flip-flop whose output comes at
-       tco + tau ln(1 + Tw/distance) on the capture side, with options for a
-       bounce, a glitch on the miss side, and a shifted boundary or stretched
-       output times at half the time step
+       tco + tau ln(1 + Tw/distance) on the capture side and whose master
+       node difference (v(master_a) - v(master_b)) last crosses half the
+       supply 150 ps earlier. The master nodes are returned only when a
+       run asks for them, and any other vector is refused. Options give a
+       bounce, a glitch on the miss side, a master that flips before the event
+       or never crosses, a missed master that dips and returns near the
+       boundary, plateaus of the master or output time, runs that land on the
+       wrong side, and a shifted boundary or stretched times at half the time
+       step.
    * - ``tests/test_fit.py``
      - none
-     - synthetic Textra sweeps, including kinked ones whose shallow points lie
-       outside the regime
+     - synthetic master-timed sweeps with Q a fixed lag behind, including
+       kinked ones whose shallow points lie outside the regime, synthetic Q
+       times, the two recorded sweeps below and the committed tt_025C_1v80
+       record of dfxtp_1
    * - ``tests/test_release.py``
      - ``GrowingBench``
-     - a latch whose |dV| grows as 1 mV exp(t / tau), slow enough that the
+     - a latch whose ``|dV|`` grows as 1 mV exp(t / tau), slow enough that the
        release span must double, or never reaching 100 mV
    * - ``tests/test_sweep_recorded.py``
-     - a recorded sweep
-     - ``tests/cases/sweep_dfxtp_1_tt_100C_1v80_fall.json``, saved by
-       ``tools/record_sweep.py`` from the falling-data sweep of dfxtp_1 at
-       tt_100C_1v80: every run's delta, stage, capture and output time, and
-       the miss-side runs from Tdc 1e-10 to 1e-16 s (design review T1)
+     - two recorded sweeps
+     - ``tests/cases/sweep_dfxtp_1_tt_100C_1v80_fall.json`` and
+       ``tests/cases/sweep_dfxtp_1_tt_085C_1v80_fall.json``, saved by
+       ``tools/record_sweep.py --point POINT --edge fall`` from the
+       falling-data sweeps of dfxtp_1 at tt_100C_1v80 and tt_085C_1v80: every
+       run's delta, stage, capture, master time and Q time, the sweep's
+       result, and one miss-side run per decade from Tdc 1e-10 to 1e-16 s
+       (design review T1)
    * - ``tests/test_scaling.py``, ``tests/test_rebuilt_grid.py``,
        ``tests/test_vt_replay.py``
      - synthetic grid records
@@ -63,11 +75,68 @@ record the release case again after the deck or the cell row changes, run
 
     PYTHONPATH=src .venv/bin/python tools/record_release.py
 
+``tests/test_sweep_recorded.py`` plays the recorded sweeps back run by run in
+place of ``Sweep.outcome``. Each run must ask for the recorded delta and
+stage, and the sweep must end with the recorded side, boundary, points,
+reference and run counts. The tests also choose the side again on the master times at Tdc
+1e-10 s, and require the capture side to cross later at every decade. On the
+miss side Q never crosses. The master has no crossing at 1e-10 s and crosses
+at every deeper decade, and its last three steps per decade lie within 5% of
+the release tau times ln 10. A sweep forced to the miss side times every
+decade below the first.
+
+``tests/test_fit.py`` checks on both recorded sweeps that the regime rule
+leaves out the shallow bend. The point just above the regime lies more than
+the slope tolerance off the deep slope, the regime starts at or below
+1.8e-13 s, the holdout error ratio is at most 1 and the release tau lies
+within 5% of the fitted tau. The earlier 10% tolerance takes in the bend and fails the check
+of Tw by hand.
+
+The MTBF's Tw, the envelope of Q's times, is checked by hand, and its largest
+term is found with the points in both orders. Points whose Q comes no later
+than tco are left out, fewer than three later points are refused, and a
+missing tco or a missing or garbled Q fails. On the committed tt_025C_1v80
+record of dfxtp_1, with tau set to 73.1 ps, the line tco + tau ln(Tw / Tdc)
+meets Q at one point and lies on or above it at every other. Q's own tau is
+checked by hand against a slope of 60 ps per e-fold. Points of the regime
+without a Q crossing are skipped, and fewer than three timed ones are refused.
+
 Every ``pytest.approx`` in the tests states its absolute tolerance, and
 ``abs=0`` where the relative one is meant to decide. The default absolute
 tolerance of approx is 1e-12, which is a whole picosecond in a figure kept in
 seconds and a thousand times a pin capacitance in farads, so a comparison of
 SI figures without it checks much less than its ``rel`` says.
+
+Session line limit
+------------------
+
+The session refuses a command of 1024 bytes or more, because ngspice garbles
+such a command without a message (design review U3).
+``tests/test_session.py`` checks the limit on a real libngspice session loaded
+with a resistor divider and a PWL source, and keeps every command passed to
+``ngSpice_Command``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - call
+     - 1023 bytes
+     - 1024 bytes
+   * - ``command``
+     - an ``echo`` is sent whole and its text comes back
+     - refused, nothing is sent
+   * - ``alter``
+     - a PWL list reaches the source, whose last level, held by no other
+       corner, is read back within 1 nV after the last corner
+     - refused, nothing is sent
+   * - ``run``
+     - an analysis padded with blanks is sent and counted as one run
+     - refused with the circuit, point and stimulus named, nothing is sent
+       and no run is counted
+
+Every refusal states the command's length, and ``LINE_LIMIT`` is checked to
+be 1023.
 
 Grid and operating points
 -------------------------

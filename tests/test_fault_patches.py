@@ -34,8 +34,8 @@ def test_log10_patch_inflates_tau(tmp_path):
     # fit the same synthetic sweep as the fit tests with the patched copy
     sweep = 10.0 ** (-10 - np.arange(29) / 4)
     textra = TAU / 2 * np.log1p((TW / sweep) ** 2)
-    points = [{"tdc": t, "time": TCO + x} for t, x in zip(sweep.tolist(), textra.tolist())]
-    edge = {"tco": TCO, "points": points}
+    points = [{"tdc": t, "master": TCO + x} for t, x in zip(sweep.tolist(), textra.tolist())]
+    edge = {"reference": {"tdc": sweep[0], "time": TCO}, "points": points}
     probe = subprocess.run(
         [sys.executable, "-c", PROBE],
         input=json.dumps(edge), cwd=tmp_path, capture_output=True, text=True,

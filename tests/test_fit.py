@@ -1,5 +1,6 @@
 # Metastability fit tests
 
+import json
 import math
 from pathlib import Path
 
@@ -9,9 +10,11 @@ import pytest
 from oxsyncsheet import fit
 from oxsyncsheet.fit import FitError, fit_edge, fit_record
 
+ROOT = Path(__file__).resolve().parents[1]
 TAU = 70e-12
 TW = 30e-12
 TCO = 300e-12
+REFERENCE = 5e-12
 SWEEP = 10.0 ** (-10 - np.arange(29) / 4)
 
 
@@ -22,8 +25,9 @@ def textra(tdc):
 
 
 def make_edge(sweep=SWEEP):
-    points = [{"tdc": float(tdc), "time": float(TCO + textra(tdc))} for tdc in sweep]
-    return {"tco": TCO, "points": points}
+    """A master-timed sweep whose reference is the master time at the shallowest point, with Q a fixed lag behind."""
+    points = [{"tdc": float(tdc), "master": float(REFERENCE + textra(tdc)), "q": float(TCO + textra(tdc))} for tdc in sweep]
+    return {"tco": TCO, "reference": {"tdc": float(sweep[0]), "time": REFERENCE}, "points": points}
 
 
 def test_fit_matches_truth():
@@ -59,7 +63,7 @@ def test_holdout_allowance(ratio):
     edge = make_edge()
     for point in edge["points"]:
         if point["tdc"] == tdc:
-            point["time"] = TCO + measured
+            point["master"] = REFERENCE + measured
 
     if ratio > 1:
         with pytest.raises(FitError, match="held-out point"):
@@ -79,7 +83,7 @@ def _negative_tdc(edge):
 
 
 def _string_time(edge):
-    edge["points"][5]["time"] = "3.1e-10"
+    edge["points"][5]["master"] = "3.1e-10"
 
 
 def _nan_tdc(edge):
@@ -115,11 +119,11 @@ def test_regime_excludes_bend():
     assert result.regime == pytest.approx(tuple(SWEEP[5:]), rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("key", ["tdc", "time"])
+@pytest.mark.parametrize("key", ["tdc", "master"])
 def test_point_without_a_key_is_named(key):
     edge = make_edge()
     del edge["points"][3][key]
-    with pytest.raises(FitError, match="point 3 lacks tdc or time"):
+    with pytest.raises(FitError, match="point 3 lacks tdc or master"):
         fit_edge(edge)
 
 
@@ -130,23 +134,18 @@ def test_record_names_cell_and_edge():
     }
     assert set(fit_record(record)) == {"rise", "fall"}
 
-    del record["metastability"]["fall"]["tco"]
-    with pytest.raises(FitError, match="sky130_fd_sc_hd__dfxtp_1 fall: edge has no 'tco'"):
+    del record["metastability"]["fall"]["reference"]
+    with pytest.raises(FitError, match="sky130_fd_sc_hd__dfxtp_1 fall: edge has no 'reference'"):
         fit_record(record)
 
 
-def listed_miss(name):
-    pending = Path(__file__).resolve().parents[1] / "signoff" / "pending"
-    return any(line.startswith(f"misses:{name} ") for line in pending.read_text().splitlines())
-
-
 def test_soft_bend_tw():
-    # a bend as soft as tau ln(1 + Tw/Tdc) lets bent points into the regime
-    points = [{"tdc": float(tdc), "time": float(TCO + TAU * np.log1p(TW / tdc))} for tdc in SWEEP]
-    result = fit_edge({"tco": TCO, "points": points})
+    # a bend as soft as tau ln(1 + Tw/Tdc) let bent points into the regime at a 10% slope tolerance
+    points = [{"tdc": float(tdc), "master": float(REFERENCE + TAU * np.log1p(TW / tdc))} for tdc in SWEEP]
+    result = fit_edge({"reference": {"tdc": float(SWEEP[0]), "time": REFERENCE}, "points": points})
     error = result.tw / TW - 1
     print(f"soft bend: Tw {100 * error:+.2f}% from the truth, tau {100 * (result.tau / TAU - 1):+.2f}%")
-    assert abs(error) <= 0.02 or listed_miss("fit_soft_bend_tw")
+    assert abs(error) <= 0.02
 
 
 # regime finder on sweeps whose shallow points lie outside the regime
@@ -179,7 +178,8 @@ def test_regime_of_three_decades_below_four_bent_ones():
 
 def kinked_edge(deep_points):
     tdc, textra = kinked(deep_points, TAU / 4)
-    return {"tco": TCO, "points": [{"tdc": float(x), "time": float(TCO + y)} for x, y in zip(tdc, textra)]}
+    return {"reference": {"tdc": float(tdc[0]), "time": REFERENCE},
+            "points": [{"tdc": float(x), "master": float(REFERENCE + y)} for x, y in zip(tdc, textra)]}
 
 
 @pytest.mark.parametrize("deep_points", [5, 6])
@@ -203,7 +203,7 @@ def local_deviation(tdc, textra, index):
     return abs(np.median(secants[max(0, index - 2):index + 2]) / deep - 1)
 
 
-@pytest.mark.parametrize("bend, inside", [(0.099, True), (0.101, False)])
+@pytest.mark.parametrize("bend, inside", [(0.049, True), (0.051, False)])
 def test_slope_tolerance_limit(bend, inside):
     # steepen the secants above point 20 so that its local slope is off by the bend
     tdc, textra = kinked(len(SWEEP), 0)
@@ -227,3 +227,128 @@ def test_slope_tolerance_is_inclusive(monkeypatch):
     assert 20 in fit._regime(tdc, textra)
     monkeypatch.setattr(fit, "SLOPE_TOLERANCE", np.nextafter(exact, 0))
     assert 20 not in fit._regime(tdc, textra)
+
+
+# the MTBF's Tw, the envelope of Q's times
+def q_edge(times, tco=TCO):
+    return {"tco": tco, "points": [{"tdc": tdc, "q": q} for tdc, q in times]}
+
+
+def test_mtbf_tw_by_hand():
+    # Tdc exp((Q - tco) / tau) is 1e-12 e^2, 2e-13 e^3 and 1e-14 e^4, so the first sets Tw
+    tau = 73e-12
+    times = [(1e-12, TCO + 2 * tau), (2e-13, TCO + 3 * tau), (1e-14, TCO + 4 * tau)]
+    expected = 1e-12 * math.exp(2)
+    print(f"MTBF Tw by hand {expected * 1e12:.4f} ps")
+    assert fit.mtbf_tw(q_edge(times), tau) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mtbf_tw_takes_the_largest_in_both_orders(order):
+    tau = 70e-12
+    times = [(1e-12, TCO + 100e-12), (1e-13, TCO + 300e-12), (1e-14, TCO + 350e-12)][::order]
+    expected = 1e-13 * math.exp(300 / 70)
+    assert fit.mtbf_tw(q_edge(times), tau) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_mtbf_line_lies_on_or_above_the_recorded_sweep():
+    record = json.loads((ROOT / "results" / "tt_025C_1v80" / "sky130_fd_sc_hd__dfxtp_1.json").read_text())
+    for edge in ("rise", "fall"):
+        sweep = record["metastability"][edge]
+        tau = 73.1e-12
+        tw = fit.mtbf_tw(sweep, tau)
+        late = [point for point in sweep["points"] if point["q"] is not None and point["q"] > sweep["tco"]]
+        margins = [sweep["tco"] + tau * math.log(tw / point["tdc"]) - point["q"] for point in late]
+        print(f"{edge} data: Tw {tw * 1e12:.3f} ps over {len(late)} points, least margin {min(margins) * 1e12:.3g} ps, "
+              f"largest {max(margins) * 1e12:.1f} ps")
+        assert min(margins) == pytest.approx(0, abs=1e-18)
+        assert all(margin >= -1e-18 for margin in margins)
+
+
+def test_point_no_later_than_tco_bounds_nothing():
+    # a shallow point whose Q lies at tco would need Tw = Tdc, far above the rest
+    tau = 70e-12
+    times = [(1e-10, TCO), (1e-11, TCO - 30e-12), (1e-12, TCO + 100e-12), (1e-13, TCO + 250e-12), (1e-14, TCO + 400e-12)]
+    assert fit.mtbf_tw(q_edge(times), tau) == pytest.approx(1e-12 * math.exp(100 / 70), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("late, refused", [(2, True), (3, False)])
+def test_mtbf_tw_needs_three_late_points(late, refused):
+    times = [(10.0 ** -(11 + index), TCO + (index + 1) * 80e-12) for index in range(late)]
+    times += [(1e-10, None), (5e-11, TCO - 5e-12)]
+    if refused:
+        with pytest.raises(FitError, match=f"only {late} points have Q later"):
+            fit.mtbf_tw(q_edge(times), 70e-12)
+    else:
+        assert fit.mtbf_tw(q_edge(times), 70e-12) > 0
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda edge: edge.pop("tco"), "tco is not a number"),
+    (lambda edge: edge["points"][1].pop("q"), "point 1 lacks tdc or q"),
+    (lambda edge: edge["points"][2].update(q="late"), "point 2 q is not a number"),
+])
+def test_garbled_q_points_fail(damage, message):
+    edge = q_edge([(1e-12, TCO + 100e-12), (1e-13, TCO + 250e-12), (1e-14, TCO + 400e-12)])
+    damage(edge)
+    with pytest.raises(FitError, match=message):
+        fit.mtbf_tw(edge, 70e-12)
+
+
+def test_q_tau_by_hand():
+    # Q a fixed lag behind the master with its own slope of 60 ps per e-fold over the regime
+    edge = make_edge()
+    for point in edge["points"]:
+        point["q"] = TCO + 60e-12 * math.log(TW / point["tdc"])
+    regime = fit_edge(edge).regime
+    assert fit.q_tau(edge, regime) == pytest.approx(60e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("timed, refused", [(2, True), (3, False)])
+def test_q_tau_skips_runs_without_a_q_crossing(timed, refused):
+    edge = make_edge()
+    regime = fit_edge(edge).regime
+    for point in edge["points"]:
+        if point["tdc"] in regime[timed:]:
+            point["q"] = None
+    if refused:
+        with pytest.raises(FitError, match=f"only {timed} points of the exponential regime"):
+            fit.q_tau(edge, regime)
+        return
+    kept = [point for point in edge["points"] if point["tdc"] in regime[:timed]]
+    slope = np.polyfit([-math.log(point["tdc"]) for point in kept], [point["q"] for point in kept], 1)[0]
+    assert fit.q_tau(edge, regime) == pytest.approx(slope, rel=1e-9, abs=0)
+
+
+# the regime rule on the recorded falling-data sweeps of dfxtp_1, whose shallow end bends
+def recorded_edge(point):
+    case = json.loads((ROOT / "tests" / "cases" / f"sweep_dfxtp_1_{point}_fall.json").read_text())
+    result = case["result"]
+    return case, {"tco": result["tco"], "reference": result["reference"], "points": result["points"]}
+
+
+@pytest.mark.parametrize("point", ["tt_100C_1v80", "tt_085C_1v80"])
+def test_regime_keeps_the_recorded_bend_out(point):
+    case, edge = recorded_edge(point)
+    result = fit_edge(edge)
+    tdc, textra = fit._read_points(edge)
+    deep = np.median(np.diff(textra)[-4:] / np.diff(np.log(tdc))[-4:])
+    first = int(np.flatnonzero(tdc == max(result.regime))[0])
+    print(f"{point}: regime from {tdc[first]:.3g} s, {len(result.regime)} points, tau {result.tau * 1e12:.2f} ps "
+          f"against release {case['release_tau'] * 1e12:.2f} ps, holdout {result.holdout_error_ratio:.3f}")
+
+    # the point above the regime lies on the bend, more than 5% off the deep slope
+    assert local_deviation(tdc, textra, first - 1) > fit.SLOPE_TOLERANCE
+    assert tdc[first] <= 1.8e-13
+    assert result.holdout_error_ratio <= 1
+    assert 0.95 <= case["release_tau"] / result.tau <= 1.05
+    assert deep < 0
+
+
+@pytest.mark.parametrize("point", ["tt_100C_1v80", "tt_085C_1v80"])
+def test_ten_percent_rule_took_in_the_recorded_bend(point, monkeypatch):
+    # the rule this one replaced: the regime reached 5.6e-12 s and Tw by hand left the fit
+    _, edge = recorded_edge(point)
+    monkeypatch.setattr(fit, "SLOPE_TOLERANCE", 0.10)
+    with pytest.raises(FitError, match="Tw by hand disagrees"):
+        fit_edge(edge)

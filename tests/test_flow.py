@@ -36,11 +36,19 @@ def test_yosys_maps_the_synchronizer_with_the_built_library():
 
 
 def test_built_library_carries_the_metastability_model():
-    model = libread.metastability(BUILT, CELL)
+    model = libread.metastability(BUILT, CELL, cells.cell(CELL).data)
+    releases = (model["release_master"], model["release_slave"])
+    print(f"release tau {releases[0] * 1e12:.2f} ps master, {releases[1] * 1e12:.2f} ps slave")
     for edge in ("rise", "fall"):
-        print(f"{edge}: tau {model[edge]['tau'] * 1e12:.2f} ps, Tw {model[edge]['tw'] * 1e12:.3f} ps, side {model[edge]['side']}")
-        assert 20e-12 < model[edge]["tau"] < 200e-12
-        assert model[edge]["side"] in ("capture", "miss")
+        figures = model[edge]
+        print(f"{edge}: tau {figures['tau'] * 1e12:.2f} ps, Tw {figures['tw'] * 1e12:.3f} ps, Q tau {figures['q_tau'] * 1e12:.2f} ps, "
+              f"MTBF tau {figures['mtbf_tau'] * 1e12:.2f} ps, MTBF Tw {figures['mtbf_tw'] * 1e12:.3f} ps, side {figures['side']}")
+        assert 20e-12 < figures["tau"] < 200e-12
+        assert figures["side"] in ("capture", "miss")
+
+        # the MTBF's tau is the largest of the fitted and release taus, each written to seven digits
+        assert figures["mtbf_tau"] == pytest.approx(max(figures["tau"], *releases), rel=1e-6, abs=0)
+        assert 0 < figures["reference_tdc"] <= 1e-10 * (1 + 1e-6)
 
 
 def test_mtbf_reads_the_built_library_as_the_committed_one():

@@ -8,20 +8,20 @@ from pathlib import Path
 
 import pytest
 
-from oxsyncsheet import cells, kit
+from oxsyncsheet import cells, fit, kit, libread
 from oxsyncsheet.write import liberty
 
 CORNER = "tt_025C_1v80"
 RECORD = Path(__file__).parent / "cases" / "record_dfxtp_1_synthetic.json"
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
 
-
-@dataclasses.dataclass
-class Fit:
-    tau: float
-    tw: float
-
-
-FITS = {"rise": Fit(tau=70e-12, tw=41e-12), "fall": Fit(tau=74e-12, tw=36e-12)}
+# hand models, with the tco and release taus of the synthetic record
+MODELS = {
+    "rise": {"tau": 70e-12, "tw": 41e-12, "reference": 153e-12, "reference_tdc": 1e-10, "q_tau": 72e-12,
+             "mtbf_tau": 71e-12, "mtbf_tw": 52e-12, "tco": 302e-12, "release_master": 71e-12, "release_slave": 65e-12},
+    "fall": {"tau": 74e-12, "tw": 36e-12, "reference": -12e-12, "reference_tdc": 1e-10, "q_tau": 76e-12,
+             "mtbf_tau": 74e-12, "mtbf_tw": 47e-12, "tco": 338e-12, "release_master": 71e-12, "release_slave": 65e-12},
+}
 
 TABLE = re.compile(
     r'(\w+) \("[^"]*"\) \{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \((.*?)\);', re.S)
@@ -38,10 +38,21 @@ def record():
     return json.loads(RECORD.read_text())
 
 
-def render(header, record, cell="dfxtp_1", fits=FITS):
+def render(header, record, cell="dfxtp_1", models=MODELS):
     entry = cells.cell(cell) if isinstance(cell, str) else cell
     area = kit.Kit().area(entry.name)
-    return liberty.render_library(CORNER, header, [{"cell": entry, "record": record, "area": area, "fits": fits}])
+    return liberty.render_library(CORNER, header, [{"cell": entry, "record": record, "area": area, "models": models}])
+
+
+def changed(edge, **figures):
+    models = copy.deepcopy(MODELS)
+    models[edge].update(figures)
+    return models
+
+
+def data_pin(text):
+    """Text of the data pin group, up to the output pin."""
+    return text[text.index('pin ("D")'):text.index('pin ("Q")')]
 
 
 def numbers(text):
@@ -96,31 +107,42 @@ def test_header_units_thresholds_and_defines(header, record):
         assert re.search(rf'voltage_map \("{name}", ([-\d.]+)\);', text)[1] == f"{voltages[name]:.7g}"
 
     for name, kind in liberty.DEFINES:
-        assert text.count(f"define ({name}, cell, {kind});") == 1
-    assert len(liberty.DEFINES) == 15
-    assert text.count("define (") == 15
-    assert sum(kind == "string" for _, kind in liberty.DEFINES) == 2
-    assert ("metastability_slave_tau_ratio", "float") in liberty.DEFINES
+        assert text.count(f"define ({name}, pin, {kind});") == 1
+    assert len(liberty.DEFINES) == 26
+    assert text.count("define (") == 26
+    assert [name for name, kind in liberty.DEFINES if kind == "string"] == ["metastability_side_rise", "metastability_side_fall"]
+    assert "metastability_slave_tau_ratio" not in text
 
 
 def test_attributes_in_library_units(header, record):
     assert header["time_unit"] == "1ns" and header["capacitive_load_unit"] == (1.0, "pf")
     text = render(header, record)
-    print("checking metastability attributes against hand conversion to ns and pF")
+    pin = data_pin(text)
+    print("checking metastability attributes on pin D against hand conversion to ns and pF")
+
+    # every attribute once, on the data pin and nowhere else
+    for name, _ in liberty.DEFINES:
+        assert text.count(f" {name} : ") == 1, name
+        assert f" {name} : " in pin, name
 
     # 70e-12 s is 0.07 ns, 3e-15 F is 0.003 pF
-    assert attribute(text, "metastability_tau_rise") == "0.07"
-    assert attribute(text, "metastability_tau_fall") == "0.074"
-    assert attribute(text, "metastability_tw_rise") == "0.041"
-    assert attribute(text, "metastability_tco_fall") == "0.338"
-    assert attribute(text, "metastability_boundary_rise") == "-0.0716"
-    assert attribute(text, "metastability_data_slew") == "0.05"
-    assert attribute(text, "metastability_load") == "0.003"
-    assert attribute(text, "metastability_side_rise") == '"capture"'
-    assert attribute(text, "metastability_side_fall") == '"miss"'
-
-    # 65e-12 / 71e-12 = 0.915492957..., seven digits and no unit scaling
-    assert attribute(text, "metastability_slave_tau_ratio") == "0.915493"
+    assert attribute(pin, "metastability_tau_rise") == "0.07"
+    assert attribute(pin, "metastability_tau_fall") == "0.074"
+    assert attribute(pin, "metastability_tw_rise") == "0.041"
+    assert attribute(pin, "metastability_reference_rise") == "0.153"
+    assert attribute(pin, "metastability_reference_fall") == "-0.012"
+    assert attribute(pin, "metastability_reference_tdc_fall") == "0.1"
+    assert attribute(pin, "metastability_q_tau_rise") == "0.072"
+    assert attribute(pin, "metastability_mtbf_tau_rise") == "0.071"
+    assert attribute(pin, "metastability_mtbf_tw_fall") == "0.047"
+    assert attribute(pin, "metastability_tco_fall") == "0.338"
+    assert attribute(pin, "metastability_boundary_rise") == "-0.0716"
+    assert attribute(pin, "metastability_release_tau_master") == "0.071"
+    assert attribute(pin, "metastability_release_tau_slave") == "0.065"
+    assert attribute(pin, "metastability_data_slew") == "0.05"
+    assert attribute(pin, "metastability_load") == "0.003"
+    assert attribute(pin, "metastability_side_rise") == '"capture"'
+    assert attribute(pin, "metastability_side_fall") == '"miss"'
 
     # 1.72e-15 F is 0.00172 pF, and capacitance is the larger edge
     data = text[text.index('pin ("D")'):]
@@ -135,8 +157,82 @@ def test_attributes_follow_header_units(header, record):
     print("checking conversion with a 1ps / 1ff header")
     assert attribute(text, "time_unit") == '"1ps"'
     assert attribute(text, "metastability_tau_rise") == "70"
+    assert attribute(text, "metastability_reference_fall") == "-12"
+    assert attribute(text, "metastability_release_tau_slave") == "65"
     assert attribute(text, "metastability_load") == "3"
-    assert attribute(text, "metastability_slave_tau_ratio") == "0.915493"
+
+
+def test_boundary_keeps_fifteen_digits(header, record):
+    record["metastability"]["fall"]["boundary"] = -1.45212345678901e-10
+    text = render(header, record)
+    print("checking the boundary to 15 significant digits")
+    assert attribute(text, "metastability_boundary_fall") == "-0.145212345678901"
+
+
+# attributes read back
+
+def expected_model(record):
+    """The reader's dict for the hand models and the synthetic record, in SI units."""
+    expected = {"release_master": 71e-12, "release_slave": 65e-12, "data_slew": 50e-12, "clock_slew": 50e-12,
+                "load": 3e-15, "maxstep": record["metastability"]["rise"]["maxstep"]}
+    for edge in ("rise", "fall"):
+        expected[edge] = {name: MODELS[edge][name] for name in liberty.MODEL_FIGURES}
+        expected[edge].update(tco=MODELS[edge]["tco"], boundary=record["metastability"][edge]["boundary"],
+                              side=record["metastability"][edge]["side"])
+    return expected
+
+
+def check_read_back(model, expected):
+    for edge in ("rise", "fall"):
+        assert set(model[edge]) == set(expected[edge]), edge
+        for name, value in expected[edge].items():
+            if name == "side":
+                assert model[edge][name] == value
+            else:
+                assert model[edge][name] == pytest.approx(value, rel=1e-6, abs=0), f"{edge} {name}"
+    for name in ("release_master", "release_slave", "data_slew", "clock_slew", "load", "maxstep"):
+        assert model[name] == pytest.approx(expected[name], rel=1e-6, abs=0), name
+
+
+@pytest.mark.parametrize("unit, scale", [("1ns", 1e-9), ("1ps", 1e-12)])
+def test_attributes_read_back_equal(tmp_path, header, record, unit, scale):
+    units = dict(header, time_unit=unit, time_scale=scale)
+    path = liberty.write_library(tmp_path / "library.lib", render(units, record))
+    model = libread.metastability(path, FLOP, "D")
+    print(f"reading the attributes back from a {unit} library")
+    assert model["time_scale"] == scale
+    check_read_back(model, expected_model(record))
+
+    # the two sides of the fall reference differ only in sign
+    assert model["fall"]["reference"] == pytest.approx(-12e-12, rel=1e-12, abs=0)
+
+
+def test_picosecond_and_nanosecond_libraries_agree(tmp_path, header, record):
+    read = {}
+    for unit, scale in (("1ns", 1e-9), ("1ps", 1e-12)):
+        units = dict(header, time_unit=unit, time_scale=scale)
+        path = liberty.write_library(tmp_path / f"{unit}.lib", render(units, record))
+        read[unit] = libread.metastability(path, FLOP, "D")
+    print("comparing the 1ps and 1ns libraries in SI units")
+    nanoseconds = read["1ns"]
+    del nanoseconds["time_scale"]
+    check_read_back(read["1ps"], nanoseconds)
+
+
+def test_fitted_models_of_the_synthetic_record_read_back(tmp_path, header, record):
+    models = {edge: fit.edge_model(record, edge) for edge in ("rise", "fall")}
+    path = liberty.write_library(tmp_path / "library.lib", render(header, record, models=models))
+    model = libread.metastability(path, FLOP, "D")
+    for edge in ("rise", "fall"):
+        print(f"{edge}: tau {models[edge]['tau'] * 1e12:.3f} ps, MTBF tau {models[edge]['mtbf_tau'] * 1e12:.3f} ps, "
+              f"MTBF Tw {models[edge]['mtbf_tw'] * 1e12:.3f} ps")
+        for name in liberty.MODEL_FIGURES:
+            assert model[edge][name] == pytest.approx(models[edge][name], rel=1e-6, abs=0), f"{edge} {name}"
+
+    # the rise fit lies below the master release tau of 71 ps, the fall fit above it
+    assert model["rise"]["mtbf_tau"] == pytest.approx(71e-12, rel=1e-6, abs=0)
+    assert models["fall"]["tau"] > 71e-12
+    assert model["fall"]["mtbf_tau"] == pytest.approx(models["fall"]["tau"], rel=1e-6, abs=0)
 
 
 # tables read back
@@ -319,13 +415,39 @@ def test_garbled_record_raises(header, record, damage, section):
     assert section in message
 
 
-def test_missing_or_bad_fit_raises(header, record):
-    with pytest.raises(ValueError, match="fits.fall"):
-        render(header, record, fits={"rise": FITS["rise"]})
-    with pytest.raises(ValueError, match="fits.rise.tau"):
-        render(header, record, fits={"rise": Fit(tau=float("nan"), tw=41e-12), "fall": FITS["fall"]})
-    with pytest.raises(ValueError, match="fits.fall.tw"):
-        render(header, record, fits={"rise": FITS["rise"], "fall": Fit(tau=66e-12, tw=-41e-12)})
+@pytest.mark.parametrize("models, problem", [
+    ({"rise": MODELS["rise"]}, "models.fall is missing"),
+    (changed("rise", tau=float("nan")), "models.rise.tau holds nan"),
+    (changed("fall", tw=-41e-12), "models.fall.tw holds -4.1e-11, which must be positive"),
+    (changed("rise", reference="153p"), "models.rise.reference holds '153p', not a number"),
+    (changed("fall", reference_tdc=0.0), "models.fall.reference_tdc holds 0.0, which must be positive"),
+    (changed("rise", q_tau=float("inf")), "models.rise.q_tau holds inf"),
+    (changed("fall", mtbf_tau=None), "models.fall.mtbf_tau holds None"),
+    (changed("rise", mtbf_tw=0), "models.rise.mtbf_tw holds 0, which must be positive"),
+    (changed("fall", release_slave=None), "models.fall.release_slave holds None"),
+    (changed("fall", release_master=72e-12), "release_master 7.1e-11 for rise and 7.2e-11 for fall"),
+    (changed("rise", release_slave=66e-12), "release_slave 6.6e-11 for rise and 6.5e-11 for fall"),
+    (changed("fall", tco=339e-12), "models.fall.tco gives 3.39e-10"),
+])
+def test_missing_or_bad_model_raises(header, record, models, problem):
+    print(f"checking that a model is refused for {problem}")
+    with pytest.raises(ValueError, match=re.escape(problem)) as caught:
+        render(header, record, models=models)
+    assert FLOP in str(caught.value)
+
+
+def test_models_of_another_record_raise(header, record):
+    models = copy.deepcopy(MODELS)
+    for edge in ("rise", "fall"):
+        models[edge]["release_master"] = 70e-12
+    with pytest.raises(ValueError, match=r"release_master 7e-11, and the record's release.tau is 7.1e-11"):
+        render(header, record, models=models)
+
+
+def test_negative_reference_is_written(header, record):
+    # the master can flip before the clock edge, so the reference keeps its sign
+    text = render(header, record, models=changed("rise", reference=-0.5e-12))
+    assert attribute(text, "metastability_reference_rise") == "-0.0005"
 
 
 @pytest.mark.parametrize("cell", ["dfrtp_2", "sdfxbp_1"])

@@ -1,11 +1,14 @@
 # Liberty reader tests
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from oxsyncsheet import libread
+from oxsyncsheet import cells, kit, libread
+from oxsyncsheet.write import liberty
+from test_liberty import MODELS, RECORD as SYNTHETIC
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "lib" / "oxsyncsheet__tt_025C_1v80.lib"
@@ -226,30 +229,102 @@ def test_missing_constraint_raises(cell, pin, timing_type, kind, problem):
         libread.constraint(COMMITTED, cell, pin, timing_type, kind)
 
 
-# slave tau ratio
+# metastability attributes of the data pin
 
-def test_committed_slave_tau_ratio():
+def test_committed_release_taus():
     record = json.loads(RECORD.read_text())
-    expected = record["release_slave"]["tau"] / record["release"]["tau"]
-    print(f"checking the slave tau ratio against the record, {expected:.7g}")
+    model = libread.metastability(COMMITTED, FLOP, "D")
+    print(f"checking the release taus against the record, {record['release']['tau']:.4g} and {record['release_slave']['tau']:.4g} s")
     # seven significant digits in the file
-    assert libread.slave_tau_ratio(COMMITTED, FLOP) == pytest.approx(expected, rel=1e-6, abs=0)
+    assert model["release_master"] == pytest.approx(record["release"]["tau"], rel=1e-6, abs=0)
+    assert model["release_slave"] == pytest.approx(record["release_slave"]["tau"], rel=1e-6, abs=0)
 
 
-def test_library_without_slave_tau_ratio(tmp_path):
-    text = COMMITTED.read_text()
-    stripped = "\n".join(line for line in text.splitlines() if "metastability_slave_tau_ratio :" not in line)
-    path = write(tmp_path, stripped, "stripped.lib")
-    print("checking that a library without the ratio fails for the ratio only")
-    with pytest.raises(libread.LibertyError, match=f"{FLOP} has no attribute metastability_slave_tau_ratio"):
-        libread.slave_tau_ratio(path, FLOP)
-    assert libread.metastability(path, FLOP)["rise"]["tau"] > 0
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    source = kit.Kit()
+    record = json.loads(SYNTHETIC.read_text())
+    text = liberty.render_library("tt_025C_1v80", source.header("tt_025C_1v80"), [
+        {"cell": cells.cell(FLOP), "record": record, "area": source.area(FLOP), "models": MODELS}])
+    path = tmp_path_factory.mktemp("written") / "written.lib"
+    print(f"writing the synthetic library to {path}")
+    return liberty.write_library(path, text)
 
 
-@pytest.mark.parametrize("value", ["fast", "0", "-0.9312979", "nan"])
-def test_garbled_slave_tau_ratio(tmp_path, value):
-    path = damaged(tmp_path, "metastability_slave_tau_ratio : 0.9312979;", f"metastability_slave_tau_ratio : {value};")
-    print(f"checking that a ratio of {value} is refused")
-    with pytest.raises(libread.LibertyError, match="metastability_slave_tau_ratio") as caught:
-        libread.slave_tau_ratio(path, FLOP)
-    assert FLOP in str(caught.value)
+def edited(tmp_path, library, old, new):
+    text = library.read_text()
+    assert text.count(old) == 1, old
+    return write(tmp_path, text.replace(old, new), "edited.lib")
+
+
+def test_written_attributes_by_hand(written):
+    model = libread.metastability(written, FLOP, "D")
+    print("checking the hand models read back from pin D")
+    assert model["time_scale"] == 1e-9
+    assert model["rise"]["tau"] == pytest.approx(70e-12, rel=1e-12, abs=0)
+    assert model["fall"]["reference"] == pytest.approx(-12e-12, rel=1e-12, abs=0)
+    assert model["rise"]["mtbf_tw"] == pytest.approx(52e-12, rel=1e-12, abs=0)
+    assert model["fall"]["boundary"] == pytest.approx(-145.2e-12, rel=1e-12, abs=0)
+    assert (model["rise"]["side"], model["fall"]["side"]) == ("capture", "miss")
+    assert model["release_slave"] == pytest.approx(65e-12, rel=1e-12, abs=0)
+    assert model["load"] == pytest.approx(3e-15, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("name", ["metastability_tw_fall", "metastability_reference_tdc_rise", "metastability_side_fall",
+                                  "metastability_release_tau_slave", "metastability_maxstep"])
+def test_missing_attribute_raises(tmp_path, written, name):
+    text = written.read_text()
+    path = write(tmp_path, "\n".join(line for line in text.splitlines() if f" {name} :" not in line), "stripped.lib")
+    print(f"checking that a library without {name} is refused")
+    with pytest.raises(libread.LibertyError, match=f"cell {FLOP} pin D has no attribute {name}$") as caught:
+        libread.metastability(path, FLOP, "D")
+    assert str(path) in str(caught.value)
+
+
+@pytest.mark.parametrize("name, value, problem", [
+    ("metastability_tau_rise", "fast", "not a number"),
+    ("metastability_tw_fall", "0.036x", "not a number"),
+    ("metastability_mtbf_tau_fall", "nan", "not a number"),
+    ("metastability_q_tau_rise", "0", "not a positive number"),
+    ("metastability_release_tau_master", "-0.071", "not a positive number"),
+    ("metastability_side_rise", '"both"', "not capture or miss"),
+])
+def test_garbled_attribute_raises(tmp_path, written, name, value, problem):
+    line = re.search(rf"^\s*{name} : [^;]+;", written.read_text(), re.M)[0]
+    path = edited(tmp_path, written, line, line.split(":")[0] + f": {value};")
+    print(f"checking that {name} : {value} is refused")
+    with pytest.raises(libread.LibertyError, match=f"cell {FLOP} pin D: attribute {name} is .*{problem}") as caught:
+        libread.metastability(path, FLOP, "D")
+    assert str(path) in str(caught.value)
+
+
+def test_negative_reference_and_boundary_are_read(tmp_path, written):
+    path = edited(tmp_path, written, "metastability_reference_rise : 0.153;", "metastability_reference_rise : -0.153;")
+    model = libread.metastability(path, FLOP, "D")
+    assert model["rise"]["reference"] == pytest.approx(-153e-12, rel=1e-12, abs=0)
+    assert model["rise"]["boundary"] < 0
+
+
+def test_attribute_on_the_cell_is_not_read(tmp_path, written):
+    # an attribute of the cell group does not stand in for the pin's own
+    line = re.search(r"^\s*metastability_load : [^;]+;\n", written.read_text(), re.M)[0]
+    moved = edited(tmp_path, written, line, "")
+    text = moved.read_text().replace("        area : ", line.strip() + "\n        area : ", 1)
+    path = write(tmp_path, text, "moved.lib")
+    with pytest.raises(libread.LibertyError, match="pin D has no attribute metastability_load"):
+        libread.metastability(path, FLOP, "D")
+
+
+def test_missing_or_repeated_pin_raises(tmp_path, written):
+    with pytest.raises(libread.LibertyError, match=f"cell {FLOP} has no pin nopin"):
+        libread.metastability(written, FLOP, "nopin")
+    with pytest.raises(libread.LibertyError, match=f"cell {FLOP} pin CLK has no attribute metastability_tau_rise"):
+        libread.metastability(written, FLOP, "CLK")
+    path = edited(tmp_path, written, 'pin ("CLK") {', 'pin ("D") {')
+    with pytest.raises(libread.LibertyError, match=f"cell {FLOP} has 2 pin groups named D"):
+        libread.metastability(path, FLOP, "D")
+
+
+def test_missing_cell_raises(written):
+    with pytest.raises(libread.LibertyError, match="has no cell sky130_fd_sc_hd__nocell_1"):
+        libread.metastability(written, "sky130_fd_sc_hd__nocell_1", "D")

@@ -120,25 +120,32 @@ def test_late_side_tie_goes_to_capture():
 class Outcomes:
     """A sweep that answers every run with one fixed outcome."""
 
-    def __init__(self, captured, time):
-        self.captured, self.time, self.edge = captured, time, "rise"
-        self.bench = type("Bench", (), {"cell": type("Cell", (), {"name": "sky130_fd_sc_hd__dfxtp_1"})})
+    def __init__(self, captured, master, q):
+        self.run, self.edge = metastability.Outcome(captured, master, q), "rise"
+        cell = type("Cell", (), {"name": "sky130_fd_sc_hd__dfxtp_1"})
+        self.bench = type("Bench", (), {"cell": cell, "point": "tt_025C_1v80"})
 
     def outcome(self, delta, stage):
-        return self.captured, self.time
+        return self.run
 
 
-@pytest.mark.parametrize("captured, time, side, expected", [
-    (True, 1.1e-9, "capture", 1.1e-9), (False, 1.3e-9, "miss", 1.3e-9), (False, None, "miss", None)])
-def test_point_on_its_side(captured, time, side, expected):
-    assert metastability.point(Outcomes(captured, time), -50e-12, side, 1e-15, "deep sweep") == expected
+@pytest.mark.parametrize("captured, master, q, side", [
+    (True, 1.1e-9, 1.4e-9, "capture"), (False, 1.3e-9, 1.6e-9, "miss"),
+    (False, 1.3e-9, None, "miss"), (True, -2e-12, 0.3e-9, "capture")])
+def test_point_on_its_side(captured, master, q, side):
+    print(f"{side} side: master {master}, Q {q}")
+    run = metastability.point(Outcomes(captured, master, q), -50e-12, side, 1e-15, "deep sweep")
+    assert run == (captured, master, q)
+    assert (run.master, run.q) == (master, q)
 
 
-@pytest.mark.parametrize("captured, time, side, message", [
-    (True, None, "capture", "no output crossing"), (False, 1.3e-9, "capture", "wrong side"), (True, 1.1e-9, "miss", "wrong side")])
-def test_point_that_fails(captured, time, side, message):
+@pytest.mark.parametrize("captured, master, q, side, message", [
+    (True, None, 1.4e-9, "capture", "master latch does not cross half the supply at Tdc 1e-15 s on the capture side"),
+    (False, None, None, "miss", "master latch does not cross half the supply at Tdc 1e-15 s on the miss side"),
+    (False, 1.3e-9, 1.6e-9, "capture", "wrong side"), (True, 1.1e-9, 1.4e-9, "miss", "wrong side")])
+def test_point_that_fails(captured, master, q, side, message):
     with pytest.raises(SimulationError, match=message):
-        metastability.point(Outcomes(captured, time), -50e-12, side, 1e-15, "deep sweep")
+        metastability.point(Outcomes(captured, master, q), -50e-12, side, 1e-15, "deep sweep")
 
 
 def test_late_side_without_any_crossing_raises():
@@ -147,27 +154,36 @@ def test_late_side_without_any_crossing_raises():
 
 
 class FakeSweep:
-    """Capture boundary at a fixed arrival, output time growing as the log of the distance."""
+    """Capture boundary at a fixed arrival, master time growing as the log of the distance, Q 200 ps after it."""
 
-    def __init__(self, boundary, tau=70e-12, noise=0.0):
-        self.boundary, self.tau, self.runs = boundary, tau, 0
-        self.bench = type("Bench", (), {"cell": type("Cell", (), {"name": "fake"})})()
+    def __init__(self, boundary, tau=70e-12, miss_master=True):
+        self.boundary, self.tau, self.miss_master, self.runs = boundary, tau, miss_master, 0
+        self.bench = type("Bench", (), {"cell": type("Cell", (), {"name": "fake"}), "point": "tt_025C_1v80"})()
         self.edge = "rise"
+
+    def master(self, delta):
+        distance = max(abs(delta - self.boundary), 1e-30)
+        start = 300e-12 if delta < self.boundary else 250e-12
+        return start - self.tau * math.log(distance / 1e-12)
 
     def outcome(self, delta, stage):
         self.runs += 1
         captured = delta < self.boundary
-        distance = max(abs(delta - self.boundary), 1e-30)
-        return captured, (300e-12 - self.tau * math.log(distance / 1e-12)) if captured else None
+        if not captured and not self.miss_master:
+            return metastability.Outcome(False, None, None)
+        master = self.master(delta)
+        return metastability.Outcome(captured, master, master + 200e-12)
 
 
-def test_bisection_reaches_the_floor():
-    sweep = FakeSweep(-51.234567e-12)
+@pytest.mark.parametrize("miss_master", [True, False])
+def test_bisection_reaches_the_floor(miss_master):
+    sweep = FakeSweep(-51.234567e-12, miss_master=miss_master)
     low, high, capture_time, miss_time = metastability.bisect(sweep, -60e-12, -40e-12, "bisection")
-    print(f"bracket {high - low:.3g} s after {sweep.runs} runs")
+    print(f"bracket {high - low:.3g} s after {sweep.runs} runs, master {capture_time} s and {miss_time} s at its ends")
     assert high - low <= metastability.FLOOR
     assert low < sweep.boundary <= high
-    assert miss_time is None and capture_time > 1e-9
+    assert capture_time == sweep.master(low) and capture_time > 1e-9
+    assert miss_time == (sweep.master(high) if miss_master else None)
 
 
 def test_depths_stop_a_hundred_times_above_the_floor():
@@ -192,8 +208,10 @@ def test_convergence_agreement_floor_is_inclusive():
 
 
 def test_inverse_slope_by_hand():
+    # Q is given twice the master's slope, so a slope taken on Q is caught
     tau = 70e-12
-    points = [{"tdc": tdc, "time": 1e-9 - tau * math.log(tdc / 1e-12)} for tdc in (1e-16, 5.6e-17, 3.2e-17)]
+    points = [{"tdc": tdc, "master": 1e-9 - tau * math.log(tdc / 1e-12), "q": 1.2e-9 - 2 * tau * math.log(tdc / 1e-12)}
+              for tdc in (1e-16, 5.6e-17, 3.2e-17)]
     assert metastability.inverse_slope(points) == pytest.approx(tau, rel=1e-9, abs=0)
 
 

@@ -1,6 +1,6 @@
 # MTBF arithmetic tests
+import itertools
 import math
-import shutil
 from pathlib import Path
 
 import pytest
@@ -14,54 +14,153 @@ CORNER = "tt_025C_1v80"
 YEAR = 365.25 * 86400
 
 
-def stage(tau_rise=70e-12, tau_fall=60e-12, tw_rise=4e-12, tw_fall=5e-12, tco=370e-12, setup=80e-12, ratio=0.93):
-    return mtbf.Stage(cell="cell", corner="corner",
-                      rise=mtbf.Edge(tau=tau_rise, tw=tw_rise, tco=tco, setup=setup),
-                      fall=mtbf.Edge(tau=tau_fall, tw=tw_fall, tco=tco, setup=setup),
-                      slave_ratio=ratio)
+def edge(tau=70e-12, tw=4e-12, tco=370e-12, setup=80e-12):
+    return mtbf.Edge(tau=tau, tw=tw, tco=tco, setup=setup, fitted_tau=0.97 * tau, q_tau=0.85 * tau,
+                     release_master=tau, release_slave=0.93 * tau)
+
+
+def stage(tau_rise=70e-12, tau_fall=60e-12, tw_rise=4e-12, tw_fall=5e-12, tco=370e-12, setup=80e-12):
+    return mtbf.Stage(cell="cell", corner="corner", rise=edge(tau_rise, tw_rise, tco, setup),
+                      fall=edge(tau_fall, tw_fall, tco, setup))
 
 
 def years(figure):
     return 10 ** figure.log10_years
 
 
-# hand calculation on the committed library
+# figures of the test library, in ns and pF as written
+FIGURES = {
+    "tau_rise": "0.0712", "tau_fall": "0.0705",
+    "tw_rise": "0.0153", "tw_fall": "0.0187",
+    "reference_rise": "0.0368", "reference_fall": "0.0412",
+    "reference_tdc_rise": "0.1", "reference_tdc_fall": "0.1",
+    "q_tau_rise": "0.0603", "q_tau_fall": "0.0552",
+    "mtbf_tau_rise": "0.0731", "mtbf_tau_fall": "0.0731",
+    "mtbf_tw_rise": "0.0095", "mtbf_tw_fall": "0.012",
+    "tco_rise": "0.3697", "tco_fall": "0.3769",
+    "boundary_rise": "-0.0508498138561847", "boundary_fall": "-0.112976080588998",
+    "side_rise": '"capture"', "side_fall": '"capture"',
+    "release_tau_master": "0.0731", "release_tau_slave": "0.06808",
+    "data_slew": "0.1225", "clock_slew": "0.1225", "load": "0.003434143", "maxstep": "0.001001399",
+}
 
-def test_200mhz_dfxtp_1_chain_by_hand():
-    """A 2-stage dfxtp_1 chain at 200 MHz with data toggling at 20 MHz."""
-    print(f"reading the stage of {CELL} from {COMMITTED.name}")
-    model = mtbf.stage_from_liberty(COMMITTED, CELL, CORNER)
+LIBRARY = """library ("oxsyncsheet__tt_025C_1v80") {{
+{defines}
+    technology ("cmos");
+    delay_model : table_lookup;
+    time_unit : "1ns";
+    capacitive_load_unit (1, "pf");
+    lu_table_template ("oxs_constraint_template_3x3") {{
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }}
+    cell ("sky130_fd_sc_hd__dfxtp_1") {{
+        area : 20.0192;
+        ff ("IQ","IQ_N") {{
+            clocked_on : "CLK";
+            next_state : "D";
+        }}
+        pin ("CLK") {{
+            direction : "input";
+            clock : "true";
+        }}
+        pin ("D") {{
+            direction : "input";
+            clock : "false";
+{attributes}
+            timing () {{
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("oxs_constraint_template_3x3") {{
+                    index_1 ("0.01, 0.1225, 1.5");
+                    index_2 ("0.01, 0.1225, 1.5");
+                    values ("0.07128906, 0.1081641, 0.2531641", \\
+                            "0.03441406, 0.0719, 0.2081641", \\
+                            "-0.006210937, 0.02691406, 0.1350391");
+                }}
+                fall_constraint ("oxs_constraint_template_3x3") {{
+                    index_1 ("0.01, 0.1225, 1.5");
+                    index_2 ("0.01, 0.1225, 1.5");
+                    values ("0.1123047, 0.1616797, 0.6666797", \\
+                            "0.07667969, 0.1267, 0.6260547", \\
+                            "-0.06394531, -0.01144531, 0.4741797");
+                }}
+            }}
+        }}
+        pin ("Q") {{
+            direction : "output";
+            function : "IQ";
+        }}
+    }}
+}}
+"""
 
-    # figures of the committed library, in ps
-    tau_rise, tw_rise, tco_rise, setup_rise = 69.86034, 3.75321, 369.684, 71.91406
-    tau_fall, tw_fall, tco_fall, setup_fall = 64.47087, 5.367751, 376.9073, 126.6797
-    ratio = 6.807985306052878e-11 / 7.310212095347443e-11
-    assert model.slave_ratio == pytest.approx(ratio, rel=1e-6, abs=0)
-    assert model.rise.setup == pytest.approx(setup_rise * 1e-12, rel=1e-6, abs=0)
-    assert model.fall.setup == pytest.approx(setup_fall * 1e-12, rel=1e-6, abs=0)
 
-    # the slave is faster here, so the fitted taus stand
-    assert ratio < 1
-    slack_rise = 5000 - tco_rise - setup_rise        # 4558.402 ps
-    slack_fall = 5000 - tco_fall - setup_fall        # 4496.413 ps
-    exponent_rise = slack_rise / tau_rise            # 65.250
-    exponent_fall = slack_fall / tau_fall            # 69.743
+def write_library(path, drop=None, **changes):
+    """A library of one dfxtp_1 in the pin attribute format, with figures changed or one dropped."""
+    figures = {**FIGURES, **changes}
+    kinds = {name: "string" if name.startswith("side") else "float" for name in figures}
+    defines = "\n".join(f"    define (metastability_{name}, pin, {kind});" for name, kind in kinds.items())
+    attributes = "\n".join(f"            metastability_{name} : {value};" for name, value in figures.items() if name != drop)
+    path.write_text(LIBRARY.format(defines=defines, attributes=attributes))
+    return path
+
+
+def hand_chain_years():
+    """The 2-stage chain at 200 MHz with data at 20 MHz, from the figures of the test library."""
+    tau = 73.1                                       # tau_MTBF, the master release tau, in ps
+    tw_rise, tco_rise, setup_rise = 9.5, 369.7, 71.9
+    tw_fall, tco_fall, setup_fall = 12.0, 376.9, 126.7
+    slack_rise = 5000 - tco_rise - setup_rise        # 4558.4 ps
+    slack_fall = 5000 - tco_fall - setup_fall        # 4496.4 ps
+    exponent_rise = slack_rise / tau                 # 62.358
+    exponent_fall = slack_fall / tau                 # 61.510
     rate = 200e6 * 20e6 / 2 * (tw_rise * 1e-12 * math.exp(-exponent_rise) + tw_fall * 1e-12 * math.exp(-exponent_fall))
-    expected = 1 / rate / YEAR
+    return exponent_rise, exponent_fall, 1 / rate / YEAR
+
+
+# hand calculation on a written library
+
+def test_200mhz_dfxtp_1_chain_by_hand(tmp_path):
+    path = write_library(tmp_path / "stated.lib")
+    print(f"reading the stage of {CELL} from a library with tau_MTBF 73.1 ps")
+    model = mtbf.stage_from_liberty(path, CELL, CORNER)
+    assert model.tau("rise") == pytest.approx(73.1e-12, rel=1e-12, abs=0)
+    assert model.tau("fall") == pytest.approx(73.1e-12, rel=1e-12, abs=0)
+    assert model.rise.setup == pytest.approx(71.9e-12, rel=1e-9, abs=0)
+    assert model.fall.setup == pytest.approx(126.7e-12, rel=1e-9, abs=0)
+
+    exponent_rise, exponent_fall, expected = hand_chain_years()
     print(f"by hand: exponents {exponent_rise:.3f} and {exponent_fall:.3f}, MTBF {expected:.4e} years")
-    assert exponent_rise == pytest.approx(65.2500, abs=1e-3)
-    assert exponent_fall == pytest.approx(69.7433, abs=1e-3)
+    assert exponent_rise == pytest.approx(62.3584, abs=1e-3)
+    assert exponent_fall == pytest.approx(61.5103, abs=1e-3)
 
     figure = mtbf.chain("sync200", 200e6, 20e6, 2, model)
     print(f"computed: {mtbf.power_of_ten(figure.log10_years)} years")
-    assert years(figure) == pytest.approx(expected, rel=1e-4, abs=0)
-    assert years(figure) == pytest.approx(9.0443e16, rel=1e-3, abs=0)
+    assert figure.log10_years == pytest.approx(math.log10(expected), abs=1e-9)
+    assert years(figure) == pytest.approx(5.0988e14, rel=1e-4, abs=0)
+
+
+def test_stage_keeps_the_figures_of_each_edge(tmp_path):
+    model = mtbf.stage_from_liberty(write_library(tmp_path / "stated.lib"), CELL, CORNER)
+    wanted = {"rise": (71.2, 60.3, 9.5, 369.7), "fall": (70.5, 55.2, 12.0, 376.9)}
+    for name, (fitted, q_tau, tw, tco) in wanted.items():
+        figures = model.edge(name)
+        print(f"{name}: fitted {figures.fitted_tau * 1e12:.2f} ps, Q {figures.q_tau * 1e12:.2f} ps, "
+              f"Tw {figures.tw * 1e12:.3f} ps, tco {figures.tco * 1e12:.1f} ps")
+        assert figures.fitted_tau == pytest.approx(fitted * 1e-12, rel=1e-9, abs=0)
+        assert figures.q_tau == pytest.approx(q_tau * 1e-12, rel=1e-9, abs=0)
+        assert figures.tw == pytest.approx(tw * 1e-12, rel=1e-9, abs=0)
+        assert figures.tco == pytest.approx(tco * 1e-12, rel=1e-9, abs=0)
+        assert figures.release_master == pytest.approx(73.1e-12, rel=1e-9, abs=0)
+        assert figures.release_slave == pytest.approx(68.08e-12, rel=1e-9, abs=0)
 
 
 def test_swapped_edge_moves_the_hand_figure():
     model = stage(tau_rise=70e-12, tau_fall=60e-12, tw_rise=4e-12, tw_fall=5e-12)
-    swapped = mtbf.Stage("cell", "corner", rise=mtbf.Edge(70e-12, 5e-12, 370e-12, 80e-12),
-                         fall=mtbf.Edge(60e-12, 4e-12, 370e-12, 80e-12), slave_ratio=0.93)
+    swapped = mtbf.Stage("cell", "corner", rise=edge(70e-12, 5e-12), fall=edge(60e-12, 4e-12))
     right = years(mtbf.chain("d", 200e6, 20e6, 2, model))
     wrong = years(mtbf.chain("d", 200e6, 20e6, 2, swapped))
     print(f"Tw paired with its own tau: {right:.4e} years, swapped: {wrong:.4e} years")
@@ -71,7 +170,7 @@ def test_swapped_edge_moves_the_hand_figure():
 # the chain formula
 
 def test_chain_by_formula():
-    model = stage(ratio=0.9)
+    model = stage()
     clock, data = 100e6, 1e6
     slack = 10e-9 - 370e-12 - 80e-12
     for stages in (1, 2, 3):
@@ -89,7 +188,7 @@ def test_large_exponents_stay_finite(exponent):
     stages = 3 if exponent == 750 else 2
     tau = 100e-12
     slack = exponent * tau / (stages - 1)
-    model = stage(tau_rise=tau, tau_fall=tau, tw_rise=10e-12, tw_fall=10e-12, tco=0.0, setup=0.0, ratio=1.0)
+    model = stage(tau_rise=tau, tau_fall=tau, tw_rise=10e-12, tw_fall=10e-12, tco=0.0, setup=0.0)
     clock, data = 1 / slack, 1e6
     figure = mtbf.chain("slow", clock, data, stages, model)
 
@@ -103,28 +202,31 @@ def test_large_exponents_stay_finite(exponent):
         assert math.exp(-exponent) == 0.0
 
 
-# the slave ratio
+# the tau rule
 
-@pytest.mark.parametrize("ratio, rise, fall", [(1.07, 74.9e-12, 64.2e-12), (0.93, 70e-12, 60e-12)])
-def test_larger_tau_wins(ratio, rise, fall):
-    model = stage(tau_rise=70e-12, tau_fall=60e-12, ratio=ratio)
-    print(f"slave ratio {ratio}: tau {model.tau('rise') * 1e12:.2f} ps rise, {model.tau('fall') * 1e12:.2f} ps fall")
-    assert model.tau("rise") == pytest.approx(rise, rel=1e-12, abs=0)
-    assert model.tau("fall") == pytest.approx(fall, rel=1e-12, abs=0)
+@pytest.mark.parametrize("fitted, master, slave", list(itertools.permutations([71.2e-12, 73.1e-12, 68.08e-12])))
+def test_resolution_tau_is_the_largest(fitted, master, slave):
+    tau = mtbf.resolution_tau(fitted, master, slave)
+    print(f"fitted {fitted * 1e12:.2f} ps, master {master * 1e12:.2f} ps, slave {slave * 1e12:.2f} ps: {tau * 1e12:.2f} ps")
+    assert tau == 73.1e-12
 
 
-@pytest.mark.parametrize("low, high", [(0.93, 1.07), (1.07, 0.93)])
-def test_slower_slave_lowers_the_chain_mtbf_in_both_orders(low, high):
+@pytest.mark.parametrize("fitted, master", [(71.2e-12, 73.1e-12), (73.1e-12, 71.2e-12)])
+def test_resolution_tau_without_a_slave(fitted, master):
+    assert mtbf.resolution_tau(fitted, master) == 73.1e-12
+    assert mtbf.resolution_tau(fitted, master, None) == 73.1e-12
+
+
+def test_chain_takes_tau_mtbf_over_the_fitted_tau():
+    rise = mtbf.Edge(tau=73.1e-12, tw=4e-12, tco=370e-12, setup=80e-12, fitted_tau=60e-12, q_tau=55e-12,
+                     release_master=73.1e-12, release_slave=None)
+    model = mtbf.Stage("cell", "corner", rise=rise, fall=rise)
     slack = 5e-9 - 370e-12 - 80e-12
-    figures = {}
-    for ratio in (low, high):
-        figure = mtbf.chain("d", 200e6, 20e6, 2, stage(ratio=ratio))
-        tau_rise, tau_fall = 70e-12 * max(1, ratio), 60e-12 * max(1, ratio)
-        rate = 200e6 * 20e6 / 2 * (4e-12 * math.exp(-slack / tau_rise) + 5e-12 * math.exp(-slack / tau_fall))
-        assert figure.log_mtbf == pytest.approx(-math.log(rate), rel=1e-12, abs=0)
-        figures[ratio] = figure.log_mtbf
-    print(f"ln MTBF {figures[0.93]:.3f} at ratio 0.93, {figures[1.07]:.3f} at 1.07")
-    assert figures[1.07] < figures[0.93]
+    rate = 200e6 * 20e6 / 2 * 2 * 4e-12 * math.exp(-slack / 73.1e-12)
+    figure = mtbf.chain("d", 200e6, 20e6, 2, model)
+    print(f"ln MTBF {figure.log_mtbf:.4f}, by hand {-math.log(rate):.4f}")
+    assert model.tau("rise") == 73.1e-12
+    assert figure.log_mtbf == pytest.approx(-math.log(rate), rel=1e-12, abs=0)
 
 
 # combining
@@ -215,8 +317,8 @@ def test_slack_just_either_side_of_zero(clock, accepted):
 
 
 def test_slack_of_the_slower_edge_is_refused():
-    model = mtbf.Stage("cell", "corner", rise=mtbf.Edge(70e-12, 4e-12, 300e-12, 50e-12),
-                       fall=mtbf.Edge(60e-12, 5e-12, 600e-12, 500e-12), slave_ratio=1.0)
+    model = mtbf.Stage("cell", "corner", rise=edge(70e-12, 4e-12, 300e-12, 50e-12),
+                       fall=edge(60e-12, 5e-12, 600e-12, 500e-12))
     with pytest.raises(mtbf.MtbfError, match="fast: the resolution slack for fall data"):
         mtbf.chain("fast", 1e9, 1e6, 2, model)
 
@@ -238,17 +340,11 @@ def test_empty_domain_is_refused():
 
 @pytest.mark.parametrize("field", ["tau", "tw"])
 def test_non_positive_model_figure_is_refused(field):
-    edge = mtbf.Edge(tau=70e-12, tw=4e-12, tco=370e-12, setup=80e-12)
-    broken = mtbf.Edge(**{**edge.__dict__, field: 0.0})
-    model = mtbf.Stage("cell", "corner", rise=edge, fall=broken, slave_ratio=1.0)
+    good = edge(tau=70e-12, tw=4e-12, tco=370e-12, setup=80e-12)
+    broken = mtbf.Edge(**{**good.__dict__, field: 0.0})
+    model = mtbf.Stage("cell", "corner", rise=good, fall=broken)
     with pytest.raises(mtbf.MtbfError, match=rf"^io: {'Tw' if field == 'tw' else 'tau'} \(fall data\)"):
         mtbf.chain("io", 100e6, 1e6, 2, model)
-
-
-@pytest.mark.parametrize("ratio", [0.0, -1.0, float("nan"), None])
-def test_bad_slave_ratio_is_refused(ratio):
-    with pytest.raises(mtbf.MtbfError, match="^io: the slave tau ratio"):
-        mtbf.chain("io", 100e6, 1e6, 2, stage(ratio=ratio))
 
 
 # least stages
@@ -278,18 +374,100 @@ def test_power_of_ten(value, text):
 
 # reading the library
 
-def test_library_without_the_slave_ratio_is_refused(tmp_path):
-    text = COMMITTED.read_text()
-    assert "metastability_slave_tau_ratio :" in text
-    stripped = tmp_path / "stripped.lib"
-    stripped.write_text("\n".join(line for line in text.splitlines() if "metastability_slave_tau_ratio :" not in line))
-    print("reading a library whose dfxtp_1 lacks the slave ratio")
-    with pytest.raises(libread.LibertyError, match="metastability_slave_tau_ratio"):
-        mtbf.stage_from_liberty(stripped, CELL, CORNER)
+REQUIRED = sorted(FIGURES)
+
+
+@pytest.mark.parametrize("name", REQUIRED)
+def test_library_without_an_attribute_is_refused(tmp_path, name):
+    path = write_library(tmp_path / "stripped.lib", drop=name)
+    print(f"reading a library whose pin D lacks metastability_{name}")
+    with pytest.raises((libread.LibertyError, mtbf.MtbfError), match=f"metastability_{name}\\b") as caught:
+        mtbf.stage_from_liberty(path, CELL, CORNER)
+    print(caught.value)
+    assert str(path) in str(caught.value) and CELL in str(caught.value)
+
+
+@pytest.mark.parametrize("name, value", [("mtbf_tau_rise", "fast"), ("mtbf_tw_fall", "0"), ("q_tau_rise", "-0.06"),
+                                         ("release_tau_slave", "nan")])
+def test_garbled_attribute_is_refused(tmp_path, name, value):
+    path = write_library(tmp_path / "garbled.lib", **{name: value})
+    with pytest.raises((libread.LibertyError, mtbf.MtbfError), match=f"metastability_{name}\\b") as caught:
+        mtbf.stage_from_liberty(path, CELL, CORNER)
+    print(caught.value)
+    assert str(path) in str(caught.value) and CELL in str(caught.value)
+
+
+@pytest.mark.parametrize("name, factor, accepted", [
+    ("mtbf_tau_rise", 1 + 0.5e-6, True), ("mtbf_tau_rise", 1 + 1.5e-6, False),
+    ("mtbf_tau_fall", 1 - 0.5e-6, True), ("mtbf_tau_fall", 1 - 1.5e-6, False),
+])
+def test_tau_mtbf_just_either_side_of_the_written_precision(tmp_path, name, factor, accepted):
+    path = write_library(tmp_path / "rounded.lib", **{name: repr(0.0731 * factor)})
+    if accepted:
+        model = mtbf.stage_from_liberty(path, CELL, CORNER)
+        print(f"{name} off by {factor - 1:+.1e} accepted")
+        assert model.tau(name[-4:]) == pytest.approx(73.1e-12 * factor, rel=1e-12, abs=0)
+    else:
+        with pytest.raises(mtbf.MtbfError, match=f"{name} is .* ps, and the largest") as caught:
+            mtbf.stage_from_liberty(path, CELL, CORNER)
+        print(caught.value)
+        assert str(path) in str(caught.value) and CELL in str(caught.value)
+
+
+# each tau largest in turn, with tau_MTBF written as that tau or as the master's
+CASES = {
+    "fitted": {"tau_rise": "0.0752"},
+    "master": {},
+    "slave": {"release_tau_slave": "0.0745", "mtbf_tau_fall": "0.0745"},
+}
+
+
+@pytest.mark.parametrize("largest, value", [("fitted", "0.0752"), ("master", "0.0731"), ("slave", "0.0745")])
+def test_tau_mtbf_of_the_largest_tau_is_accepted(tmp_path, largest, value):
+    path = write_library(tmp_path / "largest.lib", mtbf_tau_rise=value, **CASES[largest])
+    model = mtbf.stage_from_liberty(path, CELL, CORNER)
+    print(f"{largest} largest: tau_MTBF {model.tau('rise') * 1e12:.2f} ps")
+    assert model.tau("rise") == pytest.approx(float(value) * 1e-9, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("largest, value", [("fitted", "0.0731"), ("master", "0.0712"), ("master", "0.06808"),
+                                            ("slave", "0.0731"), ("slave", "0.0712")])
+def test_tau_mtbf_of_a_smaller_tau_is_refused(tmp_path, largest, value):
+    path = write_library(tmp_path / "smaller.lib", mtbf_tau_rise=value, **CASES[largest])
+    with pytest.raises(mtbf.MtbfError, match="metastability_mtbf_tau_rise is") as caught:
+        mtbf.stage_from_liberty(path, CELL, CORNER)
+    print(f"{largest} largest, tau_MTBF {value} ns: {caught.value}")
+
+
+def test_flip_flop_without_a_slave_release_is_refused(tmp_path, monkeypatch):
+    path = write_library(tmp_path / "noslave.lib")
+    read = libread.metastability
+
+    # a reader that gives no slave, as for a latch
+    def without_slave(*args):
+        return {**read(*args), "release_slave": None}
+
+    monkeypatch.setattr(libread, "metastability", without_slave)
+    with pytest.raises(mtbf.MtbfError, match="has no metastability_release_tau_slave") as caught:
+        mtbf.stage_from_liberty(path, CELL, CORNER)
+    print(caught.value)
 
 
 def test_library_without_the_cell_is_refused(tmp_path):
-    copy = tmp_path / "copy.lib"
-    shutil.copy(COMMITTED, copy)
+    path = write_library(tmp_path / "stated.lib")
     with pytest.raises(Exception, match="nocell"):
-        mtbf.stage_from_liberty(copy, "nocell", CORNER)
+        mtbf.stage_from_liberty(path, "nocell", CORNER)
+
+
+# the committed library
+
+def test_committed_library_follows_the_tau_rule():
+    print(f"reading the stage of {CELL} from {COMMITTED.name}")
+    model = mtbf.stage_from_liberty(COMMITTED, CELL, CORNER)
+    for name in mtbf.EDGES:
+        figures = model.edge(name)
+        print(f"{name}: fitted {figures.fitted_tau * 1e12:.2f} ps, master {figures.release_master * 1e12:.2f} ps, "
+              f"slave {figures.release_slave * 1e12:.2f} ps, tau_MTBF {figures.tau * 1e12:.2f} ps, Tw {figures.tw * 1e12:.3f} ps")
+        largest = max(figures.fitted_tau, figures.release_master, figures.release_slave)
+        assert figures.tau == pytest.approx(largest, rel=1e-6, abs=0)
+        assert figures.tw > 0 and figures.tco > 0

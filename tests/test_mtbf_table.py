@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from oxsyncsheet import cli, mtbf, mtbftable
+from test_mtbf import CELL, hand_chain_years, write_library
 
 ROOT = Path(__file__).resolve().parent.parent
 EXAMPLE = ROOT / "tests" / "cases" / "mtbf_example.toml"
@@ -29,6 +30,13 @@ def write(tmp_path, text):
     path = tmp_path / "chip.toml"
     path.write_text(text)
     return path
+
+
+@pytest.fixture
+def stated(tmp_path):
+    """The test library of test_mtbf as the tt_025C_1v80 library of a folder, given as a --library pattern."""
+    write_library(tmp_path / "tt_025C_1v80.lib")
+    return str(tmp_path / "{corner}.lib")
 
 
 def command(capsys, *argv):
@@ -64,16 +72,49 @@ def test_document_shows_the_example_as_printed(monkeypatch):
     assert shown == mtbftable.run(EXAMPLE, "lib/oxsyncsheet__{corner}.lib"), "rewrite the example of doc/mtbf.rst with make mtbf"
 
 
-def test_example_core_domain_matches_the_chain_by_hand():
+def test_example_core_domain_matches_the_chain_by_hand(stated):
     chip = mtbftable.read_input(EXAMPLE)
-    result = mtbftable.evaluate(chip, mtbftable.load_stages(chip, LIBRARY))
+    result = mtbftable.evaluate(chip, mtbftable.load_stages(chip, stated))
     core = next(row for row in result["rows"] if row["domain"]["name"] == "core")
-    assert core["domain"]["clock_hz"] == 200e6 and core["domain"]["stages"] == 2
+    assert core["domain"]["clock_hz"] == 200e6 and core["domain"]["data_hz"] == 20e6 and core["domain"]["stages"] == 2
 
-    # 9.0443e16 years for one chain, by hand in test_mtbf, over 16 chains
-    print(f"core: chain {10 ** core['chain'].log10_years:.4e} years, domain {10 ** core['figure'].log10_years:.4e}")
-    assert 10 ** core["chain"].log10_years == pytest.approx(9.0443e16, rel=1e-3, abs=0)
-    assert 10 ** core["figure"].log10_years == pytest.approx(9.0443e16 / 16, rel=1e-3, abs=0)
+    # one chain by hand in test_mtbf, over 16 chains
+    expected = hand_chain_years()[2]
+    print(f"core: chain {10 ** core['chain'].log10_years:.4e} years against {expected:.4e}, "
+          f"domain {10 ** core['figure'].log10_years:.4e}")
+    assert core["chain"].log10_years == pytest.approx(math.log10(expected), abs=1e-9)
+    assert core["figure"].log10_years == pytest.approx(math.log10(expected / 16), abs=1e-9)
+
+
+def stage_rows(text):
+    """The stage table's rows, split on its columns."""
+    block = text[text.index("Stage figures"):].split("\n\n")[1].splitlines()
+    return [line.split() for line in block if line.startswith(CELL)]
+
+
+def test_stage_table_shows_each_figure(tmp_path):
+    # rise takes the fitted tau and fall the slave's
+    write_library(tmp_path / "tt_025C_1v80.lib", tau_rise="0.0752", mtbf_tau_rise="0.0752",
+                  release_tau_slave="0.074", mtbf_tau_fall="0.074")
+    rows = stage_rows(mtbftable.run(EXAMPLE, str(tmp_path / "{corner}.lib")))
+    for row in rows:
+        print(" ".join(row))
+    assert rows == [
+        [CELL, "tt_025C_1v80", "rise", "75.20", "60.30", "73.10", "74.00", "75.20", "9.500", "369.7", "71.9"],
+        [CELL, "tt_025C_1v80", "fall", "70.50", "55.20", "73.10", "74.00", "74.00", "12.000", "376.9", "126.7"],
+    ]
+
+
+def test_stage_table_of_a_cell_without_a_slave(stated):
+    chip = mtbftable.read_input(EXAMPLE)
+    stages = mtbftable.load_stages(chip, stated)
+    for key, stage in stages.items():
+        stages[key] = mtbf.Stage(stage.cell, stage.corner, rise=mtbf.Edge(**{**stage.rise.__dict__, "release_slave": None}),
+                                 fall=mtbf.Edge(**{**stage.fall.__dict__, "release_slave": None}))
+    rows = stage_rows(mtbftable.render(chip, mtbftable.evaluate(chip, stages), stated))
+    print(rows)
+    assert [row[6] for row in rows] == ["none", "none"]
+    assert [row[7] for row in rows] == ["73.10", "73.10"]
 
 
 def test_example_chip_is_the_sum_of_its_domains():
@@ -147,17 +188,18 @@ def test_bad_file_is_refused(tmp_path, capsys, text, message):
     ("stages = 2", "stages = 0", "domain 'core': the number of stages"),
     ("clock_mhz = 200.0", "clock_mhz = 2400.0", "domain 'core': the resolution slack"),
 ])
-def test_refused_domain_is_named(tmp_path, capsys, field, value, message):
-    code, _, err = command(capsys, write(tmp_path, "target_years = 1000\n" + DOMAIN.replace(field, value)), "--library", LIBRARY)
+def test_refused_domain_is_named(tmp_path, capsys, stated, field, value, message):
+    code, _, err = command(capsys, write(tmp_path, "target_years = 1000\n" + DOMAIN.replace(field, value)), "--library", stated)
     print(err.strip())
     assert code == 1 and re.search(message, err), err
 
 
-def test_slack_of_one_edge_below_zero_is_refused(tmp_path, capsys):
-    # 2.1 GHz leaves 35 ps for rising data and -27 ps for falling data
+def test_slack_of_one_edge_below_zero_is_refused(tmp_path, capsys, stated):
+    # 2.1 GHz leaves 34.6 ps for rising data and -27.4 ps for falling data
     code, _, err = command(capsys, write(tmp_path, "target_years = 1000\n" + DOMAIN.replace("clock_mhz = 200.0", "clock_mhz = 2100.0")),
-                           "--library", LIBRARY)
-    assert code == 1 and "slack for fall data" in err
+                           "--library", stated)
+    print(err.strip())
+    assert code == 1 and "slack for fall data is -27.4 ps" in err
 
 
 def test_missing_library_fails(tmp_path, capsys):
@@ -173,13 +215,20 @@ def test_library_of_another_corner_is_refused(tmp_path, capsys):
     assert code == 1 and "not oxsyncsheet__tt_100C_1v80" in err
 
 
-def test_library_without_the_ratio_fails(tmp_path, capsys):
-    text = COMMITTED.read_text()
-    (tmp_path / "tt_025C_1v80.lib").write_text(
-        "\n".join(line for line in text.splitlines() if "metastability_slave_tau_ratio :" not in line))
+@pytest.mark.parametrize("name", ["mtbf_tau_rise", "mtbf_tw_fall", "release_tau_master", "release_tau_slave"])
+def test_library_without_a_model_figure_fails(tmp_path, capsys, name):
+    write_library(tmp_path / "tt_025C_1v80.lib", drop=name)
     code, _, err = command(capsys, write(tmp_path, "target_years = 1000\n" + DOMAIN), "--library", str(tmp_path / "{corner}.lib"))
     print(err.strip())
-    assert code == 1 and "metastability_slave_tau_ratio" in err
+    assert code == 1 and f"metastability_{name}" in err and "tt_025C_1v80.lib" in err
+
+
+def test_library_with_an_inconsistent_tau_mtbf_fails(tmp_path, capsys):
+    # the fitted tau of falling data, as the rule before the release taus gave
+    write_library(tmp_path / "tt_025C_1v80.lib", mtbf_tau_fall="0.0705")
+    code, _, err = command(capsys, write(tmp_path, "target_years = 1000\n" + DOMAIN), "--library", str(tmp_path / "{corner}.lib"))
+    print(err.strip())
+    assert code == 1 and "metastability_mtbf_tau_fall is 70.5 ps" in err and CELL in err
 
 
 def test_unknown_cell_fails(tmp_path, capsys):

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 # checks that measure accuracy, which must never stand in the pending list
-ACCURACY = re.compile(r":(arcs|reference|rebuilt)\b|:spec:(holdout|tau_agreement)|median|unseen|timed_path", re.I)
+ACCURACY = re.compile(r":(arcs|reference|rebuilt)\b|:spec:(holdout|tau_agreement|vt_|mtbf_margin)|median|unseen|timed_path", re.I)
 
 
 def test_replay_runs_the_tree_it_stands_in():
@@ -68,7 +68,8 @@ def test_no_accuracy_check_is_pending():
 
 
 @pytest.mark.parametrize("row", ["oxsyncsheet:arcs:sky130_fd_sc_hd__dfxtp_1", "oxsyncsheet:spec:holdout_dfxtp_1",
-                                 "oxsyncsheet:reference", "scaling:unseen_points"])
+                                 "oxsyncsheet:reference", "scaling:unseen_points", "oxsyncsheet:spec:vt_middle_dfxtp_1",
+                                 "oxsyncsheet:spec:mtbf_margin_dfxtp_1"])
 def test_accuracy_pattern_catches(row):
     assert ACCURACY.search(row)
 

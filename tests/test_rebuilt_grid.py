@@ -81,6 +81,14 @@ def drop_rise_tco(content):
     content["metastability"]["rise"].pop("tco")
 
 
+def drop_fall_reference(content):
+    content["metastability"]["fall"].pop("reference")
+
+
+def quote_rise_reference(content):
+    content["metastability"]["rise"]["reference"]["time"] = "12e-12"
+
+
 def quote_release_tau(content):
     content["release"]["tau"] = "73e-12"
 
@@ -93,6 +101,8 @@ def quote_hold(content):
 @pytest.mark.parametrize("garble, message", [
     (drop_cell_fall, "has no clock_to_q.cell_fall"),
     (drop_rise_tco, "has no metastability.rise.tco"),
+    (drop_fall_reference, "has no metastability.fall.reference"),
+    (quote_rise_reference, "metastability.rise.reference.time as '12e-12', not a finite number"),
     (quote_release_tau, "release.tau as '73e-12', not a finite number"),
     (quote_hold, "constraints.hold_rise as '20e-12', not a finite number"),
 ])
@@ -202,3 +212,13 @@ def test_points_without_a_model_agree_only_on_the_same_reason():
     for fresh, committed in ((record(POINT, apart), record(POINT, VALUES)), (record(POINT, VALUES), record(POINT, apart))):
         found = compare(fresh, committed)
         assert len(found) == 1 and "disagree" in found[0] and "a model" in found[0]
+
+
+def test_reference_at_another_tdc_agrees_only_with_the_same_miss():
+    deeper = record(POINT, VALUES)
+    deeper["metastability"]["rise"]["reference"]["tdc"] = 10 ** -10.25
+    print("a reference at Tdc 10^-10.25 s leaves the point without a model")
+    assert compare(deeper, deeper) == []
+    for fresh, committed in ((deeper, record(POINT, VALUES)), (record(POINT, VALUES), deeper)):
+        found = compare(fresh, committed)
+        assert len(found) == 1 and "reference is taken at Tdc" in found[0] and "a model" in found[0]

@@ -1,5 +1,6 @@
 # Voltage and temperature scaling tests
 import csv
+import functools
 import json
 import math
 from types import SimpleNamespace
@@ -7,7 +8,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from oxsyncsheet import kit, scaling, store
+from oxsyncsheet import cells, characterize, kit, scaling, store
 from oxsyncsheet.kit import Corner
 from oxsyncsheet.scaling import FIGURES, ScalingError, Table, figures, interpolate, inversion, load_table
 
@@ -16,7 +17,7 @@ SWEEP = 10.0 ** (-10 - np.arange(29) / 4)
 
 # a measured point, in seconds
 NOMINAL = {
-    "tau_rise": 70e-12, "tau_fall": 65e-12, "tw_rise": 30e-12, "tw_fall": 25e-12,
+    "tau_rise": 70e-12, "tau_fall": 65e-12, "tw_rise": 30e-12, "tw_fall": 25e-12, "reference_rise": 12e-12, "reference_fall": -8e-12,
     "tco_rise": 370e-12, "tco_fall": 377e-12, "cell_rise": 310e-12, "cell_fall": 300e-12,
     "setup_rise": 72e-12, "setup_fall": 127e-12, "hold_rise": -41e-12, "hold_fall": -51e-12,
     "release_tau": 73e-12, "maxstep": 1e-12,
@@ -26,10 +27,11 @@ NOMINAL = {
 SHIPPED = [Corner("tt_025C_1v80", "tt", 25.0, 1.8), Corner("tt_100C_1v80", "tt", 100.0, 1.8)]
 
 
-def sweep(tau, tw, tco):
-    """One data edge whose Textra follows tau ln(Tw / Tdc) exactly."""
-    points = [{"tdc": float(tdc), "time": tco + tau * math.log(tw / tdc)} for tdc in SWEEP]
-    return {"tco": tco, "points": points, "boundary": -5e-11, "side": "capture", "maxstep": 1e-12}
+def sweep(tau, tw, reference, tco):
+    """One data edge whose master Textra follows tau ln(Tw / Tdc) exactly, with Q a fixed lag behind the master."""
+    points = [{"tdc": float(tdc), "master": reference + tau * math.log(tw / tdc), "q": tco + tau * math.log(tw / tdc)} for tdc in SWEEP]
+    return {"tco": tco, "reference": {"tdc": 1e-10, "time": reference}, "points": points, "absent": [],
+            "boundary": -5e-11, "side": "capture", "maxstep": 1e-12}
 
 
 def record(point, values=NOMINAL, cell=CELL):
@@ -41,13 +43,37 @@ def record(point, values=NOMINAL, cell=CELL):
         "release": {"tau": values["release_tau"]}, "release_slave": {"tau": 0.95 * values["release_tau"]},
         "clock_to_q": {"clock_slew": 1.225e-10, "load": 3.43e-15, "cell_rise": values["cell_rise"], "cell_fall": values["cell_fall"]},
         "constraints": {name: [[values[name]]] for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")},
-        "metastability": {edge: sweep(values[f"tau_{edge}"], values[f"tw_{edge}"], values[f"tco_{edge}"]) for edge in ("rise", "fall")},
+        "metastability": {edge: sweep(values[f"tau_{edge}"], values[f"tw_{edge}"], values[f"reference_{edge}"], values[f"tco_{edge}"])
+                          for edge in ("rise", "fall")},
     }
 
 
 def failed(point, reason="no output crossing at Tdc 1e-16 s", cell=CELL):
     return {"kind": "grid", "status": "failed", "reason": reason, "cell": cell, "corner": point.name,
             "process": point.process, "vdd": point.vdd, "temp": point.temp, "extrapolated": point.extrapolated}
+
+
+@functools.cache
+def tree_hashes():
+    """The netlist hash and the grid section hashes of this tree."""
+    netlist = kit.file_hash(kit.netlist(CELL))
+    return netlist, characterize.section_hashes(cells.cell(CELL), netlist, grid=True)
+
+
+def fresh(content):
+    """A record as the tree's code would write it now."""
+    netlist, hashes = tree_hashes()
+    return {**content, "netlist": netlist, "hashes": dict(hashes)}
+
+
+def output_timed(content):
+    """A stale record of the sweep timed on Q's 50% crossing, before the master timing."""
+    content = json.loads(json.dumps(content))
+    for section in content.get("metastability", {}).values():
+        section.pop("reference")
+        section["points"] = [{"tdc": point["tdc"], "time": point["q"]} for point in section["points"]]
+    content["hashes"] = {"metastability": "output-timed sweep", "point": "output-timed sweep"}
+    return content
 
 
 def write(folder, content):
@@ -75,7 +101,7 @@ def test_grid_of_the_installed_kit():
               f"{sum(point.extrapolated for point in found.points)} of {len(found.points)} extrapolated")
         assert len(found.points) == len(found.supplies) * len(found.temps)
         assert len({point.name for point in found.points}) == len(found.points)
-    assert sizes["tt"] == ((1.0, 1.2, 1.4, 1.6, 1.8, 1.95), (-40.0, 0.0, 25.0, 70.0, 85.0, 100.0, 125.0))
+    assert sizes["tt"] == ((1.0, 1.2, 1.4, 1.6, 1.75, 1.8, 1.95), (-40.0, 0.0, 25.0, 70.0, 85.0, 100.0, 125.0))
     assert sizes["ss"] == ((1.0, 1.2, 1.28, 1.35, 1.4, 1.44, 1.6, 1.76), (-40.0, 25.0, 100.0, 125.0))
     assert sizes["ff"] == ((1.2, 1.4, 1.56, 1.65, 1.76, 1.95), (-40.0, 25.0, 100.0, 125.0))
 
@@ -138,6 +164,14 @@ def test_failed_record_raises_with_its_reason():
     (lambda content: content["constraints"].update(setup_rise=[[1e-11, 2e-11]]), "setup_rise as .* not a 1 by 1 table"),
     (lambda content: content.update(status="partial"), "status 'partial'"),
     (lambda content: content.update(kind="corner"), "kind 'corner'"),
+    (lambda content: content["metastability"]["rise"].pop("reference"), "has no metastability.rise.reference$"),
+    (lambda content: content["metastability"]["fall"].update(reference=1e-10), "metastability.fall.reference as 1e-10, not a mapping"),
+    (lambda content: content["metastability"]["fall"]["reference"].pop("time"), "has no metastability.fall.reference.time"),
+    (lambda content: content["metastability"]["rise"]["reference"].update(time=None), "reference.time as None, not a finite number"),
+    (lambda content: content["metastability"]["rise"]["reference"].update(tdc="1e-10"), "reference.tdc as '1e-10', not a finite number"),
+    (lambda content: content["metastability"]["rise"]["reference"].update(tdc=0.0), "reference.tdc as 0.0, which is not positive"),
+    (lambda content: content["metastability"]["fall"]["points"][4].pop("master"), r"points\[4\] as .* without the tdc and master time"),
+    (lambda content: content["metastability"]["fall"]["points"][2].update(master=math.nan), r"points\[2\].master as nan"),
 ])
 def test_incomplete_record_is_named(garble, message):
     point = scaling.grid("tt", SHIPPED).points[3]
@@ -146,6 +180,42 @@ def test_incomplete_record_is_named(garble, message):
     with pytest.raises(ScalingError, match=message) as raised:
         figures(content)
     assert point.name in str(raised.value)
+
+
+def test_output_timed_record_is_refused():
+    point = scaling.grid("tt", SHIPPED).points[3]
+    with pytest.raises(ScalingError, match=r"metastability.rise.reference") as raised:
+        figures(output_timed(record(point)))
+    print(raised.value)
+
+    # a garbled reference fails even where the other edge's fit misses
+    content = record(point)
+    content["metastability"]["rise"]["points"] = content["metastability"]["rise"]["points"][-5:]
+    content["metastability"]["fall"]["reference"]["time"] = "early"
+    with pytest.raises(ScalingError, match="reference.time as 'early'") as raised:
+        figures(content)
+    assert not isinstance(raised.value, scaling.ModelMiss)
+
+
+# The sweep's first point lies at Tdc 1e-10 s and the next at 10^-10.25 s.
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("tdc, missed", [(1e-10, False), (10 ** -10.25, True), (10 ** -9.75, True), (1e-10 * (1 + 1e-6), True)])
+def test_reference_at_another_tdc_has_no_model(edge, tdc, missed):
+    point = scaling.grid("tt", SHIPPED).points[3]
+    content = record(point)
+    content["metastability"][edge]["reference"]["tdc"] = tdc
+    if not missed:
+        assert figures(content)[f"reference_{edge}"] == NOMINAL[f"reference_{edge}"]
+        return
+    with pytest.raises(scaling.ModelMiss, match=rf"{point.name}: {edge} data: the master's reference is taken at Tdc .* not 1e-10 s") as raised:
+        figures(content)
+    print(raised.value)
+
+
+def test_reference_is_signed_per_edge():
+    values = figures(record(scaling.grid("tt", SHIPPED).points[0]))
+    assert values["reference_rise"] == pytest.approx(12e-12, rel=1e-12, abs=0)
+    assert values["reference_fall"] == pytest.approx(-8e-12, rel=1e-12, abs=0)
 
 
 def test_negative_hold_is_kept():
@@ -202,12 +272,18 @@ TEMPS = (-40.0, 25.0, 125.0)
 CELL_RISE = {1.0: (400, 420, 470), 1.4: (300, 310, 330), 1.8: (250, 252, 249)}
 TAU_RISE = {1.0: (200, 150, 120), 1.4: (100, 80, 70), 1.8: (75, 70, 52)}
 
+# master reference of both edges in ps, signed, no two alike
+REFERENCE_RISE = {1.0: (40, 25, -6), 1.4: (18, 9, 2), 1.8: (11, 3, -4)}
+REFERENCE_FALL = {1.0: (-30, -21, -17), 1.4: (-12, -5, 7), 1.8: (-2, 1, 5)}
+
 
 def point_values(vdd, temp):
     i, j = SUPPLIES.index(vdd), TEMPS.index(temp)
     values = {name: value * (1 + 0.1 * i + 0.03 * j + 0.01 * i * j) for name, value in NOMINAL.items()}
     values["cell_rise"] = CELL_RISE[vdd][j] * 1e-12
     values["tau_rise"] = TAU_RISE[vdd][j] * 1e-12
+    values["reference_rise"] = REFERENCE_RISE[vdd][j] * 1e-12
+    values["reference_fall"] = REFERENCE_FALL[vdd][j] * 1e-12
     return values
 
 
@@ -239,6 +315,31 @@ def test_interpolation_in_the_last_interval_of_each_axis():
     assert estimate.values["cell_rise"] == pytest.approx(268.5625e-12, rel=1e-12, abs=0)
     assert [name for name, _ in estimate.points] == ["tt_025C_1v40", "tt_025C_1v80", "tt_125C_1v40", "tt_125C_1v80"]
     assert [weight for _, weight in estimate.points] == pytest.approx([0.0625, 0.1875, 0.1875, 0.5625], rel=0, abs=1e-12)
+
+
+def test_reference_off_the_grid_in_both_axes():
+    estimate = interpolate(make_table(), 1.1, 0.0)
+
+    # weights 0.75 * 5/13, 0.25 * 5/13, 0.75 * 8/13 and 0.25 * 8/13 on the -40 C and 25 C corners of 1.0 and 1.4 V:
+    # rise (5/13) (0.75 * 40 + 0.25 * 18) + (8/13) (0.75 * 25 + 0.25 * 9) = (172.5 + 168) / 13 = 340.5/13 ps
+    # fall (5/13) (0.75 * -30 + 0.25 * -12) + (8/13) (0.75 * -21 + 0.25 * -5) = (-127.5 - 136) / 13 = -263.5/13 ps
+    rise, fall = estimate.values["reference_rise"], estimate.values["reference_fall"]
+    print(f"reference at 1.1 V, 0 C: {rise * 1e12:.4f} ps rising, {fall * 1e12:.4f} ps falling data")
+    assert rise == pytest.approx(340.5 / 13 * 1e-12, rel=1e-12, abs=0)
+    assert fall == pytest.approx(-263.5 / 13 * 1e-12, rel=1e-12, abs=0)
+
+
+def test_reference_in_the_last_interval_of_each_axis():
+    estimate = interpolate(make_table(), 1.7, 100.0)
+
+    # weights 0.0625, 0.1875, 0.1875 and 0.5625 on 1.4 V 25 C, 1.8 V 25 C, 1.4 V 125 C and 1.8 V 125 C:
+    # rise 0.0625 * 9 + 0.1875 * 3 + 0.1875 * 2 + 0.5625 * -4 = -0.75 ps
+    # fall 0.0625 * -5 + 0.1875 * 1 + 0.1875 * 7 + 0.5625 * 5 = 4.0 ps
+    rise, fall = estimate.values["reference_rise"], estimate.values["reference_fall"]
+    print(f"reference at 1.7 V, 100 C: {rise * 1e12:.4f} ps rising, {fall * 1e12:.4f} ps falling data")
+    assert rise == pytest.approx(-0.75e-12, rel=1e-12, abs=0)
+    assert fall == pytest.approx(4.0e-12, rel=1e-12, abs=0)
+    assert "reference_rise" not in scaling.LOGARITHMIC and "reference_fall" not in scaling.LOGARITHMIC
 
 
 def test_logarithmic_figure_uses_ln():
@@ -578,12 +679,13 @@ def test_report_writes_every_file(tmp_path, capsys):
     chosen = ["tt_025C_1v60", "tt_100C_1v60", "tt_025C_1v80", "tt_100C_1v80"]
     for point in found.points:
         if point.name in chosen:
-            write(results, record(point))
-    write(results, failed(next(point for point in found.points if point.name == "tt_125C_1v80"), "the latch, does not diverge"))
+            write(results, fresh(record(point)))
+    write(results, fresh(failed(next(point for point in found.points if point.name == "tt_125C_1v80"), "the latch, does not diverge")))
 
     tables = scaling.report(CELL, ["tt"], results, out, kit=SimpleNamespace(shipped_points=lambda: SHIPPED))
     printed = capsys.readouterr().out
     print(printed)
+    assert f"{CELL} tt: 5 grid records are fresh" in printed
     names = [f"{CELL}.tt.csv", f"{CELL}.tt.rst", f"{CELL}.tt.model.json", f"{CELL}.tt.tau.png", f"{CELL}.tt.tw.png", f"{CELL}.inversion.rst", f"{CELL}.summary.rst", f"{CELL}.pending"]
     for name in names:
         assert (out / name).stat().st_size > 0, name
@@ -592,14 +694,103 @@ def test_report_writes_every_file(tmp_path, capsys):
     # one row per grid point, with the failed point's reason
     with open(out / f"{CELL}.tt.csv", newline="") as handle:
         rows = list(csv.DictReader(handle))
-    assert len(rows) == len(found.points) == 42
+    assert len(rows) == len(found.points) == 49
     by_name = {row["point"]: row for row in rows}
     assert by_name["tt_125C_1v80"]["status"] == "failed"
     assert by_name["tt_125C_1v80"]["reason"] == "the latch, does not diverge"
     assert float(by_name["tt_025C_1v80"]["tau_rise_ps"]) == pytest.approx(70.0, rel=1e-6, abs=0)
-    assert sum(row["status"] == "missing" for row in rows) == 37
+    assert float(by_name["tt_025C_1v80"]["reference_fall_ps"]) == pytest.approx(-8.0, rel=1e-6, abs=0)
+    assert sum(row["status"] == "missing" for row in rows) == 44
     assert scaling.read_model(out / f"{CELL}.tt.model.json").figures == tables["tt"].figures
     assert "cell_rise" in (out / f"{CELL}.inversion.rst").read_text()
+
+
+# Stale processes
+
+# one shipped point each of ss and ff at 1.40 V, 25 C, beside the two of tt
+THREE = [*SHIPPED, Corner("ss_025C_1v40", "ss", 25.0, 1.4), Corner("ff_025C_1v40", "ff", 25.0, 1.4)]
+STALE_SS = ("its 3 grid records were measured with the output-timed sweep (Q's 50% crossing) before the sweep was timed on "
+            "the master latch, so they are stale and are measured again by a later issue")
+
+
+def edit_hash(content):
+    content["hashes"]["metastability"] = "0" * 64
+    return content
+
+
+@pytest.mark.parametrize("stale, reason", [
+    (edit_hash, "1 of its 4 grid records was made by other measurement code, decks, cell row or netlist than the tree's "
+                "(ff_100C_1v20), so it is stale and no ff record is read until it is measured again"),
+    (output_timed, "1 of its 4 grid records was measured with the output-timed sweep (Q's 50% crossing) before the sweep was "
+                   "timed on the master latch, so it is stale and is measured again by a later issue"),
+], ids=["edited_hash", "output_timed"])
+def test_process_with_a_stale_record_is_refused(tmp_path, capsys, stale, reason):
+    results, out = tmp_path / "grid", tmp_path / "scaling"
+    grids = {process: {point.name: point for point in scaling.grid(process, THREE).points} for process in ("tt", "ss", "ff")}
+
+    # tt all fresh, ss all output-timed with one point failed before its sweeps, ff fresh but for one record
+    for name in ("tt_025C_1v80", "tt_100C_1v80"):
+        write(results, fresh(record(grids["tt"][name])))
+    for name in ("ss_025C_1v40", "ss_100C_1v40"):
+        write(results, output_timed(fresh(record(grids["ss"][name]))))
+    write(results, output_timed(fresh(failed(grids["ss"]["ss_025C_1v20"], "no capture at the setup arrival"))))
+    for name in ("ff_025C_1v40", "ff_100C_1v40", "ff_025C_1v20"):
+        write(results, fresh(record(grids["ff"][name])))
+    write(results, stale(fresh(record(grids["ff"]["ff_100C_1v20"]))))
+
+    tables = scaling.report(CELL, ["tt", "ss", "ff"], results, out, kit=SimpleNamespace(shipped_points=lambda: THREE))
+    printed = capsys.readouterr().out
+    print(printed)
+    assert list(tables) == ["tt"]
+    assert f"{CELL} tt: 2 grid records are fresh" in printed
+    assert f"{CELL} ss: not read, {STALE_SS}" in printed
+    assert f"{CELL} ff: not read, {reason}" in printed
+
+    # one row for each refused process, and no table, model or plot of it
+    rows = (out / f"{CELL}.pending").read_text().splitlines()
+    assert [row for row in rows if not row.startswith(f"scaling:{CELL}/tt_")] == [
+        f"scaling:{CELL}/ss  {STALE_SS}", f"scaling:{CELL}/ff  {reason}"]
+    assert len(rows) == 2 + 47
+    assert sorted(path.name for path in out.iterdir() if ".ss." in path.name or ".ff." in path.name) == []
+    assert (out / f"{CELL}.tt.model.json").is_file()
+
+    # the inversion and summary cover tt alone
+    summary = (out / f"{CELL}.summary.rst").read_text()
+    inversion_text = (out / f"{CELL}.inversion.rst").read_text()
+    assert "Process tt" in summary and "Process ss" not in summary and "Process ff" not in summary
+    assert "\ntt, -40 C to 125 C\n" in inversion_text and "\nss, " not in inversion_text and "\nff, " not in inversion_text
+
+
+def test_fresh_records_of_every_process_are_read(tmp_path, capsys):
+    results, out = tmp_path / "grid", tmp_path / "scaling"
+    for process, name in (("tt", "tt_025C_1v80"), ("ss", "ss_025C_1v40"), ("ff", "ff_025C_1v40")):
+        point = next(point for point in scaling.grid(process, THREE).points if point.name == name)
+        write(results, fresh(record(point)))
+    tables = scaling.report(CELL, ["tt", "ss", "ff"], results, out, kit=SimpleNamespace(shipped_points=lambda: THREE))
+    printed = capsys.readouterr().out
+    assert list(tables) == ["tt", "ss", "ff"]
+    for process in ("tt", "ss", "ff"):
+        assert f"{CELL} {process}: 1 grid record is fresh" in printed
+        assert (out / f"{CELL}.{process}.model.json").is_file()
+    rows = (out / f"{CELL}.pending").read_text().splitlines()
+    print(f"{len(rows)} pending rows, all of missing points")
+    assert all(row.endswith("  no record") for row in rows)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda content: content.pop("hashes"), "not a mapping with a corner and section hashes"),
+    (lambda content: content.update(hashes="stale"), "not a mapping with a corner and section hashes"),
+])
+def test_record_without_hashes_fails_the_report(tmp_path, garble, message):
+    results = tmp_path / "grid"
+    point = next(point for point in scaling.grid("tt", SHIPPED).points if point.name == "tt_025C_1v80")
+    content = fresh(record(point))
+    garble(content)
+    path = write(results, content)
+    with pytest.raises(ScalingError, match=message) as raised:
+        scaling.report(CELL, ["tt"], results, tmp_path / "scaling", kit=SimpleNamespace(shipped_points=lambda: SHIPPED))
+    print(raised.value)
+    assert str(path) in str(raised.value)
 
 
 # rows of the pending list

@@ -1,7 +1,7 @@
 # libngspice session
 import pytest
 
-from oxsyncsheet.ngspice import Session, SimulationError
+from oxsyncsheet.ngspice import LINE_LIMIT, Session, SimulationError
 
 DECK = """* session test divider
 .temp {temp}
@@ -78,3 +78,102 @@ def test_run_before_a_deck_fails(session):
 def test_one_session_per_process(session):
     with pytest.raises(SimulationError, match="one session"):
         Session("other", "tt_025C_1v80")
+
+
+# line limit
+STIMULUS_DECK = DECK.format(temp=25).replace(".end\n", "Vstim stim 0 pwl(0 0 1n 1.8)\nRstim stim 0 1k\n.end\n")
+
+
+class Sending:
+    """The loaded library, keeping every command passed to ngSpice_Command."""
+
+    def __init__(self, library):
+        self.library, self.sent = library, []
+
+    def ngSpice_Command(self, command):
+        self.sent.append(command)
+        return self.library.ngSpice_Command(command)
+
+    def __getattr__(self, name):
+        return getattr(self.library, name)
+
+
+@pytest.fixture
+def watched(session):
+    session.load(STIMULUS_DECK, 25)
+    session._library = Sending(session._library)
+    return session
+
+
+def stimulus_of_length(length):
+    """PWL corners whose alter command is exactly length bytes long, ending at a level between 1 and 2 V.
+
+    The corners past 1 ns lie beyond every run here and only fill the line.
+    """
+    levels = ["1", "-1"] + [f"{1 + 2.0 ** -power:.17g}" for power in range(1, 17)]
+    for count in range(200):
+        corners = [0.0, 0.0, 1e-9, 1.5] + [value for second in range(2, count + 2) for value in (second, 1.0)]
+        for level in levels:
+            values = corners + [count + 2, float(level)]
+            if len(alter_line(values)) == length:
+                return values
+    raise AssertionError(f"no stimulus gives an alter command of {length} bytes")
+
+
+def alter_line(values):
+    return "alter @vstim[pwl] = [ " + " ".join(f"{number:.17g}" for number in values) + " ]"
+
+
+def test_line_limit_is_1023_bytes():
+    assert LINE_LIMIT == 1023
+
+
+def test_command_of_1023_bytes_is_sent_whole(watched):
+    text = "x" * (1023 - len("echo "))
+    lines = watched.command(f"echo {text}")
+    print(f"sent {len(watched._library.sent[-1])} bytes, got back {len(lines)} lines")
+    assert watched._library.sent[-1] == f"echo {text}".encode()
+    assert any(line.split(" ", 1)[-1].strip() == text for line in lines)
+
+
+def test_command_of_1024_bytes_is_refused_unsent(watched):
+    with pytest.raises(SimulationError, match="is 1024 bytes long") as raised:
+        watched.command("echo " + "x" * (1024 - len("echo ")))
+    print(raised.value)
+    assert watched._library.sent == []
+
+
+def test_alter_of_1023_bytes_reaches_the_source(watched):
+    # run past the last corner, whose level no other corner has, so that the end of the list must have arrived
+    values = stimulus_of_length(1023)
+    watched.alter("@vstim[pwl]", values)
+    stop = values[-2] + 1
+    waves = watched.run(f"tran 1 {stop:g}", "tt_025C_1v80", "long stimulus", ["v(stim)"])
+    print(f"{len(values) // 2} corners in {len(watched._library.sent[0])} bytes, v(stim) {waves['v(stim)'][-1]:.12f} V at {stop:g} s")
+    assert watched._library.sent[0] == alter_line(values).encode() and len(watched._library.sent[0]) == 1023
+    assert waves["v(stim)"][-1] == pytest.approx(values[-1], rel=0, abs=1e-9)
+    assert values[-1] not in values[1:-2:2]
+
+
+def test_alter_of_1024_bytes_is_refused_unsent(watched):
+    values = stimulus_of_length(1024)
+    with pytest.raises(SimulationError, match="is 1024 bytes long") as raised:
+        watched.alter("@vstim[pwl]", values)
+    print(raised.value)
+    assert watched._library.sent == []
+
+
+def test_run_of_1023_bytes_is_sent(watched):
+    # pad the analysis with blanks, which ngspice skips
+    analysis = "tran 10p 1n".ljust(1023)
+    waves = watched.run(analysis, "tt_025C_1v80", "long analysis", ["v(mid)"])
+    print(f"sent {len(watched._library.sent[0])} bytes, v(mid) {waves['v(mid)'][-1]:.6f} V")
+    assert watched._library.sent[0] == analysis.encode()
+    assert watched.runs == 1
+
+
+def test_run_of_1024_bytes_is_refused_unsent(watched):
+    with pytest.raises(SimulationError, match="divider at tt_025C_1v80, long analysis.* is 1024 bytes long") as raised:
+        watched.run("tran 10p 1n".ljust(1024), "tt_025C_1v80", "long analysis", ["v(mid)"])
+    print(raised.value)
+    assert watched._library.sent == [] and watched.runs == 0

@@ -22,6 +22,9 @@ SETUP = 72e-12
 RELEASE_TAU = 73e-12
 RAMP = 60e-12
 GAP = 100e-12
+LAG = 150e-12
+MASTER_RAMP = 20e-12
+MISS_REACH = 10e-12
 
 
 class StandIn:
@@ -30,34 +33,58 @@ class StandIn:
     The data is captured when delta lies before the boundary. The output's 50%
     time after the event is tco + tau ln(1 + Tw / distance), which stays near
     tco far from the boundary and grows as tau ln(Tw / distance) close to it.
-    At half the time step the boundary moves by shift and every output time
-    grows by the share stretch. The shape "bounce" returns the captured output
-    to the old value and switches it again, and "glitch" lets the missed output
-    swing through 50% and come back, at distances from the boundary inside
-    glitch_range only, with its edges moved by miss_shift. The shape "early"
-    switches the captured output before the event, where no crossing is timed.
+    The master latch resolves lag earlier than the output. Its node difference
+    (v(master_a) - v(master_b), returned only when a run asks for those
+    vectors, and any other vector is refused) starts at +vdd and swings in
+    straight ramps whose magnitude crosses half the supply for the last time at
+    the master time: to -vdd on a capture, through zero and back on a miss
+    closer than miss_reach, and not at all on a miss further away. Missed runs
+    have their master and output edges moved by miss_shift. Distances below
+    master_plateau or q_plateau give the master or output time of that
+    distance, as a simulator's step would. At half the time step the boundary
+    moves by shift, every master time grows by the share stretch and the
+    output moves q_shift further from the master. The shape "bounce" returns
+    the captured output to the old value and switches it again, and "glitch"
+    lets the missed output swing through 50% and come back, at distances from
+    the boundary inside glitch_range only, with the master flipping to -vdd and
+    back lag before each output edge. The shape "early" switches the captured
+    output and the master before the event, where no output crossing is timed
+    and the master time is negative. The shape "silent" holds the master at
+    +vdd on every run, and so do runs at a distance inside silent_band.
     Deep-sweep runs at a distance inside flip_band land on the other side, as
     the simulator's own noise would make them.
     """
 
-    def __init__(self, boundary=BOUNDARY, shape="clean", shift=0.0, stretch=0.0, glitch_range=(0.0, math.inf), miss_shift=0.0, flip_band=None):
+    def __init__(self, boundary=BOUNDARY, shape="clean", shift=0.0, stretch=0.0, glitch_range=(0.0, math.inf), miss_shift=0.0,
+                 flip_band=None, miss_reach=MISS_REACH, master_plateau=0.0, q_plateau=0.0, q_shift=0.0, silent_band=None):
         self.cell, self.vdd, self.load = CELL, VDD, None
         self.pace, self.point = 1.0, "tt_025C_1v80"
         self.boundary, self.shape, self.shift, self.stretch = boundary, shape, shift, stretch
         self.glitch_range, self.miss_shift, self.flip_band = glitch_range, miss_shift, flip_band
+        self.miss_reach, self.master_plateau, self.q_plateau, self.q_shift = miss_reach, master_plateau, q_plateau, q_shift
+        self.silent_band = silent_band
         self.deltas, self.runs = [], 0
 
     def set_load(self, farads):
         self.load = farads
 
-    def delay(self, distance, half=False):
-        time = TCO + TAU * math.log(1 + TW / distance)
+    def master_delay(self, distance, half=False):
+        time = TCO - LAG + TAU * math.log(1 + TW / max(distance, self.master_plateau))
         return time * (1 + self.stretch) if half else time
 
-    def transient(self, stimulus, clock, data, stop, maxstep, kind):
-        # refuse a stop time as the simulator would
+    def delay(self, distance, half=False):
+        time = TCO - LAG + TAU * math.log(1 + TW / max(distance, self.q_plateau))
+        if half:
+            return time * (1 + self.stretch) + LAG + self.q_shift
+        return time + LAG
+
+    def transient(self, stimulus, clock, data, stop, maxstep, kind, vectors=()):
+        # refuse a stop time and an unknown vector as the simulator would
         if stop <= 0:
             raise SimulationError(f"{stimulus}: transient stop time {stop:.6g} s is not positive")
+        unknown = [name for name in vectors if name not in ("v(master_a)", "v(master_b)")]
+        if unknown:
+            raise SimulationError(f"{stimulus}: ngspice has no vector {unknown[0]}")
 
         # read delta from the 50% times of the last clock and data edges
         event = (clock[-2][0] + clock[-1][0]) / 2
@@ -74,26 +101,51 @@ class StandIn:
         if self.flip_band and "deep sweep" in stimulus and self.flip_band[0] <= distance < self.flip_band[1]:
             captured = not captured
         moment = event + self.delay(max(distance, 1e-30), half)
+        flips, glitch = [event + self.master_delay(max(distance, 1e-30), half)], False
         if captured:
             levels = [old, new, old, new] if self.shape == "bounce" else [old, new]
             if self.shape == "early":
-                moment = event - GAP
+                moment, flips = event - GAP, [event - GAP - LAG]
         else:
             glitch = self.shape == "glitch" and self.glitch_range[0] <= distance < self.glitch_range[1]
             levels = [old, new, old] if glitch else [old]
             moment += self.miss_shift
+            flips = [flips[0] + self.miss_shift, flips[0] + self.miss_shift + GAP] if glitch else [flips[0] + self.miss_shift]
         corners = [(0.0, old)]
         for index, (start, end) in enumerate(zip(levels, levels[1:])):
             middle = moment + index * GAP
             corners += [(middle - RAMP / 2, start), (middle + RAMP / 2, end)]
 
+        # swing the master difference so that its magnitude last crosses half the supply at the master time
+        if self.shape == "silent" or (self.silent_band and self.silent_band[0] <= distance < self.silent_band[1]):
+            flips = []
+        swing = [(0.0, self.vdd)]
+        if captured or glitch:
+            sign = 1.0
+            for flip in flips:
+                swing += [(flip - 1.5 * MASTER_RAMP, sign * self.vdd), (flip - MASTER_RAMP / 2, 0.0), (flip + MASTER_RAMP / 2, -sign * self.vdd)]
+                sign = -sign
+        elif flips and distance < self.miss_reach:
+            flip = flips[0]
+            swing += [(flip - 1.5 * MASTER_RAMP, self.vdd), (flip - MASTER_RAMP / 2, 0.0), (flip + MASTER_RAMP / 2, self.vdd)]
+
         # sample only up to the stop time
         times, volts = zip(*corners)
-        grid = np.array([0.0, *(time for time in times if 0 < time < stop), stop])
-        return {"time": grid, "v(out_q)": np.interp(grid, times, volts)}
+        swing_times, difference = zip(*swing)
+        grid = np.unique([0.0, *(time for time in times + swing_times if 0 < time < stop), stop])
+        master = np.interp(grid, swing_times, difference)
+        nodes = {"v(master_a)": self.vdd / 2 + master / 2, "v(master_b)": self.vdd / 2 - master / 2}
+        return {"time": grid, "v(out_q)": np.interp(grid, times, volts), **{name: nodes[name] for name in vectors}}
 
     def output(self, waves):
         return waves["v(out_q)"]
+
+    def latch_vectors(self, latch="master"):
+        return (f"v({latch}_a)", f"v({latch}_b)")
+
+    def latch_difference(self, waves, latch="master"):
+        first, second = self.latch_vectors(latch)
+        return waves[first] - waves[second]
 
 
 def measured(**options):
@@ -106,27 +158,116 @@ def baseline():
     return measured()
 
 
-# output time of one run
+# output, master and side times of one run
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_outcome_takes_the_last_crossing(edge):
     bench = StandIn(shape="bounce")
     sweep = metastability.Sweep(bench, edge, SLEW, SLEW, LOAD, window=3e-9, maxstep=metastability.step_for(RELEASE_TAU))
-    captured, time = sweep.outcome(-SETUP, "bounce")
-    expected = bench.delay(BOUNDARY + SETUP) + 2 * GAP
-    print(f"{edge} output switching three times, last crossing {time * 1e12:.3f} ps after the event")
-    assert captured
-    assert time == pytest.approx(expected, abs=1e-15)
+    run = sweep.outcome(-SETUP, "bounce")
+    print(f"{edge} output switching three times, last crossing {run.q * 1e12:.3f} ps after the event, master {run.master * 1e12:.3f} ps")
+    assert run.captured
+    assert run.q == pytest.approx(bench.delay(BOUNDARY + SETUP) + 2 * GAP, abs=1e-15)
+    assert run.master == pytest.approx(bench.delay(BOUNDARY + SETUP) - LAG, abs=1e-15)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_outcome_of_a_glitch_on_the_miss_side(edge):
     bench = StandIn(shape="glitch")
     sweep = metastability.Sweep(bench, edge, SLEW, SLEW, LOAD, window=3e-9, maxstep=metastability.step_for(RELEASE_TAU))
-    captured, time = sweep.outcome(BOUNDARY + 5e-12, "glitch")
-    expected = bench.delay(5e-12) + GAP
-    print(f"{edge} output glitching on the miss side, return crossing {time * 1e12:.3f} ps after the event")
-    assert not captured
-    assert time == pytest.approx(expected, abs=1e-15)
+    run = sweep.outcome(BOUNDARY + 5e-12, "glitch")
+    print(f"{edge} output glitching on the miss side, return crossing {run.q * 1e12:.3f} ps, master {run.master * 1e12:.3f} ps after the event")
+    assert not run.captured
+    assert run.q == pytest.approx(bench.delay(5e-12) + GAP, abs=1e-15)
+    assert run.master == pytest.approx(bench.master_delay(5e-12) + GAP, abs=1e-15)
+
+
+def test_outcome_asks_for_the_master_nodes():
+    class Asking(StandIn):
+        def transient(self, stimulus, clock, data, stop, maxstep, kind, vectors=()):
+            asked.append(tuple(vectors))
+            return super().transient(stimulus, clock, data, stop, maxstep, kind, vectors)
+
+    asked = []
+    sweep_on(Asking()).outcome(-SETUP, "vectors")
+    print(f"vectors asked for: {asked}")
+    assert asked == [("v(master_a)", "v(master_b)")]
+
+
+def test_stand_in_refuses_an_unknown_vector():
+    sweep = sweep_on(StandIn())
+    sweep.bench.latch_vectors = lambda latch="master": ("v(slave_a)", "v(slave_b)")
+    with pytest.raises(SimulationError, match=r"no vector v\(slave_a\)"):
+        sweep.outcome(-SETUP, "unknown vector")
+
+
+# master time on hand-made waveforms sampled every 10 ps
+EVENT = 1e-9
+TIME = np.linspace(0.0, 3e-9, 301)
+
+
+def waveform(*corners):
+    times, volts = zip(*corners)
+    return np.interp(TIME, times, volts)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["a over b", "b over a"])
+def test_master_flipped_before_the_event_gives_a_negative_time(sign):
+    # +1.8 V to -1.8 V from 0.1 to 0.3 ns, so |difference| climbs back through 0.9 V three quarters along, at 0.25 ns
+    difference = sign * waveform((0.1e-9, VDD), (0.3e-9, -VDD))
+    time = metastability.master_time(TIME, difference, VDD, EVENT)
+    print(f"master flipped at 0.25 ns, event at 1 ns: {time * 1e12:.3f} ps")
+    assert time == pytest.approx(-0.75e-9, rel=0, abs=1e-18)
+
+
+@pytest.mark.parametrize("levels", [(VDD, 1.0, VDD), (VDD, 0.9001, VDD), (0.0, 0.8999, 0.8999), (0.0, -0.8999, -0.8999)],
+                         ids=["dips to 1 V", "dips to 0.9001 V", "climbs to 0.8999 V", "falls to -0.8999 V"])
+def test_master_that_never_reaches_half_the_supply_gives_none(levels):
+    start, middle, end = levels
+    difference = waveform((1.2e-9, start), (1.6e-9, middle), (2.0e-9, end))
+    print(f"master difference from {start} V through {middle} V to {end} V against half the supply of 0.9 V")
+    assert metastability.master_time(TIME, difference, VDD, EVENT) is None
+
+
+def test_master_crossing_several_times_gives_the_last_crossing():
+    # flips at 0.2, 1.4 and 2.2 ns, the last from +1.8 V at 2.0 ns to -1.8 V at 2.4 ns, through -0.9 V at 2.3 ns
+    difference = waveform((0.1e-9, VDD), (0.3e-9, -VDD), (1.2e-9, -VDD), (1.6e-9, VDD), (2.0e-9, VDD), (2.4e-9, -VDD))
+    found = metastability.crossings(TIME, np.abs(difference), VDD / 2)
+    time = metastability.master_time(TIME, difference, VDD, EVENT)
+    print(f"{len(found)} crossings of half the supply, the last {time * 1e12:.3f} ps after the event")
+    assert len(found) == 6
+    assert time == pytest.approx(1.3e-9, rel=0, abs=1e-18)
+
+
+@pytest.mark.parametrize("share, crosses", [(1 + 1e-9, True), (1 - 1e-9, False)], ids=["just above", "just below"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["a over b", "b over a"])
+def test_master_just_above_and_just_below_half_the_supply(share, crosses, sign):
+    # from 0 V at 1.2 ns the difference climbs to its peak at 1.6 ns and holds
+    peak = share * VDD / 2
+    difference = sign * waveform((1.2e-9, 0.0), (1.6e-9, peak))
+    time = metastability.master_time(TIME, difference, VDD, EVENT)
+    print(f"peak {peak:.12f} V: {time}")
+    if crosses:
+        assert time == pytest.approx(1.2e-9 + 0.4e-9 / share - EVENT, rel=0, abs=1e-18)
+    else:
+        assert time is None
+
+
+# late side on the master's times
+@pytest.mark.parametrize("capture, miss, side", [
+    (300e-12, 200e-12, "capture"), (200e-12, 300e-12, "miss"),
+    (-100e-12, -200e-12, "capture"), (-200e-12, -100e-12, "miss"),
+    (200e-12, None, "capture"), (None, 200e-12, "miss"),
+    (-100e-12, None, "capture"), (None, -100e-12, "miss"),
+    (200e-12, 200e-12, "capture"),
+])
+def test_late_side_on_master_times(capture, miss, side):
+    print(f"capture {capture}, miss {miss}: {side}")
+    assert metastability.late_side(capture, miss) == side
+
+
+def test_late_side_without_any_master_crossing_fails():
+    with pytest.raises(SimulationError, match="master latch crosses half the supply on neither side"):
+        metastability.late_side(None, None)
 
 
 # boundary, deep sweep and convergence
@@ -139,9 +280,21 @@ def test_measure_finds_the_boundary_and_tau(baseline):
     assert result["boundary"] == pytest.approx(BOUNDARY, abs=result["noise_floor"])
     assert result["side"] == "capture" and not result["absent"]
     assert result["tco"] == pytest.approx(bench.delay(BOUNDARY + SETUP), rel=1e-9, abs=0)
+    assert result["nominal_master"] == pytest.approx(bench.master_delay(BOUNDARY + SETUP), rel=1e-9, abs=0)
     assert tau == pytest.approx(TAU, rel=5e-3, abs=0)
     assert result["convergence"]["passed"]
     assert result["runs"]["total"] == bench.runs
+
+
+def test_reference_is_the_master_time_of_the_first_timed_point(baseline):
+    # 370 - 150 + 70 ln(1 + 30 / 100) = 238.366 ps, the output 150 ps later
+    _, result = baseline
+    first = result["points"][0]
+    print(f"reference {result['reference']}, first point {first}")
+    assert result["reference"] == {"tdc": metastability.DEEPEST, "time": first["master"]}
+    assert first["master"] == result["side_times"]["capture"]["master"]
+    assert first["master"] == pytest.approx(238.366e-12, rel=0, abs=1e-15)
+    assert first["q"] == pytest.approx(388.366e-12, rel=0, abs=1e-15)
 
 
 def test_convergence_bracket_straddles_the_boundary(baseline):
@@ -155,11 +308,12 @@ def test_convergence_bracket_straddles_the_boundary(baseline):
 
 @pytest.mark.parametrize("share, passes", [(0.019, True), (0.021, False)])
 def test_textra_check_at_half_step(baseline, share, passes):
-    # stretch the output times so that the shortest of the deepest Textra moves by the share
+    # stretch the master times so that the shortest of the deepest master Textra moves by the share
     _, result = baseline
     deepest = result["points"][-metastability.CONVERGENCE_POINTS:]
-    stretch = share * min((point["time"] - result["tco"]) / point["time"] for point in deepest)
-    print(f"half-step output times {stretch:.3%} later, shortest Textra {share:.1%} later")
+    reference = result["reference"]["time"]
+    stretch = share * min((point["master"] - reference) / point["master"] for point in deepest)
+    print(f"half-step master times {stretch:.3%} later, shortest master Textra {share:.1%} later")
     if passes:
         _, repeated = measured(stretch=stretch)
         assert repeated["convergence"]["passed"]
@@ -167,6 +321,17 @@ def test_textra_check_at_half_step(baseline, share, passes):
     else:
         with pytest.raises(SimulationError, match="convergence check missed.*Textra"):
             measured(stretch=stretch)
+
+
+def test_textra_check_ignores_the_output():
+    # move the output 50 ps at half the time step, far past 2% of any output Textra, and leave the master
+    _, result = measured(q_shift=50e-12)
+    full = result["points"][-metastability.CONVERGENCE_POINTS:]
+    half = result["convergence"]["points"]
+    print(f"deepest output at half the step {(half[-1]['q'] - full[-1]['q']) * 1e12:.3f} ps later, master "
+          f"{(half[-1]['master'] - full[-1]['master']) * 1e15:.3f} fs later")
+    assert result["convergence"]["passed"]
+    assert [(h["q"] - h["master"]) - (f["q"] - f["master"]) for f, h in zip(full, half)] == pytest.approx([50e-12] * 3, rel=0, abs=1e-16)
 
 
 def test_boundary_moving_within_the_limit_at_half_step():
@@ -184,34 +349,101 @@ def test_boundary_moving_past_the_limit_at_half_step():
         measured(shift=1.5e-12)
 
 
+# bisection stop on master and output
+def bisected(**options):
+    bench = StandIn(**options)
+    found = metastability.bisect(sweep_on(bench), BOUNDARY - 0.7e-12, BOUNDARY + 1.3e-12, "bisection")
+    return bench, found
+
+
+@pytest.mark.parametrize("master_plateau, q_plateau, stops", [
+    (1e-15, 1e-15, True), (1e-15, 0.0, False), (0.0, 1e-15, False),
+])
+def test_bisection_stops_when_master_and_output_repeat(master_plateau, q_plateau, stops):
+    # the miss side never crosses, so only two capture runs inside both plateaus can stop the bisection
+    bench, (low, high, capture_time, miss_time) = bisected(miss_reach=0.0, master_plateau=master_plateau, q_plateau=q_plateau)
+    print(f"master plateau {master_plateau:g} s, output plateau {q_plateau:g} s: {bench.runs} runs, bracket {high - low:.3g} s")
+    assert miss_time is None
+
+    # the rounding of a delta 1e-20 s from the boundary shows in the seventh digit of the master time
+    assert capture_time == pytest.approx(bench.master_delay(BOUNDARY - low), rel=1e-6, abs=0)
+    if stops:
+        assert high - low > metastability.FLOOR
+        captured = [delta for delta in bench.deltas if delta < BOUNDARY]
+        assert BOUNDARY - captured[-2] < 1e-15 and BOUNDARY - captured[-1] < 1e-15
+    else:
+        assert high - low <= metastability.FLOOR
+        assert bench.runs == math.ceil(math.log2(2e-12 / metastability.FLOOR))
+
+
+def test_bisection_stops_on_two_miss_runs_with_the_same_master():
+    bench, (low, high, _, miss_time) = bisected(master_plateau=1e-15)
+    print(f"{bench.runs} runs, bracket {high - low:.3g} s, miss-side master {miss_time * 1e12:.3f} ps")
+    assert high - low > metastability.FLOOR
+    assert miss_time == pytest.approx(bench.master_delay(1e-15), rel=1e-12, abs=0)
+
+
+def test_miss_runs_without_any_crossing_never_stop_the_bisection():
+    # the capture end sits 1e-18 s before the boundary, so the first 20 runs all miss without a crossing
+    bench = StandIn(miss_reach=0.0)
+    low, high, capture_time, miss_time = metastability.bisect(sweep_on(bench), BOUNDARY - 1e-18, BOUNDARY + 1e-12, "bisection")
+    missed = [delta > BOUNDARY for delta in bench.deltas]
+    print(f"{bench.runs} runs, the first {missed.index(False)} on the miss side, bracket {high - low:.3g} s")
+    assert missed.index(False) >= 19
+    assert high - low <= metastability.FLOOR and miss_time is None
+
+
 # side choice at the shallowest Tdc
 def sweep_on(bench, edge="rise"):
     return metastability.Sweep(bench, edge, SLEW, SLEW, LOAD, window=3e-9, maxstep=metastability.step_for(RELEASE_TAU))
 
 
 def test_late_glitch_near_the_boundary_leaves_the_capture_side():
-    # the missed output dips and returns only within 10 fs of the boundary, past the captured output's edge
+    # the missed output and master flip and return only within 10 fs of the boundary, past the captured master
     bench, result = measured(shape="glitch", glitch_range=(0.0, 1e-14))
     print(f"last bisection runs: capture {result['capture_time'] * 1e12:.3f} ps, miss {result['miss_time'] * 1e12:.3f} ps; "
           f"side runs {result['side_times']}")
     assert metastability.late_side(result["capture_time"], result["miss_time"]) == "miss"
     assert result["side"] == "capture"
-    assert result["side_times"]["miss"] is None
-    assert result["side_times"]["capture"] == pytest.approx(bench.delay(metastability.DEEPEST), rel=1e-9, abs=0)
+    assert result["side_times"]["miss"] == {"master": None, "q": None}
+    assert result["side_times"]["capture"]["master"] == pytest.approx(bench.master_delay(metastability.DEEPEST), rel=1e-9, abs=0)
+    assert result["side_times"]["capture"]["q"] == pytest.approx(bench.delay(metastability.DEEPEST), rel=1e-9, abs=0)
     assert not result["absent"] and result["convergence"]["passed"]
 
 
 @pytest.mark.parametrize("miss_shift, side", [(0.0, "miss"), (-2 * GAP, "capture")])
 def test_side_with_the_later_crossing_at_the_shallowest_tdc(miss_shift, side):
-    # the missed output returns GAP after the captured output's edge, or GAP before it
+    # the missed output and master return GAP after the captured ones, or GAP before them
     bench = StandIn(shape="glitch", miss_shift=miss_shift)
-    chosen, times = metastability.choose_side(sweep_on(bench), BOUNDARY)
-    capture = bench.delay(metastability.DEEPEST)
-    print(f"capture side {times['capture'] * 1e12:.3f} ps, miss side {times['miss'] * 1e12:.3f} ps, chose {chosen}")
+    chosen, runs = metastability.choose_side(sweep_on(bench), BOUNDARY)
+    capture = bench.master_delay(metastability.DEEPEST)
+    print(f"capture side master {runs['capture'].master * 1e12:.3f} ps, miss side {runs['miss'].master * 1e12:.3f} ps, chose {chosen}")
     assert chosen == side
-    assert times["capture"] == pytest.approx(capture, abs=1e-15)
-    assert times["miss"] == pytest.approx(capture + GAP + miss_shift, abs=1e-15)
+    assert runs["capture"].master == pytest.approx(capture, abs=1e-15)
+    assert runs["miss"].master == pytest.approx(capture + GAP + miss_shift, abs=1e-15)
+    assert runs["miss"].q == pytest.approx(capture + LAG + GAP + miss_shift, abs=1e-15)
     assert bench.deltas == pytest.approx([BOUNDARY - metastability.DEEPEST, BOUNDARY + metastability.DEEPEST], abs=1e-21)
+
+
+@pytest.mark.parametrize("miss_shift, side", [(5e-12, "miss"), (-5e-12, "capture")])
+def test_side_choice_follows_the_master_where_the_output_never_crosses(miss_shift, side):
+    # the missed master dips and returns 5 ps after or before the captured master, while the missed output stays put
+    bench = StandIn(miss_reach=math.inf, miss_shift=miss_shift)
+    chosen, runs = metastability.choose_side(sweep_on(bench), BOUNDARY)
+    print(f"capture side {runs['capture']}, miss side {runs['miss']}, chose {chosen}")
+    assert chosen == side
+    assert runs["miss"].q is None and runs["capture"].q is not None
+    assert runs["miss"].master - runs["capture"].master == pytest.approx(miss_shift, rel=0, abs=1e-16)
+
+
+def test_sweep_on_a_miss_side_that_only_the_master_times():
+    bench, result = measured(miss_reach=math.inf, miss_shift=5e-12)
+    print(f"{result['side']} side, {len(result['points'])} points, reference {result['reference']}")
+    assert result["side"] == "miss" and not result["absent"]
+    assert all(point["q"] is None for point in result["points"])
+    assert result["reference"] == {"tdc": metastability.DEEPEST, "time": result["side_times"]["miss"]["master"]}
+    assert metastability.inverse_slope(result["points"][-4:]) == pytest.approx(TAU, rel=5e-3, abs=0)
+    assert result["convergence"]["passed"]
 
 
 def test_sweep_on_the_miss_side_starts_from_the_side_run():
@@ -220,11 +452,12 @@ def test_sweep_on_the_miss_side_starts_from_the_side_run():
     print(f"miss side chosen, {len(tdc)} points from {tdc[0]:g} to {tdc[-1]:g} s")
     assert result["side"] == "miss" and not result["absent"]
     assert tdc == metastability.depths(result["noise_floor"])
-    assert result["points"][0]["time"] == result["side_times"]["miss"]
+    assert result["points"][0]["master"] == result["side_times"]["miss"]["master"]
     assert result["runs"]["deep"] == len(tdc) + 1
     for point in result["points"]:
         distance = result["boundary"] + point["tdc"] - BOUNDARY
-        assert point["time"] == pytest.approx(bench.delay(distance) + GAP, rel=1e-9, abs=0)
+        assert point["master"] == pytest.approx(bench.master_delay(distance) + GAP, rel=1e-9, abs=0)
+        assert point["q"] == pytest.approx(bench.delay(distance) + GAP, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("moved, side, verb", [(2 * metastability.DEEPEST, "capture", "lost"),
@@ -237,26 +470,64 @@ def test_side_run_on_the_wrong_side_fails(moved, side, verb):
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_neither_side_crossing_fails_with_the_cell_point_and_edge(edge):
-    with pytest.raises(SimulationError, match=f"{CELL.name} at tt_025C_1v80, {edge} data: neither side .* at Tdc 1e-10 s"):
-        metastability.choose_side(sweep_on(StandIn(shape="early"), edge), BOUNDARY)
+    with pytest.raises(SimulationError, match=f"{CELL.name} at tt_025C_1v80, {edge} data: the master latch .* neither side .* at Tdc 1e-10 s"):
+        metastability.choose_side(sweep_on(StandIn(shape="silent"), edge), BOUNDARY)
+
+
+def test_master_flipped_before_the_event_still_chooses_the_capture_side():
+    # the captured master flips 250 ps before the event, and the missed master never crosses
+    bench = StandIn(shape="early")
+    chosen, runs = metastability.choose_side(sweep_on(bench), BOUNDARY)
+    print(f"capture side {runs['capture']}, miss side {runs['miss']}, chose {chosen}")
+    assert chosen == "capture"
+    assert runs["capture"].master == pytest.approx(-GAP - LAG, rel=0, abs=1e-15) and runs["capture"].q is None
+    assert runs["miss"].master is None
 
 
 # timed points of the deep sweep
-def test_miss_side_without_any_crossing_fails_with_the_cell_point_and_edge(monkeypatch):
-    # force the miss side, whose clean output never crosses, as the old rule could
+def forced_miss_side(monkeypatch):
+    # force the miss side, which choose_side never picks when its master does not cross
     chosen = metastability.choose_side
     monkeypatch.setattr(metastability, "choose_side", lambda sweep, boundary: ("miss", chosen(sweep, boundary)[1]))
-    with pytest.raises(SimulationError, match=f"{CELL.name} at tt_025C_1v80, rise data: the deep sweep on the miss side timed 0 points"):
-        measured()
 
 
-@pytest.mark.parametrize("reach, timed", [(4e-11, 2), (2.5e-11, 3)])
-def test_least_timed_points_on_the_miss_side(reach, timed):
-    # the missed output glitches only from reach outwards, past the first two or three Tdc of 100, 56, 32 and 18 ps
-    options = {"shape": "glitch", "glitch_range": (reach, math.inf)}
-    print(f"glitches from {reach * 1e12:g} ps, {timed} timed points")
+@pytest.mark.parametrize("side", ["capture", "miss"])
+def test_deep_run_without_a_master_crossing_fails_with_the_cell_point_and_tdc(monkeypatch, side):
+    # the second Tdc, 56.2 ps, finds the master still: silent on the capture side, past the 10 ps reach on the miss side
+    if side == "miss":
+        forced_miss_side(monkeypatch)
+        options = {}
+    else:
+        options = {"silent_band": (5e-11, 6e-11)}
+    with pytest.raises(SimulationError, match=f"{CELL.name} at tt_025C_1v80, rise data: the master latch does not cross "
+                                              f"half the supply at Tdc 5.62e-11 s on the {side} side") as raised:
+        measured(**options)
+    print(raised.value)
+
+
+def test_shallowest_run_without_a_master_crossing_moves_the_reference(monkeypatch):
+    # the missed master crosses inside 70 ps only, so the side run at 100 ps is absent and 56.2 ps is the first point
+    forced_miss_side(monkeypatch)
+    bench, result = measured(miss_reach=7e-11)
+    second = metastability.DEEPEST * 10 ** -0.25
+    print(f"absent {result['absent']}, reference {result['reference']}, {len(result['points'])} points")
+    assert result["absent"] == [metastability.DEEPEST]
+    assert metastability.DEEPEST not in [point["tdc"] for point in result["points"]]
+    assert result["points"][0]["tdc"] == second
+    assert result["reference"] == {"tdc": second, "time": result["points"][0]["master"]}
+    assert result["reference"]["time"] == pytest.approx(bench.master_delay(result["boundary"] + second - BOUNDARY), rel=1e-12, abs=0)
+    assert result["side_times"]["miss"] == {"master": None, "q": None}
+    assert result["convergence"]["passed"]
+
+
+@pytest.mark.parametrize("wrong, timed", [(10 ** -12.25, 2), (10 ** -12.5, 3)])
+def test_least_timed_points_on_the_miss_side(wrong, timed):
+    # a wrong-side run keeps only the points 100 times above it, two or three of 100, 56, 32 and 18 ps
+    options = {"shape": "glitch", "flip_band": (0.99 * wrong, 1.01 * wrong)}
+    print(f"wrong side at {wrong:.3g} s, {timed} timed points")
     if timed < metastability.CONVERGENCE_POINTS:
-        with pytest.raises(SimulationError, match=f"{CELL.name} at tt_025C_1v80, rise data: .*timed {timed} points, fewer than the 3"):
+        with pytest.raises(SimulationError, match=f"{CELL.name} at tt_025C_1v80, rise data: the deep sweep on the miss side timed {timed} "
+                                                  f"points, fewer than the 3 .*a run at Tdc {wrong:.3g} s on the wrong side"):
             measured(**options)
     else:
         _, result = measured(**options)

@@ -1,129 +1,153 @@
-# Metastability sweep on a recorded case
+# Metastability sweep on recorded cases
 import json
+import math
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from oxsyncsheet import cells
 from oxsyncsheet.measure import metastability
 from oxsyncsheet.ngspice import SimulationError
 
-CASE = json.loads((Path(__file__).resolve().parent / "cases" / "sweep_dfxtp_1_tt_100C_1v80_fall.json").read_text())
-WHERE = f"{CASE['cell']} at {CASE['point']}, {CASE['edge']} data"
-
-# half width of the stand-in output edges, far below any recorded output time
-HALF_RAMP = 1e-15
+CASES = {point: json.loads((Path(__file__).resolve().parent / "cases" / f"sweep_dfxtp_1_{point}_fall.json").read_text())
+         for point in ("tt_100C_1v80", "tt_085C_1v80")}
 
 
-class RecordedSweepBench:
-    """Answers each sweep run with the outcome recorded at its delta.
+class RecordedBench:
+    """The few testbench attributes the sweep reads besides its runs."""
 
-    The delta and stage are read from the run's name, which the sweep writes
-    with 17 digits, so every delta matches its recorded value exactly. A delta
-    can recur at half the time step with another outcome (the bracket 1 fs
-    after the boundary captures there and the full-step run misses), so the
-    stage tells such runs apart. A run that was not recorded fails the test.
-    """
-
-    def __init__(self):
-        self.cell = cells.cell(CASE["cell"])
-        self.vdd, self.pace, self.point, self.load = CASE["vdd"], CASE["pace"], CASE["point"], None
-        self.outcomes = {}
-        for delta, stage, captured, time in CASE["runs"] + CASE["miss_side"]:
-            self.outcomes.setdefault((delta, stage), (captured, time))
-        self.asked = []
+    def __init__(self, case):
+        self.cell = cells.cell(case["cell"])
+        self.vdd, self.pace, self.point, self.load = case["vdd"], case["pace"], case["point"], None
 
     def set_load(self, farads):
         self.load = farads
 
-    def answer(self, delta, stage):
-        if (delta, stage) not in self.outcomes:
-            pytest.fail(f"{stage}: no run was recorded at delta {delta!r} s")
-        return self.outcomes[(delta, stage)]
 
-    def transient(self, stimulus, clock, data, stop, maxstep, kind):
-        head, tail = stimulus.rsplit(", delta ", 1)
-        stage, delta = head.split(" data, ", 1)[1], float(tail.removesuffix(" s"))
-        self.asked.append((delta, stage))
-        captured, time = self.answer(delta, stage)
-
-        # place the recorded output crossing after the sampling event
-        event = (clock[-2][0] + clock[-1][0]) / 2
-        old, new = data[-2][1], data[-1][1]
-        if time is None:
-            level = new if captured else old
-            return {"time": np.array([0.0, stop]), "v(out_q)": np.array([level, level])}
-        edge = event + time
-        corners = [(0.0, old), (edge - HALF_RAMP, old), (edge + HALF_RAMP, new)]
-        if not captured:
-            # the missed output dips through 50% halfway and returns at the recorded time
-            corners = [(0.0, old), (event + time / 2 - HALF_RAMP, old), (event + time / 2 + HALF_RAMP, new),
-                       (edge - HALF_RAMP, new), (edge + HALF_RAMP, old)]
-        corners.append((max(stop, edge + 2 * HALF_RAMP), corners[-1][1]))
-        times, volts = zip(*corners)
-        return {"time": np.array(times), "v(out_q)": np.array(volts)}
-
-    def output(self, waves):
-        return waves["v(out_q)"]
+class Unrecorded(Exception):
+    """A run past the end of the recording."""
 
 
-def measure(bench):
-    return metastability.measure(bench, CASE["edge"], CASE["clock_slew"], CASE["data_slew"], CASE["load"], CASE["setup"], CASE["release_tau"])
+def replay_in_order(monkeypatch, runs):
+    """Answer each sweep run with the next recorded outcome, which must be at the same delta and stage."""
+    asked = []
+
+    def outcome(sweep, delta, stage):
+        if len(asked) == len(runs):
+            raise Unrecorded(f"{stage}, delta {delta!r} s: the recording ends after {len(runs)} runs")
+        recorded_delta, recorded_stage, captured, master, q = runs[len(asked)]
+        if (delta, stage) != (recorded_delta, recorded_stage):
+            pytest.fail(f"run {len(asked) + 1} asks for {stage} at delta {delta!r} s, the recording has {recorded_stage} at {recorded_delta!r} s")
+        asked.append((delta, stage))
+        sweep.runs += 1
+        return metastability.Outcome(captured, master, q)
+
+    monkeypatch.setattr(metastability.Sweep, "outcome", outcome)
+    return asked
 
 
-def test_case_is_complete():
-    print(f"{CASE['comment']}\n{len(CASE['runs'])} sweep runs and {len(CASE['miss_side'])} miss-side runs")
-    assert CASE["error"] is None and CASE["columns"] == ["delta", "stage", "captured", "time"]
-    assert len(CASE["miss_side"]) == len(CASE["miss_tdc"]) == 7
-    assert CASE["result"]["maxstep"] == metastability.step_for(CASE["release_tau"])
-    pairs = [(delta, stage) for delta, stage, _, _ in CASE["runs"] + CASE["miss_side"]]
-    assert len(set(pairs)) == len(pairs), "a delta is recorded twice in one stage"
+def measure(case):
+    return metastability.measure(RecordedBench(case), case["edge"], case["clock_slew"], case["data_slew"], case["load"],
+                                 case["setup"], case["release_tau"])
 
 
-def test_last_bisection_runs_point_to_the_miss_side():
-    bisection = [run for run in CASE["runs"] if run[1] == "bisection"]
-    capture_time = [time for _, _, captured, time in bisection if captured][-1]
-    miss_time = [time for _, _, captured, time in bisection if not captured][-1]
-    sides = {run[1]: run[3] for run in CASE["runs"] if run[1].startswith("side choice")}
-    capture_side, miss_side = sides["side choice, capture side"], sides["side choice, miss side"]
-    print(f"last bisection runs: capture {capture_time * 1e12:.3f} ps, miss {miss_time * 1e12:.3f} ps; "
-          f"at Tdc 1e-10 s: capture {capture_side * 1e12:.3f} ps, miss {miss_side}")
-    assert (capture_time, miss_time) == (CASE["result"]["capture_time"], CASE["result"]["miss_time"])
-    assert metastability.late_side(capture_time, miss_time) == "miss"
-    assert capture_side is not None and (miss_side is None or capture_side > miss_side)
+def side_runs(case):
+    return {run[1].removeprefix("side choice, ").removesuffix(" side"): run for run in case["runs"] if run[1].startswith("side choice")}
 
 
-def test_measure_on_the_recording_chooses_the_capture_side():
-    bench = RecordedSweepBench()
-    result = measure(bench)
-    recorded = CASE["result"]
-    print(f"boundary {result['boundary']!r} s on the {result['side']} side after {len(bench.asked)} runs")
-    assert bench.asked == [(delta, stage) for delta, stage, _, _ in CASE["runs"]]
-    assert result["side"] == recorded["side"] == "capture"
-    assert result["boundary"] == recorded["boundary"] and result["noise_floor"] == recorded["noise_floor"]
-    assert result["side_times"]["capture"] == pytest.approx(recorded["side_times"]["capture"], rel=1e-12, abs=0)
-    assert result["side_times"]["miss"] is recorded["side_times"]["miss"] is None
-    assert [point["tdc"] for point in result["points"]] == [point["tdc"] for point in recorded["points"]]
-    assert [point["time"] for point in result["points"]] == pytest.approx([point["time"] for point in recorded["points"]], rel=1e-12, abs=0)
-    assert result["runs"] == recorded["runs"]
+@pytest.fixture(params=sorted(CASES))
+def case(request):
+    return CASES[request.param]
 
 
-def test_miss_side_has_no_crossing_down_to_1e_16():
-    boundary = CASE["result"]["boundary"]
-    for (delta, stage, captured, time), tdc in zip(CASE["miss_side"], CASE["miss_tdc"], strict=True):
-        print(f"miss side at Tdc {tdc:g} s: {'captured' if captured else 'missed'}, {time}")
+def test_case_is_complete(case):
+    print(f"{case['comment']}\n{case['point']}: {len(case['runs'])} sweep runs and {len(case['miss_side'])} miss-side runs")
+    assert "tools/record_sweep.py" in case["comment"] and "from ngspice runs" in case["comment"]
+    assert case["cell"] == "sky130_fd_sc_hd__dfxtp_1" and case["edge"] == "fall"
+    assert case["columns"] == ["delta", "stage", "captured", "master", "q"]
+    for delta, stage, captured, master, q in case["runs"] + case["miss_side"]:
+        assert isinstance(delta, float) and isinstance(stage, str) and isinstance(captured, bool)
+        assert all(time is None or isinstance(time, float) for time in (master, q))
+    assert len(case["miss_side"]) == len(case["miss_tdc"]) == 7
+    assert (case["error"] is None) != (case["result"] is None)
+    if case["result"] is not None:
+        assert case["result"]["maxstep"] == metastability.step_for(case["release_tau"])
+        assert case["result"]["runs"]["total"] == len(case["runs"])
+        assert case["miss_boundary"] == case["result"]["boundary"]
+
+
+def test_measure_on_the_recording_gives_the_recorded_side_points_and_reference(monkeypatch, case):
+    asked = replay_in_order(monkeypatch, case["runs"])
+    if case["error"] is not None:
+        with pytest.raises(SimulationError) as raised:
+            measure(case)
+        print(f"{case['point']}: {raised.value}")
+        assert str(raised.value) == case["error"]
+        assert len(asked) == len(case["runs"])
+        return
+    result = measure(case)
+    recorded = case["result"]
+    print(f"{case['point']}: boundary {result['boundary']!r} s on the {result['side']} side after {len(asked)} runs, "
+          f"reference {result['reference']}")
+    assert len(asked) == len(case["runs"])
+    for key in ("side", "boundary", "noise_floor", "tco", "nominal_master", "reference", "points", "absent", "side_times",
+                "capture_time", "miss_time", "wrong_side_tdc", "below_floor", "runs"):
+        assert result[key] == recorded[key], key
+    assert result["convergence"]["passed"] and recorded["convergence"]["passed"]
+
+
+def test_side_is_chosen_on_the_master_at_1e_10(case):
+    if case["result"] is None:
+        pytest.fail(f"{case['point']}: the recording has no sweep result ({case['error']})")
+    boundary, result = case["result"]["boundary"], case["result"]
+    runs = side_runs(case)
+    print(f"{case['point']} at Tdc 1e-10 s: capture master {runs['capture'][3]}, output {runs['capture'][4]}; "
+          f"miss master {runs['miss'][3]}, output {runs['miss'][4]}; chose {result['side']}")
+    assert runs["capture"][0] == boundary - metastability.DEEPEST and runs["capture"][2]
+    assert runs["miss"][0] == boundary + metastability.DEEPEST and not runs["miss"][2]
+    assert metastability.late_side(runs["capture"][3], runs["miss"][3]) == result["side"]
+    for side, run in runs.items():
+        assert result["side_times"][side] == {"master": run[3], "q": run[4]}
+
+
+# miss side of the boundary, one run per decade
+def test_miss_side_crosses_on_the_master_only(case):
+    # from 1e-11 s down the missed master dips and returns, one release tau times ln 10 later per decade, while Q never crosses
+    boundary, tau = case["miss_boundary"], case["release_tau"]
+    masters = []
+    for (delta, stage, captured, master, q), tdc in zip(case["miss_side"], case["miss_tdc"], strict=True):
+        print(f"{case['point']} miss side at Tdc {tdc:g} s: {'captured' if captured else 'missed'}, master {master}, output {q}")
         assert delta == boundary + tdc and stage == "deep sweep"
-        assert not captured and time is None
+        assert not captured and q is None
+        masters.append(master)
+    assert masters[0] is None and all(master is not None for master in masters[1:])
+    steps = [later - earlier for earlier, later in zip(masters[1:], masters[2:])]
+    print(f"steps per decade {[f'{step * 1e12:.1f}' for step in steps]} ps, release tau times ln 10 {tau * math.log(10) * 1e12:.1f} ps")
+    assert all(step > 0 for step in steps)
+    assert steps[-3:] == pytest.approx([tau * math.log(10)] * 3, rel=0.05, abs=0)
 
 
-def test_sweep_forced_to_the_miss_side_fails_with_the_cell_point_and_edge(monkeypatch):
-    # force the miss side as the old rule did, and sweep only the recorded Tdc
+def test_capture_side_is_the_later_at_every_decade(case):
+    if case["result"] is None:
+        pytest.fail(f"{case['point']}: the recording has no sweep result ({case['error']})")
+    points = case["result"]["points"]
+    for (_, _, _, miss, _), tdc in zip(case["miss_side"], case["miss_tdc"], strict=True):
+        capture = [point["master"] for point in points if math.isclose(point["tdc"], tdc, rel_tol=1e-12)]
+        print(f"{case['point']} at Tdc {tdc:g} s: capture master {capture}, miss master {miss}")
+        assert len(capture) == 1
+        assert metastability.late_side(capture[0], miss) == "capture" == case["result"]["side"]
+
+
+def test_sweep_forced_to_the_miss_side_times_every_decade_below_the_first(monkeypatch, case):
+    # force the miss side and sweep only the recorded Tdc; the first has no master crossing and every later one has
     chosen = metastability.choose_side
     monkeypatch.setattr(metastability, "choose_side", lambda sweep, boundary: ("miss", chosen(sweep, boundary)[1]))
-    monkeypatch.setattr(metastability, "depths", lambda floor: list(CASE["miss_tdc"]))
-    bench = RecordedSweepBench()
-    with pytest.raises(SimulationError, match=f"{WHERE}: the deep sweep on the miss side timed 0 points") as caught:
-        measure(bench)
-    print(caught.value)
-    assert bench.asked[-len(CASE["miss_tdc"]) + 1:] == [(CASE["result"]["boundary"] + tdc, "deep sweep") for tdc in CASE["miss_tdc"][1:]]
+    monkeypatch.setattr(metastability, "depths", lambda floor: list(case["miss_tdc"]))
+    last = [run[1] for run in case["runs"]].index("side choice, miss side")
+    asked = replay_in_order(monkeypatch, case["runs"][:last + 1] + case["miss_side"][1:])
+
+    # the sweep gets past the deep sweep and stops where the recording ends, at the convergence bracket
+    with pytest.raises(Unrecorded, match="convergence bracket") as raised:
+        measure(case)
+    print(f"{case['point']}: {raised.value}")
+    assert asked[-6:] == [(case["miss_boundary"] + tdc, "deep sweep") for tdc in case["miss_tdc"][1:]]

@@ -4,6 +4,7 @@ import io
 import pytest
 
 from oxsyncsheet import kit, replayvt, scaling
+from oxsyncsheet.measure.metastability import Outcome
 from oxsyncsheet.ngspice import SimulationError
 from oxsyncsheet.replayvt import Comparison, allowance, predicted_time
 from test_scaling import NOMINAL
@@ -23,12 +24,14 @@ def test_allowance_just_past_the_crossover(value, expected):
 
 
 def test_predicted_time_by_hand():
-    values = {"tco_rise": 370e-12, "tau_rise": 70e-12, "tw_rise": 30e-12, "tco_fall": 377e-12, "tau_fall": 65e-12, "tw_fall": 25e-12}
+    values = {"reference_rise": 12e-12, "tau_rise": 70e-12, "tw_rise": 30e-12, "tco_rise": 370e-12,
+              "reference_fall": -8e-12, "tau_fall": 65e-12, "tw_fall": 25e-12, "tco_fall": 377e-12}
 
-    # at Tdc 1 fs: 370 + 70 ln(30000) = 370 + 70 * 10.3089527 = 1091.6267 ps
-    # and 377 + 65 ln(25000) = 377 + 65 * 10.1266311 = 1035.2310 ps
-    assert predicted_time(values, "rise", 1e-15) == pytest.approx(1091.6267e-12, rel=0, abs=1e-16)
-    assert predicted_time(values, "fall", 1e-15) == pytest.approx(1035.2310e-12, rel=0, abs=1e-16)
+    # the master's time at Tdc 1 fs, from the master's reference and not from Q's tco:
+    # 12 + 70 ln(30000) = 12 + 70 * 10.3089527 = 733.6267 ps
+    # and -8 + 65 ln(25000) = -8 + 65 * 10.1266311 = 650.2310 ps
+    assert predicted_time(values, "rise", 1e-15) == pytest.approx(733.6267e-12, rel=0, abs=1e-16)
+    assert predicted_time(values, "fall", 1e-15) == pytest.approx(650.2310e-12, rel=0, abs=1e-16)
 
 
 # Worst ratio
@@ -153,8 +156,110 @@ def test_garbled_signoff_number_is_named(model, monkeypatch, name, value):
 
 
 def test_textra_ratio_by_hand():
-    # 1217.7 ps predicted, 1170.4 ps simulated, 420 ps nominal: 47.3 ps over 5% of 750.4 ps
-    ratio = replayvt.textra_ratio(1217.7e-12, 1170.4e-12, 420.0e-12)
+    # master 817.7 ps predicted, 770.4 ps simulated, reference 20 ps measured: 47.3 ps over 5% of 750.4 ps
+    ratio = replayvt.textra_ratio(817.7e-12, 770.4e-12, 20.0e-12)
     print(f"Textra ratio {ratio:.4f}")
     assert ratio == pytest.approx(47.3 / 37.52, rel=1e-9, abs=0)
-    assert replayvt.textra_ratio(1217.7e-12, 1170.4e-12, 1150.0e-12) == pytest.approx(47.3 / 2.0, rel=1e-9, abs=0)
+    assert replayvt.textra_ratio(817.7e-12, 770.4e-12, 750.0e-12) == pytest.approx(47.3 / 2.0, rel=1e-9, abs=0)
+
+    # a reference before the clock edge lengthens Textra
+    assert replayvt.textra_ratio(817.7e-12, 770.4e-12, -20.0e-12) == pytest.approx(47.3 / 39.52, rel=1e-9, abs=0)
+
+
+# The replay's flow on stand-in runs
+
+# master times of the stand-in runs against the interpolated model, and the reference each edge measures at Tdc 1e-10 s
+OFFSET = {"rise": -3e-12, "fall": 5e-12}
+MEASURED = {"rise": 10e-12, "fall": -6e-12}
+Q_LAG = 300e-12
+
+
+class StandInBench:
+    def __init__(self, *args, **kwargs):
+        self.session = type("Session", (), {"runs": 0})()
+
+    def close(self):
+        pass
+
+
+class StandInSweep:
+    def __init__(self, bench, edge, *args):
+        self.edge = edge
+
+    def outcome(self, delta, stage):
+        return Outcome(True, 100e-12, 370e-12)
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """A model of NOMINAL at every grid point, and stand-ins for every simulation of the replay."""
+    names = [kit.corner_name("tt", temp, vdd) for vdd in SUPPLIES for temp in TEMPS]
+    table = scaling.Table(CELL, "tt", SUPPLIES, TEMPS, {name: dict(NOMINAL) for name in names}, {name: False for name in names})
+    path = scaling.write_model(tmp_path / "model.json", table)
+    references = dict(MEASURED)
+
+    def point(sweep, boundary, side, tdc, stage):
+        master = predicted_time(NOMINAL, sweep.edge, tdc) + OFFSET[sweep.edge]
+        return Outcome(True, master, None if tdc == replayvt.TDC[-1] else master + Q_LAG)
+
+    def choose_side(sweep, boundary):
+        return "capture", {"capture": Outcome(True, references[sweep.edge], 400e-12), "miss": Outcome(False, None, None)}
+
+    monkeypatch.setattr(replayvt.benchmodule, "Bench", StandInBench)
+    monkeypatch.setattr(replayvt.tables, "arc_run", lambda *args: {name: NOMINAL[name] for name in ("cell_rise", "cell_fall")})
+    monkeypatch.setattr(replayvt.constraints, "measure", lambda *args: {
+        f"{kind}_{edge}": [[NOMINAL[f"{kind}_{edge}"]]] for kind in ("setup", "hold") for edge in ("rise", "fall")})
+    monkeypatch.setattr(replayvt.metastability, "Sweep", StandInSweep)
+    monkeypatch.setattr(replayvt.metastability, "choose_side", choose_side)
+    monkeypatch.setattr(replayvt.metastability, "point", point)
+    monkeypatch.setattr(replayvt, "boundary_of", lambda sweep, setup: -5e-11)
+    return path, references
+
+
+def test_replay_times_the_master_against_the_interpolated_reference(stand_in):
+    path, _ = stand_in
+    corner = kit.Corner(kit.corner_name("tt", 50.0, 1.7), "tt", 50.0, 1.7)
+    out = io.StringIO()
+    comparison = replayvt.run(CELL, path, "header.spice", "netlist.spice", corner, path.parent / "runs", out=out)
+    printed = out.getvalue()
+    print(printed)
+
+    # The shallowest Tdc 10^-12.625 s gives the worst ratios, because Textra grows with depth:
+    # rise: 12 + 70 ln(30 * 10^0.625) = 12 + 70 * 4.84027 = 350.819 ps predicted, 347.819 ps simulated
+    # fall: -8 + 65 ln(25 * 10^0.625) = -8 + 65 * 4.65799 = 294.769 ps predicted, 299.769 ps simulated
+    # time ratio of fall 5 / (0.05 * 299.769) = 0.33359
+    # Textra ratio of fall from its measured -6 ps, 5 / (0.05 * 305.769) = 0.32705, and of rise
+    # from its measured 10 ps, 3 / (0.05 * 337.819) = 0.17761
+    shallowest = replayvt.TDC[0]
+    rise = predicted_time(NOMINAL, "rise", shallowest)
+    fall = predicted_time(NOMINAL, "fall", shallowest)
+    assert rise == pytest.approx(350.819e-12, rel=1e-5, abs=0)
+    assert fall == pytest.approx(294.769e-12, rel=1e-5, abs=0)
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert comparison.worst("time")[1] == f"fall data master time at Tdc {shallowest:.3e} s"
+    assert float(figures["vt_error_ratio_time"]) == pytest.approx(0.33359, rel=1e-4, abs=0)
+    assert float(figures["vt_textra_error_ratio"]) == pytest.approx(0.32705, rel=1e-4, abs=0)
+    assert float(figures["vt_error_ratio_clock_to_q"]) == 0
+    assert float(figures["vt_error_ratio"]) == pytest.approx(0.33359, rel=1e-4, abs=0)
+
+    # Q's time beside every point, and the point without a Q crossing named
+    lines = [line for line in printed.splitlines() if line.startswith("  ") and " master time at Tdc " in line]
+    assert len(lines) == 2 * len(replayvt.TDC)
+    assert sum("no Q crossing" in line for line in lines) == 2
+    assert f"Q {(fall + 5e-12 + Q_LAG) * 1e12:.2f} ps" in lines[len(replayvt.TDC)]
+
+    # Textra from the reference measured at this point, never the interpolated one
+    assert "Textra 337.82 ps, ratio 0.178" in lines[0]
+    assert "Textra 305.77 ps, ratio 0.327" in lines[len(replayvt.TDC)]
+    assert "rise data reference: master 10.00 ps at Tdc 1e-10 s on the capture side, interpolated 12.00 ps" in printed
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_reference_run_without_a_master_crossing_fails(stand_in, edge):
+    path, references = stand_in
+    references[edge] = None
+    corner = kit.Corner(kit.corner_name("tt", 50.0, 1.7), "tt", 50.0, 1.7)
+    with pytest.raises(SimulationError, match=f"{edge} data: the master latch does not cross half the supply at Tdc 1e-10 s "
+                                              "on the capture side, so the point has no reference for Textra") as raised:
+        replayvt.run(CELL, path, "header.spice", "netlist.spice", corner, path.parent / "runs", out=io.StringIO())
+    print(raised.value)

@@ -1,5 +1,4 @@
 # Yosys and OpenSTA checks of the written library
-import dataclasses
 import json
 import re
 import shutil
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from oxsyncsheet import cells, kit
+from oxsyncsheet import cells, fit, kit
 from oxsyncsheet.write import liberty, synthcheck
 
 CORNER = "tt_025C_1v80"
@@ -16,20 +15,14 @@ RECORD = Path(__file__).parent / "cases" / "record_dfxtp_1_synthetic.json"
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 
 
-@dataclasses.dataclass
-class Fit:
-    tau: float
-    tw: float
-
-
 @pytest.fixture(scope="module")
 def library(tmp_path_factory):
     source = kit.Kit()
     entry = cells.cell(FLOP)
     record = json.loads(RECORD.read_text())
-    fits = {"rise": Fit(tau=70e-12, tw=41e-12), "fall": Fit(tau=74e-12, tw=36e-12)}
+    models = {edge: fit.edge_model(record, edge) for edge in ("rise", "fall")}
     text = liberty.render_library(CORNER, source.header(CORNER), [
-        {"cell": entry, "record": record, "area": source.area(FLOP), "fits": fits}])
+        {"cell": entry, "record": record, "area": source.area(FLOP), "models": models}])
     path = tmp_path_factory.mktemp("liberty") / f"oxsyncsheet__{CORNER}.lib"
     print(f"writing the synthetic library to {path}")
     return liberty.write_library(path, text)
@@ -90,9 +83,32 @@ def test_opensta_reads_library_cleanly(library, tmp_path):
     assert code == 0, output
     assert not problems, "\n".join(problems)
     assert "CLK -> Q" in output and "setup" in output and "hold" in output
+    assert "define (metastability_tau_rise, pin, float);" in library.read_text()
 
     # A ragged row must draw a warning, so the check above can see one.
     ragged = tmp_path / "ragged.lib"
     ragged.write_text(re.sub(r'(values \("[^"]*?), [^,"]+"', r'\1"', library.read_text(), count=1))
     code, output = read(ragged)
     assert re.search(r"^Warning", output, re.M), output
+
+
+def test_yosys_reads_library_cleanly(library, tmp_path):
+    yosys = shutil.which("yosys")
+    assert yosys, "Yosys is not on PATH"
+
+    def read(path):
+        done = subprocess.run([yosys, "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=120)
+        return done.returncode, done.stdout + done.stderr
+
+    print("reading the library with Yosys")
+    code, output = read(library)
+    problems = [line for line in output.splitlines() if re.search(r"warning|error", line, re.I)]
+    assert code == 0, output
+    assert not problems, "\n".join(problems)
+    assert "Imported 1 cell types" in output
+
+    # A pin without a valid direction must draw an error, so the check above can see one.
+    broken = tmp_path / "no_direction.lib"
+    broken.write_text(library.read_text().replace('direction : "input";', 'direction : "sideways";', 1))
+    code, output = read(broken)
+    assert code != 0 and re.search(r"^ERROR: Missing or invalid direction", output, re.M), output

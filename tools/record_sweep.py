@@ -1,6 +1,6 @@
 # Record a metastability sweep case
 #
-# Usage: PYTHONPATH=src .venv/bin/python tools/record_sweep.py [--out FILE]
+# Usage: PYTHONPATH=src .venv/bin/python tools/record_sweep.py [--point tt_100C_1v80] [--edge fall] [--out FILE]
 import argparse
 import json
 import os
@@ -18,87 +18,104 @@ from oxsyncsheet.measure import constraints, metastability, release
 from oxsyncsheet.ngspice import SimulationError
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
-CORNER = kit.Corner("tt_100C_1v80", "tt", 100.0, 1.8)
-EDGE = "fall"
 SLEW = metastability.SWEEP_SLEW
 MISS_TDC = [10.0 ** -exponent for exponent in range(10, 17)]
 COMMAND = "PYTHONPATH=src .venv/bin/python tools/record_sweep.py"
+RESULT_KEYS = ("tco", "nominal_master", "window", "maxstep", "boundary", "noise_floor", "side", "side_times", "capture_time",
+               "miss_time", "reference", "points", "absent", "wrong_side_tdc", "below_floor", "convergence", "runs")
+
+
+def picoseconds(time):
+    return "none" if time is None else f"{time * 1e12:.3f} ps"
+
+
+def last_bracket(runs):
+    """Boundary from the last captured and the last missed delta before the side choice."""
+    before = [run for run in runs if run[1] in ("nominal at setup", "coarse sweep", "bisection")]
+    low = [delta for delta, _, captured, _, _ in before if captured][-1]
+    high = [delta for delta, _, captured, _, _ in before if not captured][-1]
+    return (low + high) / 2
+
+
+def compact(text):
+    """Put every list or object that holds no other one on a line of its own."""
+    return re.sub(r"[\[{][^\[\]{}]*[\]}]", lambda match: " ".join(match[0].split()), text)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Record every run outcome of the falling-data sweep of dfxtp_1 at tt_100C_1v80")
-    parser.add_argument("--out", default=f"tests/cases/sweep_dfxtp_1_{CORNER.name}_{EDGE}.json")
+    parser = argparse.ArgumentParser(description="Record every run outcome of one metastability sweep of dfxtp_1")
+    parser.add_argument("--point", default="tt_100C_1v80")
+    parser.add_argument("--edge", default="fall", choices=("rise", "fall"))
+    parser.add_argument("--out")
     parser.add_argument("--runs", default="build/runs/record_sweep")
     arguments = parser.parse_args()
+    corner, edge = kit.parse_corner(arguments.point), arguments.edge
+    out = Path(arguments.out or f"tests/cases/sweep_dfxtp_1_{corner.name}_{edge}.json")
 
     cell = cells.cell(CELL)
     netlist = kit.netlist(cell.name)
     Path(arguments.runs).mkdir(parents=True, exist_ok=True)
-    print(f"building the {cell.name} bench at {CORNER.name}", flush=True)
-    bench = benchmodule.Bench(cell, CORNER, netlist, arguments.runs, kit=kit.Kit())
+    print(f"building the {cell.name} bench at {corner.name}", flush=True)
+    bench = benchmodule.Bench(cell, corner, netlist, arguments.runs, kit=kit.Kit())
 
     # record every sweep outcome in the order of the runs
     runs = []
     outcome = metastability.Sweep.outcome
 
     def recording(sweep, delta, stage):
-        captured, time = outcome(sweep, delta, stage)
-        runs.append([delta, stage, bool(captured), time])
-        print(f"  {len(runs):3d} {stage}, delta {delta:.17g} s: {'captured' if captured else 'missed'}, "
-              f"{'no crossing' if time is None else f'{time * 1e12:.3f} ps'}", flush=True)
-        return captured, time
+        run = outcome(sweep, delta, stage)
+        runs.append([delta, stage, run.captured, run.master, run.q])
+        print(f"  {len(runs):3d} {stage}, delta {delta:.17g} s: {'captured' if run.captured else 'missed'}, "
+              f"master {picoseconds(run.master)}, output {picoseconds(run.q)}", flush=True)
+        return run
 
     metastability.Sweep.outcome = recording
-    error = None
+    error, result = None, None
     try:
         print("measuring the master release", flush=True)
-        released = release.measure(bench, "master")
-        tau = released["tau"]
+        tau = release.measure(bench, "master")["tau"]
         bench.pace = benchmodule.pace(tau)
         print(f"release tau {tau * 1e12:.3f} ps, pace {bench.pace:.4g}", flush=True)
 
         print("measuring setup at the sweep slew", flush=True)
         limits = constraints.measure(bench, [SLEW], [SLEW], GRID_LOAD)
-        setup = limits[f"setup_{EDGE}"][0][0]
-        print(f"setup for {EDGE} data {setup * 1e12:.3f} ps", flush=True)
+        setup = limits[f"setup_{edge}"][0][0]
+        print(f"setup for {edge} data {setup * 1e12:.3f} ps", flush=True)
 
-        print(f"running the {EDGE} data sweep", flush=True)
+        print(f"running the {edge} data sweep", flush=True)
         try:
-            result = metastability.measure(bench, EDGE, SLEW, SLEW, GRID_LOAD, setup, tau)
+            result = metastability.measure(bench, edge, SLEW, SLEW, GRID_LOAD, setup, tau)
         except SimulationError as failure:
-            error, result = str(failure), None
+            error = str(failure)
             print(f"the sweep failed: {error}", flush=True)
         measured = len(runs)
 
         # run the miss side at one Tdc per decade under the deep sweep's stage name, where a sweep forced to that side looks
         if result is not None:
-            boundary = result["boundary"]
-            sweep = metastability.Sweep(bench, EDGE, SLEW, SLEW, GRID_LOAD, result["window"], result["maxstep"])
-            print(f"running the miss side of the boundary {boundary:.17g} s", flush=True)
-            for tdc in MISS_TDC:
-                sweep.outcome(boundary + tdc, "deep sweep")
+            boundary, window, maxstep = result["boundary"], result["window"], result["maxstep"]
+        else:
+            boundary = last_bracket(runs)
+            window, maxstep = runs[0][4] + metastability.WINDOW_TAUS * tau, metastability.step_for(tau)
+        sweep = metastability.Sweep(bench, edge, SLEW, SLEW, GRID_LOAD, window, maxstep)
+        print(f"running the miss side of the boundary {boundary:.17g} s", flush=True)
+        for tdc in MISS_TDC:
+            sweep.outcome(boundary + tdc, "deep sweep")
     finally:
         metastability.Sweep.outcome = outcome
         bench.close()
 
     case = {
-        "comment": f"Written by tools/record_sweep.py ({COMMAND}) from ngspice runs. Outcomes only, no waveforms.",
-        "cell": CELL, "point": CORNER.name, "process": CORNER.process, "temp": CORNER.temp, "vdd": CORNER.vdd,
-        "edge": EDGE, "clock_slew": SLEW, "data_slew": SLEW, "load": GRID_LOAD,
+        "comment": f"Written by tools/record_sweep.py ({COMMAND} --point {corner.name} --edge {edge}) from ngspice runs. "
+                   "Outcomes only, no waveforms. Times are from the sampling event.",
+        "cell": CELL, "point": corner.name, "process": corner.process, "temp": corner.temp, "vdd": corner.vdd,
+        "edge": edge, "clock_slew": SLEW, "data_slew": SLEW, "load": GRID_LOAD,
         "release_tau": tau, "pace": bench.pace, "setup": setup, "error": error,
-        "columns": ["delta", "stage", "captured", "time"],
-        "runs": runs[:measured], "miss_tdc": MISS_TDC, "miss_side": runs[measured:],
+        "columns": ["delta", "stage", "captured", "master", "q"],
+        "runs": runs[:measured], "miss_boundary": boundary, "miss_tdc": MISS_TDC, "miss_side": runs[measured:],
+        "result": None if result is None else {key: result[key] for key in RESULT_KEYS},
     }
-    if result is not None:
-        case["result"] = {key: result[key] for key in ("tco", "window", "maxstep", "boundary", "noise_floor", "side", "side_times",
-                                                       "capture_time", "miss_time", "points", "absent", "runs")}
-
-    # write one line per run and per point
-    text = json.dumps(case, indent=1)
-    text = re.sub(r"\[\s+(-?[0-9.e+-]+),\s+(\"[^\"]*\"),\s+(true|false),\s+(null|-?[0-9.e+-]+)\s+\]", r"[\1, \2, \3, \4]", text)
-    text = re.sub(r"\{\s+\"tdc\": (\S+),\s+\"time\": (\S+)\s+\}", r'{"tdc": \1, "time": \2}', text)
-    store.atomic_write(Path(arguments.out), text + "\n")
-    print(f"{len(runs)} runs, {measured} by the sweep and {len(runs) - measured} on the miss side; wrote {arguments.out}", flush=True)
+    store.atomic_write(out, compact(json.dumps(case, indent=1)) + "\n")
+    print(f"{len(runs)} runs, {measured} by the sweep and {len(runs) - measured} on the miss side; wrote {out}", flush=True)
 
 
 if __name__ == "__main__":

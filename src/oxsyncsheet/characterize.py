@@ -1,13 +1,14 @@
 # One cell at one operating point
 import os
-import sys
 import time
 from pathlib import Path
 
 from . import cells, kit, store
 from .measure import bench as benchmodule
 from .measure import constraints, metastability, release, tables
-from .fit import FitError, fit_edge
+# The summary and the tau agreement live with the fit, because an edit to this
+# file makes every grid record stale.
+from .fit import TAU_AGREEMENT, summary  # noqa: F401
 from .ngspice import SimulationError
 
 PACKAGE = Path(__file__).resolve().parent
@@ -20,8 +21,6 @@ SECTIONS = {
     "release": [PACKAGE / "measure" / "release.py"],
     "metastability": [PACKAGE / "measure" / "metastability.py", PACKAGE / "measure" / "constraints.py", PACKAGE / "measure" / "release.py"],
 }
-
-TAU_AGREEMENT = (0.8, 1.2)
 
 
 class StaleRecord(RuntimeError):
@@ -129,32 +128,6 @@ def plain(value):
     if hasattr(value, "item"):
         return value.item()
     return value
-
-
-def tau_agreement(edge, fitted, released):
-    """The release tau must lie within 20% of the fitted tau."""
-    ratio = released / fitted
-    if not TAU_AGREEMENT[0] <= ratio <= TAU_AGREEMENT[1]:
-        raise FitError(f"{edge} data: tau by latch release {released * 1e12:.2f} ps and by the fit {fitted * 1e12:.2f} ps "
-                       f"disagree, ratio {ratio:.3f} outside {TAU_AGREEMENT[0]} to {TAU_AGREEMENT[1]}")
-    return ratio
-
-
-def summary(record, out=sys.stdout):
-    """Print both taus per edge, Tw, the noise floor and the run counts, and fail when the taus disagree."""
-    print(f"{record['cell']} at {record['corner']}: {record['runs']['total']} runs in {record['seconds']:.0f} s", file=out)
-    release_tau = record["release"]["tau"]
-    fits = {}
-    for edge in ("rise", "fall"):
-        sweep = record["metastability"][edge]
-        fits[edge] = fitted = fit_edge(sweep)
-        print(f"  {edge:4s} data: tau fit {fitted.tau * 1e12:.2f} ps, tau release {release_tau * 1e12:.2f} ps, "
-              f"Tw {fitted.tw * 1e12:.3f} ps, noise floor {sweep['noise_floor']:.3g} s, side {sweep['side']}, "
-              f"holdout {fitted.holdout_error_ratio:.3f}", file=out)
-    for name, count in record["runs"].items():
-        print(f"  runs {name}: {count}", file=out)
-    for edge, fitted in fits.items():
-        tau_agreement(edge, fitted.tau, release_tau)
 
 
 # grid points of the voltage and temperature scaling

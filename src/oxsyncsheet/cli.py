@@ -20,7 +20,7 @@ def characterize(args):
 
 def liberty(args):
     from .characterize import check_fresh
-    from .fit import fit_record
+    from .fit import edge_model
     from .write import liberty as writer
     library = kit.Kit()
     header = library.header(args.corner)
@@ -29,7 +29,15 @@ def liberty(args):
         cell = cells.cell(name)
         record = store.read_record(store.record_path(args.results, args.corner, cell.name))
         check_fresh(record, cell)
-        entries.append({"cell": cell, "record": record, "area": library.area(cell.name), "fits": fit_record(record)})
+        models = {}
+        for edge in ("rise", "fall"):
+            try:
+                models[edge] = edge_model(record, edge)
+            except FitError as error:
+                raise FitError(f"{cell.name} {edge} data: {error}") from error
+            except (KeyError, TypeError) as error:
+                raise FitError(f"{cell.name} {edge} data: the record lacks a figure of the model ({type(error).__name__}: {error})") from None
+        entries.append({"cell": cell, "record": record, "area": library.area(cell.name), "models": models})
     text = writer.render_library(args.corner, header, entries)
     out = Path(args.out or f"build/lib/{args.corner}/oxsyncsheet__{args.corner}.lib")
     writer.write_library(out, text)
@@ -151,21 +159,10 @@ def replay(args):
 
 def scale(args):
     if args.report:
-        from .characterize import check_fresh
         from .scaling import report
-        processes = args.process or ["tt", "ss", "ff"]
 
-        # refuse a model from grid records that other code, decks or netlists made
-        cell = cells.cell(args.cell)
-        netlist = kit.netlist(cell.name)
-        fresh = 0
-        for path in sorted(Path(args.results).glob(f"*/{cell.name}.json")):
-            record = store.read_record(path)
-            if record.get("process") in processes:
-                check_fresh(record, cell, netlist)
-                fresh += 1
-        print(f"{fresh} grid records of {cell.name} are fresh")
-        report(args.cell, processes, args.results, args.out)
+        # the report reads only the processes whose grid records are all fresh
+        report(args.cell, args.process or ["tt", "ss", "ff"], args.results, args.out)
         return 0
     if not args.process or len(args.process) != 1:
         raise ValueError("scale measures one process at a time: give --process tt, ss or ff")

@@ -2,13 +2,14 @@
 
 import math
 import numbers
+import sys
 from dataclasses import dataclass
 
 import lmfit
 import numpy as np
 
 # regime and holdout limits
-SLOPE_TOLERANCE = 0.10
+SLOPE_TOLERANCE = 0.05
 DEEP_SPAN = math.log(10.0)
 MIN_REGIME_POINTS = 6
 HOLDOUT_FRACTION = 0.05
@@ -19,6 +20,13 @@ HOLDOUT_FLOOR = 2e-12
 # the two hand points do not, so the two never agree exactly.
 HAND_TW_FACTOR = 1.2
 HAND_SPAN_DECADES = 2.0
+
+
+# the release tau must lie within this ratio of the fitted tau
+TAU_AGREEMENT = (0.8, 1.2)
+
+# least points with an output crossing for Q's own tau and the MTBF's Tw
+LEAST_Q_POINTS = 3
 
 
 class FitError(ValueError):
@@ -49,12 +57,16 @@ def _number(value, name):
 
 
 def _read_points(edge):
+    """Tdc and the master's Textra of every point, by decreasing Tdc."""
     if not isinstance(edge, dict):
         raise FitError(f"edge is not a mapping: {type(edge).__name__}")
-    for key in ("tco", "points"):
+    for key in ("reference", "points"):
         if key not in edge:
             raise FitError(f"edge has no '{key}'")
-    tco = _number(edge["tco"], "tco")
+    reference = edge["reference"]
+    if not isinstance(reference, dict) or "time" not in reference or "tdc" not in reference:
+        raise FitError(f"the reference lacks tdc or time: {reference!r}")
+    start = _number(reference["time"], "the reference time")
     points = edge["points"]
     if not isinstance(points, list) or not points:
         raise FitError("points is not a non-empty list")
@@ -62,20 +74,75 @@ def _read_points(edge):
     # check every point
     tdc, time = [], []
     for index, point in enumerate(points):
-        if not isinstance(point, dict) or "tdc" not in point or "time" not in point:
-            raise FitError(f"point {index} lacks tdc or time: {point!r}")
+        if not isinstance(point, dict) or "tdc" not in point or "master" not in point:
+            raise FitError(f"point {index} lacks tdc or master: {point!r}")
         tdc.append(_number(point["tdc"], f"point {index} tdc"))
-        time.append(_number(point["time"], f"point {index} time"))
+        time.append(_number(point["master"], f"point {index} master"))
         if tdc[-1] <= 0:
             raise FitError(f"point {index} has tdc {tdc[-1]!r}, which is not positive")
 
     # sort by decreasing tdc
     tdc, time = np.array(tdc), np.array(time)
     order = np.argsort(-tdc)
-    tdc, textra = tdc[order], time[order] - tco
+    tdc, textra = tdc[order], time[order] - start
     if np.any(np.diff(tdc) == 0):
         raise FitError("two points share one tdc")
     return tdc, textra
+
+
+def _q_points(edge, regime):
+    """Tdc and Q's time of the regime points that have an output crossing."""
+    inside = set(float(value) for value in regime)
+    tdc, time = [], []
+    for index, point in enumerate(edge["points"]):
+        if float(point["tdc"]) not in inside:
+            continue
+        if "q" not in point:
+            raise FitError(f"point {index} has no q")
+        if point["q"] is None:
+            continue
+        tdc.append(float(point["tdc"]))
+        time.append(_number(point["q"], f"point {index} q"))
+    if len(tdc) < LEAST_Q_POINTS:
+        raise FitError(f"only {len(tdc)} points of the exponential regime have an output crossing, "
+                       f"at least {LEAST_Q_POINTS} are needed")
+    return np.array(tdc), np.array(time)
+
+
+def q_tau(edge, regime):
+    """The output's own tau over the master's regime: the slope of Q's time against -ln(Tdc)."""
+    tdc, time = _q_points(edge, regime)
+    slope, _ = np.polyfit(-np.log(tdc), time, 1)
+    return float(slope)
+
+
+def mtbf_tw(edge, tau):
+    """The least Tw for which tco + tau ln(Tw / Tdc) lies on or above Q at every point that Q leaves later than tco.
+
+    A point whose Q comes no later than the nominal clock-to-Q would fail
+    only at a slack of zero or less, which the MTBF refuses, so it bounds
+    nothing and is left out.
+    """
+    tco = _number(edge.get("tco"), "tco")
+    tau = _number(tau, "the MTBF tau")
+    if tau <= 0:
+        raise FitError(f"the MTBF tau {tau!r} is not positive")
+    points = edge.get("points")
+    if not isinstance(points, list):
+        raise FitError("points is not a list")
+    tdc, time = [], []
+    for index, point in enumerate(points):
+        if not isinstance(point, dict) or "tdc" not in point or "q" not in point:
+            raise FitError(f"point {index} lacks tdc or q: {point!r}")
+        if point["q"] is None:
+            continue
+        late = _number(point["q"], f"point {index} q")
+        if late > tco:
+            tdc.append(_number(point["tdc"], f"point {index} tdc"))
+            time.append(late)
+    if len(tdc) < LEAST_Q_POINTS:
+        raise FitError(f"only {len(tdc)} points have Q later than the nominal clock-to-Q, at least {LEAST_Q_POINTS} are needed")
+    return float(np.max(np.array(tdc) * np.exp((np.array(time) - tco) / tau)))
 
 
 # Textra = -tau ln(Tdc / Tw), from Product Level MTBF Calculation, section II
@@ -196,3 +263,50 @@ def fit_record(record: dict) -> dict:
         except FitError as error:
             raise FitError(f"{cell} {edge}: {error}") from error
     return results
+
+
+def tau_agreement(edge, fitted, released):
+    """The release tau must lie within 20% of the fitted tau."""
+    ratio = released / fitted
+    if not TAU_AGREEMENT[0] <= ratio <= TAU_AGREEMENT[1]:
+        raise FitError(f"{edge} data: tau by latch release {released * 1e12:.2f} ps and by the fit {fitted * 1e12:.2f} ps "
+                       f"disagree, ratio {ratio:.3f} outside {TAU_AGREEMENT[0]} to {TAU_AGREEMENT[1]}")
+    return ratio
+
+
+def edge_model(record, edge):
+    """Every figure of one data edge that the library holds, in seconds."""
+    from .mtbf import resolution_tau
+
+    sweep = record["metastability"][edge]
+    fitted = fit_edge(sweep)
+    master = _number(record["release"]["tau"], "the master release tau")
+    slave_release = record.get("release_slave")
+    slave = None if slave_release is None else _number(slave_release["tau"], "the slave release tau")
+    tau = resolution_tau(fitted.tau, master, slave)
+    return {
+        "fit": fitted, "tau": fitted.tau, "tw": fitted.tw,
+        "reference": _number(sweep["reference"]["time"], "the reference time"),
+        "reference_tdc": _number(sweep["reference"]["tdc"], "the reference tdc"),
+        "q_tau": q_tau(sweep, fitted.regime), "release_master": master, "release_slave": slave,
+        "mtbf_tau": tau, "mtbf_tw": mtbf_tw(sweep, tau), "tco": _number(sweep["tco"], "tco"),
+    }
+
+
+def summary(record, out=sys.stdout):
+    """Print the taus, Tws and reference per edge with the run counts, and fail when the taus disagree."""
+    print(f"{record['cell']} at {record['corner']}: {record['runs']['total']} runs in {record['seconds']:.0f} s", file=out)
+    models = {}
+    for edge in ("rise", "fall"):
+        sweep = record["metastability"][edge]
+        models[edge] = model = edge_model(record, edge)
+        slave = "none" if model["release_slave"] is None else f"{model['release_slave'] * 1e12:.2f} ps"
+        print(f"  {edge:4s} data: tau fit {model['tau'] * 1e12:.2f} ps on the master, {model['q_tau'] * 1e12:.2f} ps on Q; "
+              f"release {model['release_master'] * 1e12:.2f} ps master, {slave} slave; MTBF tau {model['mtbf_tau'] * 1e12:.2f} ps", file=out)
+        print(f"            Tw {model['tw'] * 1e12:.3f} ps from the master's {model['reference'] * 1e12:.3f} ps at Tdc {model['reference_tdc']:.3g} s, "
+              f"MTBF Tw {model['mtbf_tw'] * 1e12:.3f} ps from Q's {model['tco'] * 1e12:.2f} ps; noise floor {sweep['noise_floor']:.3g} s, "
+              f"side {sweep['side']}, holdout {model['fit'].holdout_error_ratio:.3f}", file=out)
+    for name, count in record["runs"].items():
+        print(f"  runs {name}: {count}", file=out)
+    for edge, model in models.items():
+        tau_agreement(edge, model["tau"], model["release_master"])

@@ -70,12 +70,10 @@ def loaded(source):
     return source if isinstance(source, dict) else read(source)
 
 
-def attributes(library, cell):
-    """Simple attributes of a cell, numbers as floats and strings without quotes."""
-    if cell not in library["cells"]:
-        raise LibertyError(f"{library['path']} has no cell {cell}")
+def _simple(body):
+    """Simple attributes of one group level, numbers as floats and strings without quotes."""
     found = {}
-    for name, value in re.findall(r"(\w+)\s*:\s*([^;]+);", _strip(library["cells"][cell])):
+    for name, value in re.findall(r"(\w+)\s*:\s*([^;]+);", _strip(body)):
         value = value.strip()
         if value.startswith('"'):
             found[name] = value.strip('"')
@@ -87,51 +85,66 @@ def attributes(library, cell):
     return found
 
 
-def metastability(source, cell):
-    """The define()d metastability attributes of a cell in SI units."""
-    library = loaded(source)
-    path = library["path"]
-    found = attributes(library, cell)
-    time, load = library["time_scale"], library["capacitance_scale"]
-    result = {"time_scale": time}
+def attributes(library, cell):
+    """Simple attributes of a cell, numbers as floats and strings without quotes."""
+    if cell not in library["cells"]:
+        raise LibertyError(f"{library['path']} has no cell {cell}")
+    return _simple(library["cells"][cell])
 
-    def take(name, scale=None):
+
+def pin_attributes(library, cell, pin):
+    """Simple attributes of one pin group of a cell."""
+    path = library["path"]
+    if cell not in library["cells"]:
+        raise LibertyError(f"{path} has no cell {cell}")
+    pins = [body for name, body in _groups(library["cells"][cell], "pin") if name == pin]
+    if not pins:
+        raise LibertyError(f"{path}: cell {cell} has no pin {pin}")
+    if len(pins) > 1:
+        raise LibertyError(f"{path}: cell {cell} has {len(pins)} pin groups named {pin}")
+    return _simple(pins[0])
+
+
+# metastability times of each data edge, and whether each must be positive
+EDGE_FIGURES = {"tau": True, "tw": True, "reference": False, "reference_tdc": True, "q_tau": True,
+                "mtbf_tau": True, "mtbf_tw": True, "tco": True, "boundary": False}
+SIDES = ("capture", "miss")
+
+
+def metastability(source, cell, pin):
+    """The define()d metastability attributes of a cell's data pin in SI units."""
+    library = loaded(source)
+    found = pin_attributes(library, cell, pin)
+    where = f"{library['path']}: cell {cell} pin {pin}"
+    time, load = library["time_scale"], library["capacitance_scale"]
+
+    def take(name, scale, positive=True):
         if name not in found:
-            raise LibertyError(f"{path}: cell {cell} has no attribute {name}")
+            raise LibertyError(f"{where} has no attribute {name}")
         value = found[name]
-        if scale is None:
-            return value
-        if not isinstance(value, float):
-            raise LibertyError(f"{path}: attribute {name} of {cell} is '{value}', not a number")
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise LibertyError(f"{where}: attribute {name} is '{value}', not a number")
+        if positive and value <= 0:
+            raise LibertyError(f"{where}: attribute {name} is '{value}', not a positive number")
         return value * scale
 
+    result = {"time_scale": time}
     for edge in ("rise", "fall"):
-        result[edge] = {
-            "tau": take(f"metastability_tau_{edge}", time),
-            "tw": take(f"metastability_tw_{edge}", time),
-            "tco": take(f"metastability_tco_{edge}", time),
-            "boundary": take(f"metastability_boundary_{edge}", time),
-            "side": take(f"metastability_side_{edge}"),
-        }
+        result[edge] = {quantity: take(f"metastability_{quantity}_{edge}", time, positive)
+                        for quantity, positive in EDGE_FIGURES.items()}
+        name = f"metastability_side_{edge}"
+        if name not in found:
+            raise LibertyError(f"{where} has no attribute {name}")
+        if found[name] not in SIDES:
+            raise LibertyError(f"{where}: attribute {name} is '{found[name]}', not capture or miss")
+        result[edge]["side"] = found[name]
+    result["release_master"] = take("metastability_release_tau_master", time)
+    result["release_slave"] = take("metastability_release_tau_slave", time)
     result["data_slew"] = take("metastability_data_slew", time)
     result["clock_slew"] = take("metastability_clock_slew", time)
     result["load"] = take("metastability_load", load)
     result["maxstep"] = take("metastability_maxstep", time)
     return result
-
-
-def slave_tau_ratio(source, cell):
-    """Slave to master latch tau of a cell, unitless."""
-    name = "metastability_slave_tau_ratio"
-    library = loaded(source)
-    path = library["path"]
-    found = attributes(library, cell)
-    if name not in found:
-        raise LibertyError(f"{path}: cell {cell} has no attribute {name}")
-    value = found[name]
-    if not isinstance(value, float) or not math.isfinite(value) or value <= 0:
-        raise LibertyError(f"{path}: attribute {name} of {cell} is '{value}', not a positive number")
-    return value
 
 
 def _groups(text, kind):

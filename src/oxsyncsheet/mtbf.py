@@ -28,6 +28,12 @@ def _count(value, what, where):
     return int(value)
 
 
+def resolution_tau(fitted, master, slave=None):
+    """The MTBF's tau of one data edge: the largest of the fitted tau and the master's and slave's release taus."""
+    taus = [fitted, master] + ([] if slave is None else [slave])
+    return max(taus)
+
+
 def logsumexp(values):
     values = list(values)
     if not values:
@@ -38,12 +44,17 @@ def logsumexp(values):
 
 @dataclass(frozen=True)
 class Edge:
-    """One data edge of a stage, in seconds: fitted tau, Tw, nominal clock-to-Q
-    and the next stage's setup for the same edge."""
+    """One data edge of a stage, in seconds. The chain takes tau (tau_MTBF), Tw (the Q
+    envelope), the nominal clock-to-Q and the next stage's setup for the same edge.
+    The fitted master tau, Q's own tau and the release taus are kept for the table."""
     tau: float
     tw: float
     tco: float
     setup: float
+    fitted_tau: float
+    q_tau: float
+    release_master: float
+    release_slave: float | None
 
 
 @dataclass(frozen=True)
@@ -53,15 +64,12 @@ class Stage:
     corner: str
     rise: Edge
     fall: Edge
-    slave_ratio: float
 
     def edge(self, name):
         return getattr(self, name)
 
     def tau(self, name):
-        # one tau over the whole slack: the slave may resolve slower than the master
-        fitted = self.edge(name).tau
-        return max(fitted, fitted * self.slave_ratio)
+        return self.edge(name).tau
 
     def slack(self, name, clock_hz):
         edge = self.edge(name)
@@ -106,7 +114,6 @@ def chain(name, clock_hz, data_hz, stages, stage):
     clock_hz = _positive(clock_hz, "the clock rate", name)
     data_hz = _positive(data_hz, "the data toggle rate", name)
     stages = _count(stages, "the number of stages", name)
-    _positive(stage.slave_ratio, f"the slave tau ratio of {stage.cell}", name)
 
     terms = []
     for edge_name in EDGES:
@@ -179,7 +186,7 @@ def power_of_ten(log10_value, digits=3):
 
 
 def stage_from_liberty(source, cell_name, corner):
-    """A stage from the define()d attributes and setup tables of a written Liberty,
+    """A stage from the define()d pin attributes and setup tables of a written Liberty,
     given by its path or as read by libread.read.
 
     The setup of the next stage is looked up at the sweep's clock and data slews,
@@ -189,12 +196,34 @@ def stage_from_liberty(source, cell_name, corner):
 
     cell = cells.cell(cell_name)
     library = libread.loaded(source)
-    model = libread.metastability(library, cell.name)
-    ratio = libread.slave_tau_ratio(library, cell.name)
+    where = f"{library['path']}: cell {cell.name}"
+    model = libread.metastability(library, cell.name, cell.data)
+
+    # take the release taus of both latches
+    master = _positive(model["release_master"], "metastability_release_tau_master", where)
+    slave = model["release_slave"]
+    if slave is None and cell.slave:
+        raise MtbfError(f"{where} has no metastability_release_tau_slave, and a flip-flop needs the tau of its slave latch")
+    if slave is not None:
+        slave = _positive(slave, "metastability_release_tau_slave", where)
+
     edges = {}
     for edge in EDGES:
+        figures = model[edge]
+        names = {key: f"metastability_{key}_{edge}" for key in ("tau", "q_tau", "mtbf_tau", "mtbf_tw", "tco")}
+        values = {key: _positive(figures[key], name, where) for key, name in names.items()}
+
+        # check tau_MTBF against the rule, to the writer's 7 digits
+        expected = resolution_tau(values["tau"], master, slave)
+        if not math.isclose(values["mtbf_tau"], expected, rel_tol=1e-6):
+            releases = f"{master * 1e12:.6g} ps master" + ("" if slave is None else f", {slave * 1e12:.6g} ps slave")
+            raise MtbfError(
+                f"{where}: {names['mtbf_tau']} is {values['mtbf_tau'] * 1e12:.7g} ps, and the largest of the fitted tau "
+                f"({values['tau'] * 1e12:.6g} ps) and the release taus ({releases}) is {expected * 1e12:.7g} ps")
+
         table = libread.constraint(library, cell.name, cell.data, TIMING[cell.event]["setup"], f"{edge}_constraint")
         setup = libread.bilinear(table["clock_slew"], table["data_slew"], table["values"],
                                  model["clock_slew"], model["data_slew"])
-        edges[edge] = Edge(tau=model[edge]["tau"], tw=model[edge]["tw"], tco=model[edge]["tco"], setup=setup)
-    return Stage(cell=cell.name, corner=corner, rise=edges["rise"], fall=edges["fall"], slave_ratio=ratio)
+        edges[edge] = Edge(tau=values["mtbf_tau"], tw=values["mtbf_tw"], tco=values["tco"], setup=setup,
+                           fitted_tau=values["tau"], q_tau=values["q_tau"], release_master=master, release_slave=slave)
+    return Stage(cell=cell.name, corner=corner, rise=edges["rise"], fall=edges["fall"])

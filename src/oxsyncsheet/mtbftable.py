@@ -161,7 +161,8 @@ def render(chip, result, library=LIBRARY):
     lines = [f"MTBF of chip {chip['name']}, in years of 365.25 days, target {chip['target_years']:g} years", ""]
 
     # stage figures
-    header = ["cell", "corner", "data", "tau fit (ps)", "slave ratio", "tau used (ps)", "Tw (ps)", "tco (ps)", "setup (ps)"]
+    header = ["cell", "corner", "data", "tau fit (ps)", "tau Q (ps)", "release master (ps)", "release slave (ps)",
+              "tau used (ps)", "Tw used (ps)", "tco (ps)", "setup (ps)"]
     body = []
     seen = set()
     for row in result["rows"]:
@@ -171,9 +172,10 @@ def render(chip, result, library=LIBRARY):
         seen.add((stage.cell, stage.corner))
         for edge in mtbf.EDGES:
             figures = stage.edge(edge)
-            body.append([stage.cell, stage.corner, edge, f"{figures.tau * 1e12:.2f}", f"{stage.slave_ratio:.4f}",
-                         f"{stage.tau(edge) * 1e12:.2f}", f"{figures.tw * 1e12:.3f}", f"{figures.tco * 1e12:.1f}",
-                         f"{figures.setup * 1e12:.1f}"])
+            slave = "none" if figures.release_slave is None else f"{figures.release_slave * 1e12:.2f}"
+            body.append([stage.cell, stage.corner, edge, f"{figures.fitted_tau * 1e12:.2f}", f"{figures.q_tau * 1e12:.2f}",
+                         f"{figures.release_master * 1e12:.2f}", slave, f"{stage.tau(edge) * 1e12:.2f}",
+                         f"{figures.tw * 1e12:.3f}", f"{figures.tco * 1e12:.1f}", f"{figures.setup * 1e12:.1f}"])
     lines += ["Stage figures, read from " + ", ".join(sorted({library.format(corner=corner) for _, corner in seen})), ""]
     lines += _table(header, body) + [""]
 

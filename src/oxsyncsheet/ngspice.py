@@ -43,6 +43,10 @@ _HARMLESS = re.compile(r"reltol|errors? ?= ?0|no errors", re.IGNORECASE)
 
 _REFUSED = re.compile(r"^\s*(alterparam|reset)\b", re.IGNORECASE)
 
+# ngSpice_Command garbles a command of 1024 bytes or more without a message,
+# which would cut a PWL list given by alter, so longer lines are refused
+LINE_LIMIT = 1023
+
 _library = None
 _open_session = None
 
@@ -113,8 +117,12 @@ class Session:
         return 0
 
     def _send(self, command):
+        encoded = command.encode()
+        if len(encoded) > LINE_LIMIT:
+            raise SimulationError(f"the command '{command[:40]}...' for {self.cell} at {self.corner} is {len(encoded)} bytes long, "
+                                  f"and ngspice cuts a command of more than {LINE_LIMIT} bytes without a message")
         self._lines = []
-        status = self._library.ngSpice_Command(command.encode())
+        status = self._library.ngSpice_Command(encoded)
         lines = self._lines
         if status != 0 or self._exited is not None:
             raise SimulationError(f"ngspice refused '{command}' for {self.cell} at {self.corner}: {' / '.join(lines[-3:])}")
@@ -181,8 +189,12 @@ class Session:
             raise SimulationError(f"'{analysis.split()[0]}' is refused: it rebuilds the circuit and drops every alter and the temperature")
         if self.temperature is None:
             raise SimulationError(f"no temperature is set for {where}: load a deck first")
+        encoded = analysis.encode()
+        if len(encoded) > LINE_LIMIT:
+            raise SimulationError(f"the analysis for {where} is {len(encoded)} bytes long, "
+                                  f"and ngspice cuts a command of more than {LINE_LIMIT} bytes without a message")
         self._lines = []
-        status = self._library.ngSpice_Command(analysis.encode())
+        status = self._library.ngSpice_Command(encoded)
         lines = self._lines
         self.runs += 1
         self.counts[kind] = self.counts.get(kind, 0) + 1

@@ -16,14 +16,14 @@ from .replay import TDC, allowance
 EDGES = ("rise", "fall")
 
 
-def textra_ratio(predicted, simulated, tco):
-    """The output time's error over the allowance of the simulated Textra, as the metastability replay takes it."""
-    return abs(predicted - simulated) / allowance(simulated - tco)
+def textra_ratio(predicted, simulated, reference):
+    """The master time's error over the allowance of the simulated Textra, taken from the reference measured at this point."""
+    return abs(predicted - simulated) / allowance(simulated - reference)
 
 
 def predicted_time(values, edge, tdc):
-    """Interpolated nominal clock-to-output plus the interpolated model's Textra."""
-    return values[f"tco_{edge}"] + values[f"tau_{edge}"] * math.log(values[f"tw_{edge}"] / tdc)
+    """Interpolated master reference plus the interpolated model's Textra."""
+    return values[f"reference_{edge}"] + values[f"tau_{edge}"] * math.log(values[f"tw_{edge}"] / tdc)
 
 
 class Comparison:
@@ -33,14 +33,14 @@ class Comparison:
         self.out = out
         self.rows = []
 
-    def add(self, kind, name, simulated, predicted):
+    def add(self, kind, name, simulated, predicted, beside=""):
         if not (math.isfinite(simulated) and math.isfinite(predicted)):
             raise SimulationError(f"{name}: simulated {simulated!r} s and interpolated {predicted!r} s must both be finite")
         error = predicted - simulated
         ratio = abs(error) / allowance(simulated)
         self.rows.append((kind, name, simulated, predicted, ratio))
         print(f"  {name}: simulated {simulated * 1e12:.2f} ps, interpolated {predicted * 1e12:.2f} ps, "
-              f"error {error * 1e12:+.2f} ps, ratio {ratio:.3f}", file=self.out, flush=True)
+              f"error {error * 1e12:+.2f} ps, ratio {ratio:.3f}{f'; {beside}' if beside else ''}", file=self.out, flush=True)
 
     def worst(self, kind=None):
         rows = [row for row in self.rows if kind is None or row[0] == kind]
@@ -91,25 +91,34 @@ def run(cell_name, model, header, netlist, corner, folder, out=sys.stdout):
             for edge in EDGES:
                 comparison.add(kind, f"{kind}_{edge}", limits[f"{kind}_{edge}"][0][0], values[f"{kind}_{edge}"])
 
-        # output times at Tdc values off the sweep's points, with the interpolated step
+        # master times at Tdc values off the sweep's points, with the interpolated step
         textra_worst = 0.0
         for edge in EDGES:
+            where = f"{cell.name} at {corner.vdd:g} V, {corner.temp:g} C, {edge} data"
             setup = limits[f"setup_{edge}"][0][0]
             sweep = metastability.Sweep(bench, edge, GRID_SLEW, GRID_SLEW, GRID_LOAD, 3e-9 * bench.pace, values["maxstep"])
-            captured, tco = sweep.outcome(-setup, "nominal at setup")
-            if not captured or tco is None:
-                raise SimulationError(f"{cell.name} at {corner.vdd:g} V, {corner.temp:g} C, {edge} data: no capture at the setup arrival")
-            sweep.window = tco + metastability.WINDOW_TAUS * values["release_tau"]
+            nominal = sweep.outcome(-setup, "nominal at setup")
+            if not nominal.captured or nominal.q is None:
+                raise SimulationError(f"{where}: no capture at the setup arrival")
+            sweep.window = nominal.q + metastability.WINDOW_TAUS * values["release_tau"]
             boundary = boundary_of(sweep, setup)
-            side, _ = metastability.choose_side(sweep, boundary)
-            for tdc in TDC:
-                time = metastability.point(sweep, boundary, side, tdc, "replay")
-                if time is None:
-                    raise SimulationError(f"{cell.name} {edge} data: no output crossing at Tdc {tdc:.3g} s on the {side} side")
-                predicted = predicted_time(values, edge, tdc)
-                comparison.add("time", f"{edge} data output time at Tdc {tdc:.3e} s", time, predicted)
 
-                textra_worst = max(textra_worst, textra_ratio(predicted, time, tco))
+            # take this point's own reference from the late side's run at the shallowest Tdc, as the sweep does
+            side, runs = metastability.choose_side(sweep, boundary)
+            reference = runs[side].master
+            if reference is None:
+                raise SimulationError(f"{where}: the master latch does not cross half the supply at Tdc {metastability.DEEPEST:g} s "
+                                      f"on the {side} side, so the point has no reference for Textra")
+            print(f"  {edge} data reference: master {reference * 1e12:.2f} ps at Tdc {metastability.DEEPEST:g} s on the {side} side, "
+                  f"interpolated {values[f'reference_{edge}'] * 1e12:.2f} ps", file=out, flush=True)
+            for tdc in TDC:
+                run = metastability.point(sweep, boundary, side, tdc, "replay")
+                predicted = predicted_time(values, edge, tdc)
+                textra = textra_ratio(predicted, run.master, reference)
+                q = "no Q crossing" if run.q is None else f"Q {run.q * 1e12:.2f} ps"
+                comparison.add("time", f"{edge} data master time at Tdc {tdc:.3e} s", run.master, predicted,
+                               beside=f"Textra {(run.master - reference) * 1e12:.2f} ps, ratio {textra:.3f}; {q}")
+                textra_worst = max(textra_worst, textra)
     finally:
         bench.close()
 

@@ -8,10 +8,11 @@ import numbers
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import cells, store
 from . import kit as kitmodule
-from . import store
-from .characterize import TAU_AGREEMENT
-from .fit import fit_edge
+from .characterize import StaleRecord, check_fresh
+from .fit import TAU_AGREEMENT, fit_edge
+from .measure.metastability import DEEPEST
 
 
 class ScalingError(RuntimeError):
@@ -19,21 +20,19 @@ class ScalingError(RuntimeError):
 
 
 class ModelMiss(ScalingError):
-    """A measured point whose sweep does not fit, or whose two taus disagree, so it has no model."""
-
-
+    """A measured point without a model: its sweep does not fit, its reference lies at another Tdc, or its two taus disagree."""
 
 
 # base supplies (V) and temperatures (C) of each process, before the shipped points are added
 BASE = {
-    "tt": ((1.00, 1.20, 1.40, 1.60, 1.80, 1.95), (-40.0, 0.0, 25.0, 70.0, 85.0, 100.0, 125.0)),
+    "tt": ((1.00, 1.20, 1.40, 1.60, 1.75, 1.80, 1.95), (-40.0, 0.0, 25.0, 70.0, 85.0, 100.0, 125.0)),
     "ss": ((1.00, 1.20), (-40.0, 25.0, 100.0, 125.0)),
     "ff": ((1.20, 1.40), (-40.0, 25.0, 100.0, 125.0)),
 }
 
 FIGURES = (
-    "tau_rise", "tau_fall", "tw_rise", "tw_fall", "tco_rise", "tco_fall", "cell_rise", "cell_fall",
-    "setup_rise", "setup_fall", "hold_rise", "hold_fall", "release_tau", "maxstep",
+    "tau_rise", "tau_fall", "tw_rise", "tw_fall", "reference_rise", "reference_fall", "tco_rise", "tco_fall",
+    "cell_rise", "cell_fall", "setup_rise", "setup_fall", "hold_rise", "hold_fall", "release_tau", "maxstep",
 )
 LOGARITHMIC = ("tau_rise", "tau_fall", "tw_rise", "tw_fall", "release_tau", "maxstep")
 EDGES = ("rise", "fall")
@@ -103,6 +102,32 @@ def _number(value, where, name):
     return float(value)
 
 
+def _reference(record, where, edge):
+    """The master's reference time of one sweep and its Tdc."""
+    name = f"metastability.{edge}.reference"
+    reference = _take(record, where, "metastability", edge, "reference")
+    if not isinstance(reference, dict):
+        raise ScalingError(f"{where} gives {name} as {reference!r}, not a mapping of tdc and time")
+    time = _number(_take(record, where, "metastability", edge, "reference", "time"), where, f"{name}.time")
+    tdc = _number(_take(record, where, "metastability", edge, "reference", "tdc"), where, f"{name}.tdc")
+    if tdc <= 0:
+        raise ScalingError(f"{where} gives {name}.tdc as {tdc!r}, which is not positive")
+    return time, tdc
+
+
+def _master_points(record, where, edge):
+    """Check that every point of a sweep is timed on the master."""
+    points = _take(record, where, "metastability", edge, "points")
+    if not isinstance(points, list):
+        raise ScalingError(f"{where} gives metastability.{edge}.points as {type(points).__name__}, not a list")
+    for index, point in enumerate(points):
+        name = f"metastability.{edge}.points[{index}]"
+        if not isinstance(point, dict) or "tdc" not in point or "master" not in point:
+            raise ScalingError(f"{where} gives {name} as {point!r}, without the tdc and master time of a master-timed sweep")
+        _number(point["tdc"], where, f"{name}.tdc")
+        _number(point["master"], where, f"{name}.master")
+
+
 def figures(record, fit=fit_edge):
     """The scaling figures of a measured grid record, in seconds."""
     if not isinstance(record, dict):
@@ -117,17 +142,12 @@ def figures(record, fit=fit_edge):
     if status != "measured":
         raise ScalingError(f"{where} has status {status!r}, neither measured nor failed")
 
-    # fit both sweeps
-    values = {}
+    # read both sweeps
+    values, depths = {}, {}
     for edge in EDGES:
-        sweep = _take(record, where, "metastability", edge)
         values[f"tco_{edge}"] = _number(_take(record, where, "metastability", edge, "tco"), where, f"metastability.{edge}.tco")
-        try:
-            fitted = fit(sweep)
-        except ValueError as error:
-            raise ModelMiss(f"{record.get('cell')} at {point}: {edge} data: {error}") from None
-        values[f"tau_{edge}"] = _number(fitted.tau, where, f"the fitted tau of the {edge} sweep")
-        values[f"tw_{edge}"] = _number(fitted.tw, where, f"the fitted Tw of the {edge} sweep")
+        values[f"reference_{edge}"], depths[edge] = _reference(record, where, edge)
+        _master_points(record, where, edge)
 
     # take clock-to-Q, the 1 by 1 constraint tables and the release
     for name in ("cell_rise", "cell_fall"):
@@ -139,6 +159,27 @@ def figures(record, fit=fit_edge):
         values[name] = _number(table[0][0], where, f"constraints.{name}")
     values["release_tau"] = _number(_take(record, where, "release", "tau"), where, "release.tau")
     values["maxstep"] = _number(_take(record, where, "maxstep"), where, "maxstep")
+
+    for name in ("release_tau", "maxstep"):
+        if values[name] <= 0:
+            raise ScalingError(f"{where} gives {name} as {values[name]!r}, which is not positive")
+
+    # Refuse a reference from another Tdc, because Textra and Tw shift with the
+    # reference, so points referred to different Tdc cannot be interpolated.
+    for edge in EDGES:
+        if not math.isclose(depths[edge], DEEPEST, rel_tol=1e-9, abs_tol=0):
+            raise ModelMiss(f"{record.get('cell')} at {point}: {edge} data: the master's reference is taken at Tdc "
+                            f"{depths[edge]:.7g} s, not {DEEPEST:g} s, so it cannot be interpolated with the other points")
+
+    # fit both sweeps
+    for edge in EDGES:
+        sweep = _take(record, where, "metastability", edge)
+        try:
+            fitted = fit(sweep)
+        except ValueError as error:
+            raise ModelMiss(f"{record.get('cell')} at {point}: {edge} data: {error}") from None
+        values[f"tau_{edge}"] = _number(fitted.tau, where, f"the fitted tau of the {edge} sweep")
+        values[f"tw_{edge}"] = _number(fitted.tw, where, f"the fitted Tw of the {edge} sweep")
 
     for name in LOGARITHMIC:
         if values[name] <= 0:
@@ -159,9 +200,9 @@ class Table:
     """Figures of one cell over one process grid, keyed by point name.
 
     A failed point has None for its figures and its reason in reasons. A
-    measured point without a model (its fit missed, or its two taus disagree)
-    is listed in missed, and a point without a record in missing, and both
-    have None too.
+    measured point without a model (its fit missed, its reference lies at
+    another Tdc, or its two taus disagree) is listed in missed, and a point
+    without a record in missing, and both have None too.
     """
     cell: str
     process: str
@@ -556,7 +597,8 @@ def inversion(table):
 # report columns in picoseconds
 COLUMNS = (
     ("tau rise", "tau_rise"), ("tau fall", "tau_fall"), ("Tw rise", "tw_rise"), ("Tw fall", "tw_fall"),
-    ("tco rise", "tco_rise"), ("tco fall", "tco_fall"), ("clock-to-Q rise", "cell_rise"), ("clock-to-Q fall", "cell_fall"),
+    ("reference rise", "reference_rise"), ("reference fall", "reference_fall"), ("tco rise", "tco_rise"), ("tco fall", "tco_fall"),
+    ("clock-to-Q rise", "cell_rise"), ("clock-to-Q fall", "cell_fall"),
     ("setup rise", "setup_rise"), ("setup fall", "setup_fall"), ("hold rise", "hold_rise"), ("hold fall", "hold_fall"),
     ("release tau", "release_tau"), ("maxstep", "maxstep"),
 )
@@ -706,18 +748,93 @@ def _inversion_rst(cell, tables):
 GENERATED = ".. Generated by oxsyncsheet scale --report (make scaling-model) from the grid records. Do not edit.\n\n"
 
 
-def report(cell, processes, results, out, kit=None):
-    """Grid tables, models, plots and the inversion statements of one cell."""
+def freshness(cell_name):
+    """A check that raises StaleRecord for a record made by other code, decks, cell row or netlist than the tree's."""
+    cell = cells.cell(cell_name)
+    netlist = kitmodule.netlist(cell.name)
+    return lambda record: check_fresh(record, cell, netlist)
+
+
+def stale_records(folder, cell, grid, check):
+    """The grid's records that the check finds stale, by point name, and the count of records found."""
+    stale, found = {}, 0
+    for point in grid.points:
+        path = store.record_path(folder, point.name, cell)
+        if not path.is_file():
+            continue
+        record = _read_json(path, "the grid record")
+        if not isinstance(record, dict) or not isinstance(record.get("hashes"), dict) or not isinstance(record.get("corner"), str):
+            raise ScalingError(f"the grid record {path} is not a mapping with a corner and section hashes")
+        found += 1
+        try:
+            check(record)
+        except StaleRecord:
+            stale[point.name] = record
+    return stale, found
+
+
+def _sweeps(record):
+    """The sweep sections of a record, measured or kept by a failed point."""
+    sweeps = []
+    for holder in (record, record.get("partial")):
+        sections = holder.get("metastability") if isinstance(holder, dict) else None
+        if isinstance(sections, dict):
+            sweeps += [section for section in sections.values() if isinstance(section, dict)]
+    return sweeps
+
+
+def _output_timed(sweep):
+    """A sweep timed on Q's 50% crossing, as every sweep was before the master latch timed it."""
+    points = sweep.get("points")
+    return ("reference" not in sweep and isinstance(points, list) and bool(points)
+            and all(isinstance(point, dict) and "time" in point and "master" not in point for point in points))
+
+
+def stale_reason(process, stale, found):
+    """Why a process with stale grid records is not read, for its one pending row."""
+    count = len(stale)
+    subject = f"its {count} grid record{'s' * (count != 1)}" if count == found else f"{count} of its {found} grid records"
+    were, they, are = ("were", "they", "are") if count != 1 else ("was", "it", "is")
+
+    # Count a record without a sweep (a point that failed earlier) by its
+    # metastability hash, which it shares with the output-timed sweeps of the same code.
+    timed_on_q = {record["hashes"].get("metastability") for record in stale.values()
+                  if any(_output_timed(sweep) for sweep in _sweeps(record))}
+    if timed_on_q and all(record["hashes"].get("metastability") in timed_on_q for record in stale.values()):
+        reason = (f"{subject} {were} measured with the output-timed sweep (Q's 50% crossing) before the sweep was timed on the "
+                  f"master latch, so {they} {are} stale and {are} measured again by a later issue")
+    else:
+        reason = (f"{subject} {were} made by other measurement code, decks, cell row or netlist than the tree's "
+                  f"({_join(sorted(stale))}), so {they} {are} stale and no {process} record is read until {they} {are} measured again")
+    return reason
+
+
+def report(cell, processes, results, out, kit=None, check=None):
+    """Grid tables, models, plots and the inversion statements of one cell, over the processes whose records are all fresh."""
     kit = kit or kitmodule.Kit()
+    check = check or freshness(cell)
     shipped = kit.shipped_points()
     out = Path(out)
-    tables = {}
+    tables, rows = {}, []
     for process in processes:
-        table = load_table(results, cell, grid(process, shipped), allow_missing=True)
+        found = grid(process, shipped)
+
+        # refuse a process with any stale record rather than mix two kinds of record in one model
+        stale, count = stale_records(results, cell, found, check)
+        if stale:
+            reason = stale_reason(process, stale, count)
+            rows.append(f"scaling:{cell}/{process}  {reason}")
+            print(f"{cell} {process}: not read, {reason}", flush=True)
+            continue
+        print(f"{cell} {process}: {count} grid record{' is' if count == 1 else 's are'} fresh", flush=True)
+
+        table = load_table(results, cell, found, allow_missing=True)
         tables[process] = table
-        counts = {status: sum(1 for name in table.figures if table.status(name) == status) for status in ("measured", "failed", "missing")}
-        print(f"{cell} {process}: {counts['measured']} measured, {counts['failed']} failed, {counts['missing']} missing "
-              f"of {len(table.figures)} points", flush=True)
+        rows += pending_rows(table)
+        counts = {status: sum(1 for name in table.figures if table.status(name) == status)
+                  for status in ("measured", "missed", "failed", "missing")}
+        print(f"{cell} {process}: {counts['measured']} measured, {counts['missed']} missed, {counts['failed']} failed, "
+              f"{counts['missing']} missing of {len(table.figures)} points", flush=True)
 
         # write the table, the model and the plots
         stem = out / f"{cell}.{process}"
@@ -740,7 +857,6 @@ def report(cell, processes, results, out, kit=None):
     print(f"wrote {path}", flush=True)
 
     # the rows that signoff/pending must hold for this cell's grid
-    rows = [row for table in tables.values() for row in pending_rows(table)]
     path = out / f"{cell}.pending"
     store.atomic_write(path, "".join(f"{row}\n" for row in rows))
     print(f"wrote {path} with {len(rows)} rows", flush=True)
@@ -813,6 +929,7 @@ def pending_rows(table):
 SUMMARY = (
     ("tau (rising / falling data), ps", "tau_rise", "tau_fall"),
     ("Tw (rising / falling data), ps", "tw_rise", "tw_fall"),
+    ("master reference at Tdc 1e-10 s (rising / falling data), ps", "reference_rise", "reference_fall"),
     ("clock-to-Q at 122.5 ps and 3.43 fF (cell_rise / cell_fall), ps", "cell_rise", "cell_fall"),
     ("setup (rising / falling data), ps", "setup_rise", "setup_fall"),
     ("hold (rising / falling data), ps", "hold_rise", "hold_fall"),

@@ -49,15 +49,15 @@ tests = ["tests/test_release.py"]
 # metastability sweep
 [[mutant]]
 file = "src/oxsyncsheet/measure/metastability.py"
-line = 47
+line = 67
 old = "after[-1]"
 new = "after[0]"
-what = "the last output crossing after the event is the output time"
+what = "Q's time is its last 50% crossing after the event"
 tests = ["tests/test_sweep.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/measure/metastability.py"
-line = 212
+line = 244
 old = "boundary + width"
 new = "boundary - width"
 what = "the convergence bracket spans both sides of the boundary"
@@ -65,16 +65,16 @@ tests = ["tests/test_sweep.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/measure/metastability.py"
-line = 235
-old = 'full["time"] - tco'
-new = 'full["time"] + tco'
-what = "the convergence check compares Textra, the output time less tco"
+line = 265
+old = 'full["master"] - reference["time"]'
+new = 'full["master"] + reference["time"]'
+what = "the convergence check compares Textra, the master time less the reference time"
 tests = ["tests/test_sweep.py"]
 
 # fit
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 92
+line = 159
 old = "log_tdc[-1] + DEEP_SPAN"
 new = "log_tdc[0] + DEEP_SPAN"
 what = "the deepest decade is counted up from the smallest Tdc"
@@ -82,7 +82,7 @@ tests = ["tests/test_fit.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 105
+line = 172
 old = "> SLOPE_TOLERANCE"
 new = ">= SLOPE_TOLERANCE"
 what = "a local slope exactly at the tolerance stays in the regime"
@@ -90,7 +90,7 @@ tests = ["tests/test_fit.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 88
+line = 155
 old = "np.log(tdc)"
 new = "np.log10(tdc)"
 what = "the deepest decade is one decade of Tdc, measured in natural log"
@@ -116,7 +116,7 @@ tests = ["tests/test_constraints.py"]
 # replay
 [[mutant]]
 file = "src/oxsyncsheet/replay.py"
-line = 39
+line = 47
 old = 'stored["tco"] + metastability.WINDOW_TAUS'
 new = 'stored["tco"] - metastability.WINDOW_TAUS'
 what = "the replay window ends 30 tau after the stored tco"
@@ -124,7 +124,7 @@ tests = ["tests/test_replay.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/replay.py"
-line = 43
+line = 51
 old = "boundary + CONFIRM"
 new = "boundary - CONFIRM"
 what = "the stored boundary is confirmed by a loss just after it"

@@ -181,6 +181,13 @@ class Bench:
     def output(self, waves, index=0):
         return waves[f"v(out_{self.cell.outputs[index].lower()})"]
 
+    def latch_vectors(self, latch="master"):
+        return (f"v({latch}_a)", f"v({latch}_b)")
+
+    def latch_difference(self, waves, latch="master"):
+        first, second = self.latch_vectors(latch)
+        return waves[first] - waves[second]
+
     def close(self):
         self.session.close()
 

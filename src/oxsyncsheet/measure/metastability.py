@@ -1,5 +1,6 @@
 # Metastability sweep
 import math
+from typing import NamedTuple, Optional
 
 import numpy as np
 
@@ -25,6 +26,23 @@ AGREE_PERCENT = 2.0
 AGREE_PS = 1.0
 
 
+class Outcome(NamedTuple):
+    """One sweep run: whether the new value was held, the master's time and the output's time, from the event."""
+    captured: bool
+    master: Optional[float]
+    q: Optional[float]
+
+
+def master_time(time, difference, vdd, event):
+    """The last crossing of half the supply by the master nodes' difference over the whole run, from the event.
+
+    A master that flipped before the event gives a negative time, and one
+    that never reaches half the supply gives None.
+    """
+    found = crossings(time, np.abs(difference), vdd / 2)
+    return found[-1][0] - event if found else None
+
+
 class Sweep:
     """One data edge of one cell at a fixed stimulus, with every run counted."""
 
@@ -35,16 +53,18 @@ class Sweep:
         self.runs = 0
 
     def outcome(self, delta, stage):
-        """Whether the new value is held at the end of the window, and the output's last 50% crossing after the event."""
+        """Capture, the master's last crossing and the output's last 50% crossing after the event."""
         bench = self.bench
         timeline = Timeline(bench.cell, bench.vdd, self.clock_slew, self.data_slew, delta, self.edge, self.window, pace=bench.pace)
         what = f"{bench.cell.name} metastability {self.edge} data, {stage}, delta {delta:.17g} s"
-        waves = bench.transient(what, timeline.clock, timeline.data, timeline.stop, self.maxstep, "metastability")
+        waves = bench.transient(what, timeline.clock, timeline.data, timeline.stop, self.maxstep, "metastability",
+                                vectors=bench.latch_vectors("master"))
         self.runs += 1
         time, volts = waves["time"], bench.output(waves)
         captured = abs(volts[-1] - timeline.new) < abs(volts[-1] - timeline.old)
+        master = master_time(time, bench.latch_difference(waves, "master"), bench.vdd, timeline.event)
         after = [moment - timeline.event for moment, _ in crossings(time, volts, bench.vdd / 2) if moment > timeline.event]
-        return captured, (after[-1] if after else None)
+        return Outcome(bool(captured), master, after[-1] if after else None)
 
 
 def coarse(sweep, setup):
@@ -53,63 +73,64 @@ def coarse(sweep, setup):
     step = COARSE_STEP * sweep.bench.pace
     for _ in range(COARSE_LIMIT):
         later = delta + step
-        captured, _ = sweep.outcome(later, "coarse sweep")
-        if not captured:
+        if not sweep.outcome(later, "coarse sweep").captured:
             return delta, later
         delta = later
     raise SimulationError(f"{sweep.bench.cell.name} {sweep.edge} data: still captured {COARSE_LIMIT} coarse steps after the setup arrival")
 
 
 def bisect(sweep, capture, miss, stage):
-    """Narrow the capture boundary to the floor, or until a halving changes nothing in the output."""
+    """Narrow the capture boundary to the floor, or until a halving changes nothing in the master or the output.
+
+    Returns the final bracket and the master times of its two ends.
+    """
     ends = {True: (capture, None), False: (miss, None)}
     for _ in range(BISECTION_LIMIT):
-        (low, low_out), (high, high_out) = ends[True], ends[False]
+        (low, _), (high, _) = ends[True], ends[False]
         if high - low <= FLOOR:
             break
         middle = (low + high) / 2
         if middle in (low, high):
             break
-        captured, time = sweep.outcome(middle, stage)
-        previous = ends[captured][1]
-        ends[captured] = (middle, time)
-        if previous is not None and time == previous:
+        run = sweep.outcome(middle, stage)
+        previous = ends[run.captured][1]
+        ends[run.captured] = (middle, run)
+        if previous is not None and run.master is not None and (run.master, run.q) == (previous.master, previous.q):
             break
     else:
         raise SimulationError(f"{sweep.bench.cell.name} {sweep.edge} data: the bisection did not stop within {BISECTION_LIMIT} runs")
-    (low, low_out), (high, high_out) = ends[True], ends[False]
-    return low, high, low_out, high_out
+    (low, low_run), (high, high_run) = ends[True], ends[False]
+    return low, high, low_run and low_run.master, high_run and high_run.master
 
 
 def late_side(capture_time, miss_time):
-    """The side of the boundary whose last output crossing comes later, so that its time grows as Tdc shrinks."""
+    """The side of the boundary whose master crosses later, so that its time grows as Tdc shrinks."""
     capture_time = -math.inf if capture_time is None else capture_time
     miss_time = -math.inf if miss_time is None else miss_time
     if capture_time == miss_time == -math.inf:
-        raise SimulationError("neither side of the boundary gives an output crossing")
+        raise SimulationError("the master latch crosses half the supply on neither side of the boundary")
     return "capture" if capture_time >= miss_time else "miss"
 
 
 def choose_side(sweep, boundary):
-    """The late side from one run on each side at the shallowest deep-sweep Tdc.
+    """The late side from one run on each side at the shallowest deep-sweep Tdc, on the master's times.
 
     The last bisection runs are too close to the boundary to tell: a miss-side
-    run there can dip through 50% and come back late although every deeper
-    miss-side run has no crossing at all. Returns the side and the output
-    times of both runs.
+    run there can cross late although no deeper miss-side run crosses at all.
+    Returns the side and the outcomes of both runs.
     """
-    times = {}
+    runs = {}
     for side in ("capture", "miss"):
         delta = boundary - DEEPEST if side == "capture" else boundary + DEEPEST
-        captured, times[side] = sweep.outcome(delta, f"side choice, {side} side")
-        if captured != (side == "capture"):
+        runs[side] = sweep.outcome(delta, f"side choice, {side} side")
+        if runs[side].captured != (side == "capture"):
             raise SimulationError(f"{sweep.bench.cell.name} at {sweep.bench.point}, {sweep.edge} data: the run {DEEPEST:g} s on the "
                                   f"{side} side of the boundary {'lost' if side == 'capture' else 'kept'} the new value")
     try:
-        side = late_side(times["capture"], times["miss"])
+        side = late_side(runs["capture"].master, runs["miss"].master)
     except SimulationError as error:
         raise SimulationError(f"{sweep.bench.cell.name} at {sweep.bench.point}, {sweep.edge} data: {error} at Tdc {DEEPEST:g} s") from None
-    return side, times
+    return side, runs
 
 
 def depths(floor):
@@ -127,20 +148,26 @@ class WrongSide(SimulationError):
 
 
 def point(sweep, boundary, side, tdc, stage):
-    """Output time at a distance Tdc from the boundary on the late side."""
+    """The outcome at a distance Tdc from the boundary on the late side.
+
+    Only the shallowest Tdc may leave the master uncrossed, and the sweep
+    takes that run from the side choice, so a run here without a master
+    crossing fails.
+    """
     delta = boundary - tdc if side == "capture" else boundary + tdc
-    captured, time = sweep.outcome(delta, stage)
-    if captured != (side == "capture"):
+    run = sweep.outcome(delta, stage)
+    if run.captured != (side == "capture"):
         raise WrongSide(f"{sweep.bench.cell.name} {sweep.edge} data: the point at Tdc {tdc:.3g} s lies on the wrong side of the boundary")
-    if time is None and side == "capture":
-        raise SimulationError(f"{sweep.bench.cell.name} {sweep.edge} data: no output crossing at Tdc {tdc:.3g} s on the capture side")
-    return time
+    if run.master is None:
+        raise SimulationError(f"{sweep.bench.cell.name} at {sweep.bench.point}, {sweep.edge} data: the master latch does not cross "
+                              f"half the supply at Tdc {tdc:.3g} s on the {side} side")
+    return run
 
 
 def inverse_slope(points):
-    """Tau from the output times of the deepest points, as the slope against -ln(Tdc)."""
+    """Tau from the master times of the deepest points, as the slope against -ln(Tdc)."""
     tdc = np.array([p["tdc"] for p in points])
-    time = np.array([p["time"] for p in points])
+    time = np.array([p["master"] for p in points])
     slope, _ = np.polyfit(-np.log(tdc), time, 1)
     return slope
 
@@ -166,9 +193,10 @@ def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
 
     # nominal clock-to-output at the setup arrival
     sweep.window = 3e-9 * bench.pace
-    captured, tco = sweep.outcome(-setup, "nominal at setup")
-    if not captured or tco is None:
+    nominal = sweep.outcome(-setup, "nominal at setup")
+    if not nominal.captured or nominal.q is None:
         raise SimulationError(f"{where}: no capture at the setup arrival")
+    tco = nominal.q
     sweep.window = tco + WINDOW_TAUS * release_tau
 
     # boundary, counting the nominal run as the first step of the coarse sweep
@@ -179,19 +207,20 @@ def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
     floor, boundary = high - low, (low + high) / 2
 
     # late side, then the deep sweep on it, whose first point is the side run
-    side, side_times = choose_side(sweep, boundary)
+    side, side_runs = choose_side(sweep, boundary)
     points, absent, wrong_side = [], [], None
     for tdc in depths(floor):
         try:
-            time = side_times[side] if tdc == DEEPEST else point(sweep, boundary, side, tdc, "deep sweep")
+            run = side_runs[side] if tdc == DEEPEST else point(sweep, boundary, side, tdc, "deep sweep")
         except WrongSide:
             # the simulator's own noise reaches this Tdc, so the floor is at least this large
             wrong_side = tdc
             break
-        if time is None:
+        if run.master is None:
+            # only the side run at the shallowest Tdc gets here, and it is not fitted
             absent.append(tdc)
         else:
-            points.append({"tdc": tdc, "time": time})
+            points.append({"tdc": tdc, "master": run.master, "q": run.q})
     deep_runs = sweep.runs - coarse_runs - bisection_runs
 
     # keep the fitted points a margin above a floor that a wrong-side run revealed
@@ -201,15 +230,18 @@ def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
         points = [p for p in points if p["tdc"] >= FLOOR_MARGIN * wrong_side]
     if len(points) < CONVERGENCE_POINTS:
         raise SimulationError(f"{where}: the deep sweep on the {side} side timed {len(points)} points, "
-                              f"fewer than the {CONVERGENCE_POINTS} that the convergence check needs ({len(absent)} without a crossing"
+                              f"fewer than the {CONVERGENCE_POINTS} that the convergence check needs ({len(absent)} without a master crossing"
                               + (f", a run at Tdc {wrong_side:.3g} s on the wrong side" if wrong_side is not None else "") + ")")
+
+    # Textra is taken from the master's time at the shallowest timed point
+    reference = {"tdc": points[0]["tdc"], "time": points[0]["master"]}
 
     # repeat at half the time step from a bracket widened up to the boundary's agreement bound
     sweep.maxstep = maxstep / 2
     width, bound = CONVERGENCE_BRACKET, agreement_bound(boundary)
     for _ in range(CONVERGENCE_WIDENINGS):
-        low_captured, _ = sweep.outcome(boundary - width, "convergence bracket")
-        high_captured, _ = sweep.outcome(boundary + width, "convergence bracket")
+        low_captured = sweep.outcome(boundary - width, "convergence bracket").captured
+        high_captured = sweep.outcome(boundary + width, "convergence bracket").captured
         if low_captured and not high_captured:
             break
         if width >= bound:
@@ -222,27 +254,28 @@ def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
     deepest = points[-CONVERGENCE_POINTS:]
     repeated = []
     for full in deepest:
-        time = point(sweep, half_boundary, side, full["tdc"], "convergence point")
-        if time is None:
-            raise SimulationError(f"{where}: at half the time step the point at Tdc {full['tdc']:.3g} s has no output crossing")
-        repeated.append({"tdc": full["tdc"], "time": time})
+        run = point(sweep, half_boundary, side, full["tdc"], "convergence point")
+        repeated.append({"tdc": full["tdc"], "master": run.master, "q": run.q})
     sweep.maxstep = maxstep
     convergence = {
         "maxstep": maxstep / 2, "boundary": half_boundary, "noise_floor": half_high - half_low, "points": repeated,
         "tau_full": inverse_slope(deepest), "tau_half": inverse_slope(repeated),
     }
     checks = [("boundary", boundary, half_boundary), ("tau", convergence["tau_full"], convergence["tau_half"])]
-    checks += [(f"Textra at Tdc {full['tdc']:.3g} s", full["time"] - tco, half["time"] - tco) for full, half in zip(deepest, repeated)]
+    checks += [(f"Textra at Tdc {full['tdc']:.3g} s", full["master"] - reference["time"], half["master"] - reference["time"])
+               for full, half in zip(deepest, repeated)]
     failed = [f"{name} {first:.6g} against {second:.6g} s" for name, first, second in checks if not agree(first, second)]
     convergence["passed"] = not failed
     if failed:
         raise SimulationError(f"{where}: convergence check missed at half the time step: {'; '.join(failed)}")
 
     return {
-        "data_slew": data_slew, "clock_slew": clock_slew, "load": load, "setup": setup, "tco": tco,
+        "data_slew": data_slew, "clock_slew": clock_slew, "load": load, "setup": setup,
+        "tco": tco, "nominal_master": nominal.master,
         "window": sweep.window, "release_tau": release_tau, "boundary": boundary, "noise_floor": floor,
-        "side": side, "side_times": side_times, "capture_time": capture_time, "miss_time": miss_time,
-        "wrong_side_tdc": wrong_side, "below_floor": below_floor,
+        "side": side, "side_times": {name: {"master": run.master, "q": run.q} for name, run in side_runs.items()},
+        "capture_time": capture_time, "miss_time": miss_time,
+        "reference": reference, "wrong_side_tdc": wrong_side, "below_floor": below_floor,
         "maxstep": maxstep, "pace": bench.pace,
         "points": points, "absent": absent, "convergence": convergence,
         "runs": {"coarse": coarse_runs, "bisection": bisection_runs, "deep": deep_runs,

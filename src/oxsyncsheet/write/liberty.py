@@ -13,24 +13,18 @@ DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")
 SIDES = ("capture", "miss")
 
-# cell-level attributes, each declared once with define()
-DEFINES = (
-    ("metastability_tau_rise", "float"),
-    ("metastability_tau_fall", "float"),
-    ("metastability_tw_rise", "float"),
-    ("metastability_tw_fall", "float"),
-    ("metastability_slave_tau_ratio", "float"),
-    ("metastability_tco_rise", "float"),
-    ("metastability_tco_fall", "float"),
-    ("metastability_boundary_rise", "float"),
-    ("metastability_boundary_fall", "float"),
-    ("metastability_data_slew", "float"),
-    ("metastability_clock_slew", "float"),
-    ("metastability_load", "float"),
-    ("metastability_maxstep", "float"),
-    ("metastability_side_rise", "string"),
-    ("metastability_side_fall", "string"),
+# data pin attributes, each declared once with define()
+EDGE_QUANTITIES = ("tau", "tw", "reference", "reference_tdc", "q_tau", "mtbf_tau", "mtbf_tw", "tco", "boundary")
+CELL_QUANTITIES = ("release_tau_master", "release_tau_slave", "data_slew", "clock_slew", "load", "maxstep")
+DEFINES = tuple(
+    [(f"metastability_{quantity}_{edge}", "float") for quantity in EDGE_QUANTITIES for edge in EDGES]
+    + [(f"metastability_side_{edge}", "string") for edge in EDGES]
+    + [(f"metastability_{quantity}", "float") for quantity in CELL_QUANTITIES]
 )
+
+# model figures written as they are, in seconds, and whether each must be positive
+MODEL_FIGURES = {"tau": True, "tw": True, "reference": False, "reference_tdc": True, "q_tau": True,
+                 "mtbf_tau": True, "mtbf_tw": True}
 
 # timing types by sampling edge
 TIMING = {
@@ -115,7 +109,7 @@ def _placeholders(count):
 
 
 def _cell_context(entry, corner_name, header, templates):
-    for key in ("cell", "record", "area", "fits"):
+    for key in ("cell", "record", "area", "models"):
         if key not in entry:
             raise ValueError(f"a cell entry of the library has no '{key}'")
     cell = entry["cell"]
@@ -194,43 +188,55 @@ def _cell_context(entry, corner_name, header, templates):
         # write the larger edge as capacitance, the safer load for tools that read one value
         pins[pin]["both"] = number(max(section.number("capacitance", pin, edge) for edge in EDGES) / load)
 
-    # metastability attributes
-    fits = entry["fits"]
-    attributes = []
-    for quantity in ("tau", "tw"):
-        for edge in EDGES:
-            if not isinstance(fits, dict) or edge not in fits:
-                raise ValueError(f"{cell.name}: section fits.{edge} is missing")
-            value = getattr(fits[edge], quantity, None)
-            value = section.check_number(value, ("fits", edge, quantity), positive=True)
-            attributes.append((f"metastability_{quantity}_{edge}", number(value / time)))
+    # metastability model of each data edge
+    models = entry["models"]
+    attributes = {}
+    for edge in EDGES:
+        if not isinstance(models, dict) or not isinstance(models.get(edge), dict):
+            raise ValueError(f"{cell.name}: section models.{edge} is missing")
+        for quantity, positive in MODEL_FIGURES.items():
+            value = models[edge].get(quantity)
+            value = section.check_number(value, ("models", edge, quantity), positive=positive)
+            attributes[f"metastability_{quantity}_{edge}"] = number(value / time)
 
-    # write the slave to master release tau, unitless
+    # release taus, one per cell
     if section.get("release_slave") is None:
         raise section.fail(("release_slave",), "is empty, and a flip-flop needs the tau of its slave latch")
-    master = section.number("release", "tau", positive=True)
-    slave = section.number("release_slave", "tau", positive=True)
-    attributes.append(("metastability_slave_tau_ratio", number(slave / master)))
+    for latch, key in (("master", ("release", "tau")), ("slave", ("release_slave", "tau"))):
+        recorded = section.number(*key, positive=True)
+        name = f"release_{latch}"
+        values = [section.check_number(models[edge].get(name), ("models", edge, name), positive=True) for edge in EDGES]
+        if values[0] != values[1]:
+            raise ValueError(f"{cell.name}: the models give {name} {values[0]!r} for rise and {values[1]!r} for fall, "
+                             f"and the library holds one value")
+        if values[0] != recorded:
+            raise ValueError(f"{cell.name}: the models give {name} {values[0]!r}, "
+                             f"and the record's {'.'.join(key)} is {recorded!r}")
+        attributes[f"metastability_release_tau_{latch}"] = number(recorded / time)
 
     for edge in EDGES:
         tco = section.number("metastability", edge, "tco", positive=True)
-        attributes.append((f"metastability_tco_{edge}", number(tco / time)))
+        modelled = section.check_number(models[edge].get("tco"), ("models", edge, "tco"), positive=True)
+        if modelled != tco:
+            raise ValueError(f"{cell.name}: section models.{edge}.tco gives {modelled!r}, "
+                             f"and the record's metastability.{edge}.tco {tco!r}")
+        attributes[f"metastability_tco_{edge}"] = number(tco / time)
     for edge in EDGES:
         # keep the boundary to 1e-22 s, because the replay places points 1e-17 s from it
         boundary = section.number("metastability", edge, "boundary")
-        attributes.append((f"metastability_boundary_{edge}", f"{boundary / time:.15g}"))
+        attributes[f"metastability_boundary_{edge}"] = f"{boundary / time:.15g}"
+    for edge in EDGES:
+        side = section.get("metastability", edge, "side")
+        if side not in SIDES:
+            raise section.fail(("metastability", edge, "side"), f"holds {side!r}, not capture or miss")
+        attributes[f"metastability_side_{edge}"] = f'"{side}"'
     for quantity, scale in (("data_slew", time), ("clock_slew", time), ("load", load), ("maxstep", time)):
         values = [section.number("metastability", edge, quantity, positive=True) for edge in EDGES]
         if not math.isclose(values[0], values[1], rel_tol=1e-9):
             raise ValueError(
                 f"{cell.name}: section metastability gives {quantity} {values[0]!r} for rise "
                 f"and {values[1]!r} for fall, and the library holds one value")
-        attributes.append((f"metastability_{quantity}", number(values[0] / scale)))
-    for edge in EDGES:
-        side = section.get("metastability", edge, "side")
-        if side not in SIDES:
-            raise section.fail(("metastability", edge, "side"), f"holds {side!r}, not capture or miss")
-        attributes.append((f"metastability_side_{edge}", f'"{side}"'))
+        attributes[f"metastability_{quantity}"] = number(values[0] / scale)
 
     area = entry["area"]
     if isinstance(area, bool) or not isinstance(area, (int, float)) or not math.isfinite(area) or area <= 0:
@@ -239,7 +245,7 @@ def _cell_context(entry, corner_name, header, templates):
     return {
         "name": cell.name,
         "area": number(area),
-        "attributes": attributes,
+        "attributes": [(name, attributes[name]) for name, _ in DEFINES],
         "clocked_on": cell.clock if cell.event == "rise" else f"!{cell.clock}",
         "clock": cell.clock,
         "data": cell.data,
