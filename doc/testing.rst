@@ -228,9 +228,10 @@ CI budget
 ---------
 
 The table gives the steps of ``make test`` as the clean-clone CI run of commit
-0513375 took them on this machine, restricted to two cores with
-``taskset -c 0,1``, an empty ``HOME`` and a cleared environment. The sample's
-record and its V/T patch run side by side, one per core.
+ea784cb took them on this machine, restricted to two cores with
+``taskset -c 0,1``, an empty ``HOME`` and a cleared environment. The steps are
+timed from the log and from the times at which each step wrote its files. The
+sample's record and its V/T patch run side by side, one per core.
 
 .. list-table::
    :header-rows: 1
@@ -240,29 +241,28 @@ record and its V/T patch run side by side, one per core.
      - measured
      - budget
    * - install, pending list and unit tests
-     - about 95 s
+     - about 80 s
      - 3 min
    * - CI sample: the dfxtp_1 record (685 runs) and the 2 by 2 V/T patch
        (1088 runs)
-     - 597 s
+     - 753 s
      - 12 min
    * - Liberty and the scaling model
-     - about 10 s
+     - about 11 s
      -
    * - signoff run, of which the spec rows with the replay and both V/T rows
-       took 83 s
-     - about 200 s
+       took 108 s
+     - about 145 s
      - 10 min
    * - flow tests
-     - 14 s
+     - 17 s
      - 5 min
    * - total
-     - 795 s
-     - 60 min
+     - 1011 s
+     -
 
-The V/T rows run only at tt_025C_1v80, once each (design review T6), at
-about 124 runs each. The patch is measured in one session, so it alone sets
-the sample's wall time, which lies over the architecture's ten minutes
-(656 s in a later run of commit 0f0d024). The sample's budget in
-``ci/sample.toml`` is therefore 12 minutes, and the total stays far under the
-limit of 60.
+The CI sample misses its budget by about half a minute. Its patch took
+0.69 s a run against the 0.61 s of the run of commit 0f0d024, with the same
+run counts, and the miss is listed in ``signoff/pending`` as
+``misses:ci_sample_budget``. The whole run stays far inside the limit of
+60 minutes.

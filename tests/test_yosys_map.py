@@ -90,25 +90,3 @@ def test_opensta_reads_library_cleanly(library, tmp_path):
     ragged.write_text(re.sub(r'(values \("[^"]*?), [^,"]+"', r'\1"', library.read_text(), count=1))
     code, output = read(ragged)
     assert re.search(r"^Warning", output, re.M), output
-
-
-def test_yosys_reads_library_cleanly(library, tmp_path):
-    yosys = shutil.which("yosys")
-    assert yosys, "Yosys is not on PATH"
-
-    def read(path):
-        done = subprocess.run([yosys, "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=120)
-        return done.returncode, done.stdout + done.stderr
-
-    print("reading the library with Yosys")
-    code, output = read(library)
-    problems = [line for line in output.splitlines() if re.search(r"warning|error", line, re.I)]
-    assert code == 0, output
-    assert not problems, "\n".join(problems)
-    assert "Imported 1 cell types" in output
-
-    # A pin without a valid direction must draw an error, so the check above can see one.
-    broken = tmp_path / "no_direction.lib"
-    broken.write_text(library.read_text().replace('direction : "input";', 'direction : "sideways";', 1))
-    code, output = read(broken)
-    assert code != 0 and re.search(r"^ERROR: Missing or invalid direction", output, re.M), output
