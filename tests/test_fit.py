@@ -352,3 +352,12 @@ def test_ten_percent_rule_took_in_the_recorded_bend(point, monkeypatch):
     monkeypatch.setattr(fit, "SLOPE_TOLERANCE", 0.10)
     with pytest.raises(FitError, match="Tw by hand disagrees"):
         fit_edge(edge)
+
+
+@pytest.mark.parametrize("path", [("metastability", "fall"), ("release", "tau"), ("release_slave", "tau")])
+def test_model_of_a_record_without_a_section_names_it(path):
+    record = json.loads((ROOT / "results" / "tt_025C_1v80" / "sky130_fd_sc_hd__dfxtp_1.json").read_text())
+    fit.edge_model(record, "fall")
+    del record[path[0]][path[1]]
+    with pytest.raises(FitError, match=rf"the record has no {'.'.join(path)}"):
+        fit.edge_model(record, "fall")

@@ -35,8 +35,6 @@ def liberty(args):
                 models[edge] = edge_model(record, edge)
             except FitError as error:
                 raise FitError(f"{cell.name} {edge} data: {error}") from error
-            except (KeyError, TypeError) as error:
-                raise FitError(f"{cell.name} {edge} data: the record lacks a figure of the model ({type(error).__name__}: {error})") from None
         entries.append({"cell": cell, "record": record, "area": library.area(cell.name), "models": models})
     text = writer.render_library(args.corner, header, entries)
     out = Path(args.out or f"build/lib/{args.corner}/oxsyncsheet__{args.corner}.lib")

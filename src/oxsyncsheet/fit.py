@@ -274,22 +274,31 @@ def tau_agreement(edge, fitted, released):
     return ratio
 
 
+def _section(record, *keys):
+    """One section of a record, or FitError naming the path that is missing."""
+    node = record
+    for depth, key in enumerate(keys):
+        if not isinstance(node, dict) or key not in node:
+            raise FitError(f"the record has no {'.'.join(keys[:depth + 1])}")
+        node = node[key]
+    return node
+
+
 def edge_model(record, edge):
     """Every figure of one data edge that the library holds, in seconds."""
     from .mtbf import resolution_tau
 
-    sweep = record["metastability"][edge]
+    sweep = _section(record, "metastability", edge)
     fitted = fit_edge(sweep)
-    master = _number(record["release"]["tau"], "the master release tau")
-    slave_release = record.get("release_slave")
-    slave = None if slave_release is None else _number(slave_release["tau"], "the slave release tau")
+    master = _number(_section(record, "release", "tau"), "the master release tau")
+    slave = None if record.get("release_slave") is None else _number(_section(record, "release_slave", "tau"), "the slave release tau")
     tau = resolution_tau(fitted.tau, master, slave)
     return {
         "fit": fitted, "tau": fitted.tau, "tw": fitted.tw,
-        "reference": _number(sweep["reference"]["time"], "the reference time"),
-        "reference_tdc": _number(sweep["reference"]["tdc"], "the reference tdc"),
+        "reference": _number(_section(sweep, "reference", "time"), "the reference time"),
+        "reference_tdc": _number(_section(sweep, "reference", "tdc"), "the reference tdc"),
         "q_tau": q_tau(sweep, fitted.regime), "release_master": master, "release_slave": slave,
-        "mtbf_tau": tau, "mtbf_tw": mtbf_tw(sweep, tau), "tco": _number(sweep["tco"], "tco"),
+        "mtbf_tau": tau, "mtbf_tw": mtbf_tw(sweep, tau), "tco": _number(_section(sweep, "tco"), "tco"),
     }
 
 
