@@ -43,11 +43,13 @@ sample: $(PYTHON)
 replay:
 	@$(RUN) replay --cell $(CELL)
 
-# measure the voltage and temperature grid of one process; JOBS sessions at once, one per supply
+# measure the voltage and temperature grid of one process; JOBS sessions at once, one per supply;
+# POINTS limits the run to the named grid points
 PROCESS ?= tt
 JOBS ?= 1
+POINTS ?=
 scale: $(PYTHON)
-	$(RUN) scale --cell $(CELL) --process $(PROCESS) --jobs $(JOBS) --results results/grid
+	$(RUN) scale --cell $(CELL) --process $(PROCESS) --jobs $(JOBS) --results results/grid $(if $(POINTS),--points $(POINTS))
 
 # the grid table, plots, inversion report and interpolated model, from the committed grid records,
 # written again when a record, the netlist or the code changes; the pending rows are written last

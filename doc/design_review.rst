@@ -273,10 +273,10 @@ Review of the method off the nominal point
 A review of the V/T grid found most points off the nominal one without a
 model. A study on the project's own bench measured the causes, and the plan
 changed: every sweep run is timed on the master latch, and the MTBF takes its
-tau from the latch and its Tw from Q. The rows below are those that this
-change answers. U2, U6, U7 and U8 belong to parts that are not built yet
-(the time-dependent step and the datasheet formats) and stand in
-``signoff/pending`` until they are.
+tau from the latch and its Tw from Q. A second change limits the step by
+time (U2 and U8). The rows below are those that these changes answer. U6 and
+U7 belong to the datasheet formats, which are not built yet, and their parts
+stand in ``signoff/pending`` until they are.
 
 .. list-table::
    :header-rows: 1
@@ -306,6 +306,33 @@ change answers. U2, U6, U7 and U8 belong to parts that are not built yet
        ``tests/test_fit.py::test_ten_percent_rule_took_in_the_recorded_bend``;
        the tt grid of ``make scale PROCESS=tt``, where every measured point
        has a model (``doc/scaling.rst``)
+   * - U2
+     - At tt_025C_1v20 a sweep step of tau/73 (65 ps) under-resolves the
+       204 ps ramps, and the boundary moved 2.9 ps and 5.0 ps at half and a
+       quarter of the step (bound 2.6 ps). At ss_n40C_1v28 a 2 ns step gave a
+       nominal clock-to-Q off by a factor of 2 and capture outcomes that were
+       not monotonic in the data arrival.
+     - high
+     - libngspice's step callback, registered with ``ngSpice_Init_Sync``,
+       limits each step by time. The clock-to-Q and constraint runs step at
+       5 ps around every input edge and over the capture after each clock
+       edge, and at 5 ps times the pace elsewhere. The sweep's step is
+       tau/73, but never above one eighth of the slew (15.3 ps at 122.5 ps):
+       with the fine step only around the edges and the capture, the hover
+       at 65 ps gave deep points at tt_025C_1v20 whose tau moved 4.2% and
+       whose Textra at Tdc 1e-17 s moved 2.1% at half the step, so the cap
+       holds over the whole run there (see ``doc/method.rst``). ngspice ends
+       a step short of the stop time once the callback is registered, which
+       would fail the run as a timestep too small; the callback ends such a
+       step at the stop time.
+     - ``tests/test_step_rule.py`` (the windows, the limit before, inside
+       and after them, the planned count, a second simulation with and
+       without the callback, runs ending at their stop time, the cap at the
+       edge step in both orders); tt_025C_1v20 through the whole check in
+       ``make scale PROCESS=tt`` (``doc/scaling.rst``). ss_n40C_1v28 is not
+       covered: its clock-to-Q, setup and hold are now resolved, but its
+       sweep is refused by the step budget and stands in
+       ``signoff/pending``
    * - U3
      - ngspice garbles a command of 1024 bytes or more without a message, so
        an ``alter`` of a long PWL list would run a truncated stimulus.
@@ -347,6 +374,24 @@ change answers. U2, U6, U7 and U8 belong to parts that are not built yet
        ``tests/test_sweep.py::test_master_flipped_before_the_event_still_chooses_the_capture_side``,
        ``tests/test_sweep_recorded.py::test_side_is_chosen_on_the_master_at_1e_10``;
        dlclkp_1's falling-GATE record is not built yet (its pending row)
+   * - U8
+     - A 15 ps cap over the whole window costs 132 times the steps at
+       ss_n40C_1v28 and 892 times at tt_n40C_1v00, and the replay rebuilt its
+       pace from the stored step times 73, which gives pace 11.2 at every
+       capped point instead of 32.5 at ss_n40C_1v60.
+     - medium
+     - The replay takes its pace from the stored master release tau, and
+       the stored step, edge step and capture span set its step rule. A run
+       whose rule plans more steps than the budget (30,000) is refused
+       before it starts, and so is a sweep whose convergence runs at half the
+       step would be, right after its nominal run. The point then stands in
+       ``signoff/pending`` with that reason. The cap of U2 makes the slowest
+       points cost more than the tau/73 rule's steps, so they are refused.
+     - ``tests/test_replay.py::test_replay_paces_by_the_stored_master_release_tau``,
+       ``tests/test_replay.py::test_replay_simulates_at_the_stored_step``,
+       ``tests/test_step_rule.py::test_run_above_the_budget_is_refused_before_it_starts``,
+       ``tests/test_sweep.py::test_sweep_whose_half_step_runs_pass_the_budget_is_refused_after_the_nominal_run``;
+       the grid's slowest points with their steps and seconds in the records
    * - U9
      - The MTBF used the fitted taus (69.86 and 64.47 ps for dfxtp_1 at
        tt_025C_1v80) over a 200 MHz slack that reaches about 65 e-folds,

@@ -103,15 +103,67 @@ below the latch's own time constant. The steps are:
    those points and their Textra must agree within 2% or 1 ps, or the record
    fails. A sweep with fewer than three timed points fails too.
 
-The maximum time step of a sweep is the master release tau over 73, which is
-1.0014 ps at tt_025C_1v80. It is stored in the record and written as
-``metastability_maxstep`` in the Liberty, and the replay uses it. Where the
-release tau exceeds 100 ps, every settling time of the stimuli (the gaps
-between clock edges, the observation window of the nominal runs, the first
-bracket and the step of the setup and hold bisection, the settling of the
+Time steps
+----------
+
+The maximum time step of every transient is set by time, through
+libngspice's synchronisation callback (``ngSpice_Init_Sync``): before each
+step ngspice passes the proposed step to the callback, which shortens it to a
+step rule's limit and counts the steps. A rule has a fine step inside
+windows and a coarse step elsewhere, and a coarse step that would cross into
+a window ends at its start. The windows are fixed by the stimulus: around
+every input edge the ramp and one ramp width on each side, and the capture
+after the sampling clock edge, up to the nominal clock-to-Q after its 50%
+point. In the sweep the data edge's window spans every arrival of the stage
+(the bracket during bisection, the boundary plus and minus 1e-10 s in the
+deep sweep), so that the pattern of steps does not move with Tdc.
+
+* The clock-to-Q and constraint runs step at 5 ps in the windows and at
+  5 ps times the pace elsewhere. Their capture span starts at 1 ns after each
+  clock edge and doubles, up to eight times, until every output crossing
+  that the run measures lies inside it. At the nominal point the two steps
+  are equal, and the runs are stepped as before.
+* The sweep steps at the master release tau over 73, but never above one
+  eighth of the slew, 15.3 ps at 122.5 ps (``metastability_maxstep`` and
+  ``metastability_edge_step`` in the Liberty). At tt_025C_1v80 this is
+  1.0014 ps, the release tau over 73. A study at tt_025C_1v20 (release
+  tau 4.77 ns, falling data), made with probe runs of the sweep whose
+  convergence check was repeated at its 14 deepest points (not committed),
+  first tried the fine step only around the edges and the capture, with
+  tau/73 (65 ps) in the hover. The boundary then agreed within 0.06 ps with
+  a run capped at 15 ps everywhere, but the deep points did not converge: at
+  half the step, tau over the 14 deepest points moved from 4.41 to 4.60 ns,
+  and Textra at Tdc 1e-17 s by 2.2%; in a probe run of the whole point, tau over the three
+  deepest points moved from 3.76 to 4.75 ns. A fine step through the first
+  10 taus of the hover, and a step that grows from the fine to the coarse
+  one over 3 taus, gave master times within 15 ps of the same, so the deep
+  points need the fine step all through the hover. A 30 ps cap moved tau
+  about 5%, and the 15.3 ps cap kept Textra within 0.9% and tau within
+  0.1% at all 14 points. The cap therefore holds over the whole sweep run:
+  at every point whose release tau exceeds 1.12 ns the sweep is stepped at
+  15.3 ps throughout, and the windows do not shorten it further.
+* A run whose rule plans more than 30,000 steps is refused before it
+  starts, and a sweep whose convergence runs at half the step would plan
+  more is refused right after its nominal run. The point then stands in
+  ``signoff/pending`` with that reason. A sweep run at tt_025C_1v20 plans
+  about 12,300 steps, and about 24,600 at half the step.
+
+ngspice reads a stop time written with 17 digits a few hundred units in the
+last place away from its exact value, and once the callback is registered it
+ends a step that would pass the stop time 1.1 minimum steps short of it, so
+the next step is zero and the run fails as a timestep too small. The benches
+therefore write the stop time with seven digits, rounded up, and the
+callback ends a step that would pass it, or stop less than 1 fs before it, 16
+units in the last place before the stop time.
+
+Where the release tau exceeds 100 ps, every settling time of the stimuli
+(the gaps between clock edges, the observation window of the nominal runs,
+the first bracket of the setup and hold bisection, the settling of the
 clock-to-Q run) is stretched by the release tau over 100 ps, because the
-cell's own delays grow with it. The nominal point and every faster point run
-with the unstretched stimuli.
+cell's own delays grow with it. The replay takes this pace from the stored
+master release tau, and its step rule from the stored step, edge step and
+capture span. The nominal point and every faster point run with the
+unstretched stimuli.
 
 The session refuses a command line of more than 1023 bytes, because
 libngspice garbles a longer one without a message, which would cut a PWL list
@@ -179,10 +231,10 @@ made by ``oxsyncsheet liberty`` from it.
      - falling data
    * - tau by the fit on the master
      - 72.37 ps
-     - 71.07 ps
+     - 71.08 ps
    * - tau of Q over the same points
-     - 70.00 ps
-     - 64.63 ps
+     - 70.01 ps
+     - 64.64 ps
    * - tau used by the MTBF
      - 73.10 ps
      - 73.10 ps
@@ -191,7 +243,7 @@ made by ``oxsyncsheet liberty`` from it.
      - 55.249 ps
    * - Tw by the fit, from the reference
      - 72.15 ps
-     - 146.83 ps
+     - 146.60 ps
    * - Tw by hand, from the reference
      - 78.90 ps
      - 136.68 ps
@@ -218,13 +270,13 @@ made by ``oxsyncsheet liberty`` from it.
      - 1e-13 to 1e-17 s
    * - Textra at Tdc = 1e-17 s
      - 1142.1 ps
-     - 1173.7 ps
+     - 1173.9 ps
    * - maximum time step
      - 1.0014 ps
      - 1.0014 ps
    * - worst held-out error over its allowance
      - 0.029
-     - 0.038
+     - 0.039
 
 The master latch release gave 73.10 ps (+1 mV) and 70.40 ps (-1 mV) at an
 offset of 11.12 mV, with the nodes at 0.790 V and 0.779 V. The slave latch
@@ -234,5 +286,5 @@ while the clock was still rising) with Q at 336.7 ps and 343.0 ps, and the
 miss-side run had neither a master nor an output crossing, so the capture
 side is the late side for this cell. Q lags the master by 333 ps and 288 ps
 at the reference, and at Tdc 1e-17 s by 122 ps for rising data and by
-nothing (-1 ps) for falling data. The record took 685 runs in 373 s on one
+nothing (-1 ps) for falling data. The record took 685 runs in 834 s on one
 core.

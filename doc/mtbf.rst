@@ -167,8 +167,8 @@ it with a fresh run.
    ========================  ============  ====  ============  ==========  ===================  ==================  =============  ============  ========  ==========
    cell                      corner        data  tau fit (ps)  tau Q (ps)  release master (ps)  release slave (ps)  tau used (ps)  Tw used (ps)  tco (ps)  setup (ps)
    ========================  ============  ====  ============  ==========  ===================  ==================  =============  ============  ========  ==========
-   sky130_fd_sc_hd__dfxtp_1  tt_025C_1v80  rise  72.37         70.00       73.10                68.08               73.10          19.528        369.7     71.9
-   sky130_fd_sc_hd__dfxtp_1  tt_025C_1v80  fall  71.07         64.63       73.10                68.08               73.10          11.967        376.9     126.7
+   sky130_fd_sc_hd__dfxtp_1  tt_025C_1v80  rise  72.37         70.01       73.10                68.08               73.10          19.528        369.7     71.9
+   sky130_fd_sc_hd__dfxtp_1  tt_025C_1v80  fall  71.08         64.64       73.10                68.08               73.10          11.967        376.9     126.7
    ========================  ============  ====  ============  ==========  ===================  ==================  =============  ============  ========  ==========
 
    ======  ===========  ==========  =======  ======  ======  ====================  ==========  ===========  ===========  ============
@@ -194,7 +194,7 @@ it with a fresh run.
 The chip is set by its 500 MHz domain, whose three stages leave 1.5 ns of
 slack each, and which needs four stages to reach its share of 4000 years.
 Both data edges use the master latch's release tau of 73.10 ps, the largest
-of the three (fitted 72.37 ps and 71.07 ps, slave release 68.08 ps). The
+of the three (fitted 72.37 ps and 71.08 ps, slave release 68.08 ps). The
 2-stage chain of the core domain is checked by hand in the unit tests, from
 the stated figures of a test library whose tau_MTBF is the master's release
 tau. Note that the fleet divides the product MTBF by the number of products

@@ -9,28 +9,30 @@ degrees Celsius). The writers convert to the library's units.
 Top level
 ---------
 
-=================  ==========================================================
-key                content
-=================  ==========================================================
-``cell``           full cell name, such as ``sky130_fd_sc_hd__dfxtp_1``
-``corner``         operating point name, such as ``tt_025C_1v80``
-``process``        ``tt``, ``ss`` or ``ff``
-``vdd``            supply in volts
-``temp``           temperature in degrees Celsius
-``netlist``        SHA-256 of the extracted netlist that was simulated
-``hashes``         one hash per measured section (see below)
-``runs``           simulation count per section, for example ``{"tables": 73}``
-``seconds``        wall time of the characterisation
-``readback``       temperature, supply and load read back after the last run
-``kit``            the shipped Liberty whose header gave units and thresholds
-``tables``         clock-to-Q delay and slew tables
-``capacitance``    input pin capacitance per pin, ``{"rise": F, "fall": F}``
-``constraints``    setup and hold tables
-``release``        latch release of the master latch (second tau)
-``release_slave``  latch release of the slave latch, where the cell table
-                   lists its nodes
-``metastability``  the sweep per data edge, ``{"rise": {...}, "fall": {...}}``
-=================  ==========================================================
+=====================  ==========================================================
+key                    content
+=====================  ==========================================================
+``cell``               full cell name, such as ``sky130_fd_sc_hd__dfxtp_1``
+``corner``             operating point name, such as ``tt_025C_1v80``
+``process``            ``tt``, ``ss`` or ``ff``
+``vdd``                supply in volts
+``temp``               temperature in degrees Celsius
+``netlist``            SHA-256 of the extracted netlist that was simulated
+``hashes``             one hash per measured section (see below)
+``runs``               simulation count per section, for example ``{"tables": 73}``
+``seconds``            wall time of the characterisation
+``steps``              time steps per section, counted by the step callback
+``section_seconds``    wall time per section
+``readback``           temperature, supply and load read back after the last run
+``kit``                the shipped Liberty whose header gave units and thresholds
+``tables``             clock-to-Q delay and slew tables
+``capacitance``        input pin capacitance per pin, ``{"rise": F, "fall": F}``
+``constraints``        setup and hold tables
+``release``            latch release of the master latch (second tau)
+``release_slave``      latch release of the slave latch, where the cell table
+                       lists its nodes
+``metastability``      the sweep per data edge, ``{"rise": {...}, "fall": {...}}``
+=====================  ==========================================================
 
 A section hash covers only what determines that section: its measurement
 module, the deck templates, the cell's row of the cell table, the session code
@@ -76,7 +78,16 @@ key                  content
 ``side_times``       master and output times (``{"master": s, "q": s}``) of
                      the two runs at Tdc 1e-10 s that chose the side, null
                      where a run had no crossing
-``maxstep``          maximum time step of the sweep, the release tau over 73 (s)
+``maxstep``          maximum time step of the sweep outside the windows, the
+                     release tau over 73 but never above ``edge_step`` (s)
+``edge_step``        maximum time step inside the windows around the input
+                     edges and the capture, one eighth of the slew (s)
+``capture``          span of the capture window after the sampling clock
+                     edge's 50% point, the nominal clock-to-Q (s)
+``edge_margin``      ramp widths that an edge's window reaches past each end
+                     of its ramp
+``step_budget``      the most steps that a run may plan
+``steps``            time steps of all the sweep's runs
 ``pace``             stretch of the stimulus settling times, 1 at and below
                      100 ps of release tau
 ``wrong_side_tdc``   Tdc of a deep run that landed on the wrong side, or null
@@ -98,7 +109,8 @@ key                  content
 ``capture_time``     master times of the final bisection run on each side,
 ``miss_time``        or null where it had none (not used to choose the side)
 ``convergence``      boundary and deepest points again at half the time step
-``runs``             runs of the coarse sweep, bisection, deep sweep and
+``runs``             runs of the nominal run (with its capture doublings),
+                     the coarse sweep, bisection, deep sweep and
                      convergence check
 ===================  ==========================================================
 
@@ -123,22 +135,25 @@ grid, ``results/grid/POINT/CELL.json``, written by ``oxsyncsheet scale``. It
 has ``"kind": "grid"``, the top-level keys above except ``kit``, ``tables``
 and ``capacitance``, and these:
 
-=================  ==========================================================
-key                content
-=================  ==========================================================
-``status``         ``measured`` or ``failed``
-``reason``         why a failed point could not be measured, else null
-``extrapolated``   true where the supply or temperature lies outside the
-                   range of the shipped points of the process
-``maxstep``        the sweeps' maximum time step (s)
-``pace``           the stretch of the stimulus settling times
-``clock_to_q``     ``cell_rise``, ``cell_fall``, ``rise_transition`` and
-                   ``fall_transition`` at 122.5 ps of clock slew and 3.43 fF
-``constraints``    setup and hold at 122.5 ps of clock and data slew, as 1 by
-                   1 tables
-``partial``        in a failed record only: the sections measured before the
-                   failure, which give no figure
-=================  ==========================================================
+=====================  ==========================================================
+key                    content
+=====================  ==========================================================
+``status``             ``measured`` or ``failed``
+``reason``             why a failed point could not be measured, else null
+``extrapolated``       true where the supply or temperature lies outside the
+                       range of the shipped points of the process
+``maxstep``            the sweeps' maximum time step outside the windows (s)
+``edge_step``          the sweeps' maximum time step inside the windows (s)
+``steps``              time steps per section of the point
+``section_seconds``    wall time per section of the point
+``pace``               the stretch of the stimulus settling times
+``clock_to_q``         ``cell_rise``, ``cell_fall``, ``rise_transition`` and
+                       ``fall_transition`` at 122.5 ps of clock slew and 3.43 fF
+``constraints``        setup and hold at 122.5 ps of clock and data slew, as 1 by
+                       1 tables
+``partial``            in a failed record only: the sections measured before the
+                       failure, which give no figure
+=====================  ==========================================================
 
 The fits are made where the records are read. A failed record holds the
 point, the hashes, the runs and the reason, and no figure. Besides the

@@ -53,9 +53,12 @@ analysis. At each point it measures:
   every point, nominal clock-to-Q, noise floor and the halved-step
   convergence check).
 
-The sweep's maximum time step is the point's release tau over 73, and every
-settling time of the stimuli stretches by the release tau over 100 ps where
-that exceeds 1 (see the method). One JSON record per point is written
+The sweep's maximum time step is the point's release tau over 73, but never
+above 15.3 ps, one eighth of the slew; the clock-to-Q and constraint runs step
+at 5 ps around the input edges and the capture, and at 5 ps times the pace
+elsewhere. Every settling time of the stimuli stretches by the release tau
+over 100 ps where that exceeds 1, and a run that would plan more than 30,000
+steps is refused (see the method). One JSON record per point is written
 atomically to ``results/grid/POINT/sky130_fd_sc_hd__dfxtp_1.json``. A point
 that cannot be measured is a failed record with its reason and no figure.
 It keeps what it measured before the failure under ``partial``, for a later
@@ -109,50 +112,70 @@ file                          content
 
 Every grid record holds the hashes of the measurement code, decks, cell row
 and netlist that made it. Before the report reads a process, it checks every
-record of that process against the tree. A process with any stale record is
-not read at all, so that no model mixes two kinds of measurement. It gets no
-table, model or plot, and it stands in ``signoff/pending`` as one row
-(``scaling:sky130_fd_sc_hd__dfxtp_1/PROCESS``) whose reason gives the number
-of its stale records. The report prints the same row. The summary and the
-inversion report cover only the processes that were read.
+record of that process against the tree. A stale record is left out, so that
+no model mixes two kinds of measurement: its point is missing from the table
+and the model, and the interpolation refuses a query that needs it. The stale
+records of a process stand in ``signoff/pending`` as one row
+(``scaling:sky130_fd_sc_hd__dfxtp_1/PROCESS``) whose reason gives their
+number, and the report prints the same row. A process whose records are all
+stale is not read at all and gets no table, model or plot. The summary and
+the inversion report cover only the processes that were read.
 
-The ss and ff grid records were measured with the output-timed sweep (Q's 50%
-crossing), before the sweep was timed on the master latch, so they are stale.
-The report refuses both processes, and their rows stay in ``signoff/pending``
-until they are measured again. Until then only the tt grid has a model.
+The ss and ff grid records off the shipped points were measured with the
+output-timed sweep (Q's 50% crossing), before the sweep was timed on the
+master latch, so they are stale and left out until they are measured again.
 
 Results
 -------
 
-The figures below are those of the committed tt grid records, made by
-``make scale PROCESS=tt JOBS=6`` and, for the 1.75 V points, by
-``oxsyncsheet scale --process tt --points ...`` (ngspice 45, one session per
-worker), with the master-timed sweep and the measurement code that
-``check_fresh`` holds them to, and summarised by ``make scaling-model``. The
-49 records took 14299 runs and 9174 core-seconds.
+The figures below are those of the committed grid records. The tt grid was
+made by ``make scale PROCESS=tt JOBS=7``, and the shipped ss and ff points by
+``make scale PROCESS=ss JOBS=2 POINTS=...`` and ``make scale PROCESS=ff JOBS=2
+POINTS=...`` with the eight and six shipped points (ngspice 45, one session
+per worker, twelve sessions on eight cores), with the step rule of the method
+and the measurement code that ``check_fresh`` holds them to, and summarised
+by ``make scaling-model``. The 49 tt records took 13357 runs, 54.4 million
+time steps and 17353 core-seconds on the loaded machine.
 
-36 of the 49 points are measured, and every one of them has a model. The
+36 of the 49 tt points are measured, and every one of them has a model. The
 release tau over the fitted tau lies between 0.986 (tt_n40C_1v60, rising
-data) and 1.035 (tt_070C_1v40, rising data). Under the output-timed sweep 30
-tt points were measured, and several of them had no model because the two
-taus disagreed by up to 34% (the design review's U1). The 13 failed points
+data) and 1.048 (tt_025C_1v20, falling data). Against the grid measured
+before the step rule, four points gained a model: tt_025C_1v20 (fitted tau
+4586 and 4556 ps against a release tau of 4775 ps), tt_085C_1v00,
+tt_000C_1v40 and tt_n40C_1v75. Four points lost theirs, because their
+deepest points now move at half the step: tt_070C_1v20, tt_085C_1v40,
+tt_100C_1v60 and tt_125C_1v75. Nine failed both times. The 13 failed points
 stand in ``signoff/pending`` with their reasons:
 
 ============================================  ====================================================
 reason                                        points
 ============================================  ====================================================
-the boundary moves at half the time step      tt_000C_1v00, tt_025C_1v00, tt_085C_1v00,
-                                              tt_000C_1v20, tt_025C_1v20, tt_n40C_1v40
-tau or a deep Textra moves at half the step   tt_n40C_1v00, tt_000C_1v40, tt_n40C_1v75,
-                                              tt_125C_1v80, tt_085C_1v95
-a deep run on the wrong side of the boundary  tt_n40C_1v20
-the miss side chosen, and no point timed on   tt_070C_1v00
-it
+a run above the step budget                   tt_n40C_1v00, tt_000C_1v00, tt_025C_1v00,
+                                              tt_070C_1v00, tt_n40C_1v20, tt_000C_1v20
+Textra at the deepest points moves at half    tt_070C_1v20, tt_n40C_1v40, tt_085C_1v40,
+the step                                      tt_125C_1v80
+tau over the deepest points moves at half     tt_100C_1v60, tt_125C_1v75, tt_085C_1v95
+the step
 ============================================  ====================================================
 
-The first two reasons are those of the time step at slow points (design
-review U2), which a time-dependent step is to remove. Five of the thirteen
-points lie at 1.00 V and five more at 1.20 V or 1.40 V at or below 25 C.
+No boundary moves more than its bound at half the step any more. The six
+points over the budget are those whose release tau exceeds about 6 ns; a
+sweep run there would plan 38,000 to 2.5 million steps at 15.3 ps. The
+seven others miss at their deepest points (Tdc 1e-17 to 3e-17 s). At
+tt_070C_1v20 the three deepest master times at half the step keep the
+slope of the full step within 0.1% (tau 1341 ps) but come 697 ps later,
+4.5% of their Textra; the case is recorded in
+``tests/cases/sweep_dfxtp_1_tt_070C_1v20_fall.json`` for the noise floor rule
+that the method does not have yet.
+
+Of the shipped ss and ff points, all six ff points and four ss points have a
+model: ss_100C_1v40, ss_100C_1v60, ss_n40C_1v60 and ss_n40C_1v76, with the
+release tau over the fitted tau between 0.981 (ff_n40C_1v56, rising data) and
+1.059 (ss_n40C_1v60, falling data). ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40
+and ss_n40C_1v44 (release taus of 147, 61, 33 and 21 ns) are refused by the
+step budget after their clock-to-Q, setup and hold. The other 24 ss and 18 ff
+grid points keep their records of the output-timed sweep, which are stale and
+left out of the models.
 
 The tt grid has a 70 C column beside the architecture's temperatures,
 because under the output-timed sweep its 85 C point at 1.80 V had no model,

@@ -58,7 +58,24 @@ Stand-ins
        falling-data sweeps of dfxtp_1 at tt_100C_1v80 and tt_085C_1v80: every
        run's delta, stage, capture, master time and Q time, the sweep's
        result, and one miss-side run per decade from Tdc 1e-10 to 1e-16 s
-       (design review T1)
+       (design review T1); and
+       ``tests/cases/sweep_dfxtp_1_tt_070C_1v20_fall.json``, saved the same
+       way from the falling-data sweep at tt_070C_1v20, which the
+       convergence check fails: its deepest points keep their slope at half
+       the step but come 697 ps later
+   * - ``tests/test_step_rule.py``
+     - a libngspice session on an RC deck, and ``Recorder``
+     - the step rule's limit, windows and planned count by hand, a second
+       simulation of the same deck with and without the step callback, runs
+       that end at stop times that ngspice reads a few units in the last
+       place away, and a bench whose session records instead of running, for
+       the step budget
+   * - ``tests/test_review_mutants.py``
+     - ``PacedFlop`` and ``CoarseSweep``
+     - the mutants that two review draws left alive: every use of the pace at
+       pace 2.5, the bracket that moves down, the glitch that crosses back,
+       the release's sample range, the fit's and the Liberty writer's
+       garbled-input checks
    * - ``tests/test_scaling.py``, ``tests/test_rebuilt_grid.py``,
        ``tests/test_vt_replay.py``
      - synthetic grid records

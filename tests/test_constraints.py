@@ -4,6 +4,7 @@ import pytest
 
 from oxsyncsheet import cells
 from oxsyncsheet.measure import constraints
+from oxsyncsheet.measure.bench import CAPTURE_START
 from oxsyncsheet.ngspice import SimulationError
 
 VDD = 1.8
@@ -29,12 +30,15 @@ class FlipFlop:
         self.cell = cells.cell("sky130_fd_sc_hd__dfxtp_1")
         self.vdd = VDD
         self.pace = 1.0
+        self.capture = CAPTURE_START
         self.stops = []
+        self.rules = []
 
     def set_load(self, farads):
         self.load = farads
 
-    def transient(self, stimulus, clock, data, stop, maxstep, kind):
+    def transient(self, stimulus, clock, data, stop, rule, kind):
+        self.rules.append(rule)
         event = fifty(clock)[-1]
         clock_slew = (clock[-1][0] - clock[-2][0]) * 0.6
         arrivals = fifty(data)

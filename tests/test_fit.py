@@ -286,6 +286,8 @@ def test_mtbf_tw_needs_three_late_points(late, refused):
 @pytest.mark.parametrize("damage, message", [
     (lambda edge: edge.pop("tco"), "tco is not a number"),
     (lambda edge: edge["points"][1].pop("q"), "point 1 lacks tdc or q"),
+    (lambda edge: edge["points"][1].pop("tdc"), "point 1 lacks tdc or q"),
+    (lambda edge: edge["points"].__setitem__(1, None), "point 1 lacks tdc or q"),
     (lambda edge: edge["points"][2].update(q="late"), "point 2 q is not a number"),
 ])
 def test_garbled_q_points_fail(damage, message):

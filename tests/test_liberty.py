@@ -108,8 +108,8 @@ def test_header_units_thresholds_and_defines(header, record):
 
     for name, kind in liberty.DEFINES:
         assert text.count(f"define ({name}, pin, {kind});") == 1
-    assert len(liberty.DEFINES) == 26
-    assert text.count("define (") == 26
+    assert len(liberty.DEFINES) == 29
+    assert text.count("define (") == 29
     assert [name for name, kind in liberty.DEFINES if kind == "string"] == ["metastability_side_rise", "metastability_side_fall"]
     assert "metastability_slave_tau_ratio" not in text
 
@@ -174,11 +174,12 @@ def test_boundary_keeps_fifteen_digits(header, record):
 def expected_model(record):
     """The reader's dict for the hand models and the synthetic record, in SI units."""
     expected = {"release_master": 71e-12, "release_slave": 65e-12, "data_slew": 50e-12, "clock_slew": 50e-12,
-                "load": 3e-15, "maxstep": record["metastability"]["rise"]["maxstep"]}
+                "load": 3e-15, "maxstep": record["metastability"]["rise"]["maxstep"],
+                "edge_step": record["metastability"]["rise"]["edge_step"]}
     for edge in ("rise", "fall"):
         expected[edge] = {name: MODELS[edge][name] for name in liberty.MODEL_FIGURES}
         expected[edge].update(tco=MODELS[edge]["tco"], boundary=record["metastability"][edge]["boundary"],
-                              side=record["metastability"][edge]["side"])
+                              side=record["metastability"][edge]["side"], capture=record["metastability"][edge]["capture"])
     return expected
 
 

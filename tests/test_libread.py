@@ -271,7 +271,8 @@ def test_written_attributes_by_hand(written):
 
 
 @pytest.mark.parametrize("name", ["metastability_tw_fall", "metastability_reference_tdc_rise", "metastability_side_fall",
-                                  "metastability_release_tau_slave", "metastability_maxstep"])
+                                  "metastability_release_tau_slave", "metastability_maxstep", "metastability_edge_step",
+                                  "metastability_capture_fall"])
 def test_missing_attribute_raises(tmp_path, written, name):
     text = written.read_text()
     path = write(tmp_path, "\n".join(line for line in text.splitlines() if f" {name} :" not in line), "stripped.lib")
@@ -288,6 +289,8 @@ def test_missing_attribute_raises(tmp_path, written, name):
     ("metastability_q_tau_rise", "0", "not a positive number"),
     ("metastability_release_tau_master", "-0.071", "not a positive number"),
     ("metastability_side_rise", '"both"', "not capture or miss"),
+    ("metastability_capture_rise", "-0.37", "not a positive number"),
+    ("metastability_edge_step", "15ps", "not a number"),
 ])
 def test_garbled_attribute_raises(tmp_path, written, name, value, problem):
     line = re.search(rf"^\s*{name} : [^;]+;", written.read_text(), re.M)[0]

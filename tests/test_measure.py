@@ -125,6 +125,9 @@ class Outcomes:
         cell = type("Cell", (), {"name": "sky130_fd_sc_hd__dfxtp_1"})
         self.bench = type("Bench", (), {"cell": cell, "point": "tt_025C_1v80"})
 
+    def near(self, boundary):
+        pass
+
     def outcome(self, delta, stage):
         return self.run
 

@@ -42,6 +42,7 @@ FIGURES = {
     "side_rise": '"capture"', "side_fall": '"capture"',
     "release_tau_master": "0.0731", "release_tau_slave": "0.06808",
     "data_slew": "0.1225", "clock_slew": "0.1225", "load": "0.003434143", "maxstep": "0.001001399",
+    "capture_rise": "0.3697", "capture_fall": "0.3769", "edge_step": "0.0153125",
 }
 
 LIBRARY = """library ("oxsyncsheet__tt_025C_1v80") {{

@@ -104,7 +104,7 @@ class ChargeBench:
         self.vdd = 1.8
         self.cell = cells.cell("sky130_fd_sc_hd__dfxtp_1")
 
-    def transient(self, stimulus, clock, data, stop, maxstep, kind, vectors=()):
+    def transient(self, stimulus, clock, data, stop, rule, kind, vectors=()):
         time = np.linspace(0, stop, 20001)
         corners = clock if len(clock) > 1 else data
         volts = np.interp(time, [point[0] for point in corners], [point[1] for point in corners])

@@ -129,12 +129,12 @@ def stand_in_model(**changes):
     """The stand-in's own model, referenced to its master at 100 ps, with the MTBF line on the fitted tau and Tw."""
     stored = {"tau": TAU, "tw": TW / (1 + TW / REFERENCE_TDC), "reference": master_time(REFERENCE_TDC),
               "reference_tdc": REFERENCE_TDC, "q_tau": TAU, "mtbf_tau": TAU, "mtbf_tw": TW, "tco": TCO,
-              "boundary": BOUNDARY, "side": "capture"}
+              "boundary": BOUNDARY, "side": "capture", "capture": TCO}
     stored.update(changes)
     return stored
 
 
-STEP = {"clock_slew": SLEW, "data_slew": SLEW, "load": LOAD, "maxstep": RELEASE_TAU / 73}
+STEP = {"clock_slew": SLEW, "data_slew": SLEW, "load": LOAD, "maxstep": RELEASE_TAU / 73, "edge_step": SLEW / 8}
 
 
 def stand_in_replay(bench=None, **changes):
@@ -214,17 +214,26 @@ def test_replay_refuses_a_moved_boundary(offset):
 
 
 def test_replay_simulates_at_the_stored_step():
-    steps = []
+    steps, rules = [], []
 
     class StepStandIn(StandIn):
-        def transient(self, stimulus, clock, data, stop, maxstep, kind, vectors=()):
-            steps.append(maxstep)
-            return super().transient(stimulus, clock, data, stop, maxstep, kind, vectors=vectors)
+        def transient(self, stimulus, clock, data, stop, rule, kind, vectors=()):
+            steps.append(rule.coarse)
+            rules.append((rule, clock[-2][0], clock[-1][0]))
+            return super().transient(stimulus, clock, data, stop, rule, kind, vectors=vectors)
 
-    model = dict(STEP, maxstep=1.25e-12)
-    replay.replay_edge(StepStandIn(), "rise", stand_in_model(), model, RELEASE_TAU, io.StringIO())
+    # a step above the edge step, as at a slow point, so that the windows hold
+    model = dict(STEP, maxstep=40e-12, edge_step=15e-12)
+    stored = stand_in_model(capture=0.5e-9)
+    replay.replay_edge(StepStandIn(), "rise", stored, model, RELEASE_TAU, io.StringIO())
     print(f"{len(steps)} runs at {sorted(set(steps))} s")
-    assert steps and set(steps) == {1.25e-12}
+    assert steps and set(steps) == {40e-12}
+    # every run steps finely over the stored capture span after the event, and no further
+    for rule, start, end in rules:
+        event = (start + end) / 2
+        assert rule.fine == 15e-12
+        assert rule.resolves([event + (end - start) / 2 + 0.5e-9])
+        assert not rule.resolves([event + (end - start) / 2 + 0.5e-9 + 2 * (end - start)])
 
 
 # whole replay with the library, the bench and the release stood in
@@ -291,3 +300,25 @@ def test_replay_paces_by_the_stored_master_release_tau(monkeypatch):
     bench, _, _ = whole_replay(monkeypatch, stand_in_model(), stand_in_model(), release_master=250e-12)
     print(f"pace {bench.pace}")
     assert bench.pace == benchmodule.pace(250e-12) == 2.5
+
+
+@pytest.mark.parametrize("stored_tau", [0.5 * RELEASE_TAU, 2.0 * RELEASE_TAU])
+def test_replay_window_is_tco_and_30_of_the_larger_tau(stored_tau):
+    """Each replay run observes tco plus 30 times the larger of the release tau and the stored tau after the event."""
+    windows = []
+
+    class WindowStandIn(StandIn):
+        def transient(self, stimulus, clock, data, stop, rule, kind, vectors=()):
+            event = (clock[-2][0] + clock[-1][0]) / 2
+            windows.append(stop - event - (clock[-1][0] - clock[-2][0]) / 2)
+            return super().transient(stimulus, clock, data, stop, rule, kind, vectors=vectors)
+
+    stored = stand_in_model(tau=stored_tau)
+    try:
+        replay.replay_edge(WindowStandIn(), "rise", stored, STEP, RELEASE_TAU, io.StringIO())
+    except SimulationError as error:
+        # a model whose tau is far from the stand-in's may miss; the windows were taken all the same
+        print(f"the replay ended: {error}")
+    expected = stored["tco"] + 30 * max(RELEASE_TAU, stored_tau)
+    print(f"{len(windows)} runs observed {windows[0] * 1e12:.3f} ps after the event, {expected * 1e12:.3f} ps expected")
+    assert windows and all(window == pytest.approx(expected, rel=1e-9, abs=0) for window in windows)

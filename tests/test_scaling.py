@@ -720,11 +720,11 @@ def edit_hash(content):
 
 @pytest.mark.parametrize("stale, reason", [
     (edit_hash, "1 of its 4 grid records was made by other measurement code, decks, cell row or netlist than the tree's "
-                "(ff_100C_1v20), so it is stale and no ff record is read until it is measured again"),
+                "(ff_100C_1v20), so it is stale and it is left out of the ff model until it is measured again"),
     (output_timed, "1 of its 4 grid records was measured with the output-timed sweep (Q's 50% crossing) before the sweep was "
-                   "timed on the master latch, so it is stale and is measured again by a later issue"),
+                   "timed on the master latch, so it is stale and is left out of the ff model and measured again by a later issue"),
 ], ids=["edited_hash", "output_timed"])
-def test_process_with_a_stale_record_is_refused(tmp_path, capsys, stale, reason):
+def test_stale_records_are_left_out_and_an_all_stale_process_is_refused(tmp_path, capsys, stale, reason):
     results, out = tmp_path / "grid", tmp_path / "scaling"
     grids = {process: {point.name: point for point in scaling.grid(process, THREE).points} for process in ("tt", "ss", "ff")}
 
@@ -741,24 +741,30 @@ def test_process_with_a_stale_record_is_refused(tmp_path, capsys, stale, reason)
     tables = scaling.report(CELL, ["tt", "ss", "ff"], results, out, kit=SimpleNamespace(shipped_points=lambda: THREE))
     printed = capsys.readouterr().out
     print(printed)
-    assert list(tables) == ["tt"]
+    assert list(tables) == ["tt", "ff"]
     assert f"{CELL} tt: 2 grid records are fresh" in printed
     assert f"{CELL} ss: not read, {STALE_SS}" in printed
-    assert f"{CELL} ff: not read, {reason}" in printed
+    assert f"{CELL} ff: 1 stale record left out, {reason}" in printed
+    assert f"{CELL} ff: 3 grid records are fresh" in printed
 
-    # one row for each refused process, and no table, model or plot of it
+    # the stale point has no figures and is missing from the model, and its process's row stands for it
+    ff = tables["ff"]
+    assert ff.figures["ff_100C_1v20"] is None and ff.status("ff_100C_1v20") == "missing" and ff.stale == ["ff_100C_1v20"]
+    assert ff.why("ff_100C_1v20") == "stale record"
+    assert all(ff.figures[name] is not None for name in ("ff_025C_1v40", "ff_100C_1v40", "ff_025C_1v20"))
+    assert scaling.read_model(out / f"{CELL}.ff.model.json").figures["ff_100C_1v20"] is None
+
+    # one row for each process with a stale record, no point row for the stale record, and no table of ss
     rows = (out / f"{CELL}.pending").read_text().splitlines()
-    assert [row for row in rows if not row.startswith(f"scaling:{CELL}/tt_")] == [
-        f"scaling:{CELL}/ss  {STALE_SS}", f"scaling:{CELL}/ff  {reason}"]
-    assert len(rows) == 2 + 47
-    assert sorted(path.name for path in out.iterdir() if ".ss." in path.name or ".ff." in path.name) == []
-    assert (out / f"{CELL}.tt.model.json").is_file()
+    assert f"scaling:{CELL}/ss  {STALE_SS}" in rows and f"scaling:{CELL}/ff  {reason}" in rows
+    assert not any(row.startswith(f"scaling:{CELL}/ff_100C_1v20") or row.startswith(f"scaling:{CELL}/ss_") for row in rows)
+    assert len(rows) == 2 + 47 + (len(grids["ff"]) - 4)
+    assert sorted(path.name for path in out.iterdir() if ".ss." in path.name) == []
+    assert (out / f"{CELL}.tt.model.json").is_file() and (out / f"{CELL}.ff.model.json").is_file()
 
-    # the inversion and summary cover tt alone
+    # the inversion and summary cover tt and ff
     summary = (out / f"{CELL}.summary.rst").read_text()
-    inversion_text = (out / f"{CELL}.inversion.rst").read_text()
-    assert "Process tt" in summary and "Process ss" not in summary and "Process ff" not in summary
-    assert "\ntt, -40 C to 125 C\n" in inversion_text and "\nss, " not in inversion_text and "\nff, " not in inversion_text
+    assert "Process tt" in summary and "Process ss" not in summary and "Process ff" in summary
 
 
 def test_fresh_records_of_every_process_are_read(tmp_path, capsys):

@@ -1,5 +1,6 @@
 # Metastability sweep on a stand-in testbench
 import math
+import types
 import re
 
 import numpy as np
@@ -63,7 +64,8 @@ class StandIn:
         self.glitch_range, self.miss_shift, self.flip_band = glitch_range, miss_shift, flip_band
         self.miss_reach, self.master_plateau, self.q_plateau, self.q_shift = miss_reach, master_plateau, q_plateau, q_shift
         self.silent_band = silent_band
-        self.deltas, self.runs = [], 0
+        self.deltas, self.runs, self.rules = [], 0, []
+        self.session = types.SimpleNamespace(steps=0)
 
     def set_load(self, farads):
         self.load = farads
@@ -78,7 +80,7 @@ class StandIn:
             return time * (1 + self.stretch) + LAG + self.q_shift
         return time + LAG
 
-    def transient(self, stimulus, clock, data, stop, maxstep, kind, vectors=()):
+    def transient(self, stimulus, clock, data, stop, rule, kind, vectors=()):
         # refuse a stop time and an unknown vector as the simulator would
         if stop <= 0:
             raise SimulationError(f"{stimulus}: transient stop time {stop:.6g} s is not positive")
@@ -94,7 +96,9 @@ class StandIn:
         self.runs += 1
 
         # place the output edges
-        half = maxstep < 0.75 * metastability.step_for(RELEASE_TAU)
+        half = rule.coarse < 0.75 * metastability.step_for(RELEASE_TAU)
+        self.rules.append(rule)
+        self.session.steps = rule.planned(stop)
         boundary = self.boundary + (self.shift if half else 0.0)
         captured = delta < boundary
         distance = abs(boundary - delta)
@@ -183,9 +187,9 @@ def test_outcome_of_a_glitch_on_the_miss_side(edge):
 
 def test_outcome_asks_for_the_master_nodes():
     class Asking(StandIn):
-        def transient(self, stimulus, clock, data, stop, maxstep, kind, vectors=()):
+        def transient(self, stimulus, clock, data, stop, rule, kind, vectors=()):
             asked.append(tuple(vectors))
-            return super().transient(stimulus, clock, data, stop, maxstep, kind, vectors)
+            return super().transient(stimulus, clock, data, stop, rule, kind, vectors)
 
     asked = []
     sweep_on(Asking()).outcome(-SETUP, "vectors")
@@ -299,7 +303,7 @@ def test_reference_is_the_master_time_of_the_first_timed_point(baseline):
 
 def test_convergence_bracket_straddles_the_boundary(baseline):
     bench, result = baseline
-    first = result["runs"]["coarse"] + result["runs"]["bisection"] + result["runs"]["deep"]
+    first = result["runs"]["nominal"] + result["runs"]["coarse"] + result["runs"]["bisection"] + result["runs"]["deep"]
     width = metastability.CONVERGENCE_BRACKET
     print(f"first half-step runs at {bench.deltas[first] * 1e12:.6f} and {bench.deltas[first + 1] * 1e12:.6f} ps")
     assert bench.deltas[first] == pytest.approx(result["boundary"] - width, abs=1e-20)
@@ -635,3 +639,29 @@ def test_wrong_side_near_the_top_leaves_too_few_points():
     with pytest.raises(SimulationError, match=r"timed 0 points.*a run at Tdc 1e-11 s on the wrong side") as raised:
         measured(flip_band=(0.99e-11, 1.01e-11))
     print(raised.value)
+
+
+@pytest.mark.parametrize("release_tau, refused", [(4.5e-9, False), (5.5e-9, True)])
+def test_sweep_whose_half_step_runs_pass_the_budget_is_refused_after_the_nominal_run(release_tau, refused):
+    """At half the step a run plans twice the steps, so a sweep that could not finish its convergence check stops at once.
+
+    With the step capped at 15.3 ps and a window of 30 release taus, a half-step
+    run plans about 30 tau / 7.66 ps steps: about 17,600 at 4.5 ns and 21,500 at
+    5.5 ns, with the unstretched stimulus of the stand-in; the budget is set
+    between them for this test.
+    """
+    bench = StandIn()
+    budget = 19500
+    original = metastability.STEP_BUDGET
+    metastability.STEP_BUDGET = budget
+    try:
+        if refused:
+            with pytest.raises(metastability.StepBudget, match=f"{CELL.name} at tt_025C_1v80, rise data: a run of the convergence "
+                                                               f"check at half the step plans .* above the budget of {budget}"):
+                metastability.measure(bench, "rise", SLEW, SLEW, LOAD, SETUP, release_tau)
+            assert bench.runs == 1
+        else:
+            result = metastability.measure(bench, "rise", SLEW, SLEW, LOAD, SETUP, release_tau)
+            assert result["step_budget"] == budget and result["maxstep"] == pytest.approx(SLEW / 8)
+    finally:
+        metastability.STEP_BUDGET = original

@@ -71,7 +71,8 @@ def test_case_is_complete(case):
     assert len(case["miss_side"]) == len(case["miss_tdc"]) == 7
     assert (case["error"] is None) != (case["result"] is None)
     if case["result"] is not None:
-        assert case["result"]["maxstep"] == metastability.step_for(case["release_tau"])
+        edge_step = metastability.edge_step_for(case["clock_slew"], case["data_slew"])
+        assert case["result"]["maxstep"] == metastability.step_for(case["release_tau"], edge_step)
         assert case["result"]["runs"]["total"] == len(case["runs"])
         assert case["miss_boundary"] == case["result"]["boundary"]
 
@@ -91,8 +92,12 @@ def test_measure_on_the_recording_gives_the_recorded_side_points_and_reference(m
           f"reference {result['reference']}")
     assert len(asked) == len(case["runs"])
     for key in ("side", "boundary", "noise_floor", "tco", "nominal_master", "reference", "points", "absent", "side_times",
-                "capture_time", "miss_time", "wrong_side_tdc", "below_floor", "runs"):
+                "capture_time", "miss_time", "wrong_side_tdc", "below_floor"):
         assert result[key] == recorded[key], key
+    # the recording counted the nominal run as the first coarse step, and the sweep now counts it apart
+    runs = dict(result["runs"])
+    runs["coarse"] += runs.pop("nominal")
+    assert runs == recorded["runs"]
     assert result["convergence"]["passed"] and recorded["convergence"]["passed"]
 
 
@@ -151,3 +156,47 @@ def test_sweep_forced_to_the_miss_side_times_every_decade_below_the_first(monkey
         measure(case)
     print(f"{case['point']}: {raised.value}")
     assert asked[-6:] == [(case["miss_boundary"] + tdc, "deep sweep") for tdc in case["miss_tdc"][1:]]
+
+
+# A sweep that the convergence check fails with the step capped at the edge step: tt_070C_1v20, falling data.
+# At half the step the deepest points keep the slope of the full step but come a constant time later, so
+# Textra misses the 2% bound while tau agrees. The case is kept for the noise floor rule that the method lacks.
+NOISE_CASE = json.loads((Path(__file__).resolve().parent / "cases" / "sweep_dfxtp_1_tt_070C_1v20_fall.json").read_text())
+
+
+def test_noise_case_is_a_recording_with_its_error():
+    case = NOISE_CASE
+    print(case["comment"])
+    assert "tools/record_sweep.py" in case["comment"] and "from ngspice runs" in case["comment"]
+    assert case["result"] is None and "convergence check missed at half the time step: Textra" in case["error"]
+    assert case["columns"] == ["delta", "stage", "captured", "master", "q"]
+
+
+def test_measure_on_the_noise_case_gives_its_recorded_error(monkeypatch):
+    asked = replay_in_order(monkeypatch, NOISE_CASE["runs"])
+    with pytest.raises(SimulationError) as raised:
+        measure(NOISE_CASE)
+    print(raised.value)
+    assert str(raised.value) == NOISE_CASE["error"] and len(asked) == len(NOISE_CASE["runs"])
+
+
+def test_noise_case_moves_by_a_constant_at_half_the_step():
+    runs = NOISE_CASE["runs"]
+    side = [run for run in runs if run[1].startswith("side choice")]
+    chosen = [run for run in side if run[2] is False][0]
+    full = [run for run in runs if run[1] == "deep sweep"][-3:]
+    half = [run for run in runs if run[1] == "convergence point"]
+    assert len(half) == 3
+    reference = chosen[3]
+    quarter = math.log(10) / 4
+    full_slope = (full[-1][3] - full[0][3]) / (2 * quarter)
+    half_slope = (half[-1][3] - half[0][3]) / (2 * quarter)
+    shifts = [later[3] - earlier[3] for earlier, later in zip(full, half)]
+    textra = [run[3] - reference for run in full]
+    print(f"tau {full_slope * 1e12:.1f} ps at the full step, {half_slope * 1e12:.1f} ps at half; "
+          f"half-step shift {[f'{shift * 1e12:.1f}' for shift in shifts]} ps on Textra {[f'{time * 1e12:.0f}' for time in textra]} ps")
+    # one slope, within 1%
+    assert half_slope == pytest.approx(full_slope, rel=0.01, abs=0)
+    # one shift, within 2% of itself, and larger than 2% of each Textra
+    assert max(shifts) - min(shifts) < 0.02 * max(shifts)
+    assert all(shift > 0.02 * time for shift, time in zip(shifts, textra))

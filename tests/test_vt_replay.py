@@ -185,6 +185,10 @@ class StandInBench:
 class StandInSweep:
     def __init__(self, bench, edge, *args):
         self.edge = edge
+        self.capture = 1e-9
+
+    def near(self, boundary):
+        pass
 
     def outcome(self, delta, stage):
         return Outcome(True, 100e-12, 370e-12)

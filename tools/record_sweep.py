@@ -21,7 +21,7 @@ CELL = "sky130_fd_sc_hd__dfxtp_1"
 SLEW = metastability.SWEEP_SLEW
 MISS_TDC = [10.0 ** -exponent for exponent in range(10, 17)]
 COMMAND = "PYTHONPATH=src .venv/bin/python tools/record_sweep.py"
-RESULT_KEYS = ("tco", "nominal_master", "window", "maxstep", "boundary", "noise_floor", "side", "side_times", "capture_time",
+RESULT_KEYS = ("tco", "nominal_master", "window", "maxstep", "edge_step", "capture", "boundary", "noise_floor", "side", "side_times", "capture_time",
                "miss_time", "reference", "points", "absent", "wrong_side_tdc", "below_floor", "convergence", "runs")
 
 
@@ -95,7 +95,8 @@ def main():
             boundary, window, maxstep = result["boundary"], result["window"], result["maxstep"]
         else:
             boundary = last_bracket(runs)
-            window, maxstep = runs[0][4] + metastability.WINDOW_TAUS * tau, metastability.step_for(tau)
+            window = runs[0][4] + metastability.WINDOW_TAUS * tau
+            maxstep = metastability.step_for(tau, metastability.edge_step_for(SLEW, SLEW))
         sweep = metastability.Sweep(bench, edge, SLEW, SLEW, GRID_LOAD, window, maxstep)
         print(f"running the miss side of the boundary {boundary:.17g} s", flush=True)
         for tdc in MISS_TDC:

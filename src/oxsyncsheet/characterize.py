@@ -75,12 +75,16 @@ def characterize(cell_name, corner_name, out="build/results", runs_folder="build
     bench = benchmodule.Bench(cell, corner, netlist, folder, kit=library, progress=reporter(f"{cell.short} {corner_name}"))
     counts = {}
 
+    steps, seconds = {}, {}
+
     def section(name, work):
-        before = bench.session.runs
+        before, steps_before = bench.session.runs, sum(bench.session.step_counts.values())
         started = time.monotonic()
         value = work()
         counts[name] = bench.session.runs - before
-        print(f"  {name}: {counts[name]} runs in {time.monotonic() - started:.0f} s", flush=True)
+        steps[name] = sum(bench.session.step_counts.values()) - steps_before
+        seconds[name] = round(time.monotonic() - started, 1)
+        print(f"  {name}: {counts[name]} runs, {steps[name]} steps in {seconds[name]:.0f} s", flush=True)
         return value
 
     try:
@@ -108,7 +112,8 @@ def characterize(cell_name, corner_name, out="build/results", runs_folder="build
         "cell": cell.name, "corner": corner_name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
         "kit": {"library": header["name"], "time_unit": header["time_unit"]},
         "netlist": netlist_hash, "hashes": hashes,
-        "runs": {**counts, "total": bench.session.runs}, "seconds": round(time.monotonic() - started, 1), "readback": readback,
+        "runs": {**counts, "total": bench.session.runs}, "seconds": round(time.monotonic() - started, 1),
+        "steps": {**steps, "total": sum(bench.session.step_counts.values())}, "section_seconds": seconds, "readback": readback,
         "tables": measured, "capacitance": capacitance, "constraints": limits,
         "release": released["master"], "release_slave": released.get("slave"),
         "metastability": sweeps,
@@ -146,19 +151,23 @@ def measure_point(bench, point, counts, measured):
     bench.set_temperature(point["temp"])
     bench.point = point["name"]
     bench.pace = 1.0
+    bench.capture = benchmodule.CAPTURE_START
 
     def section(name, work):
-        before = bench.session.runs
+        before, steps_before, started = bench.session.runs, sum(bench.session.step_counts.values()), time.monotonic()
         try:
             return work()
         finally:
             counts[name] = bench.session.runs - before
+            measured.setdefault("steps", {})[name] = sum(bench.session.step_counts.values()) - steps_before
+            measured.setdefault("section_seconds", {})[name] = round(time.monotonic() - started, 1)
 
     released = section("release", lambda: {latch: release.measure(bench, latch) for latch in bench.latches})
     measured.update({"release": released["master"], "release_slave": released.get("slave")})
     tau = released["master"]["tau"]
     bench.pace = benchmodule.pace(tau)
-    measured.update({"maxstep": metastability.step_for(tau), "pace": bench.pace})
+    edge_step = metastability.edge_step_for(GRID_SLEW, GRID_SLEW)
+    measured.update({"maxstep": metastability.step_for(tau, edge_step), "edge_step": edge_step, "pace": bench.pace})
     arcs = section("tables", lambda: tables.arc_run(bench, GRID_SLEW, GRID_LOAD))
     measured["clock_to_q"] = {"clock_slew": GRID_SLEW, "data_slew": tables.DATA_SLEW, "load": GRID_LOAD, **arcs}
     limits = section("constraints", lambda: constraints.measure(bench, [GRID_SLEW], [GRID_SLEW], GRID_LOAD))

@@ -107,7 +107,7 @@ def pin_attributes(library, cell, pin):
 
 # metastability times of each data edge, and whether each must be positive
 EDGE_FIGURES = {"tau": True, "tw": True, "reference": False, "reference_tdc": True, "q_tau": True,
-                "mtbf_tau": True, "mtbf_tw": True, "tco": True, "boundary": False}
+                "mtbf_tau": True, "mtbf_tw": True, "tco": True, "boundary": False, "capture": True}
 SIDES = ("capture", "miss")
 
 
@@ -144,6 +144,7 @@ def metastability(source, cell, pin):
     result["clock_slew"] = take("metastability_clock_slew", time)
     result["load"] = take("metastability_load", load)
     result["maxstep"] = take("metastability_maxstep", time)
+    result["edge_step"] = take("metastability_edge_step", time)
     return result
 
 

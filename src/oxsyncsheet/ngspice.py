@@ -1,6 +1,7 @@
 # libngspice session
 import ctypes
 import ctypes.util
+import math
 import os
 import re
 
@@ -29,6 +30,9 @@ class _VectorInfo(ctypes.Structure):
 _SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+# GetSyncData of sharedspice.h: time, next step (may be shortened), old step, redostep, ident, location, user data
+_SYNC = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_double, ctypes.POINTER(ctypes.c_double), ctypes.c_double,
+                         ctypes.c_int, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
 
 # lines of ngspice output that void a run
 _ERROR = re.compile(
@@ -50,6 +54,34 @@ LINE_LIMIT = 1023
 _library = None
 _open_session = None
 
+# a step that would end closer than this to the stop time ends at the stop time
+END_GAP = 1e-15
+# ngspice's own reading of a stop time may differ from Python's by a few units
+# in the last place, so steps end this many units before the stop time as read
+# here, which ngspice still counts as the stop time (it ends a run within 100)
+END_ULPS = 16
+
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
+
+
+def spice_number(text):
+    """A number as SPICE writes it, with its scale suffix (10p, 1n, 2.5meg)."""
+    match = _NUMBER.match(text)
+    if not match:
+        raise SimulationError(f"'{text}' is not a SPICE number")
+    return float(match[1]) * _SCALE.get((match[2] or "").lower(), 1.0)
+
+
+def final_time(analysis):
+    """The stop time of a tran analysis, or None for any other analysis."""
+    words = analysis.split()
+    if not words or words[0].lower() != "tran":
+        return None
+    if len(words) < 3:
+        raise SimulationError(f"the analysis '{analysis}' gives no stop time")
+    return spice_number(words[2])
+
 
 def library_path():
     """Locate libngspice, preferring $NGSPICE_LIBRARY."""
@@ -64,6 +96,7 @@ def _load_library():
     if _library is None:
         library = ctypes.CDLL(library_path())
         library.ngSpice_Init.argtypes = [_SEND_CHAR, _SEND_STAT, _EXIT, ctypes.c_void_p, ctypes.c_void_p, ctypes.c_void_p, ctypes.c_void_p]
+        library.ngSpice_Init_Sync.argtypes = [ctypes.c_void_p, ctypes.c_void_p, _SYNC, ctypes.POINTER(ctypes.c_int), ctypes.c_void_p]
         library.ngSpice_Command.argtypes = [ctypes.c_char_p]
         library.ngSpice_Command.restype = ctypes.c_int
         library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
@@ -81,6 +114,20 @@ class Session:
     The deck is loaded once. Stimuli, supply and load then change only through
     alter, and temperature through option temp, because reset rebuilds the
     circuit from the deck and silently drops every earlier change.
+
+    A step limit, a function of the time that gives the largest next step,
+    may be set for one run. ngspice asks the synchronisation callback before
+    every step, and the callback shortens the step to the limit. The callback
+    also counts the steps of each run. Once the callback is registered,
+    ngspice cuts a step that would pass the stop time to end 1.1 minimum steps
+    short of it, and the next step is then zero, which fails the run as a
+    timestep too small. Its own breakpoint logic can also end a step about
+    1e-19 s short of the stop time, with the same result. The callback
+    therefore ends a step that would pass the stop time, or stop less than
+    END_GAP before it, END_ULPS units in the last place before the stop time,
+    on every transient. A stop time written with many digits is read by
+    ngspice some hundred units away from the exact value, so the benches
+    write it with seven.
     """
 
     def __init__(self, cell, corner, progress=None):
@@ -91,6 +138,11 @@ class Session:
         self.corner = corner
         self.runs = 0
         self.counts = {}
+        self.steps = 0
+        self.step_counts = {}
+        self.step_limit = None
+        self.final = None
+        self._sync_error = None
         self.progress = progress
         self.temperature = None
         self._lines = []
@@ -100,6 +152,11 @@ class Session:
         status = self._library.ngSpice_Init(*self._callbacks, None, None, None, None)
         if status != 0:
             raise SimulationError(f"ngSpice_Init failed with status {status}")
+        self._sync = _SYNC(self._on_sync)
+        self._ident = ctypes.c_int(0)
+        status = self._library.ngSpice_Init_Sync(None, None, self._sync, ctypes.byref(self._ident), None)
+        if status != 0:
+            raise SimulationError(f"ngSpice_Init_Sync failed with status {status}")
         _open_session = f"{cell} at {corner}"
         for line in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"):
             self._send(line)
@@ -110,6 +167,24 @@ class Session:
         return 0
 
     def _on_stat(self, text, ident, user):
+        return 0
+
+    def _on_sync(self, time, delta, old_delta, redo, ident, location, user):
+        # location 0 is the start of a new step, location 1 its end
+        # an exception cannot cross into ngspice, so it is kept and raised after the run
+        try:
+            if location == 0:
+                self.steps += 1
+            step = delta[0]
+            if self.step_limit is not None:
+                step = min(step, self.step_limit(time))
+            if self.final is not None and (time + step > self.final or self.final - (time + step) < END_GAP):
+                step = self.final - time
+                while step > 0 and time + step > self.final:
+                    step = math.nextafter(step, 0.0)
+            delta[0] = step
+        except Exception as error:
+            self._sync_error = error
         return 0
 
     def _on_exit(self, status, unload, quit_, ident, user):
@@ -178,11 +253,12 @@ class Session:
             raise SimulationError(f"ngspice vector {name} is empty or complex for {self.cell} at {self.corner}")
         return np.ctypeslib.as_array(data.v_realdata, shape=(data.v_length,)).copy()
 
-    def run(self, analysis, point, stimulus, vectors, kind="measure", supply=None):
+    def run(self, analysis, point, stimulus, vectors, kind="measure", supply=None, step_limit=None):
         """Run one analysis and return the named vectors.
 
         The point names the operating point and the stimulus the input that was
-        applied, so that an error message says which run failed.
+        applied, so that an error message says which run failed. A step limit
+        holds for this run only.
         """
         where = f"{self.cell} at {point}, {stimulus}"
         if _REFUSED.match(analysis):
@@ -193,11 +269,23 @@ class Session:
         if len(encoded) > LINE_LIMIT:
             raise SimulationError(f"the analysis for {where} is {len(encoded)} bytes long, "
                                   f"and ngspice cuts a command of more than {LINE_LIMIT} bytes without a message")
+        final = final_time(analysis)
+        if final is not None:
+            for _ in range(END_ULPS):
+                final = math.nextafter(final, 0.0)
         self._lines = []
-        status = self._library.ngSpice_Command(encoded)
+        self.steps, self.step_limit, self.final, self._sync_error = 0, step_limit, final, None
+        try:
+            status = self._library.ngSpice_Command(encoded)
+        finally:
+            self.step_limit = self.final = None
         lines = self._lines
+        if self._sync_error is not None:
+            self._send("destroy all")
+            raise SimulationError(f"the step limit failed for {where}: {self._sync_error}")
         self.runs += 1
         self.counts[kind] = self.counts.get(kind, 0) + 1
+        self.step_counts[kind] = self.step_counts.get(kind, 0) + self.steps
         if status != 0 or self._exited is not None or (problems := self.errors(lines)):
             detail = problems[0] if status == 0 and self._exited is None else f"status {status}"
             self._send("destroy all")

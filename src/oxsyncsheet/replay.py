@@ -45,7 +45,8 @@ def replay_edge(bench, edge, stored, model, release_tau, out):
     """Confirm the boundary, then time the master and Q at the unseen points against the model and the MTBF line."""
     where = f"{bench.cell.name} {edge} data"
     window = stored["tco"] + metastability.WINDOW_TAUS * max(release_tau, stored["tau"])
-    sweep = metastability.Sweep(bench, edge, model["clock_slew"], model["data_slew"], model["load"], window, model["maxstep"])
+    sweep = metastability.Sweep(bench, edge, model["clock_slew"], model["data_slew"], model["load"], window, model["maxstep"],
+                                edge_step=model["edge_step"], capture=stored["capture"])
     boundary, side = stored["boundary"], stored["side"]
     early = sweep.outcome(boundary - CONFIRM, "boundary confirmation").captured
     late = sweep.outcome(boundary + CONFIRM, "boundary confirmation").captured

@@ -91,15 +91,13 @@ def run(cell_name, model, header, netlist, corner, folder, out=sys.stdout):
             for edge in EDGES:
                 comparison.add(kind, f"{kind}_{edge}", limits[f"{kind}_{edge}"][0][0], values[f"{kind}_{edge}"])
 
-        # master times at Tdc values off the sweep's points, with the interpolated step
+        # master times at Tdc values off the sweep's points, with the interpolated step outside the edge windows
         textra_worst = 0.0
         for edge in EDGES:
             where = f"{cell.name} at {corner.vdd:g} V, {corner.temp:g} C, {edge} data"
             setup = limits[f"setup_{edge}"][0][0]
             sweep = metastability.Sweep(bench, edge, GRID_SLEW, GRID_SLEW, GRID_LOAD, 3e-9 * bench.pace, values["maxstep"])
-            nominal = sweep.outcome(-setup, "nominal at setup")
-            if not nominal.captured or nominal.q is None:
-                raise SimulationError(f"{where}: no capture at the setup arrival")
+            nominal = metastability.nominal(sweep, setup, where)
             sweep.window = nominal.q + metastability.WINDOW_TAUS * values["release_tau"]
             boundary = boundary_of(sweep, setup)
 

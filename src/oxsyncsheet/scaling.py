@@ -202,7 +202,8 @@ class Table:
     A failed point has None for its figures and its reason in reasons. A
     measured point without a model (its fit missed, its reference lies at
     another Tdc, or its two taus disagree) is listed in missed, and a point
-    without a record in missing, and both have None too.
+    without a record in missing, and both have None too. A point whose record
+    is stale is missing as well, and listed in stale.
     """
     cell: str
     process: str
@@ -214,6 +215,7 @@ class Table:
     missing: list = field(default_factory=list)
     hashes: dict = field(default_factory=dict)
     missed: list = field(default_factory=list)
+    stale: list = field(default_factory=list)
 
     def name(self, vdd, temp):
         return kitmodule.corner_name(self.process, temp, vdd)
@@ -227,6 +229,8 @@ class Table:
 
     def why(self, name):
         """Why a point has no figures."""
+        if name in self.stale:
+            return "stale record"
         if name in self.missing:
             return "no record"
         return self.reasons.get(name, "")
@@ -239,12 +243,16 @@ def _read_json(path, what):
         raise ScalingError(f"{what} {path} is not valid JSON: {error}") from None
 
 
-def load_table(folder, cell, grid, allow_missing=False, fit=fit_edge):
-    """Read the grid records of one cell over one process grid."""
+def load_table(folder, cell, grid, allow_missing=False, fit=fit_edge, stale=()):
+    """Read the grid records of one cell over one process grid, leaving out the points named stale."""
     figures_of, extrapolated, reasons, missing, missed, hashes = {}, {}, {}, [], [], {}
     for point in grid.points:
         path = store.record_path(folder, point.name, cell)
         extrapolated[point.name] = point.extrapolated
+        if point.name in stale:
+            missing.append(point.name)
+            figures_of[point.name] = None
+            continue
         if not path.is_file():
             if not allow_missing:
                 raise ScalingError(f"the grid record {path} of {cell} at {point.name} is missing: measure it with oxsyncsheet scale")
@@ -282,7 +290,8 @@ def load_table(folder, cell, grid, allow_missing=False, fit=fit_edge):
                 figures_of[point.name] = None
                 reasons[point.name] = str(miss)
                 missed.append(point.name)
-    return Table(cell, grid.process, grid.supplies, grid.temps, figures_of, extrapolated, reasons, missing, hashes, missed)
+    left_out = [name for name in missing if name in stale]
+    return Table(cell, grid.process, grid.supplies, grid.temps, figures_of, extrapolated, reasons, missing, hashes, missed, left_out)
 
 
 @dataclass(frozen=True)
@@ -801,11 +810,14 @@ def stale_reason(process, stale, found):
     timed_on_q = {record["hashes"].get("metastability") for record in stale.values()
                   if any(_output_timed(sweep) for sweep in _sweeps(record))}
     if timed_on_q and all(record["hashes"].get("metastability") in timed_on_q for record in stale.values()):
+        left = "" if count == found else f" left out of the {process} model and"
         reason = (f"{subject} {were} measured with the output-timed sweep (Q's 50% crossing) before the sweep was timed on the "
-                  f"master latch, so {they} {are} stale and {are} measured again by a later issue")
+                  f"master latch, so {they} {are} stale and {are}{left} measured again by a later issue")
     else:
+        left = (f"no {process} record is read until {they} {are} measured again" if count == found
+                else f"{they} {are} left out of the {process} model until {they} {are} measured again")
         reason = (f"{subject} {were} made by other measurement code, decks, cell row or netlist than the tree's "
-                  f"({_join(sorted(stale))}), so {they} {are} stale and no {process} record is read until {they} {are} measured again")
+                  f"({_join(sorted(stale))}), so {they} {are} stale and {left}")
     return reason
 
 
@@ -819,16 +831,20 @@ def report(cell, processes, results, out, kit=None, check=None):
     for process in processes:
         found = grid(process, shipped)
 
-        # refuse a process with any stale record rather than mix two kinds of record in one model
+        # leave stale records out of the model rather than mix two kinds of record in one model,
+        # and refuse a process whose records are all stale
         stale, count = stale_records(results, cell, found, check)
         if stale:
             reason = stale_reason(process, stale, count)
             rows.append(f"scaling:{cell}/{process}  {reason}")
-            print(f"{cell} {process}: not read, {reason}", flush=True)
-            continue
-        print(f"{cell} {process}: {count} grid record{' is' if count == 1 else 's are'} fresh", flush=True)
+            if len(stale) == count:
+                print(f"{cell} {process}: not read, {reason}", flush=True)
+                continue
+            print(f"{cell} {process}: {len(stale)} stale record{'s' * (len(stale) != 1)} left out, {reason}", flush=True)
+        fresh_count = count - len(stale)
+        print(f"{cell} {process}: {fresh_count} grid record{' is' if fresh_count == 1 else 's are'} fresh", flush=True)
 
-        table = load_table(results, cell, found, allow_missing=True)
+        table = load_table(results, cell, found, allow_missing=True, stale=set(stale))
         tables[process] = table
         rows += pending_rows(table)
         counts = {status: sum(1 for name in table.figures if table.status(name) == status)
@@ -917,7 +933,8 @@ def pending_rows(table):
     """Rows of signoff/pending for the points without figures, failed or without a model."""
     rows = []
     for name in sorted(table.figures, key=lambda point: (kitmodule.parse_corner(point).vdd, kitmodule.parse_corner(point).temp)):
-        if table.status(name) == "measured":
+        # a measured point needs no row, and the stale ones stand in their process's row
+        if table.status(name) == "measured" or name in table.stale:
             continue
         reason = table.why(name).removeprefix(f"{table.cell} at {name}: ").removeprefix(f"{table.cell} at {name}, ")
         reason = reason.removeprefix(f"{table.cell} ")

@@ -49,7 +49,7 @@ tests = ["tests/test_release.py"]
 # metastability sweep
 [[mutant]]
 file = "src/oxsyncsheet/measure/metastability.py"
-line = 67
+line = 85
 old = "after[-1]"
 new = "after[0]"
 what = "Q's time is its last 50% crossing after the event"
@@ -57,7 +57,7 @@ tests = ["tests/test_sweep.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/measure/metastability.py"
-line = 244
+line = 307
 old = "boundary + width"
 new = "boundary - width"
 what = "the convergence bracket spans both sides of the boundary"
@@ -65,7 +65,7 @@ tests = ["tests/test_sweep.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/measure/metastability.py"
-line = 265
+line = 328
 old = 'full["master"] - reference["time"]'
 new = 'full["master"] + reference["time"]'
 what = "the convergence check compares Textra, the master time less the reference time"
@@ -99,7 +99,7 @@ tests = ["tests/test_fit.py"]
 # setup and hold
 [[mutant]]
 file = "src/oxsyncsheet/measure/constraints.py"
-line = 43
+line = 55
 old = "- timeline.event"
 new = "+ timeline.event"
 what = "the nominal delay is counted from the clock event"
@@ -107,7 +107,7 @@ tests = ["tests/test_constraints.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/measure/constraints.py"
-line = 105
+line = 119
 old = "+ 0.3e-9"
 new = "- 0.3e-9"
 what = "the window is twice the slower nominal delay plus 0.3 ns"
@@ -124,7 +124,7 @@ tests = ["tests/test_replay.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/replay.py"
-line = 51
+line = 52
 old = "boundary + CONFIRM"
 new = "boundary - CONFIRM"
 what = "the stored boundary is confirmed by a loss just after it"

@@ -1,5 +1,6 @@
 # Testbench around one cell in one session
 import hashlib
+import math
 import re
 from pathlib import Path
 
@@ -24,6 +25,83 @@ PACE_TAU = 100e-12
 def pace(release_tau):
     """Stretch of the stimulus settling times at a point with this release tau."""
     return max(1.0, release_tau / PACE_TAU)
+
+
+# A run whose step rule plans more steps than this is refused before it starts.
+# A sweep run at tt_025C_1v20 plans about 12,300 steps and its convergence runs
+# at half the step about 24,600.
+STEP_BUDGET = 30000
+
+# A window around an input edge reaches this many ramp widths beyond each end
+# of the ramp, for the internal stages that follow it.
+EDGE_MARGIN = 1.0
+
+# The capture window after a clock edge starts at this span, doubling until the
+# output's crossings lie inside it.
+CAPTURE_START = 1e-9
+CAPTURE_DOUBLINGS = 8
+
+
+class StepBudget(SimulationError):
+    """A run whose step rule plans more steps than the budget."""
+
+
+def merge(windows):
+    """Sorted windows with the overlapping ones joined."""
+    merged = []
+    for start, end in sorted(windows):
+        if end <= start:
+            raise SimulationError(f"a step window ends at {end:.6g} s, not after its start at {start:.6g} s")
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], end))
+        else:
+            merged.append((start, end))
+    return merged
+
+
+def edge_window(t50, slew, margin=EDGE_MARGIN):
+    """The window around a straight edge: the ramp and a margin of ramp widths on each side."""
+    full = slew / RAMP_SHARE
+    return (t50 - full / 2 - margin * full, t50 + full / 2 + margin * full)
+
+
+class StepRule:
+    """Largest timestep as a function of time: fine inside the windows, coarse elsewhere.
+
+    A coarse step that would cross into a window is shortened to reach the
+    window's start, so no window is stepped over. Where the fine step is not
+    below the coarse one, the rule is the coarse step throughout.
+    """
+
+    def __init__(self, coarse, fine=None, windows=()):
+        if not coarse > 0 or (fine is not None and not fine > 0):
+            raise SimulationError(f"a step rule needs positive steps, not coarse {coarse!r} and fine {fine!r}")
+        self.coarse = coarse
+        self.fine = coarse if fine is None else min(fine, coarse)
+        self.windows = merge(windows) if self.fine < coarse else []
+
+    def limit(self, time):
+        for start, end in self.windows:
+            if time < start:
+                return min(self.coarse, max(start - time, self.fine))
+            if time < end:
+                return self.fine
+        return self.coarse
+
+    def planned(self, stop):
+        """The least count of steps from 0 to the stop time that the rule allows."""
+        inside = sum(max(0.0, min(end, stop) - max(start, 0.0)) for start, end in self.windows)
+        # a count a rounding error above a whole number is that number
+        return math.ceil(inside / self.fine + (stop - inside) / self.coarse - 1e-9)
+
+    def halved(self):
+        return StepRule(self.coarse / 2, self.fine / 2, self.windows)
+
+    def resolves(self, moments):
+        """Whether every moment lies where the rule steps fine, as it does everywhere without windows."""
+        if not self.windows:
+            return True
+        return all(any(start <= moment <= end for start, end in self.windows) for moment in moments)
 
 _templates = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined,
                                 trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
@@ -57,6 +135,15 @@ def connections(cell, ports, extra=None):
         else:
             raise SimulationError(f"port {port} of {cell.name} is neither stimulated, held nor loaded in the cell table")
     return nets
+
+
+def stop_text(stop):
+    """A stop time in seven digits, rounded up so that it is never before the stimulus's last corner."""
+    mantissa, exponent = f"{stop:.6e}".split("e")
+    text = f"{mantissa}e{exponent}"
+    if float(text) < stop:
+        text = f"{float(mantissa) + 1e-6:.6f}e{exponent}"
+    return text
 
 
 def ramp(t50, slew, start, end):
@@ -115,6 +202,7 @@ class Bench:
         self.load = load
         self.point = corner.name
         self.pace = 1.0
+        self.capture = CAPTURE_START
 
         # expose the latch nodes as ports of a copy of the subcircuit
         self.latches = {"master": cell.master}
@@ -162,21 +250,32 @@ class Bench:
                 return float(match[1])
         raise SimulationError(f"the load of {self.cell.name} could not be read back")
 
-    def run(self, analysis, stimulus, vectors, kind):
+    def run(self, analysis, stimulus, vectors, kind, step_limit=None):
         """Run one analysis with the temperature and supply checks, then read back the load."""
-        waves = self.session.run(analysis, self.point, stimulus, ["v(vpwr)", *vectors], kind=kind, supply=self.vdd)
+        waves = self.session.run(analysis, self.point, stimulus, ["v(vpwr)", *vectors], kind=kind, supply=self.vdd, step_limit=step_limit)
         load = self.read_load()
         if abs(load - self.load) > 1e-6 * max(self.load, 1e-18):
             raise SimulationError(f"load check failed for {self.cell.name} at {self.point}, {stimulus}: "
                                   f"{load:.6g} F in the circuit, {self.load:.6g} F at the point")
         return waves
 
-    def transient(self, stimulus, clock, data, stop, maxstep, kind, vectors=()):
-        """Apply clock and data corners, run a transient and return the waveforms."""
+    def transient(self, stimulus, clock, data, stop, rule, kind, vectors=()):
+        """Apply clock and data corners, run a transient under a step rule and return the waveforms.
+
+        A plain number is a step rule with that step throughout. A run whose
+        rule plans more steps than the budget is refused before it starts.
+        """
+        rule = rule if isinstance(rule, StepRule) else StepRule(rule)
+        planned = rule.planned(stop)
+        if planned > STEP_BUDGET:
+            raise StepBudget(f"{self.cell.name} at {self.point}, {stimulus}: the step rule plans {planned} steps over {stop:.4g} s, "
+                             f"above the budget of {STEP_BUDGET}")
         self.session.alter("@vclock[pwl]", pwl(clock, stop))
         self.session.alter("@vdata[pwl]", pwl(data, stop))
         names = ["time", "v(clock)", "v(data)", *(f"v(out_{output.lower()})" for output in self.cell.outputs), *vectors]
-        return self.run(f"tran {min(maxstep, 1e-12):.6g} {stop:.6g} 0 {maxstep:.6g}", stimulus, names, kind)
+        limit = rule.limit if rule.windows else None
+        maxstep = rule.coarse
+        return self.run(f"tran {min(maxstep, 1e-12):.6g} {stop_text(stop)} 0 {maxstep:.7g}", stimulus, names, kind, step_limit=limit)
 
     def output(self, waves, index=0):
         return waves[f"v(out_{self.cell.outputs[index].lower()})"]
@@ -301,6 +400,8 @@ class Timeline:
             earliest_data = max(earliest_data, second) + data_full / 2
             event = max(event, earliest_data + data_full + settle + gap, earliest_data + data_full + lead - delta)
         self.first, self.second, self.event = first, second, event
+        self.clock_slew, self.data_slew, self.delta = clock_slew, data_slew, delta
+        self.prepare_time = earliest_data if prepare else None
         self.data_time = event + delta
         self.stop = event + clock_full / 2 + window
         self.clock = ramp(first, clock_slew, rest, active) + ramp(second, clock_slew, active, rest) + ramp(event, clock_slew, rest, active)
@@ -309,6 +410,21 @@ class Timeline:
             self.data = ramp(earliest_data, data_slew, new, old) + self.data
         self.old, self.new, self.vdd = old, new, vdd
         self.stored = old if prepare else new
+
+    def windows(self, capture, data_span=None):
+        """Windows of the fine step: around each clock edge, the capture after the sampling event, and the data edges.
+
+        The sampling data edge's window spans the data arrivals of data_span,
+        a (earliest, latest) pair of deltas, so that it stays fixed while the
+        data edge moves inside it. Without data_span it is the edge's own.
+        """
+        found = [edge_window(time, self.clock_slew) for time in (self.first, self.second, self.event)]
+        found.append((self.event, self.event + self.clock_slew / RAMP_SHARE / 2 + capture))
+        if self.prepare_time is not None:
+            found.append(edge_window(self.prepare_time, self.data_slew))
+        earliest, latest = data_span or (self.delta, self.delta)
+        found.append((edge_window(self.event + earliest, self.data_slew)[0], edge_window(self.event + latest, self.data_slew)[1]))
+        return found
 
     def clock_pwl(self):
         return self.clock

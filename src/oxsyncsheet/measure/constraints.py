@@ -2,7 +2,7 @@
 import numpy as np
 
 from ..ngspice import SimulationError
-from .bench import Timeline, crossing
+from .bench import CAPTURE_DOUBLINGS, StepRule, Timeline, crossing
 
 # clock and data slews of the tables, and the load as a point of the delay tables' index
 SLEWS = [10e-12, 122.5e-12, 1.5e-9]
@@ -33,14 +33,28 @@ def stores(time, volts, timeline, nominal, what):
     return bool(settled and back is None and moment - timeline.event <= (1 + PUSH_OUT) * nominal)
 
 
+def step_rule(bench, timeline, capture):
+    """MAXSTEP around the input edges and over the capture span after the sampling event, MAXSTEP times the pace elsewhere."""
+    return StepRule(MAXSTEP * bench.pace, MAXSTEP, timeline.windows(capture))
+
+
 def nominal_delay(bench, clock_slew, data_slew, edge, window):
-    """Clock-to-output with the data settled long before the sampling event."""
+    """Clock-to-output with the data settled long before the sampling event.
+
+    The capture span doubles until the output crosses inside it.
+    """
     early = -(data_slew / 0.6 + 0.5e-9 * bench.pace)
     timeline = Timeline(bench.cell, bench.vdd, clock_slew, data_slew, early, edge, window, pace=bench.pace)
     what = f"nominal {edge} data, clock slew {clock_slew:.4g} s"
-    waves = bench.transient(what, timeline.clock, timeline.data, timeline.stop, MAXSTEP * bench.pace, "constraints")
     direction = 1 if timeline.new > timeline.old else -1
-    return crossing(waves["time"], bench.output(waves), bench.vdd / 2, direction, timeline.event, f"{bench.cell.name} {what}") - timeline.event
+    for _ in range(CAPTURE_DOUBLINGS + 1):
+        rule = step_rule(bench, timeline, bench.capture)
+        waves = bench.transient(what, timeline.clock, timeline.data, timeline.stop, rule, "constraints")
+        moment = crossing(waves["time"], bench.output(waves), bench.vdd / 2, direction, timeline.event, f"{bench.cell.name} {what}")
+        if rule.resolves([moment]):
+            return moment - timeline.event
+        bench.capture *= 2
+    raise SimulationError(f"{bench.cell.name} {what}: the output crosses outside the capture window after {CAPTURE_DOUBLINGS} doublings")
 
 
 def bisect(passes, bracket, limit):
@@ -111,8 +125,9 @@ def measure(bench, clock_slews, data_slews, load):
                 def passes(value, kind=kind, clock_slew=clock_slew, data_slew=data_slew, window=window, what=what, reference=reference):
                     delta = -value if kind == "setup" else value
                     timeline = Timeline(cell, bench.vdd, clock_slew, data_slew, delta, edge, window, prepare=kind == "hold", pace=bench.pace)
-                    waves = bench.transient(f"{what} at {value:.6g} s", timeline.clock, timeline.data, timeline.stop,
-                                            MAXSTEP * bench.pace, "constraints")
+                    # the capture span holds any output that passes the push-out limit
+                    rule = step_rule(bench, timeline, 2 * reference)
+                    waves = bench.transient(f"{what} at {value:.6g} s", timeline.clock, timeline.data, timeline.stop, rule, "constraints")
                     return stores(waves["time"], bench.output(waves), timeline, reference, what)
 
                 first = (FIRST_BRACKET[0] * bench.pace, FIRST_BRACKET[1] * bench.pace)

@@ -5,7 +5,7 @@ from typing import NamedTuple, Optional
 import numpy as np
 
 from ..ngspice import SimulationError
-from .bench import Timeline, crossings
+from .bench import CAPTURE_DOUBLINGS, CAPTURE_START, EDGE_MARGIN, STEP_BUDGET, StepBudget, StepRule, Timeline, crossings
 
 # data and clock slew of the sweep, the middle of the constraint tables
 SWEEP_SLEW = 122.5e-12
@@ -19,6 +19,8 @@ PER_DECADE = 4
 FLOOR_MARGIN = 100
 WINDOW_TAUS = 30
 STEP_TAUS = 73
+# steps per slew inside the windows around the input edges and the capture
+EDGE_STEPS = 8
 CONVERGENCE_BRACKET = 1e-15
 CONVERGENCE_WIDENINGS = 12
 CONVERGENCE_POINTS = 3
@@ -44,22 +46,38 @@ def master_time(time, difference, vdd, event):
 
 
 class Sweep:
-    """One data edge of one cell at a fixed stimulus, with every run counted."""
+    """One data edge of one cell at a fixed stimulus, with every run counted.
 
-    def __init__(self, bench, edge, clock_slew, data_slew, load, window, maxstep):
+    The step rule of a run is maxstep outside its windows and edge_step inside
+    them: around each input edge and over the capture span after the sampling
+    event. The sampling data edge's window covers data_span, which each stage
+    of the sweep fixes, or the edge itself when data_span is None.
+    """
+
+    def __init__(self, bench, edge, clock_slew, data_slew, load, window, maxstep, edge_step=None, capture=CAPTURE_START):
         self.bench, self.edge = bench, edge
         self.clock_slew, self.data_slew, self.load, self.window = clock_slew, data_slew, load, window
         self.maxstep = maxstep
+        self.edge_step = edge_step_for(clock_slew, data_slew) if edge_step is None else edge_step
+        self.capture = capture
+        self.data_span = None
         self.runs = 0
+        self.steps = 0
+
+    def near(self, boundary):
+        """Fix the data edge's window over every run of the deep sweep around this boundary."""
+        self.data_span = (boundary - DEEPEST, boundary + DEEPEST)
 
     def outcome(self, delta, stage):
         """Capture, the master's last crossing and the output's last 50% crossing after the event."""
         bench = self.bench
         timeline = Timeline(bench.cell, bench.vdd, self.clock_slew, self.data_slew, delta, self.edge, self.window, pace=bench.pace)
         what = f"{bench.cell.name} metastability {self.edge} data, {stage}, delta {delta:.17g} s"
-        waves = bench.transient(what, timeline.clock, timeline.data, timeline.stop, self.maxstep, "metastability",
+        rule = StepRule(self.maxstep, self.edge_step, timeline.windows(self.capture, self.data_span))
+        waves = bench.transient(what, timeline.clock, timeline.data, timeline.stop, rule, "metastability",
                                 vectors=bench.latch_vectors("master"))
         self.runs += 1
+        self.steps += bench.session.steps
         time, volts = waves["time"], bench.output(waves)
         captured = abs(volts[-1] - timeline.new) < abs(volts[-1] - timeline.old)
         master = master_time(time, bench.latch_difference(waves, "master"), bench.vdd, timeline.event)
@@ -67,8 +85,28 @@ class Sweep:
         return Outcome(bool(captured), master, after[-1] if after else None)
 
 
+def nominal(sweep, setup, where):
+    """The run at the setup arrival, its capture window doubled until the output crosses inside it.
+
+    The sweep's capture span is then the nominal clock-to-output, for every
+    later run.
+    """
+    sweep.data_span = None
+    for _ in range(CAPTURE_DOUBLINGS + 1):
+        run = sweep.outcome(-setup, "nominal at setup")
+        if not run.captured or run.q is None:
+            raise SimulationError(f"{where}: no capture at the setup arrival")
+        if run.q <= sweep.capture:
+            sweep.capture = run.q
+            return run
+        sweep.capture *= 2
+    raise SimulationError(f"{where}: the output crosses {run.q:.4g} s after the event, outside the capture window "
+                          f"after {CAPTURE_DOUBLINGS} doublings")
+
+
 def coarse(sweep, setup):
     """Step the data later from the setup arrival, where the nominal run captured, until the new value is lost."""
+    sweep.data_span = None
     delta = -setup
     step = COARSE_STEP * sweep.bench.pace
     for _ in range(COARSE_LIMIT):
@@ -92,6 +130,7 @@ def bisect(sweep, capture, miss, stage):
         middle = (low + high) / 2
         if middle in (low, high):
             break
+        sweep.data_span = (low, high)
         run = sweep.outcome(middle, stage)
         previous = ends[run.captured][1]
         ends[run.captured] = (middle, run)
@@ -120,6 +159,7 @@ def choose_side(sweep, boundary):
     Returns the side and the outcomes of both runs.
     """
     runs = {}
+    sweep.near(boundary)
     for side in ("capture", "miss"):
         delta = boundary - DEEPEST if side == "capture" else boundary + DEEPEST
         runs[side] = sweep.outcome(delta, f"side choice, {side} side")
@@ -155,9 +195,11 @@ def point(sweep, boundary, side, tdc, stage):
     crossing fails.
     """
     delta = boundary - tdc if side == "capture" else boundary + tdc
+    sweep.near(boundary)
     run = sweep.outcome(delta, stage)
     if run.captured != (side == "capture"):
-        raise WrongSide(f"{sweep.bench.cell.name} {sweep.edge} data: the point at Tdc {tdc:.3g} s lies on the wrong side of the boundary")
+        raise WrongSide(f"{sweep.bench.cell.name} at {sweep.bench.point}, {sweep.edge} data: the point at Tdc {tdc:.3g} s "
+                        f"lies on the wrong side of the boundary")
     if run.master is None:
         raise SimulationError(f"{sweep.bench.cell.name} at {sweep.bench.point}, {sweep.edge} data: the master latch does not cross "
                               f"half the supply at Tdc {tdc:.3g} s on the {side} side")
@@ -180,26 +222,46 @@ def agree(first, second):
     return abs(first - second) <= agreement_bound(first)
 
 
-def step_for(release_tau):
-    """Maximum timestep of the sweep, the same count of steps per tau at every point."""
-    return release_tau / STEP_TAUS
+def step_for(release_tau, edge_step=math.inf):
+    """Maximum timestep of the sweep outside the edge windows.
+
+    It is the release tau over 73, the same count of steps per tau at every
+    point, but never above the edge step. At tt_025C_1v20 the hover at tau/73
+    (65 ps) gave deep points whose Textra moved 2.1% at Tdc 1e-17 s and whose
+    tau moved 4.2% at half the step, the same with a fine step through the
+    first 10 taus of the hover; at 30 ps tau still moved 4.8%, and at 15 ps
+    the whole convergence check passed.
+    """
+    return min(release_tau / STEP_TAUS, edge_step)
+
+
+def edge_step_for(clock_slew, data_slew):
+    """Maximum timestep inside the windows around the input edges and the capture."""
+    return min(clock_slew, data_slew) / EDGE_STEPS
 
 
 def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
     bench.set_load(load)
-    maxstep = step_for(release_tau)
-    sweep = Sweep(bench, edge, clock_slew, data_slew, load, window=0.0, maxstep=maxstep)
+    edge_step = edge_step_for(clock_slew, data_slew)
+    maxstep = step_for(release_tau, edge_step)
+    sweep = Sweep(bench, edge, clock_slew, data_slew, load, window=0.0, maxstep=maxstep, edge_step=edge_step)
     where = f"{bench.cell.name} at {bench.point}, {edge} data"
 
-    # nominal clock-to-output at the setup arrival
+    # nominal clock-to-output at the setup arrival, which also sets the capture window
     sweep.window = 3e-9 * bench.pace
-    nominal = sweep.outcome(-setup, "nominal at setup")
-    if not nominal.captured or nominal.q is None:
-        raise SimulationError(f"{where}: no capture at the setup arrival")
-    tco = nominal.q
+    nominal_run = nominal(sweep, setup, where)
+    tco = nominal_run.q
+    nominal_runs = sweep.runs
     sweep.window = tco + WINDOW_TAUS * release_tau
 
-    # boundary, counting the nominal run as the first step of the coarse sweep
+    # refuse the sweep now if its convergence runs at half the step would pass the budget
+    timeline = Timeline(bench.cell, bench.vdd, clock_slew, data_slew, -setup, edge, sweep.window, pace=bench.pace)
+    planned = StepRule(maxstep / 2, edge_step / 2, timeline.windows(sweep.capture)).planned(timeline.stop)
+    if planned > STEP_BUDGET:
+        raise StepBudget(f"{where}: a run of the convergence check at half the step plans {planned} steps over "
+                         f"{timeline.stop:.4g} s, above the budget of {STEP_BUDGET}")
+
+    # boundary, stepping later from the nominal arrival
     capture, miss = coarse(sweep, setup)
     coarse_runs = sweep.runs
     low, high, capture_time, miss_time = bisect(sweep, capture, miss, "bisection")
@@ -237,9 +299,10 @@ def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
     reference = {"tdc": points[0]["tdc"], "time": points[0]["master"]}
 
     # repeat at half the time step from a bracket widened up to the boundary's agreement bound
-    sweep.maxstep = maxstep / 2
+    sweep.maxstep, sweep.edge_step = maxstep / 2, edge_step / 2
     width, bound = CONVERGENCE_BRACKET, agreement_bound(boundary)
     for _ in range(CONVERGENCE_WIDENINGS):
+        sweep.near(boundary)
         low_captured = sweep.outcome(boundary - width, "convergence bracket").captured
         high_captured = sweep.outcome(boundary + width, "convergence bracket").captured
         if low_captured and not high_captured:
@@ -256,9 +319,9 @@ def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
     for full in deepest:
         run = point(sweep, half_boundary, side, full["tdc"], "convergence point")
         repeated.append({"tdc": full["tdc"], "master": run.master, "q": run.q})
-    sweep.maxstep = maxstep
+    sweep.maxstep, sweep.edge_step = maxstep, edge_step
     convergence = {
-        "maxstep": maxstep / 2, "boundary": half_boundary, "noise_floor": half_high - half_low, "points": repeated,
+        "maxstep": maxstep / 2, "edge_step": edge_step / 2, "boundary": half_boundary, "noise_floor": half_high - half_low, "points": repeated,
         "tau_full": inverse_slope(deepest), "tau_half": inverse_slope(repeated),
     }
     checks = [("boundary", boundary, half_boundary), ("tau", convergence["tau_full"], convergence["tau_half"])]
@@ -271,13 +334,14 @@ def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
 
     return {
         "data_slew": data_slew, "clock_slew": clock_slew, "load": load, "setup": setup,
-        "tco": tco, "nominal_master": nominal.master,
+        "tco": tco, "nominal_master": nominal_run.master,
         "window": sweep.window, "release_tau": release_tau, "boundary": boundary, "noise_floor": floor,
         "side": side, "side_times": {name: {"master": run.master, "q": run.q} for name, run in side_runs.items()},
         "capture_time": capture_time, "miss_time": miss_time,
         "reference": reference, "wrong_side_tdc": wrong_side, "below_floor": below_floor,
-        "maxstep": maxstep, "pace": bench.pace,
+        "maxstep": maxstep, "edge_step": edge_step, "capture": sweep.capture, "edge_margin": EDGE_MARGIN,
+        "step_budget": STEP_BUDGET, "steps": sweep.steps, "pace": bench.pace,
         "points": points, "absent": absent, "convergence": convergence,
-        "runs": {"coarse": coarse_runs, "bisection": bisection_runs, "deep": deep_runs,
+        "runs": {"nominal": nominal_runs, "coarse": coarse_runs - nominal_runs, "bisection": bisection_runs, "deep": deep_runs,
                  "convergence": sweep.runs - coarse_runs - bisection_runs - deep_runs, "total": sweep.runs},
     }

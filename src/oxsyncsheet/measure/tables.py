@@ -2,7 +2,7 @@
 import numpy as np
 
 from ..ngspice import SimulationError
-from .bench import RAMP_SHARE, crossing, ramp
+from .bench import CAPTURE_DOUBLINGS, RAMP_SHARE, StepRule, crossing, edge_window, ramp
 
 SLEW_RANGE = (10e-12, 1.5e-9)
 LOAD_RANGE = (0.5e-15, 162e-15)
@@ -26,7 +26,13 @@ def settle_time(load):
 
 
 def arc_run(bench, slew, load):
-    """Clock a 1, a 0 and a 1 through the cell; the last two events give the fall and rise arcs."""
+    """Clock a 1, a 0 and a 1 through the cell; the last two events give the fall and rise arcs.
+
+    The step is MAXSTEP around every input edge and over the capture span
+    after each active clock edge, and MAXSTEP times the pace elsewhere. The
+    capture span doubles until every output crossing that is measured lies
+    inside it.
+    """
     cell, vdd = bench.cell, bench.vdd
     full, settle = slew / RAMP_SHARE, settle_time(load) * bench.pace
     rest, active = (0.0, vdd) if cell.event == "rise" else (vdd, 0.0)
@@ -36,28 +42,37 @@ def arc_run(bench, slew, load):
     for event in events:
         clock += ramp(event, slew, rest, active) + ramp(event + full + settle, slew, active, rest)
     stop = events[-1] + full / 2 + settle
-    data = ramp(events[0] + 0.75 * period, DATA_SLEW, vdd, 0.0) + ramp(events[1] + 0.75 * period, DATA_SLEW, 0.0, vdd)
+    data_times = (events[0] + 0.75 * period, events[1] + 0.75 * period)
+    data = ramp(data_times[0], DATA_SLEW, vdd, 0.0) + ramp(data_times[1], DATA_SLEW, 0.0, vdd)
     clock = clock[:-2]
+    edges = [edge_window(event + shift, slew) for event in events for shift in (0.0, full + settle)][:-1]
+    edges += [edge_window(moment, DATA_SLEW) for moment in data_times]
     bench.set_load(load)
     what = f"{cell.name} clock-to-output, slew {slew:.4g} s, load {load:.4g} F"
-    waves = bench.transient(what, clock, [(0.0 + 1e-12, vdd)] + data, stop, MAXSTEP * bench.pace, "tables")
-    time, volts = waves["time"], bench.output(waves)
     low, high = 0.2 * vdd, 0.8 * vdd
+    for _ in range(CAPTURE_DOUBLINGS + 1):
+        captures = [(event, event + full / 2 + bench.capture) for event in events]
+        rule = StepRule(MAXSTEP * bench.pace, MAXSTEP, edges + captures)
+        waves = bench.transient(what, clock, [(0.0 + 1e-12, vdd)] + data, stop, rule, "tables")
+        time, volts = waves["time"], bench.output(waves)
 
-    # check each event starts from a settled output
-    for event, level in ((events[1], vdd), (events[2], 0.0)):
-        before = np.interp(event - full / 2, time, volts)
-        if abs(before - level) > SETTLED * vdd:
-            raise SimulationError(f"{what}: the output is at {before:.3f} V before the event at {event:.4g} s, not settled")
+        # check each event starts from a settled output
+        for event, level in ((events[1], vdd), (events[2], 0.0)):
+            before = np.interp(event - full / 2, time, volts)
+            if abs(before - level) > SETTLED * vdd:
+                raise SimulationError(f"{what}: the output is at {before:.3f} V before the event at {event:.4g} s, not settled")
 
-    fall = crossing(time, volts, vdd / 2, -1, events[1] - full / 2, what)
-    fall_low = crossing(time, volts, low, -1, events[1] - full / 2, what)
-    fall_high = crossing(time, volts, high, -1, events[1] - full / 2, what)
-    rise = crossing(time, volts, vdd / 2, 1, events[2] - full / 2, what)
-    rise_low = crossing(time, volts, low, 1, events[2] - full / 2, what)
-    rise_high = crossing(time, volts, high, 1, events[2] - full / 2, what)
-    return {"cell_fall": fall - events[1], "cell_rise": rise - events[2],
-            "fall_transition": fall_low - fall_high, "rise_transition": rise_high - rise_low}
+        fall = crossing(time, volts, vdd / 2, -1, events[1] - full / 2, what)
+        fall_low = crossing(time, volts, low, -1, events[1] - full / 2, what)
+        fall_high = crossing(time, volts, high, -1, events[1] - full / 2, what)
+        rise = crossing(time, volts, vdd / 2, 1, events[2] - full / 2, what)
+        rise_low = crossing(time, volts, low, 1, events[2] - full / 2, what)
+        rise_high = crossing(time, volts, high, 1, events[2] - full / 2, what)
+        if rule.resolves([fall, fall_low, fall_high, rise, rise_low, rise_high]):
+            return {"cell_fall": fall - events[1], "cell_rise": rise - events[2],
+                    "fall_transition": fall_low - fall_high, "rise_transition": rise_high - rise_low}
+        bench.capture *= 2
+    raise SimulationError(f"{what}: the output's crossings lie outside the capture window after {CAPTURE_DOUBLINGS} doublings")
 
 
 NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

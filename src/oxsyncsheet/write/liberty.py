@@ -14,8 +14,8 @@ POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")
 SIDES = ("capture", "miss")
 
 # data pin attributes, each declared once with define()
-EDGE_QUANTITIES = ("tau", "tw", "reference", "reference_tdc", "q_tau", "mtbf_tau", "mtbf_tw", "tco", "boundary")
-CELL_QUANTITIES = ("release_tau_master", "release_tau_slave", "data_slew", "clock_slew", "load", "maxstep")
+EDGE_QUANTITIES = ("tau", "tw", "reference", "reference_tdc", "q_tau", "mtbf_tau", "mtbf_tw", "tco", "boundary", "capture")
+CELL_QUANTITIES = ("release_tau_master", "release_tau_slave", "data_slew", "clock_slew", "load", "maxstep", "edge_step")
 DEFINES = tuple(
     [(f"metastability_{quantity}_{edge}", "float") for quantity in EDGE_QUANTITIES for edge in EDGES]
     + [(f"metastability_side_{edge}", "string") for edge in EDGES]
@@ -222,6 +222,10 @@ def _cell_context(entry, corner_name, header, templates):
                              f"and the record's metastability.{edge}.tco {tco!r}")
         attributes[f"metastability_tco_{edge}"] = number(tco / time)
     for edge in EDGES:
+        # the span of the fine step after the sampling event, the nominal clock-to-output
+        capture = section.number("metastability", edge, "capture", positive=True)
+        attributes[f"metastability_capture_{edge}"] = number(capture / time)
+    for edge in EDGES:
         # keep the boundary to 1e-22 s, because the replay places points 1e-17 s from it
         boundary = section.number("metastability", edge, "boundary")
         attributes[f"metastability_boundary_{edge}"] = f"{boundary / time:.15g}"
@@ -230,7 +234,7 @@ def _cell_context(entry, corner_name, header, templates):
         if side not in SIDES:
             raise section.fail(("metastability", edge, "side"), f"holds {side!r}, not capture or miss")
         attributes[f"metastability_side_{edge}"] = f'"{side}"'
-    for quantity, scale in (("data_slew", time), ("clock_slew", time), ("load", load), ("maxstep", time)):
+    for quantity, scale in (("data_slew", time), ("clock_slew", time), ("load", load), ("maxstep", time), ("edge_step", time)):
         values = [section.number("metastability", edge, quantity, positive=True) for edge in EDGES]
         if not math.isclose(values[0], values[1], rel_tol=1e-9):
             raise ValueError(
