@@ -274,9 +274,9 @@ A review of the V/T grid found most points off the nominal one without a
 model. A study on the project's own bench measured the causes, and the plan
 changed: every sweep run is timed on the master latch, and the MTBF takes its
 tau from the latch and its Tw from Q. A second change limits the step by
-time (U2 and U8). The rows below are those that these changes answer. U6 and
-U7 belong to the datasheet formats, which are not built yet, and their parts
-stand in ``signoff/pending`` until they are.
+time (U2 and U8). The rows below are those that these changes answer. U7 and
+the wrapper part of U6 belong to the datasheet formats, which are not built
+yet, and their parts stand in ``signoff/pending`` until they are.
 
 .. list-table::
    :header-rows: 1
@@ -374,6 +374,22 @@ stand in ``signoff/pending`` until they are.
        ``tests/test_sweep.py::test_master_flipped_before_the_event_still_chooses_the_capture_side``,
        ``tests/test_sweep_recorded.py::test_side_is_chosen_on_the_master_at_1e_10``;
        dlclkp_1's falling-GATE record is not built yet (its pending row)
+   * - U6
+     - The V/T rule "one point in the last interval of both axes" had no
+       interval with four modelled corners in any grid: at tt, 1.80 to
+       1.95 V and 100 to 125 C lacked tt_125C_1v80. A reset synchronizer
+       written from the cell list at a corner whose library lacks dfrtp_2
+       would fail the flow.
+     - high
+     - The last-interval point is taken among intervals whose four corners
+       have a model. The tt grid gained a 1.85 V row and a 110 C column, so
+       that 1.85 to 1.95 V and 110 to 125 C has four, and the rows
+       ``vt_last_both_dfxtp_1`` and ``vt_textra_last_both_dfxtp_1`` replay
+       it at 1.90 V and 117.5 C (``doc/scaling.rst``). The wrapper part is
+       not built yet and stands in ``signoff/pending``.
+     - signoff's rows ``vt_last_both_dfxtp_1`` and
+       ``vt_textra_last_both_dfxtp_1`` in CI; the wrapper part has no test
+       yet
    * - U8
      - A 15 ps cap over the whole window costs 132 times the steps at
        ss_n40C_1v28 and 892 times at tt_n40C_1v00, and the replay rebuilt its

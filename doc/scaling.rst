@@ -18,14 +18,14 @@ The shipped operating points are read from the headers
 tt, ss and ff Liberty file of sky130_fd_sc_hd. The kit ships sixteen distinct
 points. Each process's grid is made of the architecture's supplies and
 temperatures and those of its shipped points, which gives the grids below.
-The tt grid also has a 70 C column and the supplies 1.65 V and 1.75 V, which
+The tt grid also has 70 C and 110 C columns and 1.75 V and 1.85 V rows, which
 the results explain.
 
 =======  =======================================  ============================
 process  supplies (V)                             temperatures (C)
 =======  =======================================  ============================
-tt       1.00, 1.20, 1.40, 1.60, 1.65, 1.75,      -40, 0, 25, 70, 85, 100, 125
-         1.80, 1.95
+tt       1.00, 1.20, 1.40, 1.60, 1.75, 1.80,      -40, 0, 25, 70, 85, 100,
+         1.85, 1.95                               110, 125
 ss       1.00, 1.20, 1.28, 1.35, 1.40, 1.44,      -40, 25, 100, 125
          1.60, 1.76
 ff       1.20, 1.40, 1.56, 1.65, 1.76, 1.95       -40, 25, 100, 125
@@ -128,54 +128,76 @@ master latch, so they are stale and left out until they are measured again.
 Results
 -------
 
-The figures below are those of the committed grid records. The tt grid was
-made by ``make scale PROCESS=tt JOBS=7``, and the shipped ss and ff points by
-``make scale PROCESS=ss JOBS=2 POINTS=...`` and ``make scale PROCESS=ff JOBS=2
-POINTS=...`` with the eight and six shipped points (ngspice 45, one session
-per worker, twelve sessions on eight cores), with the step rule of the method
-and the measurement code that ``check_fresh`` holds them to, and summarised
-by ``make scaling-model``. The 49 tt records took 13357 runs, 54.4 million
-time steps and 17353 core-seconds on the loaded machine.
+The figures below are those of the committed grid records, made with the step
+rule of the method and the measurement code that ``check_fresh`` holds them
+to (ngspice 45, one session per worker), and summarised by ``make
+scaling-model``:
 
-36 of the 49 tt points are measured, and every one of them has a model. The
-release tau over the fitted tau lies between 0.986 (tt_n40C_1v60, rising
-data) and 1.048 (tt_025C_1v20, falling data). Against the grid measured
-before the step rule, four points gained a model: tt_025C_1v20 (fitted tau
-4586 and 4556 ps against a release tau of 4775 ps), tt_085C_1v00,
-tt_000C_1v40 and tt_n40C_1v75. Four points lost theirs, because their
-deepest points now move at half the step: tt_070C_1v20, tt_085C_1v40,
-tt_100C_1v60 and tt_125C_1v75. Nine failed both times. The 13 failed points
-stand in ``signoff/pending`` with their reasons:
+- the tt grid of 49 points by ``make scale PROCESS=tt JOBS=7``, and its 1.85 V
+  row and 110 C column by ``make scale PROCESS=tt POINTS=...``;
+- the 8 shipped ss points and the 6 shipped ff points by ``make scale
+  PROCESS=ss POINTS=...`` and ``make scale PROCESS=ff POINTS=...``, and the
+  other 24 ss and 18 ff points the same way afterwards.
+
+=======  ======  ============  =====  ============
+process  points  with a model  runs   core-seconds
+=======  ======  ============  =====  ============
+tt       64      48            17517  23472
+ss       32      18            8051   10218
+ff       24      19            6516   8650
+=======  ======  ============  =====  ============
+
+The core-seconds were taken on a machine running up to twelve sessions on
+eight cores, so they are longer than on an idle one. Before the step rule,
+tt had 36 of 49 points with a model, and ss and ff had 15 and 6 under the
+output-timed sweep, whose records were stale since master timing.
+
+The release tau over the fitted tau lies between 0.986 (tt_n40C_1v60, rising
+data) and 1.048 (tt_025C_1v20, falling data) at tt, and between 0.981
+(ff_n40C_1v56, rising data) and 1.059 (ss_n40C_1v60, falling data) at the
+shipped ss and ff points. Against the tt grid measured before the step rule,
+four points gained a model: tt_025C_1v20 (fitted tau 4586 and 4556 ps against
+a release tau of 4775 ps), tt_085C_1v00, tt_000C_1v40 and tt_n40C_1v75. Four
+lost theirs, because their deepest points now move at half the step:
+tt_070C_1v20, tt_085C_1v40, tt_100C_1v60 and tt_125C_1v75. Every point
+without a model stands in ``signoff/pending`` with its reason:
 
 ============================================  ====================================================
 reason                                        points
 ============================================  ====================================================
 a run above the step budget                   tt_n40C_1v00, tt_000C_1v00, tt_025C_1v00,
-                                              tt_070C_1v00, tt_n40C_1v20, tt_000C_1v20
-Textra at the deepest points moves at half    tt_070C_1v20, tt_n40C_1v40, tt_085C_1v40,
-the step                                      tt_125C_1v80
-tau over the deepest points moves at half     tt_100C_1v60, tt_125C_1v75, tt_085C_1v95
-the step
+                                              tt_070C_1v00, tt_n40C_1v20, tt_000C_1v20;
+                                              ss_n40C_1v20, ss_025C_1v00, ss_025C_1v20,
+                                              ss_100C_1v00, ss_125C_1v00, ss_n40C_1v28,
+                                              ss_025C_1v28, ss_n40C_1v35, ss_n40C_1v40,
+                                              ss_n40C_1v44; ff_n40C_1v20
+tau or Textra at the deepest points moves at  tt_070C_1v20, tt_110C_1v20, tt_n40C_1v40,
+half the step                                 tt_085C_1v40, tt_100C_1v60, tt_125C_1v75,
+                                              tt_125C_1v80, tt_070C_1v85, tt_085C_1v95;
+                                              ss_100C_1v20, ss_125C_1v60; ff_n40C_1v40,
+                                              ff_125C_1v56, ff_125C_1v65
+too few points in the fit's regime, the deep  tt_100C_1v85, ss_025C_1v76, ff_100C_1v20
+points being noisy
+the master latch's release never leaves      ss_n40C_1v00
+100 mV
 ============================================  ====================================================
 
-No boundary moves more than its bound at half the step any more. The six
-points over the budget are those whose release tau exceeds about 6 ns; a
-sweep run there would plan 38,000 to 2.5 million steps at 15.3 ps. The
-seven others miss at their deepest points (Tdc 1e-17 to 3e-17 s). At
-tt_070C_1v20 the three deepest master times at half the step keep the
-slope of the full step within 0.1% (tau 1341 ps) but come 697 ps later,
-4.5% of their Textra; the case is recorded in
-``tests/cases/sweep_dfxtp_1_tt_070C_1v20_fall.json`` for the noise floor rule
-that the method does not have yet.
+No boundary moves more than its bound at half the step any more. The points
+over the budget are those whose release tau exceeds about 6 ns; a sweep run
+there would plan 38,000 to 2.5 million steps at 15.3 ps. The others miss at
+their deepest points (Tdc 1e-17 to 3e-17 s). At tt_070C_1v20 the three
+deepest master times at half the step keep the slope of the full step within
+0.1% (tau 1341 ps) but come 697 ps later, 4.5% of their Textra; the case is
+recorded in ``tests/cases/sweep_dfxtp_1_tt_070C_1v20_fall.json`` for the
+noise floor rule that the method does not have yet.
 
-Of the shipped ss and ff points, all six ff points and four ss points have a
-model: ss_100C_1v40, ss_100C_1v60, ss_n40C_1v60 and ss_n40C_1v76, with the
-release tau over the fitted tau between 0.981 (ff_n40C_1v56, rising data) and
-1.059 (ss_n40C_1v60, falling data). ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40
-and ss_n40C_1v44 (release taus of 147, 61, 33 and 21 ns) are refused by the
-step budget after their clock-to-Q, setup and hold. The other 24 ss and 18 ff
-grid points keep their records of the output-timed sweep, which are stale and
-left out of the models.
+Of the shipped points, tt_025C_1v80, tt_100C_1v80, all six ff points and
+four ss points have a model: ss_100C_1v40, ss_100C_1v60, ss_n40C_1v60 and
+ss_n40C_1v76. ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40 and ss_n40C_1v44
+(release taus of 147, 61, 33 and 21 ns) are refused by the step budget after
+their clock-to-Q, setup and hold. At ss_100C_1v40 the falling-data sweep has
+a model for the grid, but none of its regime's points has a Q crossing inside
+the window, so the MTBF's Tw of that edge could not be taken there.
 
 The tt grid has a 70 C column beside the architecture's temperatures,
 because under the output-timed sweep its 85 C point at 1.80 V had no model,
@@ -192,6 +214,23 @@ measured as well, so that 1.70 V would lie in the middle of an interval of
 its 85 C point missed a held-out point, so that row is not part of the grid
 and its records are not committed.
 
+The tt grid also has a 1.85 V row and a 110 C column, for a replay in the
+last interval of both axes. Without them that interval, 1.80 to 1.95 V and
+100 to 125 C, has no model at tt_125C_1v80, whose rising-data tau moves at
+half the step, so no point in it can be replayed. With the 1.85 V row alone,
+the last interval became 1.85 to 1.95 V and 100 to 125 C, but tt_100C_1v85
+has no model: its rising-data points are noisy below Tdc 1e-15 s, with
+secants of 16, 161 and -40 ps at 3.2e-16, 1.8e-16 and 5.6e-17 s against a
+release tau of 50 ps, and the fit's regime holds only 4 points. With the 110 C column as well, the last interval is
+1.85 to 1.95 V and 110 to 125 C, and all four of its corners have a model.
+The row sits below 1.875 V, so the point of ``vt_last_supply_dfxtp_1`` stays
+in the last supply interval, and the column lies above the temperatures of
+the other replayed points. The rows ``vt_last_both_dfxtp_1`` and
+``vt_textra_last_both_dfxtp_1`` replay the model at 1.90 V and 117.5 C.
+Before the refinement no such row could run; after it, the worst error over
+its allowance is 0.122 on output time and 0.107 on Textra (``signoff sim``
+at that point, below). No at-point was moved.
+
 The matrices below give each figure per supply and temperature, rising data
 first. A value marked ``*`` is extrapolated, and a point without figures
 says ``failed``, ``missed`` or ``missing``.
@@ -205,7 +244,12 @@ For each figure and supply, the sense is the sign of the change between the
 lowest and the highest temperature measured at that supply, and a flip supply
 is interpolated linearly in that slope between neighbouring supplies. A
 change within the agreement of two measurements of one point (1% or 0.5 ps)
-counts as none. Where points at the ends of the temperature axis have no
+counts as none. Where a figure rises and then falls, or falls and then rises,
+between neighbouring measured temperatures at one supply, it has no
+end-to-end sign there: the report says at which temperature it peaks or dips
+(or how often it turns), and no flip is placed across that supply. Under the
+output-timed sweep tw_rise at 1.80 V peaked at 25 C; on the master-timed grid
+it rises monotonically there, from 12.4 ps at -40 C to 200 ps at 100 C. Where points at the ends of the temperature axis have no
 figures, the span at a supply is shorter than -40 C to 125 C, and a supply
 whose measured span is under half the grid's has no sign. The generated
 report, ``doc/scaling_inversion.rst``, gives every figure, span and sign of
@@ -231,27 +275,36 @@ The command also prints ``vt_textra_error_ratio``, the worst error of the
 master's time over the allowance of the simulated Textra. That Textra is
 measured from the point's own reference, the master time of the late side's
 run at Tdc 1e-10 s, which the side choice has already simulated. A point
-whose reference run has no master crossing fails with that reason. No row
-judges this figure. The interpolated reference is printed beside the
-measured one.
+whose reference run has no master crossing fails with that reason. Textra is
+the figure that the MTBF depends on, so it is judged at every replayed point
+as well. The interpolated reference is printed beside the measured one.
 
-Two rows of ``signoff/oxsyncsheet.limits.toml`` run the command, each once,
-at the corner tt_025C_1v80, because each point lies inside the tt grid.
-You can print their figures with ``signoff sim signoff/oxsyncsheet.toml
-vt_dfxtp_1 --corner tt_025C_1v80 --at vdd=V --at temp=T``, and CI prints them
-again on every landing.
+Two rows of ``signoff/oxsyncsheet.limits.toml`` judge ``vt_error_ratio`` and
+four rows of ``signoff/oxsyncsheet.toml`` judge the rest, at most 1.0 each.
+Each point runs the command once, at the corner tt_025C_1v80, because each
+point lies inside the tt grid. You can print their figures with ``signoff sim
+signoff/oxsyncsheet.toml vt_dfxtp_1 --corner tt_025C_1v80 --at vdd=V --at
+temp=T``, and CI prints them again on every landing. These rows are accuracy
+gates: none stands in ``signoff/pending``.
 
-============================  ================  =======================  ==============  ======================
-row                           point             place in the grid        vt_error_ratio  vt_textra_error_ratio
-============================  ================  =======================  ==============  ======================
-``vt_middle_dfxtp_1``         1.70 V, 60 C      middle of both axes      0.723           0.784
-``vt_last_supply_dfxtp_1``    1.875 V, 12.5 C   last supply interval     0.590           0.597
-============================  ================  =======================  ==============  ======================
+=================  =======================  =====================================  =====================================
+point              place in the grid        rows (``vt_error_ratio``)              rows (``vt_textra_error_ratio``)
+=================  =======================  =====================================  =====================================
+1.70 V, 60 C       middle of both axes      ``vt_middle_dfxtp_1``: 0.723           ``vt_textra_middle_dfxtp_1``: 0.784
+1.875 V, 12.5 C    last supply interval     ``vt_last_supply_dfxtp_1``: 0.328      ``vt_textra_last_supply_dfxtp_1``:
+                                                                                   0.326
+1.90 V, 117.5 C    last interval of both    ``vt_last_both_dfxtp_1``: 0.122        ``vt_textra_last_both_dfxtp_1``: 0.107
+                   axes
+=================  =======================  =====================================  =====================================
 
-The figures are those printed by ``signoff run signoff/oxsyncsheet.toml
---only spec`` on the committed grid records. At both points the worst figure
-is a master time, interpolated 34.6 ps late at Tdc 2.37e-15 s (falling data)
-and 10.8 ps late at Tdc 2.37e-13 s (rising data).
+The figures are those printed by ``signoff run signoff/oxsyncsheet.toml`` (``make
+signoff``) on the committed grid records. At 1.70 V, 60 C the worst figure is
+the falling-data master time at Tdc 2.37e-15 s, interpolated 34.6 ps late
+(Textra 882 ps). At 1.875 V, 12.5 C it is the rising-data master time at Tdc
+2.37e-13 s, 6.0 ps late; with the grid before the 1.85 V row it was 10.8 ps
+late (0.590 and 0.597). At 1.90 V, 117.5 C the worst output-time figure is
+hold with rising data and the worst Textra the falling-data master time at Tdc
+2.37e-14 s, 2.4 ps late.
 
 CI sample
 ---------

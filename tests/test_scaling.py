@@ -101,7 +101,7 @@ def test_grid_of_the_installed_kit():
               f"{sum(point.extrapolated for point in found.points)} of {len(found.points)} extrapolated")
         assert len(found.points) == len(found.supplies) * len(found.temps)
         assert len({point.name for point in found.points}) == len(found.points)
-    assert sizes["tt"] == ((1.0, 1.2, 1.4, 1.6, 1.75, 1.8, 1.95), (-40.0, 0.0, 25.0, 70.0, 85.0, 100.0, 125.0))
+    assert sizes["tt"] == ((1.0, 1.2, 1.4, 1.6, 1.75, 1.8, 1.85, 1.95), (-40.0, 0.0, 25.0, 70.0, 85.0, 100.0, 110.0, 125.0))
     assert sizes["ss"] == ((1.0, 1.2, 1.28, 1.35, 1.4, 1.44, 1.6, 1.76), (-40.0, 25.0, 100.0, 125.0))
     assert sizes["ff"] == ((1.2, 1.4, 1.56, 1.65, 1.76, 1.95), (-40.0, 25.0, 100.0, 125.0))
 
@@ -694,13 +694,13 @@ def test_report_writes_every_file(tmp_path, capsys):
     # one row per grid point, with the failed point's reason
     with open(out / f"{CELL}.tt.csv", newline="") as handle:
         rows = list(csv.DictReader(handle))
-    assert len(rows) == len(found.points) == 49
+    assert len(rows) == len(found.points) == 64
     by_name = {row["point"]: row for row in rows}
     assert by_name["tt_125C_1v80"]["status"] == "failed"
     assert by_name["tt_125C_1v80"]["reason"] == "the latch, does not diverge"
     assert float(by_name["tt_025C_1v80"]["tau_rise_ps"]) == pytest.approx(70.0, rel=1e-6, abs=0)
     assert float(by_name["tt_025C_1v80"]["reference_fall_ps"]) == pytest.approx(-8.0, rel=1e-6, abs=0)
-    assert sum(row["status"] == "missing" for row in rows) == 44
+    assert sum(row["status"] == "missing" for row in rows) == 59
     assert scaling.read_model(out / f"{CELL}.tt.model.json").figures == tables["tt"].figures
     assert "cell_rise" in (out / f"{CELL}.inversion.rst").read_text()
 
@@ -758,7 +758,7 @@ def test_stale_records_are_left_out_and_an_all_stale_process_is_refused(tmp_path
     rows = (out / f"{CELL}.pending").read_text().splitlines()
     assert f"scaling:{CELL}/ss  {STALE_SS}" in rows and f"scaling:{CELL}/ff  {reason}" in rows
     assert not any(row.startswith(f"scaling:{CELL}/ff_100C_1v20") or row.startswith(f"scaling:{CELL}/ss_") for row in rows)
-    assert len(rows) == 2 + 47 + (len(grids["ff"]) - 4)
+    assert len(rows) == 2 + (len(grids["tt"]) - 2) + (len(grids["ff"]) - 4)
     assert sorted(path.name for path in out.iterdir() if ".ss." in path.name) == []
     assert (out / f"{CELL}.tt.model.json").is_file() and (out / f"{CELL}.ff.model.json").is_file()
 
@@ -870,3 +870,47 @@ def test_change_within_the_agreement_bound_is_no_change(hot, sign):
     result = inversion(table)["cell_rise"]
     print(f"{cold} ps to {hot} ps: sign {result.signs[1.4]}, {result.sentence}")
     assert result.signs == {1.4: sign, 1.8: sign}
+
+
+# figures that turn inside the measured span (inversion report, fourth item of the scaling review)
+
+@pytest.mark.parametrize("values, expected", [
+    ([10e-12, 12e-12, 11e-12, 10.5e-12], ("peaks", 25.0, 1)),
+    ([12e-12, 10e-12, 11e-12, 12.5e-12], ("dips", 25.0, 1)),
+    ([10e-12, 12e-12, 10e-12, 12e-12], ("turns", None, 2)),
+    ([10e-12, 11e-12, 12e-12, 13e-12], None),
+    ([13e-12, 12e-12, 11e-12, 10e-12], None),
+])
+def test_turn_of_a_figure(values, expected):
+    found = scaling.turn([-40.0, 25.0, 70.0, 125.0], values)
+    print(f"{[value * 1e12 for value in values]} ps: {found}")
+    if expected is None:
+        assert found is None
+    else:
+        kind, temp, count = expected
+        assert found.kind == kind and found.count == count
+        assert (math.isnan(found.temp) if temp is None else found.temp == temp)
+
+
+@pytest.mark.parametrize("back, turns", [(0.49e-12, False), (0.51e-12, True)])
+def test_step_back_just_inside_and_past_the_agreement_counts_as_a_turn(back, turns):
+    # 30 ps rising to 40 ps, then back by 0.49 or 0.51 ps against the bound of 0.5 ps (1% of 40 ps is 0.4 ps)
+    values = [30e-12, 40e-12, 40e-12 - back]
+    found = scaling.turn([-40.0, 25.0, 125.0], values)
+    print(f"back {back * 1e12:.2f} ps: {found}")
+    assert (found is not None) == turns
+    if turns:
+        assert (found.kind, found.temp) == ("peaks", 25.0)
+
+
+def test_turned_supply_is_named_and_not_signed():
+    table = make_table()
+    # tau_rise at 1.4 V: rise to 25 C, then fall again by more than the agreement
+    for temp, value in ((-40.0, 80e-12), (25.0, 95e-12), (125.0, 85e-12)):
+        table.figures[kit.corner_name("tt", temp, 1.4)]["tau_rise"] = value
+    entry = inversion(table)["tau_rise"]
+    print(entry.sentence)
+    assert entry.signs[1.4] is None and entry.turns[1.4] == scaling.Turn("peaks", 25.0, 1)
+    assert "it is not monotonic in temperature at 1.40 V (peaks at 25 C), which has no end-to-end sign" in entry.sentence
+    # no flip is placed across the turned supply
+    assert all(1.4 not in flip.between for flip in entry.flips)

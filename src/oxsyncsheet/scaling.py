@@ -25,7 +25,7 @@ class ModelMiss(ScalingError):
 
 # base supplies (V) and temperatures (C) of each process, before the shipped points are added
 BASE = {
-    "tt": ((1.00, 1.20, 1.40, 1.60, 1.75, 1.80, 1.95), (-40.0, 0.0, 25.0, 70.0, 85.0, 100.0, 125.0)),
+    "tt": ((1.00, 1.20, 1.40, 1.60, 1.75, 1.80, 1.85, 1.95), (-40.0, 0.0, 25.0, 70.0, 85.0, 100.0, 110.0, 125.0)),
     "ss": ((1.00, 1.20), (-40.0, 25.0, 100.0, 125.0)),
     "ff": ((1.20, 1.40), (-40.0, 25.0, 100.0, 125.0)),
 }
@@ -462,7 +462,9 @@ class Inversion:
 
     spans holds the lowest and highest measured temperature at each supply, or
     None when fewer than two are measured. gaps holds, for each supply without
-    a sign, the names of its points without figures.
+    a sign, the names of its points without figures. turns holds, for each
+    supply where the figure is not monotonic over its measured span, a
+    Turn; such a supply has no end-to-end sign.
     """
     figure: str
     signs: dict
@@ -471,6 +473,46 @@ class Inversion:
     gaps: dict
     flips: list
     sentence: str
+    turns: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Turn:
+    """Where a figure is not monotonic in temperature at one supply.
+
+    kind is "peaks" or "dips" for one turn, at the temperature of the
+    greatest or least value, and "turns" for more than one, with count turns.
+    """
+    kind: str
+    temp: float
+    count: int
+
+
+def turn(temps, values):
+    """The turn of a figure over the measured temperatures of one supply, or None when it is monotonic.
+
+    A step within the agreement of two measurements of one point is no change,
+    so it neither starts nor ends a run of one sense.
+    """
+    senses = []
+    for earlier, later in zip(values, values[1:]):
+        change = later - earlier
+        if abs(change) > rebuilt_bound(max(abs(earlier), abs(later))):
+            senses.append(1 if change > 0 else -1)
+    count = sum(1 for first, second in zip(senses, senses[1:]) if first != second)
+    if count == 0:
+        return None
+    if count > 1:
+        return Turn("turns", math.nan, count)
+    if senses[0] > 0:
+        return Turn("peaks", temps[max(range(len(values)), key=values.__getitem__)], 1)
+    return Turn("dips", temps[min(range(len(values)), key=values.__getitem__)], 1)
+
+
+def _turn_words(found):
+    if found.kind == "turns":
+        return f"turns {found.count} times"
+    return f"{found.kind} at {found.temp:g} C"
 
 
 SENSE = {1: "rises", -1: "falls", 0: "does not change"}
@@ -515,7 +557,16 @@ def _measured_spans(table):
     return spans, gaps
 
 
-def _sentence(figure, supplies, signs, flips):
+def _sentence(figure, supplies, signs, flips, turns=None):
+    turns = turns or {}
+    text = _signed_sentence(figure, supplies, signs, flips)
+    if turns:
+        listed = _join(f"{vdd:.2f} V ({_turn_words(found)})" for vdd, found in sorted(turns.items()))
+        text += f"; it is not monotonic in temperature at {listed}, which {'has' if len(turns) == 1 else 'have'} no end-to-end sign"
+    return text
+
+
+def _signed_sentence(figure, supplies, signs, flips):
     if all(signs[vdd] is None for vdd in supplies):
         return f"{figure} has no sign at any supply"
 
@@ -568,11 +619,17 @@ def inversion(table):
     for figure in FIGURES:
         if figure == "maxstep":
             continue
-        signs, slopes = {}, {}
+        signs, slopes, turns = {}, {}, {}
 
-        # take the change over the measured span at each supply
+        # take the change over the measured span at each supply, unless the figure turns inside it
         for vdd in table.supplies:
             if vdd in gaps:
+                signs[vdd] = slopes[vdd] = None
+                continue
+            measured = [temp for temp in table.temps if table.figures[table.name(vdd, temp)] is not None]
+            found = turn(measured, [table.figures[table.name(vdd, temp)][figure] for temp in measured])
+            if found is not None:
+                turns[vdd] = found
                 signs[vdd] = slopes[vdd] = None
                 continue
             low, high = spans[vdd]
@@ -598,8 +655,8 @@ def inversion(table):
                 run = []
             else:
                 run.append(vdd)
-        sentence = _sentence(figure, table.supplies, signs, flips)
-        result[figure] = Inversion(figure, signs, slopes, dict(spans), dict(gaps), flips, sentence)
+        sentence = _sentence(figure, table.supplies, signs, flips, turns)
+        result[figure] = Inversion(figure, signs, slopes, dict(spans), dict(gaps), flips, sentence, turns)
     return result
 
 
@@ -729,6 +786,8 @@ def _inversion_rst(cell, tables):
              "Each figure's sense at one supply is the sign of its change between the lowest and the highest temperature "
              "measured at that supply, and its slope is that change over the span. A supply has no sign when fewer than two "
              "of its temperatures are measured or when its span is narrower than half the grid's temperature span. "
+             "Where the figure rises and falls between neighbouring measured temperatures at one supply, it has no end-to-end "
+             "sign there, and the report says where it peaks or dips instead; a change within 1% or 0.5 ps counts as none. "
              "A flip supply is interpolated linearly in the slope between two neighbouring supplies with signs, "
              "never across a supply without one.", ""]
     for process, table in tables.items():
@@ -749,7 +808,8 @@ def _inversion_rst(cell, tables):
         lines += [f"     - {'none' if first.spans[vdd] is None else _temperatures(first.spans[vdd])}" for vdd in table.supplies]
         for figure, entry in result.items():
             lines.append(f"   * - {figure}")
-            lines += [f"     - {'no sign' if entry.signs[vdd] is None else SENSE[entry.signs[vdd]]}" for vdd in table.supplies]
+            lines += [f"     - {_turn_words(entry.turns[vdd]) if vdd in entry.turns else 'no sign' if entry.signs[vdd] is None else SENSE[entry.signs[vdd]]}"
+                      for vdd in table.supplies]
         lines.append("")
     return "\n".join(lines)
 
