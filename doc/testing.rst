@@ -245,9 +245,9 @@ CI budget
 ---------
 
 The table gives the steps of ``make test`` as the clean-clone CI run of commit
-ea784cb took them on this machine, restricted to two cores with
-``taskset -c 0,1``, an empty ``HOME`` and a cleared environment. The steps are
-timed from the log and from the times at which each step wrote its files. The
+a69dcb6 took them on this machine, restricted to two cores with
+``taskset -c 0,1``, an empty ``HOME`` and a cleared environment, with nothing
+else running. The steps are timed from the log, read every 10 s. The
 sample's record and its V/T patch run side by side, one per core.
 
 .. list-table::
@@ -257,29 +257,31 @@ sample's record and its V/T patch run side by side, one per core.
    * - step
      - measured
      - budget
-   * - install, pending list and unit tests
-     - about 80 s
+   * - install, pending list and unit tests (the tests took 96 s)
+     - about 144 s
      - 3 min
    * - CI sample: the dfxtp_1 record (685 runs) and the 2 by 2 V/T patch
        (1088 runs)
-     - 753 s
+     - 1185 s
      - 12 min
    * - Liberty and the scaling model
-     - about 11 s
+     - about 20 s
      -
-   * - signoff run, of which the spec rows with the replay and both V/T rows
-       took 108 s
-     - about 145 s
+   * - signoff run, of which the spec rows with the replay and the four V/T
+       points took 228 s
+     - about 420 s
      - 10 min
    * - flow tests
-     - 17 s
+     - 24 s
      - 5 min
    * - total
-     - 1011 s
+     - 1649 s
      -
 
-The CI sample misses its budget by about half a minute. Its patch took
-0.69 s a run against the 0.61 s of the run of commit 0f0d024, with the same
-run counts, and the miss is listed in ``signoff/pending`` as
-``misses:ci_sample_budget``. The whole run stays far inside the limit of
-60 minutes.
+The CI sample misses its budget by about 465 s. Its patch took 1.09 s a run,
+against 0.69 s in the run of commit ea784cb, with the same run counts. The
+cause was not timed apart; the step callback, which every run now goes
+through, is the change in these runs, whose release taus are below 100 ps
+and whose steps are unchanged. The record alone took about 530 s. The miss is listed in ``signoff/pending`` as
+``misses:ci_sample_budget``. The whole run stays inside the limit of 60
+minutes.
