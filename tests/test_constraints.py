@@ -86,14 +86,14 @@ def test_nominal_delay_is_taken_from_the_sampling_event():
         assert delay == pytest.approx(stand_in, abs=0.05e-12)
 
 
-def test_setup_and_hold_of_the_stand_in():
-    flop = FlipFlop()
-    result = constraints.measure(flop, CLOCK_SLEWS, DATA_SLEWS, 3.4e-15)
+def check_setup_and_hold(result, reference_of):
+    """Every setup and hold of the tables against the stand-in's boundary, pushed out by the limit over its nominal delay.
+
+    reference_of(edge, clock_slew) gives the stand-in's nominal clock-to-Q.
+    """
     for edge, other in (("rise", "fall"), ("fall", "rise")):
         for row, clock_slew in enumerate(CLOCK_SLEWS):
-            reference = {name: nominal(name, clock_slew) for name in ("rise", "fall")}
-            for name in ("rise", "fall"):
-                assert result[f"nominal_{name}"][row] == pytest.approx(reference[name], abs=0.05e-12)
+            reference = {name: reference_of(name, clock_slew) for name in ("rise", "fall")}
             setup = BOUNDARY["setup"] + PUSH / ((1 + constraints.PUSH_OUT) * reference[edge] - TCO[edge] - SLEW_SHARE * clock_slew)
             hold = BOUNDARY["hold"] + PUSH / ((1 + constraints.PUSH_OUT) * reference[other] - TCO[other] - SLEW_SHARE * clock_slew)
             for column in range(len(DATA_SLEWS)):
@@ -103,6 +103,15 @@ def test_setup_and_hold_of_the_stand_in():
                       f"(stand-in {setup * 1e12:.2f}), hold {found_hold * 1e12:.2f} ps (stand-in {hold * 1e12:.2f})")
                 assert setup <= found_setup <= setup + constraints.RESOLUTION
                 assert hold <= found_hold <= hold + constraints.RESOLUTION
+
+
+def test_setup_and_hold_of_the_stand_in():
+    flop = FlipFlop()
+    result = constraints.measure(flop, CLOCK_SLEWS, DATA_SLEWS, 3.4e-15)
+    for row, clock_slew in enumerate(CLOCK_SLEWS):
+        for name in ("rise", "fall"):
+            assert result[f"nominal_{name}"][row] == pytest.approx(nominal(name, clock_slew), abs=0.05e-12)
+    check_setup_and_hold(result, nominal)
 
 
 def test_window_holds_the_pushed_out_output():

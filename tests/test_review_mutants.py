@@ -15,16 +15,15 @@ from oxsyncsheet.measure import constraints, metastability, release
 from oxsyncsheet.measure.bench import CAPTURE_START, RAMP_SHARE, Timeline
 from oxsyncsheet.ngspice import SimulationError
 from oxsyncsheet.write import liberty
+from test_constraints import (BOUNDARY, CLOCK_SLEWS, DATA_SLEWS, OUTPUT_SLEW, PUSH, SLEW_SHARE, TCO, check_setup_and_hold,
+                              fifty)
+from test_liberty import MODELS
 
 CELL = cells.cell("sky130_fd_sc_hd__dfxtp_1")
 VDD = 1.8
 PACE = 2.5
 CASES = Path(__file__).resolve().parent / "cases"
 
-
-def fifty(corners):
-    """50% times of the ramps in a list of PWL corners."""
-    return [(first[0] + second[0]) / 2 for first, second in zip(corners[0::2], corners[1::2])]
 
 
 # stimulus settling times at pace 2.5
@@ -86,15 +85,7 @@ def test_coarse_steps_by_the_pace():
     assert sweep.data_span is None
 
 
-# setup, hold and nominal delay at pace 2.5
-# synthetic flip-flop, not from a run, as in the constraint tests
-TCO = {"rise": 0.32e-9, "fall": 0.36e-9}
-SLEW_SHARE = 0.5
-BOUNDARY = {"setup": 60e-12, "hold": -30e-12}
-PUSH = 1e-21
-OUTPUT_SLEW = 60e-12
-CLOCK_SLEWS = [10e-12, 122.5e-12]
-DATA_SLEWS = [10e-12, 122.5e-12]
+# setup, hold and nominal delay at pace 2.5, on the synthetic flip-flop of the constraint tests
 
 
 class PacedFlop:
@@ -224,18 +215,7 @@ def test_first_bracket_spans_the_paced_half_width(paced):
 
 def test_setup_and_hold_of_the_paced_stand_in(paced):
     _, result = paced
-    for edge, other in (("rise", "fall"), ("fall", "rise")):
-        for row, clock_slew in enumerate(CLOCK_SLEWS):
-            reference = {name: paced_nominal(name, clock_slew) for name in ("rise", "fall")}
-            setup = BOUNDARY["setup"] + PUSH / ((1 + constraints.PUSH_OUT) * reference[edge] - TCO[edge] - SLEW_SHARE * clock_slew)
-            hold = BOUNDARY["hold"] + PUSH / ((1 + constraints.PUSH_OUT) * reference[other] - TCO[other] - SLEW_SHARE * clock_slew)
-            for column in range(len(DATA_SLEWS)):
-                found_setup = result[f"setup_{edge}"][row][column]
-                found_hold = result[f"hold_{edge}"][row][column]
-                print(f"{edge} data, clock slew {clock_slew:.3g} s: setup {found_setup * 1e12:.2f} ps "
-                      f"(stand-in {setup * 1e12:.2f}), hold {found_hold * 1e12:.2f} ps (stand-in {hold * 1e12:.2f})")
-                assert setup <= found_setup <= setup + constraints.RESOLUTION
-                assert hold <= found_hold <= hold + constraints.RESOLUTION
+    check_setup_and_hold(result, paced_nominal)
 
 
 # bracket search of the bisection
@@ -388,14 +368,8 @@ def test_garbled_fit_points(garble, message):
         fit_edge(edge)
 
 
-# cell area in the Liberty writer
+# cell area in the Liberty writer, with the hand models of the Liberty tests
 CORNER = "tt_025C_1v80"
-MODELS = {
-    "rise": {"tau": 70e-12, "tw": 41e-12, "reference": 153e-12, "reference_tdc": 1e-10, "q_tau": 72e-12,
-             "mtbf_tau": 71e-12, "mtbf_tw": 52e-12, "tco": 302e-12, "release_master": 71e-12, "release_slave": 65e-12},
-    "fall": {"tau": 74e-12, "tw": 36e-12, "reference": -12e-12, "reference_tdc": 1e-10, "q_tau": 76e-12,
-             "mtbf_tau": 74e-12, "mtbf_tw": 47e-12, "tco": 338e-12, "release_master": 71e-12, "release_slave": 65e-12},
-}
 
 
 @pytest.fixture(scope="module")
