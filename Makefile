@@ -11,9 +11,17 @@ CELL ?= sky130_fd_sc_hd__dfxtp_1
 CORNER ?= tt_025C_1v80
 RESULTS ?= results
 LIBRARY = build/lib/$(CORNER)/oxsyncsheet__$(CORNER).lib
-SAMPLE = build/sample
 
-.PHONY: all characterize liberty sample replay replay-vt scaling-model scaling-doc scale mtbf unit signoff flow test committed pending check-temperature check-mtbf mutants
+# the shipped operating points whose records are committed and whose metastability model signoff replays,
+# as the [[corner]] entries of signoff/oxsyncsheet.toml name them; each has its library in build/lib
+CORNERS = tt_025C_1v80 tt_100C_1v80 ss_100C_1v60 ff_n40C_1v56 ff_n40C_1v65 ff_100C_1v65 \
+	ff_n40C_1v76 ff_n40C_1v95 ff_100C_1v95
+
+# the corners of the written library, whose [[corner]] entries give their lib and whose samples are in lib/;
+# the others stand in signoff/pending with their measured error
+SIGNED = tt_025C_1v80 tt_100C_1v80
+
+.PHONY: all characterize batch bench libraries histogram corners-doc liberty sample replay replay-vt scaling-model scaling-doc scale mtbf unit signoff flow test committed pending check-temperature check-mtbf mutants
 
 # characterise the default cell and write its Liberty
 all: $(PYTHON)
@@ -28,13 +36,26 @@ $(PYTHON):
 characterize: $(PYTHON)
 	$(RUN) characterize --cell $(CELL) --corner $(CORNER) --out build/results
 
+# characterise a list of jobs, JOBS at a time, each in its own process; copy the records into results/ to commit them
+LIST ?= jobs/dfxtp_1_shipped.toml
+batch: $(PYTHON)
+	$(RUN) batch --list $(LIST) --jobs $(JOBS) --out build/batch/results --runs build/batch/runs
+
 # write the library of a corner from the committed records
 liberty: $(PYTHON)
 	$(RUN) liberty --corner $(CORNER) --results $(RESULTS) --out $(LIBRARY)
 
-# rewrite the committed sample after new records are committed
+# write the library of every committed corner, for signoff and its replay
+libraries: $(PYTHON)
+	@for corner in $(CORNERS); do \
+		$(RUN) liberty --corner $$corner --results $(RESULTS) --out build/lib/$$corner/oxsyncsheet__$$corner.lib || exit 1; \
+	done
+
+# rewrite the committed libraries after new records are committed
 committed:
-	$(RUN) liberty --corner $(CORNER) --results results --out lib/oxsyncsheet__$(CORNER).lib
+	@for corner in $(SIGNED); do \
+		$(RUN) liberty --corner $$corner --results results --out lib/oxsyncsheet__$$corner.lib || exit 1; \
+	done
 
 # characterise the fixed CI sample afresh and write its library beside the others
 sample: $(PYTHON)
@@ -89,14 +110,27 @@ mutants: $(PYTHON)
 	@test -n "$(SEED)" || { echo "make mutants needs SEED=..." >&2; exit 1; }
 	$(PYTHON) tools/mutants.py --draw $(DRAW) --seed $(SEED)
 
-signoff: liberty scaling-model
+signoff: libraries scaling-model
 	signoff run signoff/oxsyncsheet.toml
 
 flow:
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests -m flow
 
+# time the clock-to-Q table in one session against one ngspice process per point; pin it: taskset -c 1 make bench
+bench: $(PYTHON)
+	PYTHONPATH=src $(PYTHON) -m oxsyncsheet.benchmark
+
+# kit error of every signoff corner, from signoff's last run
+SIGNOFF_OUT = build/signoff/oxsyncsheet
+histogram: $(PYTHON)
+	$(RUN) histogram --models $(SIGNOFF_OUT)/models --report $(SIGNOFF_OUT)/report.json --out build/corners
+
+# write the per-corner kit error table of doc/corners.rst from signoff's last run
+corners-doc: $(PYTHON)
+	$(RUN) corners-doc --models $(SIGNOFF_OUT)/models --report $(SIGNOFF_OUT)/report.json --doc doc/corners_kit_error.rst
+
 pending:
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 
-test: pending unit sample liberty signoff flow
+test: pending unit sample libraries signoff flow

@@ -253,10 +253,17 @@ Review of the changed plan
      - Remaking only the constraint sections after a setup change leaves a
        nominal clock-to-Q taken at the old setup arrival.
      - medium
-     - A section that reads another's results is to store those inputs.
-       Not built yet. Today ``characterize`` remakes every section of a
-       record together, so no section is kept beside a changed setup.
-     - not built yet (pending row ``jobs:distributed``)
+     - Every section of a full record stores the inputs it read from the
+       sections before it (the pace of the release tau, the capture window,
+       the load, and for each sweep its setup and release tau).
+       ``characterize`` decides in order whether each section is stale, by
+       its hash or by inputs that differ from what the record now gives, so a
+       section that is made again passes its new results on, and
+       ``liberty`` refuses a record with a stale section.
+     - ``tests/test_jobs.py``, the tests of a changed setup, release tau and
+       hash, and of a remade section whose results change or stay;
+       the records of dfxtp_1 at the shipped points, made by
+       ``make batch`` (``doc/corners.rst``)
    * - T6
      - A replay row at a tt point above the ss grid extrapolates at every ss
        corner, and every row repeats at every corner of its process.
@@ -265,7 +272,18 @@ Review of the changed plan
        ``corners`` and a reason, so it runs once and inside its own grid.
      - the rows ``vt_middle_dfxtp_1`` and ``vt_last_supply_dfxtp_1`` of the
        locked limits ``signoff/oxsyncsheet.limits.toml``, run in CI at
-       tt_025C_1v80 only; the CI budget in ``doc/testing.rst``
+       tt_025C_1v80 only; their companions in ``signoff/oxsyncsheet.toml``,
+       ``vt_last_supply_ff_dfxtp_1`` at 1.85 V and 60 C and
+       ``vt_last_both_ff_dfxtp_1`` at 1.85 V and 112.5 C (run at
+       ff_100C_1v95), each with its Textra row; the CI budget in
+       ``doc/testing.rst``. The ss companion ``vt_middle_ss_dfxtp_1`` at
+       1.50 V and 60 C (run at ss_100C_1v60) misses at 5.198 and is a
+       stretch row, listed as ``misses:vt_middle_ss_dfxtp_1``. The ss grid
+       has no interval in its last supply interval, nor in the last interval
+       of both axes, whose four corners have a model, so it has no row there
+       (pending rows ``scaling:sky130_fd_sc_hd__dfxtp_1/ss_last_supply`` and
+       ``ss_last_both``, written by ``scaling.last_interval_rows`` and
+       tested in ``tests/test_scaling.py``).
 
 Review of the method off the nominal point
 ------------------------------------------

@@ -20,7 +20,7 @@ key                    content
 ``netlist``            SHA-256 of the extracted netlist that was simulated
 ``hashes``             one hash per measured section (see below)
 ``runs``               simulation count per section, for example ``{"tables": 73}``
-``seconds``            wall time of the characterisation
+``seconds``            sum of the section times, kept or made
 ``steps``              time steps per section, counted by the step callback
 ``section_seconds``    wall time per section
 ``readback``           temperature, supply and load read back after the last run
@@ -32,12 +32,37 @@ key                    content
 ``release_slave``      latch release of the slave latch, where the cell table
                        lists its nodes
 ``metastability``      the sweep per data edge, ``{"rise": {...}, "fall": {...}}``
+``inputs``             per section, what it read from the sections before it
+``capture_after``      the capture window that the tables left, which the
+                       constraints start from
 =====================  ==========================================================
 
 A section hash covers only what determines that section: its measurement
 module, the deck templates, the cell's row of the cell table, the session code
-and the extracted netlist. A record whose section hash differs from the tree's
-is stale, and the build fails on it.
+and the extracted netlist. The sections are measured in the order release,
+tables, capacitance, constraints, rising-data sweep and falling-data sweep, and
+a section also depends on what it reads from those before it. These inputs are
+stored with it:
+
+=======================  =====================================================
+section                  inputs
+=======================  =====================================================
+release                  none
+tables, capacitance      ``pace`` of the release tau; the tables also start
+                         the capture window at 1 ns (``capture``)
+constraints              ``pace``, ``capture`` (the tables' ``capture_after``)
+                         and ``load``, the load point of the tables' index
+sweep of each data edge  ``pace``, ``load``, ``setup`` (the setup of that edge
+                         at the middle clock and data slews) and
+                         ``release_tau``
+=======================  =====================================================
+
+A section is stale when its hash differs from the tree's or its stored inputs
+differ from what the record now gives. ``characterize`` decides this section
+by section, in order, and makes only the stale ones again, so a section that
+is made again hands its new results to the ones after it, and a remade section
+whose results did not change leaves them as they are. ``--fresh`` makes every
+section. ``liberty`` refuses a record with a stale or missing section.
 
 Tables
 ------

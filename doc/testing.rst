@@ -83,6 +83,30 @@ Stand-ins
        tables whose corners all differ, for the interpolation, the inversion
        report, the comparison of the CI patch and the arithmetic of the V/T
        replay
+   * - ``tests/test_jobs.py``
+     - a stand-in ``Bench`` and ``measure_section``, and job commands that
+       are small Python programs
+     - the committed record of dfxtp_1 at tt_025C_1v80 with its section
+       inputs, edited section by section: a changed setup, release tau,
+       capture window, load or hash, and a missing section or input (design
+       review T5); job lists that are missing, garbled or name an unknown
+       cell, corner or section; jobs that exit with an error, are killed, or
+       are killed while writing their record; a Dask future whose worker is
+       lost
+   * - ``tests/test_jobs_flow.py``
+     - none (a flow test)
+     - the release section of dfxtp_1 at tt_025C_1v80 and ss_100C_1v60,
+       measured on a Dask ``LocalCluster`` of two workers and on the local
+       pool, whose records must be equal
+   * - ``tests/test_corners.py``
+     - small reference tables and reports under ``tests/cases/corners/``
+     - the median error by hand, the worst arc in both orders, and every
+       missing or garbled input of the histogram and ``doc/corners.rst``
+   * - ``tests/test_benchmark.py``
+     - captured ngspice output under ``tests/cases/benchmark/``
+     - the analysis-time lines of a batch run and of ``rusage``, the ratio
+       and overhead arithmetic, and the cost table of the shipped-corner
+       batch
 
 The stand-ins sample their output only up to the run's stop time, so a window
 that is too short shows up as a missing edge, as it would in ngspice. To

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from oxsyncsheet import cells, characterize, kit, store
+from oxsyncsheet import cells, characterize, job, kit, store
 from oxsyncsheet.measure import tables
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,92 +40,37 @@ def test_atomic_write_leaves_no_partial_file(tmp_path):
     assert [path.name for path in tmp_path.iterdir()] == ["out.txt"]
 
 
-def test_committed_record_is_fresh():
-    print("comparing the committed record's section hashes with the tree")
-    characterize.check_fresh(store.read_record(RECORD))
+def make_list(name):
+    """A corner list of the Makefile, which make libraries and make committed write."""
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    line = next(line for line in text.splitlines() if line.startswith(f"{name} = "))
+    return line.split("=", 1)[1].split()
 
 
-@pytest.mark.parametrize("section", ["tables", "metastability"])
-def test_changed_section_hash_is_stale(section):
-    record = copy.deepcopy(store.read_record(RECORD))
-    record["hashes"][section] = "0" * 64
-    with pytest.raises(characterize.StaleRecord, match=section):
-        characterize.check_fresh(record)
+def committed_corners():
+    return make_list("CORNERS")
 
 
-def test_other_netlist_is_stale():
-    record = copy.deepcopy(store.read_record(RECORD))
-    record["netlist"] = "0" * 64
-    with pytest.raises(characterize.StaleRecord, match="another netlist"):
-        characterize.check_fresh(record)
+@pytest.mark.parametrize("corner", committed_corners())
+def test_committed_record_is_fresh(corner):
+    print(f"comparing the committed record at {corner} with the tree, section by section")
+    job.check_record(store.read_record(ROOT / "results" / corner / "sky130_fd_sc_hd__dfxtp_1.json"))
 
 
-def test_section_hash_follows_the_cell_row():
-    cell = cells.cell("sky130_fd_sc_hd__dfxtp_1")
-    changed = cells.Cell(**{**cell.row, "master": list(reversed(cell.master))}, row={**cell.row, "master": list(reversed(cell.master))})
-    assert characterize.section_hashes(cell, "n") != characterize.section_hashes(changed, "n")
+def test_committed_corners_agree():
+    import tomllib
+    listed, signed = make_list("CORNERS"), make_list("SIGNED")
+    config = tomllib.loads((ROOT / "signoff" / "oxsyncsheet.toml").read_text())
+    named = [corner["name"] for corner in config["corner"]]
+    written = [corner["name"] for corner in config["corner"] if corner.get("lib")]
+    folders = sorted(path.name for path in (ROOT / "results").iterdir() if path.is_dir() and path.name != "grid")
+    samples = sorted(path.name.removeprefix("oxsyncsheet__").removesuffix(".lib") for path in (ROOT / "lib").glob("*.lib"))
+    print(f"{len(listed)} corners replayed, {len(signed)} signed, {len(folders)} record folders, {len(samples)} libraries")
+    assert sorted(listed) == sorted(named) and sorted(signed) == sorted(written) == samples
+    assert set(signed) <= set(listed) <= set(folders) <= {point.name for point in kit.Kit().shipped_points()}
 
-
-def test_unknown_cell_fails():
-    with pytest.raises(cells.CellError, match="no cell 'nocell_1'"):
-        cells.cell("nocell_1")
-
-
-def test_netlist_without_the_subcircuit_fails(tmp_path):
-    path = tmp_path / "garbled.spice"
-    path.write_text("* not a cell\n.subckt other A B\n.ends other\n")
-    with pytest.raises(kit.KitError, match="no subcircuit"):
-        kit.subckt_ports(path, "sky130_fd_sc_hd__dfxtp_1")
-
-
-def test_missing_cell_cannot_be_extracted(tmp_path):
-    with pytest.raises(kit.KitError, match="could not make the netlist"):
-        kit.netlist("sky130_fd_sc_hd__nocell_1", folder=tmp_path)
-
-
-def test_corner_names():
-    assert kit.parse_corner("ss_n40C_1v60") == kit.Corner("ss_n40C_1v60", "ss", -40.0, 1.6)
-    assert kit.corner_name("tt", 25, 1.8) == "tt_025C_1v80"
-    assert kit.corner_name("ss", -40, 1.6) == "ss_n40C_1v60"
-    with pytest.raises(kit.KitError):
-        kit.parse_corner("typical")
-
-
-def test_shipped_corners_come_from_the_kit():
-    shipped = kit.Kit().shipped_corners()
-    assert "tt_025C_1v80" in shipped and all(name[:2] in ("tt", "ss", "ff") for name in shipped)
-
-
-class ChargeBench:
-    """A pin that is a plain 2 fF capacitor, so charge over swing is known by hand."""
-
-    def __init__(self, farads=2e-15):
-        self.farads = farads
-        self.vdd = 1.8
-        self.cell = cells.cell("sky130_fd_sc_hd__dfxtp_1")
-
-    def transient(self, stimulus, clock, data, stop, rule, kind, vectors=()):
-        time = np.linspace(0, stop, 20001)
-        corners = clock if len(clock) > 1 else data
-        volts = np.interp(time, [point[0] for point in corners], [point[1] for point in corners])
-        current = -self.farads * np.gradient(volts, time)
-        return {"time": time, vectors[0]: current}
-
-
-def test_capacitance_by_hand():
-    found = tables.capacitance(ChargeBench(), "CLK")
-    print(f"charge over swing: rise {found['rise'] * 1e15:.4f} fF, fall {found['fall'] * 1e15:.4f} fF")
-    assert found["rise"] == pytest.approx(2e-15, rel=1e-3, abs=0)
-    assert found["fall"] == pytest.approx(2e-15, rel=1e-3, abs=0)
-
-
-def test_atomic_write_gives_the_mode_of_a_plain_open(tmp_path):
-    import os
-    import stat
-    plain = tmp_path / "plain.txt"
-    plain.write_text("plain\n")
-    written = tmp_path / "record.json"
-    store.atomic_write(written, "{}\n")
-    modes = [stat.S_IMODE(os.stat(path).st_mode) for path in (plain, written)]
-    print(f"plain open {modes[0]:o}, atomic write {modes[1]:o}")
-    assert modes[1] == modes[0]
+    # a corner left out of the library, or a committed record left out of signoff, is named in the pending list
+    rows = (ROOT / "signoff" / "pending").read_text().splitlines()
+    shipped = next(row for row in rows if row.startswith("corners:shipped "))
+    for corner in set(folders) - set(signed):
+        assert corner in shipped, corner

@@ -758,7 +758,9 @@ def test_stale_records_are_left_out_and_an_all_stale_process_is_refused(tmp_path
     rows = (out / f"{CELL}.pending").read_text().splitlines()
     assert f"scaling:{CELL}/ss  {STALE_SS}" in rows and f"scaling:{CELL}/ff  {reason}" in rows
     assert not any(row.startswith(f"scaling:{CELL}/ff_100C_1v20") or row.startswith(f"scaling:{CELL}/ss_") for row in rows)
-    assert len(rows) == 2 + (len(grids["tt"]) - 2) + (len(grids["ff"]) - 4)
+    last = [row for row in rows if "_last_" in row.split()[0]]
+    assert last == scaling.last_interval_rows(tables["tt"]) + scaling.last_interval_rows(tables["ff"])
+    assert len(rows) - len(last) == 2 + (len(grids["tt"]) - 2) + (len(grids["ff"]) - 4)
     assert sorted(path.name for path in out.iterdir() if ".ss." in path.name) == []
     assert (out / f"{CELL}.tt.model.json").is_file() and (out / f"{CELL}.ff.model.json").is_file()
 
@@ -779,8 +781,9 @@ def test_fresh_records_of_every_process_are_read(tmp_path, capsys):
         assert f"{CELL} {process}: 1 grid record is fresh" in printed
         assert (out / f"{CELL}.{process}.model.json").is_file()
     rows = (out / f"{CELL}.pending").read_text().splitlines()
-    print(f"{len(rows)} pending rows, all of missing points")
-    assert all(row.endswith("  no record") for row in rows)
+    print(f"{len(rows)} pending rows, all of missing points or of the last intervals they leave without a model")
+    last = sum((scaling.last_interval_rows(table) for table in tables.values()), [])
+    assert all(row.endswith("  no record") for row in rows if row not in last)
 
 
 @pytest.mark.parametrize("garble, message", [
@@ -914,3 +917,53 @@ def test_turned_supply_is_named_and_not_signed():
     assert "it is not monotonic in temperature at 1.40 V (peaks at 25 C), which has no end-to-end sign" in entry.sentence
     # no flip is placed across the turned supply
     assert all(1.4 not in flip.between for flip in entry.flips)
+
+
+# the last intervals of a grid, where the replay rows take their points
+
+def interval_table(failed=()):
+    supplies, temps = (1.4, 1.6, 1.8), (-40.0, 25.0, 125.0)
+    figures = {kit.corner_name("tt", temp, vdd): {} for vdd in supplies for temp in temps}
+    for name in failed:
+        figures[name] = None
+    return scaling.Table(CELL, "tt", supplies, temps, figures, {name: False for name in figures},
+                         reasons={name: "failed here" for name in failed})
+
+
+def test_full_grid_has_every_last_interval():
+    assert scaling.last_interval_rows(interval_table()) == []
+
+
+def test_one_corner_of_the_last_interval_of_both_axes():
+    rows = scaling.last_interval_rows(interval_table(["tt_125C_1v80"]))
+    print("\n".join(rows))
+    assert [row.split()[0] for row in rows] == [f"scaling:{CELL}/tt_last_both"]
+
+
+def test_middle_corner_breaks_every_interval():
+    rows = scaling.last_interval_rows(interval_table(["tt_025C_1v60"]))
+    print("\n".join(rows))
+    assert [row.split()[0].split("/")[1] for row in rows] == ["tt_last_supply", "tt_last_temperature", "tt_last_both"]
+
+
+@pytest.mark.parametrize("failed, keys", [
+    (["tt_n40C_1v80", "tt_125C_1v60"], ["tt_last_supply", "tt_last_temperature", "tt_last_both"]),
+    (["tt_n40C_1v60", "tt_125C_1v80"], ["tt_last_supply", "tt_last_both"]),
+    (["tt_n40C_1v80", "tt_125C_1v80"], ["tt_last_supply", "tt_last_both"]),
+    (["tt_125C_1v40", "tt_125C_1v80"], ["tt_last_temperature", "tt_last_both"]),
+    (["tt_n40C_1v80"], []),
+    (["tt_125C_1v40"], []),
+])
+def test_last_interval_rows_name_what_is_missing(failed, keys):
+    rows = scaling.last_interval_rows(interval_table(failed))
+    print("\n".join(rows))
+    assert [row.split()[0].split("/")[1] for row in rows] == keys
+    for row in rows:
+        assert row.endswith("so the tt grid has no replay point there")
+
+
+def test_grid_of_one_temperature_has_no_interval():
+    table = interval_table()
+    table.temps = (25.0,)
+    with pytest.raises(ScalingError, match="two supplies and two temperatures"):
+        scaling.last_interval_rows(table)

@@ -6,20 +6,33 @@ from pathlib import Path
 from . import cells, kit, libread, store
 from .characterize import StaleRecord
 from .fit import FitError
+from .job import JobError
 from .mtbftable import LIBRARY
 from .ngspice import SimulationError
 from .scaling import ScalingError
 
 
 def characterize(args):
-    from .characterize import characterize as run, summary
-    record = run(args.cell, args.corner, out=args.out, runs_folder=args.runs)
-    summary(record)
+    from .fit import summary
+    from .job import ORDER, characterize as run
+    record = run(args.cell, args.corner, out=args.out, runs_folder=args.runs, only=args.sections, keep=not args.fresh)
+    if all(name.split()[-1] in record["metastability"] if name.startswith("metastability") else name in record for name in ORDER):
+        summary(record)
     return 0
 
 
+def batch_jobs(args):
+    from .job import batch as run, read_jobs, report, write_outcomes
+    jobs = read_jobs(args.list)
+    where = f"the Dask scheduler at {args.scheduler}" if args.scheduler else f"a local pool of {args.jobs}"
+    print(f"{len(jobs)} jobs from {args.list} on {where}, one process and one thread each", flush=True)
+    outcomes = run(jobs, args.out, args.runs, workers=args.jobs, scheduler=args.scheduler)
+    write_outcomes(Path(args.runs) / "batch.json", outcomes)
+    return 0 if report(outcomes) else 1
+
+
 def liberty(args):
-    from .characterize import check_fresh
+    from .job import check_record
     from .fit import edge_model
     from .write import liberty as writer
     library = kit.Kit()
@@ -28,7 +41,7 @@ def liberty(args):
     for name in args.cells:
         cell = cells.cell(name)
         record = store.read_record(store.record_path(args.results, args.corner, cell.name))
-        check_fresh(record, cell)
+        check_record(record, cell)
         models = {}
         for edge in ("rise", "fall"):
             try:
@@ -54,8 +67,9 @@ def _run_side_by_side(jobs, workers):
 
 
 def _record_job(cell, corner, out):
-    from .characterize import characterize as run, summary
-    record = run(cell, corner, out=out / "results", runs_folder=out / "runs")
+    from .fit import summary
+    from .job import characterize as run
+    record = run(cell, corner, out=out / "results", runs_folder=out / "runs", keep=False)
     summary(record)
     return record["runs"]["total"]
 
@@ -197,6 +211,23 @@ def replay_vt(args):
     return 0
 
 
+def histogram(args):
+    from .corners import corner_figures, histogram as draw, signoff_corners
+    names = args.corners or signoff_corners()
+    draw(names, args.models, args.out)
+    for row in corner_figures(names, args.models, args.report):
+        print(f"{row.corner}: median |error| {row.median:.4f} % over {row.entries} delays and slews, signoff states "
+              f"{row.signoff_median:.4f} %; worst arc {row.worst_item} at {row.worst_error:+.3f} %")
+    return 0
+
+
+def corners_doc(args):
+    from .corners import corner_figures, signoff_corners, write_document
+    figures = corner_figures(args.corners or signoff_corners(), args.models, args.report)
+    write_document(figures, args.report, args.doc, "oxsyncsheet corners-doc (make corners-doc)")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="oxsyncsheet", description="Metastability and synchronizer datasheets for sky130 cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -206,7 +237,17 @@ def main(argv=None):
     run.add_argument("--corner", default="tt_025C_1v80")
     run.add_argument("--out", default="build/results")
     run.add_argument("--runs", default="build/runs")
+    run.add_argument("--sections", nargs="+", help="make only these sections and those they read")
+    run.add_argument("--fresh", action="store_true", help="make every section afresh instead of keeping the fresh ones")
     run.set_defaults(handler=characterize)
+
+    jobs = commands.add_parser("batch", help="characterise a list of (cell, operating point) jobs, one process each")
+    jobs.add_argument("--list", required=True, help="TOML file of [[job]] entries with cell, corner and optional sections")
+    jobs.add_argument("--jobs", type=int, default=1, help="jobs run at once on the local pool")
+    jobs.add_argument("--scheduler", help="address of a Dask distributed scheduler to submit the jobs to instead")
+    jobs.add_argument("--out", default="build/results")
+    jobs.add_argument("--runs", default="build/runs")
+    jobs.set_defaults(handler=batch_jobs)
 
     write = commands.add_parser("liberty", help="write the Liberty file of one corner from its records")
     write.add_argument("--corner", default="tt_025C_1v80")
@@ -249,10 +290,24 @@ def main(argv=None):
     grid.add_argument("--out", default="build/scaling")
     grid.set_defaults(handler=scale)
 
+    kit_error = commands.add_parser("histogram", help="draw the error of the delay and slew tables against the kit's, per corner")
+    kit_error.add_argument("--corners", nargs="+", help="default: every [[corner]] of signoff/oxsyncsheet.toml and signoff/oxsyncsheet.limits.toml")
+    kit_error.add_argument("--models", default="build/signoff/oxsyncsheet/models", help="folder of signoff's reference.CORNER.csv")
+    kit_error.add_argument("--report", default="build/signoff/oxsyncsheet/report.json")
+    kit_error.add_argument("--out", default="build/corners")
+    kit_error.set_defaults(handler=histogram)
+
+    corner_doc = commands.add_parser("corners-doc", help="write the document of the kit error and worst arc per corner")
+    corner_doc.add_argument("--corners", nargs="+", help="default: every [[corner]] of signoff/oxsyncsheet.toml and signoff/oxsyncsheet.limits.toml")
+    corner_doc.add_argument("--models", default="build/signoff/oxsyncsheet/models", help="folder of signoff's reference.CORNER.csv")
+    corner_doc.add_argument("--report", default="build/signoff/oxsyncsheet/report.json")
+    corner_doc.add_argument("--doc", default="doc/corners_kit_error.rst")
+    corner_doc.set_defaults(handler=corners_doc)
+
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
     except (SimulationError, FitError, kit.KitError, cells.CellError, store.RecordError, libread.LibertyError,
-            StaleRecord, NotImplementedError, ValueError, ScalingError) as error:
+            StaleRecord, NotImplementedError, ValueError, ScalingError, JobError) as error:
         print(f"oxsyncsheet {args.command}: {error}", file=sys.stderr)
         return 1

@@ -906,7 +906,7 @@ def report(cell, processes, results, out, kit=None, check=None):
 
         table = load_table(results, cell, found, allow_missing=True, stale=set(stale))
         tables[process] = table
-        rows += pending_rows(table)
+        rows += pending_rows(table) + last_interval_rows(table)
         counts = {status: sum(1 for name in table.figures if table.status(name) == status)
                   for status in ("measured", "missed", "failed", "missing")}
         print(f"{cell} {process}: {counts['measured']} measured, {counts['missed']} missed, {counts['failed']} failed, "
@@ -999,6 +999,43 @@ def pending_rows(table):
         reason = table.why(name).removeprefix(f"{table.cell} at {name}: ").removeprefix(f"{table.cell} at {name}, ")
         reason = reason.removeprefix(f"{table.cell} ")
         rows.append(f"scaling:{table.cell}/{name}  {reason or 'failed without a reason'}")
+    return rows
+
+
+def complete(table, supplies, temps):
+    """The intervals between neighbouring supplies and temperatures whose four corners all have a model."""
+    found = []
+    for low, high in zip(supplies, supplies[1:]):
+        for cold, hot in zip(temps, temps[1:]):
+            corners = [table.name(vdd, temp) for vdd in (low, high) for temp in (cold, hot)]
+            if all(table.status(name) == "measured" for name in corners):
+                found.append(((low, high), (cold, hot)))
+    return found
+
+
+def last_interval_rows(table):
+    """Rows for a grid whose last supply interval, last temperature interval or both hold no interval with a model at all four corners.
+
+    The replay rows of a process take one point in each of these, so a grid
+    without such an interval has no point to replay there.
+    """
+    supplies, temps = list(table.supplies), list(table.temps)
+    if len(supplies) < 2 or len(temps) < 2:
+        raise ScalingError(f"the {table.process} grid of {table.cell} needs two supplies and two temperatures to have intervals")
+    intervals = complete(table, supplies, temps)
+    last_supply, last_temp = (supplies[-2], supplies[-1]), (temps[-2], temps[-1])
+    wanted = (
+        ("last_supply", f"no temperature interval at the last supply interval, {last_supply[0]:.2f} to {last_supply[1]:.2f} V, "
+         f"has a model at all four corners", [interval for interval in intervals if interval[0] == last_supply]),
+        ("last_temperature", f"no supply interval at the last temperature interval, {last_temp[0]:g} to {last_temp[1]:g} C, "
+         f"has a model at all four corners", [interval for interval in intervals if interval[1] == last_temp]),
+        ("last_both", f"the interval of {last_supply[0]:.2f} to {last_supply[1]:.2f} V and {last_temp[0]:g} to {last_temp[1]:g} C, "
+         f"the last of both axes, lacks a model at one of its corners", [interval for interval in intervals if interval == (last_supply, last_temp)]),
+    )
+    rows = []
+    for key, statement, found in wanted:
+        if not found:
+            rows.append(f"scaling:{table.cell}/{table.process}_{key}  {statement}, so the {table.process} grid has no replay point there")
     return rows
 
 

@@ -1,0 +1,1 @@
+# a list with no job in it

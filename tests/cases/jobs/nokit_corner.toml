@@ -1,0 +1,7 @@
+[[job]]
+cell = "sky130_fd_sc_hd__dfxtp_1"
+corner = "tt_025C_1v80"
+
+[[job]]
+cell = "sky130_fd_sc_hd__dfxtp_1"
+corner = "nokit_025C_1v80"

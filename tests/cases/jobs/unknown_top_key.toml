@@ -1,0 +1,5 @@
+workers = 2
+
+[[job]]
+cell = "sky130_fd_sc_hd__dfxtp_1"
+corner = "tt_025C_1v80"

@@ -15,9 +15,11 @@ To find the synchronizer depth for your clock domains, list them in a TOML file 
 
 It prints the chain, domain and chip MTBF with the traditional estimate beside each, and the least number of stages for your target, from the committed Liberty in `lib/`.
 
+The kit ships Liberty files for sixteen operating points of tt, ss and ff. dfxtp_1 has a record at eleven of them (`results/CORNER/`), and a signed-off library at the two tt points (`lib/`). `doc/corners.rst` gives each point's taus, its error against the kit's own tables, and why the others are left out of the library, and the same reasons stand in `signoff/pending`.
+
 For another supply or temperature, dfxtp_1 is measured over a grid of points per process (`results/grid/`, described in `doc/scaling.rst`). `make scaling-model` writes the grid tables, the plots of tau and Tw, the temperature inversion report and the interpolated model into `build/scaling/`.
 
-`make` writes the record to `build/results/tt_025C_1v80/` and the library to `build/lib/tt_025C_1v80/oxsyncsheet__tt_025C_1v80.lib`. Both commands create the virtual environment `.venv` on first use. It holds the dependencies only (numpy, scipy, lmfit, jinja2, matplotlib, pytest), and every command runs the package from `src/` with a relative `PYTHONPATH=src`.
+`make` writes the record to `build/results/tt_025C_1v80/` and the library to `build/lib/tt_025C_1v80/oxsyncsheet__tt_025C_1v80.lib`. Both commands create the virtual environment `.venv` on first use. It holds the dependencies only (numpy, scipy, lmfit, jinja2, matplotlib, dask, distributed, pytest), and every command runs the package from `src/` with a relative `PYTHONPATH=src`.
 
 ## Tools the project needs
 
@@ -34,6 +36,7 @@ The project uses the tools of the machine as they are installed: ngspice 45 with
 | `src/oxsyncsheet/cells.toml` | the cell table |
 | `src/oxsyncsheet/decks/` | SPICE deck templates |
 | `src/oxsyncsheet/measure/` | tables, constraints, metastability sweep, latch release |
+| `src/oxsyncsheet/job.py` | records made section by section, and batches of jobs on a local pool or a Dask cluster |
 | `src/oxsyncsheet/fit.py` | the Textra fit |
 | `src/oxsyncsheet/mtbf.py` | chain, domain, chip, product and fleet MTBF in the log domain |
 | `src/oxsyncsheet/mtbftable.py` | the integrator's input file and the MTBF table |
@@ -44,6 +47,7 @@ The project uses the tools of the machine as they are installed: ngspice 45 with
 | `results/` | committed measurement records, and the grid records under `results/grid/` |
 | `lib/` | committed Liberty samples, written from `results/` |
 | `ci/sample.toml` | the fixed CI sample and its run counts |
+| `jobs/` | job lists for `make batch` |
 | `signoff/` | signoff configuration, locked limits, pending list |
 | `synth/` | the synchronizer RTL and the Yosys script |
 | `tests/` | unit and flow tests, `cases/`, `fixtures/`, `faults/` |
@@ -54,9 +58,14 @@ The project uses the tools of the machine as they are installed: ngspice 45 with
 
 | target | what it does |
 |---|---|
-| `make characterize CELL=... CORNER=...` | one record into `build/results/` |
+| `make characterize CELL=... CORNER=...` | one record into `build/results/`, remaking only the sections that are stale |
+| `make batch LIST=... JOBS=6` | characterise a list of (cell, operating point) jobs, each in its own process, into `build/batch/results/`; `oxsyncsheet batch --scheduler ADDRESS` submits them to a Dask cluster instead |
 | `make liberty CORNER=...` | the library of a corner from the committed records |
+| `make libraries` | the library of every committed corner into `build/lib/` |
 | `make committed` | rewrite `lib/` from `results/` after new records are committed |
+| `make histogram` | after `make signoff`, the distribution of delay and slew errors against the kit's tables per corner, into `build/corners/` |
+| `make corners-doc` | after `make signoff`, write the kit error table of `doc/corners.rst` (`doc/corners_kit_error.rst`) from signoff's report |
+| `make bench` | the session against one batch ngspice deck per point, on the 49-point clock-to-Q table (`doc/performance.rst`) |
 | `make sample` | the CI sample of `ci/sample.toml`, characterised afresh into `build/sample/` |
 | `make mtbf INPUT=...` | the MTBF table of a file of clock domains, from the committed Liberty |
 | `make check-mtbf` | the MTBF tests, including the paper's Tables 5 to 7 |
