@@ -21,6 +21,8 @@ CORNERS = tt_025C_1v80 tt_100C_1v80 ss_100C_1v60 ff_n40C_1v56 ff_n40C_1v65 ff_10
 # the others stand in signoff/pending with their measured error
 SIGNED = tt_025C_1v80 tt_100C_1v80
 
+SAMPLE = build/sample
+
 .PHONY: all characterize batch bench libraries histogram corners-doc liberty sample replay replay-vt scaling-model scaling-doc scale mtbf unit signoff flow test committed pending check-temperature check-mtbf mutants
 
 # characterise the default cell and write its Liberty

@@ -180,7 +180,9 @@ the locked replay rows, and each of these would fail them:
   output crossing, so it has no MTBF model for falling data.
 - ss_n40C_1v76 has a record, but its replay misses the held-out bound at
   2.729: for rising data at Tdc 2.371e-13 s the master resolves at 1153.93 ps
-  against 1000.92 ps from the model. The three deeper held-out points lie
-  within 0.072 of their allowance.
+  against 1000.92 ps from the model. At the three deeper held-out points the
+  error is at most 0.072 of its allowance. The fit's regime for rising data
+  starts at 3.16e-14 s at this corner, so the shallowest held-out point lies
+  above it.
 
 .. include:: corners_kit_error.rst
