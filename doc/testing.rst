@@ -269,10 +269,13 @@ CI budget
 ---------
 
 The table gives the steps of ``make test`` as the clean-clone CI run of commit
-a69dcb6 took them on this machine, restricted to two cores with
-``taskset -c 0,1``, an empty ``HOME`` and a cleared environment, with nothing
-else running. The steps are timed from the log, read every 10 s. The
-sample's record and its V/T patch run side by side, one per core.
+b0c101c took them on this machine, restricted to two cores with
+``taskset -c 0,1``, an empty ``HOME`` and a cleared environment. Nothing else
+ran on those two cores. The steps are timed from the times printed in the log
+and from the times at which each step wrote its files. The sample's record and
+its V/T patch run side by side, one per core. signoff judges nine corners: it
+replays the metastability model of dfxtp_1 at each, and reads the libraries of
+the two tt corners.
 
 .. list-table::
    :header-rows: 1
@@ -281,31 +284,36 @@ sample's record and its V/T patch run side by side, one per core.
    * - step
      - measured
      - budget
-   * - install, pending list and unit tests (the tests took 96 s)
-     - about 144 s
+   * - install, pending list and unit tests (the tests took 79 s)
+     - about 127 s
      - 3 min
-   * - CI sample: the dfxtp_1 record (685 runs) and the 2 by 2 V/T patch
-       (1088 runs)
-     - 1185 s
+   * - CI sample: the dfxtp_1 record (685 runs in 417 s) and the 2 by 2 V/T
+       patch (1088 runs in 871 s)
+     - about 890 s
      - 12 min
-   * - Liberty and the scaling model
-     - about 20 s
+   * - Liberty of the nine corners and the scaling model
+     - about 37 s
      -
-   * - signoff run, of which the spec rows with the replay and the four V/T
-       points took 228 s
-     - about 420 s
-     - 10 min
-   * - flow tests
-     - 24 s
+   * - signoff run at nine corners, of which the spec rows (the replay at nine
+       corners and six V/T points) took 403 s and the faults 215 s
+     - about 620 s
+     - 10 min a corner
+   * - flow tests, with the Dask test
+     - 59 s
      - 5 min
    * - total
-     - 1649 s
+     - 1733 s
      -
 
-The CI sample misses its budget by about 465 s. Its patch took 1.09 s a run,
-against 0.69 s in the run of commit ea784cb, with the same run counts. The
-cause was not timed apart; the step callback, which every run now goes
-through, is the change in these runs, whose release taus are below 100 ps
-and whose steps are unchanged. The record alone took about 530 s. The miss is listed in ``signoff/pending`` as
+The CI sample misses its budget by about 170 s. Its patch took 0.80 s a run,
+against 1.09 s in the run of commit a69dcb6 and 0.69 s in that of commit
+ea784cb, with the same run counts, so the time per run moves between runs by
+more than the budget's margin. The miss is listed in ``signoff/pending`` as
 ``misses:ci_sample_budget``. The whole run stays inside the limit of 60
 minutes.
+
+signoff's share grows with the corners. In this run the replay took 19 s to
+27 s of one core at a corner and a V/T point 75 s to 123 s, and the fault
+``fit_log10`` replays the model again at every corner. Six cells at the nine corners would
+not fit in 60 minutes, so the next cell that is added must come with the fixed
+split of CI and release corners of the architecture, written in this table.
