@@ -27,15 +27,17 @@ two sides disagree.
 What is compared
 ----------------
 
-Both sides run the same deck with the same stimulus and the same step. The
-deck is the one the project's ``Bench`` renders for the cell. Each of the 49
-points of the base index (``log_index`` of the slew and load ranges) gets the
-clock and data corners that ``tables.arc_run`` applies at that slew and load,
-and a plain ``.tran`` whose maximum step is the tables' ``MAXSTEP`` of 5 ps
-throughout. At tt_025C_1v80 the release tau (73 ps) is below the pace limit of
-100 ps, so the pace is 1 and ``arc_run`` steps uniformly at 5 ps as well. The
-benchmark therefore repeats the runs that the tables section makes at this
-corner.
+Both sides run the same deck with the same stimulus and the same step, and
+both are measured by the tables' own ``tables.arc_run``. The deck is the one
+the project's ``Bench`` renders for the cell. On the session side, ``arc_run``
+runs each of the 49 points of the base index (``log_index`` of the slew and
+load ranges) in the session, and the benchmark keeps the clock and data
+corners and the stop time that it applied. At tt_025C_1v80 the pace is 1, so
+``arc_run`` steps uniformly at the tables' ``MAXSTEP`` of 5 ps, and a point
+that it steps by a rule with windows, or runs twice, fails the benchmark,
+because a plain ``.tran`` could not repeat it. The batch side writes the kept
+stimulus into its deck with the same step, and ``arc_run`` measures the
+waveforms of the raw file through a stand-in for the bench that returns them.
 
 =======  ================================================================
 side     how a point is run
@@ -53,59 +55,38 @@ The session always registers its step callback. With no step limit set, the
 callback never shortens a step except the last one, which it ends on the stop
 time. Both sides use the SPARSE 1.3 solver.
 
-Both sides measure the same way. The output crossings are found in the
-waveforms (read from the session, or from the binary raw file) by the function
-the tables use, and the benchmark fails when any of the 196 values of one side
-differs from the other's by more than 0.1 ps.
-
-The times are taken as follows.
-
-=============  ===============================================================
-figure         source
-=============  ===============================================================
-CPU s          session: CPU time of the benchmark's process, from the deck
-               load to the last point. batch: CPU time of the ngspice child
-               processes.
-wall s         ``time.monotonic`` over the same span, including the deck load
-               of the session and writing every deck of the batch
-analysis s     sum of ngspice's ``Total analysis time (seconds)``. The batch
-               prints it with ``.option acct``. The session reports it to
-               ``rusage time``, summed over the session's runs, so each run's
-               share is the difference before and after it.
-wall/analysis  wall s over analysis s, the overhead of each side
-=============  ===============================================================
-
-Note that ngspice's analysis time grows with other work on the core as wall
-time does. It doubled when a second busy process shared the core. A missing or
-unreadable analysis time fails the benchmark.
+The benchmark fails when any of the 196 values of one side differs from the
+other's by more than 0.1 ps.
 
 Results
 -------
 
-The figures come from one run on this machine (ngspice-45, commit 563f8fc with
-uncommitted changes), pinned to core 1 while cores 2 to 7 were busy with the
-ngspice jobs of the shipped-corner batch. Core 1 was busy for 488.3 s during
-the 488.2 s run, of which 483.1 s were the benchmark and its ngspice
-processes.
+The figures come from one run on this machine (ngspice-45, commit 862e97e with
+the change that measures both sides by ``tables.arc_run``, which was
+committed after the run), pinned to core 3 with nothing else running on it.
+Core 3 was busy for 489.4 s during the 489.6 s run, of which 488.1 s were the
+benchmark and its ngspice processes.
 
 =============  ======  ======  ======  ==========  =============
 side           points  CPU s   wall s  analysis s  wall/analysis
 =============  ======  ======  ======  ==========  =============
-session        49      41.48   41.65   32.37       1.29
-batch          49      441.41  446.58  29.66       15.05
-batch/session          10.64   10.72
+session        49      42.58   43.17   32.48       1.33
+batch          49      445.22  446.43  26.94       16.57
+batch/session          10.46   10.34
 =============  ======  ======  ======  ==========  =============
 
-The session's deck load took 9.16 s of its 41.65 s. The batch side spent
-412.6 s of its 446.6 s loading decks, 8.4 s per point on average, because every
-process parses the model library afresh. Its driver process used a further
-0.21 s of CPU writing decks and reading waveforms, which is not counted above.
-The largest difference between the sides was 1.65e-11 ps, and the session's
-values equal those of the committed record at tt_025C_1v80.
+The session's deck load took 10.56 s of its 43.17 s. The batch side spends
+most of its time loading decks, because every process parses the model library
+afresh, so its wall time is 16.57 times its analysis time. Its driver process
+used a further 0.24 s of CPU writing decks and reading waveforms, which is not
+counted above. The largest difference between the sides was 1.65e-11 ps, and
+the session's values equal those of the committed record at tt_025C_1v80.
 
-The figures move between runs while the other cores are busy. An earlier run
-of the same benchmark, which printed the largest difference with fewer digits,
-gave 31.38 s and 393.89 s of wall time and a ratio of 12.55.
+The figures move between runs. Two earlier runs of the benchmark at commit
+563f8fc, with its own copy of the stimulus and measurement of ``arc_run``,
+pinned to core 1 while cores 2 to 7 ran the shipped-corner batch, gave wall
+ratios of 10.72 (41.65 s against 446.58 s, with the same largest difference)
+and 12.55 (31.38 s against 393.89 s).
 
 Cost of the shipped-corner batch
 --------------------------------

@@ -114,7 +114,7 @@ def test_largest_difference_in_both_orders():
 
 
 def test_sides_agree_up_to_the_limit_and_not_past_it():
-    planned = [benchmark.plan(CELL.event, VDD, 50e-12, 5e-15)] * 2
+    planned = [benchmark.Point(50e-12, 5e-15)] * 2
     for step, agree in ((benchmark.AGREEMENT, True), (benchmark.AGREEMENT * 1.01, False)):
         stream = io.StringIO()
         session, batch = sides([arcs(0.0), arcs(0.0)], [arcs(0.0), arcs(0.0, rise_transition=step)])
@@ -129,8 +129,8 @@ def test_sides_agree_up_to_the_limit_and_not_past_it():
 class TablesBench:
     """Stands in for the testbench: records what arc_run applies and answers with a made-up output."""
 
-    def __init__(self):
-        self.cell, self.vdd, self.pace, self.capture = CELL, VDD, benchmark.PACE, benchmodule.CAPTURE_START
+    def __init__(self, pace=benchmark.PACE):
+        self.cell, self.vdd, self.pace, self.capture = CELL, VDD, pace, benchmodule.CAPTURE_START
         self.load, self.applied = None, None
 
     def set_load(self, farads):
@@ -139,45 +139,74 @@ class TablesBench:
     def transient(self, what, clock, data, stop, rule, kind):
         self.applied = {"clock": clock, "data": data, "stop": stop, "rule": rule}
         self.events = [clock[0][0] + (clock[1][0] - clock[0][0]) / 2 + k * (clock[4][0] - clock[0][0]) for k in range(3)]
-        return {"time": np.linspace(0.0, stop, 20001), "out": None}
+        time = np.linspace(0.0, stop, 20001)
+        return {"time": time, "v(out_q)": self.wave(time)}
 
-    def output(self, waves):
+    def wave(self, time):
         first, second = self.events[1], self.events[2]
         # fall centred 300 ps after the second event over 100 ps, rise centred 260 ps after the third over 120 ps
         corners = [(0.0, VDD), (first + 250e-12, VDD), (first + 350e-12, 0.0), (second + 200e-12, 0.0), (second + 320e-12, VDD)]
         times, volts = zip(*corners)
-        return np.interp(waves["time"], times, volts)
+        return np.interp(time, times, volts)
+
+    def output(self, waves):
+        return waves["v(out_q)"]
 
 
-def test_plan_and_measurement_match_arc_run_at_every_point():
-    planned = benchmark.points(CELL.event, VDD)
+def measured(slew, load):
+    point = benchmark.Point(slew, load)
+    benchmark.measure_point(TablesBench(), point)
+    return point
+
+
+def test_both_sides_are_measured_by_arc_run_at_every_point():
+    planned = benchmark.index()
     assert len(planned) == 49
     for point in planned:
         stand_in = TablesBench()
-        expected = tables.arc_run(stand_in, point.slew, point.load)
+        found = benchmark.measure_point(stand_in, point)
         applied = stand_in.applied
         assert stand_in.load == point.load
         assert (applied["clock"], applied["data"], applied["stop"]) == (point.clock, point.data, point.stop)
         assert applied["rule"].coarse == benchmark.STEP and applied["rule"].windows == []
-        assert stand_in.events == pytest.approx(point.events, rel=1e-12)
+        assert stand_in.transient is not None and "recording" not in repr(stand_in.transient)
+
+        # the batch side measures its own waveforms through arc_run too
         waves = stand_in.transient("again", point.clock, point.data, point.stop, None, "tables")
-        assert benchmark.delays(point, waves["time"], stand_in.output(waves), VDD, "point") == expected
-    print(f"{len(planned)} points match, last {expected}")
+        assert tables.arc_run(benchmark.Replayed(CELL, VDD, point, waves), point.slew, point.load) == found
+    print(f"{len(planned)} points match, last {found}")
 
     # cell fall 300 ps, cell rise 260 ps, transitions 60% of 100 ps and of 120 ps
-    assert expected == pytest.approx({"cell_fall": 300e-12, "cell_rise": 260e-12, "fall_transition": 60e-12, "rise_transition": 72e-12},
-                                     abs=0.01e-12)
+    assert found == pytest.approx({"cell_fall": 300e-12, "cell_rise": 260e-12, "fall_transition": 60e-12, "rise_transition": 72e-12},
+                                  abs=0.01e-12)
+
+
+def test_point_stepped_by_windows_fails():
+    # a paced point gets a coarse step outside the windows, which a plain .tran cannot repeat
+    with pytest.raises(BenchmarkError, match="windows"):
+        benchmark.measure_point(TablesBench(pace=2.0), benchmark.Point(50e-12, 5e-15))
+
+
+def test_replayed_run_refuses_another_stimulus_or_load():
+    point = measured(50e-12, 5e-15)
+    time = np.linspace(0.0, point.stop, 1001)
+    replayed = benchmark.Replayed(CELL, VDD, point, {"time": time, "v(out_q)": np.full_like(time, VDD)})
+    with pytest.raises(BenchmarkError, match="load of 6e-15 F"):
+        replayed.set_load(6e-15)
+    with pytest.raises(BenchmarkError, match="another stimulus"):
+        replayed.transient("point", point.clock, point.data, point.stop * 2, None, "tables")
 
 
 def test_unsettled_output_fails():
-    point = benchmark.plan(CELL.event, VDD, 50e-12, 5e-15)
+    point = measured(50e-12, 5e-15)
     time = np.linspace(0.0, point.stop, 1001)
+    waves = {"time": time, "v(out_q)": np.full_like(time, VDD / 2)}
     with pytest.raises(Exception, match="not settled"):
-        benchmark.delays(point, time, np.full_like(time, VDD / 2), VDD, "half rail")
+        tables.arc_run(benchmark.Replayed(CELL, VDD, point, waves), point.slew, point.load)
 
 
-def test_session_side_sends_the_plain_tran_and_the_planned_stimulus():
-    point = benchmark.plan(CELL.event, VDD, 50e-12, 5e-15)
+def test_session_side_sends_the_plain_tran_and_the_applied_stimulus():
+    point = measured(50e-12, 5e-15)
     sent = {}
 
     class Stand:
@@ -187,7 +216,7 @@ def test_session_side_sends_the_plain_tran_and_the_planned_stimulus():
     bench = object.__new__(benchmodule.Bench)
     bench.cell, bench.session = CELL, Stand()
     bench.run = lambda analysis, stimulus, names, kind, step_limit=None: sent.update(analysis=analysis, limit=step_limit)
-    bench.transient("point", point.clock, point.data, point.stop, benchmark.STEP, "benchmark")
+    bench.transient("point", point.clock, point.data, point.stop, benchmodule.StepRule(benchmark.STEP), "benchmark")
     print(sent["analysis"])
     assert sent["analysis"] == benchmark.tran_line(point.stop) and sent["limit"] is None
     assert sent["@vclock[pwl]"] == pwl(point.clock, point.stop) and sent["@vdata[pwl]"] == pwl(point.data, point.stop)
@@ -210,7 +239,7 @@ def rendered_deck():
 
 def test_batch_deck_writes_the_point_into_the_session_deck():
     deck = rendered_deck()
-    point = benchmark.plan(CELL.event, VDD, 1.5e-9, 162e-15)
+    point = measured(1.5e-9, 162e-15)
     text = benchmark.batch_deck(deck, CELL, point)
     print(text[-400:])
     lines = text.splitlines()
@@ -230,7 +259,7 @@ def test_batch_deck_writes_the_point_into_the_session_deck():
 def test_batch_deck_refuses_a_deck_of_another_shape():
     deck = rendered_deck().replace("Vclock clock 0 pwl(", "Vclk clock 0 pwl(")
     with pytest.raises(BenchmarkError, match="0 lines starting 'Vclock clock 0 pwl\\(', not one"):
-        benchmark.batch_deck(deck, CELL, benchmark.plan(CELL.event, VDD, 50e-12, 5e-15))
+        benchmark.batch_deck(deck, CELL, measured(50e-12, 5e-15))
 
 
 def raw_file(path, rows, names=("time", "v(out_q)"), cut=0):

@@ -15,9 +15,10 @@ from pathlib import Path
 import numpy as np
 
 from . import cells, kit, store
+from .corners import CornerError, source_state
 from .measure import bench as benchmodule
 from .measure import tables
-from .measure.bench import RAMP_SHARE, crossing, pwl, ramp, stop_text
+from .measure.bench import StepRule, pwl, stop_text
 from .ngspice import Session, SimulationError
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -46,60 +47,72 @@ class BenchmarkError(RuntimeError):
     pass
 
 
-# stimulus and measurement of one point
+# one point, measured by the tables' own code on both sides
 
 @dataclass
 class Point:
     slew: float
     load: float
-    clock: list
-    data: list
-    stop: float
-    events: list
+    clock: list | None = None
+    data: list | None = None
+    stop: float | None = None
 
 
-def plan(event, vdd, slew, load, pace=PACE):
-    """The clock and data corners that tables.arc_run applies at one slew and load."""
-    full, settle = slew / RAMP_SHARE, tables.settle_time(load) * pace
-    rest, active = (0.0, vdd) if event == "rise" else (vdd, 0.0)
-    period = 2 * (full + settle)
-    events = [full / 2 + 0.1e-9 * pace + k * period for k in range(3)]
-    clock = []
-    for moment in events:
-        clock += ramp(moment, slew, rest, active) + ramp(moment + full + settle, slew, active, rest)
-    stop = events[-1] + full / 2 + settle
-    data_times = (events[0] + 0.75 * period, events[1] + 0.75 * period)
-    data = [(1e-12, vdd)] + ramp(data_times[0], tables.DATA_SLEW, vdd, 0.0) + ramp(data_times[1], tables.DATA_SLEW, 0.0, vdd)
-    return Point(slew, load, clock[:-2], data, stop, events)
-
-
-def points(event, vdd):
+def index():
+    """The 49 points of the base index, with no stimulus yet."""
     slews = tables.log_index(*tables.SLEW_RANGE, tables.BASE_POINTS)
     loads = tables.log_index(*tables.LOAD_RANGE, tables.BASE_POINTS)
-    return [plan(event, vdd, slew, load) for slew in slews for load in loads]
+    return [Point(slew, load) for slew in slews for load in loads]
 
 
-def delays(point, time, volts, vdd, what):
-    """The two arcs and transitions of one run, measured as tables.arc_run measures them."""
-    full = point.slew / RAMP_SHARE
-    events = point.events
+def measure_point(bench, point):
+    """tables.arc_run at one point, keeping the stimulus it applied so that a batch deck can repeat it.
 
-    # check each event starts from a settled output
-    for moment, level in ((events[1], vdd), (events[2], 0.0)):
-        before = np.interp(moment - full / 2, time, volts)
-        if abs(before - level) > tables.SETTLED * vdd:
-            raise SimulationError(f"{what}: the output is at {before:.3f} V before the event at {moment:.4g} s, not settled")
+    A batch deck has only a plain .tran, so a point that arc_run steps by a
+    rule with windows, or runs twice to widen its capture window, fails the
+    benchmark instead of being compared with another run.
+    """
+    applied, transient = [], bench.transient
 
-    low, high = 0.2 * vdd, 0.8 * vdd
-    fall_after, rise_after = events[1] - full / 2, events[2] - full / 2
-    fall = crossing(time, volts, vdd / 2, -1, fall_after, what)
-    fall_low = crossing(time, volts, low, -1, fall_after, what)
-    fall_high = crossing(time, volts, high, -1, fall_after, what)
-    rise = crossing(time, volts, vdd / 2, 1, rise_after, what)
-    rise_low = crossing(time, volts, low, 1, rise_after, what)
-    rise_high = crossing(time, volts, high, 1, rise_after, what)
-    return {"cell_fall": fall - events[1], "cell_rise": rise - events[2],
-            "fall_transition": fall_low - fall_high, "rise_transition": rise_high - rise_low}
+    def recording(*arguments, **options):
+        applied.append(arguments[1:5])
+        return transient(*arguments, **options)
+
+    bench.transient = recording
+    try:
+        measured = tables.arc_run(bench, point.slew, point.load)
+    finally:
+        bench.transient = transient
+    if len(applied) != 1:
+        raise BenchmarkError(f"arc_run made {len(applied)} runs at slew {point.slew:.4g} s, load {point.load:.4g} F, "
+                             f"so one batch deck cannot repeat it")
+    clock, data, stop, rule = applied[0]
+    windows, coarse = (rule.windows, rule.coarse) if isinstance(rule, StepRule) else ([], rule)
+    if windows or coarse != STEP:
+        raise BenchmarkError(f"arc_run steps the point at slew {point.slew:.4g} s by a rule with {len(windows)} windows and a "
+                             f"coarse step of {coarse:.4g} s, not uniformly at {STEP:g} s, so a plain .tran cannot repeat it")
+    point.clock, point.data, point.stop = clock, data, stop
+    return measured
+
+
+class Replayed:
+    """Answers tables.arc_run from the waveforms of a batch run, so that both sides are measured alike."""
+
+    def __init__(self, cell, vdd, point, waves):
+        self.cell, self.vdd, self.pace, self.capture = cell, vdd, PACE, benchmodule.CAPTURE_START
+        self.point, self.waves = point, waves
+
+    def set_load(self, farads):
+        if farads != self.point.load:
+            raise BenchmarkError(f"arc_run asks for a load of {farads:.4g} F, the batch deck ran {self.point.load:.4g} F")
+
+    def transient(self, what, clock, data, stop, rule, kind, vectors=()):
+        if (clock, data, stop) != (self.point.clock, self.point.data, self.point.stop):
+            raise BenchmarkError(f"{what}: arc_run asks for another stimulus than the batch deck ran")
+        return self.waves
+
+    def output(self, waves, index=0):
+        return waves[f"v(out_{self.cell.outputs[index].lower()})"]
 
 
 def describe(cell, point):
@@ -162,11 +175,10 @@ def run_session(cell, corner, netlist, folder, planned, library, progress=print)
     side.load_seconds = time.monotonic() - started
     try:
         before = analysis_seconds(bench.session.command("rusage time"), "session after the deck load")
+        bench.pace = PACE
         for number, point in enumerate(planned, 1):
             what = describe(cell, point)
-            bench.set_load(point.load)
-            waves = bench.transient(what, point.clock, point.data, point.stop, STEP, "benchmark")
-            side.delays.append(delays(point, waves["time"], bench.output(waves), bench.vdd, what))
+            side.delays.append(measure_point(bench, point))
 
             # the session's figure adds up over its runs
             now = analysis_seconds(bench.session.command("rusage time"), f"session, {what}")
@@ -244,7 +256,6 @@ def run_batch(cell, corner, deck, folder, planned, executable, progress=print):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     environment = {**os.environ, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-    output = f"v(out_{cell.outputs[0].lower()})"
     cpu, driver, started = child_cpu(), time.process_time(), time.monotonic()
     for number, point in enumerate(planned, 1):
         what = describe(cell, point)
@@ -266,7 +277,7 @@ def run_batch(cell, corner, deck, folder, planned, executable, progress=print):
             if vector not in waves or abs(waves[vector][-1] - wanted) > 1e-6:
                 got = f"{waves[vector][-1]:g}" if vector in waves else "nothing"
                 raise SimulationError(f"batch {what}: {vector} ends at {got}, the point is at {wanted:g}")
-        side.delays.append(delays(point, waves["time"], waves[output], corner.vdd, what))
+        side.delays.append(tables.arc_run(Replayed(cell, corner.vdd, point, waves), point.slew, point.load))
         side.analysis.append(positive(analysis_seconds(lines, f"batch, {what}"), f"batch, {what}"))
         if number % 7 == 0:
             progress(f"  batch: {number} of {len(planned)} points, {time.monotonic() - started:.1f} s")
@@ -450,15 +461,6 @@ def core_busy(core):
     raise BenchmarkError(f"/proc/stat has no line for core {core}")
 
 
-def revision():
-    """The short commit of the tree, and whether it has uncommitted changes."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if head.returncode != 0:
-        return "no git commit"
-    dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
-
-
 def write_points(path, planned, session, batch):
     rows = [{"slew": point.slew, "load": point.load, "session": first, "batch": second,
              "session_analysis": one, "batch_analysis": other}
@@ -477,10 +479,10 @@ def compare(out):
     corner = kit.parse_corner(CORNER)
     library = kit.Kit()
     netlist = kit.netlist(cell.name)
-    planned = points(cell.event, corner.vdd)
+    planned = index()
     named = next((line.strip("* ").split(":")[0].strip() for line in version.splitlines() if "ngspice-" in line), "ngspice")
     cores = sorted(os.sched_getaffinity(0))
-    print(f"{cell.short} clock-to-Q table at {CORNER}, {len(planned)} points, {named}, on cores {cores}, commit {revision()}",
+    print(f"{cell.short} clock-to-Q table at {CORNER}, {len(planned)} points, {named}, on cores {cores}, commit {source_state()}",
           flush=True)
     if len(cores) != 1:
         print("the run is not pinned to one core, so its figures mix in the scheduler's moves: pin it with taskset -c N", flush=True)
@@ -520,7 +522,7 @@ def main(argv=None):
         agree = True if args.costs else compare(args.out)
         print()
         costs(args.results, args.outcomes)
-    except (BenchmarkError, SimulationError, store.RecordError, kit.KitError, cells.CellError) as error:
+    except (BenchmarkError, SimulationError, store.RecordError, kit.KitError, cells.CellError, CornerError) as error:
         print(f"oxsyncsheet benchmark: {error}", file=sys.stderr)
         return 1
     return 0 if agree else 1

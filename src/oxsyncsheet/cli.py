@@ -291,18 +291,17 @@ def main(argv=None):
     grid.set_defaults(handler=scale)
 
     kit_error = commands.add_parser("histogram", help="draw the error of the delay and slew tables against the kit's, per corner")
-    kit_error.add_argument("--corners", nargs="+", help="default: every [[corner]] of signoff/oxsyncsheet.toml and signoff/oxsyncsheet.limits.toml")
-    kit_error.add_argument("--models", default="build/signoff/oxsyncsheet/models", help="folder of signoff's reference.CORNER.csv")
-    kit_error.add_argument("--report", default="build/signoff/oxsyncsheet/report.json")
     kit_error.add_argument("--out", default="build/corners")
     kit_error.set_defaults(handler=histogram)
-
-    corner_doc = commands.add_parser("corners-doc", help="write the document of the kit error and worst arc per corner")
-    corner_doc.add_argument("--corners", nargs="+", help="default: every [[corner]] of signoff/oxsyncsheet.toml and signoff/oxsyncsheet.limits.toml")
-    corner_doc.add_argument("--models", default="build/signoff/oxsyncsheet/models", help="folder of signoff's reference.CORNER.csv")
-    corner_doc.add_argument("--report", default="build/signoff/oxsyncsheet/report.json")
+    corner_doc = commands.add_parser("corners-doc", help="write the table of the kit error and worst arc per corner")
     corner_doc.add_argument("--doc", default="doc/corners_kit_error.rst")
     corner_doc.set_defaults(handler=corners_doc)
+
+    # both read signoff's last run
+    for reader in (kit_error, corner_doc):
+        reader.add_argument("--corners", nargs="+", help="default: every [[corner]] with a lib in the signoff configuration")
+        reader.add_argument("--models", default="build/signoff/oxsyncsheet/models", help="folder of signoff's reference.CORNER.csv")
+        reader.add_argument("--report", default="build/signoff/oxsyncsheet/report.json")
 
     args = parser.parse_args(argv)
     try:
