@@ -174,10 +174,21 @@ Fit
 
 The fit follows the paper Product Level MTBF Calculation, section II:
 Textra = -tau ln(Tdc / Tw), on the master's Textra, so Tw is measured from the
-master's reference. It is made with lmfit on the points of the exponential
+master's reference. The reference is the master's time at the shallowest
+timed point of the sweep, and a record whose stored reference holds another
+time or Tdc, or no number, is refused with the name of the field, because
+Tw moves with the reference. It is made with lmfit on the points of the exponential
 regime. The regime is found by walking up from the deepest point while the
-median of the four secants around a point lies within 5% of the deepest
-decade's slope. With 10% the regime of the falling-data sweeps at
+median of the four secants around a point, two on each side, lies within 5% of
+the deepest decade's slope. At the two deepest points, which have fewer than
+two secants below them, the four deepest secants are taken instead, so that
+one noisy point at the deep end cannot end the regime before it starts. One
+point off the line moves only its own two secants, one up and one down, and
+the median of four stays on the line. A window cut short at the deepest point
+held two secants, whose median is their mean, and a deepest master time moved
+by 4.8 ps (0.4% of its Textra, inside the convergence check) left no regime at
+all. At the shallow end the window is left short, where the walk stops. With
+10% the regime of the falling-data sweeps at
 tt_100C_1v80 and tt_085C_1v80 reached up to 5.6e-12 s, into a bend whose
 slopes lie 5% to 11% below the deep slope, and Tw by hand then left the
 fitted Tw by a factor of 1.29 and 1.34. With 5% both regimes start at
@@ -246,7 +257,7 @@ made by ``oxsyncsheet liberty`` from it.
      - 146.60 ps
    * - Tw by hand, from the reference
      - 78.90 ps
-     - 136.68 ps
+     - 135.95 ps
    * - Tw used by the MTBF, from tco
      - 19.528 ps
      - 11.967 ps

@@ -35,7 +35,7 @@ def test_log10_patch_inflates_tau(tmp_path):
     sweep = 10.0 ** (-10 - np.arange(29) / 4)
     textra = TAU / 2 * np.log1p((TW / sweep) ** 2)
     points = [{"tdc": t, "master": TCO + x} for t, x in zip(sweep.tolist(), textra.tolist())]
-    edge = {"reference": {"tdc": sweep[0], "time": TCO}, "points": points}
+    edge = {"reference": {"tdc": sweep[0], "time": points[0]["master"]}, "points": points}
     probe = subprocess.run(
         [sys.executable, "-c", PROBE],
         input=json.dumps(edge), cwd=tmp_path, capture_output=True, text=True,

@@ -19,9 +19,10 @@ SWEEP = 10.0 ** (-10 - np.arange(29) / 4)
 
 
 # Square the bend so that it stays sharp. With tau ln(1 + Tw/Tdc) the 10% slope
-# tolerance admits points that move the fitted Tw by about 4%.
+# tolerance admits points that move the fitted Tw by about 4%. Textra is zero at
+# the shallowest point, which is the reference, and tends to tau ln(Tw / Tdc).
 def textra(tdc):
-    return TAU / 2 * np.log1p((TW / tdc) ** 2)
+    return TAU / 2 * np.log1p((TW / tdc) ** 2 - (TW / SWEEP[0]) ** 2)
 
 
 def make_edge(sweep=SWEEP):
@@ -92,6 +93,7 @@ def _nan_tdc(edge):
 
 def _few_points(edge):
     edge["points"] = edge["points"][-5:]
+    edge["reference"] = {"tdc": edge["points"][0]["tdc"], "time": edge["points"][0]["master"]}
 
 
 @pytest.mark.parametrize(
@@ -141,9 +143,11 @@ def test_record_names_cell_and_edge():
 
 def test_soft_bend_tw():
     # a bend as soft as tau ln(1 + Tw/Tdc) let bent points into the regime at a 10% slope tolerance
-    points = [{"tdc": float(tdc), "master": float(REFERENCE + TAU * np.log1p(TW / tdc))} for tdc in SWEEP]
-    result = fit_edge({"reference": {"tdc": float(SWEEP[0]), "time": REFERENCE}, "points": points})
-    error = result.tw / TW - 1
+    # Measured from the shallowest point, Textra tends to tau ln(Tw / Tdc) with Tw = TW / (1 + TW / SWEEP[0]).
+    shallowest = TAU * np.log1p(TW / SWEEP[0])
+    points = [{"tdc": float(tdc), "master": float(REFERENCE + TAU * np.log1p(TW / tdc) - shallowest)} for tdc in SWEEP]
+    result = fit_edge({"reference": {"tdc": float(SWEEP[0]), "time": points[0]["master"]}, "points": points})
+    error = result.tw / (TW / (1 + TW / SWEEP[0])) - 1
     print(f"soft bend: Tw {100 * error:+.2f}% from the truth, tau {100 * (result.tau / TAU - 1):+.2f}%")
     assert abs(error) <= 0.02
 
@@ -178,7 +182,7 @@ def test_regime_of_three_decades_below_four_bent_ones():
 
 def kinked_edge(deep_points):
     tdc, textra = kinked(deep_points, TAU / 4)
-    return {"reference": {"tdc": float(tdc[0]), "time": REFERENCE},
+    return {"reference": {"tdc": float(tdc[0]), "time": float(REFERENCE + textra[0])},
             "points": [{"tdc": float(x), "master": float(REFERENCE + y)} for x, y in zip(tdc, textra)]}
 
 
@@ -333,7 +337,7 @@ def recorded_edge(point):
 def test_regime_keeps_the_recorded_bend_out(point):
     case, edge = recorded_edge(point)
     result = fit_edge(edge)
-    tdc, textra = fit._read_points(edge)
+    tdc, textra = fit.master_textra(edge)
     deep = np.median(np.diff(textra)[-4:] / np.diff(np.log(tdc))[-4:])
     first = int(np.flatnonzero(tdc == max(result.regime))[0])
     print(f"{point}: regime from {tdc[first]:.3g} s, {len(result.regime)} points, tau {result.tau * 1e12:.2f} ps "
@@ -363,3 +367,63 @@ def test_model_of_a_record_without_a_section_names_it(path):
     del record[path[0]][path[1]]
     with pytest.raises(FitError, match=rf"the record has no {'.'.join(path)}"):
         fit.edge_model(record, "fall")
+
+
+# a noisy point at either end of the regime, moved by 4.8 ps, inside the convergence check's 2% or 1 ps
+@pytest.mark.parametrize("tdc", [1e-17, 10 ** -13.5])
+@pytest.mark.parametrize("shift", [4.8e-12, -4.8e-12])
+def test_one_noisy_point_keeps_the_regime(tdc, shift):
+    edge = make_edge()
+    moved = [point for point in edge["points"] if math.isclose(point["tdc"], tdc, rel_tol=1e-9)]
+    assert len(moved) == 1
+    moved[0]["master"] += shift
+    result = fit_edge(edge)
+    print(f"Tdc {tdc:.3g} s moved {shift * 1e12:+.1f} ps: {len(result.regime)} regime points, tau {result.tau * 1e12:.2f} ps, "
+          f"holdout {result.holdout_error_ratio:.3f}")
+    assert result.regime == pytest.approx(tuple(SWEEP[5:]), rel=1e-9, abs=0)
+    assert result.tau == pytest.approx(TAU, rel=0.005, abs=0)
+
+
+def test_deepest_window_holds_four_secants():
+    # the deepest point's window is the deepest decade's four secants, a shallow one keeps its own cut window
+    secants = np.arange(10.0)
+    assert fit._window(secants, 10).tolist() == [6.0, 7.0, 8.0, 9.0]
+    assert fit._window(secants, 9).tolist() == [6.0, 7.0, 8.0, 9.0]
+    assert fit._window(secants, 8).tolist() == [6.0, 7.0, 8.0, 9.0]
+    assert fit._window(secants, 5).tolist() == [3.0, 4.0, 5.0, 6.0]
+    assert fit._window(secants, 0).tolist() == [0.0, 1.0]
+
+
+# the reference of the committed record, which must be the master time of the shallowest timed point
+def committed_edge(edge="rise"):
+    record = json.loads((ROOT / "results" / "tt_025C_1v80" / "sky130_fd_sc_hd__dfxtp_1.json").read_text())
+    return record, record["metastability"][edge]
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda reference: reference.update(time=reference["time"] + 50e-12), "reference.time .* is not the master's time"),
+    (lambda reference: reference.update(time=reference["time"] - 50e-12), "reference.time .* is not the master's time"),
+    (lambda reference: reference.update(tdc="garbled"), "reference.tdc is not a number: 'garbled'"),
+    (lambda reference: reference.update(tdc=10 ** -10.25), "reference.tdc .* is not the Tdc of the shallowest timed point"),
+    (lambda reference: reference.pop("time"), "the reference lacks tdc or time"),
+])
+def test_committed_reference_off_the_shallowest_point_is_refused(damage, message):
+    record, sweep = committed_edge()
+    clean = fit_edge(sweep)
+    print(f"committed rising data: Tw {clean.tw * 1e12:.2f} ps from the reference {sweep['reference']}")
+    damage(sweep["reference"])
+    with pytest.raises(FitError, match=message):
+        fit_edge(sweep)
+    with pytest.raises(FitError, match=f"sky130_fd_sc_hd__dfxtp_1 rise: {message}"):
+        fit_record(record)
+    with pytest.raises(FitError, match=message):
+        fit.edge_model(record, "rise")
+
+
+# Tw by hand exactly at the factor either way passes, one float step beyond fails
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hand_tw_factor_is_inclusive(sign):
+    limit = math.log(fit.HAND_TW_FACTOR)
+    assert fit.hand_agrees(sign * limit, 1.0) == sign * limit
+    with pytest.raises(FitError, match="Tw by hand disagrees"):
+        fit.hand_agrees(sign * np.nextafter(limit, 1.0), 1.0)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from oxsyncsheet import cells, kit, libread
+from oxsyncsheet import cells, kit, libread, mtbftable
 from oxsyncsheet.write import liberty
 from test_liberty import MODELS, RECORD as SYNTHETIC
 
@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "lib" / "oxsyncsheet__tt_025C_1v80.lib"
 RECORD = ROOT / "results" / "tt_025C_1v80" / "sky130_fd_sc_hd__dfxtp_1.json"
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
+EXAMPLE = ROOT / "tests" / "cases" / "mtbf_example.toml"
 
 # corners 1, 8, 6, 9 all differ and the middle breaks any plane through them
 INDEX_1 = [1.0, 2.0, 4.0]
@@ -62,6 +63,12 @@ def damaged(tmp_path, old, new):
     text = COMMITTED.read_text()
     assert text.count(old) == 1, old
     return write(tmp_path, text.replace(old, new), "damaged.lib")
+
+
+def line_of(path, text):
+    """Number of the line of a file on which text starts."""
+    whole = path.read_text()
+    return whole[:whole.index(text)].count("\n") + 1
 
 
 # interpolation
@@ -331,3 +338,177 @@ def test_missing_or_repeated_pin_raises(tmp_path, written):
 def test_missing_cell_raises(written):
     with pytest.raises(libread.LibertyError, match="has no cell sky130_fd_sc_hd__nocell_1"):
         libread.metastability(written, "sky130_fd_sc_hd__nocell_1", "D")
+
+
+# units of the library group
+
+TIME_UNIT = 'time_unit : "1ns";'
+LOAD_UNIT = 'capacitive_load_unit (1, "pf");'
+
+
+def header_copy(tmp_path, old, new):
+    """A damaged copy of the committed library without its opening comment, which kit.header_text refuses."""
+    text = COMMITTED.read_text()
+    text = text[text.index("library ("):]
+    assert text.count(old) == 1, old
+    return write(tmp_path, text.replace(old, new), "header.lib")
+
+
+def refused(reading, error=libread.LibertyError):
+    with pytest.raises(error) as caught:
+        reading()
+    return str(caught.value)
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    (TIME_UNIT, 'time_unit : "1pf";', "time_unit '1pf' is not"),
+    (LOAD_UNIT, 'capacitive_load_unit (1, "ns");', 'capacitive_load_unit (1, "ns") is not'),
+    (LOAD_UNIT, 'capacitive_load_unit (1, "af");', 'capacitive_load_unit (1, "af") is not'),
+])
+def test_unit_of_another_kind_raises(tmp_path, old, new, problem):
+    path = damaged(tmp_path, old, new)
+    line = line_of(path, new)
+    print(f"checking that {new} is refused on line {line}, read alone and for the MTBF table")
+    for reading in (lambda: libread.read(path), lambda: mtbftable.run(EXAMPLE, str(path))):
+        message = refused(reading)
+        assert message.startswith(f"{path} line {line}: {problem}"), message
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    (TIME_UNIT, 'time_unit : "1 parsec";', "time_unit '1 parsec' is not"),
+    (TIME_UNIT, 'time_unit : "";', "time_unit '' is not"),
+    (TIME_UNIT, 'time_unit : "1.2.3ns";', "time_unit '1.2.3ns' is not"),
+    (TIME_UNIT, 'time_unit : "0ns";', "time_unit '0ns' is not"),
+    (TIME_UNIT, 'time_unit : "1e999ns";', "time_unit '1e999ns' is not"),
+    (LOAD_UNIT, 'capacitive_load_unit (1, "");', 'capacitive_load_unit (1, "") is not'),
+    (LOAD_UNIT, 'capacitive_load_unit (1.2.3, "pf");', 'capacitive_load_unit (1.2.3, "pf") is not'),
+    (LOAD_UNIT, 'capacitive_load_unit ("pf");', 'capacitive_load_unit ("pf") is not'),
+])
+def test_garbled_unit_raises(tmp_path, old, new, problem):
+    path = damaged(tmp_path, old, new)
+    line = line_of(path, new)
+    print(f"checking that {new} is refused on line {line}")
+    message = refused(lambda: libread.read(path))
+    assert message.startswith(f"{path} line {line}: {problem}"), message
+
+
+@pytest.mark.parametrize("old, again", [
+    (TIME_UNIT, 'time_unit : "1ps";'),
+    (LOAD_UNIT, 'capacitive_load_unit (1, "ff");'),
+])
+def test_repeated_unit_raises(tmp_path, old, again):
+    path = damaged(tmp_path, old, f"{old}\n    {again}")
+    name = old.split()[0]
+    first = line_of(path, old)
+    print(f"checking that {name} on lines {first} and {first + 1} is refused by the reader and the kit")
+    message = refused(lambda: libread.read(path))
+    assert message == f"{path}: library oxsyncsheet__tt_025C_1v80 gives {name} on line {first} and again on line {first + 1}"
+    header = header_copy(tmp_path, old, f"{old}\n    {again}")
+    assert refused(lambda: kit.read_header(header), kit.KitError) == f"the header of {header} gives {name} 2 times"
+
+
+@pytest.mark.parametrize("unit, scale", [("1ns", 1e-9), ("1ps", 1e-12), ("10ps", 1e-11), ("100ps", 1e-10)])
+def test_time_unit_is_read(tmp_path, unit, scale):
+    new = f'time_unit : "{unit}";'
+    print(f"checking that {unit} is {scale} s in the kit, the reader and the header")
+    assert kit.time_scale(unit) == pytest.approx(scale, rel=1e-12, abs=0)
+    assert libread.read(damaged(tmp_path, TIME_UNIT, new))["time_scale"] == pytest.approx(scale, rel=1e-12, abs=0)
+    assert kit.read_header(header_copy(tmp_path, TIME_UNIT, new))["time_scale"] == pytest.approx(scale, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("inside, unit, scale", [
+    ('1, "pf"', (1.0, "pf"), 1e-12),
+    ('1, "ff"', (1.0, "ff"), 1e-15),
+    ('0.1, "ff"', (0.1, "ff"), 1e-16),
+    ('1.0000000000, "PF"', (1.0, "pf"), 1e-12),
+])
+def test_load_unit_is_read(tmp_path, inside, unit, scale):
+    new = f"capacitive_load_unit ({inside});"
+    print(f"checking that ({inside}) is {scale} F in the kit, the reader and the header")
+    assert kit.load_unit(inside) == unit
+    assert libread.read(damaged(tmp_path, LOAD_UNIT, new))["capacitance_scale"] == pytest.approx(scale, rel=1e-12, abs=0)
+    header = kit.read_header(header_copy(tmp_path, LOAD_UNIT, new))
+    assert header["capacitive_load_unit"] == unit
+    assert header["capacitance_scale"] == pytest.approx(scale, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    (TIME_UNIT, 'time_unit : "1pf";', "time_unit '1pf' is not"),
+    (LOAD_UNIT, 'capacitive_load_unit (1, "ns");', 'capacitive_load_unit (1, "ns") is not'),
+    (TIME_UNIT, 'time_unit : "1 parsec";', "time_unit '1 parsec' is not"),
+    (LOAD_UNIT, 'capacitive_load_unit (1, "");', 'capacitive_load_unit (1, "") is not'),
+])
+def test_kit_header_refuses_unit(tmp_path, old, new, problem):
+    path = header_copy(tmp_path, old, new)
+    print(f"checking that the kit's header reader refuses {new}")
+    message = refused(lambda: kit.read_header(path), kit.KitError)
+    assert str(path) in message and problem in message, message
+
+
+# repeated attributes
+
+MTBF_TW = "metastability_mtbf_tw_rise : 0.01952844;"
+
+
+def test_repeated_pin_attribute_raises(tmp_path):
+    path = damaged(tmp_path, MTBF_TW, f"{MTBF_TW}\n            metastability_mtbf_tw_rise : 1.952844;")
+    first = line_of(path, MTBF_TW)
+    print(f"checking that metastability_mtbf_tw_rise on lines {first} and {first + 1} of pin D is refused")
+    expected = f"{path}: cell {FLOP} pin D gives metastability_mtbf_tw_rise on line {first} and again on line {first + 1}"
+    for reading in (lambda: libread.metastability(path, FLOP, "D"), lambda: mtbftable.run(EXAMPLE, str(path))):
+        assert refused(reading) == expected
+
+
+def test_repeated_cell_attribute_raises(tmp_path):
+    path = damaged(tmp_path, "area : 20.0192;", "area : 20.0192;\n        area : 11.26;")
+    first = line_of(path, "area : 20.0192;")
+    print(f"checking that area on lines {first} and {first + 1} of the cell is refused")
+    message = refused(lambda: libread.attributes(libread.read(path), FLOP))
+    assert message == f"{path}: cell {FLOP} gives area on line {first} and again on line {first + 1}"
+
+
+def test_nested_groups_are_not_repeats(tmp_path):
+    path = damaged(tmp_path, "area : 20.0192;", 'area : 20.0192;\n        direction : "inout";')
+    library = libread.read(path)
+    print("checking that the cell, its pins and their timing groups each keep their own attributes")
+    assert libread.attributes(library, FLOP)["direction"] == "inout"
+    pin = libread.pin_attributes(library, FLOP, "D")
+    assert pin["direction"] == "input" and "timing_type" not in pin
+    assert libread.metastability(library, FLOP, "D")["rise"]["mtbf_tw"] == pytest.approx(0.01952844e-9, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("old, again, name, group", [
+    ('timing_type : "setup_rising";', 'timing_type : "hold_rising";', "timing_type", f"cell {FLOP} pin D timing group"),
+    ('variable_1 : "related_pin_transition";', 'variable_1 : "constrained_pin_transition";', "variable_1",
+     "lu_table_template oxs_constraint_template_3x3"),
+])
+def test_repeated_attribute_of_a_constraint_raises(tmp_path, old, again, name, group):
+    path = damaged(tmp_path, old, f"{old}\n                {again}")
+    first = line_of(path, old)
+    print(f"checking that {name} on lines {first} and {first + 1} is refused by the setup lookup")
+    message = refused(lambda: libread.constraint(path, FLOP, "D", "setup_rising", "rise_constraint"))
+    assert message == f"{path}: {group} gives {name} on line {first} and again on line {first + 1}"
+
+
+def test_repeated_table_index_raises(tmp_path):
+    text = COMMITTED.read_text()
+    old = 'rise_constraint ("oxs_constraint_template_3x3") {\n                    index_1 ("0.01, 0.1225, 1.5");'
+    assert text.count(old) == 2
+    path = write(tmp_path, text.replace(old, old + '\n                    index_1 ("0.02, 0.1225, 1.5");', 1), "damaged.lib")
+    first = line_of(path, old) + 1
+    print(f"checking that index_1 on lines {first} and {first + 1} of the setup table is refused")
+    message = refused(lambda: libread.constraint(path, FLOP, "D", "setup_rising", "rise_constraint"))
+    assert message.endswith(f"gives index_1 on line {first} and again on line {first + 1}"), message
+
+
+@pytest.mark.parametrize("kind, name", [("cell", FLOP), ("lu_table_template", "oxs_delay_template_7x7")])
+def test_repeated_group_name_raises(tmp_path, kind, name):
+    text = COMMITTED.read_text()
+    old = f'{kind} ("{name}") {{'
+    start = text.index(old)
+    body = text[start:text.index("\n    }\n", start) + 7]
+    path = write(tmp_path, text.replace(body, body + "    " + body), "damaged.lib")
+    first = line_of(path, old)
+    second = first + body.count("\n")
+    print(f"checking that {kind} {name} on lines {first} and {second} is refused")
+    assert refused(lambda: libread.read(path)) == f"{path} gives {kind} {name} on line {first} and again on line {second}"

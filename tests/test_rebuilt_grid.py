@@ -5,7 +5,7 @@ import pytest
 
 from oxsyncsheet import cli, kit, scaling
 from oxsyncsheet.scaling import FIGURES, ScalingError, compare
-from test_scaling import NOMINAL, failed, record
+from test_scaling import NOMINAL, failed, record, shallowest
 
 POINT = scaling.GridPoint("tt_025C_1v80", "tt", 1.8, 25.0, False)
 
@@ -216,7 +216,7 @@ def test_points_without_a_model_agree_only_on_the_same_reason():
 
 def test_reference_at_another_tdc_agrees_only_with_the_same_miss():
     deeper = record(POINT, VALUES)
-    deeper["metastability"]["rise"]["reference"]["tdc"] = 10 ** -10.25
+    shallowest(deeper["metastability"]["rise"], first=1)
     print("a reference at Tdc 10^-10.25 s leaves the point without a model")
     assert compare(deeper, deeper) == []
     for fresh, committed in ((deeper, record(POINT, VALUES)), (record(POINT, VALUES), deeper)):

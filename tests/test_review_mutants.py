@@ -345,7 +345,7 @@ def test_release_slope_with_one_sample_outside_next_to_an_end(end):
 def fit_input():
     tdc = 10.0 ** (-10 - np.arange(21) / 4)
     points = [{"tdc": float(value), "master": float(5e-12 + 70e-12 * math.log(30e-12 / value))} for value in tdc]
-    return {"reference": {"tdc": float(tdc[0]), "time": 5e-12}, "points": points}
+    return {"reference": {"tdc": float(tdc[0]), "time": points[0]["master"]}, "points": points}
 
 
 def test_fit_input_is_fitted_whole():

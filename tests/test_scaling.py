@@ -3,6 +3,7 @@ import csv
 import functools
 import json
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -28,8 +29,12 @@ SHIPPED = [Corner("tt_025C_1v80", "tt", 25.0, 1.8), Corner("tt_100C_1v80", "tt",
 
 
 def sweep(tau, tw, reference, tco):
-    """One data edge whose master Textra follows tau ln(Tw / Tdc) exactly, with Q a fixed lag behind the master."""
+    """One data edge whose master Textra follows tau ln(Tw / Tdc) exactly below the shallowest point, with Q a fixed lag behind the master.
+
+    The shallowest point is the reference, so its master time is the reference time, off the line as on the bend of a real sweep.
+    """
     points = [{"tdc": float(tdc), "master": reference + tau * math.log(tw / tdc), "q": tco + tau * math.log(tw / tdc)} for tdc in SWEEP]
+    points[0]["master"] = reference
     return {"tco": tco, "reference": {"tdc": 1e-10, "time": reference}, "points": points, "absent": [],
             "boundary": -5e-11, "side": "capture", "maxstep": 1e-12}
 
@@ -51,6 +56,20 @@ def record(point, values=NOMINAL, cell=CELL):
 def failed(point, reason="no output crossing at Tdc 1e-16 s", cell=CELL):
     return {"kind": "grid", "status": "failed", "reason": reason, "cell": cell, "corner": point.name,
             "process": point.process, "vdd": point.vdd, "temp": point.temp, "extrapolated": point.extrapolated}
+
+
+def deep_five(sweep):
+    """The reference point and the five deepest points of a sweep, too few for a regime."""
+    return sweep["points"][:1] + sweep["points"][-5:]
+
+
+def shallowest(sweep, first=None, tdc=None):
+    """Start a sweep at another point, or move its first point to another Tdc, with the reference following."""
+    if first is not None:
+        sweep["points"] = sweep["points"][first:]
+    if tdc is not None:
+        sweep["points"][0]["tdc"] = tdc
+    sweep["reference"] = {"tdc": sweep["points"][0]["tdc"], "time": sweep["points"][0]["master"]}
 
 
 @functools.cache
@@ -157,8 +176,7 @@ def test_failed_record_raises_with_its_reason():
     (lambda content: content["clock_to_q"].pop("cell_fall"), "has no clock_to_q.cell_fall"),
     (lambda content: content.pop("metastability"), "has no metastability"),
     (lambda content: content["metastability"]["rise"].pop("tco"), "has no metastability.rise.tco"),
-    (lambda content: content["metastability"]["fall"].update(points=content["metastability"]["fall"]["points"][-5:]),
-     "fall data: only 5 points"),
+    (lambda content: content["metastability"]["fall"].update(points=deep_five(content["metastability"]["fall"])), "fall data: only 5 points"),
     (lambda content: content["release"].update(tau="73e-12"), "release.tau as '73e-12', not a finite number"),
     (lambda content: content.update(maxstep=0.0), "maxstep as 0.0, which is not positive"),
     (lambda content: content["constraints"].update(setup_rise=[[1e-11, 2e-11]]), "setup_rise as .* not a 1 by 1 table"),
@@ -190,7 +208,7 @@ def test_output_timed_record_is_refused():
 
     # a garbled reference fails even where the other edge's fit misses
     content = record(point)
-    content["metastability"]["rise"]["points"] = content["metastability"]["rise"]["points"][-5:]
+    content["metastability"]["rise"]["points"] = deep_five(content["metastability"]["rise"])
     content["metastability"]["fall"]["reference"]["time"] = "early"
     with pytest.raises(ScalingError, match="reference.time as 'early'") as raised:
         figures(content)
@@ -203,7 +221,11 @@ def test_output_timed_record_is_refused():
 def test_reference_at_another_tdc_has_no_model(edge, tdc, missed):
     point = scaling.grid("tt", SHIPPED).points[3]
     content = record(point)
-    content["metastability"][edge]["reference"]["tdc"] = tdc
+    sweep = content["metastability"][edge]
+    if math.isclose(tdc, sweep["points"][1]["tdc"], rel_tol=1e-9):
+        shallowest(sweep, first=1)
+    else:
+        shallowest(sweep, tdc=tdc)
     if not missed:
         assert figures(content)[f"reference_{edge}"] == NOMINAL[f"reference_{edge}"]
         return
@@ -416,10 +438,23 @@ def test_model_round_trip(tmp_path):
     read = scaling.read_model(path)
     assert (read.cell, read.process, read.supplies, read.temps) == (CELL, "tt", SUPPLIES, TEMPS)
     assert read.figures == table.figures
-    assert read.reasons == table.reasons and read.missing == table.missing
+    assert read.missing == table.missing
+    assert {name: read.why(name) for name in read.figures} == {name: table.why(name) for name in table.figures}
     assert interpolate(read, 1.3, 50.0) == interpolate(table, 1.3, 50.0)
     with pytest.raises(ScalingError, match="needs tt_n40C_1v00, which has no figures \\(no record\\)"):
         interpolate(read, 1.1, 0.0)
+
+
+def test_stale_reason_is_read_back(tmp_path):
+    # the committed tt grid with one corner of the interval of 1.60 to 1.75 V and 25 to 70 C left out as stale
+    grid = scaling.grid("tt", kit.Kit().shipped_points())
+    table = load_table(Path(__file__).resolve().parents[1] / "results" / "grid", CELL, grid, allow_missing=True, stale=("tt_070C_1v75",))
+    read = scaling.read_model(scaling.write_model(tmp_path / "model.json", table))
+    for source in (table, read):
+        with pytest.raises(ScalingError, match=r"needs tt_070C_1v75, which has no figures \(stale record\)") as raised:
+            interpolate(source, 1.70, 60)
+        print(raised.value)
+    assert read.why("tt_070C_1v75") == "stale record"
 
 
 @pytest.mark.parametrize("garble, message", [
@@ -967,3 +1002,20 @@ def test_grid_of_one_temperature_has_no_interval():
     table.temps = (25.0,)
     with pytest.raises(ScalingError, match="two supplies and two temperatures"):
         scaling.last_interval_rows(table)
+
+
+# the committed grid record at tt_025C_1v80 with its rising-data reference moved off the shallowest point
+@pytest.mark.parametrize("damage, message", [
+    (lambda reference: reference.update(time=reference["time"] + 50e-12), "reference.time .* is not the master's time"),
+    (lambda reference: reference.update(tdc="garbled"), "reference.tdc as 'garbled', not a finite number"),
+])
+def test_committed_grid_reference_off_the_shallowest_point_is_refused(damage, message):
+    path = Path(__file__).resolve().parents[1] / "results" / "grid" / "tt_025C_1v80" / f"{CELL}.json"
+    content = json.loads(path.read_text())
+    print(f"rising data: Tw {figures(content)['tw_rise'] * 1e12:.2f} ps from the committed reference")
+    damage(content["metastability"]["rise"]["reference"])
+    with pytest.raises(ScalingError, match=message) as raised:
+        figures(content)
+    print(raised.value)
+    assert "tt_025C_1v80" in str(raised.value) and "metastability.rise" in str(raised.value)
+    assert not isinstance(raised.value, scaling.ModelMiss)

@@ -12,8 +12,12 @@ import numpy as np
 SLOPE_TOLERANCE = 0.05
 DEEP_SPAN = math.log(10.0)
 MIN_REGIME_POINTS = 6
+WINDOW = 4
 HOLDOUT_FRACTION = 0.05
 HOLDOUT_FLOOR = 2e-12
+
+# the stored reference is a copy of one point's values
+REFERENCE_TOLERANCE = 1e-12
 
 # Accept Tw by hand within a factor 1.2 of the fitted Tw, about 0.18 tau in
 # Textra. The fit takes in the slight bend at the shallow end of the regime and
@@ -56,17 +60,13 @@ def _number(value, name):
     return value
 
 
-def _read_points(edge):
-    """Tdc and the master's Textra of every point, by decreasing Tdc."""
+def master_textra(edge):
+    """Tdc and the master's Textra of every point, by decreasing Tdc, from a reference that must be the shallowest point."""
     if not isinstance(edge, dict):
         raise FitError(f"edge is not a mapping: {type(edge).__name__}")
     for key in ("reference", "points"):
         if key not in edge:
             raise FitError(f"edge has no '{key}'")
-    reference = edge["reference"]
-    if not isinstance(reference, dict) or "time" not in reference or "tdc" not in reference:
-        raise FitError(f"the reference lacks tdc or time: {reference!r}")
-    start = _number(reference["time"], "the reference time")
     points = edge["points"]
     if not isinstance(points, list) or not points:
         raise FitError("points is not a non-empty list")
@@ -84,10 +84,31 @@ def _read_points(edge):
     # sort by decreasing tdc
     tdc, time = np.array(tdc), np.array(time)
     order = np.argsort(-tdc)
-    tdc, textra = tdc[order], time[order] - start
+    tdc, time = tdc[order], time[order]
     if np.any(np.diff(tdc) == 0):
         raise FitError("two points share one tdc")
-    return tdc, textra
+
+    # Textra counts from the master's time at the shallowest timed point, and the
+    # stored reference must be exactly that point, because Tw moves with it.
+    start, depth = reference(edge)
+    if not math.isclose(depth, tdc[0], rel_tol=REFERENCE_TOLERANCE, abs_tol=0):
+        raise FitError(f"reference.tdc {depth!r} is not the Tdc of the shallowest timed point, {tdc[0]!r}")
+    if not math.isclose(start, time[0], rel_tol=REFERENCE_TOLERANCE, abs_tol=0):
+        raise FitError(f"reference.time {start!r} is not the master's time {time[0]!r} at the shallowest timed point, "
+                       f"Tdc {tdc[0]!r}")
+    return tdc, time - start
+
+
+def reference(edge):
+    """The master's reference time and its Tdc as a sweep stores them."""
+    reference = edge.get("reference") if isinstance(edge, dict) else None
+    if not isinstance(reference, dict) or "time" not in reference or "tdc" not in reference:
+        raise FitError(f"the reference lacks tdc or time: {reference!r}")
+    time = _number(reference["time"], "reference.time")
+    tdc = _number(reference["tdc"], "reference.tdc")
+    if tdc <= 0:
+        raise FitError(f"reference.tdc {tdc!r} is not positive")
+    return time, tdc
 
 
 def _q_points(edge, regime):
@@ -164,15 +185,27 @@ def _regime(tdc, textra):
         raise FitError("Textra does not grow as tdc shrinks in the deepest decade")
 
     # walk up from the deepest point
-    # Use the median of the four secants around a point as its local slope, so
-    # that one bad point cannot end the regime early.
     start = len(tdc)
     for index in range(len(tdc) - 1, -1, -1):
-        window = secants[max(0, index - 2):index + 2]
-        if abs(np.median(window) / deep_slope - 1) > SLOPE_TOLERANCE:
+        if abs(np.median(_window(secants, index)) / deep_slope - 1) > SLOPE_TOLERANCE:
             break
         start = index
     return np.arange(start, len(tdc))
+
+
+def _window(secants, index):
+    """The four secants around a point, two on each side, or the four deepest at the deep end.
+
+    One point off the line moves at most its own two secants, one up and one
+    down, so the median of four stays on the line. Cut short at the deepest
+    point, the window would hold two secants, whose median is their mean, and
+    one noisy point there would end the regime before it starts. The window is
+    left short at the shallow end, where the walk stops.
+    """
+    first, last = max(index - 2, 0), index + 2
+    if last > len(secants):
+        first, last = max(len(secants) - WINDOW, 0), len(secants)
+    return secants[first:last]
 
 
 def _hand(tdc, textra):
@@ -188,8 +221,22 @@ def _hand(tdc, textra):
     return tau, ln_tw, (float(tdc[shallower]), float(tdc[deeper]))
 
 
+def hand_agrees(ln_tw_hand, tw):
+    """Refuse a Tw by hand beyond HAND_TW_FACTOR of the fitted Tw either way.
+
+    The two are compared in ln(Tw) to avoid overflow when the hand points are nearly level.
+    """
+    offset = ln_tw_hand - math.log(tw)
+    if abs(offset) > math.log(HAND_TW_FACTOR):
+        raise FitError(
+            f"Tw by hand disagrees with fitted Tw {tw:.3e} s by {offset:+.3f} in ln(Tw), "
+            f"beyond a factor {HAND_TW_FACTOR}"
+        )
+    return offset
+
+
 def fit_edge(edge: dict) -> FitResult:
-    tdc, textra = _read_points(edge)
+    tdc, textra = master_textra(edge)
     regime = _regime(tdc, textra)
     if len(regime) < MIN_REGIME_POINTS:
         raise FitError(
@@ -226,14 +273,8 @@ def fit_edge(edge: dict) -> FitResult:
         )
 
     # recompute Tw by hand from two points as the paper does
-    # Compare in ln(Tw) to avoid overflow when the hand points are nearly level.
     tau_hand, ln_tw_hand, hand_tdc = _hand(tdc[kept], textra[kept])
-    offset = ln_tw_hand - math.log(tw)
-    if abs(offset) > math.log(HAND_TW_FACTOR):
-        raise FitError(
-            f"Tw by hand disagrees with fitted Tw {tw:.3e} s by {offset:+.3f} in ln(Tw), "
-            f"beyond a factor {HAND_TW_FACTOR}"
-        )
+    hand_agrees(ln_tw_hand, tw)
     tw_hand = math.exp(ln_tw_hand)
 
     return FitResult(
@@ -293,10 +334,9 @@ def edge_model(record, edge):
     master = _number(_section(record, "release", "tau"), "the master release tau")
     slave = None if record.get("release_slave") is None else _number(_section(record, "release_slave", "tau"), "the slave release tau")
     tau = resolution_tau(fitted.tau, master, slave)
+    start, depth = reference(sweep)
     return {
-        "fit": fitted, "tau": fitted.tau, "tw": fitted.tw,
-        "reference": _number(_section(sweep, "reference", "time"), "the reference time"),
-        "reference_tdc": _number(_section(sweep, "reference", "tdc"), "the reference tdc"),
+        "fit": fitted, "tau": fitted.tau, "tw": fitted.tw, "reference": start, "reference_tdc": depth,
         "q_tau": q_tau(sweep, fitted.regime), "release_master": master, "release_slave": slave,
         "mtbf_tau": tau, "mtbf_tw": mtbf_tw(sweep, tau), "tco": _number(_section(sweep, "tco"), "tco"),
     }

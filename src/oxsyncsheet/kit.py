@@ -38,8 +38,10 @@ NOMINAL = ("nom_process", "nom_temperature", "nom_voltage")
 # agreement of a header's voltage and temperature with each other and with its name
 POINT_TOLERANCE = 1e-9
 
-SCALE = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ff": 1e-15, "pf": 1e-12, "nf": 1e-9,
-         "v": 1.0, "mv": 1e-3, "ma": 1e-3, "ua": 1e-6, "kohm": 1e3, "ohm": 1.0, "nw": 1e-9, "pw": 1e-12, "uw": 1e-6}
+# Liberty's own units of time_unit and capacitive_load_unit
+TIME_UNITS = {"ps": 1e-12, "ns": 1e-9}
+CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
+NUMBER = r"(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 @dataclass(frozen=True)
@@ -166,10 +168,23 @@ def read_header(path):
     header = {"name": re.match(r"\s*library\s*\(\s*\"?([^\")]+)", text)[1]}
     for key in UNITS:
         header[key] = simple(key)
-    load = re.search(r"capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*\"?(\w+)\"?\s*\)", text)
+
+    # take exactly one unit of time and one of load
+    for key in ("time_unit", "capacitive_load_unit"):
+        count = len(re.findall(rf"^\s*{key}\b", text, re.M))
+        if count > 1:
+            raise KitError(f"the header of {path} gives {key} {count} times")
+    load = re.search(r"^\s*capacitive_load_unit\s*\(([^)]*)\)", text, re.M)
     if not load:
         raise KitError(f"the header of {path} has no capacitive_load_unit")
-    header["capacitive_load_unit"] = (float(load[1]), load[2].lower())
+    try:
+        header["capacitive_load_unit"] = load_unit(load[1])
+        header["time_scale"] = time_scale(header["time_unit"])
+    except KitError as error:
+        raise KitError(f"the header of {path}: {error}") from None
+    multiplier, unit = header["capacitive_load_unit"]
+    header["capacitance_scale"] = multiplier * CAPACITANCE_UNITS[unit]
+
     for key in THRESHOLDS + NOMINAL:
         try:
             header[key] = float(simple(key))
@@ -188,8 +203,6 @@ def read_header(path):
         header["operating_conditions"][key] = value if key == "tree_type" else float(value)
     header["voltage_map"] = [(name, float(volts)) for name, volts in
                              re.findall(r"voltage_map\s*\(\s*\"?(\w+)\"?\s*,\s*([-\d.eE+]+)\s*\)", text)]
-    header["time_scale"] = unit_scale(header["time_unit"])
-    header["capacitance_scale"] = header["capacitive_load_unit"][0] * SCALE[header["capacitive_load_unit"][1]]
     return header
 
 
@@ -248,11 +261,22 @@ def read_operating_point(path):
     return point
 
 
-def unit_scale(text):
-    match = re.match(r"^\s*([\d.]+)\s*([a-zA-Z]+)\s*$", text)
-    if not match or match[2].lower() not in SCALE:
-        raise KitError(f"unit '{text}' is not understood")
-    return float(match[1]) * SCALE[match[2].lower()]
+def time_scale(text):
+    """Seconds in the time_unit text, such as 1ns or 10ps."""
+    match = re.fullmatch(rf"\s*({NUMBER})\s*(\w+)\s*", text)
+    if not match or match[2].lower() not in TIME_UNITS or not 0 < float(match[1]) < math.inf:
+        raise KitError(f"time_unit '{text}' is not a positive number followed by a unit of time "
+                       f"({' or '.join(TIME_UNITS)})")
+    return float(match[1]) * TIME_UNITS[match[2].lower()]
+
+
+def load_unit(text):
+    """Multiplier and unit of the text between the parentheses of capacitive_load_unit, such as 1, "pf"."""
+    match = re.fullmatch(rf"\s*({NUMBER})\s*,\s*(\"?)(\w+)\2\s*", text)
+    if not match or match[3].lower() not in CAPACITANCE_UNITS or not 0 < float(match[1]) < math.inf:
+        raise KitError(f"capacitive_load_unit ({text}) is not a positive number and a unit of capacitance "
+                       f"({' or '.join(CAPACITANCE_UNITS)})")
+    return float(match[1]), match[3].lower()
 
 
 def netlist(cell, config="signoff/oxsyncsheet.toml", folder="build/extracted"):

@@ -4,7 +4,7 @@ import math
 import re
 from pathlib import Path
 
-from .kit import SCALE, unit_scale
+from .kit import CAPACITANCE_UNITS, KitError, load_unit, time_scale
 
 # constraint template variables by axis
 AXES = {"related_pin_transition": "clock_slew", "constrained_pin_transition": "data_slew"}
@@ -12,6 +12,20 @@ AXES = {"related_pin_transition": "clock_slew", "constrained_pin_transition": "d
 
 class LibertyError(RuntimeError):
     pass
+
+
+class Body(str):
+    """Text of a group that knows the file line on which it starts."""
+
+    def __new__(cls, text, line):
+        body = super().__new__(cls, text)
+        body.line = line
+        return body
+
+
+def _line(text, position):
+    """File line of a position in a Body, or in plain text taken as the whole file."""
+    return getattr(text, "line", 1) + text.count("\n", 0, position)
 
 
 def _block(text, start):
@@ -24,20 +38,20 @@ def _block(text, start):
         elif text[index] == "}":
             depth -= 1
             if depth == 0:
-                return text[opening + 1:index]
+                return Body(text[opening + 1:index], _line(text, opening + 1))
     raise LibertyError("a group is not closed")
 
 
 def _strip(body):
-    """Drop nested groups, leaving the simple attributes of this level."""
+    """Blank nested groups, leaving the simple attributes of this level at their own places."""
     out, depth = [], 0
     for character in body:
         if character == "{":
             depth += 1
         elif character == "}":
             depth -= 1
-        elif depth == 0:
-            out.append(character)
+        keep = character == "\n" or (depth == 0 and character not in "{}")
+        out.append(character if keep else " ")
     return "".join(out)
 
 
@@ -45,24 +59,51 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"the Liberty file {path} is missing: write it first")
-    text = re.sub(r"/\*.*?\*/", "", path.read_text(), flags=re.S)
+
+    # blank the comments so that every position keeps its line
+    text = re.sub(r"/\*.*?\*/", lambda comment: re.sub(r"[^\n]", " ", comment[0]), path.read_text(), flags=re.S)
     library = re.search(r"library\s*\(\s*\"?([^\")]+)\"?\s*\)", text)
     if not library:
         raise LibertyError(f"{path} holds no library group")
-    top = _strip(_block(text, library.end()))
-    time_unit = re.search(r"time_unit\s*:\s*\"([^\"]+)\"", top)
-    load_unit = re.search(r"capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*\"?(\w+)\"?\s*\)", top)
-    if not time_unit or not load_unit:
-        raise LibertyError(f"{path} has no time_unit or capacitive_load_unit")
-    cells = {}
-    for match in re.finditer(r"\bcell\s*\(\s*\"?([^\")]+)\"?\s*\)", text):
-        cells[match[1]] = _block(text, match.end())
-    templates = {}
-    for match in re.finditer(r"\blu_table_template\s*\(\s*\"?([^\")]+)\"?\s*\)", text):
-        templates[match[1]] = _block(text, match.end())
-    return {"name": library[1], "time_scale": unit_scale(time_unit[1]),
-            "capacitance_scale": float(load_unit[1]) * SCALE[load_unit[2].lower()], "cells": cells,
-            "templates": templates, "path": path}
+    body = _block(text, library.end())
+
+    # read the units of time and load
+    found = _located(body, f"{path}: library {library[1]}")
+    if "time_unit" not in found:
+        raise LibertyError(f"{path} has no time_unit")
+    value, line = found["time_unit"]
+    try:
+        seconds = time_scale(value.strip('"'))
+    except KitError as error:
+        raise LibertyError(f"{path} line {line}: {error}") from None
+    loads = list(re.finditer(r"(?<![\w.])capacitive_load_unit\s*\(([^)]*)\)", _strip(body)))
+    if not loads:
+        raise LibertyError(f"{path} has no capacitive_load_unit")
+    lines = [_line(body, match.start()) for match in loads]
+    if len(loads) > 1:
+        raise LibertyError(f"{path}: library {library[1]} gives capacitive_load_unit on line {lines[0]} "
+                           f"and again on line {lines[1]}")
+    try:
+        multiplier, unit = load_unit(loads[0][1])
+    except KitError as error:
+        raise LibertyError(f"{path} line {lines[0]}: {error}") from None
+
+    cells = _named(text, "cell", path)
+    templates = _named(text, "lu_table_template", path)
+    return {"name": library[1], "time_scale": seconds, "capacitance_scale": multiplier * CAPACITANCE_UNITS[unit],
+            "cells": cells, "templates": templates, "path": path}
+
+
+def _named(text, kind, path):
+    """Body of every group of one kind by name, each name given once."""
+    found = {}
+    for match in re.finditer(rf"\b{kind}\s*\(\s*\"?([^\")]+)\"?\s*\)", text):
+        body = _block(text, match.end())
+        if match[1] in found:
+            raise LibertyError(f"{path} gives {kind} {match[1]} on line {_line(text, found[match[1]][0])} "
+                               f"and again on line {_line(text, match.start())}")
+        found[match[1]] = (match.start(), body)
+    return {name: body for name, (_, body) in found.items()}
 
 
 def loaded(source):
@@ -70,11 +111,21 @@ def loaded(source):
     return source if isinstance(source, dict) else read(source)
 
 
-def _simple(body):
+def _located(body, where):
+    """Text and file line of each simple attribute of one group level, which may stand there once."""
+    found = {}
+    for match in re.finditer(r"(\w+)\s*:\s*([^;]+);", _strip(body)):
+        name, line = match[1], _line(body, match.start())
+        if name in found:
+            raise LibertyError(f"{where} gives {name} on line {found[name][1]} and again on line {line}")
+        found[name] = (match[2].strip(), line)
+    return found
+
+
+def _simple(body, where):
     """Simple attributes of one group level, numbers as floats and strings without quotes."""
     found = {}
-    for name, value in re.findall(r"(\w+)\s*:\s*([^;]+);", _strip(body)):
-        value = value.strip()
+    for name, (value, _) in _located(body, where).items():
         if value.startswith('"'):
             found[name] = value.strip('"')
         else:
@@ -89,7 +140,7 @@ def attributes(library, cell):
     """Simple attributes of a cell, numbers as floats and strings without quotes."""
     if cell not in library["cells"]:
         raise LibertyError(f"{library['path']} has no cell {cell}")
-    return _simple(library["cells"][cell])
+    return _simple(library["cells"][cell], f"{library['path']}: cell {cell}")
 
 
 def pin_attributes(library, cell, pin):
@@ -102,7 +153,7 @@ def pin_attributes(library, cell, pin):
         raise LibertyError(f"{path}: cell {cell} has no pin {pin}")
     if len(pins) > 1:
         raise LibertyError(f"{path}: cell {cell} has {len(pins)} pin groups named {pin}")
-    return _simple(pins[0])
+    return _simple(pins[0], f"{path}: cell {cell} pin {pin}")
 
 
 # metastability times of each data edge, and whether each must be positive
@@ -156,9 +207,13 @@ def _groups(text, kind):
 
 def _complex(body, name, where):
     """The quoted strings of a complex attribute such as index_1 or values, or None."""
-    match = re.search(rf"(?<![\w.]){name}\s*\(([^)]*)\)\s*;", body)
-    if not match:
+    matches = list(re.finditer(rf"(?<![\w.]){name}\s*\(([^)]*)\)\s*;", _strip(body)))
+    if not matches:
         return None
+    if len(matches) > 1:
+        raise LibertyError(f"{where} gives {name} on line {_line(body, matches[0].start())} "
+                           f"and again on line {_line(body, matches[1].start())}")
+    match = matches[0]
     if not re.fullmatch(r"[\s,\\]*", re.sub(r'"[^"]*"', "", match[1])):
         raise LibertyError(f"{where} {name} holds text outside its quoted strings")
     return re.findall(r'"([^"]*)"', match[1])
@@ -196,8 +251,8 @@ def constraint(source, cell, pin, timing_type, kind):
         raise LibertyError(f"{path}: cell {cell} has {len(pins)} pin groups named {pin}")
     timings = []
     for _, body in _groups(pins[0], "timing"):
-        found = re.search(r"\btiming_type\s*:\s*\"?(\w+)\"?\s*;", _strip(body))
-        if found and found[1] == timing_type:
+        found = _simple(body, f"{where} timing group")
+        if found.get("timing_type") == timing_type:
             timings.append(body)
     if not timings:
         raise LibertyError(f"{where} has no timing group of timing_type {timing_type}")
@@ -216,7 +271,7 @@ def constraint(source, cell, pin, timing_type, kind):
     if template_name not in library["templates"]:
         raise LibertyError(f"{where} names lu_table_template {template_name}, which the library lacks")
     template = library["templates"][template_name]
-    simple = dict(re.findall(r"\b(variable_[12])\s*:\s*\"?(\w+)\"?\s*;", _strip(template)))
+    simple = _simple(template, f"{path}: lu_table_template {template_name}")
     axes = []
     for number in ("1", "2"):
         variable = simple.get(f"variable_{number}")

@@ -11,7 +11,7 @@ from pathlib import Path
 from . import cells, store
 from . import kit as kitmodule
 from .characterize import StaleRecord, check_fresh
-from .fit import TAU_AGREEMENT, fit_edge
+from .fit import TAU_AGREEMENT, FitError, fit_edge, master_textra
 from .measure.metastability import DEEPEST
 
 
@@ -148,6 +148,10 @@ def figures(record, fit=fit_edge):
         values[f"tco_{edge}"] = _number(_take(record, where, "metastability", edge, "tco"), where, f"metastability.{edge}.tco")
         values[f"reference_{edge}"], depths[edge] = _reference(record, where, edge)
         _master_points(record, where, edge)
+        try:
+            master_textra(record["metastability"][edge])
+        except FitError as error:
+            raise ScalingError(f"{where}: metastability.{edge}: {error}") from None
 
     # take clock-to-Q, the 1 by 1 constraint tables and the release
     for name in ("cell_rise", "cell_fall"):
@@ -228,12 +232,14 @@ class Table:
         return "failed" if self.figures[name] is None else "measured"
 
     def why(self, name):
-        """Why a point has no figures."""
+        """Why a point has no figures; a table read back from a model keeps the reason written there."""
         if name in self.stale:
             return "stale record"
+        if name in self.reasons:
+            return self.reasons[name]
         if name in self.missing:
             return "no record"
-        return self.reasons.get(name, "")
+        return ""
 
 
 def _read_json(path, what):
@@ -425,12 +431,11 @@ def _model_table(model):
             if point["figures"] is not None or not isinstance(point["reason"], str) or not point["reason"]:
                 raise ValueError(f"point {name} is {point['status']} without a reason or with figures")
             table.figures[name] = None
+            table.reasons[name] = point["reason"]
             if point["status"] == "missing":
                 table.missing.append(name)
-            else:
-                table.reasons[name] = point["reason"]
-                if point["status"] == "missed":
-                    table.missed.append(name)
+            elif point["status"] == "missed":
+                table.missed.append(name)
         else:
             raise ValueError(f"point {name} has status {point['status']!r}")
     return table
