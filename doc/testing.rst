@@ -79,8 +79,9 @@ Stand-ins
    * - ``tests/test_scaling.py``, ``tests/test_rebuilt_grid.py``,
        ``tests/test_vt_replay.py``
      - synthetic grid records
-     - records whose sweeps follow Textra = tau ln(Tw / Tdc) exactly, on
-       tables whose corners all differ, for the interpolation, the inversion
+     - records whose sweeps follow Textra = tau ln(Tw / Tdc) exactly below
+       the shallowest point, which is the reference, on tables whose corners
+       all differ, for the interpolation, the inversion
        report, the comparison of the CI patch and the arithmetic of the V/T
        replay
    * - ``tests/test_jobs.py``
@@ -148,6 +149,40 @@ tolerance of approx is 1e-12, which is a whole picosecond in a figure kept in
 seconds and a thousand times a pin capacitance in farads, so a comparison of
 SI figures without it checks much less than its ``rel`` says.
 
+Faults found by reading the fit, the Liberty reader and the grid model
+----------------------------------------------------------------------
+
+A reading of ``fit.py``, ``libread.py`` and ``scaling.py`` against the method,
+MTBF and scaling documents found six faults, each with a failing input. Each
+input is a unit test, and each test fails on commit c1f6333, before the fix.
+None of the fixes changed the fit of a committed record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - fault and failing input
+     - test
+   * - one noisy deepest point, moved by 4.8 ps, left no regime
+     - ``tests/test_fit.py::test_one_noisy_point_keeps_the_regime``
+   * - a stored reference 50 ps off the shallowest point's master time, or
+       a Tdc that is no number, was taken
+     - ``tests/test_fit.py::test_committed_reference_off_the_shallowest_point_is_refused``,
+       ``tests/test_scaling.py::test_committed_grid_reference_off_the_shallowest_point_is_refused``
+   * - a time unit read as a load, a load unit read as a time, and an
+       unknown load unit ending in a bare ``KeyError``
+     - ``tests/test_libread.py::test_unit_of_another_kind_raises``,
+       ``tests/test_libread.py::test_kit_header_refuses_unit``
+   * - a repeated attribute in one group, the last one taken
+     - ``tests/test_libread.py::test_repeated_pin_attribute_raises`` and the
+       other ``repeated`` tests of that file
+   * - a stale point read back from the model file as "no record"
+     - ``tests/test_scaling.py::test_stale_reason_is_read_back``
+   * - the falling-data Tw by hand in the method document, 136.68 ps against
+       the code's 135.95 ps
+     - ``tests/test_method_doc.py``, which compares every figure of the
+       document's results table with the fit of the committed record
+
 Session line limit
 ------------------
 
@@ -207,6 +242,20 @@ is applied to its own copy of the tree and the unit tests are run on it,
 without the record freshness test, which fails for any change to these files.
 The draw is a score and not a test, so it is never part of ``make test``.
 
+The copy is a git repository at the tree's commit, because some unit tests
+name the commit with ``git rev-parse``. It takes the tree's ``.git`` folder
+along and leaves out ``.venv``, ``build`` and the caches. A tree that is not a
+git repository is refused before the clean run.
+
+A mutant is killed when a test fails or cannot be collected, and it survives
+when every test passes. A mutant that runs longer than 10 times the clean run
+(at least 30 s) is stopped and shown as a timeout, which counts as killed. Any
+other end of the run, such as a wrong test path, no test collected or a test
+process killed by a signal (shown as ``killed by signal 9``), is an error. An
+error is neither killed nor survived, but it stays in the total and so lowers
+the score, which is the killed mutants and timeouts out of the total. The
+report lists every error by name with its exit or signal.
+
 The table gives the scores of draws on the unit tests of three commits:
 109251e, before the stand-in tests, fc93011, which added them, and 59bfc90,
 which added tests for survivors of seed 314. Each was made with
@@ -261,9 +310,10 @@ test can see, or only a case of exact float equality, except the one listed in
        was a real weakness of the release fit. Since the grid work, the fit
        refuses a trace that never rises above 100 mV
        (``tests/test_release.py::test_trace_that_stays_inside_the_fit_range_fails``).
-   * - ``write/liberty.py:245`` ``cell.outputs[0]`` to ``cell.outputs[-1]``
-     - every written cell has one output. It is listed as
-       ``misses:mutant_liberty_245`` until a cell with two outputs is written.
+   * - ``write/liberty.py:256`` ``cell.outputs[0]`` to ``cell.outputs[-1]``
+     - every written cell has one output, and the writer refuses a cell with
+       two. It is listed as ``misses:mutant_liberty_256`` until a cell with
+       two outputs is written.
 
 CI budget
 ---------

@@ -416,6 +416,29 @@ def test_garbled_record_raises(header, record, damage, section):
     assert section in message
 
 
+@pytest.mark.parametrize("section, name, value", [
+    ("tables", "index_slew", 0.0),
+    ("tables", "index_load", -5e-16),
+    ("constraints", "index_clock_slew", 0),
+    ("constraints", "index_data_slew", -2e-11),
+])
+def test_index_at_or_below_zero_raises(header, record, section, name, value):
+    record[section][name][0] = value
+    print(f"checking that {section}.{name} is refused with {value!r} as its first point")
+    problem = f"section {section}.{name}.0 holds {value!r}, which must be positive"
+    with pytest.raises(ValueError, match=re.escape(problem)) as caught:
+        render(header, record)
+    assert FLOP in str(caught.value)
+
+
+def test_smallest_positive_index_is_written(header, record):
+    record["tables"]["index_slew"][0] = 1e-18
+    table = parse_tables(render(header, record))[("rising_edge", "cell_rise")]
+    print(f"index_1 of cell_rise starts at {table['index_1'][0]} ns")
+    assert table["index_1"][0] * 1e-9 == pytest.approx(1e-18, rel=1e-6, abs=0)
+    assert same([table["index_1"]], [record["tables"]["index_slew"]], 1e-9)
+
+
 @pytest.mark.parametrize("models, problem", [
     ({"rise": MODELS["rise"]}, "models.fall is missing"),
     (changed("rise", tau=float("nan")), "models.rise.tau holds nan"),

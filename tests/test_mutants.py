@@ -2,6 +2,7 @@
 
 import importlib.util
 import shutil
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -104,3 +105,63 @@ def test_enumeration_skips_strings_and_comments():
     text = 'total = f"{first - second}" + "third < fourth"  # fifth * sixth\nlast = -total[-1]\n'
     found = [(mutant.line, mutant.column, mutant.old, mutant.new) for mutant in mutants.enumerate_text("sample.py", text)]
     assert found == [(1, 28, "+", "-"), (2, 7, "-", ""), (2, 13, "[-1]", "[0]")]
+
+
+def git(folder, *arguments):
+    # give the identity on the command line, because HOME can be empty
+    identity = ["-c", "user.name=test", "-c", "user.email=test@localhost", "-c", "commit.gpgsign=false"]
+    command = ["git", *identity, *arguments]
+    return subprocess.run(command, cwd=folder, capture_output=True, text=True, check=True).stdout.strip()
+
+
+def test_copy_is_a_repository_at_the_tree_commit(tmp_path):
+    tree = tmp_path / "tree"
+    (tree / "src").mkdir(parents=True)
+    (tree / "src" / "sample.py").write_text("total = first + second\n")
+
+    # make a repository of one commit, with a .venv and a build beside it
+    git(tree, "init", "-q")
+    git(tree, "add", "src")
+    git(tree, "commit", "-q", "-m", "sample")
+    for part in (".venv", "build"):
+        (tree / part).mkdir()
+        (tree / part / "left_out.txt").write_text("left out\n")
+
+    # copy it and ask git in the copy
+    copy = tmp_path / "copy"
+    commit = mutants.copy_tree(tree, copy)
+    print(f"copied {tree} at commit {commit}")
+    assert commit == git(tree, "rev-parse", "HEAD")
+    assert git(copy, "rev-parse", "HEAD") == commit
+    assert (copy / "src" / "sample.py").read_text() == "total = first + second\n"
+    assert not (copy / ".venv").exists() and not (copy / "build").exists()
+
+
+def test_tree_without_git_is_refused(tmp_path):
+    tree = tmp_path / "tree"
+    (tree / "src").mkdir(parents=True)
+    (tree / "src" / "sample.py").write_text("total = first + second\n")
+    print("copying a tree without .git")
+    with pytest.raises(mutants.MutantError, match=r"has no \.git folder, so it is not a git repository"):
+        mutants.copy_tree(tree, tmp_path / "copy")
+    assert not (tmp_path / "copy").exists()
+
+
+def test_run_killed_by_a_signal_is_an_error(tmp_path, capsys):
+    (tmp_path / "test_stand_in.py").write_text(
+        "import os\nimport signal\n\n\ndef test_kill_itself():\n    os.kill(os.getpid(), signal.SIGKILL)\n")
+
+    # run a test process that kills itself
+    status, failure, output, seconds = mutants.run_tests(tmp_path, tmp_path, ["test_stand_in.py"], 60)
+    print(f"{status} in {seconds:.1f} s, {failure}")
+    assert (status, failure) == ("error", "killed by signal 9")
+
+    # report it beside a killed mutant
+    sample = {"file": "src/sample.py", "old": "+", "new": "-", "source": "total = first + second"}
+    results = [{**sample, "line": 1, "status": "killed", "failure": "tests/test_sample.py::test_total"},
+               {**sample, "line": 2, "status": status, "failure": failure}]
+    counts = mutants.report(results, None)
+    shown = capsys.readouterr().out
+    assert counts["error"] == 1 and counts["total"] == 2
+    assert "(score 1 of 2)" in shown
+    assert "error src/sample.py:2 +: killed by signal 9" in shown

@@ -54,7 +54,12 @@ Nothing inside a string, an f-string or a comment is mutated. Every run uses
 -m "not flow" -x and leaves out the record freshness test, which fails for
 any change to the sources, and tests/test_mutants.py, which applies mutants
 itself. A mutant that runs longer than 10 times the clean run is counted as
-killed and shown as a timeout.
+killed and shown as a timeout. A run that ends with neither a pass nor a
+failed test (a wrong test path, no test at all, or a signal) is an error. It
+lowers the score like a survivor and is listed with its exit.
+
+The tree must be a git repository, because some unit tests name its commit.
+Each copy takes the tree's .git along and leaves out .venv and build.
 """
 
 FRESHNESS = "tests/test_records.py::test_committed_record_is_fresh"
@@ -246,19 +251,41 @@ def run_tests(folder, src, tests, limit):
     if process.returncode == 0:
         return "survived", None, output, seconds
 
-    # exit 4 and 5 are a wrong path or no test at all, which says nothing about the mutant
+    # exit 4 and 5 are a wrong path or no test at all, and a signal is no verdict either
     failure = re.search(r"^(?:FAILED|ERROR) (\S+)", output, re.M)
-    failure = failure[1] if failure else f"exit {process.returncode}"
+    if process.returncode < 0:
+        failure = f"killed by signal {-process.returncode}"
+    else:
+        failure = failure[1] if failure else f"exit {process.returncode}"
     status = "killed" if process.returncode in (1, 2, 3) else "error"
     return status, failure, output, seconds
 
 
+def tree_commit(tree):
+    """The commit of the tree, or a MutantError that says why a copy of it cannot name one."""
+    if not (Path(tree) / ".git").is_dir():
+        raise MutantError(f"{tree} has no .git folder, so it is not a git repository that can be copied. "
+                          f"The unit tests name the tree's commit with git rev-parse and would fail on the copy.")
+    try:
+        result = subprocess.run(["git", "rev-parse", "HEAD"], cwd=tree, capture_output=True, text=True, check=True)
+    except subprocess.CalledProcessError as error:
+        raise MutantError(f"git cannot name the commit of {tree}: {error.stderr.strip()}") from None
+    except OSError as error:
+        raise MutantError(f"git cannot name the commit of {tree}: {error}") from None
+    return result.stdout.strip()
+
+
 def copy_tree(tree, folder):
+    """Copy the tree with its .git, so the copy is a repository at the tree's commit."""
+    tree = Path(tree)
+    commit = tree_commit(tree)
+
     def skip(directory, names):
         top = Path(directory) == tree
         return [name for name in names if name in ("__pycache__", ".pytest_cache")
-                or (top and name in (".git", ".venv", "build"))]
+                or (top and name in (".venv", "build"))]
     shutil.copytree(tree, folder, ignore=skip, symlinks=True)
+    return commit
 
 
 def refresh(tree, folder):
@@ -388,6 +415,13 @@ def main():
             print(f"{mutant.file}:{mutant.line}:{mutant.column} {mutant.old} → {mutant.new or '(removed)'}")
         return
 
+    # check that a copy of the tree can name its commit
+    try:
+        commit = tree_commit(tree)
+    except MutantError as error:
+        sys.exit(str(error))
+    print(f"{tree} is at commit {commit}", flush=True)
+
     # choose the mutants and check them on the sources before any run
     if arguments.listed:
         try:
@@ -408,7 +442,7 @@ def main():
     print(f"time limit {limit:.0f} s a mutant, {arguments.jobs} at once", flush=True)
     results = run_all(tree, chosen, arguments.jobs, limit)
 
-    out = {"tree": str(tree), "seed": arguments.seed, "draw": arguments.draw,
+    out = {"tree": str(tree), "commit": commit, "seed": arguments.seed, "draw": arguments.draw,
            "listed": str(arguments.listed) if arguments.listed else None,
            "enumerated": len(everything), "clean_seconds": round(seconds, 1), "limit_seconds": round(limit)}
     report(results, out)

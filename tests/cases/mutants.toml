@@ -74,7 +74,7 @@ tests = ["tests/test_sweep.py"]
 # fit
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 159
+line = 180
 old = "log_tdc[-1] + DEEP_SPAN"
 new = "log_tdc[0] + DEEP_SPAN"
 what = "the deepest decade is counted up from the smallest Tdc"
@@ -82,7 +82,7 @@ tests = ["tests/test_fit.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 172
+line = 190
 old = "> SLOPE_TOLERANCE"
 new = ">= SLOPE_TOLERANCE"
 what = "a local slope exactly at the tolerance stays in the regime"
@@ -90,11 +90,19 @@ tests = ["tests/test_fit.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 155
+line = 176
 old = "np.log(tdc)"
 new = "np.log10(tdc)"
 what = "the deepest decade is one decade of Tdc, measured in natural log"
 tests = ["tests/test_fit.py"]
+
+[[mutant]]
+file = "src/oxsyncsheet/fit.py"
+line = 230
+old = "> math.log(HAND_TW_FACTOR)"
+new = ">= math.log(HAND_TW_FACTOR)"
+what = "Tw by hand exactly at the factor of the fitted Tw is accepted"
+tests = ["tests/test_fit.py::test_hand_tw_factor_is_inclusive"]
 
 # setup and hold
 [[mutant]]
@@ -129,3 +137,12 @@ old = "boundary + CONFIRM"
 new = "boundary - CONFIRM"
 what = "the stored boundary is confirmed by a loss just after it"
 tests = ["tests/test_replay.py"]
+
+# Liberty writer
+[[mutant]]
+file = "src/oxsyncsheet/write/liberty.py"
+line = 79
+old = "positive=True"
+new = "positive=False"
+what = "every point of a table index must be above zero"
+tests = ["tests/test_liberty.py::test_index_at_or_below_zero_raises"]
