@@ -101,11 +101,11 @@ def master_textra(edge):
 
 def reference(edge):
     """The master's reference time and its Tdc as a sweep stores them."""
-    reference = edge.get("reference") if isinstance(edge, dict) else None
-    if not isinstance(reference, dict) or "time" not in reference or "tdc" not in reference:
-        raise FitError(f"the reference lacks tdc or time: {reference!r}")
-    time = _number(reference["time"], "reference.time")
-    tdc = _number(reference["tdc"], "reference.tdc")
+    stored = edge.get("reference") if isinstance(edge, dict) else None
+    if not isinstance(stored, dict) or "time" not in stored or "tdc" not in stored:
+        raise FitError(f"the reference lacks tdc or time: {stored!r}")
+    time = _number(stored["time"], "reference.time")
+    tdc = _number(stored["tdc"], "reference.tdc")
     if tdc <= 0:
         raise FitError(f"reference.tdc {tdc!r} is not positive")
     return time, tdc
