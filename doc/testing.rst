@@ -264,6 +264,13 @@ the commit's tree. Tests of fc93011 were written against the survivors of
 seeds 2026 and 7, so the one score of tests that had not seen their mutants
 is seed 314 on fc93011.
 
+A draw of seed 2612 on commit ef51a6d, with ``make mutants SEED=2612`` on a
+fresh clone, killed 27 of 30 with no timeout and no error. Two of its three
+survivors, a held-out error exactly at its allowance (``fit.py:269``) and tau
+by hand of exactly zero (``fit.py:218``), are now killed by tests and stand
+in ``tests/cases/mutants.toml``. The third is ``write/liberty.py:243``
+``[0]`` to ``[-1]``, the one at line 227 in the table below.
+
 =====  ========  ========  ========
 seed   109251e   fc93011   59bfc90
 =====  ========  ========  ========
@@ -290,8 +297,8 @@ test can see, or only a case of exact float equality, except the one listed in
    * - ``fit.py:28`` ``frozen=True`` to ``False``
      - no code assigns to a fit result
    * - ``fit.py:103`` ``len(tdc) - 1`` to ``len(tdc) + 1``
-     - the two extra indexes see empty secant windows, whose NaN median never
-       ends the regime, so the regime is unchanged
+     - the two extra indexes take the four deepest secants, as the deepest
+       point does, so the regime is unchanged
    * - ``fit.py:138`` and ``fit.py:141``, any operator
      - only the starting point of the least-squares fit moves. On the
        committed dfxtp_1 record the fitted tau is unchanged and Tw moves by

@@ -427,3 +427,30 @@ def test_hand_tw_factor_is_inclusive(sign):
     assert fit.hand_agrees(sign * limit, 1.0) == sign * limit
     with pytest.raises(FitError, match="Tw by hand disagrees"):
         fit.hand_agrees(sign * np.nextafter(limit, 1.0), 1.0)
+
+
+# a held-out error exactly at its allowance passes, one float step beyond fails
+def test_holdout_ratio_is_inclusive():
+    tdc, allowances = np.array([1e-13]), np.array([2e-12])
+    assert fit.holdout_ratio(tdc, np.array([-2e-12]), allowances) == 1.0
+    with pytest.raises(FitError, match="held-out point at tdc 1.000e-13 s"):
+        fit.holdout_ratio(tdc, np.array([np.nextafter(2e-12, 1.0)]), allowances)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_holdout_ratio_takes_the_worst_in_both_orders(order):
+    tdc = np.array([1e-13, 1e-15])[::order]
+    errors = np.array([1e-12, -3e-12])[::order]
+    allowances = np.array([2e-12, 4e-12])[::order]
+    assert fit.holdout_ratio(tdc, errors, allowances) == 0.75
+    with pytest.raises(FitError, match="held-out point at tdc 1.000e-15 s"):
+        fit.holdout_ratio(tdc, errors * 2, allowances)
+
+
+@pytest.mark.parametrize("level", [0.0, -1e-12])
+def test_hand_tau_at_or_below_zero_is_refused(level):
+    # the deepest point and the one two decades above it lie level, or the deeper one earlier
+    tdc = np.array([1e-13, 1e-14, 1e-15])
+    textra = np.array([500e-12, 600e-12, 500e-12 + level])
+    with pytest.raises(FitError, match="tau by hand is not positive"):
+        fit._hand(tdc, textra)

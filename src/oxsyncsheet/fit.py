@@ -221,6 +221,18 @@ def _hand(tdc, textra):
     return tau, ln_tw, (float(tdc[shallower]), float(tdc[deeper]))
 
 
+def holdout_ratio(tdc, errors, allowances):
+    """The worst held-out error over its allowance, refused above 1."""
+    ratios = np.abs(errors) / allowances
+    worst = int(np.argmax(ratios))
+    if ratios[worst] > 1:
+        raise FitError(
+            f"held-out point at tdc {tdc[worst]:.3e} s misses its prediction by "
+            f"{errors[worst]:.3e} s, allowed {allowances[worst]:.3e} s"
+        )
+    return float(ratios[worst])
+
+
 def hand_agrees(ln_tw_hand, tw):
     """Refuse a Tw by hand beyond HAND_TW_FACTOR of the fitted Tw either way.
 
@@ -264,13 +276,7 @@ def fit_edge(edge: dict) -> FitResult:
     # predict the held-out points
     errors = _textra(fit.params, tdc[held]) - textra[held]
     allowances = np.maximum(HOLDOUT_FRACTION * np.abs(textra[held]), HOLDOUT_FLOOR)
-    ratios = np.abs(errors) / allowances
-    worst = int(np.argmax(ratios))
-    if ratios[worst] > 1:
-        raise FitError(
-            f"held-out point at tdc {tdc[held][worst]:.3e} s misses its prediction by "
-            f"{errors[worst]:.3e} s, allowed {allowances[worst]:.3e} s"
-        )
+    worst_ratio = holdout_ratio(tdc[held], errors, allowances)
 
     # recompute Tw by hand from two points as the paper does
     tau_hand, ln_tw_hand, hand_tdc = _hand(tdc[kept], textra[kept])
@@ -287,7 +293,7 @@ def fit_edge(edge: dict) -> FitResult:
         held_out=tuple(tdc[held].tolist()),
         errors=tuple(errors.tolist()),
         allowances=tuple(allowances.tolist()),
-        holdout_error_ratio=float(ratios[worst]),
+        holdout_error_ratio=worst_ratio,
     )
 
 

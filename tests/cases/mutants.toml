@@ -98,11 +98,27 @@ tests = ["tests/test_fit.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 230
+line = 242
 old = "> math.log(HAND_TW_FACTOR)"
 new = ">= math.log(HAND_TW_FACTOR)"
 what = "Tw by hand exactly at the factor of the fitted Tw is accepted"
 tests = ["tests/test_fit.py::test_hand_tw_factor_is_inclusive"]
+
+[[mutant]]
+file = "src/oxsyncsheet/fit.py"
+line = 228
+old = "ratios[worst] > 1"
+new = "ratios[worst] >= 1"
+what = "a held-out error exactly at its allowance is accepted"
+tests = ["tests/test_fit.py::test_holdout_ratio_is_inclusive"]
+
+[[mutant]]
+file = "src/oxsyncsheet/fit.py"
+line = 218
+old = "tau <= 0"
+new = "tau < 0"
+what = "tau by hand of exactly zero is refused"
+tests = ["tests/test_fit.py::test_hand_tau_at_or_below_zero_is_refused"]
 
 # setup and hold
 [[mutant]]
