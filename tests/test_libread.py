@@ -346,12 +346,16 @@ TIME_UNIT = 'time_unit : "1ns";'
 LOAD_UNIT = 'capacitive_load_unit (1, "pf");'
 
 
-def header_copy(tmp_path, old, new):
-    """A damaged copy of the committed library without its opening comment, which kit.header_text refuses."""
-    text = COMMITTED.read_text()
-    text = text[text.index("library ("):]
-    assert text.count(old) == 1, old
-    return write(tmp_path, text.replace(old, new), "header.lib")
+def test_kit_header_of_the_committed_library(tmp_path):
+    # the committed library opens with a comment, which the kit's header reader skips
+    print("checking that the kit's header reader and the Liberty reader agree on the committed units")
+    header, library = kit.read_header(COMMITTED), libread.read(COMMITTED)
+    assert header["time_scale"] == library["time_scale"] == 1e-9
+    assert header["capacitance_scale"] == library["capacitance_scale"] == 1e-12
+
+    # a file of comments alone is still no library
+    with pytest.raises(kit.KitError, match="does not start with a library group"):
+        kit.read_header(write(tmp_path, '/* library ("none") { */\ntime_unit : "1ns";\n', "comment.lib"))
 
 
 def refused(reading, error=libread.LibertyError):
@@ -403,7 +407,7 @@ def test_repeated_unit_raises(tmp_path, old, again):
     print(f"checking that {name} on lines {first} and {first + 1} is refused by the reader and the kit")
     message = refused(lambda: libread.read(path))
     assert message == f"{path}: library oxsyncsheet__tt_025C_1v80 gives {name} on line {first} and again on line {first + 1}"
-    header = header_copy(tmp_path, old, f"{old}\n    {again}")
+    header = damaged(tmp_path, old, f"{old}\n    {again}")
     assert refused(lambda: kit.read_header(header), kit.KitError) == f"the header of {header} gives {name} 2 times"
 
 
@@ -413,7 +417,7 @@ def test_time_unit_is_read(tmp_path, unit, scale):
     print(f"checking that {unit} is {scale} s in the kit, the reader and the header")
     assert kit.time_scale(unit) == pytest.approx(scale, rel=1e-12, abs=0)
     assert libread.read(damaged(tmp_path, TIME_UNIT, new))["time_scale"] == pytest.approx(scale, rel=1e-12, abs=0)
-    assert kit.read_header(header_copy(tmp_path, TIME_UNIT, new))["time_scale"] == pytest.approx(scale, rel=1e-12, abs=0)
+    assert kit.read_header(damaged(tmp_path, TIME_UNIT, new))["time_scale"] == pytest.approx(scale, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("inside, unit, scale", [
@@ -427,7 +431,7 @@ def test_load_unit_is_read(tmp_path, inside, unit, scale):
     print(f"checking that ({inside}) is {scale} F in the kit, the reader and the header")
     assert kit.load_unit(inside) == unit
     assert libread.read(damaged(tmp_path, LOAD_UNIT, new))["capacitance_scale"] == pytest.approx(scale, rel=1e-12, abs=0)
-    header = kit.read_header(header_copy(tmp_path, LOAD_UNIT, new))
+    header = kit.read_header(damaged(tmp_path, LOAD_UNIT, new))
     assert header["capacitive_load_unit"] == unit
     assert header["capacitance_scale"] == pytest.approx(scale, rel=1e-12, abs=0)
 
@@ -439,7 +443,7 @@ def test_load_unit_is_read(tmp_path, inside, unit, scale):
     (LOAD_UNIT, 'capacitive_load_unit (1, "");', 'capacitive_load_unit (1, "") is not'),
 ])
 def test_kit_header_refuses_unit(tmp_path, old, new, problem):
-    path = header_copy(tmp_path, old, new)
+    path = damaged(tmp_path, old, new)
     print(f"checking that the kit's header reader refuses {new}")
     message = refused(lambda: kit.read_header(path), kit.KitError)
     assert str(path) in message and problem in message, message

@@ -149,7 +149,8 @@ def header_text(path):
             if re.match(r"\s*cell\s*\(", line):
                 break
             lines.append(line)
-    text = "".join(lines)
+    # blank the comments, keeping their lines
+    text = re.sub(r"/\*.*?\*/", lambda comment: re.sub(r"[^\n]", " ", comment[0]), "".join(lines), flags=re.S)
     if not re.match(r"\s*library\s*\(", text):
         raise KitError(f"{path} does not start with a library group")
     return text
