@@ -271,6 +271,15 @@ by hand of exactly zero (``fit.py:218``), are now killed by tests and stand
 in ``tests/cases/mutants.toml``. The third is ``write/liberty.py:243``
 ``[0]`` to ``[-1]``, the one at line 227 in the table below.
 
+A draw of seed 9103 on commit 51109a2 killed 26 of 30, with one error and
+three survivors. The error is ``measure/constraints.py:87`` ``/`` to ``*``,
+which the kernel killed for memory (``misses:mutant_constraints_87``). The
+survivors were ``fit.py:181`` ``<`` to ``<=``, now killed by a deepest decade
+of exactly three points, ``fit.py:206`` ``>`` to ``>=`` in the secant window,
+which left the window unchanged and has since been written without the
+comparison, and ``replay.py:71`` ``flush=True`` to ``False``, which changes
+nothing that a test reads.
+
 =====  ========  ========  ========
 seed   109251e   fc93011   59bfc90
 =====  ========  ========  ========
@@ -283,7 +292,7 @@ Survivors
 ---------
 
 The mutants that survive the draws with the new tests change nothing that a
-test can see, or only a case of exact float equality, except the one listed in
+test can see, or only a case of exact float equality, except those listed in
 ``signoff/pending``. Their line numbers are those of commit 59bfc90.
 
 .. list-table::

@@ -454,3 +454,17 @@ def test_hand_tau_at_or_below_zero_is_refused(level):
     textra = np.array([500e-12, 600e-12, 500e-12 + level])
     with pytest.raises(FitError, match="tau by hand is not positive"):
         fit._hand(tdc, textra)
+
+
+# the deepest decade needs three points: half-decade steps give three, steps of 0.6 decade two
+@pytest.mark.parametrize("step, refused", [(0.5, False), (0.6, True)])
+def test_deepest_decade_needs_three_points(step, refused):
+    tdc = 10.0 ** (-10 - np.arange(15) * step)
+    textra = TAU * np.log(TW / tdc)
+    if refused:
+        with pytest.raises(FitError, match="the deepest decade holds 2 points, at least 3 are needed"):
+            fit._regime(tdc, textra)
+        return
+    regime = fit._regime(tdc, textra)
+    print(f"steps of {step} decade: regime of {len(regime)} points")
+    assert regime.tolist() == list(range(len(tdc)))

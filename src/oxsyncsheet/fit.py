@@ -202,10 +202,8 @@ def _window(secants, index):
     one noisy point there would end the regime before it starts. The window is
     left short at the shallow end, where the walk stops.
     """
-    first, last = max(index - 2, 0), index + 2
-    if last > len(secants):
-        first, last = max(len(secants) - WINDOW, 0), len(secants)
-    return secants[first:last]
+    first = max(min(index - 2, len(secants) - WINDOW), 0)
+    return secants[first:min(index + 2, len(secants))]
 
 
 def _hand(tdc, textra):

@@ -98,7 +98,7 @@ tests = ["tests/test_fit.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 242
+line = 240
 old = "> math.log(HAND_TW_FACTOR)"
 new = ">= math.log(HAND_TW_FACTOR)"
 what = "Tw by hand exactly at the factor of the fitted Tw is accepted"
@@ -106,7 +106,7 @@ tests = ["tests/test_fit.py::test_hand_tw_factor_is_inclusive"]
 
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 228
+line = 226
 old = "ratios[worst] > 1"
 new = "ratios[worst] >= 1"
 what = "a held-out error exactly at its allowance is accepted"
@@ -114,11 +114,19 @@ tests = ["tests/test_fit.py::test_holdout_ratio_is_inclusive"]
 
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 218
+line = 216
 old = "tau <= 0"
 new = "tau < 0"
 what = "tau by hand of exactly zero is refused"
 tests = ["tests/test_fit.py::test_hand_tau_at_or_below_zero_is_refused"]
+
+[[mutant]]
+file = "src/oxsyncsheet/fit.py"
+line = 181
+old = "len(deep) < 2"
+new = "len(deep) <= 2"
+what = "a deepest decade of exactly three points is enough"
+tests = ["tests/test_fit.py::test_deepest_decade_needs_three_points"]
 
 # setup and hold
 [[mutant]]
