@@ -141,6 +141,11 @@ class Kit:
         return round(float(match[1]) * float(match[2]), 6)
 
 
+def blank_comments(text):
+    """Liberty text with every comment blanked, so that each position keeps its line."""
+    return re.sub(r"/\*.*?\*/", lambda comment: re.sub(r"[^\n]", " ", comment[0]), text, flags=re.S)
+
+
 def header_text(path):
     """The text of a Liberty file up to its first cell group, so that no table of the file is read."""
     lines = []
@@ -149,8 +154,7 @@ def header_text(path):
             if re.match(r"\s*cell\s*\(", line):
                 break
             lines.append(line)
-    # blank the comments, keeping their lines
-    text = re.sub(r"/\*.*?\*/", lambda comment: re.sub(r"[^\n]", " ", comment[0]), "".join(lines), flags=re.S)
+    text = blank_comments("".join(lines))
     if not re.match(r"\s*library\s*\(", text):
         raise KitError(f"{path} does not start with a library group")
     return text

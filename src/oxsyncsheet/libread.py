@@ -4,7 +4,7 @@ import math
 import re
 from pathlib import Path
 
-from .kit import CAPACITANCE_UNITS, KitError, load_unit, time_scale
+from .kit import CAPACITANCE_UNITS, KitError, blank_comments, load_unit, time_scale
 
 # constraint template variables by axis
 AXES = {"related_pin_transition": "clock_slew", "constrained_pin_transition": "data_slew"}
@@ -59,9 +59,7 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"the Liberty file {path} is missing: write it first")
-
-    # blank the comments so that every position keeps its line
-    text = re.sub(r"/\*.*?\*/", lambda comment: re.sub(r"[^\n]", " ", comment[0]), path.read_text(), flags=re.S)
+    text = blank_comments(path.read_text())
     library = re.search(r"library\s*\(\s*\"?([^\")]+)\"?\s*\)", text)
     if not library:
         raise LibertyError(f"{path} holds no library group")
