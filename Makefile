@@ -23,7 +23,7 @@ SIGNED = tt_025C_1v80 tt_100C_1v80
 
 SAMPLE = build/sample
 
-.PHONY: all characterize batch bench libraries histogram corners-doc liberty sample replay replay-vt scaling-model scaling-doc scale mtbf unit signoff flow test committed pending check-temperature check-mtbf mutants
+.PHONY: all characterize batch bench libraries histogram corners-doc liberty sample replay replay-vt intervals scaling-model scaling-doc scale mtbf unit signoff flow test committed pending check-temperature check-mtbf mutants
 
 # characterise the default cell and write its Liberty
 all: $(PYTHON)
@@ -67,17 +67,18 @@ replay:
 	@$(RUN) replay --cell $(CELL)
 
 # measure the voltage and temperature grid of one process; JOBS sessions at once, one per supply;
-# POINTS limits the run to the named grid points
+# POINTS limits the run to the named grid points, REFINED=1 to the points that the interval check added and that have no record
 PROCESS ?= tt
 JOBS ?= 1
 POINTS ?=
+REFINED ?=
 scale: $(PYTHON)
-	$(RUN) scale --cell $(CELL) --process $(PROCESS) --jobs $(JOBS) --results results/grid $(if $(POINTS),--points $(POINTS))
+	$(RUN) scale --cell $(CELL) --process $(PROCESS) --jobs $(JOBS) --results results/grid $(if $(POINTS),--points $(POINTS)) $(if $(REFINED),--refined)
 
 # the grid table, plots, inversion report and interpolated model, from the committed grid records,
 # written again when a record, the netlist or the code changes; the pending rows are written last
 SCALING = build/scaling/$(CELL).pending
-$(SCALING): $(PYTHON) $(wildcard results/grid/*/$(CELL).json build/extracted/$(CELL).spice src/oxsyncsheet/*.py src/oxsyncsheet/measure/*.py src/oxsyncsheet/decks/*)
+$(SCALING): $(PYTHON) $(wildcard results/grid/*/$(CELL).json results/intervals/$(CELL).json build/extracted/$(CELL).spice src/oxsyncsheet/*.py src/oxsyncsheet/measure/*.py src/oxsyncsheet/decks/*)
 	$(RUN) scale --report --cell $(CELL) --results results/grid --out build/scaling
 
 scaling-model: $(SCALING)
@@ -89,6 +90,13 @@ scaling-doc: scaling-model
 
 replay-vt: $(SCALING)
 	@$(RUN) replay-vt --cell $(CELL)
+
+# the interval check of the V/T model: the centre of every interval with four modelled corners replayed, JOBS at a time,
+# one session each; misses split by the stated rule, whose new points make scale REFINED=1 measures before a second run;
+# writes results/intervals/CELL.json and doc/scaling_intervals.rst, then the model and the pending rows again
+intervals: $(SCALING)
+	$(RUN) intervals --cell $(CELL) --jobs $(JOBS)
+	$(RUN) scale --report --cell $(CELL) --results results/grid --out build/scaling
 
 # the MTBF table of an integrator's clock domains, from the committed Liberty
 INPUT ?= tests/cases/mtbf_example.toml

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work, and a second review of the plan and
 the specification added four cases (S1 to S4). A third review of the changed
 plan added T1 to T6, and a fourth, after a study of the method off the nominal
-point, added U1 to U10. Each row below states the fault
+point, added U1 to U10. A fifth, of the interval model, added V1 to V7. Each row below states the fault
 in the project's words, its severity, the fix, and the test or run that covers
 it. A row whose part is not built yet says so, and its part stands in
 ``signoff/pending``.
@@ -458,3 +458,73 @@ yet, and their parts stand in ``signoff/pending`` until they are.
        ``tests/test_fit.py::test_mtbf_tw_by_hand``,
        ``tests/test_replay.py::test_mtbf_margin_by_hand``; signoff's row
        ``mtbf_margin_dfxtp_1``
+
+Review of the interval model
+----------------------------
+
+Review replays at points off the five gating at-points found the V/T
+interpolation high by up to 2.96 times the Textra bound, and a reviewer then
+read the changed plan. The rows below are those that the interval check
+answers (V1, V5 and V6). V2, V3, V4 and V7 change the shared measurement code
+and the bench, which the next issue builds with one re-measure of every
+record; until then they stand in ``signoff/pending`` as
+``next:shared_data_edge_window`` and ``next:bench_kinds``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - fault
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - tt, in the interval 1.40 to 1.60 V and 0 to 25 C: vt_textra_error_ratio
+       2.96 and setup_fall 1.55, interpolated high; ff, 1.56 to 1.65 V and 25
+       to 100 C: 1.08. The five gating at-points passed (worst 0.784), and the
+       ss companion missed at 5.66 but was kept as a stretch row.
+     - high
+     - Every interval with four modelled corners is replayed at its centre
+       (``oxsyncsheet intervals``, ``make intervals``); a miss adds the
+       midpoint of the axis along which ln(tau) changes more, rounded down to
+       10 mV or 1 C, for at most three rounds; an interval that still misses
+       is refused by every reader and listed with both ratios. No accuracy row
+       is a stretch row, and the ss stretch rows and their pending row are
+       gone.
+     - the committed check (``results/intervals/``, ``doc/scaling_intervals.rst``)
+       and ``tests/test_scaling_doc.py::test_every_interval_with_four_modelled_corners_has_its_centre_ratios``;
+       ``tests/test_intervals.py::test_a_point_in_a_refused_interval_is_refused_and_one_in_a_verified_interval_is_served``,
+       ``tests/test_vt_replay.py::test_point_of_an_interval_that_missed_never_reaches_the_bench``,
+       ``tests/test_intervals.py::test_the_check_splits_a_miss_replays_its_halves_and_stops_after_the_last_round``,
+       ``tests/test_project.py::test_no_accuracy_figure_is_judged_by_a_stretch_row``
+   * - V5
+     - Refinement of the tt interval 1.40 to 1.60 V adds 1.50 V. If a point
+       added there fails, as tt_070C_1v20 and tt_070C_1v85 did, an interval
+       beside it that passed its centre would split into two that each lack
+       a corner, and readers would refuse it with a message that names no
+       pending row.
+     - medium
+     - A split adds only the two points on the edges of the interval that
+       missed, and an interval that passed is never split: it is served from
+       its own four corners whatever points its neighbours add on its edges.
+       Every refusal names a pending row: the interval's own, or the rows of
+       the tensor points it lacks.
+     - ``tests/test_intervals.py::test_a_verified_interval_keeps_its_corners_when_a_point_added_for_its_neighbour_fails``,
+       ``tests/test_intervals.py::test_states_of_a_stale_result_a_failed_corner_and_a_failed_replay``
+   * - V6
+     - Were the interval check judged stale only against the records, a new
+       interpolant or set of logarithmic figures would leave every record
+       untouched and the old ratios would stay "fresh" for a new model.
+     - medium
+     - The check stores the hashes of the grid records, each process's model
+       (figures to nine significant digits), the model builder
+       (``vtmodel.py``, ``fit.py``), the replay code (``intervals.py``,
+       ``replayvt.py``, ``replay.py``), the measurement code, the decks and
+       the netlist. Every reader compares them before it serves a point, and
+       a CI test fails when one differs.
+     - ``tests/test_intervals.py::test_a_change_of_any_input_makes_the_check_stale``
+       (each input changed in turn),
+       ``tests/test_intervals.py::test_the_model_hash_sees_a_figure_at_nine_digits``,
+       ``tests/test_intervals.py::test_a_model_that_the_check_was_not_made_for_is_refused``,
+       ``tests/test_scaling_doc.py::test_committed_interval_check_holds_for_the_records_models_and_code``

@@ -269,7 +269,8 @@ the sweep times it, and its predicted time is the interpolated reference plus
 tau ln(Tw / Tdc) with the interpolated tau and Tw. Q's time is printed beside
 every point. Each figure's error is divided by its allowance of 5% of the
 simulated value or 2 ps, whichever is larger, and the worst is printed as
-``vt_error_ratio``. A query outside the grid is refused.
+``vt_error_ratio``. A query outside the grid is refused, and so is a query in
+an interval that the interval check (below) did not verify.
 
 The command also prints ``vt_textra_error_ratio``, the worst error of the
 master's time over the allowance of the simulated Textra. That Textra is
@@ -305,6 +306,64 @@ the falling-data master time at Tdc 2.37e-15 s, interpolated 34.6 ps late
 late (0.590 and 0.597). At 1.90 V, 117.5 C the worst output-time figure is
 hold with rising data and the worst Textra the falling-data master time at Tdc
 2.37e-14 s, 2.4 ps late.
+
+Interval check
+--------------
+
+The at-points of signoff are the CI gate, and five points cannot vouch for
+every interval of three grids. ``oxsyncsheet intervals`` (``make intervals
+JOBS=N``) replays the model at the centre of every interval whose four
+corners have a model, in every process, with the replay's own code and
+figures (``vt_error_ratio`` and ``vt_textra_error_ratio``). Each centre runs
+in its own worker process and ngspice session, with the kit's models, on the
+extracted netlist, and with a limit of 600 runs. An interval passes when both
+figures are at most 1.0, and only a passed interval is served.
+
+The rule for a miss was stated before the first check ran. The interval is
+split at the midpoint of the axis along which ln(tau) changes more across it:
+for each axis, the change of ln(tau) between the two ends, averaged over the
+interval's two edges along that axis, the larger of the rising- and
+falling-data taus; the supply on a tie. The midpoint is rounded down to the
+step of the kit's corner names, 10 mV or 1 C, so that every new point has a
+name of its own; an interval one step wide cannot be split. A split adds only
+the two points on the edges of the interval that missed, and
+``make scale PROCESS=P REFINED=1`` measures them with the same session and
+code as every grid point. A second ``make intervals`` replays the halves.
+Halves that miss are split again, up to three rounds after the tensor's
+intervals; an interval that misses after that is not served.
+
+An interval that passed is never split. It is served from its own four
+corners, even when a point added for the interval beside it lies on its edge
+or fails (design review V5). Inside an interval the estimate is the bilinear
+one of its corners, in ln for tau, Tw, the release tau and the step. Where
+a split's point lies on the edge of a passed interval, the two sides of that
+edge are interpolated from different corners, and the model may differ
+across it by as much as the interpolation error that both checks bound at
+their centres.
+
+Every reader of the model asks ``intervals.estimate`` for it: the V/T replay,
+and the interpolated lines of the grid plots, which are drawn only along the
+edges of served intervals (the MTBF reader takes its figures from the
+Liberty of a corner, and the datasheet reader is not written yet). A point in
+an interval that is not served is refused with an error that names its
+pending row: ``scaling:sky130_fd_sc_hd__dfxtp_1/interval_PROCESS_V1_V2_T1_T2``,
+which gives both ratios, or, for a tensor interval that lacks a model at a
+corner, the row of that corner.
+
+The check is committed as ``results/intervals/sky130_fd_sc_hd__dfxtp_1.json``
+with the report ``doc/scaling_intervals.rst``, which names the run that made
+it, and the runs and core-seconds of every centre. The check file stores the
+hashes of the grid records, each process's model (the figures to nine
+significant digits, which the fit reproduces under a freshly installed
+numpy), the model builder (``vtmodel.py`` and ``fit.py``), the replay code
+(``intervals.py``, ``replayvt.py`` and ``replay.py``), the measurement code,
+the decks and the netlist. The readers compare all of them before they serve
+a point, and ``tests/test_scaling_doc.py`` fails CI when one differs (design
+review V6). A result stays valid for a second run while the figures of its
+interval's four corners are unchanged; a change of the code drops every
+result, and the splits stay.
+
+.. include:: scaling_intervals.rst
 
 CI sample
 ---------

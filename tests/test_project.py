@@ -11,7 +11,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 # checks that measure accuracy, which must never stand in the pending list
-ACCURACY = re.compile(r":(arcs|reference|rebuilt)\b|:spec:(holdout|tau_agreement|vt_|mtbf_margin)|median|unseen|timed_path", re.I)
+ACCURACY = re.compile(r":(arcs|reference|rebuilt)\b|(:spec:|^misses:)(holdout|tau_agreement|vt_|mtbf_margin)|median|unseen|timed_path", re.I)
+
+# the figures of the project's own benches that judge accuracy, which no spec row may judge as a stretch goal
+ACCURACY_FIGURES = re.compile(r"\.(vt_error_ratio|vt_textra_error_ratio|holdout_error_ratio|tau_ratio|mtbf_margin_ps)$")
 
 
 def test_replay_runs_the_tree_it_stands_in():
@@ -74,9 +77,34 @@ def test_no_accuracy_check_is_pending():
 
 @pytest.mark.parametrize("row", ["oxsyncsheet:arcs:sky130_fd_sc_hd__dfxtp_1", "oxsyncsheet:spec:holdout_dfxtp_1",
                                  "oxsyncsheet:reference", "scaling:unseen_points", "oxsyncsheet:spec:vt_middle_dfxtp_1",
-                                 "oxsyncsheet:spec:mtbf_margin_dfxtp_1"])
+                                 "oxsyncsheet:spec:mtbf_margin_dfxtp_1", "misses:vt_middle_ss_dfxtp_1"])
 def test_accuracy_pattern_catches(row):
     assert ACCURACY.search(row)
+
+
+@pytest.mark.parametrize("row", ["scaling:sky130_fd_sc_hd__dfxtp_1/interval_tt_1v40_1v60_000C_025C", "misses:paper_table5_clock_a"])
+def test_accuracy_pattern_passes_rows_that_judge_nothing(row):
+    # an interval that is not served stands on the list with its error, as a cell or corner that is not served does
+    assert not ACCURACY.search(row)
+
+
+def accuracy_stretch_rows(specs):
+    return [spec["name"] for spec in specs if spec.get("stretch") and ACCURACY_FIGURES.search(spec.get("figure", ""))]
+
+
+def test_no_accuracy_figure_is_judged_by_a_stretch_row():
+    specs = []
+    for name in ("oxsyncsheet.toml", "oxsyncsheet.limits.toml"):
+        with open(ROOT / "signoff" / name, "rb") as handle:
+            specs += tomllib.load(handle).get("spec", [])
+    assert specs and not accuracy_stretch_rows(specs)
+
+
+@pytest.mark.parametrize("figure, caught", [("vt_dfxtp_1.vt_textra_error_ratio", True), ("meta_dfxtp_1.holdout_error_ratio", True),
+                                            ("meta_dfxtp_1.mtbf_margin_ps", True), ("meta_dfxtp_1.runs", False)])
+def test_stretch_check_catches_an_accuracy_figure(figure, caught):
+    rows = accuracy_stretch_rows([{"name": "row", "figure": figure, "stretch": True}, {"name": "kept", "figure": figure}])
+    assert rows == (["row"] if caught else [])
 
 
 def test_pending_keeps_built_parts_out():

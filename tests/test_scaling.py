@@ -795,7 +795,10 @@ def test_stale_records_are_left_out_and_an_all_stale_process_is_refused(tmp_path
     assert not any(row.startswith(f"scaling:{CELL}/ff_100C_1v20") or row.startswith(f"scaling:{CELL}/ss_") for row in rows)
     last = [row for row in rows if "_last_" in row.split()[0]]
     assert last == scaling.last_interval_rows(tables["tt"]) + scaling.last_interval_rows(tables["ff"])
-    assert len(rows) - len(last) == 2 + (len(grids["tt"]) - 2) + (len(grids["ff"]) - 4)
+    # beside them, the row of the interval check, which was never run on these records
+    assert f"scaling:{CELL}/intervals  the interval check does not hold for these records, models and code (no check has been run), " \
+           f"so no interval is served until make intervals runs again" in rows
+    assert len(rows) - len(last) == 3 + (len(grids["tt"]) - 2) + (len(grids["ff"]) - 4)
     assert sorted(path.name for path in out.iterdir() if ".ss." in path.name) == []
     assert (out / f"{CELL}.tt.model.json").is_file() and (out / f"{CELL}.ff.model.json").is_file()
 
@@ -818,7 +821,8 @@ def test_fresh_records_of_every_process_are_read(tmp_path, capsys):
     rows = (out / f"{CELL}.pending").read_text().splitlines()
     print(f"{len(rows)} pending rows, all of missing points or of the last intervals they leave without a model")
     last = sum((scaling.last_interval_rows(table) for table in tables.values()), [])
-    assert all(row.endswith("  no record") for row in rows if row not in last)
+    assert rows[0].startswith(f"scaling:{CELL}/intervals  ")
+    assert all(row.endswith("  no record") for row in rows[1:] if row not in last)
 
 
 @pytest.mark.parametrize("garble, message", [

@@ -3,7 +3,7 @@ import io
 
 import pytest
 
-from oxsyncsheet import kit, replayvt, scaling
+from oxsyncsheet import intervals, kit, replayvt, scaling
 from oxsyncsheet.measure.metastability import Outcome
 from oxsyncsheet.ngspice import SimulationError
 from oxsyncsheet.replayvt import Comparison, allowance, predicted_time
@@ -87,10 +87,24 @@ class NoBench:
 
 @pytest.fixture
 def model(tmp_path, monkeypatch):
+    """A model of one tt interval, 1.60 to 1.80 V and 25 to 100 C, whose centre check passed."""
     monkeypatch.setattr(replayvt.benchmodule, "Bench", NoBench)
     names = [kit.corner_name("tt", temp, vdd) for vdd in SUPPLIES for temp in TEMPS]
     table = scaling.Table(CELL, "tt", SUPPLIES, TEMPS, {name: dict(NOMINAL) for name in names}, {name: False for name in names})
-    return scaling.write_model(tmp_path / "model.json", table)
+    path = scaling.write_model(tmp_path / "model.json", table)
+    passed_check(monkeypatch, scaling.read_model(path))
+    return path
+
+
+def passed_check(monkeypatch, table):
+    """A check that holds for the table and the tree, with every tensor interval passed, as the committed one would be read."""
+    check = intervals.Check(CELL, intervals.current_hashes(CELL, {"tt": table}), [], {})
+    for interval in intervals.tensor_intervals(table):
+        check.results[interval.key] = {
+            "interval": interval, "status": "replayed", "vt_error_ratio": 0.5, "vt_textra_error_ratio": 0.5,
+            "corners": intervals.corner_hash(table, interval), "round": 0}
+    monkeypatch.setattr(intervals, "read_check", lambda cell, path=None, allow_missing=False: check)
+    return check
 
 
 def replay(model, vdd, temp, process="tt", cell=CELL):
@@ -103,13 +117,13 @@ def replay(model, vdd, temp, process="tt", cell=CELL):
     (CELL, "ss", f"models {CELL} at process tt, not {CELL} at ss"),
 ])
 def test_model_of_another_cell_or_process_is_refused(model, cell, process, message):
-    with pytest.raises(SimulationError, match=message):
+    with pytest.raises(scaling.ScalingError, match=message):
         replay(model, 1.7, 50.0, process, cell)
 
 
 @pytest.mark.parametrize("vdd, temp", [(1.801, 50.0), (1.599, 50.0), (1.7, 100.5), (1.7, 24.5)])
 def test_point_just_outside_the_grid_is_refused(model, vdd, temp):
-    with pytest.raises(SimulationError, match="lies outside the tt grid"):
+    with pytest.raises(scaling.ScalingError, match="lies outside the tt grid"):
         replay(model, vdd, temp)
 
 
@@ -117,6 +131,15 @@ def test_point_just_outside_the_grid_is_refused(model, vdd, temp):
 def test_point_on_the_grid_reaches_the_bench(model, vdd, temp):
     with pytest.raises(pytest.fail.Exception, match="built its bench"):
         replay(model, vdd, temp)
+
+
+def test_point_of_an_interval_that_missed_never_reaches_the_bench(model, monkeypatch):
+    table = scaling.read_model(model)
+    check = passed_check(monkeypatch, table)
+    for entry in check.results.values():
+        entry.update(vt_error_ratio=1.2, vt_textra_error_ratio=1.3, round=intervals.ROUNDS)
+    with pytest.raises(scaling.ScalingError, match="which is not served: vt_error_ratio 1.200 and vt_textra_error_ratio 1.300"):
+        replay(model, 1.7, 50.0)
 
 
 SIGNOFF = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS", "SIGNOFF_DIR")
@@ -175,7 +198,8 @@ Q_LAG = 300e-12
 
 
 class StandInBench:
-    def __init__(self, *args, **kwargs):
+    def __init__(self, cell, corner, *args, **kwargs):
+        self.corner = corner
         self.session = type("Session", (), {"runs": 0})()
 
     def close(self):
@@ -200,6 +224,7 @@ def stand_in(tmp_path, monkeypatch):
     names = [kit.corner_name("tt", temp, vdd) for vdd in SUPPLIES for temp in TEMPS]
     table = scaling.Table(CELL, "tt", SUPPLIES, TEMPS, {name: dict(NOMINAL) for name in names}, {name: False for name in names})
     path = scaling.write_model(tmp_path / "model.json", table)
+    passed_check(monkeypatch, scaling.read_model(path))
     references = dict(MEASURED)
 
     def point(sweep, boundary, side, tdc, stage):

@@ -179,10 +179,19 @@ def scale(args):
     if not args.process or len(args.process) != 1:
         raise ValueError("scale measures one process at a time: give --process tt, ss or ff")
     from .characterize import characterize_points
+    from .intervals import read_check
     from .scaling import grid
     process = args.process[0]
+    found = grid(process, kit.Kit().shipped_points(), read_check(args.cell, allow_missing=True).refined(process))
     points = [{"name": point.name, "vdd": point.vdd, "temp": point.temp, "extrapolated": point.extrapolated}
-              for point in grid(process, kit.Kit().shipped_points()).points]
+              for point in found.points]
+    if args.refined:
+        # the points that the interval check added and that have no record yet
+        points = [point for point in points if point["name"] in found.refined
+                  and not store.record_path(args.results, point["name"], args.cell).is_file()]
+        if not points:
+            print(f"every refined point of the {process} grid has a record")
+            return 0
     if args.points:
         unknown = sorted(set(args.points) - {point["name"] for point in points})
         if unknown:
@@ -202,6 +211,31 @@ def scale(args):
           f"scale --report writes the rows of signoff/pending")
     for name, _, reason, _ in failed:
         print(f"  {name} failed: {reason}")
+    return 0
+
+
+def check_intervals(args):
+    from . import intervals, scaling
+
+    def rebuild(refined):
+        tables, _ = scaling.model_tables(args.cell, ["tt", "ss", "ff"], args.results, refined)
+        if not tables:
+            raise ValueError(f"no process of {args.cell} has fresh grid records to check")
+        return tables
+
+    check = intervals.run(args.cell, rebuild, args.jobs, args.out)
+    path = intervals.write_check(check)
+    print(f"wrote {path}")
+    tables = rebuild(check.refined)
+    store.atomic_write(args.doc, scaling.intervals_rst(check, tables))
+    print(f"wrote {args.doc}")
+    needed = {process: [point for point in check.refined(process)
+                        if not store.record_path(args.results, kit.corner_name(process, point[1], point[0]), args.cell).is_file()]
+              for process in tables}
+    for process, points in needed.items():
+        if points:
+            print(f"{process}: {len(points)} refined points have no record; measure them with "
+                  f"make scale PROCESS={process} REFINED=1, then run make intervals again")
     return 0
 
 
@@ -283,12 +317,21 @@ def main(argv=None):
     grid.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_1")
     grid.add_argument("--process", nargs="+", choices=["tt", "ss", "ff"])
     grid.add_argument("--points", nargs="+", help="measure only these grid points")
+    grid.add_argument("--refined", action="store_true", help="measure the points that the interval check added and that have no record")
     grid.add_argument("--jobs", type=int, default=1, help="sessions run at once, one process and one thread each")
     grid.add_argument("--results", default="results/grid")
     grid.add_argument("--runs", default="build/runs")
     grid.add_argument("--report", action="store_true", help="write the grid table, the model, the plots and the inversion report")
     grid.add_argument("--out", default="build/scaling")
     grid.set_defaults(handler=scale)
+
+    check = commands.add_parser("intervals", help="replay the V/T model at the centre of every interval with four modelled corners")
+    check.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_1")
+    check.add_argument("--jobs", type=int, default=1, help="centres replayed at once, one process and one thread each")
+    check.add_argument("--results", default="results/grid")
+    check.add_argument("--out", default="build/intervals", help="folder of the replays' logs and run folders")
+    check.add_argument("--doc", default="doc/scaling_intervals.rst")
+    check.set_defaults(handler=check_intervals)
 
     kit_error = commands.add_parser("histogram", help="draw the error of the delay and slew tables against the kit's, per corner")
     kit_error.add_argument("--out", default="build/corners")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import oxsyncsheet
 
-from . import cells, kit, scaling
+from . import cells, kit
 from .characterize import GRID_LOAD, GRID_SLEW
 from .measure import bench as benchmodule
 from .measure import constraints, metastability, tables
@@ -63,72 +63,102 @@ def boundary_of(sweep, setup):
     return (low + high) / 2
 
 
-def run(cell_name, model, header, netlist, corner, folder, out=sys.stdout):
-    cell = cells.cell(cell_name)
-    table = scaling.read_model(model)
-    if table.cell != cell.name or table.process != corner.process:
-        raise SimulationError(f"{model} models {table.cell} at process {table.process}, not {cell.name} at {corner.process}")
-    estimate = scaling.interpolate(table, corner.vdd, corner.temp)
-    if estimate.outside:
-        raise SimulationError(f"{corner.vdd:g} V, {corner.temp:g} C lies outside the {table.process} grid of {model}, "
-                              f"which spans {table.supplies[0]:g} to {table.supplies[-1]:g} V and {table.temps[0]:g} to {table.temps[-1]:g} C")
-    values = estimate.values
-    used = ", ".join(f"{name} ({weight:.3f}{', extrapolated' if table.extrapolated[name] else ''})" for name, weight in estimate.points)
-    print(f"{cell.name} at {corner.vdd:g} V, {corner.temp:g} C, process {corner.process}, from {used}", file=out, flush=True)
+class Replay:
+    """The figures of one replay: every comparison, the worst Textra ratio and the runs."""
 
+    def __init__(self, comparison, textra, runs):
+        self.comparison = comparison
+        self.textra = textra
+        self.runs = runs
+
+    @property
+    def ratio(self):
+        return self.comparison.worst()[4]
+
+    @property
+    def worst(self):
+        return self.comparison.worst()[1]
+
+
+def replay(cell, values, bench, out=sys.stdout):
+    """Simulate at the bench's supply and temperature and compare with the interpolated values."""
+    comparison = Comparison(out)
+    corner = bench.corner
+
+    # clock-to-Q at the sweep's slew and load
+    arcs = tables.arc_run(bench, GRID_SLEW, GRID_LOAD)
+    for name in ("cell_rise", "cell_fall"):
+        comparison.add("clock_to_q", name, arcs[name], values[name])
+
+    # setup and hold at the middle slew
+    limits = constraints.measure(bench, [GRID_SLEW], [GRID_SLEW], GRID_LOAD)
+    for kind in ("setup", "hold"):
+        for edge in EDGES:
+            comparison.add(kind, f"{kind}_{edge}", limits[f"{kind}_{edge}"][0][0], values[f"{kind}_{edge}"])
+
+    # master times at Tdc values off the sweep's points, with the interpolated step outside the edge windows
+    textra_worst = 0.0
+    for edge in EDGES:
+        where = f"{cell.name} at {corner.vdd:g} V, {corner.temp:g} C, {edge} data"
+        setup = limits[f"setup_{edge}"][0][0]
+        sweep = metastability.Sweep(bench, edge, GRID_SLEW, GRID_SLEW, GRID_LOAD, 3e-9 * bench.pace, values["maxstep"])
+        nominal = metastability.nominal(sweep, setup, where)
+        sweep.window = nominal.q + metastability.WINDOW_TAUS * values["release_tau"]
+        boundary = boundary_of(sweep, setup)
+
+        # take this point's own reference from the late side's run at the shallowest Tdc, as the sweep does
+        side, runs = metastability.choose_side(sweep, boundary)
+        reference = runs[side].master
+        if reference is None:
+            raise SimulationError(f"{where}: the master latch does not cross half the supply at Tdc {metastability.DEEPEST:g} s "
+                                  f"on the {side} side, so the point has no reference for Textra")
+        print(f"  {edge} data reference: master {reference * 1e12:.2f} ps at Tdc {metastability.DEEPEST:g} s on the {side} side, "
+              f"interpolated {values[f'reference_{edge}'] * 1e12:.2f} ps", file=out, flush=True)
+        for tdc in TDC:
+            run = metastability.point(sweep, boundary, side, tdc, "replay")
+            predicted = predicted_time(values, edge, tdc)
+            textra = textra_ratio(predicted, run.master, reference)
+            q = "no Q crossing" if run.q is None else f"Q {run.q * 1e12:.2f} ps"
+            comparison.add("time", f"{edge} data master time at Tdc {tdc:.3e} s", run.master, predicted,
+                           beside=f"Textra {(run.master - reference) * 1e12:.2f} ps, ratio {textra:.3f}; {q}")
+            textra_worst = max(textra_worst, textra)
+    return Replay(comparison, textra_worst, bench.session.runs)
+
+
+def bench_for(cell, values, header, netlist, corner, folder):
+    """The replay's bench, at the grid's load and the interpolated pace; the kit's models when no header is given."""
     bench = benchmodule.Bench(cell, corner, netlist, folder, header=header, load=GRID_LOAD)
     bench.pace = benchmodule.pace(values["release_tau"])
-    comparison = Comparison(out)
-    try:
-        # clock-to-Q at the sweep's slew and load
-        arcs = tables.arc_run(bench, GRID_SLEW, GRID_LOAD)
-        for name in ("cell_rise", "cell_fall"):
-            comparison.add("clock_to_q", name, arcs[name], values[name])
+    return bench
 
-        # setup and hold at the middle slew
-        limits = constraints.measure(bench, [GRID_SLEW], [GRID_SLEW], GRID_LOAD)
-        for kind in ("setup", "hold"):
-            for edge in EDGES:
-                comparison.add(kind, f"{kind}_{edge}", limits[f"{kind}_{edge}"][0][0], values[f"{kind}_{edge}"])
 
-        # master times at Tdc values off the sweep's points, with the interpolated step outside the edge windows
-        textra_worst = 0.0
-        for edge in EDGES:
-            where = f"{cell.name} at {corner.vdd:g} V, {corner.temp:g} C, {edge} data"
-            setup = limits[f"setup_{edge}"][0][0]
-            sweep = metastability.Sweep(bench, edge, GRID_SLEW, GRID_SLEW, GRID_LOAD, 3e-9 * bench.pace, values["maxstep"])
-            nominal = metastability.nominal(sweep, setup, where)
-            sweep.window = nominal.q + metastability.WINDOW_TAUS * values["release_tau"]
-            boundary = boundary_of(sweep, setup)
-
-            # take this point's own reference from the late side's run at the shallowest Tdc, as the sweep does
-            side, runs = metastability.choose_side(sweep, boundary)
-            reference = runs[side].master
-            if reference is None:
-                raise SimulationError(f"{where}: the master latch does not cross half the supply at Tdc {metastability.DEEPEST:g} s "
-                                      f"on the {side} side, so the point has no reference for Textra")
-            print(f"  {edge} data reference: master {reference * 1e12:.2f} ps at Tdc {metastability.DEEPEST:g} s on the {side} side, "
-                  f"interpolated {values[f'reference_{edge}'] * 1e12:.2f} ps", file=out, flush=True)
-            for tdc in TDC:
-                run = metastability.point(sweep, boundary, side, tdc, "replay")
-                predicted = predicted_time(values, edge, tdc)
-                textra = textra_ratio(predicted, run.master, reference)
-                q = "no Q crossing" if run.q is None else f"Q {run.q * 1e12:.2f} ps"
-                comparison.add("time", f"{edge} data master time at Tdc {tdc:.3e} s", run.master, predicted,
-                               beside=f"Textra {(run.master - reference) * 1e12:.2f} ps, ratio {textra:.3f}; {q}")
-                textra_worst = max(textra_worst, textra)
-    finally:
-        bench.close()
-
-    # the worst of each kind, then the judged figure
+def print_figures(result, out):
+    """The worst of each kind, then the judged figures, as signoff reads them."""
+    comparison = result.comparison
     for kind in ("time", "clock_to_q", "setup", "hold"):
         print(f"vt_error_ratio_{kind} = {comparison.worst(kind)[4]:.6g}", file=out)
-    print(f"vt_textra_error_ratio = {textra_worst:.6g}", file=out)
-    worst = comparison.worst()
-    print(f"worst: {worst[1]}", file=out)
-    print(f"runs = {bench.session.runs}", file=out)
-    print(f"vt_error_ratio = {worst[4]:.6g}", file=out, flush=True)
-    return comparison
+    print(f"vt_textra_error_ratio = {result.textra:.6g}", file=out)
+    print(f"worst: {result.worst}", file=out)
+    print(f"runs = {result.runs}", file=out)
+    print(f"vt_error_ratio = {result.ratio:.6g}", file=out, flush=True)
+
+
+def run(cell_name, model, header, netlist, corner, folder, out=sys.stdout):
+    """Replay the served model at one point: the point must lie in an interval that the interval check verified."""
+    from . import intervals
+    cell = cells.cell(cell_name)
+    estimate = intervals.estimate(cell.name, corner.process, corner.vdd, corner.temp, model=model)
+    values = estimate.values
+    used = ", ".join(f"{name} ({weight:.3f})" for name, weight in estimate.points)
+    print(f"{cell.name} at {corner.vdd:g} V, {corner.temp:g} C, process {corner.process}, from {used}", file=out, flush=True)
+
+    bench = bench_for(cell, values, header, netlist, corner, folder)
+    try:
+        result = replay(cell, values, bench, out)
+    finally:
+        bench.close()
+    print_figures(result, out)
+    return result.comparison
 
 
 def from_environment(cell_name, model=None):

@@ -1,455 +1,16 @@
 # Voltage and temperature scaling
-import bisect
 import csv
 import io
-import json
 import math
-import numbers
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells, store
 from . import kit as kitmodule
 from .characterize import StaleRecord, check_fresh
-from .fit import TAU_AGREEMENT, FitError, fit_edge, master_textra
-from .measure.metastability import DEEPEST
-
-
-class ScalingError(RuntimeError):
-    pass
-
-
-class ModelMiss(ScalingError):
-    """A measured point without a model: its sweep does not fit, its reference lies at another Tdc, or its two taus disagree."""
-
-
-# base supplies (V) and temperatures (C) of each process, before the shipped points are added
-BASE = {
-    "tt": ((1.00, 1.20, 1.40, 1.60, 1.75, 1.80, 1.85, 1.95), (-40.0, 0.0, 25.0, 70.0, 85.0, 100.0, 110.0, 125.0)),
-    "ss": ((1.00, 1.20), (-40.0, 25.0, 100.0, 125.0)),
-    "ff": ((1.20, 1.40), (-40.0, 25.0, 100.0, 125.0)),
-}
-
-FIGURES = (
-    "tau_rise", "tau_fall", "tw_rise", "tw_fall", "reference_rise", "reference_fall", "tco_rise", "tco_fall",
-    "cell_rise", "cell_fall", "setup_rise", "setup_fall", "hold_rise", "hold_fall", "release_tau", "maxstep",
-)
-LOGARITHMIC = ("tau_rise", "tau_fall", "tw_rise", "tw_fall", "release_tau", "maxstep")
-EDGES = ("rise", "fall")
-
-# agreement of a record's supply and temperature with its grid point
-TOLERANCE = 1e-9
-
-MODEL_KIND = "oxsyncsheet scaling model"
-
-
-@dataclass(frozen=True)
-class GridPoint:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    extrapolated: bool
-
-
-@dataclass(frozen=True)
-class Grid:
-    process: str
-    supplies: tuple
-    temps: tuple
-    points: tuple
-
-
-def grid(process, shipped):
-    """Every supply and temperature pair of a process, marked extrapolated outside the span of its shipped points."""
-    if process not in BASE:
-        raise ScalingError(f"unknown process '{process}': the grid knows {', '.join(BASE)}")
-    own = [point for point in shipped if point.process == process]
-    if not own:
-        raise ScalingError(f"no shipped point of {process} is given, so the extrapolated points cannot be marked")
-
-    # merge the base axes with the shipped points
-    supplies, temps = BASE[process]
-    supplies = sorted({round(value, 9) for value in [*supplies, *(point.vdd for point in own)]})
-    temps = sorted({round(value, 9) for value in [*temps, *(point.temp for point in own)]})
-
-    # mark what lies outside the shipped span
-    low_vdd, high_vdd = min(point.vdd for point in own), max(point.vdd for point in own)
-    low_temp, high_temp = min(point.temp for point in own), max(point.temp for point in own)
-    points = []
-    for vdd in supplies:
-        for temp in temps:
-            outside = not (low_vdd - TOLERANCE <= vdd <= high_vdd + TOLERANCE and low_temp - TOLERANCE <= temp <= high_temp + TOLERANCE)
-            points.append(GridPoint(kitmodule.corner_name(process, temp, vdd), process, vdd, temp, outside))
-    names = [point.name for point in points]
-    if len(set(names)) != len(names):
-        raise ScalingError(f"two points of the {process} grid share a corner name: {sorted(name for name in names if names.count(name) > 1)}")
-    return Grid(process, tuple(supplies), tuple(temps), tuple(points))
-
-
-def _take(record, where, *keys):
-    value = record
-    for depth, key in enumerate(keys):
-        if not isinstance(value, dict) or key not in value:
-            raise ScalingError(f"{where} has no {'.'.join(keys[:depth + 1])}")
-        value = value[key]
-    return value
-
-
-def _number(value, where, name):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise ScalingError(f"{where} gives {name} as {value!r}, not a finite number")
-    return float(value)
-
-
-def _reference(record, where, edge):
-    """The master's reference time of one sweep and its Tdc."""
-    name = f"metastability.{edge}.reference"
-    reference = _take(record, where, "metastability", edge, "reference")
-    if not isinstance(reference, dict):
-        raise ScalingError(f"{where} gives {name} as {reference!r}, not a mapping of tdc and time")
-    time = _number(_take(record, where, "metastability", edge, "reference", "time"), where, f"{name}.time")
-    tdc = _number(_take(record, where, "metastability", edge, "reference", "tdc"), where, f"{name}.tdc")
-    if tdc <= 0:
-        raise ScalingError(f"{where} gives {name}.tdc as {tdc!r}, which is not positive")
-    return time, tdc
-
-
-def _master_points(record, where, edge):
-    """Check that every point of a sweep is timed on the master."""
-    points = _take(record, where, "metastability", edge, "points")
-    if not isinstance(points, list):
-        raise ScalingError(f"{where} gives metastability.{edge}.points as {type(points).__name__}, not a list")
-    for index, point in enumerate(points):
-        name = f"metastability.{edge}.points[{index}]"
-        if not isinstance(point, dict) or "tdc" not in point or "master" not in point:
-            raise ScalingError(f"{where} gives {name} as {point!r}, without the tdc and master time of a master-timed sweep")
-        _number(point["tdc"], where, f"{name}.tdc")
-        _number(point["master"], where, f"{name}.master")
-
-
-def figures(record, fit=fit_edge):
-    """The scaling figures of a measured grid record, in seconds."""
-    if not isinstance(record, dict):
-        raise ScalingError(f"a grid record is a {type(record).__name__}, not a mapping")
-    point = record.get("corner", "an unnamed point")
-    where = f"the grid record of {record.get('cell', 'an unnamed cell')} at {point}"
-    if _take(record, where, "kind") != "grid":
-        raise ScalingError(f"{where} is of kind {record['kind']!r}, not a grid record")
-    status = _take(record, where, "status")
-    if status == "failed":
-        raise ScalingError(f"{where} failed: {record.get('reason')}")
-    if status != "measured":
-        raise ScalingError(f"{where} has status {status!r}, neither measured nor failed")
-
-    # read both sweeps
-    values, depths = {}, {}
-    for edge in EDGES:
-        values[f"tco_{edge}"] = _number(_take(record, where, "metastability", edge, "tco"), where, f"metastability.{edge}.tco")
-        values[f"reference_{edge}"], depths[edge] = _reference(record, where, edge)
-        _master_points(record, where, edge)
-        try:
-            master_textra(record["metastability"][edge])
-        except FitError as error:
-            raise ScalingError(f"{where}: metastability.{edge}: {error}") from None
-
-    # take clock-to-Q, the 1 by 1 constraint tables and the release
-    for name in ("cell_rise", "cell_fall"):
-        values[name] = _number(_take(record, where, "clock_to_q", name), where, f"clock_to_q.{name}")
-    for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
-        table = _take(record, where, "constraints", name)
-        if not (isinstance(table, list) and len(table) == 1 and isinstance(table[0], list) and len(table[0]) == 1):
-            raise ScalingError(f"{where} gives constraints.{name} as {table!r}, not a 1 by 1 table")
-        values[name] = _number(table[0][0], where, f"constraints.{name}")
-    values["release_tau"] = _number(_take(record, where, "release", "tau"), where, "release.tau")
-    values["maxstep"] = _number(_take(record, where, "maxstep"), where, "maxstep")
-
-    for name in ("release_tau", "maxstep"):
-        if values[name] <= 0:
-            raise ScalingError(f"{where} gives {name} as {values[name]!r}, which is not positive")
-
-    # Refuse a reference from another Tdc, because Textra and Tw shift with the
-    # reference, so points referred to different Tdc cannot be interpolated.
-    for edge in EDGES:
-        if not math.isclose(depths[edge], DEEPEST, rel_tol=1e-9, abs_tol=0):
-            raise ModelMiss(f"{record.get('cell')} at {point}: {edge} data: the master's reference is taken at Tdc "
-                            f"{depths[edge]:.7g} s, not {DEEPEST:g} s, so it cannot be interpolated with the other points")
-
-    # fit both sweeps
-    for edge in EDGES:
-        sweep = _take(record, where, "metastability", edge)
-        try:
-            fitted = fit(sweep)
-        except ValueError as error:
-            raise ModelMiss(f"{record.get('cell')} at {point}: {edge} data: {error}") from None
-        values[f"tau_{edge}"] = _number(fitted.tau, where, f"the fitted tau of the {edge} sweep")
-        values[f"tw_{edge}"] = _number(fitted.tw, where, f"the fitted Tw of the {edge} sweep")
-
-    for name in LOGARITHMIC:
-        if values[name] <= 0:
-            raise ScalingError(f"{where} gives {name} as {values[name]!r}, which is not positive")
-
-    # both taus must agree before the point has a model
-    for edge in EDGES:
-        ratio = values["release_tau"] / values[f"tau_{edge}"]
-        if not TAU_AGREEMENT[0] <= ratio <= TAU_AGREEMENT[1]:
-            raise ModelMiss(f"{record.get('cell')} at {point}: measured, but tau by latch release {values['release_tau'] * 1e12:.2f} ps and by the fit "
-                            f"{values[f'tau_{edge}'] * 1e12:.2f} ps ({edge} data) disagree, ratio {ratio:.3f} outside "
-                            f"{TAU_AGREEMENT[0]} to {TAU_AGREEMENT[1]}")
-    return values
-
-
-@dataclass
-class Table:
-    """Figures of one cell over one process grid, keyed by point name.
-
-    A failed point has None for its figures and its reason in reasons. A
-    measured point without a model (its fit missed, its reference lies at
-    another Tdc, or its two taus disagree) is listed in missed, and a point
-    without a record in missing, and both have None too. A point whose record
-    is stale is missing as well, and listed in stale.
-    """
-    cell: str
-    process: str
-    supplies: tuple
-    temps: tuple
-    figures: dict
-    extrapolated: dict
-    reasons: dict = field(default_factory=dict)
-    missing: list = field(default_factory=list)
-    hashes: dict = field(default_factory=dict)
-    missed: list = field(default_factory=list)
-    stale: list = field(default_factory=list)
-
-    def name(self, vdd, temp):
-        return kitmodule.corner_name(self.process, temp, vdd)
-
-    def status(self, name):
-        if name in self.missing:
-            return "missing"
-        if name in self.missed:
-            return "missed"
-        return "failed" if self.figures[name] is None else "measured"
-
-    def why(self, name):
-        """Why a point has no figures; a table read back from a model keeps the reason written there."""
-        if name in self.stale:
-            return "stale record"
-        if name in self.reasons:
-            return self.reasons[name]
-        if name in self.missing:
-            return "no record"
-        return ""
-
-
-def _read_json(path, what):
-    try:
-        return json.loads(Path(path).read_text())
-    except json.JSONDecodeError as error:
-        raise ScalingError(f"{what} {path} is not valid JSON: {error}") from None
-
-
-def load_table(folder, cell, grid, allow_missing=False, fit=fit_edge, stale=()):
-    """Read the grid records of one cell over one process grid, leaving out the points named stale."""
-    figures_of, extrapolated, reasons, missing, missed, hashes = {}, {}, {}, [], [], {}
-    for point in grid.points:
-        path = store.record_path(folder, point.name, cell)
-        extrapolated[point.name] = point.extrapolated
-        if point.name in stale:
-            missing.append(point.name)
-            figures_of[point.name] = None
-            continue
-        if not path.is_file():
-            if not allow_missing:
-                raise ScalingError(f"the grid record {path} of {cell} at {point.name} is missing: measure it with oxsyncsheet scale")
-            missing.append(point.name)
-            figures_of[point.name] = None
-            continue
-        record = _read_json(path, "the grid record")
-        where = f"the grid record {path}"
-        if not isinstance(record, dict):
-            raise ScalingError(f"{where} is not a mapping")
-
-        # check that the record belongs to its grid point
-        expected = {"cell": cell, "corner": point.name, "process": point.process}
-        for key, value in expected.items():
-            if _take(record, where, key) != value:
-                raise ScalingError(f"{where} gives {key} {record[key]!r}, not {value!r}")
-        for key, value in (("vdd", point.vdd), ("temp", point.temp)):
-            if abs(_number(_take(record, where, key), where, key) - value) > TOLERANCE:
-                raise ScalingError(f"{where} gives {key} {record[key]!r}, not {value!r}")
-        if _take(record, where, "extrapolated") is not point.extrapolated:
-            raise ScalingError(f"{where} is marked extrapolated {record['extrapolated']!r}, the grid {point.extrapolated!r}: "
-                               f"the shipped points changed since it was measured")
-
-        hashes[point.name] = record.get("hashes")
-        if record.get("status") == "failed":
-            reason = record.get("reason")
-            if not isinstance(reason, str) or not reason.strip():
-                raise ScalingError(f"{where} failed without a reason")
-            reasons[point.name] = reason
-            figures_of[point.name] = None
-        else:
-            try:
-                figures_of[point.name] = figures(record, fit)
-            except ModelMiss as miss:
-                figures_of[point.name] = None
-                reasons[point.name] = str(miss)
-                missed.append(point.name)
-    left_out = [name for name in missing if name in stale]
-    return Table(cell, grid.process, grid.supplies, grid.temps, figures_of, extrapolated, reasons, missing, hashes, missed, left_out)
-
-
-@dataclass(frozen=True)
-class Estimate:
-    """Interpolated figures at one query.
-
-    outside is set when the query lies beyond the grid's supplies or
-    temperatures, extrapolated when it is outside or a point it uses is marked
-    extrapolated. points holds the grid points used and their weights.
-    """
-    vdd: float
-    temp: float
-    values: dict
-    outside: bool
-    extrapolated: bool
-    points: tuple
-
-
-def _interval(axis, value, name):
-    """Lower index of the interval that holds value, or of the nearest edge interval, and the upper weight."""
-    if len(axis) < 2:
-        raise ScalingError(f"the {name} axis has {len(axis)} points, and interpolation needs at least 2")
-    if not math.isfinite(value):
-        raise ScalingError(f"the {name} {value!r} is not a finite number")
-    lower = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
-    return lower, (value - axis[lower]) / (axis[lower + 1] - axis[lower])
-
-
-def interpolate(table, vdd, temp):
-    """Bilinear estimate over supply and temperature, in ln for the logarithmic figures.
-
-    A query beyond the grid extends the nearest edge interval. A point of zero
-    weight is not used, so a query on a grid line needs only that line.
-    """
-    row, across = _interval(table.supplies, vdd, "supply")
-    column, along = _interval(table.temps, temp, "temperature")
-    corners = [
-        (row, column, (1 - across) * (1 - along)), (row + 1, column, across * (1 - along)),
-        (row, column + 1, (1 - across) * along), (row + 1, column + 1, across * along),
-    ]
-    used = []
-    for i, j, weight in corners:
-        if weight == 0:
-            continue
-        name = table.name(table.supplies[i], table.temps[j])
-        if table.figures.get(name) is None:
-            raise ScalingError(f"the estimate of {table.cell} at {vdd:g} V, {temp:g} C needs {name}, "
-                               f"which has no figures ({table.why(name)})")
-        used.append((name, weight))
-
-    # combine in ln for the logarithmic figures
-    values = {}
-    for figure in FIGURES:
-        if figure in LOGARITHMIC:
-            values[figure] = math.exp(sum(weight * math.log(table.figures[name][figure]) for name, weight in used))
-        else:
-            values[figure] = sum(weight * table.figures[name][figure] for name, weight in used)
-    outside = not (table.supplies[0] <= vdd <= table.supplies[-1] and table.temps[0] <= temp <= table.temps[-1])
-    extrapolated = outside or any(table.extrapolated[name] for name, _ in used)
-    return Estimate(vdd, temp, values, outside, extrapolated, tuple(used))
-
-
-def write_model(path, table):
-    points = {}
-    for vdd in table.supplies:
-        for temp in table.temps:
-            name = table.name(vdd, temp)
-            status = table.status(name)
-            points[name] = {
-                "vdd": vdd, "temp": temp, "extrapolated": table.extrapolated[name], "status": status,
-                "reason": None if status == "measured" else table.why(name),
-                "figures": table.figures[name], "hashes": table.hashes.get(name),
-            }
-    model = {
-        "kind": MODEL_KIND, "cell": table.cell, "process": table.process,
-        "supplies": list(table.supplies), "temps": list(table.temps),
-        "figures": list(FIGURES), "logarithmic": list(LOGARITHMIC), "points": points,
-    }
-    store.atomic_write(path, json.dumps(model, indent=1, sort_keys=True) + "\n")
-    return Path(path)
-
-
-def _model_table(model):
-    """The table of a parsed model, or ValueError naming what is wrong."""
-    if not isinstance(model, dict):
-        raise ValueError("it is not a mapping")
-    for key in ("kind", "cell", "process", "supplies", "temps", "figures", "logarithmic", "points"):
-        if key not in model:
-            raise ValueError(f"it has no {key}")
-    if model["kind"] != MODEL_KIND:
-        raise ValueError(f"its kind is {model['kind']!r}")
-    if model["figures"] != list(FIGURES) or model["logarithmic"] != list(LOGARITHMIC):
-        raise ValueError("its figures are not this code's")
-    if model["process"] not in BASE:
-        raise ValueError(f"its process {model['process']!r} is unknown")
-
-    # check both axes
-    axes = {}
-    for key in ("supplies", "temps"):
-        axis = model[key]
-        if (not isinstance(axis, list) or len(axis) < 2
-                or any(isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) for value in axis)
-                or any(later <= earlier for earlier, later in zip(axis, axis[1:]))):
-            raise ValueError(f"its {key} are not at least 2 ascending numbers")
-        axes[key] = tuple(float(value) for value in axis)
-    table = Table(model["cell"], model["process"], axes["supplies"], axes["temps"], {}, {})
-    names = {table.name(vdd, temp) for vdd in table.supplies for temp in table.temps}
-    points = model["points"]
-    if not isinstance(points, dict) or set(points) != names:
-        raise ValueError("its points are not the grid of its supplies and temperatures")
-
-    # check every point
-    for name, point in points.items():
-        if not isinstance(point, dict) or not {"extrapolated", "status", "reason", "figures"} <= set(point):
-            raise ValueError(f"point {name} lacks a key")
-        if not isinstance(point["extrapolated"], bool):
-            raise ValueError(f"point {name} has extrapolated {point['extrapolated']!r}")
-        table.extrapolated[name] = point["extrapolated"]
-        table.hashes[name] = point.get("hashes")
-        if point["status"] == "measured":
-            values = point["figures"]
-            if not isinstance(values, dict) or set(values) != set(FIGURES):
-                raise ValueError(f"point {name} does not hold every figure")
-            for figure, value in values.items():
-                if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-                    raise ValueError(f"point {name} gives {figure} as {value!r}")
-                if figure in LOGARITHMIC and value <= 0:
-                    raise ValueError(f"point {name} gives {figure} as {value!r}, which is not positive")
-            table.figures[name] = {figure: float(value) for figure, value in values.items()}
-        elif point["status"] in ("failed", "missed", "missing"):
-            if point["figures"] is not None or not isinstance(point["reason"], str) or not point["reason"]:
-                raise ValueError(f"point {name} is {point['status']} without a reason or with figures")
-            table.figures[name] = None
-            table.reasons[name] = point["reason"]
-            if point["status"] == "missing":
-                table.missing.append(name)
-            elif point["status"] == "missed":
-                table.missed.append(name)
-        else:
-            raise ValueError(f"point {name} has status {point['status']!r}")
-    return table
-
-
-def read_model(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ScalingError(f"the scaling model {path} is missing: write it with oxsyncsheet scale --report")
-    model = _read_json(path, "the scaling model")
-    try:
-        return _model_table(model)
-    except ValueError as error:
-        raise ScalingError(f"the scaling model {path} is garbled: {error}") from None
+from .fit import fit_edge
+from .vtmodel import (  # noqa: F401, the model's names as the grid driver and its readers know them
+    ScalingError, ModelMiss, BASE, FIGURES, LOGARITHMIC, EDGES, TOLERANCE, MODEL_KIND, GridPoint, Grid, grid, _take, _number, _read_json, figures, Table, load_table, Estimate, interpolate, write_model, read_model, locations)
 
 
 @dataclass(frozen=True)
@@ -676,12 +237,11 @@ COLUMNS = (
 
 
 def _rows(table):
-    for vdd in table.supplies:
-        for temp in table.temps:
-            name = table.name(vdd, temp)
-            values = table.figures[name]
-            picoseconds = [None if values is None else values[figure] * 1e12 for _, figure in COLUMNS]
-            yield name, vdd, temp, table.extrapolated[name], table.status(name), picoseconds, table.why(name)
+    """Every point of a table, the tensor's first and then the refined points."""
+    for name, (vdd, temp) in locations(table).items():
+        values = table.figures[name]
+        picoseconds = [None if values is None else values[figure] * 1e12 for _, figure in COLUMNS]
+        yield name, vdd, temp, table.extrapolated[name], table.status(name), picoseconds, table.why(name)
 
 
 def _csv(table):
@@ -711,48 +271,64 @@ def _rst(table):
     return "\n".join(lines) + "\n"
 
 
-def _plot(table, quantity, path):
+def _plot(table, quantity, path, served=()):
+    """Measured points, and the model's lines only along the edges of the intervals that are served.
+
+    Inside a served interval the model is linear in ln along each edge, a
+    straight line on the log axis, so each edge is drawn between its two
+    corners. A refused interval, or one that lacks a corner, draws no line.
+    """
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     label = {"tau": "tau", "tw": "Tw"}[quantity]
     figure, axes = plt.subplots(2, 2, figsize=(11, 8), squeeze=False)
+    points = locations(table)
     drawn = False
     for row, edge in enumerate(EDGES):
         key = f"{quantity}_{edge}"
 
         def value(vdd, temp):
-            values = table.figures[table.name(vdd, temp)]
+            values = table.figures.get(table.name(vdd, temp))
             return math.nan if values is None else values[key] * 1e12
 
-        # against supply, one line per temperature, then the other way round
-        for column, (lines, axis, unit, name) in enumerate((
-                (table.temps, table.supplies, "supply (V)", lambda temp: f"{temp:g} C"),
-                (table.supplies, table.temps, "temperature (C)", lambda vdd: f"{vdd:.2f} V"))):
+        # against supply, one colour per temperature, then the other way round
+        for column, (unit, name) in enumerate((("supply (V)", lambda temp: f"{temp:g} C"), ("temperature (C)", lambda vdd: f"{vdd:.2f} V"))):
             plot = axes[row][column]
+            colours = {}
+            lines = sorted({pair[1 - column] for pair in points.values()})
             for line in lines:
-                where = [(x, line) if column == 0 else (line, x) for x in axis]
-                heights = [value(*pair) for pair in where]
-                if all(math.isnan(height) for height in heights):
+                along = sorted((pair[column], name_) for name_, pair in points.items() if pair[1 - column] == line)
+                measured = [(x, value(*((x, line) if column == 0 else (line, x))), table.extrapolated[name_]) for x, name_ in along]
+                measured = [(x, height, mark) for x, height, mark in measured if not math.isnan(height)]
+                if not measured:
                     continue
                 drawn = True
+                colour = colours.setdefault(line, f"C{len(colours) % 10}")
 
                 # draw extrapolated points hollow
-                marks = [table.extrapolated[table.name(*pair)] for pair in where]
-                drawn_line, = plot.plot(axis, heights, label=name(line))
                 for hollow in (False, True):
-                    chosen = [(x, height) for x, height, mark in zip(axis, heights, marks) if mark == hollow]
-                    plot.plot([x for x, _ in chosen], [height for _, height in chosen], linestyle="none", marker="o",
-                              color=drawn_line.get_color(), markerfacecolor="none" if hollow else drawn_line.get_color())
+                    chosen = [(x, height) for x, height, mark in measured if mark == hollow]
+                    plot.plot([x for x, _ in chosen], [height for _, height in chosen], linestyle="none", marker="o", color=colour,
+                              markerfacecolor="none" if hollow else colour, label=None if hollow or not chosen else name(line))
+
+            # the served intervals' edges
+            for interval in served:
+                ends, sides = (interval.supplies, interval.temps) if column == 0 else (interval.temps, interval.supplies)
+                for side in sides:
+                    pairs = [(x, side) if column == 0 else (side, x) for x in ends]
+                    heights = [value(*pair) for pair in pairs]
+                    colour = colours.setdefault(side, f"C{len(colours) % 10}")
+                    plot.plot(list(ends), heights, color=colour, linewidth=1)
             if plot.lines:
                 plot.set_yscale("log")
                 plot.legend(fontsize="small")
             plot.set_xlabel(unit)
             plot.set_ylabel(f"{label}, {edge.replace('rise', 'rising').replace('fall', 'falling')} data (ps)")
             plot.grid(True, which="both", alpha=0.3)
-    figure.suptitle(f"{table.cell}, {table.process}: {label} against supply and temperature, extrapolated points hollow"
-                    + ("" if drawn else " (no measured point)"))
+    figure.suptitle(f"{table.cell}, {table.process}: {label} against supply and temperature, extrapolated points hollow, "
+                    f"lines along the {len(served)} served intervals" + ("" if drawn else " (no measured point)"))
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100)
@@ -886,15 +462,17 @@ def stale_reason(process, stale, found):
     return reason
 
 
-def report(cell, processes, results, out, kit=None, check=None):
-    """Grid tables, models, plots and the inversion statements of one cell, over the processes whose records are all fresh."""
+def model_tables(cell, processes, results, refined=None, kit=None, check=None):
+    """The tables of a cell's processes with the points that the interval check added, and the rows of their records.
+
+    A process whose records are all stale has no table; its row says why.
+    """
     kit = kit or kitmodule.Kit()
     check = check or freshness(cell)
     shipped = kit.shipped_points()
-    out = Path(out)
     tables, rows = {}, []
     for process in processes:
-        found = grid(process, shipped)
+        found = grid(process, shipped, refined(process) if refined else ())
 
         # leave stale records out of the model rather than mix two kinds of record in one model,
         # and refuse a process whose records are all stale
@@ -908,14 +486,39 @@ def report(cell, processes, results, out, kit=None, check=None):
             print(f"{cell} {process}: {len(stale)} stale record{'s' * (len(stale) != 1)} left out, {reason}", flush=True)
         fresh_count = count - len(stale)
         print(f"{cell} {process}: {fresh_count} grid record{' is' if fresh_count == 1 else 's are'} fresh", flush=True)
-
         table = load_table(results, cell, found, allow_missing=True, stale=set(stale))
         tables[process] = table
-        rows += pending_rows(table) + last_interval_rows(table)
+        rows += pending_rows(table)
+    return tables, rows
+
+
+def report(cell, processes, results, out, kit=None, check=None, interval_check=None):
+    """Grid tables, models, plots and the inversion statements of one cell, over the processes whose records are all fresh.
+
+    The interval check (the committed one unless given) adds its refined
+    points to the grid, and its refused intervals join the pending rows. A
+    check that does not hold for these models stands as one row, and then no
+    interval is served.
+    """
+    from . import intervals
+    interval_check = interval_check or intervals.read_check(cell, allow_missing=True)
+    out = Path(out)
+    tables, point_rows = model_tables(cell, processes, results, interval_check.refined, kit, check)
+    changed = intervals.stale(interval_check, tables) if tables else []
+    rows = []
+    if changed:
+        rows.append(f"scaling:{cell}/intervals  the interval check does not hold for these records, models and code "
+                    f"({'; '.join(changed[:3])}{'; ...' if len(changed) > 3 else ''}), so no interval is served until make intervals runs again")
+    rows += point_rows
+    for process, table in tables.items():
+        served = [] if changed else [state.interval for state in intervals.states(interval_check, table) if state.served]
+        if not changed:
+            rows += intervals.pending_rows(interval_check, table)
+        rows += last_interval_rows(table)
         counts = {status: sum(1 for name in table.figures if table.status(name) == status)
                   for status in ("measured", "missed", "failed", "missing")}
         print(f"{cell} {process}: {counts['measured']} measured, {counts['missed']} missed, {counts['failed']} failed, "
-              f"{counts['missing']} missing of {len(table.figures)} points", flush=True)
+              f"{counts['missing']} missing of {len(table.figures)} points, {len(served)} intervals served", flush=True)
 
         # write the table, the model and the plots
         stem = out / f"{cell}.{process}"
@@ -925,7 +528,7 @@ def report(cell, processes, results, out, kit=None, check=None):
         written.append(write_model(Path(f"{stem}.model.json"), table))
         for quantity in ("tau", "tw"):
             written.append(Path(f"{stem}.{quantity}.png"))
-            _plot(table, quantity, written[-1])
+            _plot(table, quantity, written[-1], served)
         for path in written:
             print(f"wrote {path}", flush=True)
 
@@ -1076,3 +679,54 @@ def summary_rst(tables):
                         lines.append(f"     - {values[first] * 1e12:.4g} / {values[second] * 1e12:.4g}{mark}")
             lines.append("")
     return "\n".join(lines)
+
+
+# the report of the interval check
+
+INTERVALS_GENERATED = ".. Generated by oxsyncsheet intervals (make intervals) from the committed interval check. Do not edit.\n\n"
+
+
+def intervals_rst(check, tables):
+    """The short report of the check: what ran, then per process every interval replayed and every leaf's state."""
+    from .intervals import BOUND, check_data, states
+    data = check_data(check)
+    lines = [f"Made by {check.run}: {data['runs']} runs in {data['core_seconds']:.0f} core-seconds over "
+             f"{len(check.results)} interval centres. The figures are the V/T replay's, each an error over its allowance, "
+             f"and an interval passes when both are at most {BOUND}. The check stores the hashes of the grid records, the "
+             f"models, the model builder, the replay code, the measurement code, the decks and the netlist, and the "
+             f"interval report test fails when one of them differs.", ""]
+    for process, table in tables.items():
+        state_of = {state.interval.key: state for state in states(check, table)}
+        replayed = sorted((result for result in check.results.values() if result["interval"].process == process),
+                          key=lambda result: result["interval"].key)
+        split_keys = {interval.key for interval, _, _ in check.splits_of(process)}
+        served = sum(1 for state in state_of.values() if state.served)
+        refused = sum(1 for state in state_of.values() if not state.served and state.row.endswith(state.interval.name))
+        added = sorted(set(table.refined))
+        heading = f"Intervals of {process}"
+        lines += [heading, "~" * len(heading), "",
+                  f"{len(replayed)} centres replayed, {served} intervals served, {len(split_keys)} split, {refused} refused; "
+                  f"{len(added)} points added by refinement{': ' + ', '.join(added) if added else ''}; "
+                  f"{sum(result.get('runs', 0) for result in replayed)} runs in "
+                  f"{sum(result.get('core_seconds', 0) for result in replayed):.0f} core-seconds.", ""]
+        if not replayed:
+            lines += ["No interval of this process has a model at all four corners.", ""]
+            continue
+        lines += [f".. list-table:: {process}: centre replays", "   :header-rows: 1", "",
+                  "   * - interval", "     - round", "     - vt_error_ratio", "     - vt_textra_error_ratio", "     - state",
+                  "     - runs", "     - core-s"]
+        for result in replayed:
+            interval = result["interval"]
+            if interval.key in split_keys:
+                axis, at = next((axis, at) for split, axis, at in check.splits_of(process) if split.key == interval.key)
+                state = f"split at {at:g} {'V' if axis == 'supply' else 'C'}"
+            elif interval.key in state_of:
+                state = "served" if state_of[interval.key].served else "refused"
+            else:
+                state = "not a leaf"
+            figures = (["failed", "failed"] if result["status"] == "failed"
+                       else [f"{result['vt_error_ratio']:.3f}", f"{result['vt_textra_error_ratio']:.3f}"])
+            lines += [f"   * - {interval.words}", f"     - {interval.round}", *(f"     - {figure}" for figure in figures),
+                      f"     - {state}", f"     - {result.get('runs', 0)}", f"     - {result.get('core_seconds', 0):.0f}"]
+        lines.append("")
+    return INTERVALS_GENERATED + "\n".join(lines)
