@@ -84,6 +84,15 @@ Stand-ins
        all differ, for the interpolation, the inversion
        report, the comparison of the CI patch and the arithmetic of the V/T
        replay
+   * - ``tests/test_intervals.py``
+     - synthetic tables of three supplies by three temperatures, whose
+       corners all differ, and a stand-in for the centre replays
+     - the split rule in both orders of its axes and just past each end of
+       its step, the leaves and their lookup, the bilinear estimate of one
+       interval by hand, the state of every kind of leaf, the refusal of a
+       reader, each input of the check's hashes changed in turn, the check
+       file read back and garbled, and the check's loop through its three
+       rounds
    * - ``tests/test_jobs.py``
      - a stand-in ``Bench`` and ``measure_section``, and job commands that
        are small Python programs

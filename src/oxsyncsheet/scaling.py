@@ -307,11 +307,15 @@ def _plot(table, quantity, path, served=()):
                 drawn = True
                 colour = colours.setdefault(line, f"C{len(colours) % 10}")
 
-                # draw extrapolated points hollow
+                # draw extrapolated points hollow, and name the line once
+                labelled = False
                 for hollow in (False, True):
                     chosen = [(x, height) for x, height, mark in measured if mark == hollow]
+                    if not chosen:
+                        continue
                     plot.plot([x for x, _ in chosen], [height for _, height in chosen], linestyle="none", marker="o", color=colour,
-                              markerfacecolor="none" if hollow else colour, label=None if hollow or not chosen else name(line))
+                              markerfacecolor="none" if hollow else colour, label=None if labelled else name(line))
+                    labelled = True
 
             # the served intervals' edges
             for interval in served:
@@ -323,12 +327,12 @@ def _plot(table, quantity, path, served=()):
                     plot.plot(list(ends), heights, color=colour, linewidth=1)
             if plot.lines:
                 plot.set_yscale("log")
-                plot.legend(fontsize="small")
+                plot.legend(fontsize="x-small", ncol=2)
             plot.set_xlabel(unit)
             plot.set_ylabel(f"{label}, {edge.replace('rise', 'rising').replace('fall', 'falling')} data (ps)")
             plot.grid(True, which="both", alpha=0.3)
-    figure.suptitle(f"{table.cell}, {table.process}: {label} against supply and temperature, extrapolated points hollow, "
-                    f"lines along the {len(served)} served intervals" + ("" if drawn else " (no measured point)"))
+    figure.suptitle(f"{table.cell}, {table.process}: {label}; extrapolated points hollow, "
+                    f"lines along the edges of the {len(served)} served intervals" + ("" if drawn else " (no measured point)"))
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100)
