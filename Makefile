@@ -78,7 +78,7 @@ scale: $(PYTHON)
 # the grid table, plots, inversion report and interpolated model, from the committed grid records,
 # written again when a record, the netlist or the code changes; the pending rows are written last
 SCALING = build/scaling/$(CELL).pending
-$(SCALING): $(PYTHON) $(wildcard results/grid/*/$(CELL).json results/intervals/$(CELL).json build/extracted/$(CELL).spice src/oxsyncsheet/*.py src/oxsyncsheet/measure/*.py src/oxsyncsheet/decks/*)
+$(SCALING): $(PYTHON) $(wildcard results/grid/*/$(CELL).json results/grid/$(CELL).intervals.json build/extracted/$(CELL).spice src/oxsyncsheet/*.py src/oxsyncsheet/measure/*.py src/oxsyncsheet/decks/*)
 	$(RUN) scale --report --cell $(CELL) --results results/grid --out build/scaling
 
 scaling-model: $(SCALING)
@@ -93,7 +93,7 @@ replay-vt: $(SCALING)
 
 # the interval check of the V/T model: the centre of every interval with four modelled corners replayed, JOBS at a time,
 # one session each; misses split by the stated rule, whose new points make scale REFINED=1 measures before a second run;
-# writes results/intervals/CELL.json and doc/scaling_intervals.rst, then the model and the pending rows again
+# writes results/grid/CELL.intervals.json and doc/scaling_intervals.rst, then the model and the pending rows again
 intervals: $(SCALING)
 	$(RUN) intervals --cell $(CELL) --jobs $(JOBS)
 	$(RUN) scale --report --cell $(CELL) --results results/grid --out build/scaling

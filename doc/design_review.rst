@@ -486,17 +486,18 @@ record; until then they stand in ``signoff/pending`` as
        ss companion missed at 5.66 but was kept as a stretch row.
      - high
      - Every interval with four modelled corners is replayed at its centre
-       (``oxsyncsheet intervals``, ``make intervals``); a miss adds the
-       midpoint of the axis along which ln(tau) changes more, rounded down to
-       10 mV or 1 C, for at most three rounds; an interval that still misses
-       is refused by every reader and listed with both ratios. No accuracy row
-       is a stretch row, and the ss stretch rows and their pending row are
-       gone.
-     - the committed check (``results/intervals/``, ``doc/scaling_intervals.rst``)
+       by ``make intervals``. A miss adds the midpoint of the axis along which
+       ln(tau) changes more, for at most three rounds, and an interval that
+       still misses is refused by every reader and listed with both ratios.
+       No accuracy row is a stretch row, and the ss stretch rows and their
+       pending row are gone.
+     - the committed check (``results/grid/sky130_fd_sc_hd__dfxtp_1.intervals.json``,
+       ``doc/scaling_intervals.rst``)
        and ``tests/test_scaling_doc.py::test_every_interval_with_four_modelled_corners_has_its_centre_ratios``;
        ``tests/test_intervals.py::test_a_point_in_a_refused_interval_is_refused_and_one_in_a_verified_interval_is_served``,
        ``tests/test_vt_replay.py::test_point_of_an_interval_that_missed_never_reaches_the_bench``,
        ``tests/test_intervals.py::test_the_check_splits_a_miss_replays_its_halves_and_stops_after_the_last_round``,
+       ``tests/test_scaling_doc.py::test_every_committed_split_follows_the_rule_from_a_miss``,
        ``tests/test_project.py::test_no_accuracy_figure_is_judged_by_a_stretch_row``
    * - V5
      - Refinement of the tt interval 1.40 to 1.60 V adds 1.50 V. If a point
@@ -508,8 +509,8 @@ record; until then they stand in ``signoff/pending`` as
      - A split adds only the two points on the edges of the interval that
        missed, and an interval that passed is never split: it is served from
        its own four corners whatever points its neighbours add on its edges.
-       Every refusal names a pending row: the interval's own, or the rows of
-       the tensor points it lacks.
+       Every refusal names a pending row, which is the interval's own or
+       the row of a tensor point that it lacks.
      - ``tests/test_intervals.py::test_a_verified_interval_keeps_its_corners_when_a_point_added_for_its_neighbour_fails``,
        ``tests/test_intervals.py::test_states_of_a_stale_result_a_failed_corner_and_a_failed_replay``
    * - V6
@@ -519,7 +520,7 @@ record; until then they stand in ``signoff/pending`` as
      - medium
      - The check stores the hashes of the grid records, each process's model
        (figures to nine significant digits), the model builder
-       (``vtmodel.py``, ``fit.py``), the replay code (``intervals.py``,
+       (``vtmodel.py``, ``fit.py``, ``store.py``), the replay code (``intervals.py``,
        ``replayvt.py``, ``replay.py``), the measurement code, the decks and
        the netlist. Every reader compares them before it serves a point, and
        a CI test fails when one differs.
@@ -527,4 +528,6 @@ record; until then they stand in ``signoff/pending`` as
        (each input changed in turn),
        ``tests/test_intervals.py::test_the_model_hash_sees_a_figure_at_nine_digits``,
        ``tests/test_intervals.py::test_a_model_that_the_check_was_not_made_for_is_refused``,
+       ``tests/test_intervals.py::test_a_reader_refuses_every_point_once_a_source_changes``,
+       ``tests/test_intervals.py::test_a_code_change_during_the_run_is_refused``,
        ``tests/test_scaling_doc.py::test_committed_interval_check_holds_for_the_records_models_and_code``

@@ -310,58 +310,59 @@ hold with rising data and the worst Textra the falling-data master time at Tdc
 Interval check
 --------------
 
-The at-points of signoff are the CI gate, and five points cannot vouch for
-every interval of three grids. ``oxsyncsheet intervals`` (``make intervals
-JOBS=N``) replays the model at the centre of every interval whose four
-corners have a model, in every process, with the replay's own code and
+The model is served only inside an interval whose centre has been replayed
+and found within the bound. ``make intervals JOBS=N`` (``oxsyncsheet
+intervals``) replays the model at the centre of every interval whose four
+corners have a model, in every process, with the V/T replay's own code and
 figures (``vt_error_ratio`` and ``vt_textra_error_ratio``). Each centre runs
-in its own worker process and ngspice session, with the kit's models, on the
-extracted netlist, and with a limit of 600 runs. An interval passes when both
-figures are at most 1.0, and only a passed interval is served.
+in its own worker process and ngspice session, with the kit's models and the
+extracted netlist, and is refused past 600 runs. An interval passes when both
+figures are at most 1.0.
 
-The rule for a miss was stated before the first check ran. The interval is
-split at the midpoint of the axis along which ln(tau) changes more across it:
-for each axis, the change of ln(tau) between the two ends, averaged over the
-interval's two edges along that axis, the larger of the rising- and
-falling-data taus; the supply on a tie. The midpoint is rounded down to the
-step of the kit's corner names, 10 mV or 1 C, so that every new point has a
-name of its own; an interval one step wide cannot be split. A split adds only
-the two points on the edges of the interval that missed, and
-``make scale PROCESS=P REFINED=1`` measures them with the same session and
-code as every grid point. A second ``make intervals`` replays the halves.
-Halves that miss are split again, up to three rounds after the tensor's
-intervals; an interval that misses after that is not served.
+An interval that misses is split in two at the midpoint of the axis along
+which ln(tau) changes more across it. The change along an axis is the
+difference of ln(tau) between the interval's two ends, averaged over its two
+edges along that axis, and the larger of the rising- and falling-data taus
+counts. The supply wins a tie. The midpoint is rounded down to 10 mV or 1 C,
+the step of the kit's corner names, so that every new point has a name of its
+own, and an interval only one step wide is not split. A split adds the two
+points on the edges of the interval that missed, and nothing else. You
+measure them with ``make scale PROCESS=P REFINED=1``, which runs the same
+session code as every grid point, and a second ``make intervals`` replays
+the two halves. Halves that miss are split again, for three rounds after the
+tensor's intervals. An interval that still misses is not served.
 
 An interval that passed is never split. It is served from its own four
 corners, even when a point added for the interval beside it lies on its edge
-or fails (design review V5). Inside an interval the estimate is the bilinear
-one of its corners, in ln for tau, Tw, the release tau and the step. Where
-a split's point lies on the edge of a passed interval, the two sides of that
-edge are interpolated from different corners, and the model may differ
-across it by as much as the interpolation error that both checks bound at
-their centres.
+or fails (design review V5). Inside an interval the estimate is bilinear in
+its four corners, in ln for tau, Tw, the release tau and the step. Where a
+split's point lies on the edge of a passed interval, the two sides of that
+edge are interpolated from different corners, so the model can step across
+the edge by as much as the error that both centre checks bound.
 
-Every reader of the model asks ``intervals.estimate`` for it: the V/T replay,
-and the interpolated lines of the grid plots, which are drawn only along the
-edges of served intervals (the MTBF reader takes its figures from the
-Liberty of a corner, and the datasheet reader is not written yet). A point in
-an interval that is not served is refused with an error that names its
-pending row: ``scaling:sky130_fd_sc_hd__dfxtp_1/interval_PROCESS_V1_V2_T1_T2``,
-which gives both ratios, or, for a tensor interval that lacks a model at a
-corner, the row of that corner.
+The V/T replay takes the model through ``intervals.estimate``, and the grid
+plots draw their lines only along the edges of served intervals. The MTBF
+reader takes its figures from the Liberty of a corner, not from this model,
+and the datasheet reader is not written yet. A point in an interval that is
+not served is refused with an error that names its pending row. That row is
+``scaling:sky130_fd_sc_hd__dfxtp_1/interval_PROCESS_V1_V2_T1_T2`` and gives
+both ratios, or, for a tensor interval without a model at a corner, the row
+of that corner.
 
-The check is committed as ``results/intervals/sky130_fd_sc_hd__dfxtp_1.json``
-with the report ``doc/scaling_intervals.rst``, which names the run that made
-it, and the runs and core-seconds of every centre. The check file stores the
-hashes of the grid records, each process's model (the figures to nine
-significant digits, which the fit reproduces under a freshly installed
-numpy), the model builder (``vtmodel.py`` and ``fit.py``), the replay code
-(``intervals.py``, ``replayvt.py`` and ``replay.py``), the measurement code,
-the decks and the netlist. The readers compare all of them before they serve
-a point, and ``tests/test_scaling_doc.py`` fails CI when one differs (design
-review V6). A result stays valid for a second run while the figures of its
-interval's four corners are unchanged; a change of the code drops every
-result, and the splits stay.
+The check is kept in ``results/grid/sky130_fd_sc_hd__dfxtp_1.intervals.json``,
+written after every centre, and the report below is generated from it. The
+model file itself marks no interval, because the check stores the hash of
+the model it replayed. The check file holds the hashes of the grid records,
+of every process's model (its figures to nine significant digits), of the
+model builder (``vtmodel.py``, ``fit.py`` and ``store.py``), of the replay
+code (``intervals.py``, ``replayvt.py`` and ``replay.py``), of the
+measurement code, of the decks and of the extracted netlist. The kit's
+device models and the ngspice library are not hashed. A reader compares all
+of these before it serves a point, and ``tests/test_scaling_doc.py`` fails
+CI when one differs (design review V6). Then you run ``make intervals``
+again. A result stays valid for that run while the figures of its four
+corners are unchanged. A change of the code drops every result and replays
+every leaf, and the splits are kept.
 
 .. include:: scaling_intervals.rst
 

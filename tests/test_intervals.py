@@ -1,4 +1,4 @@
-# The interval check of the V/T model: split rule, leaves, states, readers, hashes and the check's own loop
+# Interval check of the V/T model
 import json
 import math
 from pathlib import Path
@@ -73,6 +73,7 @@ def result(interval, table, ratio, textra, status="replayed", reason=None):
     ((1.40, 1.60), (0.0, 25.0), "temp", 12.0),
     ((1.40, 1.60), (-40.0, 0.0), "temp", -20.0),
     ((1.40, 1.60), (-40.0, -39.0), "temp", None),
+    ((1.40, 1.60), (-40.0, 25.0), "temp", -8.0),
     ((1.40, 1.60), (100.0, 101.0), "temp", None),
 ])
 def test_split_point_rounds_down_to_the_step_of_the_corner_names(supplies, temps, axis, expected):
@@ -220,13 +221,15 @@ def test_states_of_a_stale_result_a_failed_corner_and_a_failed_replay():
     table = table_of(SUPPLIES, TEMPS, values)
     passed = Interval("tt", (1.4, 1.6), (0.0, 25.0))
     stale = Interval("tt", (1.6, 1.8), (0.0, 25.0))
-    failed = Interval("tt", (1.4, 1.6), (25.0, 70.0), intervals.ROUNDS)
+    failed = Interval("tt", (1.4, 1.6), (25.0, 70.0))
     entries = [result(passed, table, 0.5, 0.5), dict(result(stale, table, 0.5, 0.5), corners="another model"),
                result(failed, table, None, None, status="failed", reason="the replay needs more than 600 runs, its limit")]
     found = {state.interval.key: state for state in intervals.states(check_with(table, entries), table)}
     assert found[passed.key].served
     assert not found[stale.key].served and "was not replayed on them" in found[stale.key].reason
-    assert not found[failed.key].served and "its centre replay failed: the replay needs more than 600 runs" in found[failed.key].reason
+    assert not found[failed.key].served
+    assert found[failed.key].reason == ("its centre replay failed: the replay needs more than 600 runs, its limit; "
+                                        "not served, its split is due at the next make intervals")
 
     # a tensor interval without a model at a corner stands on that corner's own row
     last = found[Interval("tt", (1.6, 1.8), (25.0, 70.0)).key]
@@ -266,7 +269,7 @@ def served(tmp_path):
     path = vtmodel.write_model(tmp_path / "model.json", table)
     table = vtmodel.read_model(path)
     verified = Interval("tt", (1.4, 1.6), (0.0, 25.0))
-    refused = Interval("tt", (1.4, 1.6), (25.0, 70.0), intervals.ROUNDS)
+    refused = Interval("tt", (1.4, 1.6), (25.0, 70.0))
     check = check_with(table, [result(verified, table, 0.4, 0.6), result(refused, table, 2.496, 2.587)])
     check.hashes = intervals.current_hashes(CELL, {"tt": table})
     return path, check
@@ -281,7 +284,8 @@ def test_a_point_in_a_refused_interval_is_refused_and_one_in_a_verified_interval
     print(refused.value)
     message = str(refused.value)
     assert "lies in 1.40 to 1.60 V and 25 to 70 C, which is not served" in message
-    assert "vt_error_ratio 2.496 and vt_textra_error_ratio 2.587 against 1.0" in message
+    assert ("vt_error_ratio 2.496 and vt_textra_error_ratio 2.587 against 1.0 at its centre, 1.5 V and 47.5 C (worst: setup_fall); "
+            "not served, its split is due at the next make intervals") in message
     assert f"(pending row scaling:{CELL}/interval_tt_1v40_1v60_025C_070C)" in message
 
     # never replayed: the interval of 1.60 to 1.80 V has all four corners but no result
@@ -308,11 +312,28 @@ def test_a_model_that_the_check_was_not_made_for_is_refused(served, tmp_path):
         intervals.estimate(CELL, "tt", 1.45, 10.0, model=other, check=check)
 
 
+def test_a_reader_refuses_every_point_once_a_source_changes(served, tmp_path, monkeypatch):
+    path, _ = served
+    root, _ = fake_root(tmp_path)
+    netlist = root / "build/extracted/netlist.spice"
+    monkeypatch.setattr(intervals, "ROOT", root)
+    monkeypatch.setattr(intervals.kitmodule, "netlist", lambda cell: netlist)
+    table = vtmodel.read_model(path)
+    check = check_with(table, [result(Interval("tt", (1.4, 1.6), (0.0, 25.0)), table, 0.4, 0.6)])
+    check.hashes = intervals.current_hashes(CELL, {"tt": table}, root, netlist)
+    assert intervals.estimate(CELL, "tt", 1.45, 10.0, model=path, check=check).values
+    source = root / "src/oxsyncsheet/replayvt.py"
+    source.write_text(source.read_text() + "changed\n")
+    with pytest.raises(IntervalError, match=rf"\(replay: src/oxsyncsheet/replayvt.py changed\), so no interval is served until make "
+                                            rf"intervals runs again \(pending row scaling:{CELL}/intervals\)"):
+        intervals.estimate(CELL, "tt", 1.45, 10.0, model=path, check=check)
+
+
 # Hashes (design review V6)
 
 def fake_root(tmp_path):
     root = tmp_path / "root"
-    files = ["src/oxsyncsheet/vtmodel.py", "src/oxsyncsheet/fit.py", "src/oxsyncsheet/intervals.py", "src/oxsyncsheet/replayvt.py",
+    files = ["src/oxsyncsheet/vtmodel.py", "src/oxsyncsheet/fit.py", "src/oxsyncsheet/store.py", "src/oxsyncsheet/intervals.py", "src/oxsyncsheet/replayvt.py",
              "src/oxsyncsheet/replay.py", "src/oxsyncsheet/measure/bench.py", "src/oxsyncsheet/ngspice.py",
              "src/oxsyncsheet/characterize.py", "src/oxsyncsheet/cells.py", "src/oxsyncsheet/cells.toml", "src/oxsyncsheet/kit.py",
              "src/oxsyncsheet/decks/testbench.sp.j2", f"results/grid/tt_025C_1v80/{CELL}.json", "build/extracted/netlist.spice"]
@@ -329,7 +350,7 @@ def test_a_change_of_any_input_makes_the_check_stale(tmp_path):
     netlist = root / "build/extracted/netlist.spice"
     stored = intervals.current_hashes(CELL, {"tt": table}, root, netlist)
     assert intervals.differences(stored, intervals.current_hashes(CELL, {"tt": table}, root, netlist)) == []
-    groups = {"vtmodel.py": "builder", "fit.py": "builder", "intervals.py": "replay", "replayvt.py": "replay", "replay.py": "replay",
+    groups = {"vtmodel.py": "builder", "fit.py": "builder", "store.py": "builder", "intervals.py": "replay", "replayvt.py": "replay", "replay.py": "replay",
               "bench.py": "measurement", "ngspice.py": "measurement", "characterize.py": "measurement", "cells.py": "measurement",
               "cells.toml": "measurement", "kit.py": "measurement", "testbench.sp.j2": "decks", f"{CELL}.json": "records",
               "netlist.spice": "netlist"}
@@ -389,6 +410,10 @@ def test_check_file_round_trip_and_garbled_files_fail(tmp_path):
         (lambda data: data["results"].append(dict(data["results"][0])), "repeats interval_tt_1v40_1v60_000C_025C"),
         (lambda data: data["results"][0].update(supplies=[1.6, 1.4]), "do not ascend"),
         (lambda data: data.pop("hashes"), "has no hashes"),
+        (lambda data: data.update(hashes={"models": []}), "gives the hashes of 'models' as \\[\\], not a mapping"),
+        (lambda data: data.update(results=[5]), "result 0 is 5, not a mapping"),
+        (lambda data: data["results"][0].update(runs="many"), "gives runs as 'many', not a finite number"),
+        (lambda data: data["splits"][0].update(round=intervals.ROUNDS), "only rounds below 3 are split"),
     ]
     for garble, message in garbles:
         copy = json.loads(json.dumps(data))
@@ -458,6 +483,56 @@ def test_the_check_splits_a_miss_replays_its_halves_and_stops_after_the_last_rou
     monkeypatch.setattr(intervals, "read_check", lambda cell, allow_missing=False: check)
     again = intervals.run(CELL, rebuild, 2, tmp_path / "out")
     assert replayed == [] and again.results == check.results
+
+
+def test_a_change_of_the_code_replays_every_leaf_again(tmp_path, monkeypatch):
+    replayed = []
+
+    def side_by_side(jobs, workers):
+        for cell, process, supplies, temps, values, folder, log in jobs:
+            replayed.append((supplies, temps))
+            yield {"process": process, "supplies": list(supplies), "temps": list(temps), "status": "replayed",
+                   "vt_error_ratio": 0.5, "vt_textra_error_ratio": 0.5, "worst": "hold_fall", "runs": 100, "core_seconds": 60.0}
+
+    table = table_of(SUPPLIES, TEMPS, corner_values())
+    code = {"builder": {"vtmodel.py": "one"}}
+    monkeypatch.setattr(intervals, "_side_by_side", side_by_side)
+    monkeypatch.setattr(intervals, "check_path", lambda cell, root=None: tmp_path / "check.json")
+    monkeypatch.setattr(intervals, "current_hashes", lambda cell, tables, root=None: {
+        **{group: {"file": "hash"} for group in (*intervals.SOURCES, "netlist", "records")}, **code})
+    first = intervals.run(CELL, lambda refined: {"tt": table}, 2, tmp_path / "out")
+    assert len(replayed) == 4 and len(first.results) == 4
+
+    # the same code keeps every result, and another builder drops them all
+    monkeypatch.setattr(intervals, "read_check", lambda cell, allow_missing=False: first)
+    replayed.clear()
+    intervals.run(CELL, lambda refined: {"tt": table}, 2, tmp_path / "out")
+    assert replayed == []
+    code["builder"] = {"vtmodel.py": "two"}
+    intervals.run(CELL, lambda refined: {"tt": table}, 2, tmp_path / "out")
+    assert len(replayed) == 4
+
+
+def test_a_code_change_during_the_run_is_refused(tmp_path, monkeypatch):
+    table = table_of(SUPPLIES, TEMPS, corner_values())
+    calls = []
+
+    def hashes(cell, tables, root=None):
+        calls.append(1)
+        return {**{group: {"file": "hash"} for group in (*intervals.SOURCES, "netlist", "records")},
+                "decks": {"testbench.sp.j2": "one" if len(calls) == 1 else "two"}}
+
+    def side_by_side(jobs, workers):
+        for cell, process, supplies, temps, values, folder, log in jobs:
+            yield {"process": process, "supplies": list(supplies), "temps": list(temps), "status": "replayed",
+                   "vt_error_ratio": 0.5, "vt_textra_error_ratio": 0.5, "worst": "hold_fall", "runs": 100, "core_seconds": 60.0}
+
+    monkeypatch.setattr(intervals, "_side_by_side", side_by_side)
+    monkeypatch.setattr(intervals, "check_path", lambda cell, root=None: tmp_path / "check.json")
+    monkeypatch.setattr(intervals, "current_hashes", hashes)
+    with pytest.raises(IntervalError, match="the code changed while the check ran \\(decks: testbench.sp.j2 changed\\)"):
+        intervals.run(CELL, lambda refined: {"tt": table}, 2, tmp_path / "out")
+    assert not (tmp_path / "check.json").exists()
 
 
 def test_the_run_limit_refuses_the_run_past_its_count():

@@ -11,7 +11,8 @@ import pytest
 
 from oxsyncsheet import cells, characterize, kit, scaling, store
 from oxsyncsheet.kit import Corner
-from oxsyncsheet.scaling import FIGURES, ScalingError, Table, figures, interpolate, inversion, load_table
+from oxsyncsheet.scaling import FIGURES, ScalingError, Table, figures, inversion, load_table
+from oxsyncsheet.vtmodel import interpolate
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 SWEEP = 10.0 ** (-10 - np.arange(29) / 4)

@@ -69,3 +69,16 @@ def test_committed_interval_report_matches_the_check(fresh):
     from oxsyncsheet import intervals
     text = scaling.intervals_rst(intervals.read_check(CELL), fresh_tables(fresh))
     assert text == (ROOT / "doc" / "scaling_intervals.rst").read_text(), "run make intervals to rewrite doc/scaling_intervals.rst"
+
+
+def test_every_committed_split_follows_the_rule_from_a_miss(fresh):
+    from oxsyncsheet import intervals
+    check = intervals.read_check(CELL)
+    tables = fresh_tables(fresh)
+    print(f"{len(check.splits)} splits in the committed check")
+    for interval, axis, at in check.splits:
+        result = check.results.get(interval.key)
+        assert result is not None and not intervals.passed(result), interval.name
+        table = tables[interval.process]
+        assert axis == intervals.split_axis(table, interval), interval.name
+        assert at == pytest.approx(intervals.split_point(interval, axis), rel=0, abs=1e-9), interval.name

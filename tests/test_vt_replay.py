@@ -137,7 +137,7 @@ def test_point_of_an_interval_that_missed_never_reaches_the_bench(model, monkeyp
     table = scaling.read_model(model)
     check = passed_check(monkeypatch, table)
     for entry in check.results.values():
-        entry.update(vt_error_ratio=1.2, vt_textra_error_ratio=1.3, round=intervals.ROUNDS)
+        entry.update(vt_error_ratio=1.2, vt_textra_error_ratio=1.3)
     with pytest.raises(scaling.ScalingError, match="which is not served: vt_error_ratio 1.200 and vt_textra_error_ratio 1.300"):
         replay(model, 1.7, 50.0)
 

@@ -1,12 +1,5 @@
-# The interval check of the V/T model: the centre of every interval with four modelled corners replayed
-#
-# The check replays the model at the centre of every interval of the grid
-# whose four corners have a model, with the figures of the V/T replay. An
-# interval whose centre misses is split at the midpoint of the axis along
-# which ln(tau) changes more, for at most ROUNDS rounds; an interval that
-# still misses is not served. The result is the committed check file, which
-# stores the hashes of everything that the ratios depend on, and which every
-# reader of the model consults before it serves a point.
+# Interval check of the V/T model
+import bisect
 import hashlib
 import json
 import math
@@ -34,15 +27,15 @@ BOUND = 1.0
 # a split point lies on the step of the kit's corner names, 10 mV and 1 C
 STEPS = {"supply": 100, "temp": 1}
 
-# runs of one centre's replay; a replay that needs more fails
+# runs of one centre's replay, about four times what a centre needs
 RUN_LIMIT = 600
 
-# digits of a figure in the hash of a model, which the fit under a freshly installed numpy reproduces
+# significant digits of a figure in a model's hash
 DIGITS = 9
 
 # the files whose hashes the check stores, by group, relative to the project root
 SOURCES = {
-    "builder": ("src/oxsyncsheet/vtmodel.py", "src/oxsyncsheet/fit.py"),
+    "builder": ("src/oxsyncsheet/vtmodel.py", "src/oxsyncsheet/fit.py", "src/oxsyncsheet/store.py"),
     "replay": ("src/oxsyncsheet/intervals.py", "src/oxsyncsheet/replayvt.py", "src/oxsyncsheet/replay.py"),
     "measurement": ("src/oxsyncsheet/measure/*.py", "src/oxsyncsheet/ngspice.py", "src/oxsyncsheet/characterize.py",
                     "src/oxsyncsheet/cells.py", "src/oxsyncsheet/cells.toml", "src/oxsyncsheet/kit.py"),
@@ -90,9 +83,6 @@ class Interval:
 
     def corners(self):
         return [kitmodule.corner_name(self.process, temp, vdd) for vdd in self.supplies for temp in self.temps]
-
-    def holds(self, vdd, temp):
-        return self.supplies[0] <= vdd <= self.supplies[1] and self.temps[0] <= temp <= self.temps[1]
 
     def halves(self, axis, at):
         if axis == "supply":
@@ -148,6 +138,8 @@ def _split_of(entry, where):
     if entry["axis"] not in STEPS:
         raise IntervalError(f"{where} splits along {entry['axis']!r}, neither supply nor temp")
     interval = _interval_of(entry, where)
+    if interval.round >= ROUNDS:
+        raise IntervalError(f"{where} splits an interval of round {interval.round}, and only rounds below {ROUNDS} are split")
     at = _finite(entry["at"], where, "at")
     if abs(at * STEPS[entry["axis"]] - round(at * STEPS[entry["axis"]])) > 1e-9:
         raise IntervalError(f"{where} splits at {at!r}, off the step of the corner names")
@@ -222,7 +214,6 @@ def locate(table, splits, vdd, temp):
 
 
 def _bisect(axis, value):
-    import bisect
     return bisect.bisect_right(axis, value) - 1
 
 
@@ -293,7 +284,7 @@ def differences(stored, current):
 # the check file
 
 def check_path(cell, root=ROOT):
-    return Path(root) / "results" / "intervals" / f"{cell}.json"
+    return Path(root) / "results" / "grid" / f"{cell}.intervals.json"
 
 
 @dataclass
@@ -342,11 +333,18 @@ def read_check(cell, path=None, allow_missing=False):
     for key, kind in (("hashes", dict), ("splits", list), ("results", list), ("run", str)):
         if not isinstance(data.get(key), kind):
             raise IntervalError(f"{where} has no {key} as a {kind.__name__}")
+    for group, hashes in data["hashes"].items():
+        if not isinstance(hashes, dict) or not all(isinstance(name, str) and isinstance(value, str) for name, value in hashes.items()):
+            raise IntervalError(f"{where} gives the hashes of {group!r} as {hashes!r}, not a mapping of names to hashes")
     splits = [_split_of(entry, f"{where}, split {index}") for index, entry in enumerate(data["splits"])]
     results = {}
     for index, entry in enumerate(data["results"]):
         label = f"{where}, result {index}"
+        if not isinstance(entry, dict):
+            raise IntervalError(f"{label} is {entry!r}, not a mapping")
         interval = _interval_of(entry, label)
+        for name in ("runs", "core_seconds"):
+            _finite(entry.get(name), label, name)
         if not isinstance(entry.get("corners"), str) or "status" not in entry:
             raise IntervalError(f"{label} has no corner hash or status")
         if entry["status"] == "replayed":
@@ -417,7 +415,7 @@ def states(check, table):
             if interval.round >= ROUNDS:
                 left = f"after {ROUNDS} rounds of refinement"
             elif split_point(interval, split_axis(table, interval)) is None:
-                left = "no split of it lies on the step of the corner names"
+                left = f"no split along the {split_axis(table, interval)} lies on the step of the corner names"
             else:
                 left = "its split is due at the next make intervals"
             found.append(State(interval, "missed", row, f"{outcome_words(result)}; not served, {left}"))
@@ -440,27 +438,31 @@ def stale(check, tables, root=ROOT, netlist=None):
 # readers
 
 def served_table(cell, process, model=None, check=None):
-    """The model table of a process that the check file holds for the tree, or an error that names what is stale."""
+    """The model table of a process, read only while the check file holds for every model and for the tree."""
     path = Path(model or f"build/scaling/{cell}.{process}.model.json")
     table = read_model(path)
     if table.cell != cell or table.process != process:
         raise IntervalError(f"{path} models {table.cell} at process {table.process}, not {cell} at {process}")
     check = check or read_check(cell)
+
+    # every model that the check was made for, this one from its own path
     tables = {process: table}
-    models = {key: value for key, value in check.hashes.get("models", {}).items() if key == process}
-    current = current_hashes(cell, {}, ROOT)
-    current["models"] = {process: model_hash(table)}
-    stored = dict(check.hashes, models=models)
-    changed = differences(stored, current)
+    for other in check.hashes.get("models", {}):
+        if other != process:
+            other_path = Path(f"build/scaling/{cell}.{other}.model.json")
+            tables[other] = read_model(other_path) if other_path.is_file() else None
+    current = current_hashes(cell, {name: value for name, value in tables.items() if value is not None}, ROOT)
+    changed = differences(check.hashes, current)
     if changed:
         raise IntervalError(f"the interval check {check.path} was made for other inputs ({'; '.join(changed[:4])}"
-                            f"{'; ...' if len(changed) > 4 else ''}), so no interval of {process} is served: run make intervals")
-    return table, check, tables
+                            f"{'; ...' if len(changed) > 4 else ''}), so no interval is served until make intervals runs again "
+                            f"(pending row scaling:{cell}/intervals)")
+    return table, check
 
 
 def estimate(cell, process, vdd, temp, model=None, check=None):
     """The model at one point, served only from an interval whose centre the check verified."""
-    table, check, _ = served_table(cell, process, model, check)
+    table, check = served_table(cell, process, model, check)
     interval = locate(table, check.splits_of(process), vdd, temp)
     state = next(state for state in states(check, table) if state.interval.key == interval.key)
     if not state.served:
@@ -476,6 +478,7 @@ def _replay_centre(cell_name, process, supplies, temps, values, folder, log):
     from .ngspice import SimulationError
     from .replayvt import bench_for, print_figures, replay
 
+    # place the bench at the centre
     cell = cells.cell(cell_name)
     vdd, temp = (supplies[0] + supplies[1]) / 2, (temps[0] + temps[1]) / 2
     corner = kitmodule.Corner(kitmodule.corner_name(process, temp, vdd), process, temp, vdd)
@@ -485,6 +488,8 @@ def _replay_centre(cell_name, process, supplies, temps, values, folder, log):
     with open(log, "w") as out:
         print(f"{cell.name} at {vdd:g} V, {temp:g} C, the centre of {supplies[0]:g} to {supplies[1]:g} V and "
               f"{temps[0]:g} to {temps[1]:g} C, process {process}", file=out, flush=True)
+
+        # replay, keeping a failure as the centre's result
         bench = None
         try:
             bench = bench_for(cell, values, None, kitmodule.netlist(cell.name), corner, folder)
@@ -544,17 +549,26 @@ def run(cell, rebuild, workers, out_folder, root=ROOT, echo=sys.stdout):
     replays only the new leaves. The check goes on while a leaf can be
     replayed; a split whose points have no record leaves its halves to the
     next run, after make scale measures them. When the code changed, every
-    result is dropped and every leaf replayed again; the splits stay.
+    result is dropped and every leaf replayed again; the splits stay. The
+    check file is written after every centre, so a crash keeps what ran.
     """
     previous = read_check(cell, allow_missing=True)
     check = Check(cell, {}, list(previous.splits), {}, _run_words(workers))
     tables = rebuild(check.refined)
-    current = current_hashes(cell, tables, root)
-    code = {group: current[group] for group in (*SOURCES, "netlist")}
+    check.hashes = current_hashes(cell, tables, root)
+    code = {group: check.hashes[group] for group in (*SOURCES, "netlist")}
     if previous.hashes and not differences({group: previous.hashes.get(group) for group in code}, code):
         check.results = dict(previous.results)
     elif previous.hashes:
         print("the code, decks or netlist changed since the last check, so every leaf is replayed again", file=echo, flush=True)
+
+    def hold(tables):
+        # the replays spawn fresh workers, which import the code on disk, so it must not change during the run
+        current = current_hashes(cell, tables, root)
+        changed = differences(code, {group: current[group] for group in code})
+        if changed:
+            raise IntervalError(f"the code changed while the check ran ({'; '.join(changed)}), so its results are not written")
+        check.hashes = current
 
     while True:
         jobs = []
@@ -568,6 +582,8 @@ def run(cell, rebuild, workers, out_folder, root=ROOT, echo=sys.stdout):
                                                    Path(out_folder) / f"{interval.name}.log")))
         if not jobs:
             break
+
+        # replay the centres, keeping each result as it comes
         print(f"replaying {len(jobs)} interval centres, {workers} at a time", file=echo, flush=True)
         for (interval, table, _), entry in zip(jobs, _side_by_side([job for _, _, job in jobs], workers)):
             entry.update({"round": interval.round, "corners": corner_hash(table, interval)})
@@ -575,8 +591,10 @@ def run(cell, rebuild, workers, out_folder, root=ROOT, echo=sys.stdout):
             state = "passed" if passed(check.results[interval.key]) else "missed"
             print(f"  {interval.name}: {state}, {outcome_words(check.results[interval.key])}; {entry['runs']} runs, "
                   f"{entry['core_seconds']:.0f} core-s", file=echo, flush=True)
+            hold(tables)
+            write_check(check, check_path(cell, root))
 
-        # split every miss that has rounds left, by the rule stated in advance
+        # split every miss that has rounds left
         for process, table in tables.items():
             for state in states(check, table):
                 interval = state.interval
@@ -589,7 +607,9 @@ def run(cell, rebuild, workers, out_folder, root=ROOT, echo=sys.stdout):
                 check.splits.append((interval, axis, at))
                 print(f"  {interval.name} split along the {axis} at {at:g}", file=echo, flush=True)
         tables = rebuild(check.refined)
-    check.hashes = current_hashes(cell, tables, root)
+        hold(tables)
+        write_check(check, check_path(cell, root))
+    hold(tables)
     return check
 
 

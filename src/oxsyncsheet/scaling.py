@@ -10,7 +10,7 @@ from . import kit as kitmodule
 from .characterize import StaleRecord, check_fresh
 from .fit import fit_edge
 from .vtmodel import (  # noqa: F401, the model's names as the grid driver and its readers know them
-    ScalingError, ModelMiss, BASE, FIGURES, LOGARITHMIC, EDGES, TOLERANCE, MODEL_KIND, GridPoint, Grid, grid, _take, _number, _read_json, figures, Table, load_table, Estimate, interpolate, write_model, read_model, locations)
+    ScalingError, ModelMiss, BASE, FIGURES, LOGARITHMIC, EDGES, TOLERANCE, MODEL_KIND, GridPoint, Grid, grid, _take, _number, _read_json, figures, Table, load_table, Estimate, write_model, read_model, locations)
 
 
 @dataclass(frozen=True)
@@ -499,13 +499,17 @@ def model_tables(cell, processes, results, refined=None, kit=None, check=None):
 def report(cell, processes, results, out, kit=None, check=None, interval_check=None):
     """Grid tables, models, plots and the inversion statements of one cell, over the processes whose records are all fresh.
 
-    The interval check (the committed one unless given) adds its refined
-    points to the grid, and its refused intervals join the pending rows. A
-    check that does not hold for these models stands as one row, and then no
-    interval is served.
+    The interval check (the committed one for the committed records, unless
+    given) adds its refined points to the grid, and its refused intervals
+    join the pending rows. A check that does not hold for these models stands
+    as one row, and then no interval is served.
     """
     from . import intervals
-    interval_check = interval_check or intervals.read_check(cell, allow_missing=True)
+
+    # the committed check belongs to the committed records, and any other folder starts without one
+    if interval_check is None:
+        own = Path(results).resolve() == (intervals.ROOT / "results" / "grid").resolve()
+        interval_check = intervals.read_check(cell, allow_missing=True) if own else intervals.empty_check(cell)
     out = Path(out)
     tables, point_rows = model_tables(cell, processes, results, interval_check.refined, kit, check)
     changed = intervals.stale(interval_check, tables) if tables else []

@@ -1,4 +1,4 @@
-# The voltage and temperature model: grid points, their figures from the grid records, the model file and its interpolation
+# Voltage and temperature model
 import bisect
 import json
 import math
@@ -54,7 +54,7 @@ class Grid:
     """The points of one process: the tensor of its supplies and temperatures, then the points that refinement added.
 
     A refined point lies on an edge of a tensor interval or of an interval
-    split before it, and it is not on the tensor axes.
+    split before it, and it is not a point of the tensor.
     """
     process: str
     supplies: tuple

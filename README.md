@@ -17,7 +17,7 @@ It prints the chain, domain and chip MTBF with the traditional estimate beside e
 
 The kit ships Liberty files for sixteen operating points of tt, ss and ff. dfxtp_1 has a record at eleven of them (`results/CORNER/`), and a signed-off library at the two tt points (`lib/`). `doc/corners.rst` gives each point's taus, its error against the kit's own tables, and why the others are left out of the library, and the same reasons stand in `signoff/pending`.
 
-For another supply or temperature, dfxtp_1 is measured over a grid of points per process (`results/grid/`, described in `doc/scaling.rst`). `make scaling-model` writes the grid tables, the plots of tau and Tw, the temperature inversion report and the interpolated model into `build/scaling/`. The model is served only inside the intervals that `make intervals` verified at their centres (`results/intervals/`, `doc/scaling_intervals.rst`); a point in any other interval is refused with its row of `signoff/pending`.
+For another supply or temperature, dfxtp_1 is measured over a grid of points per process (`results/grid/`, described in `doc/scaling.rst`). `make scaling-model` writes the grid tables, the plots of tau and Tw, the temperature inversion report and the interpolated model into `build/scaling/`. The model is served only inside the intervals that `make intervals` verified at their centres (`results/grid/CELL.intervals.json`, `doc/scaling_intervals.rst`); a point in any other interval is refused with its row of `signoff/pending`.
 
 `make` writes the record to `build/results/tt_025C_1v80/` and the library to `build/lib/tt_025C_1v80/oxsyncsheet__tt_025C_1v80.lib`. Both commands create the virtual environment `.venv` on first use. It holds the dependencies only (numpy, scipy, lmfit, jinja2, matplotlib, dask, distributed, pytest), and every command runs the package from `src/` with a relative `PYTHONPATH=src`.
 
@@ -72,5 +72,5 @@ The project uses the tools of the machine as they are installed: ngspice 45 with
 | `make signoff` | `signoff run signoff/oxsyncsheet.toml` on the written library |
 | `make scale PROCESS=tt JOBS=3` | measure dfxtp_1 at every point of the tt, ss or ff grid into `results/grid/`, one session per supply |
 | `make scaling-model` | the grid table, plots, inversion report and interpolated model in `build/scaling/`, from the committed grid records |
-| `make intervals JOBS=6` | replay the model at the centre of every interval with four modelled corners, split the misses, and write `results/intervals/` and `doc/scaling_intervals.rst`; `make scale PROCESS=... REFINED=1` measures the points that a split added, and a second `make intervals` replays their halves |
+| `make intervals JOBS=6` | replay the model at the centre of every interval with four modelled corners, split the misses, and write `results/grid/CELL.intervals.json` and `doc/scaling_intervals.rst`; `make scale PROCESS=... REFINED=1` measures the points that a split added, and a second `make intervals` replays their halves |
 | `make mutants SEED=...` | a random draw of 30 mutants of the measurement code against the unit tests, a score and not a test (`doc/testing.rst`) |
