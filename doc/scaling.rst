@@ -361,8 +361,9 @@ device models and the ngspice library are not hashed. A reader compares all
 of these before it serves a point, and ``tests/test_scaling_doc.py`` fails
 CI when one differs (design review V6). Then you run ``make intervals``
 again. A result stays valid for that run while the figures of its four
-corners are unchanged. A change of the code drops every result and replays
-every leaf, and the splits are kept.
+corners are unchanged. A change of the code drops every result and every
+split, and the check starts again from the tensor's intervals, so the splits
+are derived afresh by the same rule.
 
 .. include:: scaling_intervals.rst
 

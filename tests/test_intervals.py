@@ -430,6 +430,16 @@ def test_check_file_round_trip_and_garbled_files_fail(tmp_path):
 
 # The check's loop, with the replay stood in
 
+def steep_tables(refined):
+    """Every point, refined ones too, with a model whose tau rises steeply with the supply, so every split is along the supply."""
+    values = {}
+    points = {kit.corner_name("tt", temp, vdd): (vdd, temp) for vdd in SUPPLIES for temp in TEMPS}
+    extra = {kit.corner_name("tt", temp, vdd): (vdd, temp) for vdd, temp in refined("tt") if not (vdd in SUPPLIES and temp in TEMPS)}
+    for name, (vdd, temp) in {**points, **extra}.items():
+        values[name] = scaled(factor_tau=math.exp(-10 * (vdd - 1.4)) * (1 + temp / 1000))
+    return {"tt": table_of(SUPPLIES, TEMPS, values, extra)}
+
+
 def test_the_check_splits_a_miss_replays_its_halves_and_stops_after_the_last_round(tmp_path, monkeypatch):
     # every interval that holds 1.43 V and 5 C misses, whatever its size, so only the rounds stop the splits
     replayed = []
@@ -443,16 +453,7 @@ def test_the_check_splits_a_miss_replays_its_halves_and_stops_after_the_last_rou
                    "vt_error_ratio": 1.5 if miss else 0.5, "vt_textra_error_ratio": 1.6 if miss else 0.4, "worst": "setup_fall",
                    "runs": 100, "core_seconds": 60.0, "seconds": 60.0}
 
-    # every refined point has a model, which rises steeply with the supply, so every split is along the supply
-    def rebuild(refined):
-        values = {}
-        points = {kit.corner_name("tt", temp, vdd): (vdd, temp) for vdd in SUPPLIES for temp in TEMPS}
-        extra = {kit.corner_name("tt", temp, vdd): (vdd, temp) for vdd, temp in refined("tt")
-                 if not (vdd in SUPPLIES and temp in TEMPS)}
-        for name, (vdd, temp) in {**points, **extra}.items():
-            values[name] = scaled(factor_tau=math.exp(-10 * (vdd - 1.4)) * (1 + temp / 1000))
-        return {"tt": table_of(SUPPLIES, TEMPS, values, extra)}
-
+    rebuild = steep_tables
     monkeypatch.setattr(intervals, "_side_by_side", side_by_side)
     monkeypatch.setattr(intervals, "check_path", lambda cell, root=None: tmp_path / "none.json")
     monkeypatch.setattr(intervals, "current_hashes",
@@ -494,23 +495,23 @@ def test_a_change_of_the_code_replays_every_leaf_again(tmp_path, monkeypatch):
             yield {"process": process, "supplies": list(supplies), "temps": list(temps), "status": "replayed",
                    "vt_error_ratio": 0.5, "vt_textra_error_ratio": 0.5, "worst": "hold_fall", "runs": 100, "core_seconds": 60.0}
 
-    table = table_of(SUPPLIES, TEMPS, corner_values())
     code = {"builder": {"vtmodel.py": "one"}}
     monkeypatch.setattr(intervals, "_side_by_side", side_by_side)
     monkeypatch.setattr(intervals, "check_path", lambda cell, root=None: tmp_path / "check.json")
     monkeypatch.setattr(intervals, "current_hashes", lambda cell, tables, root=None: {
         **{group: {"file": "hash"} for group in (*intervals.SOURCES, "netlist", "records")}, **code})
-    first = intervals.run(CELL, lambda refined: {"tt": table}, 2, tmp_path / "out")
+    first = intervals.run(CELL, steep_tables, 2, tmp_path / "out")
     assert len(replayed) == 4 and len(first.results) == 4
 
-    # the same code keeps every result, and another builder drops them all
+    # the same code keeps every result and split and replays only the new halves, and another builder drops them all
+    first.splits.append((Interval("tt", (1.4, 1.6), (0.0, 25.0)), "supply", 1.5))
     monkeypatch.setattr(intervals, "read_check", lambda cell, allow_missing=False: first)
     replayed.clear()
-    intervals.run(CELL, lambda refined: {"tt": table}, 2, tmp_path / "out")
-    assert replayed == []
+    kept = intervals.run(CELL, steep_tables, 2, tmp_path / "out")
+    assert kept.splits == first.splits and len(replayed) == 2
     code["builder"] = {"vtmodel.py": "two"}
-    intervals.run(CELL, lambda refined: {"tt": table}, 2, tmp_path / "out")
-    assert len(replayed) == 4
+    again = intervals.run(CELL, steep_tables, 2, tmp_path / "out")
+    assert len(replayed) == 2 + 4 and again.splits == []
 
 
 def test_a_code_change_during_the_run_is_refused(tmp_path, monkeypatch):

@@ -549,18 +549,21 @@ def run(cell, rebuild, workers, out_folder, root=ROOT, echo=sys.stdout):
     replays only the new leaves. The check goes on while a leaf can be
     replayed; a split whose points have no record leaves its halves to the
     next run, after make scale measures them. When the code changed, every
-    result is dropped and every leaf replayed again; the splits stay. The
-    check file is written after every centre, so a crash keeps what ran.
+    result and split is dropped and the check starts again from the tensor's
+    intervals. The check file is written after every centre, so a crash
+    keeps what ran.
     """
     previous = read_check(cell, allow_missing=True)
-    check = Check(cell, {}, list(previous.splits), {}, _run_words(workers))
+    check = Check(cell, {}, [], {}, _run_words(workers))
+    code = {group: hashes for group, hashes in current_hashes(cell, rebuild(lambda process: []), root).items()
+            if group in (*SOURCES, "netlist")}
+    if previous.hashes and not differences({group: previous.hashes.get(group) for group in code}, code):
+        check.splits, check.results = list(previous.splits), dict(previous.results)
+    elif previous.hashes:
+        print("the code, decks or netlist changed since the last check, so the check starts again from the tensor's intervals",
+              file=echo, flush=True)
     tables = rebuild(check.refined)
     check.hashes = current_hashes(cell, tables, root)
-    code = {group: check.hashes[group] for group in (*SOURCES, "netlist")}
-    if previous.hashes and not differences({group: previous.hashes.get(group) for group in code}, code):
-        check.results = dict(previous.results)
-    elif previous.hashes:
-        print("the code, decks or netlist changed since the last check, so every leaf is replayed again", file=echo, flush=True)
 
     def hold(tables):
         # the replays spawn fresh workers, which import the code on disk, so it must not change during the run
