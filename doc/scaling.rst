@@ -281,31 +281,44 @@ the figure that the MTBF depends on, so it is judged at every replayed point
 as well. The interpolated reference is printed beside the measured one.
 
 Two rows of ``signoff/oxsyncsheet.limits.toml`` judge ``vt_error_ratio`` and
-four rows of ``signoff/oxsyncsheet.toml`` judge the rest, at most 1.0 each.
-Each point runs the command once, at the corner tt_025C_1v80, because each
-point lies inside the tt grid. You can print their figures with ``signoff sim
-signoff/oxsyncsheet.toml vt_dfxtp_1 --corner tt_025C_1v80 --at vdd=V --at
-temp=T``, and CI prints them again on every landing. These rows are accuracy
-gates: none stands in ``signoff/pending``.
+four rows judge ``vt_textra_error_ratio`` at the three tt points, and rows of
+``signoff/oxsyncsheet.toml`` judge both at one ss and two ff points, at most
+1.0 each. Each point runs the command once, at one corner of its own process.
+You can print their figures with ``signoff sim signoff/oxsyncsheet.toml
+vt_dfxtp_1 --corner tt_025C_1v80 --at vdd=V --at temp=T``, and CI prints
+them again on every landing. These rows are accuracy gates, and none stands
+in ``signoff/pending``. Every point lies in an interval that the interval
+check (below) verified, since a reader refuses any other.
 
-=================  =======================  =====================================  =====================================
-point              place in the grid        rows (``vt_error_ratio``)              rows (``vt_textra_error_ratio``)
-=================  =======================  =====================================  =====================================
-1.70 V, 60 C       middle of both axes      ``vt_middle_dfxtp_1``: 0.723           ``vt_textra_middle_dfxtp_1``: 0.784
-1.875 V, 12.5 C    last supply interval     ``vt_last_supply_dfxtp_1``: 0.328      ``vt_textra_last_supply_dfxtp_1``:
-                                                                                   0.326
-1.90 V, 117.5 C    last interval of both    ``vt_last_both_dfxtp_1``: 0.122        ``vt_textra_last_both_dfxtp_1``: 0.107
-                   axes
-=================  =======================  =====================================  =====================================
+=================  ========================  =====================================  =====================================
+point              interval                  rows (``vt_error_ratio``)              rows (``vt_textra_error_ratio``)
+=================  ========================  =====================================  =====================================
+tt 1.70 V, 60 C    1.67 to 1.75 V, 25 to     ``vt_middle_dfxtp_1``: 0.370           ``vt_textra_middle_dfxtp_1``: 0.391
+                   70 C
+tt 1.875 V,        1.85 to 1.95 V, 0 to      ``vt_last_supply_dfxtp_1``: 0.328      ``vt_textra_last_supply_dfxtp_1``:
+12.5 C             25 C                                                             0.326
+tt 1.90 V,         1.85 to 1.95 V, 110 to    ``vt_last_both_dfxtp_1``: 0.122        ``vt_textra_last_both_dfxtp_1``: 0.107
+117.5 C            125 C
+ss 1.55 V, 70 C    1.52 to 1.60 V, 62 to     ``vt_middle_ss_dfxtp_1``: 0.613        ``vt_textra_middle_ss_dfxtp_1``: 0.634
+                   100 C
+=================  ========================  =====================================  =====================================
 
-The figures are those printed by ``signoff run signoff/oxsyncsheet.toml`` (``make
-signoff``) on the committed grid records. At 1.70 V, 60 C the worst figure is
-the falling-data master time at Tdc 2.37e-15 s, interpolated 34.6 ps late
-(Textra 882 ps). At 1.875 V, 12.5 C it is the rising-data master time at Tdc
-2.37e-13 s, 6.0 ps late; with the grid before the 1.85 V row it was 10.8 ps
-late (0.590 and 0.597). At 1.90 V, 117.5 C the worst output-time figure is
-hold with rising data and the worst Textra the falling-data master time at Tdc
-2.37e-14 s, 2.4 ps late.
+The figures of 1.70 V and 60 C and of 1.55 V and 70 C are those of ``signoff
+sim`` on this commit's records and check. The other two are those of
+``signoff run signoff/oxsyncsheet.toml`` (``make signoff``) on the grid before
+the interval check, whose intervals the check did not split. At 1.70 V, 60 C
+the worst figure is the rising-data master time at Tdc 2.37e-13 s,
+interpolated 8.8 ps late, and the worst Textra the falling-data one at Tdc
+2.37e-15 s, 17.3 ps late (Textra 882 ps). Before the check split 1.60 to
+1.75 V at 1.67 V, that point was interpolated from 1.60 V and missed by less
+than its bound (0.723 and 0.784), while the centre of the whole interval
+missed (1.025 and 1.108). At 1.55 V, 70 C the worst is the rising-data
+master time at Tdc 2.37e-14 s, 62.6 ps late. At 1.875 V, 12.5 C it is the
+rising-data master time at Tdc 2.37e-13 s, 6.0 ps late. At 1.90 V, 117.5 C
+the worst output-time figure is hold with rising data and the worst Textra
+the falling-data master time at Tdc 2.37e-14 s, 2.4 ps late. The two ff
+points, 1.85 V at 60 C and at 112.5 C, lie in intervals whose centres passed
+at 0.577 and 0.283, and signoff prints their own figures on every run.
 
 Interval check
 --------------
