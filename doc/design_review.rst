@@ -494,7 +494,7 @@ record; until then they stand in ``signoff/pending`` as
      - the committed check (``results/grid/sky130_fd_sc_hd__dfxtp_1.intervals.json``,
        ``doc/scaling_intervals.rst``)
        and ``tests/test_scaling_doc.py::test_every_interval_with_four_modelled_corners_has_its_centre_ratios``;
-       ``tests/test_intervals.py::test_a_point_in_a_refused_interval_is_refused_and_one_in_a_verified_interval_is_served``,
+       ``tests/test_intervals.py::test_a_point_in_a_refused_interval_is_refused_and_one_in_a_passed_interval_is_served``,
        ``tests/test_vt_replay.py::test_point_of_an_interval_that_missed_never_reaches_the_bench``,
        ``tests/test_intervals.py::test_the_check_splits_a_miss_replays_its_halves_and_stops_after_the_last_round``,
        ``tests/test_scaling_doc.py::test_every_committed_split_follows_the_rule_from_a_miss``,
@@ -511,7 +511,7 @@ record; until then they stand in ``signoff/pending`` as
        its own four corners whatever points its neighbours add on its edges.
        Every refusal names a pending row, which is the interval's own or
        the row of a tensor point that it lacks.
-     - ``tests/test_intervals.py::test_a_verified_interval_keeps_its_corners_when_a_point_added_for_its_neighbour_fails``,
+     - ``tests/test_intervals.py::test_a_passed_interval_keeps_its_corners_when_a_point_added_for_its_neighbour_fails``,
        ``tests/test_intervals.py::test_states_of_a_stale_result_a_failed_corner_and_a_failed_replay``
    * - V6
      - Were the interval check judged stale only against the records, a new

@@ -270,7 +270,7 @@ tau ln(Tw / Tdc) with the interpolated tau and Tw. Q's time is printed beside
 every point. Each figure's error is divided by its allowance of 5% of the
 simulated value or 2 ps, whichever is larger, and the worst is printed as
 ``vt_error_ratio``. A query outside the grid is refused, and so is a query in
-an interval that the interval check (below) did not verify.
+an interval whose centre did not pass the interval check (below).
 
 The command also prints ``vt_textra_error_ratio``, the worst error of the
 master's time over the allowance of the simulated Textra. That Textra is
@@ -287,8 +287,8 @@ four rows judge ``vt_textra_error_ratio`` at the three tt points, and rows of
 You can print their figures with ``signoff sim signoff/oxsyncsheet.toml
 vt_dfxtp_1 --corner tt_025C_1v80 --at vdd=V --at temp=T``, and CI prints
 them again on every landing. These rows are accuracy gates, and none stands
-in ``signoff/pending``. Every point lies in an interval that the interval
-check (below) verified, since a reader refuses any other.
+in ``signoff/pending``. Every point lies in an interval whose centre passed
+the interval check (below), since a reader refuses any other.
 
 =================  ========================  =====================================  =====================================
 point              interval                  rows (``vt_error_ratio``)              rows (``vt_textra_error_ratio``)

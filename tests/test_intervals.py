@@ -7,7 +7,7 @@ import pytest
 
 from oxsyncsheet import intervals, kit, scaling, vtmodel
 from oxsyncsheet.intervals import Check, Interval, IntervalError
-from test_scaling import NOMINAL
+from test_scaling import NOMINAL, interpolate
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 
@@ -173,8 +173,8 @@ def test_bilinear_off_the_grid_in_both_axes_and_in_the_last_interval_by_hand():
     assert estimate.values["tau_rise"] == pytest.approx(product, rel=1e-12, abs=0)
 
     # the tensor lookup of the same point agrees, and a point in the first interval does not take the last one's corners
-    assert vtmodel.interpolate(table, 1.75, 60.0).values == estimate.values
-    assert {name for name, _ in vtmodel.interpolate(table, 1.45, 10.0).points} == {
+    assert interpolate(table, 1.75, 60.0).values == estimate.values
+    assert {name for name, _ in interpolate(table, 1.45, 10.0).points} == {
         "tt_000C_1v40", "tt_000C_1v60", "tt_025C_1v40", "tt_025C_1v60"}
 
 
@@ -239,43 +239,43 @@ def test_states_of_a_stale_result_a_failed_corner_and_a_failed_replay():
                                                 f"scaling:{CELL}/interval_tt_1v60_1v80_000C_025C"]
 
 
-def test_a_verified_interval_keeps_its_corners_when_a_point_added_for_its_neighbour_fails():
+def test_a_passed_interval_keeps_its_corners_when_a_point_added_for_its_neighbour_fails():
     # design review V5: 0 to 25 C missed and was split at 1.50 V; the refined point on the shared edge at 25 C failed,
-    # and the verified 25 to 70 C interval is still served from its own four corners
+    # and the 25 to 70 C interval, which passed, is still served from its own four corners
     values = corner_values()
     refined = {"tt_000C_1v50": (1.5, 0.0), "tt_025C_1v50": (1.5, 25.0)}
     values["tt_000C_1v50"] = scaled(factor_tau=2.5)
     values["tt_025C_1v50"] = None
     table = table_of(SUPPLIES, TEMPS, values, refined)
     missed = Interval("tt", (1.4, 1.6), (0.0, 25.0))
-    verified = Interval("tt", (1.4, 1.6), (25.0, 70.0))
-    check = check_with(table, [result(missed, table, 2.8, 2.9), result(verified, table, 0.6, 0.7)], [split(missed, "supply", 1.5)])
+    passing = Interval("tt", (1.4, 1.6), (25.0, 70.0))
+    check = check_with(table, [result(missed, table, 2.8, 2.9), result(passing, table, 0.6, 0.7)], [split(missed, "supply", 1.5)])
     found = {state.interval.key: state for state in intervals.states(check, table)}
-    assert found[verified.key].served
+    assert found[passing.key].served
     lower, upper = missed.halves("supply", 1.5)
     for half in (lower, upper):
         assert not found[half.key].served and found[half.key].row == f"scaling:{CELL}/{half.name}"
         assert "no model at tt_025C_1v50 (failed for the test)" in found[half.key].reason
-    estimate = vtmodel.bilinear(table, verified.supplies, verified.temps, 1.55, 30.0)
-    assert {name for name, _ in estimate.points} == set(verified.corners())
+    estimate = vtmodel.bilinear(table, passing.supplies, passing.temps, 1.55, 30.0)
+    assert {name for name, _ in estimate.points} == set(passing.corners())
 
 
 # Readers
 
 @pytest.fixture
 def served(tmp_path):
-    """A model file and a check that holds for it: 0 to 25 C verified, 25 to 70 C refused at 1.40 to 1.60 V."""
+    """A model file and a check that holds for it: 0 to 25 C passed, 25 to 70 C missed at 1.40 to 1.60 V."""
     table = table_of(SUPPLIES, TEMPS, corner_values())
     path = vtmodel.write_model(tmp_path / "model.json", table)
     table = vtmodel.read_model(path)
-    verified = Interval("tt", (1.4, 1.6), (0.0, 25.0))
+    passing = Interval("tt", (1.4, 1.6), (0.0, 25.0))
     refused = Interval("tt", (1.4, 1.6), (25.0, 70.0))
-    check = check_with(table, [result(verified, table, 0.4, 0.6), result(refused, table, 2.496, 2.587)])
+    check = check_with(table, [result(passing, table, 0.4, 0.6), result(refused, table, 2.496, 2.587)])
     check.hashes = intervals.current_hashes(CELL, {"tt": table})
     return path, check
 
 
-def test_a_point_in_a_refused_interval_is_refused_and_one_in_a_verified_interval_is_served(served):
+def test_a_point_in_a_refused_interval_is_refused_and_one_in_a_passed_interval_is_served(served):
     path, check = served
     estimate = intervals.estimate(CELL, "tt", 1.45, 10.0, model=path, check=check)
     assert {name for name, _ in estimate.points} == {"tt_000C_1v40", "tt_000C_1v60", "tt_025C_1v40", "tt_025C_1v60"}

@@ -1,4 +1,5 @@
 # Voltage and temperature scaling tests
+import bisect
 import csv
 import functools
 import json
@@ -12,7 +13,7 @@ import pytest
 from oxsyncsheet import cells, characterize, kit, scaling, store
 from oxsyncsheet.kit import Corner
 from oxsyncsheet.scaling import FIGURES, ScalingError, Table, figures, inversion, load_table
-from oxsyncsheet.vtmodel import interpolate
+from oxsyncsheet.vtmodel import bilinear
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 SWEEP = 10.0 ** (-10 - np.arange(29) / 4)
@@ -27,6 +28,13 @@ NOMINAL = {
 
 # two tt points shipped at 1.80 V, 25 C and 100 C
 SHIPPED = [Corner("tt_025C_1v80", "tt", 25.0, 1.8), Corner("tt_100C_1v80", "tt", 100.0, 1.8)]
+
+
+def interpolate(table, vdd, temp):
+    """The bilinear estimate of the tensor interval that holds a query, the lower one on a grid line and the nearest edge one beyond the grid."""
+    row = min(max(bisect.bisect_right(table.supplies, vdd) - 1, 0), len(table.supplies) - 2)
+    column = min(max(bisect.bisect_right(table.temps, temp) - 1, 0), len(table.temps) - 2)
+    return bilinear(table, table.supplies[row:row + 2], table.temps[column:column + 2], vdd, temp)
 
 
 def sweep(tau, tw, reference, tco):

@@ -47,12 +47,10 @@ class IntervalError(ScalingError):
     pass
 
 
-def _format_supply(vdd):
-    return f"{vdd:.2f}".replace(".", "v")
-
-
-def _format_temp(temp):
-    return f"n{abs(round(temp)):02d}C" if temp < 0 else f"{round(temp):03d}C"
+def _labels(process, temp, vdd):
+    """The temperature and supply parts of a corner name, such as 025C and 1v80."""
+    _, degrees, volts = kitmodule.corner_name(process, temp, vdd).split("_")
+    return degrees, volts
 
 
 @dataclass(frozen=True)
@@ -69,8 +67,9 @@ class Interval:
 
     @property
     def name(self):
-        (low, high), (cold, hot) = self.supplies, self.temps
-        return f"interval_{self.process}_{_format_supply(low)}_{_format_supply(high)}_{_format_temp(cold)}_{_format_temp(hot)}"
+        cold, low = _labels(self.process, self.temps[0], self.supplies[0])
+        hot, high = _labels(self.process, self.temps[1], self.supplies[1])
+        return f"interval_{self.process}_{low}_{high}_{cold}_{hot}"
 
     @property
     def words(self):
@@ -132,7 +131,7 @@ def tensor_intervals(table):
 
 
 def _split_of(entry, where):
-    """A split of the check file as (interval key, axis, at)."""
+    """A split of the check file as (interval, axis, at)."""
     if not isinstance(entry, dict) or not {"process", "supplies", "temps", "axis", "at", "round"} <= set(entry):
         raise IntervalError(f"{where} is not a split with process, supplies, temps, axis, at and round")
     if entry["axis"] not in STEPS:
@@ -461,7 +460,7 @@ def served_table(cell, process, model=None, check=None):
 
 
 def estimate(cell, process, vdd, temp, model=None, check=None):
-    """The model at one point, served only from an interval whose centre the check verified."""
+    """The model at one point, served only from an interval whose centre replay passed."""
     table, check = served_table(cell, process, model, check)
     interval = locate(table, check.splits_of(process), vdd, temp)
     state = next(state for state in states(check, table) if state.interval.key == interval.key)

@@ -144,7 +144,7 @@ def print_figures(result, out):
 
 
 def run(cell_name, model, header, netlist, corner, folder, out=sys.stdout):
-    """Replay the served model at one point: the point must lie in an interval that the interval check verified."""
+    """Replay the served model at one point, which must lie in an interval whose centre replay passed."""
     from . import intervals
     cell = cells.cell(cell_name)
     estimate = intervals.estimate(cell.name, corner.process, corner.vdd, corner.temp, model=model)

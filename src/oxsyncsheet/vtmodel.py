@@ -1,5 +1,4 @@
 # Voltage and temperature model
-import bisect
 import json
 import math
 import numbers
@@ -333,29 +332,6 @@ class Estimate:
     points: tuple
 
 
-def _interval(axis, value, name):
-    """Lower index of the interval that holds value, or of the nearest edge interval, and the upper weight."""
-    if len(axis) < 2:
-        raise ScalingError(f"the {name} axis has {len(axis)} points, and interpolation needs at least 2")
-    if not math.isfinite(value):
-        raise ScalingError(f"the {name} {value!r} is not a finite number")
-    lower = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
-    return lower, (value - axis[lower]) / (axis[lower + 1] - axis[lower])
-
-
-def interpolate(table, vdd, temp):
-    """Bilinear estimate over the tensor interval that holds a query, in ln for the logarithmic figures.
-
-    A query beyond the grid extends the nearest edge interval. This is the
-    interpolation that the interval check replays; a reader serves it only
-    through intervals.estimate, which refuses an interval that was not
-    verified.
-    """
-    row, _ = _interval(table.supplies, vdd, "supply")
-    column, _ = _interval(table.temps, temp, "temperature")
-    return bilinear(table, table.supplies[row:row + 2], table.temps[column:column + 2], vdd, temp)
-
-
 def bilinear(table, supplies, temps, vdd, temp):
     """Bilinear estimate from the four corners of one interval, in ln for the logarithmic figures.
 
@@ -364,7 +340,7 @@ def bilinear(table, supplies, temps, vdd, temp):
     """
     (low, high), (cold, hot) = supplies, temps
     if not (math.isfinite(vdd) and math.isfinite(temp)):
-        raise ScalingError(f"the query {vdd!r} V, {temp!r} C is not a pair of finite numbers")
+        raise ScalingError(f"the query {vdd!r} V, {temp!r} C is not a finite number in both axes")
     if not (high > low and hot > cold):
         raise ScalingError(f"the interval {low:g} to {high:g} V and {cold:g} to {hot:g} C is empty")
     across, along = (vdd - low) / (high - low), (temp - cold) / (hot - cold)

@@ -17,7 +17,7 @@ It prints the chain, domain and chip MTBF with the traditional estimate beside e
 
 The kit ships Liberty files for sixteen operating points of tt, ss and ff. dfxtp_1 has a record at eleven of them (`results/CORNER/`), and a signed-off library at the two tt points (`lib/`). `doc/corners.rst` gives each point's taus, its error against the kit's own tables, and why the others are left out of the library, and the same reasons stand in `signoff/pending`.
 
-For another supply or temperature, dfxtp_1 is measured over a grid of points per process (`results/grid/`, described in `doc/scaling.rst`). `make scaling-model` writes the grid tables, the plots of tau and Tw, the temperature inversion report and the interpolated model into `build/scaling/`. The model is served only inside the intervals that `make intervals` verified at their centres (`results/grid/CELL.intervals.json`, `doc/scaling_intervals.rst`); a point in any other interval is refused with its row of `signoff/pending`.
+For another supply or temperature, dfxtp_1 is measured over a grid of points per process (`results/grid/`, described in `doc/scaling.rst`). `make scaling-model` writes the grid tables, the plots of tau and Tw, the temperature inversion report and the interpolated model into `build/scaling/`. The model is served only inside the intervals whose centre replay passed in `make intervals` (`results/grid/CELL.intervals.json`, `doc/scaling_intervals.rst`); a point in any other interval is refused with its row of `signoff/pending`.
 
 `make` writes the record to `build/results/tt_025C_1v80/` and the library to `build/lib/tt_025C_1v80/oxsyncsheet__tt_025C_1v80.lib`. Both commands create the virtual environment `.venv` on first use. It holds the dependencies only (numpy, scipy, lmfit, jinja2, matplotlib, dask, distributed, pytest), and every command runs the package from `src/` with a relative `PYTHONPATH=src`.
 
