@@ -217,8 +217,11 @@ def scale(args):
 def check_intervals(args):
     from . import intervals, scaling
 
+    # the check belongs to the committed grid records, beside which it is kept
+    results = intervals.check_path(args.cell).parent
+
     def rebuild(refined):
-        tables, _ = scaling.model_tables(args.cell, ["tt", "ss", "ff"], args.results, refined)
+        tables, _ = scaling.model_tables(args.cell, ["tt", "ss", "ff"], results, refined)
         if not tables:
             raise ValueError(f"no process of {args.cell} has fresh grid records to check")
         return tables
@@ -230,7 +233,7 @@ def check_intervals(args):
     store.atomic_write(args.doc, scaling.intervals_rst(check, tables))
     print(f"wrote {args.doc}")
     needed = {process: [point for point in check.refined(process)
-                        if not store.record_path(args.results, kit.corner_name(process, point[1], point[0]), args.cell).is_file()]
+                        if not store.record_path(results, kit.corner_name(process, point[1], point[0]), args.cell).is_file()]
               for process in tables}
     for process, points in needed.items():
         if points:
@@ -328,7 +331,6 @@ def main(argv=None):
     check = commands.add_parser("intervals", help="replay the V/T model at the centre of every interval with four modelled corners")
     check.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_1")
     check.add_argument("--jobs", type=int, default=1, help="centres replayed at once, one process and one thread each")
-    check.add_argument("--results", default="results/grid")
     check.add_argument("--out", default="build/intervals", help="folder of the replays' logs and run folders")
     check.add_argument("--doc", default="doc/scaling_intervals.rst")
     check.set_defaults(handler=check_intervals)
