@@ -467,8 +467,10 @@ interpolation high by up to 2.96 times the Textra bound, and a reviewer then
 read the changed plan. The rows below are those that the interval check
 answers (V1, V5 and V6). V2, V3, V4 and V7 change the shared measurement code
 and the bench, which the next issue builds with one re-measure of every
-record; until then they stand in ``signoff/pending`` as
-``next:shared_data_edge_window`` and ``next:bench_kinds``.
+record. Until then V2 to V4 stand in ``signoff/pending`` as
+``scaling:shared_data_edge_window``, and V7, whose part is the bench of the
+five cells not yet characterised, stands in their ``oxsyncsheet:liberty``
+rows.
 
 .. list-table::
    :header-rows: 1
