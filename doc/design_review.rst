@@ -52,7 +52,8 @@ First review
        run, the falling-GATE sweep and its setup have nothing to time.
      - high
      - The cell table gives each arc its own events. Not built yet: dlclkp_1
-       is not characterised, and its Timeline raises until it is.
+       is not characterised, and its bench is refused until the module of
+       the clock gate kind exists.
      - not built yet (pending row for dlclkp_1)
    * - R4
      - A bisection whose runs raise on a missing output crossing stops at its
@@ -180,8 +181,9 @@ Second review
        edit, and the cell table was not in it.
      - high
      - A record holds one hash per section, over that section's measurement
-       module, the session and bench code, the deck templates, the cell's
-       table row and the extracted netlist.
+       module, the session and bench core, the module of the cell's kind, the
+       deck as rendered for the cell, the cell's table row and the extracted
+       netlist.
      - ``tests/test_records.py::test_changed_section_hash_is_stale``,
        ``tests/test_records.py::test_section_hash_follows_the_cell_row``
    * - S4
@@ -465,12 +467,8 @@ Review of the interval model
 Review replays at points off the five gating at-points found the V/T
 interpolation high by up to 2.96 times the Textra bound, and a reviewer then
 read the changed plan. The rows below are those that the interval check
-answers (V1, V5 and V6). V2, V3, V4 and V7 change the shared measurement code
-and the bench, which the next issue builds with one re-measure of every
-record. Until then V2 to V4 stand in ``signoff/pending`` as
-``scaling:shared_data_edge_window``, and V7, whose part is the bench of the
-five cells not yet characterised, stands in their ``oxsyncsheet:liberty``
-rows.
+answers (V1, V5 and V6). V2, V3, V4 and V7 changed the shared measurement
+code and the bench, and every record was measured again once after them.
 
 .. list-table::
    :header-rows: 1
@@ -501,6 +499,57 @@ rows.
        ``tests/test_intervals.py::test_the_check_splits_a_miss_replays_its_halves_and_stops_after_the_last_round``,
        ``tests/test_scaling_doc.py::test_every_committed_split_follows_the_rule_from_a_miss``,
        ``tests/test_project.py::test_no_accuracy_figure_is_judged_by_a_stretch_row``
+   * - V2
+     - tt_025C_1v20 with a tau/73 hover (65.4 ps): tau over the three
+       deepest points moved 26% at half step, because the bisection and the
+       deep sweep placed the data edge's window differently and their step
+       grids saw boundaries up to 3.9e-14 s apart. ss_n40C_1v28 to 1v44 were
+       refused by the budget under the 15.3 ps cap.
+     - high
+     - One data-edge window, fixed once the boundary is bracketed, serves the
+       bisection, the deep sweep and the convergence runs, and the hover
+       steps at tau/73 with no cap. The options (``reltol=1e-5 vntol=1e-9
+       abstol=1e-15``) and the edge step (slew/16) were chosen by a rule
+       stated before the study set was run, which gave 20 of 22 edges a
+       model against 13 under the earlier options and edge step.
+     - the study set's outcome per candidate in ``doc/method.rst``
+       (``tools/rule_study.py``), the grid records measured again,
+       ``tests/test_sweep.py::test_every_run_after_the_bracket_steps_on_one_window``,
+       ``tests/test_step_rule.py::test_hover_step_is_the_release_tau_over_73_with_no_cap``,
+       ``tests/test_sweep_recorded.py`` on the recorded sweeps
+   * - V3
+     - After V2 the held-out replay knew only the boundary and timed its
+       points with a window around it, so at the slow corners that V2 admits
+       it would step on another grid than the sweep that made the stored
+       figures.
+     - high
+     - The window is stored per data edge, relative to the sampling event,
+       as ``data_window`` in the record and as
+       ``metastability_window_early_*`` and ``metastability_window_late_*``
+       on the data pin. The replay builds its boundary confirmation and its
+       points on it, and the V/T replay fixes its own window by the sweep's
+       own steps.
+     - ``tests/test_replay.py::test_replay_steps_on_the_sweeps_data_window_at_a_slow_point``,
+       ``tests/test_vt_replay.py::test_boundary_is_found_on_one_data_window``,
+       ``tests/test_liberty.py::test_data_window_reads_back_as_written``,
+       ``tests/test_libread.py::test_garbled_data_window_raises``; signoff's
+       held-out rows of ``meta_dfxtp_1`` at every committed corner
+   * - V4
+     - A coarse bracket is 20 ps times the pace, 199 ns at tt_n40C_1v00, so a
+       window fixed on it would cost about 32,000 steps at half step, found
+       only after about 75 runs because the up-front budget check left the
+       window out.
+     - medium
+     - The bracket is halved to 20 ps (absolute) on the edge's own window
+       before the window is fixed, with both ends run again under it, at
+       most 40 halvings. One function checks the budget, for every run and
+       once after the nominal run for a half-step run with the window at its
+       full width.
+     - ``tests/test_sweep.py::test_window_at_a_high_pace_is_fixed_on_a_20_ps_bracket``,
+       ``tests/test_sweep.py::test_narrowing_is_bounded_by_count``,
+       ``tests/test_sweep.py::test_bracket_that_no_longer_holds_under_the_window_fails``,
+       ``tests/test_sweep.py::test_sweep_whose_half_step_runs_pass_the_budget_is_refused_after_the_nominal_run``;
+       the grid record of tt_n40C_1v00
    * - V5
      - Refinement of the tt interval 1.40 to 1.60 V adds 1.50 V. If a point
        added there fails, as tt_070C_1v20 and tt_070C_1v85 did, an interval
@@ -533,3 +582,20 @@ rows.
        ``tests/test_intervals.py::test_a_reader_refuses_every_point_once_a_source_changes``,
        ``tests/test_intervals.py::test_a_code_change_during_the_run_is_refused``,
        ``tests/test_scaling_doc.py::test_committed_interval_check_holds_for_the_records_models_and_code``
+   * - V7
+     - Every section hash covered ``ngspice.py``, ``measure/bench.py`` and
+       every deck template, and the timeline raised for the latch and the
+       clock gate, so adding those cells would have staled every record of
+       dfxtp_1 and the interval check again.
+     - medium
+     - The bench is a shared core (session, step rule, budget, windows,
+       crossings, capture doubling, latch check) and one module per cell
+       kind, of which the D flip-flop's (``measure/dff.py``) is built. A
+       section's hash covers the core, its own kind's module and the deck as
+       rendered for its cell. The latch check evaluates the loop with the
+       held side pins at their levels, so dfrtp_2's master passes with
+       RESET_B = 1.
+     - ``tests/test_bench_kinds.py::test_another_kind_leaves_the_hashes_and_the_core_changes_them``,
+       ``tests/test_bench_kinds.py::test_deck_hash_follows_the_template_and_the_row_not_the_corner``,
+       ``tests/test_bench_kinds.py::test_reset_flop_master_passes_with_reset_high``,
+       ``tests/test_bench_kinds.py::test_nodes_that_form_no_latch_are_still_refused``

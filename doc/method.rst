@@ -77,10 +77,12 @@ below the latch's own time constant. The steps are:
    the same slews.
 2. A coarse sweep in 20 ps steps from the setup arrival brackets the capture
    boundary, where the output stops taking the new value within the window.
-   At a slow point the step stretches with the pace described below.
-3. Bisection narrows the bracket to 1e-19 s, or stops when a halving leaves
-   both the master and the output time unchanged. The final bracket is the
-   noise floor and its midpoint the boundary Delta0.
+   At a slow point the step stretches with the pace described below, and the
+   bracket is then halved to 20 ps or less. The data edge's window is fixed
+   on that bracket (see Time steps), and both of its ends are run again.
+3. Bisection under that window narrows the bracket to 1e-19 s, or stops when
+   a halving leaves both the master and the output time unchanged. The final
+   bracket is the noise floor and its midpoint the boundary Delta0.
 4. One run on each side of Delta0 at Tdc = 1e-10 s chooses the late side, the
    side whose master time is later. A run whose master never crosses counts
    as the earliest, and this is the only place where a missing master
@@ -101,7 +103,10 @@ below the latch's own time constant. The steps are:
    of 1e-15 s around Delta0 that widens tenfold up to the agreement bound,
    and repeats the three deepest points. The boundary, the master's tau over
    those points and their Textra must agree within 2% or 1 ps, or the record
-   fails. A sweep with fewer than three timed points fails too.
+   fails. A sweep with fewer than three timed points fails too. The
+   reference point is timed at half the step as well and stored as the
+   convergence's ``reference_time``, outside the check, so that a miss can
+   be read as a moved reference or a moved tail.
 
 Time steps
 ----------
@@ -114,39 +119,212 @@ windows and a coarse step elsewhere, and a coarse step that would cross into
 a window ends at its start. The windows are fixed by the stimulus: around
 every input edge the ramp and one ramp width on each side, and the capture
 after the sampling clock edge, up to the nominal clock-to-Q after its 50%
-point. In the sweep the data edge's window spans every arrival of the stage
-(the bracket during bisection, the boundary plus and minus 1e-10 s in the
-deep sweep), so that the pattern of steps does not move with Tdc.
+point. In the sweep the data edge's window is fixed once the boundary is
+bracketed, as described below, so that the pattern of steps does not move
+with Tdc.
 
 * The clock-to-Q and constraint runs step at 5 ps in the windows and at
   5 ps times the pace elsewhere. Their capture span starts at 1 ns after each
   clock edge and doubles, up to eight times, until every output crossing
   that the run measures lies inside it. At the nominal point the two steps
   are equal, and the runs are stepped as before.
-* The sweep steps at the master release tau over 73, but never above one
-  eighth of the slew, 15.3 ps at 122.5 ps (``metastability_maxstep`` and
-  ``metastability_edge_step`` in the Liberty). At tt_025C_1v80 this is
-  1.0014 ps, the release tau over 73. A study at tt_025C_1v20 (release
-  tau 4.77 ns, falling data), made with probe runs of the sweep whose
-  convergence check was repeated at its 14 deepest points (not committed),
-  first tried the fine step only around the edges and the capture, with
-  tau/73 (65 ps) in the hover. The boundary then agreed within 0.06 ps with
-  a run capped at 15 ps everywhere, but the deep points did not converge: at
-  half the step, tau over the 14 deepest points moved from 4.41 to 4.60 ns,
-  and Textra at Tdc 1e-17 s by 2.2%; in a probe run of the whole point, tau over the three
-  deepest points moved from 3.76 to 4.75 ns. A fine step through the first
-  10 taus of the hover, and a step that grows from the fine to the coarse
-  one over 3 taus, gave master times within 15 ps of the same, so the deep
-  points need the fine step all through the hover. A 30 ps cap moved tau
-  about 5%, and the 15.3 ps cap kept Textra within 0.9% and tau within
-  0.1% at all 14 points. The cap therefore holds over the whole sweep run:
-  at every point whose release tau exceeds 1.12 ns the sweep is stepped at
-  15.3 ps throughout, and the windows do not shorten it further.
+* The sweep steps at the master release tau over 73 outside the windows,
+  with no cap, and at one sixteenth of the slew inside them, 7.66 ps at
+  122.5 ps (``metastability_maxstep`` and ``metastability_edge_step`` in
+  the Liberty). At tt_025C_1v80 the hover step is 1.0014 ps, below the edge
+  step, so that point is stepped at 1.0014 ps throughout and has no windows.
+* The data edge's window is fixed once the coarse bracket has been halved,
+  on the edge's own window, to 20 ps or less. This width is absolute and
+  never scaled by the pace, because a paced coarse step is 199 ns at
+  tt_n40C_1v00. The window spans the bracket widened by 1e-10 s on each
+  side, and both ends of the bracket are run again under it before the
+  bisection starts from them. The bisection, the side choice, the deep sweep
+  and the convergence runs then all step on that window, and it is stored
+  per data edge, relative to the sampling event, as ``data_window`` in the
+  record and as ``metastability_window_early_rise`` and
+  ``metastability_window_late_rise`` (and the fall pair) on the data pin.
+  The replay builds its boundary confirmation and its points on the stored
+  window, and the V/T replay fixes its own window by the same steps.
 * A run whose rule plans more than 30,000 steps is refused before it
-  starts, and a sweep whose convergence runs at half the step would plan
-  more is refused right after its nominal run. The point then stands in
-  ``signoff/pending`` with that reason. A sweep run at tt_025C_1v20 plans
-  about 12,300 steps, and about 24,600 at half the step.
+  starts. The same check is made right after the nominal run for a
+  convergence run at half the step, with the data edge's window at its full
+  width, so that a sweep that could not finish is refused before its
+  bracket. Because the hover step follows the release tau, a half-step run
+  plans about 4,600 steps at every point whose hover step is above the edge
+  step (30 taus at tau/146 are 4,380 steps, and the windows add the rest).
+
+The simulator options are ``reltol=1e-5 vntol=1e-9 abstol=1e-15`` for every
+run, not only the sweep. The options and the edge step were chosen by a rule
+fixed before the study set was run: the candidate that gives the most edges
+with a model (a sweep that passes the convergence check and a fit that gives
+tau and Tw) on the set below wins, provided that it keeps tt_025C_1v80 within
+0.1% in tau and 1% in Tw of the reference candidate (``reltol=1e-3`` with
+slew/8, the earlier rule) and plans no run above the step budget. Among
+candidates with as many edges, the one whose runs take fewer steps over the
+whole set wins. Each point was measured as a grid point, one session a
+point, by ``tools/rule_study.py run --jobs 7``, on the tree with the shared
+window and the uncapped hover but before the fix of the step callback at PWL
+corners described below. Each cell gives the fitted tau and Tw in ps, or why
+the edge has no model. 1e-5* stands for ``reltol=1e-5 vntol=1e-9
+abstol=1e-15``.
+
+.. list-table:: Study set of the options and edge step (dfxtp_1, grid stimulus, both data edges)
+   :header-rows: 1
+   :widths: 22 8 17 17 17 17
+
+   * - point
+     - edge
+     - 1e-3, slew/8
+     - 1e-5*, slew/8
+     - 1e-3, slew/16
+     - 1e-5*, slew/16
+   * - tt_025C_1v80
+     - rise
+     - 72.37 / 72.2
+     - 72.4 / 71.7
+     - 72.37 / 72.2
+     - 72.4 / 71.7
+   * - tt_025C_1v80
+     - fall
+     - 71.08 / 147
+     - 71.11 / 146
+     - 71.08 / 147
+     - 71.11 / 146
+   * - tt_025C_1v20
+     - rise
+     - 4585 / 4.36
+     - 4577 / 4.75
+     - 4585 / 4.4
+     - 4584 / 4.39
+   * - tt_025C_1v20
+     - fall
+     - 4556 / 5.95
+     - 4555 / 5.97
+     - 4556 / 6.24
+     - 4554 / 5.98
+   * - tt_070C_1v20
+     - rise
+     - 1338 / 7.69
+     - 1338 / 7.71
+     - 1330 / 8.26
+     - 1339 / 7.59
+   * - tt_070C_1v20
+     - fall
+     - Textra at 3.16e-17 s moves at half step
+     - 1341 / 5.52
+     - 1344 / 5.92
+     - 1343 / 5.94
+   * - tt_125C_1v80
+     - rise
+     - Textra at 3.16e-17 s moves at half step
+     - 51.23 / 257
+     - Textra at 3.16e-17 s moves at half step
+     - 51.23 / 257
+   * - tt_125C_1v80
+     - fall
+     - 50.93 / 478
+     - 50.95 / 476
+     - 50.93 / 478
+     - 50.95 / 476
+   * - tt_n40C_1v40
+     - rise
+     - Textra at 3.16e-17 s moves at half step
+     - tau moves at half step
+     - 5934 / 1.22
+     - 5936 / 1.21
+   * - tt_n40C_1v40
+     - fall
+     - 5685 / 0.982
+     - 5690 / 0.97
+     - 5689 / 0.984
+     - 5688 / 0.986
+   * - ss_125C_1v60
+     - rise
+     - 136.1 / 51.2
+     - 136.1 / 51.1
+     - 136.1 / 51.2
+     - 136.1 / 51.1
+   * - ss_125C_1v60
+     - fall
+     - tau moves at half step
+     - 132.5 / 109
+     - tau moves at half step
+     - 132.5 / 109
+   * - ff_125C_1v56
+     - rise
+     - tau moves at half step
+     - tau moves at half step
+     - tau moves at half step
+     - tau moves at half step
+   * - ff_125C_1v56
+     - fall
+     - Textra at 3.16e-17 s moves at half step
+     - 59.31 / 251
+     - Textra at 3.16e-17 s moves at half step
+     - 59.31 / 251
+   * - ss_n40C_1v28
+     - rise
+     - wrong side at 5.62e-12 s
+     - Textra at 1.78e-17 s moves at half step
+     - fit refused (regime)
+     - 1.348e+05 / 1.05
+   * - ss_n40C_1v28
+     - fall
+     - wrong side at 5.62e-12 s
+     - 1.374e+05 / 1.11
+     - wrong side at 1e-11 s
+     - 1.374e+05 / 1.11
+   * - ss_n40C_1v35
+     - rise
+     - 5.557e+04 / 1.02
+     - 5.556e+04 / 1.03
+     - 5.552e+04 / 1.04
+     - 5.559e+04 / 1.04
+   * - ss_n40C_1v35
+     - fall
+     - 5.677e+04 / 1.3
+     - Textra at 3.16e-17 s moves at half step
+     - 5.683e+04 / 1.29
+     - 5.679e+04 / 1.28
+   * - ss_n40C_1v40
+     - rise
+     - Textra at 3.16e-17 s moves at half step
+     - Textra at 3.16e-17 s moves at half step
+     - 3.06e+04 / 1.03
+     - Textra at 3.16e-17 s moves at half step
+   * - ss_n40C_1v40
+     - fall
+     - 3.102e+04 / 0.474
+     - 3.095e+04 / 0.447
+     - 3.101e+04 / 0.475
+     - 3.098e+04 / 0.483
+   * - ss_n40C_1v44
+     - rise
+     - 1.92e+04 / 0.87
+     - 1.922e+04 / 0.818
+     - 1.922e+04 / 0.92
+     - 1.922e+04 / 0.93
+   * - ss_n40C_1v44
+     - fall
+     - 1.839e+04 / 0.874
+     - 1.85e+04 / 0.786
+     - 1.839e+04 / 0.874
+     - 1.854e+04 / 0.813
+
+The candidates gave 13, 17, 16 and 20 edges with a model, in the order of
+the table, and 11.09, 11.49, 11.41 and 11.56 million steps over the set. The
+1e-5* set with slew/16 moves tt_025C_1v80 by +0.034% (rising data) and
++0.036% (falling data) in tau and by -0.64% and -0.30% in Tw, and was
+chosen. At ss_n40C_1v40 with rising data the deepest Textra values of the
+full and the half step fall into two groups 20 to 23 ns apart under every
+candidate except 1e-3 with slew/16, and whether the full or the half step
+lands in the later group changes with the candidate. The pass of 1e-3 with
+slew/16 there shows only that two step sizes agree. The case is kept in
+``tests/cases/sweep_dfxtp_1_ss_n40C_1v40_rise.json``, recorded under the
+chosen rule. There the reference point, timed again at half the step, moved
+by +0.14 ps, while the three deepest points came 20.85, 20.95 and 21.10 ns
+later with the same slope, so the tail moved and the reference did not. The
+check is unchanged, and the point stays listed with these figures.
 
 ngspice reads a stop time written with 17 digits a few hundred units in the
 last place away from its exact value, and once the callback is registered it
@@ -156,13 +334,24 @@ therefore write the stop time with seven digits, rounded up, and the
 callback ends a step that would pass it, or stop less than 1 fs before it, 16
 units in the last place before the stop time.
 
+A PWL corner inside a window of fine steps carries the same hazard. Fine
+steps summed over hundreds of steps can end about 2e-20 s short of a ramp's
+corner, and ngspice then tries to reach the corner in one step of that
+length and fails with a timestep too small, as the clock-to-Q table of
+ss_n40C_1v60 did at 1.5 ns of slew and 162 fF. At the end of a step the
+callback therefore holds the next step to the limit plus 1 fs, so that
+ngspice's breakpoint logic still aims at a corner just past the limit, and at
+the start of the step it takes a step that exceeds the limit by less than
+1 fs as ngspice proposes it. ``tests/test_pwl_corner_flow.py`` runs the
+recorded case (``tools/record_pwl_corner.py``).
+
 Where the release tau exceeds 100 ps, every settling time of the stimuli
 (the gaps between clock edges, the observation window of the nominal runs,
 the first bracket of the setup and hold bisection, the settling of the
 clock-to-Q run) is stretched by the release tau over 100 ps, because the
 cell's own delays grow with it. The replay takes this pace from the stored
-master release tau, and its step rule from the stored step, edge step and
-capture span. The nominal point and every faster point run with the
+master release tau, and its step rule from the stored step, edge step,
+capture span and data-edge window. The nominal point and every faster point run with the
 unstretched stimuli.
 
 The session refuses a command line of more than 1023 bytes, because
@@ -192,7 +381,7 @@ all. At the shallow end the window is left short, where the walk stops. With
 tt_100C_1v80 and tt_085C_1v80 reached up to 5.6e-12 s, into a bend whose
 slopes lie 5% to 11% below the deep slope, and Tw by hand then left the
 fitted Tw by a factor of 1.29 and 1.34. With 5% both regimes start at
-1.8e-13 s and fit 53.57 ps and 55.63 ps against release taus of 54.78 ps and
+1.8e-13 s and fit 53.56 ps and 55.63 ps against release taus of 54.78 ps and
 57.01 ps (``tests/test_fit.py`` on the sweeps recorded by
 ``tools/record_sweep.py``). Every fourth regime point, counted from the second, is held out
 and must be predicted within 5% or 2 ps. Tw is also recomputed by hand from
@@ -231,7 +420,7 @@ Results
 
 The figures below are those of the committed record
 ``results/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.json``, made by
-``make characterize`` on this project's machine (ngspice 45), with the fits
+``make batch`` (jobs/dfxtp_1_shipped.toml) on this project's machine (ngspice 45), with the fits
 made by ``oxsyncsheet liberty`` from it.
 
 .. list-table:: dfxtp_1 at tt_025C_1v80
@@ -241,25 +430,25 @@ made by ``oxsyncsheet liberty`` from it.
      - rising data
      - falling data
    * - tau by the fit on the master
-     - 72.37 ps
-     - 71.08 ps
+     - 72.40 ps
+     - 71.11 ps
    * - tau of Q over the same points
-     - 70.01 ps
-     - 64.64 ps
+     - 70.03 ps
+     - 64.66 ps
    * - tau used by the MTBF
      - 73.10 ps
      - 73.10 ps
    * - master reference at Tdc 1e-10 s
-     - 3.828 ps
-     - 55.249 ps
+     - 3.829 ps
+     - 55.248 ps
    * - Tw by the fit, from the reference
-     - 72.15 ps
-     - 146.60 ps
+     - 71.69 ps
+     - 146.17 ps
    * - Tw by hand, from the reference
-     - 78.90 ps
-     - 135.95 ps
+     - 74.01 ps
+     - 134.39 ps
    * - Tw used by the MTBF, from tco
-     - 19.528 ps
+     - 19.529 ps
      - 11.967 ps
    * - nominal clock-to-Q at setup (tco)
      - 369.7 ps
@@ -280,14 +469,14 @@ made by ``oxsyncsheet liberty`` from it.
      - 1.78e-13 to 1e-17 s
      - 1e-13 to 1e-17 s
    * - Textra at Tdc = 1e-17 s
-     - 1142.1 ps
-     - 1173.9 ps
+     - 1142.3 ps
+     - 1174.2 ps
    * - maximum time step
      - 1.0014 ps
      - 1.0014 ps
    * - worst held-out error over its allowance
-     - 0.029
-     - 0.039
+     - 0.017
+     - 0.042
 
 The master latch release gave 73.10 ps (+1 mV) and 70.40 ps (-1 mV) at an
 offset of 11.12 mV, with the nodes at 0.790 V and 0.779 V. The slave latch

@@ -38,8 +38,11 @@ key                    content
 =====================  ==========================================================
 
 A section hash covers only what determines that section: its measurement
-module, the deck templates, the cell's row of the cell table, the session code
-and the extracted netlist. The sections are measured in the order release,
+module, the session and bench core (``ngspice.py``, ``measure/bench.py``), the
+module of the cell's kind (``measure/dff.py`` for the D flip-flops), the deck
+as rendered for the cell with placeholders for the corner and the paths, the
+cell's row of the cell table and the extracted netlist. A module or deck
+template added for another kind of cell therefore leaves the records fresh. The sections are measured in the order release,
 tables, capacitance, constraints, rising-data sweep and falling-data sweep, and
 a section also depends on what it reads from those before it. These inputs are
 stored with it:
@@ -104,9 +107,13 @@ key                  content
                      the two runs at Tdc 1e-10 s that chose the side, null
                      where a run had no crossing
 ``maxstep``          maximum time step of the sweep outside the windows, the
-                     release tau over 73 but never above ``edge_step`` (s)
+                     release tau over 73 (s)
 ``edge_step``        maximum time step inside the windows around the input
-                     edges and the capture, one eighth of the slew (s)
+                     edges and the capture, one sixteenth of the slew (s)
+``data_window``      the data arrivals (s, relative to the sampling event)
+                     that the data edge's window spans in every run from
+                     the bracket on: the 20 ps bracket widened by 1e-10 s
+                     on each side
 ``capture``          span of the capture window after the sampling clock
                      edge's 50% point, the nominal clock-to-Q (s)
 ``edge_margin``      ramp widths that an edge's window reaches past each end
@@ -133,10 +140,14 @@ key                  content
                      crosses later
 ``capture_time``     master times of the final bisection run on each side,
 ``miss_time``        or null where it had none (not used to choose the side)
-``convergence``      boundary and deepest points again at half the time step
+``convergence``      boundary and deepest points again at half the time
+                     step, and ``reference_time``, the reference point's
+                     master time at half the step (not judged)
 ``runs``             runs of the nominal run (with its capture doublings),
-                     the coarse sweep, bisection, deep sweep and
-                     convergence check
+                     the coarse sweep, the narrowing of its bracket, the
+                     bisection (with the two bracket ends run again under
+                     the data-edge window), deep sweep and convergence
+                     check
 ===================  ==========================================================
 
 Both times are signed from the sampling event, so a master that flipped
@@ -177,7 +188,9 @@ key                    content
 ``constraints``        setup and hold at 122.5 ps of clock and data slew, as 1 by
                        1 tables
 ``partial``            in a failed record only: the sections measured before the
-                       failure, which give no figure
+                       failure, which give no figure, and under
+                       ``missed_sweeps`` the sweep of an edge that missed its
+                       convergence check, never fitted
 =====================  ==========================================================
 
 The fits are made where the records are read. A failed record holds the

@@ -51,7 +51,7 @@ Stand-ins
      - a latch whose ``|dV|`` grows as 1 mV exp(t / tau), slow enough that the
        release span must double, or never reaching 100 mV
    * - ``tests/test_sweep_recorded.py``
-     - two recorded sweeps
+     - four recorded sweeps
      - ``tests/cases/sweep_dfxtp_1_tt_100C_1v80_fall.json`` and
        ``tests/cases/sweep_dfxtp_1_tt_085C_1v80_fall.json``, saved by
        ``tools/record_sweep.py --point POINT --edge fall`` from the
@@ -60,9 +60,12 @@ Stand-ins
        result, and one miss-side run per decade from Tdc 1e-10 to 1e-16 s
        (design review T1); and
        ``tests/cases/sweep_dfxtp_1_tt_070C_1v20_fall.json``, saved the same
-       way from the falling-data sweep at tt_070C_1v20, which the
-       convergence check fails: its deepest points keep their slope at half
-       the step but come 697 ps later
+       way from the falling-data sweep at tt_070C_1v20, which missed the
+       convergence check under the earlier step rule and passes now, and
+       ``tests/cases/sweep_dfxtp_1_ss_n40C_1v40_rise.json`` from the
+       rising-data sweep at ss_n40C_1v40, which misses it: the reference
+       point repeats at half the step within 0.2 ps while the three deepest
+       points come 20.9 to 21.1 ns later
    * - ``tests/test_step_rule.py``
      - a libngspice session on an RC deck, and ``Recorder``
      - the step rule's limit, windows and planned count by hand, a second
@@ -188,7 +191,7 @@ None of the fixes changed the fit of a committed record.
    * - a stale point read back from the model file as "no record"
      - ``tests/test_scaling.py::test_stale_reason_is_read_back``
    * - the falling-data Tw by hand in the method document, 136.68 ps against
-       the code's 135.95 ps
+       the code's 134.39 ps
      - ``tests/test_method_doc.py``, which compares every figure of the
        document's results table with the fit of the committed record
 

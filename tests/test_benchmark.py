@@ -214,7 +214,7 @@ def test_session_side_sends_the_plain_tran_and_the_applied_stimulus():
             sent[target] = value
 
     bench = object.__new__(benchmodule.Bench)
-    bench.cell, bench.session = CELL, Stand()
+    bench.cell, bench.session, bench.point = CELL, Stand(), "tt_025C_1v80"
     bench.run = lambda analysis, stimulus, names, kind, step_limit=None: sent.update(analysis=analysis, limit=step_limit)
     bench.transient("point", point.clock, point.data, point.stop, benchmodule.StepRule(benchmark.STEP), "benchmark")
     print(sent["analysis"])

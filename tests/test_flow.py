@@ -8,7 +8,7 @@ import pytest
 
 from oxsyncsheet import cells, kit, libread, store
 from oxsyncsheet.measure import bench as benchmodule
-from oxsyncsheet.measure import constraints
+from oxsyncsheet.measure import constraints, dff
 from oxsyncsheet.write import synthcheck
 
 pytestmark = pytest.mark.flow
@@ -88,7 +88,7 @@ def test_constraint_works_at_its_value_and_fails_30_percent_short(bench, kind, e
     for name, trial in (("at value", value), ("short", short)):
         delta = -trial if kind == "setup" else trial
         window = 2 * max(limits["nominal_rise"][row], limits["nominal_fall"][row]) + 0.3e-9
-        timeline = benchmodule.Timeline(bench.cell, bench.vdd, clock_slew, data_slew, delta, edge, window, prepare=kind == "hold")
+        timeline = dff.Timeline(bench.cell, bench.vdd, clock_slew, data_slew, delta, edge, window, prepare=kind == "hold")
         waves = bench.transient(f"{kind} {edge} replay {name}", timeline.clock, timeline.data, timeline.stop, constraints.MAXSTEP, "replay")
         outcomes[name] = constraints.stores(waves["time"], bench.output(waves), timeline, nominal, f"{kind} {edge}")
         print(f"{kind} {edge} at {trial * 1e12:.1f} ps ({name}): {'stores' if outcomes[name] else 'fails'}")

@@ -334,7 +334,7 @@ def test_a_reader_refuses_every_point_once_a_source_changes(served, tmp_path, mo
 def fake_root(tmp_path):
     root = tmp_path / "root"
     files = ["src/oxsyncsheet/vtmodel.py", "src/oxsyncsheet/fit.py", "src/oxsyncsheet/store.py", "src/oxsyncsheet/intervals.py", "src/oxsyncsheet/replayvt.py",
-             "src/oxsyncsheet/replay.py", "src/oxsyncsheet/measure/bench.py", "src/oxsyncsheet/ngspice.py",
+             "src/oxsyncsheet/replay.py", "src/oxsyncsheet/measure/bench.py", "src/oxsyncsheet/measure/dff.py", "src/oxsyncsheet/ngspice.py",
              "src/oxsyncsheet/characterize.py", "src/oxsyncsheet/cells.py", "src/oxsyncsheet/cells.toml", "src/oxsyncsheet/kit.py",
              "src/oxsyncsheet/decks/testbench.sp.j2", f"results/grid/tt_025C_1v80/{CELL}.json", "build/extracted/netlist.spice"]
     for name in files:
@@ -351,7 +351,7 @@ def test_a_change_of_any_input_makes_the_check_stale(tmp_path):
     stored = intervals.current_hashes(CELL, {"tt": table}, root, netlist)
     assert intervals.differences(stored, intervals.current_hashes(CELL, {"tt": table}, root, netlist)) == []
     groups = {"vtmodel.py": "builder", "fit.py": "builder", "store.py": "builder", "intervals.py": "replay", "replayvt.py": "replay", "replay.py": "replay",
-              "bench.py": "measurement", "ngspice.py": "measurement", "characterize.py": "measurement", "cells.py": "measurement",
+              "bench.py": "measurement", "dff.py": "measurement", "ngspice.py": "measurement", "characterize.py": "measurement", "cells.py": "measurement",
               "cells.toml": "measurement", "kit.py": "measurement", "testbench.sp.j2": "decks", f"{CELL}.json": "records",
               "netlist.spice": "netlist"}
     for name in files:

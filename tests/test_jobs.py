@@ -590,7 +590,7 @@ def test_job_that_writes_a_record_is_measured(tmp_path):
     source = tmp_path / "whole.json"
     source.write_text(json.dumps(record))
     outcome = job.run_job(JOB, out, tmp_path / "runs", command=python(code) + [str(out), str(source)])
-    assert outcome["status"] == "measured" and outcome["runs"] == record["runs"]["total"] == 685
+    assert outcome["status"] == "measured" and outcome["runs"] == record["runs"]["total"] == 691
     assert outcome["record"] == str(store.record_path(out, CORNER, CELL))
 
 

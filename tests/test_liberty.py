@@ -23,6 +23,9 @@ MODELS = {
              "mtbf_tau": 74e-12, "mtbf_tw": 47e-12, "tco": 338e-12, "release_master": 71e-12, "release_slave": 65e-12},
 }
 
+# data-edge windows around the synthetic record's boundaries, a 20 ps bracket widened by 100 ps on each side
+WINDOWS = {"rise": [-181.6e-12, 38.4e-12], "fall": [-255.2e-12, -35.2e-12]}
+
 TABLE = re.compile(
     r'(\w+) \("[^"]*"\) \{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \((.*?)\);', re.S)
 TIMING_TYPE = re.compile(r'timing_type : "(\w+)";')
@@ -33,9 +36,16 @@ def header():
     return kit.Kit().header(CORNER)
 
 
+def windowed(record):
+    """The synthetic record with the data-edge window of each edge, which the committed case predates."""
+    for edge, window in WINDOWS.items():
+        record["metastability"][edge]["data_window"] = list(window)
+    return record
+
+
 @pytest.fixture
 def record():
-    return json.loads(RECORD.read_text())
+    return windowed(json.loads(RECORD.read_text()))
 
 
 def render(header, record, cell="dfxtp_1", models=MODELS):
@@ -108,8 +118,8 @@ def test_header_units_thresholds_and_defines(header, record):
 
     for name, kind in liberty.DEFINES:
         assert text.count(f"define ({name}, pin, {kind});") == 1
-    assert len(liberty.DEFINES) == 29
-    assert text.count("define (") == 29
+    assert len(liberty.DEFINES) == 33
+    assert text.count("define (") == 33
     assert [name for name, kind in liberty.DEFINES if kind == "string"] == ["metastability_side_rise", "metastability_side_fall"]
     assert "metastability_slave_tau_ratio" not in text
 
@@ -143,6 +153,8 @@ def test_attributes_in_library_units(header, record):
     assert attribute(pin, "metastability_load") == "0.003"
     assert attribute(pin, "metastability_side_rise") == '"capture"'
     assert attribute(pin, "metastability_side_fall") == '"miss"'
+    assert float(attribute(pin, "metastability_window_early_rise")) == pytest.approx(-0.1816, rel=1e-15, abs=0)
+    assert float(attribute(pin, "metastability_window_late_fall")) == pytest.approx(-0.0352, rel=1e-15, abs=0)
 
     # 1.72e-15 F is 0.00172 pF, and capacitance is the larger edge
     data = text[text.index('pin ("D")'):]
@@ -169,6 +181,23 @@ def test_boundary_keeps_fifteen_digits(header, record):
     assert attribute(text, "metastability_boundary_fall") == "-0.145212345678901"
 
 
+@pytest.mark.parametrize("unit, scale", [("1ns", 1e-9), ("1ps", 1e-12)])
+def test_data_window_reads_back_as_written(tmp_path, header, record, unit, scale):
+    # take ends that no short decimal holds, as a sweep leaves them
+    window = [-1.8159876543210987e-10, 3.8412345678901234e-11]
+    record["metastability"]["rise"]["data_window"] = window
+    units = dict(header, time_unit=unit, time_scale=scale)
+    text = render(units, record)
+    print(f"checking the rise data-edge window in a {unit} library")
+
+    # check the library's numbers are exactly the window in its unit, and the seconds within a rounding of it
+    written = [float(attribute(text, f"metastability_window_{end}_rise")) for end in ("early", "late")]
+    assert written == [value / scale for value in window]
+    model = libread.metastability(liberty.write_library(tmp_path / "library.lib", text), FLOP, "D")
+    assert model["rise"]["data_window"] == pytest.approx(tuple(window), rel=1e-15, abs=0)
+    assert model["fall"]["data_window"] == pytest.approx(tuple(WINDOWS["fall"]), rel=1e-15, abs=0)
+
+
 # attributes read back
 
 def expected_model(record):
@@ -179,7 +208,8 @@ def expected_model(record):
     for edge in ("rise", "fall"):
         expected[edge] = {name: MODELS[edge][name] for name in liberty.MODEL_FIGURES}
         expected[edge].update(tco=MODELS[edge]["tco"], boundary=record["metastability"][edge]["boundary"],
-                              side=record["metastability"][edge]["side"], capture=record["metastability"][edge]["capture"])
+                              side=record["metastability"][edge]["side"], capture=record["metastability"][edge]["capture"],
+                              data_window=tuple(record["metastability"][edge]["data_window"]))
     return expected
 
 
@@ -332,6 +362,30 @@ def missing_tco(record):
     del record["metastability"]["fall"]["tco"]
 
 
+def missing_window(record):
+    del record["metastability"]["rise"]["data_window"]
+
+
+def reversed_window(record):
+    record["metastability"]["fall"]["data_window"].reverse()
+
+
+def window_beside_the_boundary(record):
+    record["metastability"]["rise"]["data_window"] = [-51.6e-12, 38.4e-12]
+
+
+def one_ended_window(record):
+    record["metastability"]["fall"]["data_window"] = [-255.2e-12]
+
+
+def text_in_the_window(record):
+    record["metastability"]["fall"]["data_window"][1] = "-35.2p"
+
+
+def infinite_window(record):
+    record["metastability"]["rise"]["data_window"][0] = -math.inf
+
+
 def missing_capacitance(record):
     del record["capacitance"]["D"]
 
@@ -392,6 +446,12 @@ def negative_capacitance(record):
     (text_value, "constraints.hold_rise.0"),
     (short_table, "tables.fall_transition"),
     (missing_tco, "metastability.fall.tco"),
+    (missing_window, "metastability.rise.data_window is missing"),
+    (reversed_window, "metastability.fall.data_window holds [-3.52e-11, -2.552e-10], whose early end is not before its late end"),
+    (window_beside_the_boundary, "metastability.rise.data_window holds [-5.16e-11, 3.84e-11], which does not contain the boundary"),
+    (one_ended_window, "metastability.fall.data_window holds [-2.552e-10], not two numbers"),
+    (text_in_the_window, "metastability.fall.data_window.1 holds '-35.2p', not a number"),
+    (infinite_window, "metastability.rise.data_window.0 holds -inf, not a finite number"),
     (missing_capacitance, "capacitance.D"),
     (odd_side, "metastability.rise.side"),
     (wrong_corner, "corner"),

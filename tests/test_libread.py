@@ -8,7 +8,7 @@ import pytest
 
 from oxsyncsheet import cells, kit, libread, mtbftable
 from oxsyncsheet.write import liberty
-from test_liberty import MODELS, RECORD as SYNTHETIC
+from test_liberty import MODELS, RECORD as SYNTHETIC, windowed
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "lib" / "oxsyncsheet__tt_025C_1v80.lib"
@@ -162,7 +162,7 @@ def test_committed_setup_axes_and_corners():
     assert table["data_slew"] == pytest.approx([0.01e-9, 0.1225e-9, 1.5e-9], rel=1e-12, abs=0)
 
     # fast clock with slow data is the larger setup
-    assert table["values"][0][2] == pytest.approx(0.2531641e-9, rel=1e-12, abs=0)
+    assert table["values"][0][2] == pytest.approx(0.2525391e-9, rel=1e-12, abs=0)
     assert table["values"][2][0] == pytest.approx(-0.006210937e-9, rel=1e-12, abs=0)
 
 
@@ -250,7 +250,7 @@ def test_committed_release_taus():
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     source = kit.Kit()
-    record = json.loads(SYNTHETIC.read_text())
+    record = windowed(json.loads(SYNTHETIC.read_text()))
     text = liberty.render_library("tt_025C_1v80", source.header("tt_025C_1v80"), [
         {"cell": cells.cell(FLOP), "record": record, "area": source.area(FLOP), "models": MODELS}])
     path = tmp_path_factory.mktemp("written") / "written.lib"
@@ -272,6 +272,8 @@ def test_written_attributes_by_hand(written):
     assert model["fall"]["reference"] == pytest.approx(-12e-12, rel=1e-12, abs=0)
     assert model["rise"]["mtbf_tw"] == pytest.approx(52e-12, rel=1e-12, abs=0)
     assert model["fall"]["boundary"] == pytest.approx(-145.2e-12, rel=1e-12, abs=0)
+    assert model["rise"]["data_window"] == pytest.approx((-181.6e-12, 38.4e-12), rel=1e-12, abs=0)
+    assert model["fall"]["data_window"] == pytest.approx((-255.2e-12, -35.2e-12), rel=1e-12, abs=0)
     assert (model["rise"]["side"], model["fall"]["side"]) == ("capture", "miss")
     assert model["release_slave"] == pytest.approx(65e-12, rel=1e-12, abs=0)
     assert model["load"] == pytest.approx(3e-15, rel=1e-12, abs=0)
@@ -279,7 +281,7 @@ def test_written_attributes_by_hand(written):
 
 @pytest.mark.parametrize("name", ["metastability_tw_fall", "metastability_reference_tdc_rise", "metastability_side_fall",
                                   "metastability_release_tau_slave", "metastability_maxstep", "metastability_edge_step",
-                                  "metastability_capture_fall"])
+                                  "metastability_capture_fall", "metastability_window_early_rise", "metastability_window_late_fall"])
 def test_missing_attribute_raises(tmp_path, written, name):
     text = written.read_text()
     path = write(tmp_path, "\n".join(line for line in text.splitlines() if f" {name} :" not in line), "stripped.lib")
@@ -298,12 +300,37 @@ def test_missing_attribute_raises(tmp_path, written, name):
     ("metastability_side_rise", '"both"', "not capture or miss"),
     ("metastability_capture_rise", "-0.37", "not a positive number"),
     ("metastability_edge_step", "15ps", "not a number"),
+    ("metastability_window_late_rise", "0.0384x", "not a number"),
+    ("metastability_window_early_fall", "-inf", "not a number"),
 ])
 def test_garbled_attribute_raises(tmp_path, written, name, value, problem):
     line = re.search(rf"^\s*{name} : [^;]+;", written.read_text(), re.M)[0]
     path = edited(tmp_path, written, line, line.split(":")[0] + f": {value};")
     print(f"checking that {name} : {value} is refused")
     with pytest.raises(libread.LibertyError, match=f"cell {FLOP} pin D: attribute {name} is .*{problem}") as caught:
+        libread.metastability(path, FLOP, "D")
+    assert str(path) in str(caught.value)
+
+
+@pytest.mark.parametrize("edge, changes, problem", [
+    ("rise", {"early": "0.05"},
+     "attribute metastability_window_early_rise is '0.05', not before metastability_window_late_rise '0.0384'"),
+    ("fall", {"late": "-0.2552"},
+     "attribute metastability_window_early_fall is '-0.2552', not before metastability_window_late_fall '-0.2552'"),
+    ("rise", {"early": "-0.05"},
+     "attributes metastability_window_early_rise '-0.05' and metastability_window_late_rise '0.0384' "
+     "do not hold metastability_boundary_rise '-0.0716'"),
+    ("fall", {"early": "-0.3", "late": "-0.2"},
+     "attributes metastability_window_early_fall '-0.3' and metastability_window_late_fall '-0.2' "
+     "do not hold metastability_boundary_fall '-0.1452'"),
+])
+def test_garbled_data_window_raises(tmp_path, written, edge, changes, problem):
+    path = written
+    for end, value in changes.items():
+        line = re.search(rf"^\s*metastability_window_{end}_{edge} : [^;]+;", path.read_text(), re.M)[0]
+        path = edited(tmp_path, path, line, line.split(":")[0] + f": {value};")
+    print(f"checking that the {edge} data-edge window {changes} is refused")
+    with pytest.raises(libread.LibertyError, match=re.escape(f"cell {FLOP} pin D: {problem}")) as caught:
         libread.metastability(path, FLOP, "D")
     assert str(path) in str(caught.value)
 
@@ -451,7 +478,7 @@ def test_kit_header_refuses_unit(tmp_path, old, new, problem):
 
 # repeated attributes
 
-MTBF_TW = "metastability_mtbf_tw_rise : 0.01952844;"
+MTBF_TW = "metastability_mtbf_tw_rise : 0.01952861;"
 
 
 def test_repeated_pin_attribute_raises(tmp_path):
@@ -478,7 +505,7 @@ def test_nested_groups_are_not_repeats(tmp_path):
     assert libread.attributes(library, FLOP)["direction"] == "inout"
     pin = libread.pin_attributes(library, FLOP, "D")
     assert pin["direction"] == "input" and "timing_type" not in pin
-    assert libread.metastability(library, FLOP, "D")["rise"]["mtbf_tw"] == pytest.approx(0.01952844e-9, rel=1e-12, abs=0)
+    assert libread.metastability(library, FLOP, "D")["rise"]["mtbf_tw"] == pytest.approx(0.01952861e-9, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("old, again, name, group", [

@@ -75,7 +75,7 @@ def test_falling_hand_tw_from_the_named_pair():
     tau = (textra[deeper] - textra[shallower]) / math.log(shallower / deeper)
     tw = shallower * math.exp(textra[shallower] / tau)
     print(f"falling data by hand: tau {tau * 1e12:.2f} ps, Tw {tw * 1e12:.2f} ps")
-    assert f"{tw * 1e12:.2f}" == "135.95"
+    assert f"{tw * 1e12:.2f}" == "134.39"
     assert result.tw_hand == pytest.approx(tw, rel=1e-12, abs=0)
 
 

@@ -43,6 +43,8 @@ FIGURES = {
     "release_tau_master": "0.0731", "release_tau_slave": "0.06808",
     "data_slew": "0.1225", "clock_slew": "0.1225", "load": "0.003434143", "maxstep": "0.001001399",
     "capture_rise": "0.3697", "capture_fall": "0.3769", "edge_step": "0.0153125",
+    "window_early_rise": "-0.1608498", "window_late_rise": "0.0591502",
+    "window_early_fall": "-0.222976", "window_late_fall": "-0.002976",
 }
 
 LIBRARY = """library ("oxsyncsheet__tt_025C_1v80") {{

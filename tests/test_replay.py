@@ -1,15 +1,20 @@
 # Replay figures and the Liberty reader
+import copy
 import io
+import json
 import math
 from pathlib import Path
 
 import pytest
 
-from oxsyncsheet import fit, libread, replay
+from oxsyncsheet import cells, fit, kit, libread, replay
 from oxsyncsheet.fit import FitError
 from oxsyncsheet.measure import bench as benchmodule
+from oxsyncsheet.measure import metastability
 from oxsyncsheet.ngspice import SimulationError
-from test_sweep import BOUNDARY, LAG, LOAD, RELEASE_TAU, SLEW, TAU, TCO, TW, StandIn
+from oxsyncsheet.write import liberty
+from test_liberty import CORNER, MODELS, RECORD as SYNTHETIC, windowed
+from test_sweep import BOUNDARY, LAG, LOAD, RELEASE_TAU, SETUP, SLEW, TAU, TCO, TW, StandIn
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "lib" / "oxsyncsheet__tt_025C_1v80.lib"
@@ -129,7 +134,8 @@ def stand_in_model(**changes):
     """The stand-in's own model, referenced to its master at 100 ps, with the MTBF line on the fitted tau and Tw."""
     stored = {"tau": TAU, "tw": TW / (1 + TW / REFERENCE_TDC), "reference": master_time(REFERENCE_TDC),
               "reference_tdc": REFERENCE_TDC, "q_tau": TAU, "mtbf_tau": TAU, "mtbf_tw": TW, "tco": TCO,
-              "boundary": BOUNDARY, "side": "capture", "capture": TCO}
+              "boundary": BOUNDARY, "side": "capture", "capture": TCO,
+              "data_window": metastability.data_window(BOUNDARY - metastability.BRACKET / 2, BOUNDARY + metastability.BRACKET / 2)}
     stored.update(changes)
     return stored
 
@@ -322,3 +328,89 @@ def test_replay_window_is_tco_and_30_of_the_larger_tau(stored_tau):
     expected = stored["tco"] + 30 * max(RELEASE_TAU, stored_tau)
     print(f"{len(windows)} runs observed {windows[0] * 1e12:.3f} ps after the event, {expected * 1e12:.3f} ps expected")
     assert windows and all(window == pytest.approx(expected, rel=1e-9, abs=0) for window in windows)
+
+
+# the replay's step windows against the sweep's, at a slow point
+
+SLOW_TAU = 20e-9
+
+
+class GridStandIn(StandIn):
+    """The stand-in, keeping the stimulus and the step windows of every run, relative to the sampling event."""
+
+    def __init__(self):
+        super().__init__()
+        self.stimuli, self.grids = [], []
+
+    def transient(self, stimulus, clock, data, stop, rule, kind, vectors=()):
+        event = (clock[-2][0] + clock[-1][0]) / 2
+        self.stimuli.append(stimulus)
+        self.grids.append([moment - event for window in rule.windows for moment in window])
+        return super().transient(stimulus, clock, data, stop, rule, kind, vectors=vectors)
+
+    def close(self):
+        pass
+
+
+@pytest.fixture
+def data_windows(monkeypatch):
+    """The data-edge window of every sweep run, relative to the sampling event, in the order of the runs."""
+    found = []
+    rule = metastability.Sweep.rule
+
+    def recording(sweep, timeline):
+        # the sampling data edge's window is the last of the timeline's windows
+        start, end = timeline.windows(sweep.capture, sweep.data_span)[-1]
+        found.append((start - timeline.event, end - timeline.event))
+        return rule(sweep, timeline)
+
+    monkeypatch.setattr(metastability.Sweep, "rule", recording)
+    return found
+
+
+def slow_library(path, bench):
+    """Characterise both edges on the stand-in at the slow pace and write the synthetic cell's library from them."""
+    record = windowed(json.loads(SYNTHETIC.read_text()))
+    record["release"]["tau"], record["release_slave"]["tau"] = SLOW_TAU, 0.9 * SLOW_TAU
+    models = copy.deepcopy(MODELS)
+    for edge in ("rise", "fall"):
+        print(f"characterising {edge} data at pace {bench.pace:g}")
+        record["metastability"][edge] = metastability.measure(bench, edge, SLEW, SLEW, LOAD, SETUP, SLOW_TAU)
+        models[edge].update(tco=record["metastability"][edge]["tco"], release_master=SLOW_TAU, release_slave=0.9 * SLOW_TAU)
+    source = kit.Kit()
+    entry = {"cell": cells.cell(FLOP), "record": record, "area": source.area(FLOP), "models": models}
+    return liberty.write_library(path, liberty.render_library(CORNER, source.header(CORNER), [entry]))
+
+
+def test_replay_steps_on_the_sweeps_data_window_at_a_slow_point(tmp_path, monkeypatch, data_windows):
+    bench = GridStandIn()
+    bench.pace = benchmodule.pace(SLOW_TAU)
+    assert bench.pace > 100
+    path = slow_library(tmp_path / "slow.lib", bench)
+    characterised = len(bench.stimuli)
+
+    # replay from the library as signoff does, on the same stand-in
+    monkeypatch.setattr(replay.benchmodule, "Bench", lambda *args, **kwargs: bench)
+    monkeypatch.setattr(replay.release, "measure", lambda bench, latch: {"tau": SLOW_TAU})
+    replay.run(FLOP, path, "header", "netlist", None, "folder", out=io.StringIO())
+    assert len(data_windows) == len(bench.stimuli) == len(bench.grids)
+    runs = list(zip(bench.stimuli, data_windows, bench.grids))
+
+    for edge in ("rise", "fall"):
+        swept = [run for run in runs[:characterised] if f" {edge} data, " in run[0]]
+        replayed = [run for run in runs[characterised:] if f" {edge} data, " in run[0]]
+        fixed = next(place for place, run in enumerate(swept) if "bracket under the data-edge window" in run[0])
+        _, window, grid = swept[fixed]
+        print(f"{edge} data: {len(swept)} sweep runs, {fixed} before the window was fixed at {window[0] * 1e12:.3f} "
+              f"to {window[1] * 1e12:.3f} ps from the event, {len(replayed)} replay runs")
+
+        # check the window follows the data edge until it is fixed, then holds through every later stage
+        assert len(set(run[1] for run in swept[:fixed])) == fixed
+        assert all(run[1] == window and run[2] == grid for run in swept[fixed:])
+        assert any("convergence" in run[0] for run in swept[fixed:])
+
+        # check the replay steps on that window, and on the sweep's whole grid to the capture span's seven written digits
+        assert len(replayed) == 2 + len(replay.TDC)
+        for stimulus, data_window, steps in replayed:
+            assert data_window == pytest.approx(window, rel=0, abs=1e-21), stimulus
+            assert steps == pytest.approx(grid, rel=0, abs=1e-16), stimulus

@@ -12,7 +12,8 @@ import pytest
 from oxsyncsheet import cells, kit
 from oxsyncsheet.fit import FitError, fit_edge
 from oxsyncsheet.measure import constraints, metastability, release
-from oxsyncsheet.measure.bench import CAPTURE_START, RAMP_SHARE, Timeline
+from oxsyncsheet.measure.bench import CAPTURE_START, RAMP_SHARE
+from oxsyncsheet.measure.dff import Timeline
 from oxsyncsheet.ngspice import SimulationError
 from oxsyncsheet.write import liberty
 from test_constraints import (BOUNDARY, CLOCK_SLEWS, DATA_SLEWS, OUTPUT_SLEW, PUSH, SLEW_SHARE, TCO, check_setup_and_hold,

@@ -1,7 +1,11 @@
 # libngspice session
+import ctypes
+import json
+from pathlib import Path
+
 import pytest
 
-from oxsyncsheet.ngspice import LINE_LIMIT, Session, SimulationError
+from oxsyncsheet.ngspice import END_GAP, LINE_LIMIT, Session, SimulationError
 
 DECK = """* session test divider
 .temp {temp}
@@ -177,3 +181,69 @@ def test_run_of_1024_bytes_is_refused_unsent(watched):
         watched.run("tran 10p 1n".ljust(1024), "tt_025C_1v80", "long analysis", ["v(mid)"])
     print(raised.value)
     assert watched._library.sent == [] and watched.runs == 0
+
+
+# steps near a PWL corner
+CORNER_CASE = json.loads((Path(__file__).parent / "cases" / "pwl_corner_dfxtp_1_ss_n40C_1v60.json").read_text())
+
+
+def sync(session, time, step, location, redo=0):
+    """The step that the callback leaves in ngspice's delta."""
+    delta = (ctypes.c_double * 1)(step)
+    session._on_sync(time, delta, 0.0, redo, 0, location, None)
+    assert session._sync_error is None
+    return delta[0]
+
+
+def next_step(session, time, proposed, corner):
+    """The step from an accepted point: the callback at its end, ngspice's cut to the corner, the callback at the start."""
+    held = sync(session, time, proposed, 1)
+    aimed = corner - time if time + held >= corner else held
+    return sync(session, time, aimed, 0)
+
+
+@pytest.fixture
+def limited(session):
+    failure = CORNER_CASE["failure"]
+    session.step_limit = lambda time: failure["limit"]
+    yield session, failure
+    session.step_limit = None
+
+
+def test_failing_step_now_ends_on_the_corner(limited):
+    # the limit alone ended this step a sliver short of the clock corner, and the run failed on the next step
+    session, failure = limited
+    time, limit, corner = failure["time"], failure["limit"], failure["corner"]
+    assert corner - (time + limit) == failure["short"] and 0 < failure["short"] < END_GAP
+    taken = next_step(session, time, failure["proposed"], corner)
+    print(f"at {time!r} s the limit of {limit:g} s ends {failure['short']:.4g} s short of {corner!r} s, now {taken!r} s is taken")
+    assert time + taken == corner
+
+
+def test_callback_repeats_the_recorded_steps(limited):
+    # ngspice places a PWL breakpoint a few units in the last place away from the corner, so its aim is replayed as recorded
+    session, _ = limited
+    for step in CORNER_CASE["steps"]:
+        held = sync(session, step["time"], step["proposed"], 1)
+        taken = sync(session, step["time"], step["aimed"], 0)
+        print(f"at {step['time']!r} s: {held!r} s held, {taken!r} s taken, {step['taken']!r} s in the run")
+        assert held == step["held"] and taken == step["taken"]
+        assert step["time"] + taken == pytest.approx(step["corner"], rel=0, abs=1e-21)
+
+
+@pytest.mark.parametrize("share, lands", [(0.9, True), (1.1, False)])
+def test_corner_just_inside_and_just_outside_the_gap(limited, share, lands):
+    session, failure = limited
+    time, limit = failure["time"], failure["limit"]
+    corner = time + (limit + share * END_GAP)
+    taken = next_step(session, time, failure["proposed"], corner)
+    print(f"corner {share} END_GAP past the limit: {taken!r} s taken")
+    if lands:
+        assert time + taken == corner
+    else:
+        assert taken == limit
+
+
+def test_redone_step_is_held_to_the_limit(limited):
+    session, failure = limited
+    assert sync(session, failure["time"], failure["limit"] + END_GAP / 2, 1, redo=1) == failure["limit"]

@@ -7,7 +7,8 @@ import pytest
 from oxsyncsheet import cells
 from oxsyncsheet.measure import bench as benchmodule
 from oxsyncsheet.measure import metastability
-from oxsyncsheet.measure.bench import STEP_BUDGET, StepBudget, StepRule, Timeline, edge_window, merge, stop_text
+from oxsyncsheet.measure.bench import STEP_BUDGET, StepBudget, StepRule, edge_window, merge, stop_text
+from oxsyncsheet.measure.dff import Timeline
 from oxsyncsheet.ngspice import Session, SimulationError, final_time, spice_number
 
 CELL = cells.cell("sky130_fd_sc_hd__dfxtp_1")
@@ -54,12 +55,6 @@ def test_planned_steps_by_hand():
     assert StepRule(100e-12, 10e-12, [(9e-9, 12e-9)]).planned(10e-9) == 190
 
 
-def test_halved_rule_keeps_the_windows():
-    rule = StepRule(64e-12, 16e-12, [(1e-9, 2e-9)])
-    half = rule.halved()
-    assert (half.coarse, half.fine, half.windows) == (32e-12, 8e-12, [(1e-9, 2e-9)])
-
-
 def test_resolves_only_moments_inside_the_windows():
     rule = StepRule(65e-12, 15e-12, [(1e-9, 2e-9)])
     assert rule.resolves([1.2e-9, 2e-9])
@@ -102,8 +97,8 @@ def test_sweep_windows_cover_every_edge_and_the_capture():
 
 
 def test_sweep_step_figures():
-    assert metastability.edge_step_for(SLEW, 2 * SLEW) == pytest.approx(SLEW / 8)
-    assert metastability.edge_step_for(2 * SLEW, SLEW) == pytest.approx(SLEW / 8)
+    assert metastability.edge_step_for(SLEW, 2 * SLEW) == pytest.approx(SLEW / 16)
+    assert metastability.edge_step_for(2 * SLEW, SLEW) == pytest.approx(SLEW / 16)
     assert metastability.step_for(73e-12) == pytest.approx(1e-12)
 
 
@@ -207,12 +202,14 @@ def test_run_above_the_budget_is_refused_before_it_starts():
     assert len(recorder.sent) == 1
 
 
-def test_sweep_step_never_exceeds_the_edge_step():
+def test_hover_step_is_the_release_tau_over_73_with_no_cap():
     edge = metastability.edge_step_for(SLEW, SLEW)
-    # a slow point: tau / 73 = 65 ps, capped at the edge step
-    assert metastability.step_for(4.775e-9, edge) == edge
-    # a fast point: tau / 73 = 1 ps, below the edge step
-    assert metastability.step_for(73e-12, edge) == pytest.approx(1e-12)
-    # the cap is the smaller of the two whichever is given first in size
-    assert metastability.step_for(edge * 73 * 1.01, edge) == edge
-    assert metastability.step_for(edge * 73 * 0.99, edge) == pytest.approx(edge * 0.99)
+    # a slow point: tau / 73 = 65.4 ps, above the edge step of 7.66 ps and kept
+    assert metastability.step_for(4.775e-9) == pytest.approx(65.41e-12, rel=1e-3)
+    assert metastability.step_for(4.775e-9) > 8 * edge
+    # a fast point: tau / 73 = 1 ps
+    assert metastability.step_for(73e-12) == pytest.approx(1e-12)
+    # just above and just below the edge step the rule is the same ratio
+    assert metastability.step_for(edge * 73 * 1.01) == pytest.approx(edge * 1.01)
+    assert metastability.step_for(edge * 73 * 0.99) == pytest.approx(edge * 0.99)
+

@@ -8,7 +8,7 @@ import pytest
 
 from oxsyncsheet import cells
 from oxsyncsheet.measure import bench as benchmodule
-from oxsyncsheet.measure import metastability
+from oxsyncsheet.measure import dff, metastability
 from oxsyncsheet.ngspice import SimulationError
 
 CELL = cells.cell("sky130_fd_sc_hd__dfxtp_1")
@@ -589,7 +589,7 @@ PLACEMENT = [
 
 @pytest.mark.parametrize("delta, edge, window, prepare, first, second, event, data_time, stop", PLACEMENT)
 def test_timeline_at_pace_one_is_the_old_placement(delta, edge, window, prepare, first, second, event, data_time, stop):
-    timeline = benchmodule.Timeline(CELL, VDD, SLEW, SLEW, delta, edge, window, prepare=prepare, pace=1.0)
+    timeline = dff.Timeline(CELL, VDD, SLEW, SLEW, delta, edge, window, prepare=prepare, pace=1.0)
     placed = (timeline.first, timeline.second, timeline.event, timeline.data_time, timeline.stop)
     print(f"delta {delta:g} s, {edge}, prepare {prepare}: {placed}")
     assert placed == (first, second, event, data_time, stop)
@@ -597,7 +597,7 @@ def test_timeline_at_pace_one_is_the_old_placement(delta, edge, window, prepare,
 
 def test_timeline_at_pace_one_keeps_the_old_corners():
     # clock and data corners of the prepared fall case above, from the same code
-    timeline = benchmodule.Timeline(CELL, VDD, SLEW, SLEW, -0.3e-9, "fall", 1e-9, prepare=True)
+    timeline = dff.Timeline(CELL, VDD, SLEW, SLEW, -0.3e-9, "fall", 1e-9, prepare=True)
     assert timeline.clock == [(1e-10, 0.0), (3.0416666666666665e-10, 1.8), (7.041666666666667e-10, 1.8), (9.083333333333333e-10, 0.0),
                               (2.0104166666666665e-09, 0.0), (2.2145833333333333e-09, 1.8)]
     assert timeline.data == [(8.0625e-10, 0.0), (1.0104166666666666e-09, 1.8), (1.7104166666666665e-09, 1.8), (1.914583333333333e-09, 0.0)]
@@ -610,7 +610,7 @@ def test_timeline_at_pace_three_spreads_the_settling_three_times(prepare, settle
     ramps = 1.5 * full if prepare else full
     placed = {}
     for pace in (1.0, 3.0):
-        timeline = benchmodule.Timeline(CELL, VDD, SLEW, SLEW, -72e-12, "rise", 1e-9, prepare=prepare, pace=pace)
+        timeline = dff.Timeline(CELL, VDD, SLEW, SLEW, -72e-12, "rise", 1e-9, prepare=prepare, pace=pace)
         placed[pace] = (timeline.first - full / 2, timeline.second - timeline.first - full, timeline.event - timeline.second - ramps)
         print(f"pace {pace:g}: lead {placed[pace][0] * 1e12:.3f} ps, settles {placed[pace][1] * 1e12:.3f} and {placed[pace][2] * 1e12:.3f} ps")
     assert placed[1.0] == pytest.approx((0.1e-9, 0.4e-9, settled), rel=1e-12, abs=0)
@@ -641,27 +641,135 @@ def test_wrong_side_near_the_top_leaves_too_few_points():
     print(raised.value)
 
 
-@pytest.mark.parametrize("release_tau, refused", [(4.5e-9, False), (5.5e-9, True)])
-def test_sweep_whose_half_step_runs_pass_the_budget_is_refused_after_the_nominal_run(release_tau, refused):
-    """At half the step a run plans twice the steps, so a sweep that could not finish its convergence check stops at once.
+SLOW_TAU = 4.775e-9
 
-    With the step capped at 15.3 ps and a window of 30 release taus, a half-step
-    run plans about 30 tau / 7.66 ps steps: about 17,600 at 4.5 ns and 21,500 at
-    5.5 ns, with the unstretched stimulus of the stand-in; the budget is set
-    between them for this test.
-    """
+
+def planned_half_step(release_tau, pace=1.0):
+    """Steps that a half-step convergence run of the stand-in plans, with the data-edge window at its full width."""
     bench = StandIn()
-    budget = 19500
-    original = metastability.STEP_BUDGET
-    metastability.STEP_BUDGET = budget
-    try:
-        if refused:
-            with pytest.raises(metastability.StepBudget, match=f"{CELL.name} at tt_025C_1v80, rise data: a run of the convergence "
-                                                               f"check at half the step plans .* above the budget of {budget}"):
-                metastability.measure(bench, "rise", SLEW, SLEW, LOAD, SETUP, release_tau)
-            assert bench.runs == 1
-        else:
-            result = metastability.measure(bench, "rise", SLEW, SLEW, LOAD, SETUP, release_tau)
-            assert result["step_budget"] == budget and result["maxstep"] == pytest.approx(SLEW / 8)
-    finally:
-        metastability.STEP_BUDGET = original
+    bench.pace = pace
+    sweep = metastability.Sweep(bench, "rise", SLEW, SLEW, LOAD, 3e-9 * pace, metastability.step_for(release_tau))
+    sweep.window = metastability.nominal(sweep, SETUP, "count").q + metastability.WINDOW_TAUS * release_tau
+    timeline = sweep.timeline(-SETUP)
+    windows = timeline.windows(sweep.capture, metastability.data_window(-SETUP, -SETUP + metastability.BRACKET))
+    return benchmodule.StepRule(sweep.maxstep / 2, sweep.edge_step / 2, windows).planned(timeline.stop)
+
+
+@pytest.mark.parametrize("spare, refused", [(-1, True), (0, False)], ids=["one step past the budget", "at the budget"])
+def test_sweep_whose_half_step_runs_pass_the_budget_is_refused_after_the_nominal_run(monkeypatch, spare, refused):
+    """At a release tau of 4.775 ns a half-step run plans 30 taus at tau/146, 4,380 steps, plus the windows at 7.66 ps."""
+    planned = planned_half_step(SLOW_TAU)
+    print(f"a half-step run plans {planned} steps")
+    assert 4380 < planned < 4380 + 600
+    budget = planned + spare
+    monkeypatch.setattr(benchmodule, "STEP_BUDGET", budget)
+    bench = StandIn()
+    if refused:
+        with pytest.raises(benchmodule.StepBudget, match=f"{CELL.name} at tt_025C_1v80, rise data: a run of the convergence "
+                                                         f"check at half the step: the step rule plans {planned} steps .* above the budget of {budget}"):
+            metastability.measure(bench, "rise", SLEW, SLEW, LOAD, SETUP, SLOW_TAU)
+        assert bench.runs == 1
+    else:
+        result = metastability.measure(bench, "rise", SLEW, SLEW, LOAD, SETUP, SLOW_TAU)
+        assert result["maxstep"] == pytest.approx(SLOW_TAU / 73)
+
+
+def test_half_step_count_does_not_grow_with_the_release_tau():
+    # the hover steps at tau/73 with no cap, so every point whose hover step is above the edge step plans the same
+    counts = [planned_half_step(tau) for tau in (SLOW_TAU, 33e-9, 147e-9)]
+    print(f"half-step runs plan {counts} steps at release taus of 4.775 ns, 33 ns and 147 ns")
+    assert max(counts) - min(counts) < 0.05 * min(counts)
+
+
+# one data-edge window from the narrowed bracket on
+def stages_and_windows(monkeypatch):
+    seen = []
+    outcome = metastability.Sweep.outcome
+
+    def recording(sweep, delta, stage):
+        seen.append((stage, sweep.data_span))
+        return outcome(sweep, delta, stage)
+
+    monkeypatch.setattr(metastability.Sweep, "outcome", recording)
+    return seen
+
+
+def test_every_run_after_the_bracket_steps_on_one_window(monkeypatch):
+    seen = stages_and_windows(monkeypatch)
+    bench, result = measured()
+    first = [stage for stage, _ in seen].index("bracket under the data-edge window")
+    spans = {span for _, span in seen[first:]}
+    print(f"{len(seen)} runs, {len(seen) - first} on the window {spans}")
+    assert spans == {tuple(result["data_window"])}
+    assert all(span is None for _, span in seen[:first])
+    early, late = result["data_window"]
+    assert early < result["boundary"] < late
+    assert late - early <= metastability.BRACKET + 2 * metastability.DEEPEST
+
+
+def test_window_at_a_high_pace_is_fixed_on_a_20_ps_bracket(monkeypatch):
+    """At tt_n40C_1v00 (release tau 997 ns, pace 9970) a coarse step is 199 ns; the window is fixed only once the bracket is 20 ps."""
+    seen = stages_and_windows(monkeypatch)
+    bench = StandIn()
+    bench.pace = benchmodule.pace(997e-9)
+    result = metastability.measure(bench, "rise", SLEW, SLEW, LOAD, SETUP, 997e-9)
+    early, late = result["data_window"]
+    narrowing = result["runs"]["narrowing"]
+    print(f"pace {bench.pace:.0f}: {narrowing} narrowing runs, window {early * 1e12:.3f} to {late * 1e12:.3f} ps, "
+          f"{(late - early) * 1e12:.3f} ps wide, {result['steps']} steps")
+    # 199.4 ns halved 14 times is 12.2 ps
+    assert narrowing == 14
+    assert late - early <= metastability.BRACKET + 2 * metastability.DEEPEST
+    assert early < BOUNDARY < late
+    assert planned_half_step(997e-9, pace=bench.pace) <= benchmodule.STEP_BUDGET
+    assert {span for stage, span in seen if stage == "coarse sweep" or stage == "bracket narrowing"} == {None}
+
+
+class Threshold:
+    """Sweep stand-in that captures while delta lies before a boundary, with the window it was given."""
+
+    def __init__(self, boundary, moved=None):
+        self.bench = types.SimpleNamespace(pace=1.0, cell=CELL, point="tt_025C_1v80")
+        self.edge, self.data_span, self.boundary, self.moved = "rise", None, boundary, moved
+        self.deltas = []
+
+    def outcome(self, delta, stage):
+        self.deltas.append(delta)
+        boundary = self.moved if self.moved is not None and self.data_span is not None else self.boundary
+        return metastability.Outcome(delta < boundary, None, None)
+
+
+@pytest.mark.parametrize("width, narrowed", [(20e-12 * 2 ** 39 * 0.999, True), (20e-12 * 2 ** 39 * 1.001, False)],
+                         ids=["39 halvings", "just past 39 halvings"])
+def test_narrowing_is_bounded_by_count(width, narrowed):
+    sweep = Threshold(width / 3)
+    if narrowed:
+        capture, miss = metastability.narrow(sweep, 0.0, width)
+        print(f"narrowed {width:.4g} s to {miss - capture:.4g} s in {len(sweep.deltas)} runs")
+        assert miss - capture <= metastability.BRACKET and capture < width / 3 <= miss
+        assert len(sweep.deltas) == 39
+    else:
+        with pytest.raises(SimulationError, match="still wider than 2e-11 s after 40 halvings"):
+            metastability.narrow(sweep, 0.0, width)
+        assert len(sweep.deltas) == 40
+
+
+def test_narrow_bracket_is_left_as_it_is():
+    sweep = Threshold(5e-12)
+    assert metastability.narrow(sweep, 0.0, 20e-12) == (0.0, 20e-12)
+    assert sweep.deltas == []
+
+
+@pytest.mark.parametrize("moved, end", [(-1e-12, "lost at its early end, lost at its late end"),
+                                        (21e-12, "captured at its early end, captured at its late end")])
+def test_bracket_that_no_longer_holds_under_the_window_fails(moved, end):
+    sweep = Threshold(5e-12, moved=moved)
+    with pytest.raises(SimulationError, match=f"under the data-edge window the bracket 0 to 2e-11 s no longer holds the boundary: {end}"):
+        metastability.fix_window(sweep, 0.0, 20e-12)
+    assert sweep.data_span == (0.0 - metastability.DEEPEST, 20e-12 + metastability.DEEPEST)
+
+
+def test_bracket_that_holds_seeds_the_bisection():
+    sweep = Threshold(5e-12, moved=6e-12)
+    early, late = metastability.fix_window(sweep, 0.0, 20e-12)
+    assert early.captured and not late.captured and sweep.deltas == [0.0, 20e-12]

@@ -71,8 +71,8 @@ def test_case_is_complete(case):
     assert len(case["miss_side"]) == len(case["miss_tdc"]) == 7
     assert (case["error"] is None) != (case["result"] is None)
     if case["result"] is not None:
-        edge_step = metastability.edge_step_for(case["clock_slew"], case["data_slew"])
-        assert case["result"]["maxstep"] == metastability.step_for(case["release_tau"], edge_step)
+        assert case["result"]["maxstep"] == metastability.step_for(case["release_tau"])
+        assert case["result"]["edge_step"] == metastability.edge_step_for(case["clock_slew"], case["data_slew"])
         assert case["result"]["runs"]["total"] == len(case["runs"])
         assert case["miss_boundary"] == case["result"]["boundary"]
 
@@ -92,12 +92,8 @@ def test_measure_on_the_recording_gives_the_recorded_side_points_and_reference(m
           f"reference {result['reference']}")
     assert len(asked) == len(case["runs"])
     for key in ("side", "boundary", "noise_floor", "tco", "nominal_master", "reference", "points", "absent", "side_times",
-                "capture_time", "miss_time", "wrong_side_tdc", "below_floor"):
+                "capture_time", "miss_time", "wrong_side_tdc", "below_floor", "data_window", "runs", "convergence"):
         assert result[key] == recorded[key], key
-    # the recording counted the nominal run as the first coarse step, and the sweep now counts it apart
-    runs = dict(result["runs"])
-    runs["coarse"] += runs.pop("nominal")
-    assert runs == recorded["runs"]
     assert result["convergence"]["passed"] and recorded["convergence"]["passed"]
 
 
@@ -158,45 +154,58 @@ def test_sweep_forced_to_the_miss_side_times_every_decade_below_the_first(monkey
     assert asked[-6:] == [(case["miss_boundary"] + tdc, "deep sweep") for tdc in case["miss_tdc"][1:]]
 
 
-# A sweep that the convergence check fails with the step capped at the edge step: tt_070C_1v20, falling data.
-# At half the step the deepest points keep the slope of the full step but come a constant time later, so
-# Textra misses the 2% bound while tau agrees. The case is kept for the noise floor rule that the method lacks.
-NOISE_CASE = json.loads((Path(__file__).resolve().parent / "cases" / "sweep_dfxtp_1_tt_070C_1v20_fall.json").read_text())
+# tt_070C_1v20, falling data: under the 15.3 ps cap and reltol 1e-3 the three deepest master times at half the step
+# kept the slope of the full step but came about 700 ps later, and the check missed. Recorded again under the shared
+# data-edge window, the uncapped hover, slew/16 and the tighter options, the same sweep passes.
+PASSED_CASE = json.loads((Path(__file__).resolve().parent / "cases" / "sweep_dfxtp_1_tt_070C_1v20_fall.json").read_text())
+
+# ss_n40C_1v40, rising data: the deepest Textra falls into two groups about 21 ns apart at the full and the half step
+OFFSET_CASE = json.loads((Path(__file__).resolve().parent / "cases" / "sweep_dfxtp_1_ss_n40C_1v40_rise.json").read_text())
 
 
-def test_noise_case_is_a_recording_with_its_error():
-    case = NOISE_CASE
-    print(case["comment"])
-    assert "tools/record_sweep.py" in case["comment"] and "from ngspice runs" in case["comment"]
-    assert case["result"] is None and "convergence check missed at half the time step: Textra" in case["error"]
-    assert case["columns"] == ["delta", "stage", "captured", "master", "q"]
+@pytest.mark.parametrize("recorded", [PASSED_CASE, OFFSET_CASE], ids=["tt_070C_1v20 fall", "ss_n40C_1v40 rise"])
+def test_measure_on_the_recording_gives_its_recorded_outcome(monkeypatch, recorded):
+    print(recorded["comment"])
+    assert "tools/record_sweep.py" in recorded["comment"] and "from ngspice runs" in recorded["comment"]
+    asked = replay_in_order(monkeypatch, recorded["runs"])
+    if recorded["error"] is None:
+        result = measure(recorded)
+        print(f"{recorded['point']}: passed after {len(asked)} runs")
+        assert result["convergence"] == recorded["result"]["convergence"] and result["points"] == recorded["result"]["points"]
+    else:
+        with pytest.raises(SimulationError) as raised:
+            measure(recorded)
+        print(raised.value)
+        assert str(raised.value) == recorded["error"]
+        assert raised.value.result["convergence"] == recorded["missed_result"]["convergence"]
+    assert len(asked) == len(recorded["runs"])
 
 
-def test_measure_on_the_noise_case_gives_its_recorded_error(monkeypatch):
-    asked = replay_in_order(monkeypatch, NOISE_CASE["runs"])
-    with pytest.raises(SimulationError) as raised:
-        measure(NOISE_CASE)
-    print(raised.value)
-    assert str(raised.value) == NOISE_CASE["error"] and len(asked) == len(NOISE_CASE["runs"])
+def deepest_shifts(result):
+    """Half-step minus full-step Textra at the three deepest points, and the reference's own move."""
+    reference, convergence = result["reference"]["time"], result["convergence"]
+    shifts = [half["master"] - full["master"] for full, half in zip(result["points"][-3:], convergence["points"])]
+    textra = [full["master"] - reference for full in result["points"][-3:]]
+    return shifts, textra, convergence["reference_time"] - reference
 
 
-def test_noise_case_moves_by_a_constant_at_half_the_step():
-    runs = NOISE_CASE["runs"]
-    side = [run for run in runs if run[1].startswith("side choice")]
-    chosen = [run for run in side if run[2] is False][0]
-    full = [run for run in runs if run[1] == "deep sweep"][-3:]
-    half = [run for run in runs if run[1] == "convergence point"]
-    assert len(half) == 3
-    reference = chosen[3]
+def test_recorded_case_that_missed_with_a_constant_offset_now_agrees():
+    shifts, textra, moved = deepest_shifts(PASSED_CASE["result"])
+    print(f"tt_070C_1v20 fall: half-step shifts {[f'{shift * 1e12:+.1f}' for shift in shifts]} ps on Textra "
+          f"{[f'{time * 1e12:.0f}' for time in textra]} ps, reference moved {moved * 1e12:+.3f} ps")
+    assert all(abs(shift) < 0.001 * time for shift, time in zip(shifts, textra))
+
+
+def test_offset_case_moves_its_tail_and_not_its_reference():
+    """The reference point repeats at half the step within a picosecond while the deepest Textra moves about 21 ns."""
+    result = OFFSET_CASE["missed_result"]
+    shifts, textra, moved = deepest_shifts(result)
     quarter = math.log(10) / 4
-    full_slope = (full[-1][3] - full[0][3]) / (2 * quarter)
-    half_slope = (half[-1][3] - half[0][3]) / (2 * quarter)
-    shifts = [later[3] - earlier[3] for earlier, later in zip(full, half)]
-    textra = [run[3] - reference for run in full]
-    print(f"tau {full_slope * 1e12:.1f} ps at the full step, {half_slope * 1e12:.1f} ps at half; "
-          f"half-step shift {[f'{shift * 1e12:.1f}' for shift in shifts]} ps on Textra {[f'{time * 1e12:.0f}' for time in textra]} ps")
-    # one slope, within 1%
-    assert half_slope == pytest.approx(full_slope, rel=0.01, abs=0)
-    # one shift, within 2% of itself, and larger than 2% of each Textra
-    assert max(shifts) - min(shifts) < 0.02 * max(shifts)
-    assert all(shift > 0.02 * time for shift, time in zip(shifts, textra))
+    full = [point["master"] for point in result["points"][-3:]]
+    half = [point["master"] for point in result["convergence"]["points"]]
+    full_slope, half_slope = (full[-1] - full[0]) / (2 * quarter), (half[-1] - half[0]) / (2 * quarter)
+    print(f"ss_n40C_1v40 rise: reference moved {moved * 1e12:+.3f} ps; half-step shifts {[f'{shift * 1e9:+.2f}' for shift in shifts]} ns "
+          f"on Textra {[f'{time * 1e9:.1f}' for time in textra]} ns; tau {full_slope * 1e9:.2f} ns full, {half_slope * 1e9:.2f} ns half")
+    assert abs(moved) < 1e-12
+    assert all(20e-9 < abs(shift) < 23e-9 for shift in shifts) and max(shifts) - min(shifts) < 0.02 * max(shifts)
+    assert half_slope == pytest.approx(full_slope, rel=0.02, abs=0)

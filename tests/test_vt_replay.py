@@ -4,10 +4,13 @@ import io
 import pytest
 
 from oxsyncsheet import intervals, kit, replayvt, scaling
+from oxsyncsheet.measure import metastability
 from oxsyncsheet.measure.metastability import Outcome
 from oxsyncsheet.ngspice import SimulationError
 from oxsyncsheet.replayvt import Comparison, allowance, predicted_time
+from test_replay import GridStandIn, data_windows  # noqa: F401
 from test_scaling import NOMINAL
+from test_sweep import BOUNDARY, LOAD, RELEASE_TAU, SETUP, SLEW
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 SUPPLIES = (1.6, 1.8)
@@ -211,9 +214,6 @@ class StandInSweep:
         self.edge = edge
         self.capture = 1e-9
 
-    def near(self, boundary):
-        pass
-
     def outcome(self, delta, stage):
         return Outcome(True, 100e-12, 370e-12)
 
@@ -292,3 +292,34 @@ def test_reference_run_without_a_master_crossing_fails(stand_in, edge):
                                               "on the capture side, so the point has no reference for Textra") as raised:
         replayvt.run(CELL, path, "header.spice", "netlist.spice", corner, path.parent / "runs", out=io.StringIO())
     print(raised.value)
+
+
+# The boundary found afresh, on the sweep's own stages
+
+def test_boundary_is_found_on_one_data_window(data_windows):
+    # pace the stand-in so that its coarse bracket is wider than BRACKET and must be narrowed
+    bench = GridStandIn()
+    bench.pace = 3.0
+    sweep = metastability.Sweep(bench, "rise", SLEW, SLEW, LOAD, 3e-9 * bench.pace, metastability.step_for(RELEASE_TAU))
+    nominal = metastability.nominal(sweep, SETUP, "stand-in")
+    sweep.window = nominal.q + metastability.WINDOW_TAUS * RELEASE_TAU
+    boundary = replayvt.boundary_of(sweep, SETUP)
+    side, _ = metastability.choose_side(sweep, boundary)
+    metastability.point(sweep, boundary, side, replayvt.TDC[0], "replay")
+    stages = [stimulus.split(", ")[1] for stimulus in bench.stimuli]
+    fixed = stages.index("bracket under the data-edge window")
+    print(f"boundary {boundary * 1e12:.6f} ps after {len(stages)} runs, the window fixed after {fixed}: "
+          f"{', '.join(dict.fromkeys(stages))}")
+    assert boundary == pytest.approx(BOUNDARY, rel=0, abs=1e-18)
+
+    # check the coarse bracket is narrowed on the data edge's own windows before the window is fixed on it
+    assert stages[:fixed] == sorted(stages[:fixed], key=["nominal at setup", "coarse sweep", "bracket narrowing"].index)
+    assert "bracket narrowing" in stages[:fixed]
+    assert len(set(data_windows[:fixed])) == fixed
+    capture, miss = bench.deltas[fixed:fixed + 2]
+    assert stages[fixed + 1] == stages[fixed] and 0 < miss - capture <= metastability.BRACKET
+    assert sweep.data_span == pytest.approx(metastability.data_window(capture, miss), rel=0, abs=1e-21)
+
+    # check the bisection, the side choice and the point step on the fixed window
+    assert {"boundary", "side choice", "replay"} <= set(stages[fixed:])
+    assert all(window == data_windows[fixed] for window in data_windows[fixed:])

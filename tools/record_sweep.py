@@ -21,7 +21,7 @@ CELL = "sky130_fd_sc_hd__dfxtp_1"
 SLEW = metastability.SWEEP_SLEW
 MISS_TDC = [10.0 ** -exponent for exponent in range(10, 17)]
 COMMAND = "PYTHONPATH=src .venv/bin/python tools/record_sweep.py"
-RESULT_KEYS = ("tco", "nominal_master", "window", "maxstep", "edge_step", "capture", "boundary", "noise_floor", "side", "side_times", "capture_time",
+RESULT_KEYS = ("tco", "nominal_master", "window", "data_window", "maxstep", "edge_step", "capture", "boundary", "noise_floor", "side", "side_times", "capture_time",
                "miss_time", "reference", "points", "absent", "wrong_side_tdc", "below_floor", "convergence", "runs")
 
 
@@ -31,10 +31,18 @@ def picoseconds(time):
 
 def last_bracket(runs):
     """Boundary from the last captured and the last missed delta before the side choice."""
-    before = [run for run in runs if run[1] in ("nominal at setup", "coarse sweep", "bisection")]
+    before = [run for run in runs if run[1] in ("bracket under the data-edge window", "bisection")]
     low = [delta for delta, _, captured, _, _ in before if captured][-1]
     high = [delta for delta, _, captured, _, _ in before if not captured][-1]
     return (low + high) / 2
+
+
+def last_window(runs):
+    """The data-edge window that a failed sweep fixed, from the two runs that fixed it."""
+    ends = [delta for delta, stage, _, _, _ in runs if stage == "bracket under the data-edge window"]
+    if len(ends) != 2:
+        raise SimulationError(f"the sweep failed before it fixed its data-edge window ({len(ends)} runs under it)")
+    return metastability.data_window(*ends)
 
 
 def compact(text):
@@ -70,7 +78,7 @@ def main():
         return run
 
     metastability.Sweep.outcome = recording
-    error, result = None, None
+    error, result, missed = None, None, None
     try:
         print("measuring the master release", flush=True)
         tau = release.measure(bench, "master")["tau"]
@@ -87,6 +95,7 @@ def main():
             result = metastability.measure(bench, edge, SLEW, SLEW, GRID_LOAD, setup, tau)
         except SimulationError as failure:
             error = str(failure)
+            missed = getattr(failure, "result", None)
             print(f"the sweep failed: {error}", flush=True)
         measured = len(runs)
 
@@ -96,8 +105,9 @@ def main():
         else:
             boundary = last_bracket(runs)
             window = runs[0][4] + metastability.WINDOW_TAUS * tau
-            maxstep = metastability.step_for(tau, metastability.edge_step_for(SLEW, SLEW))
-        sweep = metastability.Sweep(bench, edge, SLEW, SLEW, GRID_LOAD, window, maxstep)
+            maxstep = metastability.step_for(tau)
+        span = result["data_window"] if result is not None else last_window(runs)
+        sweep = metastability.Sweep(bench, edge, SLEW, SLEW, GRID_LOAD, window, maxstep, data_span=tuple(span))
         print(f"running the miss side of the boundary {boundary:.17g} s", flush=True)
         for tdc in MISS_TDC:
             sweep.outcome(boundary + tdc, "deep sweep")
@@ -114,6 +124,7 @@ def main():
         "columns": ["delta", "stage", "captured", "master", "q"],
         "runs": runs[:measured], "miss_boundary": boundary, "miss_tdc": MISS_TDC, "miss_side": runs[measured:],
         "result": None if result is None else {key: result[key] for key in RESULT_KEYS},
+        "missed_result": None if missed is None else {key: missed[key] for key in RESULT_KEYS},
     }
     store.atomic_write(out, compact(json.dumps(case, indent=1)) + "\n")
     print(f"{len(runs)} runs, {measured} by the sweep and {len(runs) - measured} on the miss side; wrote {out}", flush=True)

@@ -15,6 +15,7 @@ class CellError(RuntimeError):
 @dataclass(frozen=True)
 class Cell:
     name: str
+    kind: str
     clock: str
     event: str
     data: str

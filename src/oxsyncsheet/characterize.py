@@ -14,7 +14,7 @@ from .ngspice import SimulationError
 PACKAGE = Path(__file__).resolve().parent
 COMMON = [PACKAGE / "ngspice.py", PACKAGE / "measure" / "bench.py"]
 
-# what each section of a record depends on, besides the deck templates, the cell row and the netlist
+# what each section of a record depends on, besides the core, the cell's kind module, its deck, the cell row and the netlist
 SECTIONS = {
     "tables": [PACKAGE / "measure" / "tables.py"],
     "constraints": [PACKAGE / "measure" / "constraints.py"],
@@ -27,11 +27,19 @@ class StaleRecord(RuntimeError):
     pass
 
 
-def section_hashes(cell, netlist_hash, grid=False):
-    """One hash per section; a grid record also covers the code that measures a grid point."""
+def section_hashes(cell, netlist_hash, grid=False, netlist=None):
+    """One hash per section; a grid record also covers the code that measures a grid point.
+
+    The deck is hashed as rendered for the cell, with placeholders for the
+    corner, the machine and the paths, so that a template of another kind of
+    cell leaves the hashes alone. netlist gives the port order of the deck and
+    defaults to the cell's extracted netlist.
+    """
     sections = {**SECTIONS, "point": [Path(__file__).resolve()]} if grid else SECTIONS
-    return {name: benchmodule.source_hash(COMMON + sources + benchmodule.deck_sources(), [cell.row_hash(), netlist_hash])
-            for name, sources in sections.items()}
+    ports = kit.subckt_ports(netlist or kit.netlist(cell.name), cell.name)
+    common = COMMON + [benchmodule.kind_source(cell)]
+    extra = [benchmodule.hashed_deck(cell, ports), cell.row_hash(), netlist_hash]
+    return {name: benchmodule.source_hash(common + sources, extra) for name, sources in sections.items()}
 
 
 def check_fresh(record, cell=None, netlist=None):
@@ -41,7 +49,7 @@ def check_fresh(record, cell=None, netlist=None):
     netlist_hash = kit.file_hash(netlist)
     if record.get("netlist") != netlist_hash:
         raise StaleRecord(f"the record of {cell.name} at {record['corner']} was measured on another netlist: characterise it again")
-    current = section_hashes(cell, netlist_hash, grid=record.get("kind") == "grid")
+    current = section_hashes(cell, netlist_hash, grid=record.get("kind") == "grid", netlist=netlist)
     stale = [name for name, value in current.items() if record["hashes"].get(name) != value]
     if stale:
         raise StaleRecord(f"the record of {cell.name} at {record['corner']} is stale in {', '.join(stale)}: "
@@ -55,73 +63,6 @@ def reporter(label, every=25):
         if session.runs % every == 0:
             print(f"  {label}: {session.runs} runs, {time.monotonic() - started:.0f} s", flush=True)
     return report
-
-
-def characterize(cell_name, corner_name, out="build/results", runs_folder="build/runs", kit_name="sky130_fd_sc_hd"):
-    os.environ.setdefault("OMP_NUM_THREADS", "1")
-    os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-    cell = cells.cell(cell_name)
-    corner = kit.parse_corner(corner_name)
-    library = kit.Kit(kit_name)
-    header = library.header(corner_name)
-    netlist = kit.netlist(cell.name)
-    netlist_hash = kit.file_hash(netlist)
-    hashes = section_hashes(cell, netlist_hash)
-    folder = Path(runs_folder) / corner_name / cell.name
-    folder.mkdir(parents=True, exist_ok=True)
-
-    print(f"characterising {cell.name} at {corner_name}", flush=True)
-    started = time.monotonic()
-    bench = benchmodule.Bench(cell, corner, netlist, folder, kit=library, progress=reporter(f"{cell.short} {corner_name}"))
-    counts = {}
-
-    steps, seconds = {}, {}
-
-    def section(name, work):
-        before, steps_before = bench.session.runs, sum(bench.session.step_counts.values())
-        started = time.monotonic()
-        value = work()
-        counts[name] = bench.session.runs - before
-        steps[name] = sum(bench.session.step_counts.values()) - steps_before
-        seconds[name] = round(time.monotonic() - started, 1)
-        print(f"  {name}: {counts[name]} runs, {steps[name]} steps in {seconds[name]:.0f} s", flush=True)
-        return value
-
-    try:
-        # latch release first, because its tau sets the sweep window
-        released = section("release", lambda: {latch: release.measure(bench, latch) for latch in bench.latches})
-        bench.pace = benchmodule.pace(released["master"]["tau"])
-        measured = section("tables", lambda: tables.measure(bench))
-        capacitance = section("capacitance", lambda: {pin: tables.capacitance(bench, pin) for pin in (cell.clock, cell.data)})
-        load = measured["index_load"][constraints.LOAD_POINT]
-        limits = section("constraints", lambda: constraints.measure(bench, constraints.SLEWS, constraints.SLEWS, load))
-        middle = constraints.SLEWS.index(metastability.SWEEP_SLEW)
-        sweeps = {}
-        for edge in ("rise", "fall"):
-            setup = limits[f"setup_{edge}"][middle][middle]
-            sweeps[edge] = section(f"metastability {edge}", lambda edge=edge, setup=setup: metastability.measure(
-                bench, edge, metastability.SWEEP_SLEW, metastability.SWEEP_SLEW, load, setup, released["master"]["tau"]))
-        readback = {"temperature": bench.session.temperature, "supply": bench.vdd, "load": bench.read_load()}
-    except SimulationError as error:
-        raise SimulationError(f"{cell.name} at {corner_name} failed after {bench.session.runs} runs: {error}") from None
-    finally:
-        bench.close()
-
-    counts["capacitance"] = counts.pop("capacitance")
-    record = {
-        "cell": cell.name, "corner": corner_name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
-        "kit": {"library": header["name"], "time_unit": header["time_unit"]},
-        "netlist": netlist_hash, "hashes": hashes,
-        "runs": {**counts, "total": bench.session.runs}, "seconds": round(time.monotonic() - started, 1),
-        "steps": {**steps, "total": sum(bench.session.step_counts.values())}, "section_seconds": seconds, "readback": readback,
-        "tables": measured, "capacitance": capacitance, "constraints": limits,
-        "release": released["master"], "release_slave": released.get("slave"),
-        "metastability": sweeps,
-    }
-    record = plain(record)
-    path = store.write_record(out, record)
-    print(f"wrote {path}", flush=True)
-    return record
 
 
 def plain(value):
@@ -167,7 +108,7 @@ def measure_point(bench, point, counts, measured):
     tau = released["master"]["tau"]
     bench.pace = benchmodule.pace(tau)
     edge_step = metastability.edge_step_for(GRID_SLEW, GRID_SLEW)
-    measured.update({"maxstep": metastability.step_for(tau, edge_step), "edge_step": edge_step, "pace": bench.pace})
+    measured.update({"maxstep": metastability.step_for(tau), "edge_step": edge_step, "pace": bench.pace})
     arcs = section("tables", lambda: tables.arc_run(bench, GRID_SLEW, GRID_LOAD))
     measured["clock_to_q"] = {"clock_slew": GRID_SLEW, "data_slew": tables.DATA_SLEW, "load": GRID_LOAD, **arcs}
     limits = section("constraints", lambda: constraints.measure(bench, [GRID_SLEW], [GRID_SLEW], GRID_LOAD))
@@ -182,6 +123,9 @@ def measure_point(bench, point, counts, measured):
                 bench, edge, GRID_SLEW, GRID_SLEW, GRID_LOAD, setup, tau))
         except SimulationError as error:
             missed.append(str(error))
+            # keep the figures of a sweep that missed its convergence check, never fitted
+            if getattr(error, "result", None) is not None:
+                measured.setdefault("missed_sweeps", {})[edge] = error.result
         measured["metastability"] = dict(sweeps)
     measured["readback"] = {"temperature": bench.session.temperature, "supply": bench.vdd, "load": bench.read_load()}
     if missed:
@@ -200,7 +144,7 @@ def characterize_points(cell_name, process, points, out, runs_folder="build/runs
     library = kit.Kit(kit_name)
     netlist = kit.netlist(cell.name)
     netlist_hash = kit.file_hash(netlist)
-    hashes = section_hashes(cell, netlist_hash, grid=True)
+    hashes = section_hashes(cell, netlist_hash, grid=True, netlist=netlist)
     label = label or f"{process}_{points[0]['vdd']:.2f}v"
     folder = Path(runs_folder) / "grid" / label / cell.name
     folder.mkdir(parents=True, exist_ok=True)

@@ -11,6 +11,9 @@ from .mtbftable import LIBRARY
 from .ngspice import SimulationError
 from .scaling import ScalingError
 
+# grid points a scaling session measures, so that a supply with many temperatures spreads over several workers
+SESSION_POINTS = 3
+
 
 def characterize(args):
     from .fit import summary
@@ -198,11 +201,15 @@ def scale(args):
             raise ValueError(f"{', '.join(unknown)} is not a point of the {process} grid")
         points = [point for point in points if point["name"] in args.points]
 
-    # one session per supply, each in a fresh worker process with its own run folder
+    # sessions of one supply and at most SESSION_POINTS points, each in a fresh worker process with its own run folder
     groups = {}
     for point in points:
         groups.setdefault(point["vdd"], []).append(point)
-    jobs = [(args.cell, process, group, args.results, args.runs) for group in groups.values()]
+    jobs = []
+    for vdd, group in groups.items():
+        for first in range(0, len(group), SESSION_POINTS):
+            label = f"{process}_{vdd:.2f}v" + (f"_{first // SESSION_POINTS + 1}" if len(group) > SESSION_POINTS else "")
+            jobs.append((args.cell, process, group[first:first + SESSION_POINTS], args.results, args.runs, "sky130_fd_sc_hd", label))
     print(f"scaling {args.cell} over {len(points)} points of the {process} grid in {len(jobs)} sessions, {args.jobs} at a time", flush=True)
     outcomes = [outcome for session in _run_side_by_side([(characterize_points, *job) for job in jobs], args.jobs)
                 for outcome in session]

@@ -8,6 +8,8 @@ from dataclasses import dataclass
 import lmfit
 import numpy as np
 
+from . import store
+
 # regime and holdout limits
 SLOPE_TOLERANCE = 0.05
 DEEP_SPAN = math.log(10.0)
@@ -321,12 +323,7 @@ def tau_agreement(edge, fitted, released):
 
 def _section(record, *keys):
     """One section of a record, or FitError naming the path that is missing."""
-    node = record
-    for depth, key in enumerate(keys):
-        if not isinstance(node, dict) or key not in node:
-            raise FitError(f"the record has no {'.'.join(keys[:depth + 1])}")
-        node = node[key]
-    return node
+    return store.section(record, keys, lambda path: FitError(f"the record has no {path}"))
 
 
 def edge_model(record, edge):

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from . import cells, store
 from . import kit as kitmodule
-from .vtmodel import EDGES, ScalingError, bilinear, locations, read_model
+from .vtmodel import EDGES, ScalingError, _number, bilinear, locations, read_model
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CHECK_KIND = "oxsyncsheet interval check"
@@ -146,9 +146,7 @@ def _split_of(entry, where):
 
 
 def _finite(value, where, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise IntervalError(f"{where} gives {name} as {value!r}, not a finite number")
-    return float(value)
+    return _number(value, where, name, IntervalError)
 
 
 def _interval_of(entry, where):

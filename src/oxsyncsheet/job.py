@@ -114,7 +114,7 @@ def check_record(record, cell=None, netlist=None):
     netlist_hash = kit.file_hash(netlist)
     if record.get("netlist") != netlist_hash:
         raise StaleRecord(f"the record of {cell.name} at {record['corner']} was measured on another netlist: characterise it again")
-    stale = stale_sections(record, section_hashes(cell, netlist_hash), netlist_hash)
+    stale = stale_sections(record, section_hashes(cell, netlist_hash, netlist=netlist), netlist_hash)
     if stale:
         named = "; ".join(f"{name} ({reason})" for name, reason in stale.items())
         raise StaleRecord(f"the record of {cell.name} at {record['corner']} is stale in {named}: characterise it again")
@@ -147,7 +147,7 @@ def characterize(cell_name, corner_name, out="build/results", runs_folder="build
     header = library.header(corner_name)
     netlist = kit.netlist(cell.name)
     netlist_hash = kit.file_hash(netlist)
-    hashes = section_hashes(cell, netlist_hash)
+    hashes = section_hashes(cell, netlist_hash, netlist=netlist)
     wanted = set(ORDER)
     if only:
         unknown = sorted(set(only) - set(ORDER))

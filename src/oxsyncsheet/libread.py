@@ -194,6 +194,18 @@ def metastability(source, cell, pin):
     result["load"] = take("metastability_load", load)
     result["maxstep"] = take("metastability_maxstep", time)
     result["edge_step"] = take("metastability_edge_step", time)
+
+    # read the data-edge window of each edge, which must hold the boundary
+    for edge in ("rise", "fall"):
+        names = [f"metastability_window_{end}_{edge}" for end in ("early", "late")]
+        early, late = (take(name, time, positive=False) for name in names)
+        if not early < late:
+            raise LibertyError(f"{where}: attribute {names[0]} is '{found[names[0]]}', not before {names[1]} '{found[names[1]]}'")
+        if not early < result[edge]["boundary"] < late:
+            boundary = f"metastability_boundary_{edge}"
+            raise LibertyError(f"{where}: attributes {names[0]} '{found[names[0]]}' and {names[1]} '{found[names[1]]}' "
+                               f"do not hold {boundary} '{found[boundary]}'")
+        result[edge]["data_window"] = (early, late)
     return result
 
 

@@ -54,7 +54,8 @@ LINE_LIMIT = 1023
 _library = None
 _open_session = None
 
-# a step that would end closer than this to the stop time ends at the stop time
+# a step that would end closer than this to the stop time ends at the stop time,
+# and a step that ngspice aims at a breakpoint this close past the step limit is taken
 END_GAP = 1e-15
 # ngspice's own reading of a stop time may differ from Python's by a few units
 # in the last place, so steps end this many units before the stop time as read
@@ -116,18 +117,34 @@ class Session:
     circuit from the deck and silently drops every earlier change.
 
     A step limit, a function of the time that gives the largest next step,
-    may be set for one run. ngspice asks the synchronisation callback before
-    every step, and the callback shortens the step to the limit. The callback
-    also counts the steps of each run. Once the callback is registered,
-    ngspice cuts a step that would pass the stop time to end 1.1 minimum steps
-    short of it, and the next step is then zero, which fails the run as a
-    timestep too small. Its own breakpoint logic can also end a step about
-    1e-19 s short of the stop time, with the same result. The callback
-    therefore ends a step that would pass the stop time, or stop less than
-    END_GAP before it, END_ULPS units in the last place before the stop time,
-    on every transient. A stop time written with many digits is read by
-    ngspice some hundred units away from the exact value, so the benches
-    write it with seven.
+    may be set for one run. ngspice calls the synchronisation callback at the
+    end of every step (location 1), with the step it proposes next, and again
+    at the start of the next step (location 0), after its breakpoint logic has
+    cut a step that would pass the next breakpoint, such as a PWL corner, to
+    end on it. The callback shortens the step to the limit and counts the
+    steps of each run.
+
+    Once the callback is registered, ngspice cuts a step that would pass the
+    stop time to end 1.1 minimum steps short of it, and the next step is then
+    zero, which fails the run as a timestep too small. Its own breakpoint
+    logic can also end a step about 1e-19 s short of the stop time, with the
+    same result. The callback therefore ends a step that would pass the stop
+    time, or stop less than END_GAP before it, END_ULPS units in the last
+    place before the stop time, on every transient. A stop time written with
+    many digits is read by ngspice some hundred units away from the exact
+    value, so the benches write it with seven.
+
+    A PWL corner inside a window of fine steps carries the same hazard. The
+    fine steps are summed from the window's start, so after hundreds of them
+    a step cut to the limit can end about 2e-20 s short of a ramp's corner.
+    ngspice then tries to reach the corner in one step of that length, which
+    does not converge, and the run fails as a timestep too small. At the end
+    of an accepted step the callback therefore holds the next step to the
+    limit plus END_GAP, so that ngspice's breakpoint logic still sees a
+    corner just past the limit and aims the step at it. At the start of the
+    step, a step longer than the limit by less than END_GAP is taken as
+    ngspice proposes it, and a longer one is cut to the limit. A step that is
+    redone after a rejection is held to the limit itself.
     """
 
     def __init__(self, cell, corner, progress=None):
@@ -170,14 +187,22 @@ class Session:
         return 0
 
     def _on_sync(self, time, delta, old_delta, redo, ident, location, user):
-        # location 0 is the start of a new step, location 1 its end
         # an exception cannot cross into ngspice, so it is kept and raised after the run
         try:
             if location == 0:
                 self.steps += 1
             step = delta[0]
+
+            # limit the step, leaving ngspice room to aim at a corner just past the limit
             if self.step_limit is not None:
-                step = min(step, self.step_limit(time))
+                limit = self.step_limit(time)
+                reach = limit + END_GAP
+                if location == 1 and not redo:
+                    step = min(step, reach)
+                elif not (location == 0 and limit < step < reach):
+                    step = min(step, limit)
+
+            # end on the stop time
             if self.final is not None and (time + step > self.final or self.final - (time + step) < END_GAP):
                 step = self.final - time
                 while step > 0 and time + step > self.final:

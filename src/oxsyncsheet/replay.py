@@ -46,7 +46,7 @@ def replay_edge(bench, edge, stored, model, release_tau, out):
     where = f"{bench.cell.name} {edge} data"
     window = stored["tco"] + metastability.WINDOW_TAUS * max(release_tau, stored["tau"])
     sweep = metastability.Sweep(bench, edge, model["clock_slew"], model["data_slew"], model["load"], window, model["maxstep"],
-                                edge_step=model["edge_step"], capture=stored["capture"])
+                                edge_step=model["edge_step"], capture=stored["capture"], data_span=stored["data_window"])
     boundary, side = stored["boundary"], stored["side"]
     early = sweep.outcome(boundary - CONFIRM, "boundary confirmation").captured
     late = sweep.outcome(boundary + CONFIRM, "boundary confirmation").captured

@@ -50,13 +50,17 @@ class Comparison:
 
 
 def boundary_of(sweep, setup):
-    """Capture boundary at this point, found afresh by the sweep's own coarse steps and bisection.
+    """Capture boundary at this point, found afresh by the sweep's own stages.
 
-    The replayed Tdc values must lie the sweep's margin above the final
-    bracket, as the deep sweep's points do.
+    The coarse bracket is narrowed and the data-edge window fixed on it, so
+    the bisection, the side choice and the points that follow step on one
+    window, as the sweep's do. The replayed Tdc values must lie the sweep's
+    margin above the final bracket, as the deep sweep's points do.
     """
     capture, miss = metastability.coarse(sweep, setup)
-    low, high, _, _ = metastability.bisect(sweep, capture, miss, "boundary")
+    capture, miss = metastability.narrow(sweep, capture, miss)
+    seeds = metastability.fix_window(sweep, capture, miss)
+    low, high, _, _ = metastability.bisect(sweep, capture, miss, "boundary", seeds)
     if metastability.FLOOR_MARGIN * (high - low) > min(TDC):
         raise SimulationError(f"{sweep.bench.cell.name} {sweep.edge} data: the bisection stopped at a bracket of {high - low:.3g} s, "
                               f"too wide for Tdc {min(TDC):.3g} s")

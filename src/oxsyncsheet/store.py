@@ -9,6 +9,16 @@ class RecordError(RuntimeError):
     pass
 
 
+def section(record, keys, error):
+    """The value under a path of nested keys, or error(path) raised for the first part of the path that is missing."""
+    value = record
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            raise error(".".join(keys[:depth + 1]))
+        value = value[key]
+    return value
+
+
 # read the umask once, since reading it means setting it for the whole process
 UMASK = os.umask(0)
 os.umask(UMASK)

@@ -99,17 +99,12 @@ def grid(process, shipped, refined=()):
 
 
 def _take(record, where, *keys):
-    value = record
-    for depth, key in enumerate(keys):
-        if not isinstance(value, dict) or key not in value:
-            raise ScalingError(f"{where} has no {'.'.join(keys[:depth + 1])}")
-        value = value[key]
-    return value
+    return store.section(record, keys, lambda path: ScalingError(f"{where} has no {path}"))
 
 
-def _number(value, where, name):
+def _number(value, where, name, error=ScalingError):
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise ScalingError(f"{where} gives {name} as {value!r}, not a finite number")
+        raise error(f"{where} gives {name} as {value!r}, not a finite number")
     return float(value)
 
 

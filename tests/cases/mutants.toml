@@ -49,7 +49,7 @@ tests = ["tests/test_release.py"]
 # metastability sweep
 [[mutant]]
 file = "src/oxsyncsheet/measure/metastability.py"
-line = 85
+line = 94
 old = "after[-1]"
 new = "after[0]"
 what = "Q's time is its last 50% crossing after the event"
@@ -57,7 +57,7 @@ tests = ["tests/test_sweep.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/measure/metastability.py"
-line = 307
+line = 351
 old = "boundary + width"
 new = "boundary - width"
 what = "the convergence bracket spans both sides of the boundary"
@@ -65,7 +65,7 @@ tests = ["tests/test_sweep.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/measure/metastability.py"
-line = 328
+line = 376
 old = 'full["master"] - reference["time"]'
 new = 'full["master"] + reference["time"]'
 what = "the convergence check compares Textra, the master time less the reference time"
@@ -74,7 +74,7 @@ tests = ["tests/test_sweep.py"]
 # fit
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 180
+line = 182
 old = "log_tdc[-1] + DEEP_SPAN"
 new = "log_tdc[0] + DEEP_SPAN"
 what = "the deepest decade is counted up from the smallest Tdc"
@@ -82,7 +82,7 @@ tests = ["tests/test_fit.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 190
+line = 192
 old = "> SLOPE_TOLERANCE"
 new = ">= SLOPE_TOLERANCE"
 what = "a local slope exactly at the tolerance stays in the regime"
@@ -90,7 +90,7 @@ tests = ["tests/test_fit.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 176
+line = 178
 old = "np.log(tdc)"
 new = "np.log10(tdc)"
 what = "the deepest decade is one decade of Tdc, measured in natural log"
@@ -98,7 +98,7 @@ tests = ["tests/test_fit.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 240
+line = 242
 old = "> math.log(HAND_TW_FACTOR)"
 new = ">= math.log(HAND_TW_FACTOR)"
 what = "Tw by hand exactly at the factor of the fitted Tw is accepted"
@@ -106,7 +106,7 @@ tests = ["tests/test_fit.py::test_hand_tw_factor_is_inclusive"]
 
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 226
+line = 228
 old = "ratios[worst] > 1"
 new = "ratios[worst] >= 1"
 what = "a held-out error exactly at its allowance is accepted"
@@ -114,7 +114,7 @@ tests = ["tests/test_fit.py::test_holdout_ratio_is_inclusive"]
 
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 216
+line = 218
 old = "tau <= 0"
 new = "tau < 0"
 what = "tau by hand of exactly zero is refused"
@@ -122,7 +122,7 @@ tests = ["tests/test_fit.py::test_hand_tau_at_or_below_zero_is_refused"]
 
 [[mutant]]
 file = "src/oxsyncsheet/fit.py"
-line = 181
+line = 183
 old = "len(deep) < 2"
 new = "len(deep) <= 2"
 what = "a deepest decade of exactly three points is enough"
@@ -131,7 +131,7 @@ tests = ["tests/test_fit.py::test_deepest_decade_needs_three_points"]
 # setup and hold
 [[mutant]]
 file = "src/oxsyncsheet/measure/constraints.py"
-line = 55
+line = 57
 old = "- timeline.event"
 new = "+ timeline.event"
 what = "the nominal delay is counted from the clock event"
@@ -139,7 +139,7 @@ tests = ["tests/test_constraints.py"]
 
 [[mutant]]
 file = "src/oxsyncsheet/measure/constraints.py"
-line = 119
+line = 122
 old = "+ 0.3e-9"
 new = "- 0.3e-9"
 what = "the window is twice the slower nominal delay plus 0.3 ns"

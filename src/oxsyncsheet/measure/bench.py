@@ -1,5 +1,6 @@
 # Testbench around one cell in one session
 import hashlib
+import importlib
 import math
 import re
 from pathlib import Path
@@ -42,8 +43,52 @@ CAPTURE_START = 1e-9
 CAPTURE_DOUBLINGS = 8
 
 
+# Simulator options of every run, on the deck's .option line. They and the
+# sweep's edge step were chosen by a rule stated before the study set of
+# tools/rule_study.py was run: the most edges of the set with a model.
+OPTIONS = "reltol=1e-5 vntol=1e-9 abstol=1e-15"
+
+# stimulus module of each kind of cell in the cell table, next to this file
+KINDS = {"dff": "dff"}
+
+
+def kind_of(cell):
+    """The module that builds the stimulus of the cell's kind."""
+    if cell.kind not in KINDS:
+        raise SimulationError(f"{cell.name} is a cell of kind {cell.kind}, whose bench module is not built yet")
+    return importlib.import_module(f".{KINDS[cell.kind]}", __package__)
+
+
+def kind_source(cell):
+    kind_of(cell)
+    return Path(__file__).with_name(f"{KINDS[cell.kind]}.py")
+
+
+def until_captured(holder, run_once, what):
+    """The result of run_once once the output lies inside the capture span, which doubles after each miss.
+
+    run_once returns the result and None, or None and a phrase that says what
+    lay outside holder.capture. After CAPTURE_DOUBLINGS doublings the last
+    miss is raised.
+    """
+    for _ in range(CAPTURE_DOUBLINGS + 1):
+        result, outside = run_once()
+        if outside is None:
+            return result
+        holder.capture *= 2
+    raise SimulationError(f"{what}: {outside} after {CAPTURE_DOUBLINGS} doublings")
+
+
 class StepBudget(SimulationError):
     """A run whose step rule plans more steps than the budget."""
+
+
+def check_budget(rule, stop, what):
+    """Refuse a run, or a run planned ahead, whose step rule plans more steps than the budget."""
+    planned = rule.planned(stop)
+    if planned > STEP_BUDGET:
+        raise StepBudget(f"{what}: the step rule plans {planned} steps over {stop:.4g} s, above the budget of {STEP_BUDGET}")
+    return planned
 
 
 def merge(windows):
@@ -94,9 +139,6 @@ class StepRule:
         # a count a rounding error above a whole number is that number
         return math.ceil(inside / self.fine + (stop - inside) / self.coarse - 1e-9)
 
-    def halved(self):
-        return StepRule(self.coarse / 2, self.fine / 2, self.windows)
-
     def resolves(self, moments):
         """Whether every moment lies where the rule steps fine, as it does everywhere without windows."""
         if not self.windows:
@@ -107,12 +149,54 @@ _templates = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), unde
                                 trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
 
 
-def deck_sources():
-    return sorted(DECKS.glob("*.j2"))
-
-
 def render(template, **values):
     return _templates.get_template(template).render(**values)
+
+
+def latch_pairs(cell):
+    pairs = {"master": cell.master}
+    if cell.slave:
+        pairs["slave"] = cell.slave
+    return pairs
+
+
+def probe_name(cell_name):
+    return f"{cell_name}_latch"
+
+
+def deck_values(cell, ports):
+    """Values of the deck that follow from the cell row and the port order of its netlist."""
+    latches = latch_pairs(cell)
+    extra = {}
+    for latch, pair in latches.items():
+        extra[pair[0]], extra[pair[1]] = f"{latch}_a", f"{latch}_b"
+    nodes = [node for pair in latches.values() for node in pair]
+    wiring = connections(cell, ports, {}) + [extra[node] for node in nodes]
+    return {"cell": cell.name, "clock_level": 0, "held": cell.held, "outputs": cell.outputs, "latches": list(latches),
+            "connections": wiring, "subckt": probe_name(cell.name)}
+
+
+class Placeholder:
+    """Deck text that stands in for a value of the corner, the machine or a path; a product keeps its factor."""
+
+    def __init__(self, text):
+        self.text = text
+
+    def __str__(self):
+        return self.text
+
+    def __rmul__(self, factor):
+        return Placeholder(f"{factor}*{self.text}")
+
+
+PLACEHOLDERS = {"point": Placeholder("<corner>"), "header": None, "models": Placeholder("<models>"), "process": Placeholder("<process>"),
+                "netlist": Placeholder("<netlist>"), "temp": Placeholder("<temp>"), "options": OPTIONS, "vdd": Placeholder("<vdd>"),
+                "load": Placeholder("<load>")}
+
+
+def hashed_deck(cell, ports):
+    """The testbench deck of the cell with placeholders for the corner, the machine and the paths, for the record hashes."""
+    return render("testbench.sp.j2", **deck_values(cell, ports), **PLACEHOLDERS)
 
 
 def connections(cell, ports, extra=None):
@@ -192,8 +276,9 @@ def crossing(time, volts, level, direction, after, what, may_lack=False, last=Fa
 class Bench:
     """A cell's testbench loaded once into a session at one process corner."""
 
-    def __init__(self, cell, corner, netlist, folder, kit=None, progress=None, load=3.44e-15, options="reltol=1e-3", header=None):
+    def __init__(self, cell, corner, netlist, folder, kit=None, progress=None, load=3.44e-15, options=None, header=None):
         self.cell = cell
+        self.kind = kind_of(cell)
         self.corner = corner
         self.kit = None if header else kit or kitmodule.Kit()
         self.netlist = Path(netlist)
@@ -205,24 +290,16 @@ class Bench:
         self.capture = CAPTURE_START
 
         # expose the latch nodes as ports of a copy of the subcircuit
-        self.latches = {"master": cell.master}
-        if cell.slave:
-            self.latches["slave"] = cell.slave
+        self.latches = latch_pairs(cell)
         nodes = []
-        for latch, pair in self.latches.items():
-            check_latch(self.netlist, cell.name, pair)
+        for pair in self.latches.values():
+            check_latch(self.netlist, cell.name, pair, cell.held)
             nodes += pair
-        probe, subckt = probe_netlist(self.netlist, cell.name, nodes, folder)
-        extra = {}
-        for latch, pair in self.latches.items():
-            extra[pair[0]], extra[pair[1]] = f"{latch}_a", f"{latch}_b"
-        wiring = connections(cell, self.ports, {}) + [extra[node] for node in nodes]
+        probe, _ = probe_netlist(self.netlist, cell.name, nodes, folder)
 
-        self.deck = render("testbench.sp.j2", cell=cell.name, point=corner.name, header=header and Path(header).resolve(),
-                           models=self.kit and self.kit.models(), process=corner.process,
-                           netlist=probe.resolve(), temp=corner.temp, options=options, vdd=corner.vdd,
-                           clock_level=0, held=cell.held, outputs=cell.outputs, load=load,
-                           latches=list(self.latches), connections=wiring, subckt=subckt)
+        self.deck = render("testbench.sp.j2", **deck_values(cell, self.ports), point=corner.name, header=header and Path(header).resolve(),
+                           models=self.kit and self.kit.models(), process=corner.process, netlist=probe.resolve(), temp=corner.temp,
+                           options=options or OPTIONS, vdd=corner.vdd, load=load)
         Path(folder, "testbench.sp").write_text(self.deck)
         self.session = Session(cell.short, corner.name, progress=progress)
         self.session.load(self.deck, corner.temp)
@@ -266,10 +343,7 @@ class Bench:
         rule plans more steps than the budget is refused before it starts.
         """
         rule = rule if isinstance(rule, StepRule) else StepRule(rule)
-        planned = rule.planned(stop)
-        if planned > STEP_BUDGET:
-            raise StepBudget(f"{self.cell.name} at {self.point}, {stimulus}: the step rule plans {planned} steps over {stop:.4g} s, "
-                             f"above the budget of {STEP_BUDGET}")
+        check_budget(rule, stop, f"{self.cell.name} at {self.point}, {stimulus}")
         self.session.alter("@vclock[pwl]", pwl(clock, stop))
         self.session.alter("@vdata[pwl]", pwl(data, stop))
         names = ["time", "v(clock)", "v(data)", *(f"v(out_{output.lower()})" for output in self.cell.outputs), *vectors]
@@ -331,17 +405,64 @@ def drives(devices, gate, target, supply, kind, depth=3):
     return False
 
 
-def check_latch(netlist, cell, nodes):
-    """Both storage nodes exist and each drives the other through a CMOS inverting stage."""
+def hold_pins(devices, held, cell):
+    """The transistors with the held pins at their levels: one turned on becomes a wire, one turned off is removed.
+
+    The two ends of a wire are joined into one node, named after the rail
+    where one end is a rail. Returns the remaining transistors and the name of
+    every joined node.
+    """
+    rails = set(SUPPLY_PINS)
+    names = {}
+
+    def named(node):
+        while node in names:
+            node = names[node]
+        return node
+
+    # join the ends of each transistor that a held pin turns on
+    remaining = []
+    for drain, gate, source, model in devices:
+        if gate not in held:
+            remaining.append((drain, gate, source, model))
+            continue
+        level = held[gate]
+        if level not in (0, 1):
+            raise SimulationError(f"held pin {gate} of {cell} is at level {level}, not 0 or 1, so the latch check cannot switch its transistors")
+        if ("nfet" in model) != bool(level):
+            continue
+        first, second = named(drain), named(source)
+        if first == second:
+            continue
+        if first in rails and second in rails:
+            raise SimulationError(f"held pin {gate} = {level} joins {first} to {second} in {cell}")
+        if first in rails:
+            first, second = second, first
+        names[first] = second
+
+    # rename the terminals of what is left
+    joined = [(named(drain), named(gate), named(source), model) for drain, gate, source, model in remaining]
+    return joined, named
+
+
+def check_latch(netlist, cell, nodes, held=None):
+    """Both storage nodes exist and each drives the other through a CMOS inverting stage.
+
+    held gives the side pins at their levels (1 high, 0 low), whose
+    transistors conduct as wires or are removed before the stages are sought.
+    """
     devices = node_graph(netlist, cell)
     present = {node for d, g, s, model in devices for node in (d, g, s)}
     missing = [node for node in nodes if node not in present]
     if missing:
         raise SimulationError(f"latch node {', '.join(missing)} is not in the netlist of {cell}")
+    devices, named = hold_pins(devices, held or {}, cell)
     first, second = nodes
+    if named(first) in SUPPLY_PINS or named(second) in SUPPLY_PINS or named(first) == named(second):
+        raise SimulationError(f"the held pins join {first} or {second} to a rail or to each other in {cell}, so the two nodes form no latch")
     for source, target in ((first, second), (second, first)):
-        pulls_down = drives(devices, source, target, "VGND", "nfet")
-        pulls_up = drives(devices, source, target, "VPWR", "pfet")
+        pulls_down = drives(devices, named(source), named(target), "VGND", "nfet")
+        pulls_up = drives(devices, named(source), named(target), "VPWR", "pfet")
         if not (pulls_down and pulls_up):
             raise SimulationError(f"{source} does not drive {target} through an inverting stage in {cell}, so the two nodes form no latch")
     return True
@@ -353,7 +474,7 @@ def probe_netlist(netlist, cell, nodes, folder):
     header = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
     if not header:
         raise SimulationError(f"{netlist} holds no subcircuit {cell}")
-    probe = f"{cell}_latch"
+    probe = probe_name(cell)
     rewritten = text.replace(header[0], f".subckt {probe} {header[1]} {' '.join(nodes)}")
     rewritten = re.sub(rf"^\.ends\s+{re.escape(cell)}\s*$", f".ends {probe}", rewritten, flags=re.M | re.I)
     path = Path(folder) / f"{probe}.spice"
@@ -371,63 +492,3 @@ def source_hash(paths, extra=()):
         digest.update(str(item).encode())
     return digest.hexdigest()
 
-
-class Timeline:
-    """Stimulus of one sampling event: a preconditioning event, the opposite edge, then the sampling event.
-
-    Delta is the data's 50% time minus the sampling event's 50% time. The data
-    starts at its old level, so the preconditioning event stores the old value
-    before the data moves. With prepare, the data starts at the new level
-    instead and moves to the old one between the events, so that the sampling
-    event must switch the output to the old value.
-    """
-
-    def __init__(self, cell, vdd, clock_slew, data_slew, delta, edge, window, prepare=False, pace=1.0):
-        if cell.storage != "ff":
-            raise NotImplementedError(f"{cell.name} is a latch, whose stimulus is not built yet")
-        settle, lead, gap = 0.4e-9 * pace, 0.1e-9 * pace, 0.6e-9 * pace
-        clock_full, data_full = clock_slew / RAMP_SHARE, data_slew / RAMP_SHARE
-        high = vdd
-        rest, active = (0.0, high) if cell.event == "rise" else (high, 0.0)
-        old, new = (0.0, high) if edge == "rise" else (high, 0.0)
-
-        # place the three clock edges
-        first = clock_full / 2 + lead
-        second = first + clock_full + settle
-        earliest_data = first + clock_full / 2 + settle
-        event = max(second + clock_full + settle, earliest_data - delta + data_full / 2)
-        if prepare:
-            earliest_data = max(earliest_data, second) + data_full / 2
-            event = max(event, earliest_data + data_full + settle + gap, earliest_data + data_full + lead - delta)
-        self.first, self.second, self.event = first, second, event
-        self.clock_slew, self.data_slew, self.delta = clock_slew, data_slew, delta
-        self.prepare_time = earliest_data if prepare else None
-        self.data_time = event + delta
-        self.stop = event + clock_full / 2 + window
-        self.clock = ramp(first, clock_slew, rest, active) + ramp(second, clock_slew, active, rest) + ramp(event, clock_slew, rest, active)
-        self.data = ramp(self.data_time, data_slew, old, new)
-        if prepare:
-            self.data = ramp(earliest_data, data_slew, new, old) + self.data
-        self.old, self.new, self.vdd = old, new, vdd
-        self.stored = old if prepare else new
-
-    def windows(self, capture, data_span=None):
-        """Windows of the fine step: around each clock edge, the capture after the sampling event, and the data edges.
-
-        The sampling data edge's window spans the data arrivals of data_span,
-        a (earliest, latest) pair of deltas, so that it stays fixed while the
-        data edge moves inside it. Without data_span it is the edge's own.
-        """
-        found = [edge_window(time, self.clock_slew) for time in (self.first, self.second, self.event)]
-        found.append((self.event, self.event + self.clock_slew / RAMP_SHARE / 2 + capture))
-        if self.prepare_time is not None:
-            found.append(edge_window(self.prepare_time, self.data_slew))
-        earliest, latest = data_span or (self.delta, self.delta)
-        found.append((edge_window(self.event + earliest, self.data_slew)[0], edge_window(self.event + latest, self.data_slew)[1]))
-        return found
-
-    def clock_pwl(self):
-        return self.clock
-
-    def data_pwl(self):
-        return self.data

@@ -2,7 +2,7 @@
 import numpy as np
 
 from ..ngspice import SimulationError
-from .bench import CAPTURE_DOUBLINGS, StepRule, Timeline, crossing
+from .bench import StepRule, crossing, kind_of, until_captured
 
 # clock and data slews of the tables, and the load as a point of the delay tables' index
 SLEWS = [10e-12, 122.5e-12, 1.5e-9]
@@ -44,17 +44,19 @@ def nominal_delay(bench, clock_slew, data_slew, edge, window):
     The capture span doubles until the output crosses inside it.
     """
     early = -(data_slew / 0.6 + 0.5e-9 * bench.pace)
-    timeline = Timeline(bench.cell, bench.vdd, clock_slew, data_slew, early, edge, window, pace=bench.pace)
+    timeline = kind_of(bench.cell).Timeline(bench.cell, bench.vdd, clock_slew, data_slew, early, edge, window, pace=bench.pace)
     what = f"nominal {edge} data, clock slew {clock_slew:.4g} s"
     direction = 1 if timeline.new > timeline.old else -1
-    for _ in range(CAPTURE_DOUBLINGS + 1):
+
+    def run_once():
         rule = step_rule(bench, timeline, bench.capture)
         waves = bench.transient(what, timeline.clock, timeline.data, timeline.stop, rule, "constraints")
         moment = crossing(waves["time"], bench.output(waves), bench.vdd / 2, direction, timeline.event, f"{bench.cell.name} {what}")
-        if rule.resolves([moment]):
-            return moment - timeline.event
-        bench.capture *= 2
-    raise SimulationError(f"{bench.cell.name} {what}: the output crosses outside the capture window after {CAPTURE_DOUBLINGS} doublings")
+        if not rule.resolves([moment]):
+            return None, "the output crosses outside the capture window"
+        return moment - timeline.event, None
+
+    return until_captured(bench, run_once, f"{bench.cell.name} {what}")
 
 
 def bisect(passes, bracket, limit):
@@ -104,6 +106,7 @@ def measure(bench, clock_slews, data_slews, load):
     """Setup and hold tables for both data edges, one row per clock slew and one column per data slew."""
     bench.set_load(load)
     cell = bench.cell
+    stimulus = kind_of(cell)
     result = {"index_clock_slew": list(clock_slews), "index_data_slew": list(data_slews), "load": load,
               "push_out": PUSH_OUT, "glitch": GLITCH, "resolution": RESOLUTION}
     nominal = {}
@@ -124,7 +127,8 @@ def measure(bench, clock_slews, data_slews, load):
 
                 def passes(value, kind=kind, clock_slew=clock_slew, data_slew=data_slew, window=window, what=what, reference=reference):
                     delta = -value if kind == "setup" else value
-                    timeline = Timeline(cell, bench.vdd, clock_slew, data_slew, delta, edge, window, prepare=kind == "hold", pace=bench.pace)
+                    timeline = stimulus.Timeline(cell, bench.vdd, clock_slew, data_slew, delta, edge, window, prepare=kind == "hold",
+                                                 pace=bench.pace)
                     # the capture span holds any output that passes the push-out limit
                     rule = step_rule(bench, timeline, 2 * reference)
                     waves = bench.transient(f"{what} at {value:.6g} s", timeline.clock, timeline.data, timeline.stop, rule, "constraints")

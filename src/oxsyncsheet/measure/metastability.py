@@ -5,13 +5,16 @@ from typing import NamedTuple, Optional
 import numpy as np
 
 from ..ngspice import SimulationError
-from .bench import CAPTURE_DOUBLINGS, CAPTURE_START, EDGE_MARGIN, STEP_BUDGET, StepBudget, StepRule, Timeline, crossings
+from .bench import CAPTURE_START, EDGE_MARGIN, STEP_BUDGET, StepRule, check_budget, crossings, kind_of, until_captured
 
 # data and clock slew of the sweep, the middle of the constraint tables
 SWEEP_SLEW = 122.5e-12
 
 COARSE_STEP = 20e-12
 COARSE_LIMIT = 50
+# the coarse bracket is narrowed to this width, never scaled by the pace, before the data-edge window is fixed on it
+BRACKET = 20e-12
+NARROWING_LIMIT = 40
 FLOOR = 1e-19
 BISECTION_LIMIT = 64
 DEEPEST = 1e-10
@@ -20,7 +23,7 @@ FLOOR_MARGIN = 100
 WINDOW_TAUS = 30
 STEP_TAUS = 73
 # steps per slew inside the windows around the input edges and the capture
-EDGE_STEPS = 8
+EDGE_STEPS = 16
 CONVERGENCE_BRACKET = 1e-15
 CONVERGENCE_WIDENINGS = 12
 CONVERGENCE_POINTS = 3
@@ -50,31 +53,37 @@ class Sweep:
 
     The step rule of a run is maxstep outside its windows and edge_step inside
     them: around each input edge and over the capture span after the sampling
-    event. The sampling data edge's window covers data_span, which each stage
-    of the sweep fixes, or the edge itself when data_span is None.
+    event. The sampling data edge's window covers data_span, a pair of data
+    arrivals relative to the sampling event, or the edge itself when data_span
+    is None. The sweep fixes data_span once the boundary is bracketed, and
+    every later run, the replay's too, steps on that one grid.
     """
 
-    def __init__(self, bench, edge, clock_slew, data_slew, load, window, maxstep, edge_step=None, capture=CAPTURE_START):
+    def __init__(self, bench, edge, clock_slew, data_slew, load, window, maxstep, edge_step=None, capture=CAPTURE_START,
+                 data_span=None):
         self.bench, self.edge = bench, edge
         self.clock_slew, self.data_slew, self.load, self.window = clock_slew, data_slew, load, window
         self.maxstep = maxstep
         self.edge_step = edge_step_for(clock_slew, data_slew) if edge_step is None else edge_step
         self.capture = capture
-        self.data_span = None
+        self.data_span = data_span
         self.runs = 0
         self.steps = 0
 
-    def near(self, boundary):
-        """Fix the data edge's window over every run of the deep sweep around this boundary."""
-        self.data_span = (boundary - DEEPEST, boundary + DEEPEST)
+    def timeline(self, delta):
+        bench = self.bench
+        return kind_of(bench.cell).Timeline(bench.cell, bench.vdd, self.clock_slew, self.data_slew, delta, self.edge, self.window,
+                                            pace=bench.pace)
+
+    def rule(self, timeline):
+        return StepRule(self.maxstep, self.edge_step, timeline.windows(self.capture, self.data_span))
 
     def outcome(self, delta, stage):
         """Capture, the master's last crossing and the output's last 50% crossing after the event."""
         bench = self.bench
-        timeline = Timeline(bench.cell, bench.vdd, self.clock_slew, self.data_slew, delta, self.edge, self.window, pace=bench.pace)
+        timeline = self.timeline(delta)
         what = f"{bench.cell.name} metastability {self.edge} data, {stage}, delta {delta:.17g} s"
-        rule = StepRule(self.maxstep, self.edge_step, timeline.windows(self.capture, self.data_span))
-        waves = bench.transient(what, timeline.clock, timeline.data, timeline.stop, rule, "metastability",
+        waves = bench.transient(what, timeline.clock, timeline.data, timeline.stop, self.rule(timeline), "metastability",
                                 vectors=bench.latch_vectors("master"))
         self.runs += 1
         self.steps += bench.session.steps
@@ -92,16 +101,17 @@ def nominal(sweep, setup, where):
     later run.
     """
     sweep.data_span = None
-    for _ in range(CAPTURE_DOUBLINGS + 1):
+
+    def run_once():
         run = sweep.outcome(-setup, "nominal at setup")
         if not run.captured or run.q is None:
             raise SimulationError(f"{where}: no capture at the setup arrival")
-        if run.q <= sweep.capture:
-            sweep.capture = run.q
-            return run
-        sweep.capture *= 2
-    raise SimulationError(f"{where}: the output crosses {run.q:.4g} s after the event, outside the capture window "
-                          f"after {CAPTURE_DOUBLINGS} doublings")
+        if run.q > sweep.capture:
+            return None, f"the output crosses {run.q:.4g} s after the event, outside the capture window"
+        sweep.capture = run.q
+        return run, None
+
+    return until_captured(sweep, run_once, where)
 
 
 def coarse(sweep, setup):
@@ -117,12 +127,49 @@ def coarse(sweep, setup):
     raise SimulationError(f"{sweep.bench.cell.name} {sweep.edge} data: still captured {COARSE_LIMIT} coarse steps after the setup arrival")
 
 
-def bisect(sweep, capture, miss, stage):
+def narrow(sweep, capture, miss):
+    """Halve the coarse bracket, on the edge's own window, until it is no wider than BRACKET."""
+    sweep.data_span = None
+    for _ in range(NARROWING_LIMIT):
+        if miss - capture <= BRACKET:
+            return capture, miss
+        middle = (capture + miss) / 2
+        if sweep.outcome(middle, "bracket narrowing").captured:
+            capture = middle
+        else:
+            miss = middle
+    raise SimulationError(f"{sweep.bench.cell.name} {sweep.edge} data: the coarse bracket is still wider than {BRACKET:g} s "
+                          f"after {NARROWING_LIMIT} halvings")
+
+
+def data_window(capture, miss):
+    """The data arrivals that the data edge's window spans, from a bracket no wider than BRACKET."""
+    return (capture - DEEPEST, miss + DEEPEST)
+
+
+def fix_window(sweep, capture, miss):
+    """Fix the data-edge window on the narrowed bracket and run both ends again under it.
+
+    Returns the outcomes of the two ends, which seed the bisection.
+    """
+    sweep.data_span = data_window(capture, miss)
+    early = sweep.outcome(capture, "bracket under the data-edge window")
+    late = sweep.outcome(miss, "bracket under the data-edge window")
+    if not early.captured or late.captured:
+        raise SimulationError(f"{sweep.bench.cell.name} at {sweep.bench.point}, {sweep.edge} data: under the data-edge window the "
+                              f"bracket {capture:.6g} to {miss:.6g} s no longer holds the boundary: "
+                              f"{'captured' if early.captured else 'lost'} at its early end, {'captured' if late.captured else 'lost'} at its late end")
+    return early, late
+
+
+def bisect(sweep, capture, miss, stage, seeds=(None, None)):
     """Narrow the capture boundary to the floor, or until a halving changes nothing in the master or the output.
 
-    Returns the final bracket and the master times of its two ends.
+    Every run steps on the sweep's fixed data-edge window. seeds are the
+    outcomes already run at the two ends, if any. Returns the final bracket
+    and the master times of its two ends.
     """
-    ends = {True: (capture, None), False: (miss, None)}
+    ends = {True: (capture, seeds[0]), False: (miss, seeds[1])}
     for _ in range(BISECTION_LIMIT):
         (low, _), (high, _) = ends[True], ends[False]
         if high - low <= FLOOR:
@@ -130,7 +177,6 @@ def bisect(sweep, capture, miss, stage):
         middle = (low + high) / 2
         if middle in (low, high):
             break
-        sweep.data_span = (low, high)
         run = sweep.outcome(middle, stage)
         previous = ends[run.captured][1]
         ends[run.captured] = (middle, run)
@@ -159,7 +205,6 @@ def choose_side(sweep, boundary):
     Returns the side and the outcomes of both runs.
     """
     runs = {}
-    sweep.near(boundary)
     for side in ("capture", "miss"):
         delta = boundary - DEEPEST if side == "capture" else boundary + DEEPEST
         runs[side] = sweep.outcome(delta, f"side choice, {side} side")
@@ -195,7 +240,6 @@ def point(sweep, boundary, side, tdc, stage):
     crossing fails.
     """
     delta = boundary - tdc if side == "capture" else boundary + tdc
-    sweep.near(boundary)
     run = sweep.outcome(delta, stage)
     if run.captured != (side == "capture"):
         raise WrongSide(f"{sweep.bench.cell.name} at {sweep.bench.point}, {sweep.edge} data: the point at Tdc {tdc:.3g} s "
@@ -222,17 +266,15 @@ def agree(first, second):
     return abs(first - second) <= agreement_bound(first)
 
 
-def step_for(release_tau, edge_step=math.inf):
-    """Maximum timestep of the sweep outside the edge windows.
+def step_for(release_tau):
+    """Maximum timestep of the sweep outside the edge windows: the release tau over 73, with no cap.
 
-    It is the release tau over 73, the same count of steps per tau at every
-    point, but never above the edge step. At tt_025C_1v20 the hover at tau/73
-    (65 ps) gave deep points whose Textra moved 2.1% at Tdc 1e-17 s and whose
-    tau moved 4.2% at half the step, the same with a fine step through the
-    first 10 taus of the hover; at 30 ps tau still moved 4.8%, and at 15 ps
-    the whole convergence check passed.
+    It gives the same count of steps per tau of hover at every point. The
+    windows keep the edge step around every input edge and the capture, and
+    the data edge's window is the one fixed on the bracket, so that the
+    bisection, the deep sweep and the convergence runs step on one grid.
     """
-    return min(release_tau / STEP_TAUS, edge_step)
+    return release_tau / STEP_TAUS
 
 
 def edge_step_for(clock_slew, data_slew):
@@ -243,7 +285,7 @@ def edge_step_for(clock_slew, data_slew):
 def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
     bench.set_load(load)
     edge_step = edge_step_for(clock_slew, data_slew)
-    maxstep = step_for(release_tau, edge_step)
+    maxstep = step_for(release_tau)
     sweep = Sweep(bench, edge, clock_slew, data_slew, load, window=0.0, maxstep=maxstep, edge_step=edge_step)
     where = f"{bench.cell.name} at {bench.point}, {edge} data"
 
@@ -254,19 +296,22 @@ def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
     nominal_runs = sweep.runs
     sweep.window = tco + WINDOW_TAUS * release_tau
 
-    # refuse the sweep now if its convergence runs at half the step would pass the budget
-    timeline = Timeline(bench.cell, bench.vdd, clock_slew, data_slew, -setup, edge, sweep.window, pace=bench.pace)
-    planned = StepRule(maxstep / 2, edge_step / 2, timeline.windows(sweep.capture)).planned(timeline.stop)
-    if planned > STEP_BUDGET:
-        raise StepBudget(f"{where}: a run of the convergence check at half the step plans {planned} steps over "
-                         f"{timeline.stop:.4g} s, above the budget of {STEP_BUDGET}")
+    # refuse the sweep now if its convergence runs at half the step would pass the budget,
+    # with the data-edge window as wide as it will be, placed at the setup arrival
+    timeline = sweep.timeline(-setup)
+    planned = StepRule(maxstep / 2, edge_step / 2, timeline.windows(sweep.capture, data_window(-setup, -setup + BRACKET)))
+    check_budget(planned, timeline.stop, f"{where}: a run of the convergence check at half the step")
 
-    # boundary, stepping later from the nominal arrival
+    # boundary, stepping later from the nominal arrival, narrowed to BRACKET, then under one data-edge window
     capture, miss = coarse(sweep, setup)
     coarse_runs = sweep.runs
-    low, high, capture_time, miss_time = bisect(sweep, capture, miss, "bisection")
-    bisection_runs = sweep.runs - coarse_runs
+    capture, miss = narrow(sweep, capture, miss)
+    narrowing_runs = sweep.runs - coarse_runs
+    seeds = fix_window(sweep, capture, miss)
+    low, high, capture_time, miss_time = bisect(sweep, capture, miss, "bisection", seeds)
+    bisection_runs = sweep.runs - coarse_runs - narrowing_runs
     floor, boundary = high - low, (low + high) / 2
+    before_deep = sweep.runs
 
     # late side, then the deep sweep on it, whose first point is the side run
     side, side_runs = choose_side(sweep, boundary)
@@ -283,7 +328,7 @@ def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
             absent.append(tdc)
         else:
             points.append({"tdc": tdc, "master": run.master, "q": run.q})
-    deep_runs = sweep.runs - coarse_runs - bisection_runs
+    deep_runs = sweep.runs - before_deep
 
     # keep the fitted points a margin above a floor that a wrong-side run revealed
     below_floor = []
@@ -298,11 +343,10 @@ def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
     # Textra is taken from the master's time at the shallowest timed point
     reference = {"tdc": points[0]["tdc"], "time": points[0]["master"]}
 
-    # repeat at half the time step from a bracket widened up to the boundary's agreement bound
+    # repeat at half the time step, on the same data-edge window, from a bracket widened up to the boundary's agreement bound
     sweep.maxstep, sweep.edge_step = maxstep / 2, edge_step / 2
     width, bound = CONVERGENCE_BRACKET, agreement_bound(boundary)
     for _ in range(CONVERGENCE_WIDENINGS):
-        sweep.near(boundary)
         low_captured = sweep.outcome(boundary - width, "convergence bracket").captured
         high_captured = sweep.outcome(boundary + width, "convergence bracket").captured
         if low_captured and not high_captured:
@@ -319,29 +363,36 @@ def measure(bench, edge, clock_slew, data_slew, load, setup, release_tau):
     for full in deepest:
         run = point(sweep, half_boundary, side, full["tdc"], "convergence point")
         repeated.append({"tdc": full["tdc"], "master": run.master, "q": run.q})
+    # the reference point at half the step too, to tell a moved reference from a moved tail; it is not part of the check
+    tdc = reference["tdc"]
+    run = sweep.outcome(half_boundary - tdc if side == "capture" else half_boundary + tdc, "convergence reference")
+    reference_half = run.master if run.captured == (side == "capture") else None
     sweep.maxstep, sweep.edge_step = maxstep, edge_step
     convergence = {
         "maxstep": maxstep / 2, "edge_step": edge_step / 2, "boundary": half_boundary, "noise_floor": half_high - half_low, "points": repeated,
-        "tau_full": inverse_slope(deepest), "tau_half": inverse_slope(repeated),
+        "tau_full": inverse_slope(deepest), "tau_half": inverse_slope(repeated), "reference_time": reference_half,
     }
     checks = [("boundary", boundary, half_boundary), ("tau", convergence["tau_full"], convergence["tau_half"])]
     checks += [(f"Textra at Tdc {full['tdc']:.3g} s", full["master"] - reference["time"], half["master"] - reference["time"])
                for full, half in zip(deepest, repeated)]
     failed = [f"{name} {first:.6g} against {second:.6g} s" for name, first, second in checks if not agree(first, second)]
     convergence["passed"] = not failed
-    if failed:
-        raise SimulationError(f"{where}: convergence check missed at half the time step: {'; '.join(failed)}")
-
-    return {
+    result = {
         "data_slew": data_slew, "clock_slew": clock_slew, "load": load, "setup": setup,
         "tco": tco, "nominal_master": nominal_run.master,
-        "window": sweep.window, "release_tau": release_tau, "boundary": boundary, "noise_floor": floor,
+        "window": sweep.window, "data_window": list(sweep.data_span), "release_tau": release_tau, "boundary": boundary, "noise_floor": floor,
         "side": side, "side_times": {name: {"master": run.master, "q": run.q} for name, run in side_runs.items()},
         "capture_time": capture_time, "miss_time": miss_time,
         "reference": reference, "wrong_side_tdc": wrong_side, "below_floor": below_floor,
         "maxstep": maxstep, "edge_step": edge_step, "capture": sweep.capture, "edge_margin": EDGE_MARGIN,
         "step_budget": STEP_BUDGET, "steps": sweep.steps, "pace": bench.pace,
         "points": points, "absent": absent, "convergence": convergence,
-        "runs": {"nominal": nominal_runs, "coarse": coarse_runs - nominal_runs, "bisection": bisection_runs, "deep": deep_runs,
-                 "convergence": sweep.runs - coarse_runs - bisection_runs - deep_runs, "total": sweep.runs},
+        "runs": {"nominal": nominal_runs, "coarse": coarse_runs - nominal_runs, "narrowing": narrowing_runs, "bisection": bisection_runs,
+                 "deep": deep_runs, "convergence": sweep.runs - before_deep - deep_runs, "total": sweep.runs},
     }
+    if failed:
+        # the figures of a missed check travel with its error, for the reports that list the miss
+        error = SimulationError(f"{where}: convergence check missed at half the time step: {'; '.join(failed)}")
+        error.result = result
+        raise error
+    return result

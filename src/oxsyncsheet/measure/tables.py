@@ -2,7 +2,7 @@
 import numpy as np
 
 from ..ngspice import SimulationError
-from .bench import CAPTURE_DOUBLINGS, RAMP_SHARE, StepRule, crossing, edge_window, ramp
+from .bench import RAMP_SHARE, StepRule, crossing, kind_of, ramp, until_captured
 
 SLEW_RANGE = (10e-12, 1.5e-9)
 LOAD_RANGE = (0.5e-15, 162e-15)
@@ -34,26 +34,15 @@ def arc_run(bench, slew, load):
     inside it.
     """
     cell, vdd = bench.cell, bench.vdd
-    full, settle = slew / RAMP_SHARE, settle_time(load) * bench.pace
-    rest, active = (0.0, vdd) if cell.event == "rise" else (vdd, 0.0)
-    period = 2 * (full + settle)
-    events = [full / 2 + 0.1e-9 * bench.pace + k * period for k in range(3)]
-    clock = []
-    for event in events:
-        clock += ramp(event, slew, rest, active) + ramp(event + full + settle, slew, active, rest)
-    stop = events[-1] + full / 2 + settle
-    data_times = (events[0] + 0.75 * period, events[1] + 0.75 * period)
-    data = ramp(data_times[0], DATA_SLEW, vdd, 0.0) + ramp(data_times[1], DATA_SLEW, 0.0, vdd)
-    clock = clock[:-2]
-    edges = [edge_window(event + shift, slew) for event in events for shift in (0.0, full + settle)][:-1]
-    edges += [edge_window(moment, DATA_SLEW) for moment in data_times]
+    stimulus = kind_of(cell).ClockToOutput(cell, vdd, slew, DATA_SLEW, settle_time(load) * bench.pace, pace=bench.pace)
+    events, full = stimulus.events, stimulus.full
     bench.set_load(load)
     what = f"{cell.name} clock-to-output, slew {slew:.4g} s, load {load:.4g} F"
     low, high = 0.2 * vdd, 0.8 * vdd
-    for _ in range(CAPTURE_DOUBLINGS + 1):
-        captures = [(event, event + full / 2 + bench.capture) for event in events]
-        rule = StepRule(MAXSTEP * bench.pace, MAXSTEP, edges + captures)
-        waves = bench.transient(what, clock, [(0.0 + 1e-12, vdd)] + data, stop, rule, "tables")
+
+    def run_once():
+        rule = StepRule(MAXSTEP * bench.pace, MAXSTEP, stimulus.windows(bench.capture))
+        waves = bench.transient(what, stimulus.clock, stimulus.data, stimulus.stop, rule, "tables")
         time, volts = waves["time"], bench.output(waves)
 
         # check each event starts from a settled output
@@ -68,11 +57,12 @@ def arc_run(bench, slew, load):
         rise = crossing(time, volts, vdd / 2, 1, events[2] - full / 2, what)
         rise_low = crossing(time, volts, low, 1, events[2] - full / 2, what)
         rise_high = crossing(time, volts, high, 1, events[2] - full / 2, what)
-        if rule.resolves([fall, fall_low, fall_high, rise, rise_low, rise_high]):
-            return {"cell_fall": fall - events[1], "cell_rise": rise - events[2],
-                    "fall_transition": fall_low - fall_high, "rise_transition": rise_high - rise_low}
-        bench.capture *= 2
-    raise SimulationError(f"{what}: the output's crossings lie outside the capture window after {CAPTURE_DOUBLINGS} doublings")
+        if not rule.resolves([fall, fall_low, fall_high, rise, rise_low, rise_high]):
+            return None, "the output's crossings lie outside the capture window"
+        return {"cell_fall": fall - events[1], "cell_rise": rise - events[2],
+                "fall_transition": fall_low - fall_high, "rise_transition": rise_high - rise_low}, None
+
+    return until_captured(bench, run_once, what)
 
 
 NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

@@ -14,7 +14,7 @@ POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")
 SIDES = ("capture", "miss")
 
 # data pin attributes, each declared once with define()
-EDGE_QUANTITIES = ("tau", "tw", "reference", "reference_tdc", "q_tau", "mtbf_tau", "mtbf_tw", "tco", "boundary", "capture")
+EDGE_QUANTITIES = ("tau", "tw", "reference", "reference_tdc", "q_tau", "mtbf_tau", "mtbf_tw", "tco", "boundary", "capture", "window_early", "window_late")
 CELL_QUANTITIES = ("release_tau_master", "release_tau_slave", "data_slew", "clock_slew", "load", "maxstep", "edge_step")
 DEFINES = tuple(
     [(f"metastability_{quantity}_{edge}", "float") for quantity in EDGE_QUANTITIES for edge in EDGES]
@@ -106,6 +106,20 @@ def _scaled_table(rows, scale):
 
 def _placeholders(count):
     return ", ".join(str(place + 1) for place in range(count))
+
+
+def _data_window(section, edge, boundary):
+    """The data arrivals, early and late, that the sweep's data-edge window spans around the boundary."""
+    path = ("metastability", edge, "data_window")
+    window = section.get(*path)
+    if not isinstance(window, (list, tuple)) or len(window) != 2:
+        raise section.fail(path, f"holds {window!r}, not two numbers")
+    early, late = (section.check_number(value, path + (str(place),)) for place, value in enumerate(window))
+    if not early < late:
+        raise section.fail(path, f"holds {window!r}, whose early end is not before its late end")
+    if not early < boundary < late:
+        raise section.fail(path, f"holds {window!r}, which does not contain the boundary {boundary!r}")
+    return early, late
 
 
 def _cell_context(entry, corner_name, header, templates):
@@ -229,6 +243,11 @@ def _cell_context(entry, corner_name, header, templates):
         # keep the boundary to 1e-22 s, because the replay places points 1e-17 s from it
         boundary = section.number("metastability", edge, "boundary")
         attributes[f"metastability_boundary_{edge}"] = f"{boundary / time:.15g}"
+
+        # write the data-edge window in 17 digits, so that the replay steps on the sweep's own window
+        early, late = _data_window(section, edge, boundary)
+        attributes[f"metastability_window_early_{edge}"] = f"{early / time:.17g}"
+        attributes[f"metastability_window_late_{edge}"] = f"{late / time:.17g}"
     for edge in EDGES:
         side = section.get("metastability", edge, "side")
         if side not in SIDES:

@@ -51,7 +51,7 @@ The project uses the tools of the machine as they are installed: ngspice 45 with
 | `signoff/` | signoff configuration, locked limits, pending list |
 | `synth/` | the synchronizer RTL and the Yosys script |
 | `tests/` | unit and flow tests, `cases/`, `fixtures/`, `faults/` |
-| `tools/` | the mutant draw and the generators of the recorded release and sweep cases |
+| `tools/` | the mutant draw, the generators of the recorded release, sweep and PWL corner cases, and the study set that chose the simulator options and edge step |
 | `doc/` | method, records, MTBF, scaling, testing and the design review table |
 
 ## Other targets
