@@ -28,8 +28,12 @@ library, and it stands in ``signoff/pending`` with its measured error.
 
 The figures below come from the records of the batch above (tau by the fit
 and by the release of the master and the slave latch, and the MTBF window Tw,
-per data edge) and from the signoff run of these records with the lib of every
-replayed corner in place (median error of delays and slews against the kit).
+per data edge), measured again after the sweep took one data-edge window, the
+uncapped hover and the tighter simulator options. The median error of delays
+and slews against the kit is that of the signoff run of the earlier records
+with the lib of every replayed corner in place, and was not run again on
+these records; the tt figures are checked by every CI run, whose signoff
+liberty check reads both tt libraries.
 
 .. list-table:: dfxtp_1 at the shipped points
    :header-rows: 1
@@ -42,85 +46,97 @@ replayed corner in place (median error of delays and slews against the kit).
      - median kit error (%)
    * - tt_025C_1v80
      - in the library
-     - 72.37 / 71.08
+     - 72.40 / 71.11
      - 73.10 / 68.08
      - 19.53 / 11.97
      - 5.56
    * - tt_100C_1v80
      - in the library
-     - 54.05 / 53.57
-     - 54.78 / 51.68
+     - 54.06 / 53.56
+     - 54.78 / 51.67
      - 19.68 / 11.21
      - 4.34
    * - ss_100C_1v60
      - replayed, left out
-     - 168.31 / 164.92
-     - 171.41 / 183.96
+     - 168.32 / 162.41
+     - 171.40 / 183.95
      - 34.97 / 32.02
      - 10.45
    * - ff_n40C_1v56
      - replayed, left out
-     - 228.79 / 222.31
+     - 228.81 / 222.31
      - 224.47 / 205.92
-     - 19.03 / 18.53
+     - 19.03 / 18.51
      - 19.40
    * - ff_n40C_1v65
      - replayed, left out
-     - 123.03 / 119.82
-     - 121.89 / 111.18
+     - 123.10 / 119.97
+     - 121.89 / 111.17
      - 18.83 / 12.05
      - 18.22
    * - ff_100C_1v65
      - replayed, left out
-     - 52.68 / 52.00
+     - 52.67 / 51.99
      - 53.15 / 49.05
      - 19.39 / 10.69
      - 16.66
    * - ff_n40C_1v76
      - replayed, left out
-     - 70.66 / 68.59
+     - 70.63 / 68.58
      - 70.29 / 63.53
      - 18.05 / 10.73
      - 17.42
    * - ff_n40C_1v95
      - replayed, left out
-     - 38.39 / 37.64
+     - 38.39 / 37.45
      - 38.36 / 34.72
-     - 11.64 / 6.71
+     - 11.64 / 6.70
      - 16.81
    * - ff_100C_1v95
      - replayed, left out
-     - 34.13 / 34.08
+     - 34.12 / 34.08
      - 34.43 / 31.96
      - 11.17 / 5.97
      - 15.49
    * - ss_n40C_1v76
      - measured, not in signoff
-     - 580.56 / 576.77
-     - 589.07 / 550.77
-     - 31.90 / 18.51
-     - 4.24
-   * - ss_100C_1v40
+     - 580.33 / 576.72
+     - 589.07 / 550.76
+     - 31.86 / 18.51
+     -
+   * - ss_n40C_1v35
      - measured, not in signoff
-     - 538.09 / no model
-     - 549.46 / 615.53
-     - 57.44 / no model
+     - 55577 / 56815
+     - 61108 / 59117
+     - 100.21 / 101.94
+     -
+   * - ss_n40C_1v28
+     - measured, not in signoff
+     - 134792 / 137465
+     - 147414 / 148690
+     - 100.24 / 104.37
+     -
+   * - ss_100C_1v40
+     - failed
+     -
+     -
+     -
      -
    * - ss_n40C_1v60
-     - not measured
+     - failed
      -
      -
      -
      -
-   * - ss_n40C_1v44, ss_n40C_1v40, ss_n40C_1v35, ss_n40C_1v28
-     - not measured
+   * - ss_n40C_1v44, ss_n40C_1v40
+     - failed
      -
      -
      -
      -
 
 The MTBF takes, per data edge, the largest of the fitted tau and the two
-release taus, so at ff_n40C_1v56 it uses 228.79 ps for rising data and
+release taus, so at ff_n40C_1v56 it uses 228.81 ps for rising data and
 224.47 ps for falling data.
 
 Corners left out of the library
@@ -166,23 +182,28 @@ Points not in signoff
 ---------------------
 
 Seven points have no ``[[corner]]``, because a corner in the configuration runs
-the locked replay rows, and each of these would fail them:
+the locked replay rows, and each of these would fail them. No shipped point is
+refused by the step budget any more.
 
-- ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40 and ss_n40C_1v44 are refused by the
-  step budget of 30,000 steps at their first sweep run (375,485, 155,722,
-  85,049 and 52,844 planned steps), because their release taus of 21 ns to
-  147 ns stretch the run while the step stays at 15 ps.
-- ss_n40C_1v60 stops in its clock-to-Q table at a slew of 1.5 ns and a load of
-  162 fF. ngspice gives up with a timestep too small at the end of a clock
-  ramp, where the fine steps of 5 ps land 2e-20 s short of the ramp's corner
-  and ngspice tries to reach it in one step of that length.
-- ss_100C_1v40 has a record, but no point of its falling-data regime has an
-  output crossing, so it has no MTBF model for falling data.
-- ss_n40C_1v76 has a record, but its replay misses the held-out bound at
-  2.729: for rising data at Tdc 2.371e-13 s the master resolves at 1153.93 ps
-  against 1000.92 ps from the model. At the three deeper held-out points the
-  error is at most 0.072 of its allowance. The fit's regime for rising data
-  starts at 3.16e-14 s at this corner, so the shallowest held-out point lies
-  above it.
+- ss_n40C_1v28, ss_n40C_1v35 and ss_n40C_1v76 have records, but their
+  replays miss the held-out bound at the shallowest held-out point, Tdc
+  2.371e-13 s: 3.904, 3.151 and 2.767 of the allowance (falling, rising and
+  rising data), while every deeper held-out point lies within 0.20 of its
+  allowance. These
+  ratios come from ``replay.run`` on each corner's Liberty with the kit's
+  own models in this project's session, not from a signoff run. At
+  ss_n40C_1v28, falling data, the master resolves at 271.3 ns against
+  219.8 ns from the model.
+- ss_n40C_1v44 and ss_n40C_1v40 miss the convergence check for rising data:
+  Textra at Tdc 3.16e-17 s is 124.4 ns at the full step against 198.8 ns at
+  half the step at ss_n40C_1v44, and 296.1 ns against 317.0 ns at
+  ss_n40C_1v40, the case with two groups of deep points described in the
+  method.
+- ss_n40C_1v60 now passes its clock-to-Q table, after the fix of the step
+  callback at PWL corners, and misses the convergence check for falling data
+  (Textra at Tdc 3.16e-17 s 33.94 ns against 32.10 ns).
+- ss_100C_1v40 had a record under the earlier step rule. Measured again, its
+  rising-data sweep misses the convergence check (Textra at Tdc 1.78e-17 s
+  7.250 ns against 7.430 ns), so its record is no longer committed.
 
 .. include:: corners_kit_error.rst

@@ -167,17 +167,17 @@ it with a fresh run.
    ========================  ============  ====  ============  ==========  ===================  ==================  =============  ============  ========  ==========
    cell                      corner        data  tau fit (ps)  tau Q (ps)  release master (ps)  release slave (ps)  tau used (ps)  Tw used (ps)  tco (ps)  setup (ps)
    ========================  ============  ====  ============  ==========  ===================  ==================  =============  ============  ========  ==========
-   sky130_fd_sc_hd__dfxtp_1  tt_025C_1v80  rise  72.37         70.01       73.10                68.08               73.10          19.528        369.7     71.9
-   sky130_fd_sc_hd__dfxtp_1  tt_025C_1v80  fall  71.08         64.64       73.10                68.08               73.10          11.967        376.9     126.7
+   sky130_fd_sc_hd__dfxtp_1  tt_025C_1v80  rise  72.40         70.03       73.10                68.08               73.10          19.529        369.7     71.9
+   sky130_fd_sc_hd__dfxtp_1  tt_025C_1v80  fall  71.11         64.66       73.10                68.08               73.10          11.967        376.9     126.7
    ========================  ============  ====  ============  ==========  ===================  ==================  =============  ============  ========  ==========
 
    ======  ===========  ==========  =======  ======  ======  ====================  ==========  ===========  ===========  ============
    domain  clock (MHz)  data (MHz)  cell     chains  stages  slack rise/fall (ps)  chain MTBF  domain MTBF  traditional  least stages
    ======  ===========  ==========  =======  ======  ======  ====================  ==========  ===========  ===========  ============
-   core    200          20          dfxtp_1  16      2       4558/4496             4.02e+14    2.51e+13     2.51e+13     2
+   core    200          20          dfxtp_1  16      2       4558/4496             4.03e+14    2.52e+13     2.52e+13     2
    phy     500          125         dfxtp_1  32      3       1558/1496             3.93e+04    1.23e+03     1.23e+03     4
-   spi     50           12.5        dfxtp_1  8       2       19558/19496           3.35e+104   4.18e+103    4.18e+103    2
-   rtc     10           1           dfxtp_1  4       2       99558/99496           3.93e+581   9.84e+580    9.84e+580    2
+   spi     50           12.5        dfxtp_1  8       2       19558/19496           3.36e+104   4.19e+103    4.19e+103    2
+   rtc     10           1           dfxtp_1  4       2       99558/99496           3.98e+581   9.96e+580    9.96e+580    2
    chip                                      60                                                1.23e+03     6.55e+02
    ======  ===========  ==========  =======  ======  ======  ====================  ==========  ===========  ===========  ============
 
@@ -194,7 +194,7 @@ it with a fresh run.
 The chip is set by its 500 MHz domain, whose three stages leave 1.5 ns of
 slack each, and which needs four stages to reach its share of 4000 years.
 Both data edges use the master latch's release tau of 73.10 ps, the largest
-of the three (fitted 72.37 ps and 71.08 ps, slave release 68.08 ps). The
+of the three (fitted 72.40 ps and 71.11 ps, slave release 68.08 ps). The
 2-stage chain of the core domain is checked by hand in the unit tests, from
 the stated figures of a test library whose tau_MTBF is the master's release
 tau. Note that the fleet divides the product MTBF by the number of products

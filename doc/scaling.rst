@@ -53,8 +53,9 @@ analysis. At each point it measures:
   every point, nominal clock-to-Q, noise floor and the halved-step
   convergence check).
 
-The sweep's maximum time step is the point's release tau over 73, but never
-above 15.3 ps, one eighth of the slew; the clock-to-Q and constraint runs step
+The sweep's maximum time step is the point's release tau over 73, and 7.66 ps,
+one sixteenth of the slew, around the input edges and the capture, with one
+data-edge window from the bracket on; the clock-to-Q and constraint runs step
 at 5 ps around the input edges and the capture, and at 5 ps times the pace
 elsewhere. Every settling time of the stimuli stretches by the release tau
 over 100 ps where that exceeds 1, and a run that would plan more than 30,000
@@ -152,52 +153,41 @@ eight cores, so they are longer than on an idle one. Before the step rule,
 tt had 36 of 49 points with a model, and ss and ff had 15 and 6 under the
 output-timed sweep, whose records were stale since master timing.
 
-The release tau over the fitted tau lies between 0.986 (tt_n40C_1v60, rising
-data) and 1.048 (tt_025C_1v20, falling data) at tt, and between 0.981
-(ff_n40C_1v56, rising data) and 1.059 (ss_n40C_1v60, falling data) at the
-shipped ss and ff points. Against the tt grid measured before the step rule,
-four points gained a model: tt_025C_1v20 (fitted tau 4586 and 4556 ps against
-a release tau of 4775 ps), tt_085C_1v00, tt_000C_1v40 and tt_n40C_1v75. Four
-lost theirs, because their deepest points now move at half the step:
-tt_070C_1v20, tt_085C_1v40, tt_100C_1v60 and tt_125C_1v75. Every point
-without a model stands in ``signoff/pending`` with its reason:
+Every grid point was measured again after the sweep took one data-edge window
+from the bracket on, a hover step of tau/73 with no cap, an edge step of
+slew/16 and the options ``reltol=1e-5 vntol=1e-9 abstol=1e-15`` (see the
+method). Of the 120 points of the three tensors, 105 now have a model against
+85 before (tt 58 of 64 against 48, ss 26 of 32 against 18, ff 21 of 24
+against 19), and no point is refused by the step budget, which refused
+seventeen before. Of the 59 points that the interval check had added, 16 (all
+but one of tt's) were measured again before the check was run; the other 43
+were not, and their earlier records were withdrawn, because the check starts
+again from the tensor's intervals after a change of the measurement code.
+Every point without a model stands in ``signoff/pending`` with its reason:
 
 ============================================  ====================================================
 reason                                        points
 ============================================  ====================================================
-a run above the step budget                   tt_n40C_1v00, tt_000C_1v00, tt_025C_1v00,
-                                              tt_070C_1v00, tt_n40C_1v20, tt_000C_1v20;
-                                              ss_n40C_1v20, ss_025C_1v00, ss_025C_1v20,
-                                              ss_100C_1v00, ss_125C_1v00, ss_n40C_1v28,
-                                              ss_025C_1v28, ss_n40C_1v35, ss_n40C_1v40,
-                                              ss_n40C_1v44; ff_n40C_1v20
-tau or Textra at the deepest points moves at  tt_070C_1v20, tt_110C_1v20, tt_n40C_1v40,
-half the step                                 tt_085C_1v40, tt_100C_1v60, tt_125C_1v75,
-                                              tt_125C_1v80, tt_070C_1v85, tt_085C_1v95;
-                                              ss_100C_1v20, ss_125C_1v60; ff_n40C_1v40,
-                                              ff_125C_1v56, ff_125C_1v65
-too few points in the fit's regime, the deep  tt_100C_1v85, ss_025C_1v76, ff_100C_1v20
-points being noisy
+tau or Textra at the deepest points moves at  tt_085C_1v00, tt_100C_1v00, tt_100C_1v10,
+half the step                                 tt_n40C_1v20, tt_047C_1v40; ss_100C_1v40,
+                                              ss_100C_1v60, ss_n40C_1v40, ss_n40C_1v60;
+                                              ff_025C_1v20, ff_125C_1v56
+under the data-edge window the narrowed       tt_000C_1v00, ss_025C_1v00
+bracket no longer holds the boundary
+ngspice stops with a timestep too small on    tt_025C_1v50, tt_n40C_1v75
+the release switch's offset source
+(``voffset_slave#branch``) in a half-step run
 the master latch's release never leaves      ss_n40C_1v00
 100 mV
 ============================================  ====================================================
 
-No boundary moves more than its bound at half the step any more. The points
-over the budget are those whose release tau exceeds about 6 ns; a sweep run
-there would plan 38,000 to 2.5 million steps at 15.3 ps. The others miss at
-their deepest points (Tdc 1e-17 to 3e-17 s). At tt_070C_1v20 the three
-deepest master times at half the step keep the slope of the full step within
-0.1% (tau 1341 ps) but come 697 ps later, 4.5% of their Textra; the case is
-recorded in ``tests/cases/sweep_dfxtp_1_tt_070C_1v20_fall.json`` for the
-noise floor rule that the method does not have yet.
-
-Of the shipped points, tt_025C_1v80, tt_100C_1v80, all six ff points and
-four ss points have a model: ss_100C_1v40, ss_100C_1v60, ss_n40C_1v60 and
-ss_n40C_1v76. ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40 and ss_n40C_1v44
-(release taus of 147, 61, 33 and 21 ns) are refused by the step budget after
-their clock-to-Q, setup and hold. At ss_100C_1v40 the falling-data sweep has
-a model for the grid, but none of its regime's points has a Q crossing inside
-the window, so the MTBF's Tw of that edge could not be taken there.
+At tt_000C_1v00 and ss_025C_1v00 the data arrives 2.7 ns and 6.5 ns before
+the clock edge, and the bracket found on the edge's own window (the ramp and
+one ramp width on each side, then hover steps of tens of nanoseconds up to
+the clock's window) is lost at both ends once the wider data-edge window
+steps the internal nodes finely for another 100 ps. The two timestep
+failures appeared only under the tighter options, where the open release
+switch (1e13 ohm) leaves a branch current near abstol.
 
 The tt grid has a 70 C column beside the architecture's temperatures,
 because under the output-timed sweep its 85 C point at 1.80 V had no model,
@@ -290,35 +280,31 @@ them again on every landing. These rows are accuracy gates, and none stands
 in ``signoff/pending``. Every point lies in an interval whose centre passed
 the interval check (below), since a reader refuses any other.
 
-=================  ========================  =====================================  =====================================
+=================  ========================  =====================================  ========================  =====================================  =====================================
 point              interval                  rows (``vt_error_ratio``)              rows (``vt_textra_error_ratio``)
 =================  ========================  =====================================  =====================================
-tt 1.70 V, 60 C    1.67 to 1.75 V, 25 to     ``vt_middle_dfxtp_1``: 0.370           ``vt_textra_middle_dfxtp_1``: 0.391
+tt 1.70 V, 60 C    1.67 to 1.75 V, 25 to     ``vt_middle_dfxtp_1``: 0.372           ``vt_textra_middle_dfxtp_1``: 0.387
                    70 C
-tt 1.875 V,        1.85 to 1.95 V, 0 to      ``vt_last_supply_dfxtp_1``: 0.328      ``vt_textra_last_supply_dfxtp_1``:
-12.5 C             25 C                                                             0.326
-tt 1.90 V,         1.85 to 1.95 V, 110 to    ``vt_last_both_dfxtp_1``: 0.122        ``vt_textra_last_both_dfxtp_1``: 0.107
+tt 1.875 V,        1.85 to 1.95 V, 0 to      ``vt_last_supply_dfxtp_1``: 0.317      ``vt_textra_last_supply_dfxtp_1``:
+12.5 C             25 C                                                             0.315
+tt 1.90 V,         1.85 to 1.95 V, 110 to    ``vt_last_both_dfxtp_1``: 0.122        ``vt_textra_last_both_dfxtp_1``: 0.104
 117.5 C            125 C
-ss 1.55 V, 70 C    1.52 to 1.60 V, 62 to     ``vt_middle_ss_dfxtp_1``: 0.613        ``vt_textra_middle_ss_dfxtp_1``: 0.634
-                   100 C
+ss 1.30 V, 110 C   1.28 to 1.35 V, 100 to    ``vt_served_ss_dfxtp_1``: 0.375        ``vt_textra_served_ss_dfxtp_1``: 0.381
+                   125 C
+ff 1.85 V, 60 C    1.76 to 1.95 V, 25 to     ``vt_last_supply_ff_dfxtp_1``: 0.591   ``vt_textra_last_supply_ff_dfxtp_1``:
+                   100 C                                                            0.575
+ff 1.85 V,         1.76 to 1.95 V, 100 to    ``vt_last_both_ff_dfxtp_1``: 0.387     ``vt_textra_last_both_ff_dfxtp_1``:
+112.5 C            125 C                                                            0.272
 =================  ========================  =====================================  =====================================
 
-The figures of 1.70 V and 60 C and of 1.55 V and 70 C are those of ``signoff
-sim`` on this commit's records and check. The other two are those of
-``signoff run signoff/oxsyncsheet.toml`` (``make signoff``) on the grid before
-the interval check, whose intervals the check did not split. At 1.70 V, 60 C
-the worst figure is the rising-data master time at Tdc 2.37e-13 s,
-interpolated 8.8 ps late, and the worst Textra the falling-data one at Tdc
-2.37e-15 s, 17.3 ps late (Textra 882 ps). Before the check split 1.60 to
-1.75 V at 1.67 V, that point was interpolated from 1.60 V and missed by less
-than its bound (0.723 and 0.784), while the centre of the whole interval
-missed (1.025 and 1.108). At 1.55 V, 70 C the worst is the rising-data
-master time at Tdc 2.37e-14 s, 62.6 ps late. At 1.875 V, 12.5 C it is the
-rising-data master time at Tdc 2.37e-13 s, 6.0 ps late. At 1.90 V, 117.5 C
-the worst output-time figure is hold with rising data and the worst Textra
-the falling-data master time at Tdc 2.37e-14 s, 2.4 ps late. The two ff
-points, 1.85 V at 60 C and at 112.5 C, lie in intervals whose centres passed
-at 0.577 and 0.283, and signoff prints their own figures on every run.
+Every figure above is that of ``signoff sim signoff/oxsyncsheet.toml
+vt_dfxtp_1`` at the point, on the grid records measured under one data-edge
+window and the interval check made from them. The ss rows stood at 1.55 V and
+70 C before that re-measure. Measured again, ss_100C_1v60 misses the
+convergence check for falling data, so the interval 1.44 to 1.60 V and 25 to
+100 C lost a corner and is not served, and the rows moved to the one ss
+interval whose centre passed, at a point off its centre. Their limit is
+unchanged.
 
 Interval check
 --------------
@@ -377,6 +363,16 @@ again. A result stays valid for that run while the figures of its four
 corners are unchanged. A change of the code drops every result and every
 split, and the check starts again from the tensor's intervals, so the splits
 are derived afresh by the same rule.
+
+On the grid measured under one data-edge window the check ran once, with
+8 workers: 54 centres of the tensor's intervals and 2 of the halves whose
+points had been measured again, 7,662 runs in 5,741 core-seconds. It served
+26 intervals of tt, 1 of ss and 4 of ff. Its 25 splits need 33 points that
+have no record yet (13 of tt, 10 of ss and 10 of ff), because the refined
+points of the earlier check were measured again only for tt; their halves
+stand in ``signoff/pending`` until ``make scale PROCESS=P REFINED=1`` and a
+second ``make intervals`` have run. The three rounds of the rule are
+therefore not yet used on this grid.
 
 .. include:: scaling_intervals.rst
 
