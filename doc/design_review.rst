@@ -533,7 +533,8 @@ code and the bench, and every record was measured again once after them.
        ``tests/test_vt_replay.py::test_boundary_is_found_on_one_data_window``,
        ``tests/test_liberty.py::test_data_window_reads_back_as_written``,
        ``tests/test_libread.py::test_garbled_data_window_raises``; signoff's
-       held-out rows of ``meta_dfxtp_1`` at every committed corner
+       held-out rows of ``meta_dfxtp_1`` at the nine ``[[corner]]`` entries of
+       ``signoff/oxsyncsheet.toml``
    * - V4
      - A coarse bracket is 20 ps times the pace, 199 ns at tt_n40C_1v00, so a
        window fixed on it would cost about 32,000 steps at half step, found
