@@ -23,7 +23,7 @@ SIGNED = tt_025C_1v80 tt_100C_1v80
 
 SAMPLE = build/sample
 
-.PHONY: all characterize batch bench libraries histogram corners-doc liberty sample replay replay-vt intervals scaling-model scaling-doc scale mtbf unit signoff flow test committed pending check-temperature check-mtbf mutants
+.PHONY: all characterize batch bench libraries histogram corners-doc liberty sample replay replay-constraints replay-vt intervals scaling-model scaling-doc scale mtbf unit signoff flow test committed pending check-temperature check-mtbf mutants
 
 # characterise the default cell and write its Liberty
 all: $(PYTHON)
@@ -65,6 +65,10 @@ sample: $(PYTHON)
 
 replay:
 	@$(RUN) replay --cell $(CELL)
+
+# setup and hold of the written library against direct bisection between its points, under signoff
+replay-constraints:
+	@$(RUN) replay-constraints --cell $(CELL)
 
 # measure the voltage and temperature grid of one process; JOBS sessions at once, one per supply;
 # POINTS limits the run to the named grid points, REFINED=1 to the points that the interval check added and that have no record

@@ -99,10 +99,10 @@ liberty check reads both tt libraries.
      - 11.17 / 5.97
      - 15.49
    * - ss_n40C_1v76
-     - measured, not in signoff
-     - 580.33 / 576.72
-     - 589.07 / 550.76
-     - 31.86 / 18.51
+     - withdrawn
+     -
+     -
+     -
      -
    * - ss_n40C_1v35
      - measured, not in signoff
@@ -185,15 +185,18 @@ Seven points have no ``[[corner]]``, because a corner in the configuration runs
 the locked replay rows, and each of these would fail them. No shipped point is
 refused by the step budget any more.
 
-- ss_n40C_1v28, ss_n40C_1v35 and ss_n40C_1v76 have records, but their
-  replays miss the held-out bound at the shallowest held-out point, Tdc
-  2.371e-13 s: 3.904, 3.151 and 2.767 of the allowance (falling, rising and
-  rising data), while every deeper held-out point lies within 0.20 of its
-  allowance. These
-  ratios come from ``replay.run`` on each corner's Liberty with the kit's
-  own models in this project's session, not from a signoff run. At
-  ss_n40C_1v28, falling data, the master resolves at 271.3 ns against
-  219.8 ns from the model.
+- ss_n40C_1v28 and ss_n40C_1v35 have records, but their replays miss the
+  held-out bound at the shallowest held-out point, Tdc 2.371e-13 s: 3.904
+  and 3.151 of the allowance (falling and rising data), while every deeper
+  held-out point lies within 0.20 of its allowance. These ratios come from
+  ``replay.run`` on each corner's Liberty with the kit's own models in this
+  project's session, not from a signoff run. At ss_n40C_1v28, falling data,
+  the master resolves at 271.3 ns against 219.8 ns from the model.
+- ss_n40C_1v76 had a record whose replay missed the held-out bound by 2.767
+  of the allowance (rising data). Its constraint tables could not be refined:
+  the nominal clock-to-Q run of falling data at a clock slew of 1.242 ns
+  stops with a timestep too small on ``voffset_slave#branch``, so its record
+  is no longer committed.
 - ss_n40C_1v44 and ss_n40C_1v40 miss the convergence check for rising data:
   Textra at Tdc 3.16e-17 s is 124.4 ns at the full step against 198.8 ns at
   half the step at ss_n40C_1v44, and 296.1 ns against 317.0 ns at

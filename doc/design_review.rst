@@ -600,3 +600,23 @@ code and the bench, and every record was measured again once after them.
        ``tests/test_bench_kinds.py::test_deck_hash_follows_the_template_and_the_row_not_the_corner``,
        ``tests/test_bench_kinds.py::test_reset_flop_master_passes_with_reset_high``,
        ``tests/test_bench_kinds.py::test_nodes_that_form_no_latch_are_still_refused``
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - fault
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - Setup and hold tables on three slews missed direct runs between their
+       points by up to 16 times the bound.
+     - high
+     - Each table is refined at halfway points to half the bound.
+     - signoff row ``constraint_between_dfxtp_1``;
+       ``tests/test_constraint_tables.py``

@@ -40,11 +40,34 @@ divided by the supply, for the rising and the falling edge.
 Setup and hold
 --------------
 
-Both are found by bisection on the data arrival to 1 ps, on a 3 by 3 grid of
-clock and data slews (10 ps, 122.5 ps and 1.5 ns) at the load of 3.43 fF. The
-first point of a table starts from a 1 ns bracket, and each later point starts
-from its neighbour's value with a 20 ps bracket that is shifted outward and
-doubled while it does not hold.
+Both are found by bisection on the data arrival to 1 ps at the load of
+3.43 fF. Each of the four tables (setup and hold of rising and falling data)
+starts on a 3 by 3 grid of clock and data slews (10 ps, 122.5 ps and 1.5 ns).
+The first point of the grid starts from a 1 ns bracket, and each later point
+starts from its neighbour's value with a 20 ps bracket that is shifted outward
+and doubled while it does not hold.
+
+Each table is then refined on its own index. A round takes the halfway point
+of every interval of the clock slew axis on every data slew of the table, and
+then the halfway point of every interval of the data slew axis on every clock
+slew. A halfway point is tested by two runs, at the ends of half the bound
+(2.5% or 1 ps, whichever is larger) around the straight-line value of its two
+neighbours, so the test does not depend on the 1 ps resolution of a
+bisection. When one line misses, the point joins the axis and is bisected on
+every line from the same bracket. The round then tests the centre of every
+cell that no halfway point split, by the same two runs around the mean of the
+cell's four corners, and where a centre misses, both of its halfway points
+join their axes. A round that adds no point ends the refinement, and so does
+the fifth round. The nominal clock-to-Q of a new clock slew is measured as on
+the grid.
+
+ngspice can stop a run with a timestep too small on the branch of the 0 V
+source in series with a release switch, which is open in these runs. A run
+of the refinement or of the check below that stops so is made again with the
+data 1 fs further from the clock, at most three times. The shift is far below
+the resolution and can only let the run pass sooner. The refinement lists
+each such run under ``retried`` in its table of the record, and the check
+prints it.
 
 A setup run passes when the output switches to the new value no later than
 1.1 times its nominal clock-to-Q (data settled 0.5 ns before the ramp) and
@@ -52,6 +75,47 @@ ends within 10% of the supply from it, with no crossing back. A hold run
 starts with the output at the new value, stores the old value at the sampling
 event, and passes by the same push-out and settling rule while the data moves
 to the new value after the event.
+
+The written tables are checked between their points by the
+``constraints_dfxtp_1`` bench of signoff (``make replay-constraints``), at
+both written corners. At the halfway point of every interval along every row
+and every column and at the centre of every cell, two direct runs at the ends
+of 5% or 2 ps around the table's bilinear value must pass at the late end and
+fail at the early end. A point that does not is bisected, and its error is
+printed. Where the refinement ended with a round that added nothing, the
+check's points are points that it tested at half the bound. Where it ended
+by the round count, the intervals and cells that the last round made were
+never tested.
+
+The records of the written corners, with their constraints section made
+again by ``make batch``, hold these tables (clock by data slews). Every table
+reached the round count with points added in its fifth round. The check, run
+by ``signoff sim signoff/oxsyncsheet.toml constraints_dfxtp_1`` on the
+libraries written from these records, found no point beyond the bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - setup, rising / falling data
+     - hold, rising / falling data
+     - constraint runs
+     - check points, misses
+   * - tt_025C_1v80
+     - 17 by 9 / 17 by 9
+     - 10 by 14 / 10 by 10
+     - 5,617
+     - 1,450, 0
+   * - tt_100C_1v80
+     - 15 by 9 / 17 by 9
+     - 10 by 14 / 11 by 12
+     - 5,775
+     - 1,490, 0
+
+On the libraries written before the refinement, on the 3 by 3 grid alone,
+the same check found 38 of 64 points beyond the bound at tt_025C_1v80 and 35
+of 64 at tt_100C_1v80, the worst at 16 and 15 times the bound (setup of
+falling data at 811.25 ps of clock slew).
 
 Metastability sweep
 -------------------

@@ -78,13 +78,19 @@ transition used in those runs.
 Constraints
 -----------
 
-``constraints`` holds ``index_clock_slew`` and ``index_data_slew`` (s), the
-``load``, and ``setup_rise``, ``setup_fall``, ``hold_rise`` and ``hold_fall``,
-each a list of rows, one row per clock slew and one column per data slew.
+``constraints`` holds the ``load``, and ``setup_rise``, ``setup_fall``,
+``hold_rise`` and ``hold_fall``, each on its own index: ``index_clock_slew``
+and ``index_data_slew`` (s), ``values`` as a list of rows, one row per clock
+slew and one column per data slew, the slews that the refinement ``added`` to
+each axis, the count of its ``rounds`` and ``runs``, and the runs made again
+after a timestep too small (``retried``, as clock slew, data slew and the
+value tried). ``nominal_clock_slew``,
 ``nominal_rise`` and ``nominal_fall`` hold the clock-to-output per clock slew
-that the push-out limit refers to. ``rise`` and ``fall``
-name the data edge. A setup is the clock time minus the data time at which the
-cell still passes; a hold is the data time minus the clock time.
+that the push-out limit refers to. ``rise`` and ``fall`` name the data edge. A
+setup is the clock time minus the data time at which the cell still passes; a
+hold is the data time minus the clock time. The constraints hash of a full
+record also covers the refinement (``measure/constraint_tables.py``), which
+the grid records' one-point tables do not run.
 
 Metastability
 -------------

@@ -28,6 +28,18 @@ Stand-ins
      - ``FlipFlop``
      - a synthetic flip-flop with a clock-to-Q per output edge, a setup and a
        hold boundary, and a push-out that grows near each boundary
+   * - ``tests/test_constraint_tables.py``
+     - ``Surface``, ``Stubborn``
+     - boundaries given as functions of clock and data slew, planar, bent
+       along one axis or kinked, with misses just past half the bound in both
+       signs on an inner line and at a cell's centre; runs that ngspice stops
+       with a timestep too small; and ``FlipFlop`` for one point against the
+       table bisection
+   * - ``tests/test_constraint_check.py``
+     - the committed library
+     - the check points of a 3 by 3 and a 2 by 4 table, the error ratio just
+       past the bound in both signs and by hand, the worst of two misses in
+       both orders, and libraries that are missing or garbled
    * - ``tests/test_sweep.py``, ``tests/test_replay.py``
      - ``StandIn``
      - a synthetic flip-flop whose output comes at

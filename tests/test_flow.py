@@ -76,9 +76,10 @@ def bench(tmp_path_factory):
 def test_constraint_works_at_its_value_and_fails_30_percent_short(bench, kind, edge):
     record = store.read_record(ROOT / "results" / CORNER / f"{CELL}.json")
     limits = record["constraints"]
-    row, column = 1, 1
-    clock_slew, data_slew = limits["index_clock_slew"][row], limits["index_data_slew"][column]
-    value = limits[f"{kind}_{edge}"][row][column]
+    table = limits[f"{kind}_{edge}"]
+    clock_slew = data_slew = 122.5e-12
+    value = table["values"][table["index_clock_slew"].index(clock_slew)][table["index_data_slew"].index(data_slew)]
+    row = limits["nominal_clock_slew"].index(clock_slew)
     other = "fall" if edge == "rise" else "rise"
     nominal = limits[f"nominal_{edge if kind == 'setup' else other}"][row]
     bench.set_load(limits["load"])

@@ -17,7 +17,6 @@ RECORD = ROOT / "results" / "tt_025C_1v80" / "sky130_fd_sc_hd__dfxtp_1.json"
 CASES = ROOT / "tests" / "cases" / "jobs"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
-MIDDLE = job.MIDDLE
 LATER = ("tables", "capacitance", "constraints", "metastability rise", "metastability fall")
 
 # capture window stored for the tables of the synthetic record
@@ -28,6 +27,24 @@ CAPTURE_AFTER = 2e-9
 def at_root(monkeypatch):
     # move to the tree, since the netlist is found by a relative path
     monkeypatch.chdir(ROOT)
+
+
+def sweep_point(record, name):
+    """Row and column of the sweep's slews in one of the record's refined constraint tables."""
+    table = record["constraints"][name]
+    return (table["index_clock_slew"].index(job.metastability.SWEEP_SLEW), table["index_data_slew"].index(job.metastability.SWEEP_SLEW))
+
+
+def nudge(record, name, change):
+    """Apply change to the table's value at the sweep's slews."""
+    row, column = sweep_point(record, name)
+    values = record["constraints"][name]["values"]
+    values[row][column] = change(values[row][column])
+
+
+def at_sweep(record, name):
+    row, column = sweep_point(record, name)
+    return record["constraints"][name]["values"][row][column]
 
 
 def fresh_inputs(record):
@@ -45,7 +62,7 @@ def complete_record(tau=None):
     if tau is not None:
         record["release"]["tau"] = tau
     record["netlist"] = netlist_hash
-    record["hashes"] = characterize.section_hashes(cell, netlist_hash)
+    record["hashes"] = job.record_hashes(cell, netlist_hash, kit.netlist(cell.name))
     record["capture_after"] = {"tables": CAPTURE_AFTER}
     return fresh_inputs(record)
 
@@ -53,7 +70,7 @@ def complete_record(tau=None):
 def stale_of(record):
     cell = cells.cell(record["cell"])
     netlist_hash = kit.file_hash(kit.netlist(cell.name))
-    return job.stale_sections(record, characterize.section_hashes(cell, netlist_hash), netlist_hash)
+    return job.stale_sections(record, job.record_hashes(cell, netlist_hash, kit.netlist(cell.name)), netlist_hash)
 
 
 # T5: check_record on a complete record
@@ -73,7 +90,7 @@ def test_complete_record_passes_after_a_json_round_trip():
 @pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
 def test_middle_setup_makes_one_sweep_stale(edge, other):
     record = complete_record()
-    record["constraints"][f"setup_{edge}"][MIDDLE][MIDDLE] += 1e-12
+    nudge(record, f"setup_{edge}", lambda value: value + 1e-12)
     with pytest.raises(characterize.StaleRecord, match=f"metastability {edge} \\(its inputs changed: setup\\)") as raised:
         job.check_record(record)
     print(raised.value)
@@ -84,15 +101,16 @@ def test_middle_setup_makes_one_sweep_stale(edge, other):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_setup_away_from_the_middle_leaves_the_sweeps_fresh(edge):
     record = complete_record()
-    for row, column in ((0, 0), (MIDDLE, 0), (0, MIDDLE), (2, 2)):
-        record["constraints"][f"setup_{edge}"][row][column] += 1e-12
+    row, column = sweep_point(record, f"setup_{edge}")
+    for place in ((0, 0), (row, 0), (0, column), (-1, -1), (row + 1, column), (row, column - 1)):
+        record["constraints"][f"setup_{edge}"]["values"][place[0]][place[1]] += 1e-12
     job.check_record(record)
 
 
 def test_both_middle_setups_make_both_sweeps_stale():
     record = complete_record()
     for edge in ("rise", "fall"):
-        record["constraints"][f"setup_{edge}"][MIDDLE][MIDDLE] *= 1.01
+        nudge(record, f"setup_{edge}", lambda value: value * 1.01)
     assert stale_of(record) == {"metastability rise": "its inputs changed: setup",
                                 "metastability fall": "its inputs changed: setup"}
 
@@ -289,13 +307,13 @@ def test_edited_setup_remakes_its_sweeps(stand_in, tmp_path, edges):
     measure = stand_in()
     edited = complete_record()
     for edge in edges:
-        edited["constraints"][f"setup_{edge}"][MIDDLE][MIDDLE] += 2e-12
+        nudge(edited, f"setup_{edge}", lambda value: value + 2e-12)
     stored(tmp_path / "out", edited)
     record = run(tmp_path / "out", tmp_path)
     print(f"made again: {measure.made}")
     assert measure.made == [f"metastability {edge}" for edge in edges]
     for call, edge in zip(measure.calls, edges):
-        assert call["inputs"]["setup"] == edited["constraints"][f"setup_{edge}"][MIDDLE][MIDDLE]
+        assert call["inputs"]["setup"] == at_sweep(edited, f"setup_{edge}")
     assert [bench.closed for bench in StandInBench.made] == [True]
     job.check_record(record)
 
@@ -303,7 +321,7 @@ def test_edited_setup_remakes_its_sweeps(stand_in, tmp_path, edges):
 def test_setup_away_from_the_middle_remakes_nothing(stand_in, tmp_path):
     measure = stand_in()
     edited = complete_record()
-    edited["constraints"]["setup_rise"][0][0] += 2e-12
+    edited["constraints"]["setup_rise"]["values"][0][0] += 2e-12
     stored(tmp_path / "out", edited)
     run(tmp_path / "out", tmp_path)
     assert measure.made == []
@@ -346,14 +364,14 @@ def test_changed_hash_remakes_every_section_of_its_group(stand_in, tmp_path, gro
 
 def test_remade_constraints_pass_a_new_setup_to_the_sweeps(stand_in, tmp_path):
     results = complete_record()
-    results["constraints"]["setup_fall"][MIDDLE][MIDDLE] += 3e-12
+    nudge(results, "setup_fall", lambda value: value + 3e-12)
     measure = stand_in(results)
     edited = complete_record()
     edited["hashes"]["constraints"] = "0" * 64
     stored(tmp_path / "out", edited)
     record = run(tmp_path / "out", tmp_path)
     assert measure.made == ["constraints", "metastability fall"]
-    assert measure.calls[1]["inputs"]["setup"] == results["constraints"]["setup_fall"][MIDDLE][MIDDLE]
+    assert measure.calls[1]["inputs"]["setup"] == at_sweep(results, "setup_fall")
     job.check_record(record)
 
 
@@ -391,8 +409,8 @@ def test_other_netlist_remakes_every_section(stand_in, tmp_path):
 def test_only_one_sweep_keeps_the_other_when_it_is_fresh(stand_in, tmp_path):
     measure = stand_in()
     edited = complete_record()
-    edited["constraints"]["setup_rise"][MIDDLE][MIDDLE] += 2e-12
-    edited["constraints"]["setup_fall"][MIDDLE][MIDDLE] += 2e-12
+    nudge(edited, "setup_rise", lambda value: value + 2e-12)
+    nudge(edited, "setup_fall", lambda value: value + 2e-12)
     stored(tmp_path / "out", edited)
     record = run(tmp_path / "out", tmp_path, only=["metastability fall"])
     assert measure.made == ["metastability fall"]
@@ -590,7 +608,7 @@ def test_job_that_writes_a_record_is_measured(tmp_path):
     source = tmp_path / "whole.json"
     source.write_text(json.dumps(record))
     outcome = job.run_job(JOB, out, tmp_path / "runs", command=python(code) + [str(out), str(source)])
-    assert outcome["status"] == "measured" and outcome["runs"] == record["runs"]["total"] == 691
+    assert outcome["status"] == "measured" and outcome["runs"] == record["runs"]["total"] == 5914
     assert outcome["record"] == str(store.record_path(out, CORNER, CELL))
 
 
@@ -663,3 +681,14 @@ def test_lost_dask_worker_fails_its_job_only(tmp_path):
     assert "RuntimeError: worker tcp://127.0.0.1:1 died" in outcome["reason"]
     stream = io.StringIO()
     assert job.report([outcome, MEASURED], stream=stream) is False
+
+
+def test_shared_index_tables_are_stale():
+    print("a record whose constraint tables share one index, as before the refinement")
+    record = complete_record()
+    limits = record["constraints"]
+    for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
+        limits["index_clock_slew"], limits["index_data_slew"] = limits[name]["index_clock_slew"], limits[name]["index_data_slew"]
+        limits[name] = limits[name]["values"]
+    with pytest.raises(characterize.StaleRecord, match="one shared index"):
+        job.check_record(record)

@@ -39,7 +39,7 @@ def test_cluster_and_local_pool_measure_the_same_release(tmp_path, monkeypatch):
 
     # compare the two records of each operating point
     netlist_hash = kit.file_hash(kit.netlist(CELL))
-    hashes = characterize.section_hashes(cells.cell(CELL), netlist_hash)
+    hashes = job.record_hashes(cells.cell(CELL), netlist_hash, kit.netlist(CELL))
     for outcomes in (on_cluster, on_pool):
         assert [(outcome["cell"], outcome["corner"], outcome["status"]) for outcome in outcomes] == [(CELL, corner, "measured") for corner in corners]
     for corner in corners:

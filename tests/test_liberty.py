@@ -289,10 +289,27 @@ def test_constraint_tables_match_record(header, record):
     for kind in ("setup", "hold"):
         for edge in ("rise", "fall"):
             table = tables[(f"{kind}_rising", f"{edge}_constraint")]
-            assert same([table["index_1"]], [measured["index_clock_slew"]], 1e-9)
-            assert same([table["index_2"]], [measured["index_data_slew"]], 1e-9)
-            assert same(table["values"], measured[f"{kind}_{edge}"], 1e-9), f"{kind}_{edge}"
-    assert not same(tables[("setup_rising", "rise_constraint")]["values"], measured["setup_fall"], 1e-9)
+            stored = measured[f"{kind}_{edge}"]
+            assert same([table["index_1"]], [stored["index_clock_slew"]], 1e-9)
+            assert same([table["index_2"]], [stored["index_data_slew"]], 1e-9)
+            assert same(table["values"], stored["values"], 1e-9), f"{kind}_{edge}"
+    assert not same(tables[("setup_rising", "rise_constraint")]["values"], measured["setup_fall"]["values"], 1e-9)
+
+
+def test_each_constraint_table_has_its_own_template(header, record, tmp_path):
+    text = render(header, record)
+    print("hold of falling data on four clock slews, the other tables on three")
+    assert re.search(r'lu_table_template \("oxs_constraint_template_4x4"\)', text)
+    assert re.search(r'lu_table_template \("oxs_constraint_template_3x4"\)', text)
+    assert re.search(r'fall_constraint \("oxs_constraint_template_4x4"\)', text)
+    assert len(re.findall(r'_constraint \("oxs_constraint_template_3x4"\)', text)) == 3
+
+    # read back through the reader of the MTBF table and the constraint check
+    path = tmp_path / "written.lib"
+    path.write_text(text)
+    table = libread.constraint(path, "sky130_fd_sc_hd__dfxtp_1", "D", "hold_rising", "fall_constraint")
+    assert same([table["clock_slew"]], [record["constraints"]["hold_fall"]["index_clock_slew"]], 1.0)
+    assert same(table["values"], record["constraints"]["hold_fall"]["values"], 1.0)
 
 
 def test_swapped_record_is_caught(header, record):
@@ -305,14 +322,14 @@ def test_swapped_record_is_caught(header, record):
     print("checking that a rise/fall swap shows up in the comparison")
 
     assert not same(written[("rising_edge", "cell_rise")]["values"], record["tables"]["cell_rise"], 1e-9)
-    assert not same(written[("setup_rising", "rise_constraint")]["values"], record["constraints"]["setup_rise"], 1e-9)
+    assert not same(written[("setup_rising", "rise_constraint")]["values"], record["constraints"]["setup_rise"]["values"], 1e-9)
 
 
 def test_corners_of_synthetic_record_differ(record):
     for section, names in (("tables", liberty.DELAY_TABLES),
                            ("constraints", ("setup_rise", "setup_fall", "hold_rise", "hold_fall"))):
         for name in names:
-            rows = record[section][name]
+            rows = record[section][name]["values"] if section == "constraints" else record[section][name]
             corners = {rows[0][0], rows[0][-1], rows[-1][0], rows[-1][-1]}
             assert len(corners) == 4, f"{section}.{name}"
     assert "not a measurement" in record["note"]
@@ -351,7 +368,7 @@ def nan_value(record):
 
 
 def text_value(record):
-    record["constraints"]["hold_rise"][0][2] = "0.1n"
+    record["constraints"]["hold_rise"]["values"][0][2] = "0.1n"
 
 
 def short_table(record):
@@ -431,7 +448,7 @@ def repeated_load(record):
 
 
 def descending_slew(record):
-    slews = record["constraints"]["index_data_slew"]
+    slews = record["constraints"]["setup_fall"]["index_data_slew"]
     slews[0], slews[1] = slews[1], slews[0]
 
 
@@ -443,7 +460,7 @@ def negative_capacitance(record):
     (drop_section, "constraints"),
     (ragged_row, "tables.cell_fall.2"),
     (nan_value, "tables.rise_transition.1"),
-    (text_value, "constraints.hold_rise.0"),
+    (text_value, "constraints.hold_rise.values.0"),
     (short_table, "tables.fall_transition"),
     (missing_tco, "metastability.fall.tco"),
     (missing_window, "metastability.rise.data_window is missing"),
@@ -464,7 +481,7 @@ def negative_capacitance(record):
     (negative_master_tau, "release.tau"),
     (negative_capacitance, "capacitance.CLK.fall"),
     (repeated_load, "tables.index_load"),
-    (descending_slew, "constraints.index_data_slew"),
+    (descending_slew, "constraints.setup_fall.index_data_slew"),
 ])
 def test_garbled_record_raises(header, record, damage, section):
     damage(record)
@@ -479,11 +496,14 @@ def test_garbled_record_raises(header, record, damage, section):
 @pytest.mark.parametrize("section, name, value", [
     ("tables", "index_slew", 0.0),
     ("tables", "index_load", -5e-16),
-    ("constraints", "index_clock_slew", 0),
-    ("constraints", "index_data_slew", -2e-11),
+    ("constraints", "hold_rise.index_clock_slew", 0),
+    ("constraints", "setup_fall.index_data_slew", -2e-11),
 ])
 def test_index_at_or_below_zero_raises(header, record, section, name, value):
-    record[section][name][0] = value
+    node = record[section]
+    for key in name.split("."):
+        node = node[key]
+    node[0] = value
     print(f"checking that {section}.{name} is refused with {value!r} as its first point")
     problem = f"section {section}.{name}.0 holds {value!r}, which must be positive"
     with pytest.raises(ValueError, match=re.escape(problem)) as caught:

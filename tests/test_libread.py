@@ -157,20 +157,23 @@ def test_committed_setup_at_middle_slews(kind, expected, other):
 
 def test_committed_setup_axes_and_corners():
     table = libread.constraint(COMMITTED, FLOP, "D", "setup_rising", "rise_constraint")
-    print("checking the axes and the off-diagonal corners of setup_rising rise_constraint")
-    assert table["clock_slew"] == pytest.approx([0.01e-9, 0.1225e-9, 1.5e-9], rel=1e-12, abs=0)
-    assert table["data_slew"] == pytest.approx([0.01e-9, 0.1225e-9, 1.5e-9], rel=1e-12, abs=0)
+    stored = json.loads(RECORD.read_text())["constraints"]["setup_rise"]
+    print(f"checking the axes and the corners of setup_rising rise_constraint, {len(table['clock_slew'])} by {len(table['data_slew'])}")
+    assert table["clock_slew"] == pytest.approx(stored["index_clock_slew"], rel=1e-6, abs=0)
+    assert table["data_slew"] == pytest.approx(stored["index_data_slew"], rel=1e-6, abs=0)
+    for row, column in ((0, 0), (0, -1), (-1, 0), (-1, -1)):
+        assert table["values"][row][column] == pytest.approx(stored["values"][row][column], rel=1e-6, abs=1e-18)
 
     # fast clock with slow data is the larger setup
-    assert table["values"][0][2] == pytest.approx(0.2525391e-9, rel=1e-12, abs=0)
-    assert table["values"][2][0] == pytest.approx(-0.006210937e-9, rel=1e-12, abs=0)
+    assert table["values"][0][-1] > table["values"][-1][0]
 
 
 def test_committed_hold_differs_from_setup():
     setup = libread.constraint(COMMITTED, FLOP, "D", "setup_rising", "rise_constraint")
     hold = libread.constraint(COMMITTED, FLOP, "D", "hold_rising", "rise_constraint")
     print("checking that hold_rising is read from its own timing group")
-    assert hold["values"][0][0] == pytest.approx(-0.03125e-9, rel=1e-12, abs=0)
+    stored = json.loads(RECORD.read_text())["constraints"]["hold_rise"]
+    assert hold["values"][0][0] == pytest.approx(stored["values"][0][0], rel=1e-6, abs=0)
     assert hold["values"] != setup["values"]
 
 
@@ -202,17 +205,28 @@ def test_template_with_other_variable_raises(tmp_path):
 
 # damaged constraint tables
 
-ROW = '''"0.03441406, 0.07191406, 0.2081641", \\
-                            "-0.006210937, 0.02691406, 0.1350391");'''
+def setup_table():
+    """Template name, opening and rows of setup_rising's rise_constraint in the committed library, as written."""
+    text = COMMITTED.read_text()
+    begin = text.index("rise_constraint (", text.index('timing_type : "setup_rising";'))
+    end = text.index(");", text.index("values (", begin)) + 2
+    table = text[begin:end]
+    rows = re.findall(r'"([^"]*)"', table[table.index("values ("):])
+    return table[table.index('"') + 1:table.index('")')], table[:table.index("\n", table.index("index_1"))], rows, table
+
+
+TEMPLATE, OPENING, ROWS, TABLE = setup_table()
+LAST_TWO = TABLE[TABLE.index(f'"{ROWS[-2]}"'):]
+SECOND = f'"{ROWS[1]}"'
+SHORT = '"' + ", ".join(ROWS[1].split(", ")[:-1]) + '"'
 
 
 @pytest.mark.parametrize("old, new, problem", [
-    (ROW, '"0.03441406, 0.07191406, 0.2081641");', "2 rows of values"),
-    ('"0.03441406, 0.07191406, 0.2081641"', '"0.03441406, 0.07191406"', "row 2 has 2 values"),
-    ('"0.03441406, 0.07191406, 0.2081641"', '"0.03441406, 0.0719x, 0.2081641"', "'0.0719x', not a number"),
-    ('"0.03441406, 0.07191406, 0.2081641"', '"0.03441406, nan, 0.2081641"', "not a finite number"),
-    ('lu_table_template ("oxs_constraint_template_3x3")', 'lu_table_template ("other_3x3")',
-     "lu_table_template oxs_constraint_template_3x3"),
+    (LAST_TWO, f'"{ROWS[-2]}");', f"{len(ROWS) - 1} rows of values"),
+    (SECOND, SHORT, f"row 2 has {len(ROWS[1].split(', ')) - 1} values"),
+    (SECOND, SECOND.replace(", ", ", 0.0719x, ", 1).replace(", " + ROWS[1].split(", ")[1], "", 1), "'0.0719x', not a number"),
+    (SECOND, SECOND.replace(ROWS[1].split(", ")[1], "nan", 1), "not a finite number"),
+    (f'lu_table_template ("{TEMPLATE}")', 'lu_table_template ("other")', f"lu_table_template {TEMPLATE}"),
     ('timing_type : "setup_rising";', 'timing_type : "setup_falling";', "no timing group of timing_type setup_rising"),
 ])
 def test_damaged_setup_table_raises(tmp_path, old, new, problem):
@@ -510,12 +524,12 @@ def test_nested_groups_are_not_repeats(tmp_path):
 
 @pytest.mark.parametrize("old, again, name, group", [
     ('timing_type : "setup_rising";', 'timing_type : "hold_rising";', "timing_type", f"cell {FLOP} pin D timing group"),
-    ('variable_1 : "related_pin_transition";', 'variable_1 : "constrained_pin_transition";', "variable_1",
-     "lu_table_template oxs_constraint_template_3x3"),
+    (f'lu_table_template ("{TEMPLATE}") {{\n        variable_1 : "related_pin_transition";', 'variable_1 : "constrained_pin_transition";',
+     "variable_1", f"lu_table_template {TEMPLATE}"),
 ])
 def test_repeated_attribute_of_a_constraint_raises(tmp_path, old, again, name, group):
     path = damaged(tmp_path, old, f"{old}\n                {again}")
-    first = line_of(path, old)
+    first = line_of(path, old) + old.count("\n")
     print(f"checking that {name} on lines {first} and {first + 1} is refused by the setup lookup")
     message = refused(lambda: libread.constraint(path, FLOP, "D", "setup_rising", "rise_constraint"))
     assert message == f"{path}: {group} gives {name} on line {first} and again on line {first + 1}"
@@ -523,8 +537,8 @@ def test_repeated_attribute_of_a_constraint_raises(tmp_path, old, again, name, g
 
 def test_repeated_table_index_raises(tmp_path):
     text = COMMITTED.read_text()
-    old = 'rise_constraint ("oxs_constraint_template_3x3") {\n                    index_1 ("0.01, 0.1225, 1.5");'
-    assert text.count(old) == 2
+    old = OPENING
+    assert text.count(old) >= 1 and text.index(old) == text.index(TABLE)
     path = write(tmp_path, text.replace(old, old + '\n                    index_1 ("0.02, 0.1225, 1.5");', 1), "damaged.lib")
     first = line_of(path, old) + 1
     print(f"checking that index_1 on lines {first} and {first + 1} of the setup table is refused")

@@ -13,6 +13,22 @@ CASES = {point: json.loads((Path(__file__).resolve().parent / "cases" / f"sweep_
          for point in ("tt_100C_1v80", "tt_085C_1v80")}
 
 
+# The fitted taus come from np.polyfit, whose least squares differs in the last
+# digits between the BLAS kernels of different processors, so they are
+# compared to 1e-12 and every other figure exactly.
+FITTED = ("tau_full", "tau_half")
+
+
+def same_convergence(result, recorded):
+    exact = {key: value for key, value in result.items() if key not in FITTED}
+    assert exact == {key: value for key, value in recorded.items() if key not in FITTED}
+    for key in FITTED:
+        assert (key in result) == (key in recorded), key
+        if key in result:
+            assert result[key] == pytest.approx(recorded[key], rel=1e-12, abs=0), key
+    return True
+
+
 class RecordedBench:
     """The few testbench attributes the sweep reads besides its runs."""
 
@@ -92,8 +108,9 @@ def test_measure_on_the_recording_gives_the_recorded_side_points_and_reference(m
           f"reference {result['reference']}")
     assert len(asked) == len(case["runs"])
     for key in ("side", "boundary", "noise_floor", "tco", "nominal_master", "reference", "points", "absent", "side_times",
-                "capture_time", "miss_time", "wrong_side_tdc", "below_floor", "data_window", "runs", "convergence"):
+                "capture_time", "miss_time", "wrong_side_tdc", "below_floor", "data_window", "runs"):
         assert result[key] == recorded[key], key
+    assert same_convergence(result["convergence"], recorded["convergence"])
     assert result["convergence"]["passed"] and recorded["convergence"]["passed"]
 
 
@@ -171,13 +188,14 @@ def test_measure_on_the_recording_gives_its_recorded_outcome(monkeypatch, record
     if recorded["error"] is None:
         result = measure(recorded)
         print(f"{recorded['point']}: passed after {len(asked)} runs")
-        assert result["convergence"] == recorded["result"]["convergence"] and result["points"] == recorded["result"]["points"]
+        assert same_convergence(result["convergence"], recorded["result"]["convergence"])
+        assert result["points"] == recorded["result"]["points"]
     else:
         with pytest.raises(SimulationError) as raised:
             measure(recorded)
         print(raised.value)
         assert str(raised.value) == recorded["error"]
-        assert raised.value.result["convergence"] == recorded["missed_result"]["convergence"]
+        assert same_convergence(raised.value.result["convergence"], recorded["missed_result"]["convergence"])
     assert len(asked) == len(recorded["runs"])
 
 

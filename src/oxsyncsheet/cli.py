@@ -172,6 +172,12 @@ def replay(args):
     return 0
 
 
+def replay_constraints(args):
+    from .constraintcheck import from_environment
+    from_environment(args.cell, args.liberty)
+    return 0
+
+
 def scale(args):
     if args.report:
         from .scaling import report
@@ -317,6 +323,11 @@ def main(argv=None):
     bench.add_argument("--cell", required=True)
     bench.add_argument("--liberty")
     bench.set_defaults(handler=replay)
+
+    limits = commands.add_parser("replay-constraints", help="bisect setup and hold between the written table's points under signoff")
+    limits.add_argument("--cell", required=True)
+    limits.add_argument("--liberty")
+    limits.set_defaults(handler=replay_constraints)
 
     vt = commands.add_parser("replay-vt", help="replay the interpolated V/T model at signoff's supply and temperature")
     vt.add_argument("--cell", required=True)

@@ -15,16 +15,40 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cells, kit, store
-from .characterize import StaleRecord, plain, reporter, section_hashes
+from .characterize import COMMON, PACKAGE, StaleRecord, plain, reporter, section_hashes
 from .measure import bench as benchmodule
-from .measure import constraints, metastability, release, tables
+from .measure import constraint_tables, constraints, metastability, release, tables
 from .ngspice import SimulationError
 
 # the sections of a full record in the order they are measured, each with the hash that covers its code
 ORDER = ("release", "tables", "capacitance", "constraints", "metastability rise", "metastability fall")
 HASH_OF = {"release": "release", "tables": "tables", "capacitance": "tables", "constraints": "constraints",
            "metastability rise": "metastability", "metastability fall": "metastability"}
-MIDDLE = constraints.SLEWS.index(metastability.SWEEP_SLEW)
+
+# A full record's constraint tables are refined, and a grid point's one-point
+# tables are not, so the constraints hash of a full record also covers the
+# refinement. It is computed here to leave the grid records' hashes alone.
+REFINED_CONSTRAINTS = [PACKAGE / "measure" / "constraints.py", PACKAGE / "measure" / "constraint_tables.py"]
+
+
+def record_hashes(cell, netlist_hash, netlist):
+    """The section hashes of a full record."""
+    hashes = section_hashes(cell, netlist_hash, netlist=netlist)
+    ports = kit.subckt_ports(netlist, cell.name)
+    extra = [benchmodule.hashed_deck(cell, ports), cell.row_hash(), netlist_hash]
+    hashes["constraints"] = benchmodule.source_hash(COMMON + [benchmodule.kind_source(cell)] + REFINED_CONSTRAINTS, extra)
+    return hashes
+
+
+def sweep_setup(limits, edge):
+    """The setup of one data edge at the sweep's clock and data slews, a point of every refined table."""
+    table = limits[f"setup_{edge}"]
+    if not isinstance(table, dict) or "values" not in table:
+        raise StaleRecord("the record holds its setup tables on one shared index, which the refinement replaced: "
+                          "characterise its constraints again")
+    row = table["index_clock_slew"].index(metastability.SWEEP_SLEW)
+    column = table["index_data_slew"].index(metastability.SWEEP_SLEW)
+    return table["values"][row][column]
 
 # a job runs from the tree it belongs to, whose extracted netlists and kit paths are relative to it
 TREE = Path(__file__).resolve().parent.parent.parent
@@ -54,7 +78,7 @@ def inputs_of(name, record):
     elif name.startswith("metastability"):
         edge = name.split()[1]
         found["load"] = record["tables"]["index_load"][constraints.LOAD_POINT]
-        found["setup"] = record["constraints"][f"setup_{edge}"][MIDDLE][MIDDLE]
+        found["setup"] = sweep_setup(record["constraints"], edge)
         found["release_tau"] = tau
     return found
 
@@ -114,7 +138,7 @@ def check_record(record, cell=None, netlist=None):
     netlist_hash = kit.file_hash(netlist)
     if record.get("netlist") != netlist_hash:
         raise StaleRecord(f"the record of {cell.name} at {record['corner']} was measured on another netlist: characterise it again")
-    stale = stale_sections(record, section_hashes(cell, netlist_hash, netlist=netlist), netlist_hash)
+    stale = stale_sections(record, record_hashes(cell, netlist_hash, netlist), netlist_hash)
     if stale:
         named = "; ".join(f"{name} ({reason})" for name, reason in stale.items())
         raise StaleRecord(f"the record of {cell.name} at {record['corner']} is stale in {named}: characterise it again")
@@ -147,7 +171,7 @@ def characterize(cell_name, corner_name, out="build/results", runs_folder="build
     header = library.header(corner_name)
     netlist = kit.netlist(cell.name)
     netlist_hash = kit.file_hash(netlist)
-    hashes = section_hashes(cell, netlist_hash, netlist=netlist)
+    hashes = record_hashes(cell, netlist_hash, netlist)
     wanted = set(ORDER)
     if only:
         unknown = sorted(set(only) - set(ORDER))
@@ -236,7 +260,7 @@ def measure_section(bench, name, inputs, record):
     elif name == "capacitance":
         record["capacitance"] = {pin: tables.capacitance(bench, pin) for pin in (bench.cell.clock, bench.cell.data)}
     elif name == "constraints":
-        record["constraints"] = constraints.measure(bench, constraints.SLEWS, constraints.SLEWS, inputs["load"])
+        record["constraints"] = constraint_tables.measure(bench, inputs["load"])
     else:
         edge = name.split()[1]
         record["metastability"][edge] = metastability.measure(

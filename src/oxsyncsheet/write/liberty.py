@@ -170,30 +170,26 @@ def _cell_context(entry, corner_name, header, templates):
                    for name in DELAY_TABLES],
     }
 
-    # setup and hold tables
-    clock_slews = section.index("constraints", "index_clock_slew")
-    data_slews = section.index("constraints", "index_data_slew")
-    constraint_template = f"oxs_constraint_template_{len(clock_slews)}x{len(data_slews)}"
-    templates[constraint_template] = {
-        "name": constraint_template,
-        "variable_1": "related_pin_transition",
-        "variable_2": "constrained_pin_transition",
-        "index_1": _placeholders(len(clock_slews)),
-        "index_2": _placeholders(len(data_slews)),
-    }
+    # setup and hold tables, each on its own index
     constraints = []
     for kind in ("setup", "hold"):
         tables = []
         for edge in EDGES:
-            rows = section.table(("constraints", f"{kind}_{edge}"), len(clock_slews), len(data_slews))
-            tables.append((f"{edge}_constraint", _scaled_table(rows, time)))
-        constraints.append({
-            "timing_type": TIMING[cell.event][kind],
-            "template": constraint_template,
-            "index_1": row(_scaled(clock_slews, time)),
-            "index_2": row(_scaled(data_slews, time)),
-            "tables": tables,
-        })
+            name = f"{kind}_{edge}"
+            clock_slews = section.index("constraints", name, "index_clock_slew")
+            data_slews = section.index("constraints", name, "index_data_slew")
+            template = f"oxs_constraint_template_{len(clock_slews)}x{len(data_slews)}"
+            templates[template] = {
+                "name": template,
+                "variable_1": "related_pin_transition",
+                "variable_2": "constrained_pin_transition",
+                "index_1": _placeholders(len(clock_slews)),
+                "index_2": _placeholders(len(data_slews)),
+            }
+            rows = section.table(("constraints", name, "values"), len(clock_slews), len(data_slews))
+            tables.append((f"{edge}_constraint", template, row(_scaled(clock_slews, time)), row(_scaled(data_slews, time)),
+                           _scaled_table(rows, time)))
+        constraints.append({"timing_type": TIMING[cell.event][kind], "tables": tables})
 
     # pin capacitance
     pins = {}

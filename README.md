@@ -35,13 +35,14 @@ The project uses the tools of the machine as they are installed: ngspice 45 with
 | `src/oxsyncsheet/kit.py` | kit paths, shipped operating points, units and thresholds |
 | `src/oxsyncsheet/cells.toml` | the cell table |
 | `src/oxsyncsheet/decks/` | SPICE deck templates |
-| `src/oxsyncsheet/measure/` | tables, constraints, metastability sweep, latch release |
+| `src/oxsyncsheet/measure/` | tables, constraints and their refinement, metastability sweep, latch release |
 | `src/oxsyncsheet/job.py` | records made section by section, and batches of jobs on a local pool or a Dask cluster |
 | `src/oxsyncsheet/fit.py` | the Textra fit |
 | `src/oxsyncsheet/mtbf.py` | chain, domain, chip, product and fleet MTBF in the log domain |
 | `src/oxsyncsheet/mtbftable.py` | the integrator's input file and the MTBF table |
 | `src/oxsyncsheet/write/` | the Liberty writer and the Yosys mapping check |
 | `src/oxsyncsheet/replay.py` | the replay bench that signoff runs |
+| `src/oxsyncsheet/constraintcheck.py` | the check of the written setup and hold tables between their points, which signoff runs |
 | `src/oxsyncsheet/scaling.py` | the voltage and temperature grid, its interpolation, the inversion report |
 | `src/oxsyncsheet/replayvt.py` | the replay of the interpolated grid at points off it, which signoff runs |
 | `results/` | committed measurement records, and the grid records under `results/grid/` |
@@ -70,6 +71,7 @@ The project uses the tools of the machine as they are installed: ngspice 45 with
 | `make mtbf INPUT=...` | the MTBF table of a file of clock domains, from the committed Liberty |
 | `make check-mtbf` | the MTBF tests, including the paper's Tables 5 to 7 |
 | `make signoff` | `signoff run signoff/oxsyncsheet.toml` on the written library |
+| `make replay-constraints` | the check of the written setup and hold tables between their points, as signoff's `constraints_dfxtp_1` bench runs it with signoff's environment |
 | `make scale PROCESS=tt JOBS=3` | measure dfxtp_1 at every point of the tt, ss or ff grid into `results/grid/`, one session per supply |
 | `make scaling-model` | the grid table, plots, inversion report and interpolated model in `build/scaling/`, from the committed grid records |
 | `make intervals JOBS=6` | replay the model at the centre of every interval with four modelled corners, split the misses, and write `results/grid/CELL.intervals.json` and `doc/scaling_intervals.rst`; `make scale PROCESS=... REFINED=1` measures the points that a split added, and a second `make intervals` replays their halves |
