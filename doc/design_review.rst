@@ -620,3 +620,9 @@ Later findings
      - Each table is refined at halfway points to half the bound.
      - signoff row ``constraint_between_dfxtp_1``;
        ``tests/test_constraint_tables.py``
+   * - L2
+     - The MTBF document never named the load on Q at which tco and Tw hold,
+       so a heavily loaded stage would trust an optimistic MTBF.
+     - medium
+     - The model section states the sweep's load of 3.43 fF.
+     - ``doc/mtbf.rst``, The model

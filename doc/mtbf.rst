@@ -51,6 +51,10 @@ above Q deep in the sweep (by 160 ps for rising and 172 ps for falling data of
 dfxtp_1 at tt_025C_1v80 at Tdc 1e-17 s, which is conservative there by factors
 of about 9 and 10).
 
+The figures hold for a stage whose Q drives no more than the sweep's load of
+3.43 fF, about the next stage's D pin and a short wire. A heavier load delays
+Q, and the MTBF is then optimistic.
+
 Q's own tau and the Tw fitted against the master's time at the reference
 point (``metastability_tw_rise``, ``_fall``) are written to the library, but
 the model uses neither. Over the measurable range Q's slope can sit well
