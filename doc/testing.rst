@@ -359,13 +359,14 @@ CI budget
 ---------
 
 The table gives the steps of ``make test`` as the clean-clone CI run of commit
-b0c101c took them on this machine, restricted to two cores with
-``taskset -c 0,1``, an empty ``HOME`` and a cleared environment. Nothing else
+0cdab39 took them on this machine, restricted to two cores with
+``taskset -c 2,3``, an empty ``HOME`` and a cleared environment. Nothing else
 ran on those two cores. The steps are timed from the times printed in the log
 and from the times at which each step wrote its files. The sample's record and
 its V/T patch run side by side, one per core. signoff judges nine corners: it
-replays the metastability model of dfxtp_1 at each, and reads the libraries of
-the two tt corners.
+replays the metastability model of dfxtp_1 at each, reads the libraries of
+the two tt corners, and checks their setup and hold tables between their
+points.
 
 .. list-table::
    :header-rows: 1
@@ -374,36 +375,38 @@ the two tt corners.
    * - step
      - measured
      - budget
-   * - install, pending list and unit tests (the tests took 79 s)
-     - about 127 s
+   * - install, pending list and unit tests (the tests took 67 s)
+     - about 98 s
      - 3 min
-   * - CI sample: the dfxtp_1 record (685 runs in 417 s) and the 2 by 2 V/T
-       patch (1088 runs in 871 s)
-     - about 890 s
+   * - CI sample: the dfxtp_1 record (5,914 runs in about 1,110 s, of which
+       the constraints section took 5,617 runs in 954 s) and the 2 by 2 V/T
+       patch (1,097 runs in about 520 s)
+     - 1,113 s
      - 12 min
    * - Liberty of the nine corners and the scaling model
-     - about 37 s
+     - about 18 s
      -
-   * - signoff run at nine corners, of which the spec rows (the replay at nine
-       corners and six V/T points) took 403 s and the faults 215 s
-     - about 620 s
+   * - signoff run at nine corners, of which the spec rows took 754 s (the
+       constraint check 504 s at tt_025C_1v80 and 522 s at tt_100C_1v80, side
+       by side) and the faults 106 s
+     - about 860 s
      - 10 min a corner
    * - flow tests, with the Dask test
-     - 59 s
+     - 45 s
      - 5 min
    * - total
-     - 1733 s
+     - 2,136 s
      -
 
-The CI sample misses its budget by about 170 s. Its patch took 0.80 s a run,
-against 1.09 s in the run of commit a69dcb6 and 0.69 s in that of commit
-ea784cb, with the same run counts, so the time per run moves between runs by
+The CI sample misses its budget by about 390 s, because the record's refined
+constraint tables take 954 s of it. Its patch took 0.47 s a run, against
+0.80 s in the run of commit b0c101c, so the time per run moves between runs by
 more than the budget's margin. The miss is listed in ``signoff/pending`` as
 ``misses:ci_sample_budget``. The whole run stays inside the limit of 60
 minutes.
 
-signoff's share grows with the corners. In this run the replay took 19 s to
-27 s of one core at a corner and a V/T point 75 s to 123 s, and the fault
-``fit_log10`` replays the model again at every corner. Six cells at the nine corners would
-not fit in 60 minutes, so the next cell that is added must come with the fixed
+signoff's share grows with the corners and with the tables of each written
+corner, because the constraint check runs two simulations at every halfway
+point and centre of the four tables. Six cells at the nine corners would not
+fit in 60 minutes, so the next cell that is added must come with the fixed
 split of CI and release corners of the architecture, written in this table.
